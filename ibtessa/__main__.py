@@ -1,0 +1,3 @@
+from ibtessa.cli import main
+
+raise SystemExit(main())
