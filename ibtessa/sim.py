@@ -124,6 +124,14 @@ _env = jinja2.Environment(
 )
 
 
+def temp_tag(t: float) -> str:
+    """Temperature as a name fragment: -40 -> 'm40', 27 -> '27'."""
+    return f"m{abs(t):g}" if t < 0 else f"{t:g}"
+
+
+_env.globals["tag"] = temp_tag
+
+
 def render(job: Job) -> str:
     check_corner(job.corner)
     ctx = dict(

@@ -46,6 +46,7 @@ class Row:
     conditions: str
     bench: str
     revision: str = ""
+    kind: str = "brief"  # "brief": a row of the brief's table; "functional": a pass/fail function
 
 
 @dataclass(frozen=True)
@@ -84,7 +85,7 @@ def load_table(path=None) -> list[Row]:
             raise ValueError(f"spec row {r['id']}: unknown block '{r['block']}'")
         rows.append(
             Row(r["id"], r["name"], r["block"], r["brief"], checks, r["conditions"], r["bench"],
-                r.get("revision", ""))
+                r.get("revision", ""), r.get("kind", "brief"))
         )
     return rows
 

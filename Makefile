@@ -1,0 +1,32 @@
+# Ibtessa: make (set up, hand analysis, spec check of the blocks that exist) ; make test (CI suite)
+SHELL := /bin/bash
+PYTHON ?= python3
+# blocks with a transistor-level cell and benches; the spec check fails on any row without a measurement
+BLOCKS ?= $(basename $(notdir $(filter-out ibtessa/cells/__init__.py,$(wildcard ibtessa/cells/*.py))))
+BLOCK_ARGS = $(foreach b,$(BLOCKS),--block $(b))
+
+.PHONY: all setup hand spec spec-full test clean
+
+all: setup hand spec
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@for t in ngspice xschem magic netgen klayout iverilog; do command -v $$t >/dev/null || { echo "missing tool: $$t"; exit 1; }; done
+
+hand:
+	$(PYTHON) -m ibtessa hand --write
+
+spec:
+	@test -n "$(BLOCKS)" || { echo "no block has a cell module yet"; exit 1; }
+	@mkdir -p build
+	$(PYTHON) -m ibtessa spec --short $(BLOCK_ARGS) | tee build/spec_short.txt; exit $${PIPESTATUS[0]}
+
+spec-full:
+	@mkdir -p build
+	$(PYTHON) -m ibtessa spec $(BLOCK_ARGS) | tee build/spec_full.txt; exit $${PIPESTATUS[0]}
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

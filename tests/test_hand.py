@@ -1,0 +1,87 @@
+"""Equations of ibtessa.hand against values computed by hand."""
+import math
+
+import pytest
+
+from ibtessa import hand
+from ibtessa.devices import gamma_fit, lambda_fit, sqrt_law_fit
+
+import numpy as np
+
+
+def test_transconductor_gm():
+    # K = 1/2 * 60 uA/V^2 * 0.75 = 22.5 uA/V^2 ; Gm = 2 * 22.5 * 0.2 * 8 = 72 uA/V
+    k = hand.k_uA_per_V2(60.0, 0.75)
+    assert k == pytest.approx(22.5)
+    assert hand.transconductor_gm_uA_per_V(k, 0.2, 8) == pytest.approx(72.0)
+
+
+def test_km_code():
+    assert hand.km_code([0, 0, 0]) == 1
+    assert hand.km_code([1, 1, 1]) == 8
+    assert hand.km_code([1, 0, 1]) == 6
+
+
+def test_linear_range():
+    # Iss/(2 K Vb) = 12 / (2 * 22.5 * 0.3) = 0.8889 V
+    assert hand.linear_range_V(12.0, 22.5, 0.3) == pytest.approx(0.88889, rel=1e-4)
+
+
+def test_integrator_fu_is_hertz_not_omega():
+    # 80 uA/V / (2 pi 2.5 pF) = 5.093 MHz
+    assert hand.integrator_fu_Hz(80.0, 2.5) == pytest.approx(5.0930e6, rel=1e-4)
+
+
+def test_constant_gm():
+    # m = 4: gm = 1/R ; I = 2/(K' W/L R^2) * 1/4 = 2/(100e-6 * 4 * 4e8) /4 = 3.125 uA
+    assert hand.constant_gm_gm_uA_per_V(20e3) == pytest.approx(50.0)
+    assert hand.constant_gm_current_uA(100.0, 4.0, 20e3) == pytest.approx(3.125)
+
+
+def test_opamp_small_signal():
+    assert hand.stage_gain(12.0, 0.07, 0.03) == pytest.approx(120.0)
+    assert hand.db(1000.0) == pytest.approx(60.0)
+    # GBW = p2: atan(1) = 45 deg -> PM = 45 deg
+    assert hand.opamp_pm_deg(10e6, 10e6) == pytest.approx(45.0)
+    # 2 * 100 uA/V * 1 MOhm / 0.01 = 20000 -> 86.02 dB
+    assert hand.cmrr_dB(100.0, 1e6, 0.01) == pytest.approx(86.0206, rel=1e-5)
+
+
+def test_dnl_sigma():
+    assert hand.dnl_sigma_lsb(0.001, 4) == pytest.approx(0.001 * math.sqrt(15))
+
+
+def test_sqrt_law_fit_recovers_known_device():
+    vgs = np.linspace(0, 1.8, 361)
+    kp, w, l, vt = 200e-6, 2.0, 0.5, 0.6
+    ids = 0.5 * kp * w / l * np.clip(vgs - vt, 0, None) ** 2
+    vt_fit, kp_fit = sqrt_law_fit(vgs, ids, w, l)
+    assert vt_fit == pytest.approx(vt, abs=0.01)
+    assert kp_fit == pytest.approx(200.0, rel=0.01)
+
+
+def test_lambda_and_gamma_fits():
+    vds = np.linspace(0.2, 1.8, 161)
+    ids = 10e-6 * (1 + 0.1 * vds)
+    assert lambda_fit(vds, ids) == pytest.approx(0.1 / 1.09, rel=1e-3)
+    assert gamma_fit(0.5, 0.5 + 0.4 * (math.sqrt(1.4) - math.sqrt(0.8)), 0.6) == pytest.approx(0.4)
+
+
+def test_verdict_follows_the_prediction():
+    from ibtessa.spec import Check, Row
+    row = Row("x", "x", "switch", "b", (Check("ron_kohm", max=2.0),), "", "")
+    assert hand.verdict(row, {"values": {"ron_kohm": 1.5}}) == "confirmed"
+    assert hand.verdict(row, {"values": {"ron_kohm": 2.5}}).startswith("at risk")
+    assert hand.verdict(row, {"values": {}}) == "no prediction"
+
+
+def test_hand_analysis_covers_every_brief_row():
+    """Runs the ngspice device extraction (cached in build/) and the whole analysis."""
+    from ibtessa.spec import load_table
+    result = hand.analyse()
+    text = hand.report(result)
+    for row in load_table():
+        if row.kind == "brief":
+            assert f"| {row.id} |" in text
+            assert row.brief in text
+            assert hand.verdict(row, result[row.id]) != "no prediction"
