@@ -5,6 +5,7 @@ benches `.include` it and LVS compares the layout against it."""
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -46,3 +47,26 @@ def check_kit_only(path: Path) -> None:
         if s[0] in "vibegfhrlc" or any(f" {w}" in s for w in FORBIDDEN):
             raise SimError(f"{path}:{n}: element '{line.strip()[:40]}' is not a kit device; "
                            "a signed-off cell holds only sky130_fd_pr devices and subcircuits")
+
+
+def add_junctions(path: Path) -> Path:
+    """Copy of a cell netlist with source/drain junction geometry on every fet, so that the
+    junction capacitance and leakage are simulated. The LVS netlist from ibtessa.netlist carries
+    only L/W/nf, and BSIM4's default junction area is about 1/3 of the drawn one (measured:
+    W=35 nf=7 drain Cbd 4.9 fF without, 15.9 fF with ad/pd). Formulas: the kit's xschem symbol
+    template (diffusion length 0.29 um per finger side)."""
+    path = Path(path)
+    out = []
+    for line in path.read_text().splitlines():
+        m = re.match(r"^(X\S+ .* sky130_fd_pr__[np]fet_01v8 .*)$", line)
+        if m and " ad=" not in line:
+            w = float(re.search(r" W=([0-9.eE+-]+)", line).group(1))
+            nf = int(float(re.search(r" nf=([0-9]+)", line).group(1)))
+            wf = w / nf
+            nd, ns = (nf + 1) // 2, (nf + 2) // 2
+            line += (f" ad={nd * wf * 0.29:.5g} as={ns * wf * 0.29:.5g}"
+                     f" pd={2 * nd * (wf + 0.29):.5g} ps={2 * ns * (wf + 0.29):.5g}")
+        out.append(line)
+    new = path.with_name(path.stem + "_junc.spice")
+    new.write_text("\n".join(out) + "\n")
+    return new

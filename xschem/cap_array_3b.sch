@@ -1,0 +1,52 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C0_0 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 sig_type=std_logic lab=a}
+C {lab_pin.sym} 0 30 0 0 {name=l2 sig_type=std_logic lab=x0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1_0 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -30 0 0 {name=l3 sig_type=std_logic lab=a}
+C {lab_pin.sym} 300 30 0 0 {name=l4 sig_type=std_logic lab=x1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=C1_1 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -30 0 0 {name=l5 sig_type=std_logic lab=a}
+C {lab_pin.sym} 600 30 0 0 {name=l6 sig_type=std_logic lab=x1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2_0 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 0 {name=l7 sig_type=std_logic lab=a}
+C {lab_pin.sym} 900 30 0 0 {name=l8 sig_type=std_logic lab=x2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 0 0 0 {name=C2_1 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 0 {name=l9 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1200 30 0 0 {name=l10 sig_type=std_logic lab=x2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 0 0 0 {name=C2_2 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -30 0 0 {name=l11 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=x2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2_3 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=a}
+C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=x2}
+C {transmission_gate.sym} 2100 0 0 0 {name=XS0}
+C {lab_pin.sym} 2000 -80 0 0 {name=l15 sig_type=std_logic lab=x0}
+C {lab_pin.sym} 2000 -60 0 0 {name=l16 sig_type=std_logic lab=b}
+C {lab_pin.sym} 2000 -40 0 0 {name=l17 sig_type=std_logic lab=b0}
+C {lab_pin.sym} 2000 -20 0 0 {name=l18 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2000 0 0 0 {name=l19 sig_type=std_logic lab=vss}
+C {transmission_gate.sym} 0 260 0 0 {name=XS1}
+C {lab_pin.sym} -100 180 0 0 {name=l20 sig_type=std_logic lab=x1}
+C {lab_pin.sym} -100 200 0 0 {name=l21 sig_type=std_logic lab=b}
+C {lab_pin.sym} -100 220 0 0 {name=l22 sig_type=std_logic lab=b1}
+C {lab_pin.sym} -100 240 0 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -100 260 0 0 {name=l24 sig_type=std_logic lab=vss}
+C {transmission_gate.sym} 300 260 0 0 {name=XS2}
+C {lab_pin.sym} 200 180 0 0 {name=l25 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 200 200 0 0 {name=l26 sig_type=std_logic lab=b}
+C {lab_pin.sym} 200 220 0 0 {name=l27 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 200 240 0 0 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 200 260 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {iopin.sym} 0 780 0 0 {name=p1 lab=a}
+C {iopin.sym} 120 780 0 0 {name=p2 lab=b}
+C {ipin.sym} 240 780 0 0 {name=p3 lab=b0}
+C {ipin.sym} 360 780 0 0 {name=p4 lab=b1}
+C {ipin.sym} 480 780 0 0 {name=p5 lab=b2}
+C {iopin.sym} 600 780 0 0 {name=p6 lab=vdd}
+C {iopin.sym} 720 780 0 0 {name=p7 lab=vss}
