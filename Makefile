@@ -30,3 +30,5 @@ test:
 
 clean:
 	rm -rf build
+
+include signoff.mk

@@ -1,4 +1,6 @@
 * cap_array_mc: Monte-Carlo mismatch of {{cell}} ({{nbits}} bits), corner {{corner}} (mismatch on)
+* (saves only the two source currents and destroys each AC plot, so memory stays flat over runs x codes,
+*  also for large extracted netlists)
 * conditions: {{temp}} C, vdd {{vdd}} V; a and b at DC {{vcm}} V, 1 V AC on a at {{freq}} Hz, b held.
 * Runs {{runs}} of {{nmc}}: run r uses setseed {{seed}}+r then reset (fresh AGAUSS draws for every
 * unit cap and every fet), so results do not depend on how runs are split over decks.
@@ -17,6 +19,7 @@ Vb b 0 DC {{vcm}}
 X1 a b {% for i in range(nbits) %}b{{i}} {% endfor %}vdd vss {{cell}}
 .control
 let w = 2*pi*{{freq}}
+save i(vb) i(va)
 {% for r in runs %}
 setseed {{ seed + r }}
 reset
@@ -26,6 +29,7 @@ reset
 let cab = abs(imag(i(vb)))/w
 let ca = abs(imag(i(va)))/w
 echo "CAP {{r}} {{k}} $&cab $&ca"
+destroy all
 {% endfor %}
 {% endfor %}
 .endc

@@ -1,0 +1,119 @@
+"""Planted layout faults, applied to COPIES in build/faults/ (never to the generated originals):
+
+mim_spacing(gds)     move one MiM unit of a cap array so its capm-to-capm gap drops below
+                     0.84 um (capm.2a) -> must fail DRC in both decks
+tg_wrong_w()         transmission gate with MN regenerated at another per-finger w
+                     -> must fail LVS with PROPERTY_ERROR
+tg_open_net(gds)     delete one wire (the m2 riser that brings en_b to MP's gate) -> LVS fails
+tg_missing_pin(gds)  delete the `en` pin text -> LVS PIN_MISMATCH
+"""
+from __future__ import annotations
+
+import json
+import shutil
+from pathlib import Path
+
+import klayout.db as db
+
+from ibtessa import BUILD
+from ibtessa.layout.common import L
+
+FAULTS = BUILD / "faults"
+
+
+def _copy(gds, tag: str) -> Path:
+    d = FAULTS / tag
+    d.mkdir(parents=True, exist_ok=True)
+    dst = d / Path(gds).name
+    shutil.copy(gds, dst)
+    return dst
+
+
+def mim_spacing(gds, top: str, gap_um: float = 0.5, tag: str | None = None) -> tuple[Path, float]:
+    """Move the MiM unit nearest the array centre up until its capm-capm gap to the unit above
+    is gap_um. Returns (faulty copy, measured capm gap after the move)."""
+    dst = _copy(gds, tag or f"mim_spacing_{top}")
+    ly = db.Layout()
+    ly.read(str(dst))
+    topc = ly.cell(top)
+    capm = ly.layer(*L["capm"])
+    insts = [i for i in topc.each_inst() if i.cell.name.startswith("sky130_fd_pr__cap_mim_m3_1")]
+    if len(insts) < 2:
+        raise ValueError(f"{top}: no MiM unit array found")
+    bbs = {id(i): i.dbbox_per_layer(capm) if hasattr(i, "dbbox_per_layer") else
+           i.cell.dbbox_per_layer(capm).transformed(i.dcplx_trans) for i in insts}
+    allbb = db.DBox()
+    for b in bbs.values():
+        allbb += b
+    c = allbb.center()
+    inst = min(insts, key=lambda i: (bbs[id(i)].center() - c).length())
+    b = bbs[id(inst)]
+    above = [bbs[id(i)] for i in insts if bbs[id(i)].bottom > b.top - 1e-6
+             and abs(bbs[id(i)].center().x - b.center().x) < 1e-3]
+    nb = min(above, key=lambda x: x.bottom)
+    dy = (nb.bottom - b.top) - gap_um
+    inst.transform(db.DTrans(db.DVector(0, dy)))
+    ly.write(str(dst))
+    return dst, nb.bottom - (b.top + dy)
+
+
+def tg_wrong_w(w_per_finger_um: float = 4.0) -> Path:
+    from ibtessa.layout import transmission_gate as tg
+    d = FAULTS / "tg_wrong_w"
+    return tg.build(out=d / "transmission_gate.gds", w_override={"MN": w_per_finger_um})
+
+
+def tg_open_net(gds) -> Path:
+    dst = _copy(gds, "tg_open_net")
+    meta = json.loads(Path(gds).with_suffix(".json").read_text())
+    gx = meta["risers"]["MP"]["gate"]
+    gy = sum(meta["risers"]["MP"]["gate_y"]) / 2 + 0.5
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    m2 = top.shapes(ly.layer(*L["m2"]))
+    p = db.DPoint(gx, gy).to_itype(ly.dbu)
+    hits = [s for s in m2.each() if s.box.contains(p)]
+    if len(hits) != 1:
+        raise RuntimeError(f"expected one m2 riser at {gx},{gy}, found {len(hits)}")
+    m2.erase(hits[0])
+    ly.write(str(dst))
+    return dst
+
+
+def tg_missing_pin(gds, pin: str = "en") -> Path:
+    dst = _copy(gds, "tg_missing_pin")
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.top_cell()
+    n = 0
+    for li in ly.layer_indexes():
+        sh = top.shapes(li)
+        for s in list(sh.each()):
+            if s.is_text() and s.text_string == pin:
+                sh.erase(s)
+                n += 1
+    if not n:
+        raise RuntimeError(f"no text {pin} in {gds}")
+    ly.write(str(dst))
+    return dst
+
+
+def blackbox_subcell(gds, top: str, sub: str = "transmission_gate") -> Path:
+    """Empty subcell `sub` in a copy (keep only its pin shapes and texts): the extracted subckt
+    has ports but no devices, which netgen would accept as a black box."""
+    dst = _copy(gds, f"blackbox_{top}")
+    ly = db.Layout()
+    ly.read(str(dst))
+    c = ly.cell(sub)
+    c.clear_insts()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype == 16:
+            continue
+        sh = c.shapes(li)
+        for s in list(sh.each()):
+            if not s.is_text():
+                sh.erase(s)
+    ly.write(str(dst))
+    return dst

@@ -1,0 +1,295 @@
+"""LVS sign-off: Magic extraction of the GDS, netgen against the xschem netlist.
+
+lvs(gds, cell) -> LvsResult(verdict, details, paths)
+Verdicts: CLEAN, PROPERTY_ERROR, NETLIST_MISMATCH, BLACKBOX, PIN_MISMATCH.
+netgen exits 0 and its last line says "match" even with property errors, so the verdict comes
+from the JSON (recipes s6 lvs_check.py: badnets/badelements, device/net counts, properties) and
+the .out text (property errors, pin mismatches, black-boxed cells).
+"""
+from __future__ import annotations
+
+import json
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ibtessa import BUILD
+from ibtessa.layout.common import MAGIC_DIR, PDK_ROOT, require, run_magic
+
+NETGEN_SETUP = PDK_ROOT / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+
+
+@dataclass
+class LvsResult:
+    verdict: str
+    details: list = field(default_factory=list)
+    out: Path | None = None
+    layout_netlist: Path | None = None
+    schematic_netlist: Path | None = None
+
+    @property
+    def clean(self):
+        return self.verdict == "CLEAN"
+
+
+def extract(gds, top: str, outdir: Path, mode: str = "lvs") -> dict:
+    """Magic extraction (magic/extract.tcl). mode 'lvs' or 'all' (adds C and RC PEX netlists)."""
+    gds = Path(gds).resolve()
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    for f in outdir.glob("*.ext"):
+        f.unlink()
+    run_magic(MAGIC_DIR / "extract.tcl", dict(GDS=gds, TOP=top, OUT=outdir.resolve(), MODE=mode),
+              cwd=outdir)
+    res = {"lvs": outdir / f"{top}_lvs.spice"}
+    if mode != "lvs":
+        res["pex_c"] = outdir / f"{top}_pex_c.spice"
+        res["pex_rc"] = outdir / f"{top}_pex_rc.spice"
+    for k, p in res.items():
+        if not p.exists():
+            raise RuntimeError(f"Magic extraction did not write {p}")
+    return res
+
+
+def subckt_ports(path, name: str) -> list[str]:
+    """Port list of `.subckt name ...` (with + continuation lines)."""
+    lines = Path(path).read_text().splitlines()
+    for i, l in enumerate(lines):
+        t = l.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
+            ports = t[2:]
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            return [p for p in ports if "=" not in p]
+    raise ValueError(f"no .subckt {name} in {path}")
+
+
+def _subckts(lines):
+    """name -> (ports, body lines) of every .subckt in an ext2spice netlist."""
+    out, i = {}, 0
+    while i < len(lines):
+        t = lines[i].split()
+        if t and t[0].lower() == ".subckt":
+            name, ports = t[1], t[2:]
+            i += 1
+            while i < len(lines) and lines[i].startswith("+"):
+                ports += lines[i][1:].split()
+                i += 1
+            body = []
+            while i < len(lines) and not lines[i].lower().startswith(".ends"):
+                body.append(lines[i])
+                i += 1
+            out[name] = ([p for p in ports if "=" not in p], body)
+        i += 1
+    return out
+
+
+def drop_shorted_dummies(src: Path, dst: Path) -> tuple[Path, int]:
+    """Remove MiM dummy units whose two plates are on the same net (layout only).
+    Each generated cap cell holds one sky130_fd_pr__cap_mim_m3_1; an instance of such a cell
+    whose two device terminals land on one net is a shorted dummy: it carries no capacitance
+    and is not in the schematic. (A cap shorted by mistake still fails LVS: the schematic
+    device it stands for is then missing.)"""
+    lines = Path(src).read_text().splitlines()
+    subs = _subckts(lines)
+    capcells = {}
+    for name, (ports, body) in subs.items():
+        devs = [b.split() for b in body if b[:1] in "Xx"]
+        if len(devs) == 1 and devs[0][3:4] and devs[0][3].startswith("sky130_fd_pr__cap_mim"):
+            capcells[name] = (ports, devs[0][1:3])
+    out, n = [], 0
+    for l in lines:
+        t = l.split()
+        if t and t[0][:1] in "Xx" and len(t) >= 2:
+            # instance line: X<name> nets... subckt (no continuation in ext2spice instance lines
+            # of these 2-port cells)
+            cname = next((w for w in reversed(t) if "=" not in w), None)
+            if cname in capcells:
+                ports, (ta, tb) = capcells[cname]
+                nets = [w for w in t[1:] if "=" not in w][:-1]
+                pmap = dict(zip(ports, nets))
+                na, nb = pmap.get(ta, ta), pmap.get(tb, tb)
+                if na == nb:
+                    n += 1
+                    continue
+        out.append(l)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst), n
+
+
+def drop_floating_well_ports(src: Path, dst: Path) -> tuple[Path, list]:
+    """Magic exports the isolated p-well of a subcell (a p-well inside a deep n-well, auto-named
+    `w_<x>_<y>#`) as an implicit substrate port, even when the parent leaves it unconnected.
+    Remove such a port from the subckt and its instances when, in EVERY parent instance, the
+    net on it appears nowhere else (a floating, private node). A port that the parent really
+    connects (a labelled or shared net) is kept, and LVS then flags it as a pin mismatch."""
+    lines = Path(src).read_text().splitlines()
+    # join continuation lines
+    joined = []
+    for l in lines:
+        if l.startswith("+") and joined:
+            joined[-1] += " " + l[1:].strip()
+        else:
+            joined.append(l)
+    subs = _subckts(joined)
+    # current parent scope of each line
+    scope, cur = [], None
+    for l in joined:
+        t = l.split()
+        if t and t[0].lower() == ".subckt":
+            cur = t[1]
+        scope.append(cur)
+        if t and t[0].lower().startswith(".ends"):
+            cur = None
+    def nets_count(parent):
+        cnt = {}
+        for l, sc in zip(joined, scope):
+            if sc == parent and l[:1] in "Xx":
+                for w in l.split()[1:]:
+                    if "=" not in w:
+                        cnt[w] = cnt.get(w, 0) + 1
+        return cnt
+    drop = {}  # subckt -> set of port indexes
+    for name, (ports, _) in subs.items():
+        for i, p in enumerate(ports):
+            if not p.startswith("w_"):
+                continue
+            ok, seen = True, False
+            for l, sc in zip(joined, scope):
+                t = l.split()
+                if l[:1] in "Xx" and t and t[-1] == name:
+                    seen = True
+                    net = t[1 + i]
+                    if nets_count(sc).get(net, 0) != 1 or (sc in subs and net in subs[sc][0]):
+                        ok = False
+            if seen and ok:
+                drop.setdefault(name, set()).add(i)
+    dropped = []
+    out = []
+    for l, sc in zip(joined, scope):
+        t = l.split()
+        if t and t[0].lower() == ".subckt" and t[1] in drop:
+            keep = [p for i, p in enumerate(t[2:]) if i not in drop[t[1]]]
+            dropped += [f"{t[1]}:{p}" for i, p in enumerate(t[2:]) if i in drop[t[1]]]
+            l = " ".join(t[:2] + keep)
+        elif l[:1] in "Xx" and t and t[-1] in drop:
+            args = t[1:-1]
+            l = " ".join([t[0]] + [a for i, a in enumerate(args) if i not in drop[t[-1]]] + [t[-1]])
+        out.append(l)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst), dropped
+
+
+def classify(json_path, out_path, cell: str) -> tuple[str, list]:
+    res = json.loads(Path(json_path).read_text())
+    text = Path(out_path).read_text()
+    topo, props, pins, bb = [], [], [], []
+    for c in res:
+        if "name" not in c:
+            continue
+        name = c["name"][0] if isinstance(c["name"], list) else c["name"]
+        if c.get("badnets") or c.get("badelements"):
+            topo.append(f"{name}: {len(c.get('badnets', []))} bad nets, "
+                        f"{len(c.get('badelements', []))} bad elements")
+        if c.get("devices") and c["devices"][0] != c["devices"][1]:
+            topo.append(f"{name}: devices {c['devices'][0]} vs {c['devices'][1]}")
+        if c.get("nets") and c["nets"][0] != c["nets"][1]:
+            topo.append(f"{name}: nets {c['nets'][0]} vs {c['nets'][1]}")
+        for pair in c.get("properties", []):
+            props.append(f"{name}: layout {pair[0]} vs schematic {pair[1]}")
+        for p in c.get("pins", []):
+            # netgen lists pin pairs; a missing pin shows as "(no pin)" or "(no matching pin)"
+            if isinstance(p, list) and any("no pin" in str(x) or "no matching" in str(x) for x in p):
+                pins.append(f"{name}: {p}")
+    for line in text.splitlines():
+        # kit primitives (sky130_fd_pr__*) are netgen placeholders by design; any OTHER
+        # black-boxed cell (an own cell, a standard cell) is a failure
+        if re.search(r"black.?box", line, re.I):
+            names = re.findall(r"cell (\S+)", line)
+            if not names or any(not n.startswith("sky130_fd_pr__") for n in names):
+                bb.append(line.strip())
+        if re.search(r"no matching pin|\(no pin|pin mismatch", line, re.I):
+            pins.append(line.strip())
+    # a cell compared only by its pins (no "Subcircuit summary" of its devices) was treated
+    # as a black box by netgen -- e.g. an empty layout subckt matches anything
+    summarized, pinned, lines_ = set(), set(), text.splitlines()
+    for i, line in enumerate(lines_[:-1]):
+        m = re.match(r"Circuit 1: (\S+)", lines_[i + 1])
+        if m and line.strip() == "Subcircuit summary:":
+            summarized.add(m.group(1))
+        if m and line.strip() == "Subcircuit pins:":
+            pinned.add(m.group(1))
+    for c in sorted(pinned - summarized):
+        if not c.startswith("sky130_fd_pr__"):
+            bb.append(f"cell {c} compared as a black box (pins only, no devices)")
+    if "Property errors were found" in text or "with property errors" in text:
+        props = props or ["netgen: Property errors were found"]
+    if "Netlists do not match" in text or "Final result: Circuits do not match" in text:
+        topo = topo or ["netgen: Netlists do not match"]
+    if "Cell pin lists are equivalent" not in text and "altered to match" not in text:
+        pins.append("netgen did not report equivalent pin lists")
+    if re.search(r"Top level cell failed pin matching", text):
+        pins.append("Top level cell failed pin matching")
+    if bb:
+        return "BLACKBOX", bb
+    if topo:
+        return "NETLIST_MISMATCH", topo
+    if pins:
+        return "PIN_MISMATCH", pins
+    if props:
+        return "PROPERTY_ERROR", props
+    if "Circuits match uniquely" not in text:
+        return "NETLIST_MISMATCH", ["netgen did not report a unique match"]
+    return "CLEAN", []
+
+
+def netgen(layout_spice, lcell: str, sch_spice, scell: str, out: Path) -> tuple[str, list]:
+    ng = require("netgen")
+    out = Path(out).resolve()
+    layout_spice, sch_spice = Path(layout_spice).resolve(), Path(sch_spice).resolve()
+    js = out.with_suffix(".json")
+    for f in (out, js):
+        if f.exists():
+            f.unlink()
+    p = subprocess.run([ng, "-batch", "lvs", f"{layout_spice} {lcell}", f"{sch_spice} {scell}",
+                        str(NETGEN_SETUP), str(out), "-json"],
+                       capture_output=True, text=True, cwd=out.parent, timeout=600)
+    if not out.exists() or not js.exists():
+        raise RuntimeError(f"netgen wrote no report (rc {p.returncode}): {(p.stdout + p.stderr)[-1500:]}")
+    return classify(js, out, scell)
+
+
+def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str | None = None) -> LvsResult:
+    """LVS of layout `gds` (top cell `top`, default `cell`) against the schematic of `cell`."""
+    top = top or cell
+    if sch_netlist is None:
+        from ibtessa.netlist import netlist
+        sch_netlist = netlist(cell)
+    outdir = Path(outdir or BUILD / "signoff" / top)
+    ex = extract(gds, top, outdir, mode="lvs")
+    lnet, ndummy = drop_shorted_dummies(ex["lvs"], outdir / f"{top}_lvs_nodummy.spice")
+    lnet, wells = drop_floating_well_ports(lnet, outdir / f"{top}_lvs_filtered.spice")
+    verdict, det = netgen(lnet, top, sch_netlist, cell, outdir / f"{top}_lvs.out")
+    # pins: the layout subckt must carry every schematic pin (netgen can match a cell whose
+    # layout pin is missing if the net exists internally)
+    try:
+        lp = set(subckt_ports(ex["lvs"], top))
+        sp = set(subckt_ports(sch_netlist, cell))
+        if lp != sp and verdict == "CLEAN":
+            verdict, det = "PIN_MISMATCH", [f"layout pins {sorted(lp)} vs schematic {sorted(sp)}"]
+    except ValueError as e:
+        if verdict == "CLEAN":
+            verdict, det = "PIN_MISMATCH", [str(e)]
+    r = LvsResult(verdict, det, outdir / f"{top}_lvs.out", lnet, Path(sch_netlist))
+    r.dummies_dropped = ndummy
+    r.well_ports_dropped = wells
+    return r
+
+
+if __name__ == "__main__":
+    import sys
+    r = lvs(sys.argv[1], sys.argv[2], top=sys.argv[3] if len(sys.argv) > 3 else None)
+    print(r.verdict, *r.details, sep="\n  ")

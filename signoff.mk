@@ -1,0 +1,20 @@
+# Physical sign-off (issue 6). Included by the Makefile:  include signoff.mk
+#   make signoff CELL=transmission_gate     generate -> DRC (Magic + KLayout) -> LVS -> PEX -> post-layout Ron
+#   make signoff CELL=cap_array             (also cap_array_3b, cap_array_5b)
+#   make signoff-all                        every signed-off leaf cell
+#   make signoff-test                       tests/test_signoff.py (sign-off + planted faults)
+CELL ?= transmission_gate
+SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b
+PYTHON ?= python3
+
+.PHONY: signoff signoff-all signoff-test
+
+signoff:
+	@mkdir -p build
+	$(PYTHON) -m ibtessa.signoff.flow $(CELL)
+
+signoff-all:
+	@rc=0; for c in $(SIGNOFF_CELLS); do $(PYTHON) -m ibtessa.signoff.flow $$c || rc=1; done; exit $$rc
+
+signoff-test:
+	$(PYTHON) -m pytest -q tests/test_signoff.py
