@@ -22,6 +22,7 @@ def main(argv: list[str] | None = None) -> int:
     sp.add_argument("--temps", default="-40,27,125")
     sp.add_argument("--mc", type=int, default=40)
     sp.add_argument("--short", action="store_true", help="CI short form: tt/27, ss/125, ff/-40, short MC")
+    sp.add_argument("--out", help="also write the result table to this file")
     args = ap.parse_args(argv)
     try:
         if args.cmd == "hand":
@@ -41,6 +42,10 @@ def main(argv: list[str] | None = None) -> int:
                               mc=min(args.mc, 10) if args.short else args.mc, short=args.short)
             text, ok = run_spec(blocks, cond)
             print(text)
+            if args.out:
+                from pathlib import Path
+                Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+                Path(args.out).write_text(text + "\n")
             return 0 if ok else 1
     except SimError as e:
         print(f"ibtessa: error: {e}", file=sys.stderr)

@@ -135,13 +135,13 @@ def check(rows: list[Row], measurements: list[Measurement]) -> list[Line]:
 
 
 def format_lines(lines: list[Line]) -> str:
-    out = [f"{'row':14s} {'quantity':18s} {'condition':34s} {'measured':>10s} {'limit':>12s} "
+    out = [f"{'row':14s} {'quantity':18s} {'condition':46s} {'measured':>10s} {'limit':>12s} "
            f"{'margin':>9s}  verdict  | brief"]
     for l in lines:
         val = "-" if l.value is None else f"{l.value:.4g}"
         mar = "-" if l.value is None else f"{l.check.margin(l.value):+.3g}"
         out.append(
-            f"{l.row.id:14s} {l.check.quantity:18s} {l.condition[:34]:34s} {val:>10s} "
+            f"{l.row.id:14s} {l.check.quantity:18s} {l.condition[:46]:46s} {val:>10s} "
             f"{l.check.limit_text():>12s} {mar:>9s}  {'PASS' if l.passed else 'FAIL':7s}  | {l.row.brief}"
         )
     n_pass = sum(l.passed for l in lines)

@@ -1,0 +1,45 @@
+* integrator_ac: Gm-C-opamp integrator of one CAB, all transistor level: constant-gm bias (iout0 ->
+* transconductor ibn, iout1 -> op-amp ibn), transconductor (KM bits {{km_bits}}, vctrl = {{vctrl}} V),
+* op-amp, and two {{cap_cell}} feedback arrays (bits {{cap_bits}}: a to the op-amp output, b to its
+* input, the virtual ground). Input: differential AC 1 V (+-0.5) around 0.9 V.
+* Bench-only: 1 GOhm DC paths across each feedback capacitor fix the open-loop DC point (pole < 50 Hz).
+* Reports fu_hz (|vod/vid| = 1, f in Hz), ph_fu_deg (phase of vod/vid there; ideal +-90 deg),
+* idd_ua (total supply current of the CAB, bias core included) at {{vdd}} V.
+{{lib}}
+.include {{netlist.constant_gm_bias}}
+.include {{netlist.transconductor}}
+.include {{netlist.opamp}}
+.include {{netlist.cap_array}}
+.temp {{temp}}
+VDD vdd 0 {{vdd}}
+VCM vcm 0 0.9
+VIP inp 0 dc 0.9 ac 0.5
+VIN inn 0 dc 0.9 ac 0.5 180
+VCT vctrl 0 {{vctrl}}
+{% for b in km_bits %}VKM{{loop.index0}} km{{loop.index0}} 0 {{ vdd if b else 0 }}
+{% endfor %}{% for b in cap_bits %}VCB{{loop.index0}} cb{{loop.index0}} 0 {{ vdd if b else 0 }}
+{% endfor %}
+XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 ibgm ibop constant_gm_bias
+XGM vdd 0 inp inn gp gn vctrl ibgm {% for b in km_bits %}km{{loop.index0}} {% endfor %}transconductor
+XOA vdd 0 gn gp vcm ibop outp outn opamp
+XCP outp gn {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}
+XCN outn gp {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}
+RDP outp gn 1G
+RDN outn gp 1G
+.control
+op
+let idd = -1e6*i(VDD)
+echo "MEAS idd_ua $&idd"
+let vocm = 0.5*(v(outp)+v(outn))
+let vicm = 0.5*(v(gp)+v(gn))
+echo "MEAS vocm_v $&vocm"
+echo "MEAS vicm_v $&vicm"
+ac dec 40 1k 1g
+let h = v(outp) - v(outn)
+let hdb = db(h)
+meas ac fu_hz when hdb=0 fall=1
+let ph = 180/pi*cph(h)
+meas ac ph_fu_deg find ph at=$&fu_hz
+quit
+.endc
+.end
