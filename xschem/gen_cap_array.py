@@ -12,7 +12,7 @@ from pathlib import Path
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 sys.path.insert(0, str(HERE))
-from gen_transmission_gate import box_sym, place  # noqa: E402
+from ibtessa.schematic import box_sym, place  # noqa: E402
 
 
 def main():

@@ -13,49 +13,11 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE.parent))
 from ibtessa.cells.opamp import DEVICES, PINS  # noqa: E402
 
-HDR = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
-# pin offsets (x, y) relative to the instance origin, rotation 0
-OFFS = {
-    "nfet": {"D": (20, -30), "G": (-20, 0), "S": (20, 30), "B": (20, 0)},
-    "pfet": {"D": (20, 30), "G": (-20, 0), "S": (20, -30), "B": (20, 0)},
-    "res": {"P": (0, -30), "M": (0, 30), "B": (-20, 0)},
-    "cap": {"c0": (0, -30), "c1": (0, 30)},
-}
-SYM = {
-    "nfet": "sky130_fd_pr/nfet_01v8.sym",
-    "pfet": "sky130_fd_pr/pfet_01v8.sym",
-    "res": "sky130_fd_pr/res_high_po_0p35.sym",
-    "cap": "sky130_fd_pr/cap_mim_m3_1.sym",
-}
-
-
-def attrs(d: dict) -> str:
-    k = d["kind"]
-    if k in ("nfet", "pfet"):
-        return (f"name={d['name']} L={d['L']} W={d['W']} nf={d.get('nf', 1)} mult=1 "
-                f"model={k}_01v8 spiceprefix=X")
-    if k == "res":
-        return f"name={d['name']} L={d['L']} model=res_high_po_0p35 mult=1 spiceprefix=X"
-    if k == "cap":
-        return f"name={d['name']} model=cap_mim_m3_1 W={d['W']} L={d['L']} MF=1 spiceprefix=X"
-    raise ValueError(k)
+from ibtessa.schematic import place  # noqa: E402
 
 
 def sch() -> str:
-    out = [HDR]
-    lab = 0
-    for i, d in enumerate(DEVICES):
-        x, y = 240 * (i % 8), 200 * (i // 8)
-        out.append(f"C {{{SYM[d['kind']]}}} {x} {y} 0 0 {{{attrs(d)}}}\n")
-        for pin, net in d["pins"].items():
-            dx, dy = OFFS[d["kind"]][pin]
-            lab += 1
-            out.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 0 {{name=l{lab} sig_type=std_logic lab={net}}}\n")
-    y0 = 200 * (len(DEVICES) // 8 + 2)
-    for i, (p, dirn) in enumerate(PINS):
-        sym = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}[dirn]
-        out.append(f"C {{{sym}}} {120 * i} {y0} 0 0 {{name=p{i + 1} lab={p}}}\n")
-    return "".join(out)
+    return place(DEVICES, pins=PINS, pitch_x=240, pitch_y=200)
 
 
 def sym() -> str:
