@@ -5,6 +5,7 @@
 * Bench-only: 1 GOhm DC paths across each feedback capacitor fix the open-loop DC point (pole < 50 Hz).
 * Reports fu_hz (|vod/vid| = 1, f in Hz), ph_fu_deg (phase of vod/vid there; ideal +-90 deg),
 * idd_ua (total supply current of the CAB, bias core included) at {{vdd}} V.
+* Writes integrator.txt: frequency, |vod/vid| dB, phase deg (for ibtessa/plots.py).
 {{lib}}
 .include {{netlist.constant_gm_bias}}
 .include {{netlist.transconductor}}
@@ -40,6 +41,9 @@ let hdb = db(h)
 meas ac fu_hz when hdb=0 fall=1
 let ph = 180/pi*cph(h)
 meas ac ph_fu_deg find ph at=$&fu_hz
+set wr_singlescale
+set wr_vecnames
+wrdata integrator.txt hdb ph
 quit
 .endc
 .end

@@ -37,5 +37,5 @@ measurement.
 
 ngspice 45, xschem 3.4, Magic 8.3, netgen, KLayout 0.30, Icarus Verilog, all on PATH; the sky130A kit at
 `$PDK_ROOT` (default `/opt/pdk`); models are loaded from `libs.tech/combined/sky130.lib.spice`.
-Python packages: numpy, scipy, jinja2, pytest, klayout (`requirements.txt`). The spec table is TOML,
+Python packages: numpy, scipy, jinja2, pytest, klayout, and matplotlib for the report plots (`requirements.txt`; the issues ask for PNG plots in the reports, `python3 -m ibtessa.plots` regenerates them). The spec table is TOML,
 read by Python's own `tomllib`, so no YAML package is needed.

@@ -177,3 +177,14 @@ Possible fixes, none of which stays a pure constant-gm with a poly R_B:
 What the CAB really needs, gm ≈ const/R_B, holds by construction.
 
 Not done: layout of this cell.
+
+## Plots
+
+Regenerate with `python3 -m ibtessa.plots --only bias` (bench `bias_dc.sp.j2`, 1.8 V only,
+-40/-10/27/60/90/125 C, corners tt ss ff sf fs hh ll). iout0 (into 0.6 V) and iout1 (into the
+diode nfet) differ by < 0.1 %, so the dashed iout1 curves lie under the solid ones. Measured iout0:
+tt 8.45 / 10.16 / 12.43 uA at -40 / 27 / 125 C; extremes hh -40 C 7.11 uA (-30 % of tt/27) and
+ll 125 C 15.47 uA (+52 %). The gray band is the brief's ±20 %; the spec row's revised limit is
+-50/+90 % (spec/cab.toml).
+
+![Bias current vs temperature](img/bias_current_vs_temp.png)

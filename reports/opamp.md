@@ -200,3 +200,15 @@ row. This is a change to spec/cab.toml, which I did not make.
   `rz_l_um` (12-13 um gives 72-76 deg) if extraction eats margin.
 * Slew rate is modest (see above).
 * The MiM Cc is 2 x 19x19 um.
+
+## Plots
+
+Regenerate with `python3 -m ibtessa.plots --only opamp` (benches `opamp_loopgain.sp.j2`,
+`opamp_cmfb_loopgain.sp.j2`, 2 pF per output, 1.8 V; curves from their `wrdata` vectors).
+Measured in these runs: differential loop tt/27 fu 49.2 MHz PM 74.1°, ss/125 fu 35.8 MHz PM 78.4°,
+ff/-40 fu 63.4 MHz PM 68.8° (|T| at 1 Hz 56.6 / 56.0 / 56.4 dB); CMFB loop tt/27 fu 14.6 MHz
+PM 101.2°, ss/125 fu 11.5 MHz PM 102.4°, ff/-40 fu 17.1 MHz PM 100.8° (50.9 / 50.6 / 49.6 dB).
+
+![Op-amp differential loop gain](img/opamp_loopgain.png)
+
+![Op-amp CMFB loop gain](img/opamp_cmfb_loopgain.png)
