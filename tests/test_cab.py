@@ -32,8 +32,8 @@ def test_integrator_phase_at_unity_is_near_90(short_meas):
             assert 80 <= abs(ph) <= 100, m
 
 
-@pytest.mark.xfail(strict=True, reason="known FAIL: the transconductor draws ~250 uA at KM=8, the CAB "
-                   "414 uA at tt/1.8 V and 542 uA at 1.98 V against 300 uA (reports/cab.md)")
+@pytest.mark.xfail(strict=True, reason="known FAIL at ss/125 C: the CAB draws 368 uA at 1.98 V, KM=8 "
+                   "(292 uA at tt/27, 236 uA at ff/-40) against 300 uA (reports/cab.md)")
 def test_cab_current(short_meas):
     assert all(l.passed for l in _lines(short_meas, "cab_current"))
 

@@ -80,7 +80,8 @@ def test_fault_mirror_switch_shorted(cell_netlist):
 
 
 @pytest.mark.xfail(strict=True, reason="known FAIL, reported in reports/transconductor.md: Gm deviation "
-                   "1.11 % at ff/-40 C (limit 1 %); strict, so this test fails once the design meets the row")
+                   "1.09 % at ff/-40 C (limit 1 %; residual-subtraction version, measured 2026-12-16); strict, so "
+                   "this test fails once the design meets the row")
 def test_short_spec():
     text, ok = run_spec(["transconductor"], Conditions(short=True, mc=8))
     print(text)

@@ -13,6 +13,11 @@ Topology (reports/transconductor.md has the hand analysis):
     does not change with the trim).
   * Analog trim pin vctrl (0..1.8 V, fixed range): a steering pair (vctrl against the internal
     vref = vdd/2) adds 0..~3 uA to a fixed ~0.7 uA part of I_R -> Vb ~27 mV .. ~140 mV.
+  * Residual subtraction: matched NMOS sinks MS1/MS2 (L=4, mirrored from an L=4 diode NSR fed by a
+    PMOS copy PSR of the tail's bias diode, so I0 tracks Iss) take I0 ~ 6.5 uA out of d1 and d2;
+    only i1 - I0 and i2 - I0 (~4..5 uA at balance) reach the diodes and the output array. The
+    differential current i1 - i2 is untouched (I0 cancels), the class-A array current drops from
+    KM * Iss to KM * 2 (Iss/2 - I0); I0 mismatch only adds an input offset.
   * Output: d1/d2 NMOS diodes mirrored 1:1 into a binary-weighted array, KM = 1 + sum b_n 2^n,
     switched at the gates by transmission gates (with pull-downs; own inverters); PMOS loads switched
     the same way, their gate vcmfb from a double-pair CMFB against vref (two equal PMOS diodes in
@@ -46,9 +51,12 @@ w_cmfb_pair_um, l_cmfb_pair_um = 8.0, 1.0
 cmfb_tail_units = 2
 w_cmfb_diode_um, l_load_um = 2.0, 1.0
 w_load_unit_um = 16.0
-w_mir_um, l_mir_um = 12.0, 4.0
+w_mir_um, l_mir_um = 6.0, 2.0    # small gate area: the diode node pole stays far above 100 kHz at ~1 uA residual
 w_sw_um, l_sw_um = 1.0, 0.15
 MIRROR_BITS = 3
+i_sub_ref_units = 2          # PSR: 2 uA (pb copy) into the L=4 reference diode NSR of the I0 sinks
+w_subref_um, l_sub_um = 4.0, 4.0
+sub_ratio = 3.25             # I0 ~6.5 uA sunk from d1/d2 (tail half ~12 uA): only i - I0 is mirrored
 
 # device tuple: (name, kind, D, G, S, B, W, L, nf, m)
 
@@ -110,6 +118,10 @@ def devices(bits: int = MIRROR_BITS) -> list[tuple]:
         ("CR2", "nfet", "vcmfb", "vref", "c2", "vss", w_cmfb_pair_um, l_cmfb_pair_um, 1, 1),
         ("PC", "pfet", "vcmfb", "vcmfb", "vdd", "vdd", w_cmfb_diode_um, l_load_um, 1, 1),
         # output stage: diodes and the always-on unit (KM = 1)
+        ("PSR", "pfet", "nsr", "pb", "vdd", "vdd", w_pb_um * i_sub_ref_units / i_pb_units, l_pb_um, 1, 1),
+        ("NSR", "nfet", "nsr", "nsr", "vss", "vss", w_subref_um, l_sub_um, 1, 1),
+        ("MS1", "nfet", "d1", "nsr", "vss", "vss", w_subref_um * sub_ratio, l_sub_um, 2, 1),
+        ("MS2", "nfet", "d2", "nsr", "vss", "vss", w_subref_um * sub_ratio, l_sub_um, 2, 1),
         ("MD1", "nfet", "d1", "d1", "vss", "vss", w_mir_um, l_mir_um, 1, 1),
         ("MD2", "nfet", "d2", "d2", "vss", "vss", w_mir_um, l_mir_um, 1, 1),
         ("MO1", "nfet", "outp", "d1", "vss", "vss", w_mir_um, l_mir_um, 1, 1),

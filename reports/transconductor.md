@@ -16,16 +16,21 @@ Sign: vid = v(inp) - v(inn) > 0 drives current **out of outp** and into outn; Gm
 
 ## Verdict (full grid, 1.8 V, all KM codes, trim vctrl = 0 .. 1.8 V)
 
-| row | limit (brief) | result |
-|---|---|---|
-| gm_range gm_min_uA_per_V | <= 5 (5..80 uA/V) | PASS everywhere, worst 4.16 (ff -40) |
-| gm_range gm_max_uA_per_V | >= 80 | PASS everywhere, worst 87.5 (ss 125) |
-| gm_deviation gm_dev_pct | < 1 % over +-0.3 V | **FAIL at -40 C** (tt 1.13, ss 1.14, ff 1.11, sf 1.20, fs 1.52) and **fs 27 C (1.00)**; PASS at the other 9 points (0.26 .. 0.88) |
-| thd thd_dB | < -40 dB at 0.4 Vpp, 100 kHz | PASS everywhere, worst -54.5 dB (fs -40) |
-| current (brief: ideally <= ~120 uA at KM=8) | informative | **~250 uA at KM=8, max trim** (in use, CMFB closed); 55..71 uA at KM=1 |
+Revision 2 (2026-12-16): **residual subtraction** in the output stage (matched NMOS sinks take a fixed
+I0 ~ Iss/2 - 4.6 uA out of d1/d2, so the class-A output array carries only the residual) and smaller
+output mirror devices (6/2 instead of 12/4). The quad, the follower/offset stage and the trim are unchanged.
 
-Short form (cond.short: tt/27, ss/125, ff/-40): gm_dev FAILS at ff/-40 (1.11 %), so
-`tests/test_transconductor.py::test_short_spec` fails on purpose until the row is met.
+| row | limit (brief) | before (rev 1) | now (rev 2) |
+|---|---|---|---|
+| gm_range gm_min_uA_per_V | <= 5 (5..80 uA/V) | PASS, worst 4.16 (ff -40) | PASS, worst 4.18 (ff -40) |
+| gm_range gm_max_uA_per_V | >= 80 | PASS, worst 87.5 (ss 125) | PASS, worst 87.7 (ss 125) |
+| gm_deviation gm_dev_pct | < 1 % over +-0.3 V | FAIL at -40 C (1.11..1.52) and fs 27 (1.00) | **FAIL at -40 C**: tt 1.11, ss 1.12, ff 1.09, sf 1.26, fs 1.52; fs 27 now 0.991 (PASS by 0.009); other 9 points 0.28..0.86 |
+| thd thd_dB | < -40 dB at 0.4 Vpp, 100 kHz | PASS, worst -54.5 (fs -40) | PASS, worst **-45.3 (sf -40)**, all others <= -54.6 |
+| supply current, standalone bench (10 uA ideal into ibn), KM = 8, max trim | informative (~140 uA budget at 1.98 V in the CAB) | 227..256 uA | **108..142 uA** (1.8 V); KM = 1: 42..59 uA |
+| CAB icab_uA (cab bench, 1.98 V, whole CAB; short grid) | <= 300 | tt/27 414.9, ss/125 516, ff/-40 338 (all FAIL) | tt/27 **292.4 PASS**, ss/125 **367.7 FAIL**, ff/-40 **235.7 PASS** |
+
+Short form (cond.short: tt/27, ss/125, ff/-40): gm_dev FAILS at ff/-40 (1.086 %), so
+`tests/test_transconductor.py::test_short_spec` stays a strict xfail (reason updated with 1.09 %).
 
 ## Topology and why
 
@@ -57,13 +62,25 @@ PMOS mirror that adds 0..~3 uA to a fixed ~0.7 uA part of I_R. Trim range is **v
 (max Gm), fixed for every corner**; the transition is centred at vctrl ~ vref = 0.9 V (+-~0.2 V).
 Measured Vb = 26..31 mV (vctrl = 0) and 118..161 mV (vctrl = 1.8 V) over the grid.
 
-Output: the quad currents i1 (d1) and i2 (d2) enter NMOS diodes (W/L = 12/4) mirrored 1:1 into the always-on
-unit plus binary groups (m = 1, 2, 4) switched **at the gates** by transmission gates with pull-downs (the
-switch carries no signal current, so its Ron does not matter); the cell's own inverters make b_n_b.
-PMOS loads (W/L = 16/1 per unit) are switched the same way, their common gate vcmfb from a double-pair
-CMFB (two NMOS pairs, 2 uA tails, against vref). Standalone output CM 0.860..0.899 V over the grid
-(target 0.9 V; the CMFB gain is modest, the 0.03 V error comes from the PMOS load/diode ratio).
-In the benches the outputs are held at 0.9 V (op-amp virtual ground), which opens the CMFB loop.
+Output: the quad currents i1 (d1) and i2 (d2) first pass matched NMOS sinks MS1/MS2 (W/L = 13/4, nf = 2)
+that take I0 ~ 6.5 uA each (mirrored from an L = 4 diode NSR fed with 2 uA by PSR, a copy of the tail's
+bias diode MPB, so I0 tracks the tail current Iss over process and in the CAB, where ibn comes from the
+constant-gm bias). Only the residual i1 - I0, i2 - I0 (~4.6 uA at balance in tt/27; 3.2..5.0 uA over the
+grid) enters the NMOS diodes (W/L = 6/2), mirrored 1:1 into the always-on unit plus binary groups (m = 1,
+2, 4) switched **at the gates** by transmission gates with pull-downs (the switch carries no signal current,
+so its Ron does not matter); the cell's own inverters make b_n_b. I0 cancels in i1 - i2, so Gm is unchanged
+(measured within 0.3 %); I0 mismatch only adds an input offset. PMOS loads (W/L = 16/1 per unit) are
+switched the same way, their common gate vcmfb from a double-pair CMFB (two NMOS pairs, 2 uA tails,
+against vref). Standalone output CM 0.923..0.960 V over the grid (target 0.9 V: with the smaller residual
+the load/diode ratio error moved the CM up; the CMFB gain is modest). In the benches the outputs are held
+at 0.9 V (op-amp virtual ground), which opens the CMFB loop.
+
+Why the sinks are L = 4 with their own L = 4 reference diode (measured, tt/ss/ff short grid): sinks of
+L = 2 mirrored directly from the ibn diode raised the small-Vb deviation from 0.59 to 0.89 % (tt 27) and
+1.44 % (ff -40): their output conductance against the diode's 1/gm at ~3 uA makes a level-dependent
+loss. Mirror devices 6/2 instead of 12/4 (4x less gate area on d1/d2): with 12/4 the diode-node pole at
+the smallest residual (sf/-40, vctrl = 0, see below) distorted the 100 kHz sine: THD -34.2 dB there
+(measured), -45.3 dB with 6/2.
 
 ## Hand analysis (numbers in `ibtessa/cells/transconductor.py`)
 
@@ -84,12 +101,19 @@ In the benches the outputs are held at 0.9 V (op-amp virtual ground), which open
   balance the two (W = 8 / L = 4, Iss = 24 uA, follower W = 120 to lift s).
   A regulated tail (flipped-voltage follower, thesis 2.3.3 "adaptive tail") was tried: it removes the
   expansion but turns the small-Vb error into -1.3 % compression, so it was not kept.
-* Current: each KM unit carries both i1 and i2, so the output array draws KM * Iss, plus Iss, followers,
-  trim, CMFB and bias: I ~ (KM + 1) * 24 uA + ~20 uA + 10 uA (ibn) -> 65 uA at KM = 1, 250 uA at KM = 8
-  (measured 248..256 uA, sf: 227..246). The ratio Iss/Gm_quad ~ 1.7 V is what linearity over +-0.3 V
-  costs; the DC current of the output array is KM*Iss = Gm_out * 1.7 V, i.e. ~200 uA at Gm = 115 uA/V.
-  The ~120 uA budget cannot be met together with the +-0.3 V / 1 % row by this class-A mirror structure
-  (see "what would fix").
+* Current (rev 1): each KM unit carried both i1 and i2, so the output array drew KM * Iss: 227..256 uA at
+  KM = 8. The ratio Iss/Gm_quad ~ 1.7 V is what linearity over +-0.3 V costs, but only in the quad:
+  the signal part of i1 is +-Gm_quad * 0.15 V <= +-2.75 uA (ff/-40, max trim), far below Iss/2 = 12 uA.
+* Current (rev 2): subtract I0 ahead of the mirrors. The array then draws KM * 2 * r with
+  r = Iss/2 - I0 >= signal swing + margin. r is set by I0 = 3.25 x 2 uA (sub_ratio): r = 4.6 uA tt/27,
+  3.2 uA at sf/-40 (tail partly crushed there, Iss 21.6 uA) -> 8 * 2 * 4.6 = 74 uA at KM = 8 plus the
+  unchanged overhead (ibn 10, pb 4, PSR 2, Iss 24, followers 2, trim ~8, CMFB 4): measured 133 uA tt/27.
+  The floor on r is the cold sf corner: at sf/-40 with vctrl = 0 the tail sits at Vds ~ 0.04 V
+  (vx = 1.76 V, Iss = 16.5 uA instead of 24), so i1 = 8.25 uA; with I0 = 7 uA (sub_ratio 3.5) the
+  diodes starved there (deviation 23 %, measured), with I0 = 6.5 uA r = 0.69 uA still works (dev 0.95 %).
+  The class-A lower bound of this structure is 2 * Gm_out,max * 0.15 V = 44 uA (cold ff), reached only if
+  I0 tracked the actual (crushed) tail current; a replica (tail copy into a quad replica) was tried and
+  did not help enough (sf/-40 THD -43 dB with 12/4 mirrors), not kept.
 
 ## Benches and definitions
 
@@ -114,75 +138,111 @@ In the benches the outputs are held at 0.9 V (op-amp virtual ground), which open
   input-referred offset vos = -Iout(0)/Gm, at KM = 8/vctrl = 1.8 V and KM = 1/vctrl = 0.
 
 Runtime: `pytest tests/test_transconductor.py` (netlist check, KM steps, two planted faults, short-form
-spec with 3 corners + 8-run MC, 3 parallel ngspice) 122 s; full grid + 40-run MC 9.6 min.
+spec with 3 corners + 8-run MC, 3 parallel ngspice) 144 s (rev 2); full-grid spec 5.6 min.
 
-Test status: `test_netlist_kit_devices_only`, `test_km_steps_and_sign`,
+Test status (rev 2, measured): `test_netlist_kit_devices_only`, `test_km_steps_and_sign`,
 `test_fault_offset_pair_half_width` (deviation > 1 % with M3/M4 at half width) and
-`test_fault_mirror_switch_shorted` pass; `test_short_spec` FAILS (gm_dev 1.108 % at ff/-40; every other
-short-form line passes).
+`test_fault_mirror_switch_shorted` pass; `test_short_spec` is a strict xfail (gm_dev 1.086 % at ff/-40;
+every other short-form line passes). `pytest tests/test_transconductor.py`: 4 passed, 1 xfailed, 144 s.
 
 Mirror bits: the generator takes 2..4 (`python3 xschem/gen_transconductor.py 4` -> `transconductor_m4`,
-pins b0..b3, checked to netlist: 105 devices); `measure()` and the report use the default 3-bit cell
+pins b0..b3; rev 1 checked to netlist: 105 devices, rev 2 not re-checked for 4 bits); `measure()` and the report use the default 3-bit cell
 (KM 1..8).
 
-## Results, every corner and temperature (1.8 V)
+## Results, every corner and temperature (1.8 V), rev 2
 
-gm in uA/V; dev in % (worst over all KM codes) at vctrl = 0 / 0.9 / 1.8 V; Vb in mV at vctrl = 1.8 / 0;
-Iss = tail current (uA); supply current I(vdd) of the standalone cell in uA including the 10 uA into ibn, at
-KM = 1/vctrl = 0 and KM = 8/vctrl = 1.8 V; Vocm = standalone output CM (V).
+gm in uA/V; dev in % (worst over all KM codes) at vctrl = 0 / 0.9 / 1.8 V; "dev worst" from the spec run
+(`python3 -m ibtessa spec --block transconductor`), "was" = rev 1; Vb in mV at vctrl = 1.8 / 0;
+Iss = tail current (uA) and r = residual diode current (uA), both at KM = 8 / vctrl = 1.8 V, vid = 0;
+supply current I(vdd) of the standalone cell in uA including the 10 uA into ibn, at KM = 1/vctrl = 0 and
+KM = 8/vctrl = 1.8 V; Vocm = standalone output CM (V).
 
-| corner | T (C) | gm_min (<= 5) | gm_max (>= 80) | dev min/mid/max trim | dev worst (< 1) | THD dB (< -40) | Vb max/min | Iss | I(vdd) KM1/KM8 | Vocm |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | -40 | 3.80 PASS | 134.5 PASS | 0.79 / 1.13 / 0.67 | **1.13** FAIL | -56.6 PASS | 127/28 | 23.4 | 63 / 248 | 0.870 |
-| tt | 27 | 2.93 PASS | 113.6 PASS | 0.59 / 0.85 / 0.28 | **0.85** PASS | -59.5 PASS | 137/27 | 23.8 | 66 / 251 | 0.873 |
-| tt | 125 | 2.28 PASS | 94.2 PASS | 0.50 / 0.67 / 0.23 | **0.67** PASS | -61.6 PASS | 152/29 | 24.2 | 69 / 254 | 0.874 |
-| ss | -40 | 3.47 PASS | 123.6 PASS | 0.72 / 1.14 / 0.73 | **1.14** FAIL | -57.2 PASS | 118/26 | 23.3 | 62 / 247 | 0.871 |
-| ss | 27 | 2.69 PASS | 104.9 PASS | 0.56 / 0.88 / 0.30 | **0.88** PASS | -59.9 PASS | 129/26 | 23.8 | 65 / 250 | 0.874 |
-| ss | 125 | 2.10 PASS | 87.5 PASS | 0.48 / 0.70 / 0.27 | **0.70** PASS | -61.9 PASS | 143/27 | 24.1 | 68 / 253 | 0.875 |
-| ff | -40 | 4.16 PASS | 146.5 PASS | 0.83 / 1.11 / 0.75 | **1.11** FAIL | -56.3 PASS | 136/30 | 23.5 | 65 / 249 | 0.870 |
-| ff | 27 | 3.20 PASS | 123.0 PASS | 0.60 / 0.82 / 0.25 | **0.82** PASS | -59.3 PASS | 146/30 | 23.9 | 67 / 253 | 0.872 |
-| ff | 125 | 2.48 PASS | 101.6 PASS | 0.51 / 0.63 / 0.19 | **0.63** PASS | -61.4 PASS | 161/31 | 24.3 | 70 / 256 | 0.872 |
-| sf | -40 | 3.93 PASS | 143.5 PASS | 1.00 / 0.41 / 1.20 | **1.20** FAIL | -64.9 PASS | 134/28 | 19.8 | 55 / 227 | 0.885 |
-| sf | 27 | 3.03 PASS | 120.0 PASS | 0.59 / 0.25 / 0.63 | **0.63** PASS | -68.1 PASS | 145/28 | 21.1 | 59 / 236 | 0.887 |
-| sf | 125 | 2.35 PASS | 98.5 PASS | 0.26 / 0.23 / 0.23 | **0.26** PASS | -71.8 PASS | 159/29 | 22.5 | 64 / 246 | 0.886 |
-| fs | -40 | 3.69 PASS | 127.3 PASS | 1.20 / 1.18 / 1.52 | **1.52** FAIL | -54.5 PASS | 120/27 | 24.2 | 67 / 249 | 0.860 |
-| fs | 27 | 2.88 PASS | 108.2 PASS | 1.00 / 0.94 / 0.43 | **1.00** FAIL | -56.3 PASS | 130/27 | 24.5 | 69 / 252 | 0.864 |
-| fs | 125 | 2.24 PASS | 90.6 PASS | 0.77 / 0.72 / 0.21 | **0.77** PASS | -58.8 PASS | 145/28 | 24.5 | 71 / 255 | 0.863 |
+| corner | T (C) | gm_min (<= 5) | gm_max (>= 80) | dev min/mid/max trim | dev worst (< 1) | THD dB (< -40) | Vb max/min | Iss | r | I(vdd) KM1/KM8 | Vocm |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 3.81 PASS | 134.9 PASS | 0.72 / 1.11 / 0.68 | **1.11** FAIL (was 1.13) | -56.6 PASS | 127/28 | 24.1 | 4.30 | 50 / 127 (was 248) | 0.927 |
+| tt | 27 | 2.94 PASS | 113.9 PASS | 0.55 / 0.84 / 0.28 | 0.84 PASS (was 0.85) | -59.6 PASS | 137/27 | 24.4 | 4.61 | 53 / 133 (was 251) | 0.937 |
+| tt | 125 | 2.29 PASS | 94.5 PASS | 0.48 / 0.66 / 0.23 | 0.66 PASS (was 0.67) | -61.6 PASS | 152/29 | 24.5 | 4.90 | 57 / 139 (was 254) | 0.950 |
+| ss | -40 | 3.48 PASS | 123.8 PASS | 0.66 / 1.12 / 0.73 | **1.12** FAIL (was 1.14) | -56.7 PASS | 118/26 | 24.0 | 4.20 | 49 / 124 (was 247) | 0.929 |
+| ss | 27 | 2.70 PASS | 105.1 PASS | 0.53 / 0.86 / 0.29 | 0.86 PASS (was 0.88) | -59.8 PASS | 129/26 | 24.3 | 4.51 | 52 / 130 (was 250) | 0.939 |
+| ss | 125 | 2.11 PASS | 87.7 PASS | 0.47 / 0.69 / 0.27 | 0.69 PASS (was 0.70) | -61.9 PASS | 143/27 | 24.5 | 4.80 | 56 / 136 (was 253) | 0.952 |
+| ff | -40 | 4.18 PASS | 146.9 PASS | 0.76 / 1.09 / 0.74 | **1.09** FAIL (was 1.11) | -56.5 PASS | 136/30 | 24.2 | 4.41 | 51 / 129 (was 249) | 0.926 |
+| ff | 27 | 3.21 PASS | 123.4 PASS | 0.57 / 0.80 / 0.25 | 0.80 PASS (was 0.82) | -59.5 PASS | 146/30 | 24.5 | 4.71 | 54 / 135 (was 253) | 0.936 |
+| ff | 125 | 2.49 PASS | 101.9 PASS | 0.49 / 0.62 / 0.18 | 0.62 PASS (was 0.63) | -61.5 PASS | 161/31 | 24.6 | 4.99 | 58 / 142 (was 256) | 0.947 |
+| sf | -40 | 3.95 PASS | 144.2 PASS | 0.95 / 0.33 / 1.26 | **1.26** FAIL (was 1.20) | -45.3 PASS | 134/28 | 21.6 | 3.23 | 42 / 108 (was 227) | 0.943 |
+| sf | 27 | 3.04 PASS | 120.5 PASS | 0.68 / 0.21 / 0.66 | 0.68 PASS (was 0.63) | -57.1 PASS | 145/28 | 22.5 | 3.82 | 46 / 119 (was 236) | 0.951 |
+| sf | 125 | 2.36 PASS | 98.8 PASS | 0.28 / 0.22 / 0.24 | 0.28 PASS (was 0.26) | -65.7 PASS | 159/29 | 23.5 | 4.51 | 52 / 132 (was 246) | 0.960 |
+| fs | -40 | 3.70 PASS | 127.5 PASS | 1.18 / 1.18 / 1.52 | **1.52** FAIL (was 1.52) | -54.6 PASS | 120/27 | 24.4 | 4.29 | 54 / 126 (was 249) | 0.923 |
+| fs | 27 | 2.88 PASS | 108.4 PASS | 0.99 / 0.94 / 0.43 | 0.99 PASS (was 1.00) | -56.4 PASS | 130/27 | 24.6 | 4.60 | 56 / 132 (was 252) | 0.933 |
+| fs | 125 | 2.25 PASS | 90.8 PASS | 0.77 / 0.72 / 0.21 | 0.77 PASS (was 0.77) | -58.8 PASS | 145/28 | 24.7 | 4.85 | 59 / 138 (was 255) | 0.944 |
 
-Gm steps: Gm(code)/Gm(0) = 1.0000, 2.0000 ... 8.0000 at every corner (outputs at equal Vds).
+Gm steps: `test_km_steps_and_sign` checks Gm(code)/Gm(0) = 1 + code within 2 % (tt/27, vctrl = 0.9 V): passes.
 
-## Monte Carlo (tt_mm, 27 C, 40 runs, seeds 4242..4281)
+### CAB level (benches/integrator_ac.sp.j2 via ibtessa/cells/cab.py; KM = 8, max trim)
+
+Breakdown per supply (my copy of the bench with one supply source per cell, same circuit), uA:
+
+| corner | vdd | total | bias core | transconductor | op-amp | xcond. rev 1 |
+|---|---|---|---|---|---|---|
+| tt 27 | 1.80 | 278.5 | 60.6 | 124.3 | 93.5 | 244.7 |
+| tt 27 | 1.98 | 292.4 | 61.7 | 135.1 | 95.5 | 258.2 |
+| ss 125 | 1.80 | 346.8 | 74.2 | 152.9 | 119.6 | 299.3 |
+| ss 125 | 1.98 | 367.7 | 76.4 | 169.5 | 121.7 | 318.6 |
+| ff -40 | 1.98 | 235.6 | 50.5 | 109.2 | 75.9 | 212.0 |
+| sf 125 | 1.98 | 366.2 | 74.2 | 170.7 | 121.3 | 312.3 |
+| fs -40 | 1.98 | 234.1 | 52.4 | 105.6 | 76.2 | 215.1 |
+
+`python3 -m ibtessa spec --block cab --short` (rev 2): icab 292.4 (tt/27) PASS, 367.7 (ss/125) FAIL,
+235.7 (ff/-40) PASS; integrator fu rows pass (fu_min 0.089..0.122 MHz, fu_max 23.4..26.7 MHz, phase at
+fu_max -130..-138 deg, was -145..-154 with rev 1); cab_area has no layout (no measurement).
+
+Supply sensitivity ("+10 % supply adds 128 uA"): not reproduced. Measured rev 1 at tt/27: 398.1 uA at
+1.8 V and 414.9 uA at 1.98 V (+16.8 uA, of which the transconductor +13.5); the 414.9 uA of the cab
+spec is already the 1.98 V figure. The large spread is over corners/temperature, not supply: the
+constant-gm bias core feeds ibn with more current at hot/slow (the tail is 30 uA at ss/125 in the CAB,
+20 uA at ff/-40, versus 24 uA with the bench's ideal 10 uA), and every current in the cell scales with it.
+The supply-sensitive parts of the cell (rev 2, ss/125: +16.6 uA for +10 % vdd) are (i) the output CM,
+which the CMFB sets to vref = vdd/2 (0.96 -> 1.04 V), so the NMOS output units' Vds rises against their
+diodes (L = 2 now), and (ii) the L = 1 PMOS tail and PSR mirrors (tail +6 %), whose difference r
+amplifies the change (r 5.83 -> 6.66 uA per unit at ss/125). Not fixed: longer-L tail/PSR and a fixed
+(not vdd/2) CMFB reference would cut it to a few uA, but that alone does not close the ss/125 CAB gap.
+
+## Monte Carlo (tt_mm, 27 C, 40 runs, seeds 4242..4281), rev 2 (rev 1 in brackets)
 
 | quantity | mean | sigma | min .. max |
 |---|---|---|---|
-| Gm, KM = 8, vctrl = 1.8 V | 113.0 uA/V | 4.3 % | 101.8 .. 124.8 |
-| Gm, KM = 1, vctrl = 0 | 2.92 uA/V | 5.5 % | 2.44 .. 3.29 |
-| input offset, KM = 8, vctrl = 1.8 V | 2.7 mV | 19.6 mV | max abs 59.9 mV |
-| input offset, KM = 1, vctrl = 0 | -5.6 mV | 76 mV | |
+| Gm, KM = 8, vctrl = 1.8 V | 113 uA/V | 4.9 % (4.3 %) | 100 .. 126 |
+| Gm, KM = 1, vctrl = 0 | 2.92 uA/V | 5.8 % (5.5 %) | 2.40 .. 3.32 |
+| input offset, KM = 8, vctrl = 1.8 V | -0.7 mV | 12.4 mV (19.6) | -37.8 .. 21.5 |
+| input offset, KM = 1, vctrl = 0 | -10.1 mV | 95 mV (76) | -175 .. 228 |
 
-The offset is large because the DC currents are large against Gm (Iss/Gm_quad ~ 1.7 V): a 1 % mismatch
-of the 12 uA output mirrors is 0.12 uA, i.e. 8 mV at Gm = 14 uA/V and 40 mV at 3 uA/V. The mirrors are
-already 12/4 um (an earlier 6/2 um sizing gave 23 mV sigma). Gm's spread comes mostly from quad and
-offset-resistor mismatch (Gm is a difference of two pair currents, eq. 2.67).
+With residual subtraction the output mirrors carry ~4.6 uA instead of 12 uA (less offset current from
+their mismatch, the max-Gm offset fell), but the I0 sinks add their own mismatch (1 % of 6.5 uA =
+65 nA = 22 mV at Gm = 2.9 uA/V), so the min-Gm offset rose. Offset at low Gm is the weak point of any
+class-A mirror transconductor with Iss/Gm ~ 1.7 V; an offset trim or chopping would be needed if the
+array needs better than ~0.1 V at the lowest Gm.
 
 ## What fails and what would fix it
 
-1. **gm_dev at -40 C (1.11..1.52 %) and fs/27 C (1.00 %).** At -40 C the pfet |Vt| rises to 1.1..1.17 V and
-   the stack above has no margin: the tail goes towards triode at sf/-40 (Iss 19.8 uA instead of 24), the
-   follower sinks at fs/-40, and the non-square-law expansion grows in the cold. Candidates, not done for
-   lack of time: (a) make Vb track the quad overdrive (Vb ~ 1/sqrt(K), e.g. from a replica-pair Vov
-   difference) so that Gm varies only as sqrt(K) and the cold max trim needs a smaller Vb; (b) a slightly
-   larger Iss (28 uA removes the max-trim compression, but raises the small-Vb expansion and the current);
-   (c) tune the tail output resistance between "fixed current" (+ expansion) and "fixed vx" (- compression):
-   the two measured extremes have opposite signs at small Vb; (d) a lower-Vt PMOS (pfet_01v8_lvt) for the
-   quad would give ~0.3 V more headroom, but it is outside the allowed device list.
-2. **Current ~250 uA at KM = 8** versus the ~120 uA ideal (CAB row 300 uA with a ~100 uA op-amp would
-   fail). Options: accept a smaller linear range (Iss 12 uA -> ~150 uA total but gm_dev ~3-5 %); lower
-   Gm_max spread (the corner spread makes gm_max 87..147 to keep 80 at ss/125: a Gm that tracks the bias,
-   see 1a, would allow a ~30 % smaller array current); or a different output stage that mirrors only
-   the signal current (class-AB), which the thesis does not do.
-3. Output CM standalone 0.86..0.90 V (target 0.9 V): raise the CMFB gain (longer CMFB pair, larger tail) or
-   trim the PMOS load/diode ratio (W 16 vs 2 now).
+1. **gm_dev at -40 C (tt 1.11, ss 1.12, ff 1.09, sf 1.26, fs 1.52 %).** Unchanged by rev 2 (the quad is
+   unchanged; fs/27 is now 0.991 %, a pass by 0.009 %). At -40 C the pfet |Vt| rises to 1.1..1.17 V and
+   the stack has no margin: at sf/-40 the tail is crushed at low trim (vx = 1.76 V, Iss 16.5 uA), at fs/-40
+   the follower sink is tight, and the non-square-law expansion grows in the cold. Measured variants that
+   did NOT help (rev 2 base, cold corners): follower current 2 uA (tt/-40 min trim 0.80 -> 1.29 %, fs/-40
+   1.54 -> 2.40 %); Iss 30 uA with I0 raised (fs/-40 1.99 %); quad W 12 with R x 2/3 (3.5..4.1 %); quad W 6
+   with R x 4/3 (2.0..3.7 %, and the sf/-40 tail starves). Still open: (a) Vb tracking the quad's K
+   (trim current from a PMOS beta-multiplier so 2K*Vb ~ const/R): lowers the cold max-trim Gm, hence
+   the cold signal swing, and would let r (and the current) shrink further; (b) tail stiffness tuning
+   (the colleague's two extremes had opposite-sign error at small Vb); (c) a lower-Vt PMOS for the quad,
+   outside the allowed device list.
+2. **CAB current at ss/125 (367.7 uA at 1.98 V; limit 300).** The transconductor now draws 169.5 uA
+   there (318.6 before); op-amp 121.7 + bias core 76.4 = 198 uA leave only ~102 uA for it at that corner.
+   Rev 2 passes at tt/27 (292.4) and ff/-40 (235.7). What would close it: r tracking the *actual* tail
+   current (so I0 can rise by ~2 uA without starving sf/-40: -32 uA at KM = 8), longer-L tail/PSR mirrors
+   and a fixed CMFB reference (-10..15 uA supply sensitivity), halving the trim current with a 2x offset
+   resistor (~-4 uA), and/or a bias current into ibn that does not grow 30 % at hot/slow (bias-core side).
+3. Output CM standalone 0.923..0.960 V (target 0.9 V): raise the CMFB gain or trim the PMOS load/diode
+   ratio (load W 16 vs CMFB diode W 2 now) for the smaller residual.
+4. THD margin at sf/-40 is 5.3 dB (-45.3 dB) because the residual there is only ~0.7 uA at vctrl = 0.
 
 ## Notes for the lead
 
@@ -193,3 +253,13 @@ offset-resistor mismatch (Gm is a difference of two pair currents, eq. 2.67).
   -> Gm at KM = 1 changes by > 5 %. The mirror-bit fault shows up as a Gm-step error (KM ratio), and
   any LVS check of the TG device connections.
 * The MC bench uses `setseed`/`reset` as in recipe s2; corner tt_mm.
+
+## Plots
+
+Regenerate with `python3 -m ibtessa.plots --only transconductor` (the block's own bench
+`transconductor_gm.sp.j2`, run with vctrl = 1.8 V and every KM code; Gm = (Iout - Iout(Vid=0))/Vid,
+Iout = current leaving outp minus current leaving outn, outputs held at 0.9 V, 10 uA ideal into ibn).
+The plot was regenerated for rev 2. Rev 2 at KM = 8, max trim: 113.9 (tt/27), 87.7 (ss/125) uA/V,
+deviation at max trim 0.28 % and 0.27 %.
+
+![Transconductor Gm vs Vid](img/transconductor_gm_vs_vid.png)
