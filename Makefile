@@ -1,13 +1,17 @@
-# Ibtessa: make (set up, hand analysis, spec check of the blocks that exist) ; make test (CI suite)
+# Ibtessa: make (set up, hand analysis, compile the 1x1 array with its datasheet) ; make test (CI suite)
 SHELL := /bin/bash
 PYTHON ?= python3
 # blocks with a transistor-level cell and benches; the spec check fails on any row without a measurement
 BLOCKS ?= $(basename $(notdir $(filter-out ibtessa/cells/__init__.py,$(wildcard ibtessa/cells/*.py))))
 BLOCK_ARGS = $(foreach b,$(BLOCKS),--block $(b))
 
-.PHONY: all setup hand spec spec-full test clean
+.PHONY: all setup hand compile spec spec-full test clean
 
-all: setup hand spec
+all: setup hand compile
+
+compile:
+	$(PYTHON) -m ibtessa compile --rows 1 --cols 1 -o build/1x1
+	@echo "datasheet: build/1x1/fpaa_1x1_datasheet.md"
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -32,3 +36,4 @@ clean:
 	rm -rf build
 
 include signoff.mk
+include config.mk

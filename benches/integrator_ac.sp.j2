@@ -22,7 +22,7 @@ VCT vctrl 0 {{vctrl}}
 {% endfor %}
 XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 ibgm ibop constant_gm_bias
 XGM vdd 0 inp inn gp gn vctrl ibgm {% for b in km_bits %}km{{loop.index0}} {% endfor %}transconductor
-XOA vdd 0 gn gp vcm ibop outp outn opamp
+XOA vdd 0 gp gn vcm ibop outp outn opamp
 XCP outp gn {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}
 XCN outn gp {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}
 RDP outp gn 1G

@@ -1,4 +1,4 @@
-"""Command line: python -m ibtessa {hand,spec,devices}."""
+"""Command line: python -m ibtessa {hand,spec,compile}."""
 from __future__ import annotations
 
 import argparse
@@ -12,6 +12,10 @@ def _floats(s: str) -> tuple[float, ...]:
 
 
 def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["compile"]:
+        from ibtessa.compile import main as compile_main
+        return compile_main(argv[1:])
     ap = argparse.ArgumentParser(prog="ibtessa")
     sub = ap.add_subparsers(dest="cmd", required=True)
     hp = sub.add_parser("hand", help="hand analysis: every spec row with brief figure, prediction, verdict")

@@ -1,0 +1,1 @@
+"""Views of a compiled array: SPICE netlists, Verilog configuration model, Markdown datasheet."""

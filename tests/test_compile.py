@@ -1,0 +1,144 @@
+"""Netlist-level compiler: sizes 1x1, 1x2, 2x2; bad sizes rejected with nothing written; the Verilog
+configuration model against the SPICE bit map (Icarus Verilog)."""
+from __future__ import annotations
+
+import random
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from ibtessa import BUILD, bitmap
+from ibtessa.array import ArrayError, ArraySpec, spice_bitmap
+from ibtessa.compile import compile_array, main
+from ibtessa.views import verilog
+
+OUT = BUILD / "test_compile"
+KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_high_po(_0p35)?)\b")
+
+
+def _subckts(text):
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
+
+
+@pytest.mark.parametrize("rows,cols,cb,mb", [(1, 1, 4, 3), (1, 2, 3, 3), (2, 2, 5, 3), (1, 1, 4, 2), (1, 1, 3, 4)])
+def test_compile_sizes(rows, cols, cb, mb):
+    a = ArraySpec(rows, cols, cb, mb)
+    out = OUT / f"{a.tag}_m{mb}_c{cb}"
+    files = compile_array(a, out)
+    top = (out / f"{a.top}.spice").read_text()
+    for inc in re.findall(r"^\.include\s+(\S+)", top, re.M):
+        assert (out / inc).exists(), inc
+    merged = files["merged"].read_text()
+    defined = _subckts(merged)
+    # every instance of the merged deck refers to a defined subckt, a kit device or a kit std cell
+    for line in merged.splitlines():
+        if line.startswith("X"):
+            model = line.split()[-1] if "=" not in line.split()[-1] else None
+            if model is None:
+                assert KIT.search(line), line
+            else:
+                assert model in defined or model.startswith("sky130_fd_sc_hd__"), line
+    assert {a.top, a.cab, a.matrix, a.bias_tree, a.chain, a.gm_cell, a.cap_cell} <= defined
+    # no ideal element in any generated cell
+    for line in merged.splitlines():
+        s = line.strip()
+        assert not s or s[0] in "*.+xX", line
+    # scan chain length = bit map length; one CAB instance per position; 4 bias outputs per CAB
+    assert len(spice_bitmap(top)) == len(a.bits())
+    assert len(re.findall(rf"^Xcab\d_\d .* {a.cab}$", top, re.M)) == rows * cols
+    assert (out / f"{a.top}_datasheet.md").read_text().count("not measured") >= 10
+    # make rule reproduces the merged deck
+    if shutil.which("make"):
+        p = subprocess.run(["make", "-B", "-s", "-C", str(out)], capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        assert (out / f"{a.top}_merged.spice").read_text().split() == merged.split()
+
+
+def test_transconductor_variant_matches_schematic():
+    """The generated 3-bit transconductor equals the xschem netlist (same devices), so the 2/4-bit
+    variants come from the same connection list."""
+    from ibtessa.array import transconductor_variant
+    from ibtessa.netlist import netlist
+
+    def devs(text):
+        out = set()
+        for l in text.splitlines():
+            if l.startswith("X"):
+                t = l.split()
+                if "res_high_po" in l:
+                    t[1:3] = sorted(t[1:3])
+                out.add(" ".join(t[:6] if "res" not in l else t[:4]) + " " + " ".join(
+                    sorted(x for x in t if x.startswith(("W=", "L=", "m=")))).replace(".0 ", " "))
+        return out
+    gen = devs(transconductor_variant(3))
+    ref = devs(netlist("transconductor", outdir=OUT / "ref").read_text())
+    assert len(gen) == len(ref) > 50
+    assert gen == ref, sorted(gen ^ ref)[:6]
+
+
+@pytest.mark.parametrize("argv,msg", [
+    (["--rows", "0", "--cols", "1"], "rows"), (["--rows", "5", "--cols", "1"], "rows"),
+    (["--rows", "1", "--cols", "7"], "cols"), (["--rows", "1", "--cols", "1", "--cap-bits", "2"], "cap bits"),
+    (["--rows", "1", "--cols", "1", "--cap-bits", "6"], "cap bits"),
+    (["--rows", "1", "--cols", "1", "--mirror-bits", "1"], "mirror bits"),
+    (["--rows", "1", "--cols", "1", "--mirror-bits", "5"], "mirror bits")])
+def test_bad_sizes_rejected(argv, msg, capsys, tmp_path):
+    out = tmp_path / "bad"
+    assert main(argv + ["-o", str(out)]) == 2
+    err = capsys.readouterr().err
+    assert msg in err and "out of range" in err and "nothing written" in err
+    assert not out.exists()
+    assert list(tmp_path.iterdir()) == []
+    with pytest.raises(ArrayError):
+        ArraySpec(*[int(x) for x in argv[1::2][:2]], 4, 3) if msg in ("rows", "cols") else ArraySpec(1, 1, 9, 9)
+
+
+def test_failed_compile_leaves_old_output(tmp_path, monkeypatch):
+    """A failure half-way writes nothing: the previous output stays, no temp dir is left."""
+    from ibtessa.views import spice
+    out = tmp_path / "1x1"
+    compile_array(ArraySpec(1, 1), out)
+    before = sorted(p.name for p in out.iterdir())
+    monkeypatch.setattr(spice, "merge", lambda *a, **k: (_ for _ in ()).throw(RuntimeError("boom")))
+    with pytest.raises(RuntimeError):
+        compile_array(ArraySpec(1, 2), out)
+    assert sorted(p.name for p in out.iterdir()) == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["1x1"]
+
+
+@pytest.mark.parametrize("rows,cols,cb,mb", [(1, 1, 4, 3), (2, 2, 3, 4)])
+def test_verilog_model_matches_spice_bitmap(rows, cols, cb, mb):
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    assert iverilog and vvp, "Icarus Verilog is required"
+    a = ArraySpec(rows, cols, cb, mb)
+    out = OUT / f"v_{a.tag}"
+    compile_array(a, out)
+    smap = spice_bitmap((out / f"{a.top}.spice").read_text())     # flop -> SPICE net
+    rnd = random.Random(7)
+    for trial in range(3):
+        vals = {b: rnd.randint(0, 1) for b in a.bits()}
+        stream = bitmap.to_bitstream(vals, a.bits())
+        flops = list(reversed(stream))                              # value of flop i after the shift
+        net_val = {smap[i]: flops[i] for i in range(len(flops))}
+        (out / "tb.v").write_text(verilog.testbench(a, stream))
+        p = subprocess.run([iverilog, "-g2012", "-o", "tb.vvp", "tb.v", f"{a.top}_config.v"],
+                           cwd=out, capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+        r = subprocess.run([vvp, "-n", "tb.vvp"], cwd=out, capture_output=True, text=True)
+        got = {}
+        for line in r.stdout.splitlines():
+            if line.startswith("FIELD"):
+                _, f, v = line.split()
+                got[f] = v
+        nchk = 0
+        for f, bl in verilog.fields(a):
+            v = got[f]
+            assert len(v) == len(bl)
+            for j, b in enumerate(bl):       # bl LSB first, v printed MSB first
+                net = "cfg_" + b.replace(".", "_")
+                assert int(v[len(bl) - 1 - j]) == net_val[net], (f, b)
+                nchk += 1
+        assert nchk == len(a.bits())
+        assert 0 < sum(flops) < len(flops)
