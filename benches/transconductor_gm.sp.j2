@@ -1,10 +1,10 @@
 * transconductor_gm: DC transfer of the transconductor
-* Conditions: corner {{corner}}, {{temp}} C, vdd {{vdd}} V, ibn = 10 uA ideal from vdd.
+* Conditions: corner {{corner}}, {{temp}} C, vdd {{vdd}} V, ibn from the constant-gm bias cell (as in the CAB).
 * Input: Vid = v(inp)-v(inn) swept {{vid_min}}..{{vid_max}} V (step {{vid_step}} V) around Vcm {{vcm}} V.
 * Outputs held at {{vout}} V by ideal sources (virtual ground of the op-amp), so the CMFB loop is open
 * and the differential output current is Iout = i_out(outp) - i_out(outn) (current leaving the cell).
 * pairs = list of (vctrl, [b0, b1, ..]); for every pair the sweep is written to gm_<k>.txt: vid, i(outp leaving), i(outn leaving).
-* Also an operating point at Vid=0 per pair: supply current (vdd, includes the 10 uA into ibn), key node
+* Also an operating point at Vid=0 per pair: supply current (vdd: the cell alone; the bias runs from vddb), key node
 * voltages, and for the standalone copy X2 its supply current idd2 and output common mode vocm2.
 * The bench measures only; ibtessa/cells/transconductor.py computes Gm and the deviation.
 {{lib}}
@@ -12,7 +12,10 @@
 .temp {{temp}}
 .options gmin=1e-15 abstol=1e-13 reltol=1e-4
 Vdd vdd 0 {{vdd}}
-Iibn vdd ibn 10u
+* ibn from the CAB's own constant-gm bias (iout0 -> X1, iout1 -> X2), on its own supply vddb
+.include {{netlist.constant_gm_bias}}
+Vddb vddb 0 {{vdd}}
+XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 ibn ibn2 constant_gm_bias
 Vcm cm 0 {{vcm}}
 Vid vid 0 0
 Einp inp cm vid 0 0.5
@@ -27,7 +30,6 @@ X1 vdd 0 inp inn outp outn vctrl ibn {% for n in range(bits) %}b{{n}} {% endfor 
 * standalone copy (own supply, outputs free, CMFB closed; 100 kOhm differential bench load) for the
 * output common mode and the supply current in use
 Vdd2 vdd2 0 {{vdd}}
-Iibn2 vdd2 ibn2 10u
 Rl2 outp2 outn2 100k
 X2 vdd2 0 cm cm outp2 outn2 vctrl ibn2 {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
 .control
@@ -45,11 +47,11 @@ echo "MEAS idd2_{{k}} $&i(vdd2)"
 let vocm2 = (v(outp2) + v(outn2)) / 2
 echo "MEAS vocm2_{{k}} $&vocm2"
 echo "MEAS vx_{{k}} $&v(x1.vx)"
-echo "MEAS vga_{{k}} $&v(x1.ga1)"
+echo "MEAS vs_{{k}} $&v(x1.s1)"
 echo "MEAS vgb_{{k}} $&v(x1.gb1)"
 echo "MEAS vd1_{{k}} $&v(x1.d1)"
 echo "MEAS vref_{{k}} $&v(x1.vref)"
-let vb_int = v(x1.gb1) - v(x1.ga1)
+let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_{{k}} $&vb_int"
 echo "MEAS iss_{{k}} $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
 dc vid {{vid_min}} {{vid_max}} {{vid_step}}

@@ -1,5 +1,5 @@
 * transconductor_thd: harmonic distortion of the transconductor output current
-* Conditions: corner {{corner}}, {{temp}} C, vdd {{vdd}} V, ibn = 10 uA ideal from vdd.
+* Conditions: corner {{corner}}, {{temp}} C, vdd {{vdd}} V, ibn from the constant-gm bias cell (as in the CAB).
 * Input: differential sine Vid = {{amp}} V peak ({{2*amp}} Vpp differential) at {{freq}} Hz around Vcm {{vcm}} V.
 * Outputs held at {{vout}} V by ideal sources (op-amp virtual ground); output = i_out(outp) - i_out(outn).
 * Transient of {{ncyc}} cycles with tmax {{tmax}} s; for every (vctrl, bits) pair the waveform is written
@@ -10,7 +10,11 @@
 .temp {{temp}}
 .options gmin=1e-15 abstol=1e-13 reltol=1e-4
 Vdd vdd 0 {{vdd}}
-Iibn vdd ibn 10u
+* ibn from the CAB's own constant-gm bias (iout0 -> X1; iout1 unused, into 0.6 V), on its own supply vddb
+.include {{netlist.constant_gm_bias}}
+Vddb vddb 0 {{vdd}}
+XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 ibn bias_o1 constant_gm_bias
+Vbias_o1 bias_o1 0 0.6
 Vcm cm 0 {{vcm}}
 Vid vid 0 sin(0 {{amp}} {{freq}})
 Einp inp cm vid 0 0.5

@@ -156,7 +156,7 @@ def _tc_gm_jobs(grid, codes, vctrl, extra_pairs=()):
                         params=dict(bits=tc.MIRROR_BITS, vcm=tc.VCM_IN_V, vout=tc.VOUT_V,
                                     vid_min=-tc.VID_MAX_V, vid_max=tc.VID_MAX_V,
                                     vid_step=tc.VID_STEP_V, vctrls=[vctrl], pairs=pairs),
-                        netlist={"transconductor": path}))
+                        netlist=tc.bench_netlists(path)))
     return jobs, pairs
 
 
@@ -188,7 +188,7 @@ def transconductor_gm(quick: bool = False, out: Path | None = None) -> list[Path
             ax.plot(vid, g * 1e6, ls, color=cmap(code / max(top, 1)), lw=1, label=lab)
     ax.axvspan(-tc.VID_MAX_V, tc.VID_MAX_V, color="gray", alpha=0.06, lw=0)
     ax.set_title(f"Transconductor large-signal Gm = Iout/Vid (offset removed), vctrl={tc.VCTRL_MAX_V:g} V,\n"
-                 f"outputs held at {tc.VOUT_V:g} V, 10 µA ibn; solid tt 27C"
+                 f"outputs held at {tc.VOUT_V:g} V, ibn from constant-gm bias; solid tt 27C"
                  + ("" if quick else ", dashed ss 125C"), fontsize=8)
     ax.set_xlabel("Vid (V)", fontsize=8)
     ax.set_ylabel("Gm (µA/V)", fontsize=8)
@@ -205,7 +205,7 @@ def cab_integrator(quick: bool = False, out: Path | None = None) -> list[Path]:
     """CAB integrator |vod/vid| and phase at the two range ends (cab.settings(): lo = KM 1, vctrl
     min, C code 15; hi = KM max, vctrl max, C code 1), tt/27 (quick) or tt/27, ss/125, ff/-40.
     Reference line (tt/27 only): Gm/(2 pi f C) with Gm the small-signal Gm of the transconductor
-    bench at the same KM/vctrl (ideal 10 uA ibn, outputs held at 0.9 V) and C = code x nominal unit
+    bench at the same KM/vctrl (ibn from the constant-gm bias, outputs held at 0.9 V) and C = code x nominal unit
     cap (cap_array.unit_cap_fF())."""
     from ibtessa.cells import cab, cap_array
     from ibtessa.cells import transconductor as tc

@@ -32,8 +32,9 @@ def test_integrator_phase_at_unity_is_near_90(short_meas):
             assert 80 <= abs(ph) <= 100, m
 
 
-@pytest.mark.xfail(strict=True, reason="known FAIL at ss/125 C: the CAB draws 368 uA at 1.98 V, KM=8 "
-                   "(292 uA at tt/27, 236 uA at ff/-40) against 300 uA (reports/cab.md)")
+@pytest.mark.xfail(strict=True, reason="known FAIL at 27 and 125 C: with transconductor rev 3 the CAB draws "
+                   "344 uA (tt/27) and 425 uA (ss/125) at 1.98 V, KM=8, against 300 uA; 278 uA at ff/-40 "
+                   "passes (reports/cab.md, reports/transconductor.md)")
 def test_cab_current(short_meas):
     assert all(l.passed for l in _lines(short_meas, "cab_current"))
 

@@ -22,7 +22,7 @@ def _gm_run(path, pairs, name, corner="tt", temp=27.0):
     job = Job("transconductor_gm.sp.j2", name, corner=corner, temp=temp,
               params=dict(bits=tc.MIRROR_BITS, vcm=tc.VCM_IN_V, vout=tc.VOUT_V, vid_min=-tc.VID_MAX_V,
                           vid_max=tc.VID_MAX_V, vid_step=tc.VID_STEP_V, vctrls=[pairs[0][0]], pairs=pairs),
-              netlist={"transconductor": path})
+              netlist=tc.bench_netlists(path))
     r = run([job], workers=1)[0]
     return [tc.analyse_sweep(r.data(f"gm_{k}.txt")) for k in range(len(pairs))]
 
@@ -79,9 +79,6 @@ def test_fault_mirror_switch_shorted(cell_netlist):
     assert abs(bad / nom - 1) > 0.05, (bad, nom)
 
 
-@pytest.mark.xfail(strict=True, reason="known FAIL, reported in reports/transconductor.md: Gm deviation "
-                   "1.09 % at ff/-40 C (limit 1 %; residual-subtraction version, measured 2026-12-16); strict, so "
-                   "this test fails once the design meets the row")
 def test_short_spec():
     text, ok = run_spec(["transconductor"], Conditions(short=True, mc=8))
     print(text)

@@ -1,21 +1,25 @@
 """Fully differential bias-offset cross-coupled transconductor (seed thesis ch. 2.3.3 and 3.4).
 
 Topology (reports/transconductor.md has the hand analysis):
-  * PMOS input quad M1..M4 (W/L = 8/4), common source vx, bulk tied to vx (no body effect, as in the
-    thesis' P-type version), tail MTAIL ~24 uA (mirror of ibn via MNP/MPB).
+  * PMOS input quad M1..M4 (W/L = 5.6/4.3), common source vx, bulk tied to vx (no body effect, as
+    in the thesis' P-type version), tail MTAIL ~31 uA (mirror of ibn via MNP/MPB).
     i1 = iD1 + iD4 (node d1), i2 = iD2 + iD3 (node d2);  i1 - i2 = -2 K Vb g vid  (eq. 2.67/3.5,
     g = follower gain ~0.8; the sign is absorbed by routing d1's mirror to outp).
-  * Source-follower control stage: one NMOS follower per input (FA1/FA2, source s1/s2) shifts the
-    0.9 V input CM down to ~0.35 V, where the PMOS quad has headroom. A res_high_po offset resistor,
-    split in two halves around s, carries I_R: gb = s + I_R R/2 feeds M3/M4, ga = s - I_R R/2 feeds
-    M1/M2, so Vb = I_R * R exactly (same follower, same signal on both gates: no gain mismatch).
-    I_R is injected at gb by PMOS mirrors and removed at ga by NMOS mirrors (the follower current
-    does not change with the trim).
+  * Source-follower control stage (rev 3): one NMOS follower per input (FA1/FA2, source s1/s2)
+    shifts the 0.9 V input CM down to ~0.25 V; s drives M1/M2 directly. A res_high_po offset
+    resistor (two halves in series, s -> m -> gb) carries I_R from PMOS mirrors at gb into s, so
+    gb = s + I_R R feeds M3/M4 and Vb = I_R * R exactly (same follower, same signal on both gates).
+    Rev 2 split the resistor around s and pulled I_R out of ga = s - Vb/2 with NMOS sinks; at
+    -40 C those sinks and the tail ran out of headroom (deviation 1.1..1.5 %). Rev 3 drops them:
+    the follower sink SA (~7 uA) carries follower current + I_R, and the quad gates sit lower.
   * Analog trim pin vctrl (0..1.8 V, fixed range): a steering pair (vctrl against the internal
-    vref = vdd/2) adds 0..~3 uA to a fixed ~0.7 uA part of I_R -> Vb ~27 mV .. ~140 mV.
+    vref = vdd/2) adds 0..~3.6 uA to a fixed ~0.8 uA part of I_R -> Vb ~40 mV .. ~0.2 V.
+    With the CAB's constant-gm bias feeding ibn, I_R ~ 1/(mu_n R^2) and Vb = I_R R ~ 1/(mu_n R), so
+    Gm = 2 K Vb g ~ mu_p / (mu_n R) is nearly flat over temperature and the trim span needed
+    is small (reports/transconductor.md).
   * Residual subtraction: matched NMOS sinks MS1/MS2 (L=4, mirrored from an L=4 diode NSR fed by a
-    PMOS copy PSR of the tail's bias diode, so I0 tracks Iss) take I0 ~ 6.5 uA out of d1 and d2;
-    only i1 - I0 and i2 - I0 (~4..5 uA at balance) reach the diodes and the output array. The
+    PMOS copy PSR of the tail's bias diode, so I0 tracks Iss) take I0 ~ 7 uA out of d1 and d2;
+    only i1 - I0 and i2 - I0 (~8.6 uA at balance) reach the diodes and the output array. The
     differential current i1 - i2 is untouched (I0 cancels), the class-A array current drops from
     KM * Iss to KM * 2 (Iss/2 - I0); I0 mismatch only adds an input offset.
   * Output: d1/d2 NMOS diodes mirrored 1:1 into a binary-weighted array, KM = 1 + sum b_n 2^n,
@@ -34,18 +38,16 @@ w_bias_unit_um = 2.0         # nfet W=2/L=2 carries ~1 uA when mirrored from the
 w_ibn_diode_um = 20.0
 i_pb_units = 4               # ~4 uA into the PMOS bias diode
 w_pb_um, l_pb_um = 20.0, 1.0
-w_tail_um, l_tail_um = 120.0, 1.0  # tail = 6x PMOS diode -> Iss ~ 24 uA
-w_quad_um, l_quad_um = 8.0, 4.0
-w_fol_um, l_fol_um = 120.0, 1.0
-i_fol_sink_units = 1         # follower current ~1 uA (independent of the trim)
-w_roff_um, l_roff_um = 0.35, 16.5   # each half of the offset resistor (res_high_po), ~19 kOhm
-w_imin_p_um = 3.3            # fixed part of I_R, ~0.7 uA: PMOS mirror of the pb diode (into gb)
-w_imin_n_um = 1.4            # ... and its NMOS copy (out of ga)
+w_tail_um, l_tail_um = 156.0, 1.0  # tail = 7.8x PMOS diode -> Iss ~ 31 uA
+w_quad_um, l_quad_um = 5.6, 4.3
+w_fol_um, l_fol_um = 16.0, 1.0
+i_fol_sink_units = 7         # SA sinks ~7 uA: follower current 7 uA - I_R (I_R <= ~4 uA)
+w_roff_um, l_roff_um = 0.35, 25.0   # each half of the offset resistor (res_high_po), ~29 kOhm
+w_imin_p_um = 3.9            # fixed part of I_R, ~0.8 uA: PMOS mirror of the pb diode (into gb)
 i_trim_tail_units = 1        # steering pair tail ~1 uA
 w_trim_pair_um, l_trim_pair_um = 1.0, 4.0
 w_pt_um, l_pt_um = 2.0, 2.0
-w_nt_um, w_nt_out_um = 4.0, 16.0   # NMOS copy of the trim current, low Vdsat at ga
-w_trim_out_um = 8.0          # steered ~1 uA -> ~3 uA into each gb node and out of each ga node
+w_trim_out_um = 7.3          # steered ~1 uA -> ~3.6 uA into each gb node
 w_ref_um, l_ref_um = 2.0, 1.0
 w_cmfb_pair_um, l_cmfb_pair_um = 8.0, 1.0
 cmfb_tail_units = 2
@@ -56,7 +58,7 @@ w_sw_um, l_sw_um = 1.0, 0.15
 MIRROR_BITS = 3
 i_sub_ref_units = 2          # PSR: 2 uA (pb copy) into the L=4 reference diode NSR of the I0 sinks
 w_subref_um, l_sub_um = 4.0, 4.0
-sub_ratio = 3.25             # I0 ~6.5 uA sunk from d1/d2 (tail half ~12 uA): only i - I0 is mirrored
+sub_ratio = 3.5              # I0 ~7 uA sunk from d1/d2 (tail half ~15.6 uA): only i - I0 is mirrored
 
 # device tuple: (name, kind, D, G, S, B, W, L, nf, m)
 
@@ -73,39 +75,31 @@ def devices(bits: int = MIRROR_BITS) -> list[tuple]:
         ("MPB", "pfet", "pb", "pb", "vdd", "vdd", w_pb_um, l_pb_um, 2, 1),
         ("MTAIL", "pfet", "vx", "pb", "vdd", "vdd", w_tail_um, l_tail_um, 12, 1),
         # input quad (bulk = vx)
-        ("M1", "pfet", "d1", "ga1", "vx", "vx", w_quad_um, l_quad_um, 1, 1),
-        ("M2", "pfet", "d2", "ga2", "vx", "vx", w_quad_um, l_quad_um, 1, 1),
+        ("M1", "pfet", "d1", "s1", "vx", "vx", w_quad_um, l_quad_um, 1, 1),
+        ("M2", "pfet", "d2", "s2", "vx", "vx", w_quad_um, l_quad_um, 1, 1),
         ("M3", "pfet", "d2", "gb1", "vx", "vx", w_quad_um, l_quad_um, 1, 1),
         ("M4", "pfet", "d1", "gb2", "vx", "vx", w_quad_um, l_quad_um, 1, 1),
-        # source-follower control stage: one NMOS follower per input (source s1/s2). The offset
-        # resistor, split in two halves around s, carries I_R: gb = s + I_R R/2 (M3/M4 gates),
-        # ga = s - I_R R/2 (M1/M2 gates) -> Vb = gb - ga = I_R * R, centred on the follower output.
-        # I_R is injected at gb by PMOS mirrors and taken out at ga by matching NMOS mirrors, so the
-        # follower current (SA sink) does not change with the trim.
-        ("FA1", "nfet", "vdd", "inp", "s1", "vss", w_fol_um, l_fol_um, 8, 1),
-        ("FA2", "nfet", "vdd", "inn", "s2", "vss", w_fol_um, l_fol_um, 8, 1),
+        # source-follower control stage: one NMOS follower per input (source s1/s2, which is also the
+        # gate of M1/M2). The offset resistor (two res_high_po halves in series, s -> m -> gb) carries
+        # I_R from PMOS sources at gb into s, so gb = s + I_R * R: Vb = I_R * R above the follower
+        # output. The follower sink SA carries the follower current plus I_R (I_R < SA at every trim).
+        ("FA1", "nfet", "vdd", "inp", "s1", "vss", w_fol_um, l_fol_um, 4, 1),
+        ("FA2", "nfet", "vdd", "inn", "s2", "vss", w_fol_um, l_fol_um, 4, 1),
         ("SA1", "nfet", "s1", "ibn", "vss", "vss", u * i_fol_sink_units, l_bias_um, 1, 1),
         ("SA2", "nfet", "s2", "ibn", "vss", "vss", u * i_fol_sink_units, l_bias_um, 1, 1),
-        ("ROF1U", "res", "gb1", "", "s1", "vss", w_roff_um, l_roff_um, 1, 1),
-        ("ROF1D", "res", "s1", "", "ga1", "vss", w_roff_um, l_roff_um, 1, 1),
-        ("ROF2U", "res", "gb2", "", "s2", "vss", w_roff_um, l_roff_um, 1, 1),
-        ("ROF2D", "res", "s2", "", "ga2", "vss", w_roff_um, l_roff_um, 1, 1),
+        ("ROF1U", "res", "gb1", "", "m1", "vss", w_roff_um, l_roff_um, 1, 1),
+        ("ROF1D", "res", "m1", "", "s1", "vss", w_roff_um, l_roff_um, 1, 1),
+        ("ROF2U", "res", "gb2", "", "m2", "vss", w_roff_um, l_roff_um, 1, 1),
+        ("ROF2D", "res", "m2", "", "s2", "vss", w_roff_um, l_roff_um, 1, 1),
         ("PM1", "pfet", "gb1", "pb", "vdd", "vdd", w_imin_p_um, l_pb_um, 1, 1),
         ("PM2", "pfet", "gb2", "pb", "vdd", "vdd", w_imin_p_um, l_pb_um, 1, 1),
-        ("NM1", "nfet", "ga1", "ibn", "vss", "vss", w_imin_n_um, l_bias_um, 1, 1),
-        ("NM2", "nfet", "ga2", "ibn", "vss", "vss", w_imin_n_um, l_bias_um, 1, 1),
-        # analog trim: steering pair vctrl vs vref; the steered current is mirrored (PMOS) into
-        # gb1/gb2 and (via NT) out of ga1/ga2
+        # analog trim: steering pair vctrl vs vref; the steered current is mirrored (PMOS) into gb1/gb2
         ("ST", "nfet", "ts", "ibn", "vss", "vss", u * i_trim_tail_units, l_bias_um, 1, 1),
         ("STA", "nfet", "pt", "vctrl", "ts", "vss", w_trim_pair_um, l_trim_pair_um, 1, 1),
         ("STB", "nfet", "vdd", "vref", "ts", "vss", w_trim_pair_um, l_trim_pair_um, 1, 1),
         ("PT", "pfet", "pt", "pt", "vdd", "vdd", w_pt_um, l_pt_um, 1, 1),
         ("PT1", "pfet", "gb1", "pt", "vdd", "vdd", w_trim_out_um, l_pt_um, 1, 1),
         ("PT2", "pfet", "gb2", "pt", "vdd", "vdd", w_trim_out_um, l_pt_um, 1, 1),
-        ("PT3", "pfet", "nt", "pt", "vdd", "vdd", w_pt_um, l_pt_um, 1, 1),
-        ("NT", "nfet", "nt", "nt", "vss", "vss", w_nt_um, l_bias_um, 1, 1),
-        ("NT1", "nfet", "ga1", "nt", "vss", "vss", w_nt_out_um, l_bias_um, 1, 1),
-        ("NT2", "nfet", "ga2", "nt", "vss", "vss", w_nt_out_um, l_bias_um, 1, 1),
         # vdd/2 reference: two equal diode-connected PMOS, each in its own well (bulk = source)
         ("PR1", "pfet", "vref", "vref", "vdd", "vdd", w_ref_um, l_ref_um, 1, 1),
         ("PR2", "pfet", "vss", "vss", "vref", "vref", w_ref_um, l_ref_um, 1, 1),
@@ -224,6 +218,13 @@ def _netlist():
     return netlist("transconductor")
 
 
+def bench_netlists(path) -> dict:
+    """Netlists a transconductor bench includes: the cell under test (`path`) and the CAB's
+    constant-gm bias, which feeds ibn as it does in the CAB."""
+    from ibtessa.netlist import netlist
+    return {"transconductor": path, "constant_gm_bias": netlist("constant_gm_bias")}
+
+
 def jobs_for(cond, path, bits: int = MIRROR_BITS):
     from ibtessa.sim import Job
     jobs = []
@@ -233,11 +234,11 @@ def jobs_for(cond, path, bits: int = MIRROR_BITS):
         jobs.append(Job("transconductor_gm.sp.j2", f"tc_gm_{tag}", corner=corner, temp=temp,
                         params=dict(base, vid_min=-VID_MAX_V, vid_max=VID_MAX_V, vid_step=VID_STEP_V,
                                     vctrls=[VCTRL_MIN_V], pairs=gm_pairs(bits)),
-                        netlist={"transconductor": path}))
+                        netlist=bench_netlists(path)))
         jobs.append(Job("transconductor_thd.sp.j2", f"tc_thd_{tag}", corner=corner, temp=temp,
                         params=dict(base, amp=THD_AMP_V, freq=THD_FREQ_HZ, ncyc=THD_CYCLES,
                                     nfft_cyc=THD_FFT_CYCLES, tmax=THD_TMAX_S, pairs=thd_pairs(bits)),
-                        netlist={"transconductor": path}))
+                        netlist=bench_netlists(path)))
     return jobs
 
 
@@ -248,7 +249,7 @@ def mc_job(cond, path, bits: int = MIRROR_BITS):
     return Job("transconductor_mc.sp.j2", f"tc_mc_{n}", corner="tt_mm", temp=27.0, seed=MC_SEED, nmc=n,
                params=dict(bits=bits, vcm=VCM_IN_V, vout=VOUT_V,
                            pairs=[(VCTRL_MAX_V, code_bits(top, bits)), (VCTRL_MIN_V, code_bits(0, bits))]),
-               netlist={"transconductor": path}, timeout_s=1800)
+               netlist=bench_netlists(path), timeout_s=1800)
 
 
 def condition_text(corner, temp, vdd=1.8):

@@ -34,8 +34,8 @@ python3 -m ibtessa.plots                                # regenerate the report 
 | cap_array | cap_dnl | pass (40-run MC); 3/4/5-bit layouts DRC/LVS clean, post-layout DNL pass |
 | bias | bias_current, bias_startup | pass against the revised limit (measured -30..+52 %; the brief's +-20 % is not met) |
 | opamp | gain, PM, CMRR, CMFB PM, output CM | pass at every corner and temperature |
-| transconductor | gm_range, gm_deviation, thd | Gm range and THD pass; **Gm deviation fails at -40 C (1.09..1.52 %)** |
-| cab | integrator_fu, cab_current, cab_area | integrator range passes everywhere; **CAB current fails at 125 C (361..368 uA)**; **area: no CAB layout yet** |
+| transconductor | gm_range, gm_deviation, thd | all pass at 5 corners x 3 temps (rev 3: deviation worst 0.86 % at ff/-40, THD worst -59 dB, Gm 3.2..4.6 to 85.5..99.9 uA/V) |
+| cab | integrator_fu, cab_current, cab_area | integrator range passes everywhere; **CAB current fails at 27 C (339..349 uA) and 125 C (395..425 uA)**, passes at -40 C: the linear transconductor (rev 3) draws more; **area: no CAB layout yet** |
 | scan_chain | scan_shift | 0 errors at transistor level and in Icarus |
 | compiler | 1x1, 1x2, 2x2 | SPICE, Verilog config model, datasheet; four configuration benches within 10 % at tt/ss/ff; no GDS/LEF for arrays yet |
 
