@@ -103,7 +103,24 @@ loss. Mirror devices 6/2 instead of 12/4 (4x less gate area on d1/d2): with 12/4
 the smallest residual (sf/-40, vctrl = 0, see below) distorted the 100 kHz sine: THD -34.2 dB there
 (measured), -45.3 dB with 6/2.
 
-## Hand analysis (numbers in `ibtessa/cells/transconductor.py`)
+## Hand analysis, rev 3 (numbers in `ibtessa/cells/transconductor.py`)
+
+* Gm = 2 K g Vb KM with K = 1/2 K'p W/L = 32 x 5.6/4.3 = 41.7 uA/V^2 (K'p ~ 64 uA/V^2, tt/27) and
+  g ~ 0.81: at max trim (measured Vb = 172 mV, tt/27) Gm(KM 1) = 2 x 41.7 x 0.81 x 0.172 = 11.6 uA/V;
+  measured 92.1/8 = 11.5 uA/V.
+* Temperature: with the constant-gm bias feeding ibn, I_R ~ 1/(mu_n R_B^2) and Vb = I_R R ~ 1/(mu_n R),
+  so Gm ~ mu_p/(mu_n R): measured Vb max 136 / 172 / 231 mV at ff-40 / tt27 / ss125 while Gm(KM 8, max
+  trim) stays 85.5..99.9 uA/V over the whole grid. Required trim span: Gm_max,min / Gm_min,max x 1/8 =
+  (80/8) / 5 = 2 times the spread of Gm at fixed Vb (~1.17 here) = 2.3; designed Vb_max/Vb_min =
+  2.8..3.4 (measured: 52/136 ff-40, 58/172 tt27, 68/231 ss125 mV).
+* Headroom is still what bounds the design: measured tail Vds at max trim, 1.8 V, is 60 mV (tt/27,
+  vx = 1.743 V, Iss = 24.7 uA instead of 31) and 36 mV at sf/-40 (Iss 17.5 uA). The partly crushed tail
+  also sets the current: at 1.98 V the tail leaves crush, Iss and the residual r = Iss/2 - I0 grow, and
+  the standalone cell's 117 uA (KM 8, max trim, 1.8 V, tt/27) becomes 197.5 uA in the CAB bench at
+  1.98 V. An I0 that followed the actual tail current would cut both the sf floor on r and this supply
+  sensitivity.
+
+## Hand analysis, rev 2 (history)
 
 * Square law (eq. 3.3-3.6 with gates s -+ Vb/2): i1 - i2 = 2 K Vb g vid, K = 1/2 mu_p Cox W/L.
   K'_p(tt, 27 C) ~ 64 uA/V^2 (recipe table) -> K = 64 uA/V^2 for W/L = 8/4; follower gain g ~ 0.8
