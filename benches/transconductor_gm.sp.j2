@@ -7,15 +7,13 @@
 * Also an operating point at Vid=0 per pair: supply current (vdd: the cell alone; the bias runs from vddb), key node
 * voltages, and for the standalone copy X2 its supply current idd2 and output common mode vocm2.
 * The bench measures only; ibtessa/cells/transconductor.py computes Gm and the deviation.
+{% from "ibn_from_bias.j2" import ibn_from_bias with context %}
 {{lib}}
 .include {{netlist.transconductor}}
 .temp {{temp}}
 .options gmin=1e-15 abstol=1e-13 reltol=1e-4
 Vdd vdd 0 {{vdd}}
-* ibn from the CAB's own constant-gm bias (iout0 -> X1, iout1 -> X2), on its own supply vddb
-.include {{netlist.constant_gm_bias}}
-Vddb vddb 0 {{vdd}}
-XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 ibn ibn2 constant_gm_bias
+{{ ibn_from_bias("ibn2") }}
 Vcm cm 0 {{vcm}}
 Vid vid 0 0
 Einp inp cm vid 0 0.5

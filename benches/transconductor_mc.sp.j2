@@ -4,16 +4,13 @@
 * For every run and every (vctrl, bits) pair: Vid stepped -10, 0, +10 mV around Vcm {{vcm}} V;
 *   gm  = (Iout(+10 mV) - Iout(-10 mV)) / 20 mV,  vos = -Iout(0) / gm  (input-referred offset),
 * with Iout = i_out(outp) - i_out(outn). Printed as MEAS gm_<k>_<run>, vos_<k>_<run>.
+{% from "ibn_from_bias.j2" import ibn_from_bias with context %}
 {{lib}}
 .include {{netlist.transconductor}}
 .temp {{temp}}
 .options gmin=1e-15 abstol=1e-13 reltol=1e-4
 Vdd vdd 0 {{vdd}}
-* ibn from the CAB's own constant-gm bias (iout0 -> X1; iout1 unused, into 0.6 V), on its own supply vddb
-.include {{netlist.constant_gm_bias}}
-Vddb vddb 0 {{vdd}}
-XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 ibn bias_o1 constant_gm_bias
-Vbias_o1 bias_o1 0 0.6
+{{ ibn_from_bias() }}
 Vcm cm 0 {{vcm}}
 Vid vid 0 0
 Einp inp cm vid 0 0.5

@@ -147,7 +147,7 @@ def _tc_gm_jobs(grid, codes, vctrl, extra_pairs=()):
     from ibtessa.cells import transconductor as tc
     from ibtessa.sim import Job
 
-    path = tc._netlist()
+    nl = tc.bench_netlists(tc._netlist())
     pairs = [(vctrl, tc.code_bits(k)) for k in codes] + list(extra_pairs)
     jobs = []
     for c, t in grid:
@@ -156,7 +156,7 @@ def _tc_gm_jobs(grid, codes, vctrl, extra_pairs=()):
                         params=dict(bits=tc.MIRROR_BITS, vcm=tc.VCM_IN_V, vout=tc.VOUT_V,
                                     vid_min=-tc.VID_MAX_V, vid_max=tc.VID_MAX_V,
                                     vid_step=tc.VID_STEP_V, vctrls=[vctrl], pairs=pairs),
-                        netlist=tc.bench_netlists(path)))
+                        netlist=nl))
     return jobs, pairs
 
 

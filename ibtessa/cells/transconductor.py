@@ -229,16 +229,17 @@ def jobs_for(cond, path, bits: int = MIRROR_BITS):
     from ibtessa.sim import Job
     jobs = []
     base = dict(bits=bits, vcm=VCM_IN_V, vout=VOUT_V)
+    nl = bench_netlists(path)
     for corner, temp in cond.grid():
         tag = f"{corner}_{temp:g}"
         jobs.append(Job("transconductor_gm.sp.j2", f"tc_gm_{tag}", corner=corner, temp=temp,
                         params=dict(base, vid_min=-VID_MAX_V, vid_max=VID_MAX_V, vid_step=VID_STEP_V,
                                     vctrls=[VCTRL_MIN_V], pairs=gm_pairs(bits)),
-                        netlist=bench_netlists(path)))
+                        netlist=nl))
         jobs.append(Job("transconductor_thd.sp.j2", f"tc_thd_{tag}", corner=corner, temp=temp,
                         params=dict(base, amp=THD_AMP_V, freq=THD_FREQ_HZ, ncyc=THD_CYCLES,
                                     nfft_cyc=THD_FFT_CYCLES, tmax=THD_TMAX_S, pairs=thd_pairs(bits)),
-                        netlist=bench_netlists(path)))
+                        netlist=nl))
     return jobs
 
 
