@@ -5,7 +5,7 @@ PYTHON ?= python3
 BLOCKS ?= $(basename $(notdir $(filter-out ibtessa/cells/__init__.py,$(wildcard ibtessa/cells/*.py))))
 BLOCK_ARGS = $(foreach b,$(BLOCKS),--block $(b))
 
-.PHONY: all setup hand compile spec spec-full test clean
+.PHONY: all setup hand compile spec spec-full test clean release unmet status
 
 all: setup hand compile
 
@@ -31,6 +31,21 @@ spec-full:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# README "Status" from the short-form spec results and the unmet list
+status:
+	@mkdir -p build
+	-$(PYTHON) -m ibtessa spec --short $(BLOCK_ARGS) --json build/spec_short.json > build/spec_short.txt
+	$(PYTHON) -m ibtessa.status build/spec_short.json
+
+unmet:
+	@$(PYTHON) -m ibtessa unmet
+
+# refused (exit 2, naming the rows) while spec/unmet.toml holds one; checked before anything is built
+release:
+	$(PYTHON) -m ibtessa release
+	$(MAKE) -f config.mk compile-sizes PY=$(PYTHON)
+	$(PYTHON) -m ibtessa release build/1x1 build/1x2 build/2x2
 
 clean:
 	rm -rf build

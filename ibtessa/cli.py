@@ -27,13 +27,27 @@ def main(argv: list[str] | None = None) -> int:
     sp.add_argument("--mc", type=int, default=40)
     sp.add_argument("--short", action="store_true", help="CI short form: tt/27, ss/125, ff/-40, short MC")
     sp.add_argument("--out", help="also write the result table to this file")
+    sp.add_argument("--json", help="also write the result lines as JSON to this file")
+    sub.add_parser("unmet", help="print the one list of unmet figures (spec/unmet.toml)")
+    rp = sub.add_parser("release", help="tar the compiled views into build/release/ (refused while "
+                        "the unmet list holds a row)")
+    rp.add_argument("dirs", nargs="*", help="compiled array directories, e.g. build/1x1 (none: only "
+                    "check the gate)")
     args = ap.parse_args(argv)
     try:
+        if args.cmd == "unmet":
+            from ibtessa.spec import format_unmet, load_unmet
+            print(format_unmet(load_unmet()))
+            return 0
+        if args.cmd == "release":
+            from ibtessa.release import release
+            return release(args.dirs)
         if args.cmd == "hand":
             from ibtessa import hand
             return hand.main(["--write"] if args.write else [])
         if args.cmd == "spec":
-            from ibtessa.spec import BLOCKS, Conditions, run_spec
+            from ibtessa.spec import (BLOCKS, Conditions, format_lines, lines_json, problems,
+                                      run_spec_lines)
             corners = tuple(c for c in args.corners.split(",") if c)
             for c in corners:
                 if c not in ALL_CORNERS:
@@ -44,14 +58,25 @@ def main(argv: list[str] | None = None) -> int:
                     raise SimError(f"unknown block '{b}'; known: {', '.join(BLOCKS)}")
             cond = Conditions(corners=corners, temps=_floats(args.temps),
                               mc=min(args.mc, 10) if args.short else args.mc, short=args.short)
-            text, ok = run_spec(blocks, cond)
+            lines, notes = run_spec_lines(blocks, cond)
+            text = "\n".join(notes + [format_lines(lines)])
+            ok = bool(lines) and not problems(lines)
             print(text)
+            if args.json:
+                import json
+                from pathlib import Path
+                Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+                Path(args.json).write_text(json.dumps(dict(blocks=blocks, short=args.short,
+                                                           lines=lines_json(lines)), indent=1))
             if args.out:
                 from pathlib import Path
                 Path(args.out).parent.mkdir(parents=True, exist_ok=True)
                 Path(args.out).write_text(text + "\n")
             return 0 if ok else 1
     except SimError as e:
+        print(f"ibtessa: error: {e}", file=sys.stderr)
+        return 2
+    except ValueError as e:  # SpecError: a malformed table or unmet list
         print(f"ibtessa: error: {e}", file=sys.stderr)
         return 2
     return 0

@@ -227,7 +227,7 @@ def cab_integrator(quick: bool = False, out: Path | None = None) -> list[Path]:
     gref = res[-1]
     fig, am, ap = _bode_axes("CAB Gm-C-opamp integrator vod/vid (transistor level, bias cell incl.)")
     am.set_ylabel("|H| (dB)", fontsize=8)
-    styles = {"lo": "-", "hi": "--"}
+    styles = {"lo": "-", "hi": "--", "fu5": ":"}
     for r in res[:-1]:
         case = r.job.name.split("_")[2]
         c, t = r.job.corner, r.job.temp

@@ -1,7 +1,10 @@
-"""The specification table (spec/cab.toml) and the checker that holds measurements against it.
+"""The specification table (spec/cab.toml), the list of unmet figures (spec/unmet.toml) and the
+checker that holds measurements against both.
 
-Benches measure; this module alone decides PASS or FAIL. A row (or a check of a row) without a
-measurement is a FAIL, never a skip.
+Benches measure; this module alone decides PASS, FAIL or UNMET (listed). A row (or a check of a
+row) without a measurement is a FAIL, never a skip. A failure is UNMET (listed) only when the one
+list of unmet figures names it; the list is checked both ways: an unlisted failure fails the run,
+and so does a listed figure that this run measured and found met (its entry must then go).
 """
 from __future__ import annotations
 
@@ -109,6 +112,59 @@ def measure_block(block: str, cond: Conditions) -> tuple[list[Measurement], str]
         return [], str(e)
 
 
+class SpecError(ValueError):
+    """The table or the unmet list is malformed; the message names the file and the entry."""
+
+
+@dataclass(frozen=True)
+class Unmet:
+    """One figure not yet met. With `checks` empty it lists the failing checks of table row `row`;
+    with `checks` it is a figure of its own (a brief figure behind a revised limit, or a figure an
+    issue added), evaluated on the quantities a block measures."""
+    id: str
+    row: str
+    brief: str
+    limit: str
+    measured: str
+    condition: str
+    date: str
+    to_meet: str
+    checks: tuple[Check, ...] = ()
+
+    def as_row(self, block: str) -> Row:
+        return Row(self.id, self.id, block, self.brief, self.checks, self.condition, "", "", "unmet")
+
+
+UNMET_KEYS = {"id", "row", "brief", "limit", "measured", "condition", "date", "to_meet", "checks"}
+
+
+def load_unmet(path=None, rows: list[Row] | None = None) -> list[Unmet]:
+    path = path or SPEC / "unmet.toml"
+    try:
+        with open(path, "rb") as f:
+            data = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise SpecError(f"{path}: {e}") from None
+    ids = {r.id for r in (rows if rows is not None else load_table())}
+    out = []
+    for e in data.get("unmet", []):
+        eid = e.get("id", "?")
+        extra = set(e) - UNMET_KEYS
+        missing = (UNMET_KEYS - {"checks"}) - set(e)
+        if extra or missing:
+            raise SpecError(f"{path}: entry '{eid}': unknown key(s) {sorted(extra)} / missing {sorted(missing)}")
+        if e["row"] and e["row"] not in ids:   # "" = a figure beyond the table (arrays, configurations)
+            raise SpecError(f"{path}: entry '{eid}': row '{e['row']}' is not a row of spec/cab.toml")
+        checks = tuple(Check(**c) for c in e.get("checks", []))
+        out.append(Unmet(**{k: v for k, v in e.items() if k != "checks"}, checks=checks))
+    if len({u.id for u in out}) != len(out):
+        raise SpecError(f"{path}: duplicate entry id")
+    return out
+
+
+PASS, FAIL, UNMET = "PASS", "FAIL", "UNMET (listed)"
+
+
 @dataclass
 class Line:
     row: Row
@@ -116,47 +172,109 @@ class Line:
     condition: str
     value: float | None
     passed: bool
+    listed: str = ""   # id of the unmet-list entry that names this check ("" if none)
+
+    @property
+    def verdict(self) -> str:
+        if self.passed:
+            return PASS
+        return UNMET if self.listed else FAIL
 
 
-def check(rows: list[Row], measurements: list[Measurement]) -> list[Line]:
+def check(rows: list[Row], measurements: list[Measurement], unmet: list[Unmet] = ()) -> list[Line]:
+    """One line per check and measurement of each row; then one line per measured check of each
+    unmet entry that carries figures of its own (not measured in this run -> no line)."""
     by_q: dict[str, list[Measurement]] = {}
     for m in measurements:
         by_q.setdefault(m.quantity, []).append(m)
+    listed_rows = {u.row: u.id for u in unmet if u.row and not u.checks}
     lines = []
     for row in rows:
         for c in row.checks:
             ms = by_q.get(c.quantity, [])
             if not ms:
-                lines.append(Line(row, c, "no measurement", None, False))
+                lines.append(Line(row, c, "no measurement", None, False, listed_rows.get(row.id, "")))
             for m in ms:
                 ok = m.value == m.value and c.margin(m.value) >= 0  # NaN fails
-                lines.append(Line(row, c, m.condition, m.value, ok))
+                lines.append(Line(row, c, m.condition, m.value, ok, listed_rows.get(row.id, "")))
+    blocks = {r.id: r.block for r in rows}
+    for u in unmet:
+        for c in u.checks:
+            for m in by_q.get(c.quantity, []):
+                ok = m.value == m.value and c.margin(m.value) >= 0
+                lines.append(Line(u.as_row(blocks.get(u.row, "")), c, m.condition, m.value, ok, u.id))
     return lines
 
 
+def listed_but_met(lines: list[Line]) -> list[str]:
+    """Unmet entries this run measured and found met in every line: the entry must be removed."""
+    by_entry: dict[str, list[Line]] = {}
+    for l in lines:
+        if l.listed:
+            by_entry.setdefault(l.listed, []).append(l)
+    return [e for e, ls in by_entry.items() if all(l.passed for l in ls)]
+
+
+def problems(lines: list[Line]) -> list[str]:
+    """What makes a run fail: an unlisted failure, or a listed figure found met."""
+    out = [f"unlisted FAIL: {l.row.id} {l.check.quantity} at {l.condition} = "
+           f"{'-' if l.value is None else f'{l.value:.4g}'} (limit {l.check.limit_text()})"
+           for l in lines if l.verdict == FAIL]
+    out += [f"listed but met: unmet entry '{e}' is met in this run; remove it from spec/unmet.toml"
+            for e in listed_but_met(lines)]
+    return out
+
+
 def format_lines(lines: list[Line]) -> str:
-    out = [f"{'row':14s} {'quantity':18s} {'condition':46s} {'measured':>10s} {'limit':>12s} "
-           f"{'margin':>9s}  verdict  | brief"]
+    out = [f"{'row':23s} {'quantity':18s} {'condition':46s} {'measured':>10s} {'limit':>12s} "
+           f"{'margin':>9s}  {'verdict':15s} | brief"]
     for l in lines:
         val = "-" if l.value is None else f"{l.value:.4g}"
         mar = "-" if l.value is None else f"{l.check.margin(l.value):+.3g}"
         out.append(
-            f"{l.row.id:14s} {l.check.quantity:18s} {l.condition[:46]:46s} {val:>10s} "
-            f"{l.check.limit_text():>12s} {mar:>9s}  {'PASS' if l.passed else 'FAIL':7s}  | {l.row.brief}"
+            f"{l.row.id:23s} {l.check.quantity:18s} {l.condition[:46]:46s} {val:>10s} "
+            f"{l.check.limit_text():>12s} {mar:>9s}  {l.verdict:15s} | {l.row.brief}"
         )
-    n_pass = sum(l.passed for l in lines)
-    out.append(f"{n_pass} passed, {len(lines) - n_pass} failed")
+    n = {v: sum(l.verdict == v for l in lines) for v in (PASS, UNMET, FAIL)}
+    out.append(f"{n[PASS]} passed, {n[UNMET]} unmet (listed), {n[FAIL]} failed")
+    out += problems(lines)[n[FAIL]:]  # the listed-but-met lines (the failures are in the table)
     return "\n".join(out)
 
 
-def run_spec(blocks: list[str], cond: Conditions) -> tuple[str, bool]:
-    rows = [r for r in load_table() if r.block in blocks]
+def lines_json(lines: list[Line]) -> list[dict]:
+    """The result lines as data (for `spec --json` and the README status table)."""
+    return [dict(row=l.row.id, quantity=l.check.quantity, condition=l.condition, value=l.value,
+                 limit=l.check.limit_text(), margin=None if l.value is None else l.check.margin(l.value),
+                 verdict=l.verdict, listed=l.listed, brief=l.row.brief) for l in lines]
+
+
+def run_spec_lines(blocks: list[str], cond: Conditions) -> tuple[list[Line], list[str]]:
+    table = load_table()
+    rows = [r for r in table if r.block in blocks]
+    unmet = load_unmet(rows=table)
     meas, notes = [], []
     for b in blocks:
         ms, err = measure_block(b, cond)
         meas += ms
         if err:
             notes.append(f"note: {err}")
-    lines = check(rows, meas)
+    return check(rows, meas, unmet), notes
+
+
+def run_spec(blocks: list[str], cond: Conditions) -> tuple[str, bool]:
+    lines, notes = run_spec_lines(blocks, cond)
     text = "\n".join(notes + [format_lines(lines)])
-    return text, bool(lines) and all(l.passed for l in lines)
+    return text, bool(lines) and not problems(lines)
+
+
+def format_unmet(unmet: list[Unmet]) -> str:
+    """The list as CI prints it: id, the brief's figure, the limit in force, measured, condition."""
+    if not unmet:
+        return "Unmet figures: none"
+    out = [f"Unmet figures ({len(unmet)}, spec/unmet.toml): no release while this list holds a row"]
+    for u in unmet:
+        out += [f"- {u.id} (row {u.row or '-'}): {u.brief}",
+                f"    limit in force: {u.limit}",
+                f"    measured: {u.measured}  [{u.condition}; {u.date}]",
+                f"    to meet: {u.to_meet}"]
+    return "\n".join(out)

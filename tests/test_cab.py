@@ -3,7 +3,7 @@ transistor level) against the integrator range row, plus the CAB current and are
 import pytest
 
 from ibtessa.cells import cab
-from ibtessa.spec import Conditions, check, format_lines, load_table
+from ibtessa.spec import Conditions, check, format_lines, load_table, load_unmet, problems
 
 
 @pytest.fixture(scope="module")
@@ -13,7 +13,7 @@ def short_meas():
 
 def _lines(meas, row_id):
     rows = [r for r in load_table() if r.id == row_id]
-    lines = check(rows, meas)
+    lines = check(rows, meas, [u for u in load_unmet() if u.row == row_id])
     print(format_lines(lines))
     return lines
 
@@ -32,13 +32,24 @@ def test_integrator_phase_at_unity_is_near_90(short_meas):
             assert 80 <= abs(ph) <= 100, m
 
 
-@pytest.mark.xfail(strict=True, reason="known FAIL at 27 and 125 C: with transconductor rev 3 the CAB draws "
-                   "344 uA (tt/27) and 425 uA (ss/125) at 1.98 V, KM=8, against 300 uA; 278 uA at ff/-40 "
-                   "passes (reports/cab.md, reports/transconductor.md)")
 def test_cab_current(short_meas):
-    assert all(l.passed for l in _lines(short_meas, "cab_current"))
+    """Held against the table and the unmet list: fails on an unlisted failure and on a listed
+    figure that is met (its entry must then leave spec/unmet.toml)."""
+    lines = _lines(short_meas, "cab_current")
+    assert lines and not problems(lines)
 
 
-@pytest.mark.xfail(strict=True, reason="known FAIL: no CAB layout yet, so the area row has no measurement")
 def test_cab_area(short_meas):
-    assert all(l.passed for l in _lines(short_meas, "cab_area"))
+    lines = _lines(short_meas, "cab_area")
+    assert lines and not problems(lines)
+
+
+def test_integrator_excess_phase_near_5MHz(short_meas):
+    """The integrator set near the top of the range (fu ~ 5 MHz): its excess phase is measured at
+    every grid point and held (+-10 deg) through the unmet list until the CAB meets it."""
+    lines = _lines(short_meas, "integrator_fu")
+    ex = [l for l in lines if l.check.quantity == "excess_phase_deg"]
+    assert len(ex) == 3 and not problems(lines)
+    for l in ex:
+        fu = float(l.condition.split("fu=")[1].rstrip("MHz"))
+        assert 2.5 < fu < 10, l.condition

@@ -1,8 +1,9 @@
 """Configuration benches (tests/cases/*.toml): the transistor-level array, configured by shifting the
 bitstream through the transistor-level scan chain, against the ideal Gm/C transfer function.
 
-Short form (CI): integrator and low-pass at tt. `pytest -m slow`: all four cases at tt/27, ss/125,
-ff/-40 (also `make -f config.mk config-benches`). Pass: pole / zero / centre frequency within 10 %.
+Short form (CI): integrator and low-pass at tt. The full run, all four cases at tt/27, ss/125 and
+ff/-40, is `make -f config.mk config-benches` (not in CI; it writes reports/config_benches.md and
+exits non-zero on a case outside 10 %). Pass: pole / zero / centre frequency within 10 %.
 """
 from __future__ import annotations
 
@@ -60,10 +61,3 @@ def test_config_errors(tmp_path):
 
 def test_integrator_lowpass_tt():
     _check(run_cases(["integrator", "lowpass"], grid=(("tt", 27.0),)))
-
-
-@pytest.mark.slow
-def test_all_cases_all_corners(request):
-    if "slow" not in (request.config.option.markexpr or ""):
-        pytest.skip("full tt/ss/ff run: pytest -m slow tests/test_config_benches.py")
-    _check(run_cases(["integrator", "lowpass", "pi", "bandpass"], grid=GRID_FULL))

@@ -4,7 +4,8 @@ transmission_gate: zero errors in Magic drc(full) AND KLayout sky130A_mr (FEOL+B
 incl. device properties and pins, PEX netlist simulates in the switch bench.
 cap_array_3b: DRC zero both decks, LVS CLEAN (the smallest array, to keep the test short).
 Planted faults (copies in build/faults/): MiM spacing cut fails DRC in both decks (capm.2a),
-wrong W fails LVS with PROPERTY_ERROR, a deleted wire fails LVS, a deleted pin label fails LVS.
+wrong W fails LVS with PROPERTY_ERROR, a deleted wire fails LVS, a metal bridge between two nets
+fails LVS, a deleted pin label fails LVS.
 """
 import math
 import shutil
@@ -15,8 +16,13 @@ from ibtessa.signoff import faults as F
 from ibtessa.signoff.drc import klayout_drc, magic_drc
 from ibtessa.signoff.lvs import LvsResult, classify, lvs, subckt_ports
 
-pytestmark = pytest.mark.skipif(not all(shutil.which(t) for t in ("magic", "netgen", "klayout")),
-                                reason="Magic, netgen and KLayout are needed for sign-off")
+
+
+@pytest.fixture(scope="module", autouse=True)
+def signoff_tools():
+    """Sign-off needs Magic, netgen and KLayout; a missing one is a failure that names it."""
+    missing = [t for t in ("magic", "netgen", "klayout") if not shutil.which(t)]
+    assert not missing, f"sign-off tools not on PATH: {', '.join(missing)}"
 
 TG = "transmission_gate"
 
@@ -118,6 +124,14 @@ def test_fault_open_net_fails_lvs(tg_gds):
     bad = F.tg_open_net(tg_gds)
     r = lvs(bad, TG, outdir=bad.parent / "lvs")
     assert r.verdict == "NETLIST_MISMATCH", (r.verdict, r.details)
+
+
+def test_fault_short_net_fails_lvs(tg_gds):
+    """A metal bridge between two nets (en and a) in the layout: LVS must fail and say why."""
+    bad = F.tg_short_net(tg_gds, "en", "a")
+    r = lvs(bad, TG, outdir=bad.parent / "lvs")
+    assert r.verdict in ("NETLIST_MISMATCH", "PIN_MISMATCH"), (r.verdict, r.details)
+    assert r.details, r.verdict
 
 
 def test_fault_missing_pin_fails_lvs(tg_gds):

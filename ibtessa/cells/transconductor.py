@@ -311,6 +311,9 @@ def measure(cond) -> list:
         worst = max(sw, key=lambda s: s["dev_pct"])
         ms.append(Measurement("gm_dev_pct", f"{c} worst KM={worst['km']} vctrl={worst['vctrl']:g}",
                               worst["dev_pct"]))
+        wi = max(sw, key=lambda s: s["dev_inc_pct"])
+        ms.append(Measurement("gm_dev_incr_pct", f"{c} worst KM={wi['km']} vctrl={wi['vctrl']:g}",
+                              wi["dev_inc_pct"]))
         wt = max(d["thd"], key=lambda s: s["thd_db"])
         ms.append(Measurement("thd_dB", f"{c} worst KM={wt['km']} vctrl={wt['vctrl']:g}", wt["thd_db"]))
         ms.append(Measurement("idd_uA", f"{c} standalone KM={kmax} vctrl={VCTRL_MAX_V:g} (incl. 10 uA ibn)",

@@ -6,6 +6,8 @@ tg_wrong_w()         transmission gate with MN regenerated at another per-finger
                      -> must fail LVS with PROPERTY_ERROR
 tg_open_net(gds)     delete one wire (the m2 riser that brings en_b to MP's gate) -> LVS fails
 tg_missing_pin(gds)  delete the `en` pin text -> LVS PIN_MISMATCH
+tg_short_net(gds)    an m3 bridge between the `en` and `a` tracks (a net shorted in the layout)
+                     -> LVS fails
 """
 from __future__ import annotations
 
@@ -77,6 +79,21 @@ def tg_open_net(gds) -> Path:
     if len(hits) != 1:
         raise RuntimeError(f"expected one m2 riser at {gx},{gy}, found {len(hits)}")
     m2.erase(hits[0])
+    ly.write(str(dst))
+    return dst
+
+
+def tg_short_net(gds, net1: str = "en", net2: str = "a") -> Path:
+    """Bridge the m3 tracks of net1 and net2 with an m3 strap near the left end of net1's track."""
+    dst = _copy(gds, f"tg_short_{net1}_{net2}")
+    meta = json.loads(Path(gds).with_suffix(".json").read_text())
+    (y1, w1), (y2, w2) = meta["tracks"][net1], meta["tracks"][net2]
+    x = max(meta["spans"][net1][0], meta["spans"][net2][0]) + 2.0
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    lo, hi = min(y1, y2), max(y1, y2)
+    top.shapes(ly.layer(*L["m3"])).insert(db.DBox(x, lo, x + 0.5, hi))
     ly.write(str(dst))
     return dst
 
