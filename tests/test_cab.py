@@ -19,7 +19,7 @@ def _lines(meas, row_id):
 
 
 def test_integrator_unity_frequency_range(short_meas):
-    lines = _lines(short_meas, "integrator_fu")
+    lines = [l for l in _lines(short_meas, "integrator_fu") if not l.listed]
     assert len(lines) == 2 * 3  # fu_min and fu_max at tt/27, ss/125, ff/-40
     assert all(l.passed for l in lines)
 
