@@ -1,11 +1,12 @@
 # Ibtessa: make (set up, hand analysis, compile the 1x1 array with its datasheet) ; make test (CI suite)
 SHELL := /bin/bash
 PYTHON ?= python3
-# blocks with a transistor-level cell and benches; the spec check fails on any row without a measurement
-BLOCKS ?= $(basename $(notdir $(filter-out ibtessa/cells/__init__.py,$(wildcard ibtessa/cells/*.py))))
+# blocks: one package per cell under ibtessa/cells/ (default: every block of the bench registry);
+# the spec check fails on any row without a measurement that spec/unmet.toml does not list
+BLOCKS ?=
 BLOCK_ARGS = $(foreach b,$(BLOCKS),--block $(b))
 
-.PHONY: all setup hand compile spec spec-full test clean release unmet status
+.PHONY: all setup hand compile spec spec-full test clean release unmet status schematics decks
 
 all: setup hand compile
 
@@ -21,7 +22,6 @@ hand:
 	$(PYTHON) -m ibtessa hand --write
 
 spec:
-	@test -n "$(BLOCKS)" || { echo "no block has a cell module yet"; exit 1; }
 	@mkdir -p build
 	$(PYTHON) -m ibtessa spec --short $(BLOCK_ARGS) | tee build/spec_short.txt; exit $${PIPESTATUS[0]}
 
@@ -37,6 +37,15 @@ status:
 	@mkdir -p build
 	-$(PYTHON) -m ibtessa spec --short $(BLOCK_ARGS) --json build/spec_short.json > build/spec_short.txt
 	$(PYTHON) -m ibtessa.status build/spec_short.json
+
+# regenerate xschem/*.sch/.sym from each block's devices.py (tests hold the committed files to them)
+schematics:
+	$(PYTHON) -c "from ibtessa.cells import write_schematics; print(*write_schematics(), sep='\n')"
+
+# rendered decks of every block's benches (short form) into tests/cases/decks/: run only when a
+# change of the decks is intended (tests/test_decks.py holds the tree to them)
+decks:
+	$(PYTHON) -m ibtessa.bench --write-decks tests/cases/decks
 
 unmet:
 	@$(PYTHON) -m ibtessa unmet

@@ -6,8 +6,8 @@
 PY ?= python3
 .PHONY: config-benches config-report compile-sizes
 config-benches:
-	$(PY) -m ibtessa.config_benches
+	$(PY) -m ibtessa.compiler.config_benches
 config-report:
-	$(PY) -m ibtessa.config_benches --reuse
+	$(PY) -m ibtessa.compiler.config_benches --reuse
 compile-sizes:
-	for s in "1 1" "1 2" "2 2"; do set -- $$s; $(PY) -m ibtessa.compile --rows $$1 --cols $$2 -o build/$$1x$$2 || exit 1; done
+	for s in "1 1" "1 2" "2 2"; do set -- $$s; $(PY) -m ibtessa.compiler.compile --rows $$1 --cols $$2 -o build/$$1x$$2 || exit 1; done

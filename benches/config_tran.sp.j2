@@ -6,7 +6,7 @@
 * 2. Response: a multi-tone differential input (each tone {{amp}} V peak per side around 0.9 V, tones
 *    at integer multiples of {{fbase}} Hz) runs from t=0; after {{tsettle}} s of settling the window
 *    {{twin0}}..{{tstop}} s (one period of {{fbase}} Hz) is written to resp.txt. Python fits gain and
-*    phase per tone (ibtessa/config_benches.py). Bench-only: vcm 0.9 V, vctrl per CAB from the
+*    phase per tone (ibtessa/compiler/config_benches.py). Bench-only: vcm 0.9 V, vctrl per CAB from the
 *    configuration compiler, 100 fF on each output pin, rshunt 1e12 Ohm on every node (DC path for
 *    matrix nodes no switch drives). Reports: MEAS tcfg (end of configuration), idd_ua at the end.
 {{lib}}

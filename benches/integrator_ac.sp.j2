@@ -21,7 +21,7 @@ VCT vctrl 0 {{vctrl}}
 {% endfor %}{% for b in cap_bits %}VCB{{loop.index0}} cb{{loop.index0}} 0 {{ vdd if b else 0 }}
 {% endfor %}
 XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 ibgm ibop constant_gm_bias
-XGM vdd 0 inp inn gp gn vctrl ibgm {% for b in km_bits %}km{{loop.index0}} {% endfor %}transconductor
+XGM vdd 0 inp inn gp gn vctrl ibgm {% for b in km_bits %}km{{loop.index0}} {% endfor %}{{ gm_cell|default("transconductor") }}
 XOA vdd 0 gp gn vcm ibop outp outn opamp
 XCP outp gn {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}
 XCN outn gp {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}

@@ -4,7 +4,8 @@ from __future__ import annotations
 import argparse
 import sys
 
-from ibtessa.sim import ALL_CORNERS, SimError
+from ibtessa.conditions import ALL_CORNERS
+from ibtessa.tools import SimError
 
 
 def _floats(s: str) -> tuple[float, ...]:
@@ -14,7 +15,7 @@ def _floats(s: str) -> tuple[float, ...]:
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["compile"]:
-        from ibtessa.compile import main as compile_main
+        from ibtessa.compiler.compile import main as compile_main
         return compile_main(argv[1:])
     ap = argparse.ArgumentParser(prog="ibtessa")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -46,13 +47,13 @@ def main(argv: list[str] | None = None) -> int:
             from ibtessa import hand
             return hand.main(["--write"] if args.write else [])
         if args.cmd == "spec":
-            from ibtessa.spec import (BLOCKS, Conditions, format_lines, lines_json, problems,
-                                      run_spec_lines)
+            from ibtessa.spec import (BLOCK_ALIASES, BLOCKS, Conditions, format_lines, lines_json,
+                                      problems, run_spec_lines)
             corners = tuple(c for c in args.corners.split(",") if c)
             for c in corners:
                 if c not in ALL_CORNERS:
                     raise SimError(f"unknown corner '{c}'; known: {', '.join(ALL_CORNERS)}")
-            blocks = args.block or list(BLOCKS)
+            blocks = [BLOCK_ALIASES.get(b, b) for b in (args.block or BLOCKS)]
             for b in blocks:
                 if b not in BLOCKS:
                     raise SimError(f"unknown block '{b}'; known: {', '.join(BLOCKS)}")

@@ -14,7 +14,8 @@ from dataclasses import asdict, dataclass
 import numpy as np
 
 from ibtessa import BUILD
-from ibtessa.sim import PROCESS_CORNERS, TEMPS_C, Job, run, temp_tag
+from ibtessa.conditions import PROCESS_CORNERS, RES_CORNERS, TEMPS_C, temp_tag
+from ibtessa.sim import Job, run
 
 CACHE = BUILD / "hand" / "device_params.json"
 W_UM = 2.0
@@ -23,7 +24,7 @@ VSB_V = 0.6
 TWO_PHI_F_V = 0.8  # 2*phi_F assumed for the body-effect fit
 RES_W_UM, RES_L_UM = 1.0, 10.0
 MIM_AREA_UM2 = 100.0
-CORNERS = PROCESS_CORNERS + ("hh", "ll")
+CORNERS = PROCESS_CORNERS + RES_CORNERS
 
 
 @dataclass

@@ -10,7 +10,7 @@ import math
 from dataclasses import dataclass
 
 from ibtessa.devices import CornerParams, extract, lookup
-from ibtessa.sim import PROCESS_CORNERS, TEMPS_C
+from ibtessa.conditions import PROCESS_CORNERS, RES_CORNERS, TEMPS_C
 from ibtessa.spec import load_table
 
 VDD_V = 1.8
@@ -223,7 +223,7 @@ def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN) -> dict
     rows = []
     nom = _p(params, "tt", 27.0, 1.0)
     ref = constant_gm_current_uA(nom.nfet.kp_uA_per_V2, plan.bias_wl, plan.bias_r_ohm)
-    for c in PROCESS_CORNERS + ("hh", "ll"):
+    for c in PROCESS_CORNERS + RES_CORNERS:
         for t in TEMPS_C:
             p = _p(params, c, t, 1.0)
             r = p.r_high_po_ohm / nom.r_high_po_ohm * plan.bias_r_ohm

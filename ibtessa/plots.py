@@ -22,17 +22,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from ibtessa import ROOT  # noqa: E402
+from ibtessa.conditions import SHORT_GRID, TYPICAL, Conditions  # noqa: E402
 
 IMG = ROOT / "reports" / "img"
 FIGSIZE = (6.0, 4.0)
 DPI = 100  # 600 x 400 px
 WORKERS = 3
-SHORT_GRID = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0)]
 COLORS = {"tt": "k", "ss": "tab:blue", "ff": "tab:red", "sf": "tab:green", "fs": "tab:orange",
           "hh": "tab:purple", "ll": "tab:brown"}
 
 
-def _save(fig, name: str, out: Path | None = None) -> Path:
+def save(fig, name: str, out: Path | None = None) -> Path:
     out = Path(out or IMG)
     out.mkdir(parents=True, exist_ok=True)
     path = out / name
@@ -45,7 +45,7 @@ def _lbl(corner, temp):
     return f"{corner} {temp:g}C"
 
 
-def _bode_axes(title: str):
+def bode_axes(title: str):
     fig, (am, ap) = plt.subplots(2, 1, figsize=FIGSIZE, sharex=True)
     am.set_title(title, fontsize=9)
     am.set_ylabel("|T| (dB)", fontsize=8)
@@ -62,29 +62,19 @@ def _bode_axes(title: str):
 def opamp_loopgain(quick: bool = False, out: Path | None = None) -> list[Path]:
     """Differential and CMFB loop gain Bode (benches opamp_loopgain / opamp_cmfb_loopgain, both
     already write tdb/tph via wrdata), 2 pF per output, at tt/27, ss/125, ff/-40 (quick: tt/27)."""
-    from ibtessa.cells import opamp
-    from ibtessa.netlist import netlist
-    from ibtessa.sim import Job, run
+    from ibtessa.cells.opamp.benches import cmfb_jobs, loopgain_jobs
+    from ibtessa.sim import run
 
-    grid = SHORT_GRID[:1] if quick else SHORT_GRID
-    p = netlist("opamp")
-    pc = opamp.cmprobe_netlist(p)
-    prm = dict(cload=f"{opamp.C_LOAD_F:g}", vcm=opamp.VCM_V)
-    jobs = []
-    for c, t in grid:
-        tg = f"{c}_{t:g}".replace("-", "m")
-        jobs.append(Job(bench="opamp_loopgain.sp.j2", name=f"plot_opamp_lg_{tg}", corner=c, temp=t,
-                        params=prm, netlist={"opamp": p}))
-        jobs.append(Job(bench="opamp_cmfb_loopgain.sp.j2", name=f"plot_opamp_cmfb_{tg}", corner=c,
-                        temp=t, params=prm, netlist={"opamp_cmprobe": pc}))
+    cond = Conditions(points=TYPICAL if quick else SHORT_GRID)
+    jobs = loopgain_jobs(cond, tag="_plot") + cmfb_jobs(cond, tag="_plot")
     res = run(jobs, workers=WORKERS)
     paths = []
     for kind, fname, key, title in (
             ("lg", "loopgain.txt", "", "Op-amp differential loop gain T (unity feedback, 2 pF/out)"),
             ("cmfb", "cmfb_loopgain.txt", "cmfb_", "Op-amp CMFB loop gain (2 pF/out)")):
-        fig, am, ap = _bode_axes(title)
+        fig, am, ap = bode_axes(title)
         for r in res:
-            if f"_{kind}_" not in r.job.name:
+            if not r.job.name.startswith(f"opamp_{kind}_"):
                 continue
             d = r.data(fname)
             f, db, ph = d[:, 0], d[:, 1], d[:, 2]
@@ -101,24 +91,22 @@ def opamp_loopgain(quick: bool = False, out: Path | None = None) -> list[Path]:
         ap.axhline(-180, color="gray", lw=0.5, ls="--")
         am.legend(fontsize=7, loc="lower left")
         fig.tight_layout()
-        paths.append(_save(fig, f"opamp_{'loopgain' if kind == 'lg' else 'cmfb_loopgain'}.png", out))
+        paths.append(save(fig, f"opamp_{'loopgain' if kind == 'lg' else 'cmfb_loopgain'}.png", out))
     return paths
 
 
 # ---- 2) bias current vs temperature ---------------------------------------------------------------
 def bias_temp(quick: bool = False, out: Path | None = None) -> list[Path]:
     """constant_gm_bias iout0 (into 0.6 V) and iout1 (into a diode nfet) vs temperature, per corner,
-    at 1.8 V (bench bias_dc.sp.j2, run as in ibtessa/cells/bias.py but with vdds=[1.8])."""
-    from ibtessa.cells import bias
-    from ibtessa.sim import Job, run
+    at 1.8 V (the cell's bias_dc bench with vdds=[1.8])."""
+    from ibtessa.cells.constant_gm_bias.benches import dc_jobs
+    from ibtessa.conditions import PROCESS_CORNERS, RES_CORNERS, TEMPS_C
+    from ibtessa.sim import run
 
-    corners = ("tt", "ss", "ff") if quick else ("tt", "ss", "ff", "sf", "fs", "hh", "ll")
-    temps = (-40.0, 27.0, 125.0) if quick else (-40.0, -10.0, 27.0, 60.0, 90.0, 125.0)
-    nl = bias._netlist()
-    pairs = [(c, t) for c in corners for t in temps]
-    jobs = [Job(bench="bias_dc.sp.j2", name=f"plot_bias_{c}_{t:g}".replace("-", "m"), corner=c,
-                temp=t, vdd=1.8, params=dict(vdds=[1.8], wl=bias.W_LOAD_UM, ll=bias.L_LOAD_UM),
-                netlist=nl) for c, t in pairs]
+    corners = ("tt", "ss", "ff") if quick else PROCESS_CORNERS + RES_CORNERS
+    temps = TEMPS_C if quick else (-40.0, -10.0, 27.0, 60.0, 90.0, 125.0)
+    jobs = dc_jobs(Conditions(), vdds=(1.8,), tag="plot_bias",
+                   pairs=[(c, t) for c in corners for t in temps])
     res = run(jobs, workers=WORKERS)
     i0 = {(r.job.corner, r.job.temp): r["i0_0"] * 1e6 for r in res}
     i1 = {(r.job.corner, r.job.temp): r["i1_0"] * 1e6 for r in res}
@@ -137,26 +125,19 @@ def bias_temp(quick: bool = False, out: Path | None = None) -> list[Path]:
     ax.grid(True, lw=0.3)
     ax.legend(fontsize=7, ncol=2, loc="upper left")
     fig.tight_layout()
-    return [_save(fig, "bias_current_vs_temp.png", out)]
+    return [save(fig, "bias_current_vs_temp.png", out)]
 
 
 # ---- 3) transconductor large-signal Gm ------------------------------------------------------------
 def _tc_gm_jobs(grid, codes, vctrl, extra_pairs=()):
     """Jobs of the transconductor's own DC bench (transconductor_gm.sp.j2, read-only use: it writes
     gm_<k>.txt = vid, i(outp leaving), i(outn leaving) per (vctrl, bits) pair)."""
-    from ibtessa.cells import transconductor as tc
-    from ibtessa.sim import Job
+    from ibtessa.cells.transconductor.benches import bench_netlists, gm_job
+    from ibtessa.cells.transconductor.devices import code_bits
 
-    nl = tc.bench_netlists(tc._netlist())
-    pairs = [(vctrl, tc.code_bits(k)) for k in codes] + list(extra_pairs)
-    jobs = []
-    for c, t in grid:
-        jobs.append(Job("transconductor_gm.sp.j2", f"plot_tc_gm_{c}_{t:g}".replace("-", "m"),
-                        corner=c, temp=t,
-                        params=dict(bits=tc.MIRROR_BITS, vcm=tc.VCM_IN_V, vout=tc.VOUT_V,
-                                    vid_min=-tc.VID_MAX_V, vid_max=tc.VID_MAX_V,
-                                    vid_step=tc.VID_STEP_V, vctrls=[vctrl], pairs=pairs),
-                        netlist=nl))
+    nl = bench_netlists()
+    pairs = [(vctrl, code_bits(k)) for k in codes] + list(extra_pairs)
+    jobs = [gm_job(f"plot_tc_gm_{c}_{t:g}".replace("-", "m"), c, t, pairs, nl=nl) for c, t in grid]
     return jobs, pairs
 
 
@@ -171,12 +152,13 @@ def _large_signal_gm(d):
 def transconductor_gm(quick: bool = False, out: Path | None = None) -> list[Path]:
     """Large-signal Gm = Iout/Vid vs Vid per KM code, vctrl at the top of its range, tt/27 (solid)
     and ss/125 (dashed)."""
-    from ibtessa.cells import transconductor as tc
+    from ibtessa.cells.transconductor import benches as tc
+    from ibtessa.cells.transconductor.devices import MIRROR_BITS, km
     from ibtessa.sim import run
 
-    top = 2 ** tc.MIRROR_BITS - 1
+    top = 2 ** MIRROR_BITS - 1
     codes = [0, top] if quick else list(range(top + 1))
-    grid = [("tt", 27.0)] if quick else [("tt", 27.0), ("ss", 125.0)]
+    grid = TYPICAL if quick else SHORT_GRID[:2]
     jobs, pairs = _tc_gm_jobs(grid, codes, tc.VCTRL_MAX_V)
     res = run(jobs, workers=WORKERS)
     fig, ax = plt.subplots(figsize=FIGSIZE)
@@ -184,7 +166,7 @@ def transconductor_gm(quick: bool = False, out: Path | None = None) -> list[Path
     for r, ls in zip(res, ("-", "--")):
         for k, code in enumerate(codes):
             vid, g = _large_signal_gm(r.data(f"gm_{k}.txt"))
-            lab = f"KM={tc.km(code)}" if ls == "-" else None
+            lab = f"KM={km(code)}" if ls == "-" else None
             ax.plot(vid, g * 1e6, ls, color=cmap(code / max(top, 1)), lw=1, label=lab)
     ax.axvspan(-tc.VID_MAX_V, tc.VID_MAX_V, color="gray", alpha=0.06, lw=0)
     ax.set_title(f"Transconductor large-signal Gm = Iout/Vid (offset removed), vctrl={tc.VCTRL_MAX_V:g} V,\n"
@@ -197,7 +179,7 @@ def transconductor_gm(quick: bool = False, out: Path | None = None) -> list[Path
     ax.legend(fontsize=7, ncol=4, loc="upper center")
     ax.set_ylim(0, 1.3 * ax.get_ylim()[1])
     fig.tight_layout()
-    return [_save(fig, "transconductor_gm_vs_vid.png", out)]
+    return [save(fig, "transconductor_gm_vs_vid.png", out)]
 
 
 # ---- 4) CAB integrator -----------------------------------------------------------------------------
@@ -206,26 +188,24 @@ def cab_integrator(quick: bool = False, out: Path | None = None) -> list[Path]:
     min, C code 15; hi = KM max, vctrl max, C code 1), tt/27 (quick) or tt/27, ss/125, ff/-40.
     Reference line (tt/27 only): Gm/(2 pi f C) with Gm the small-signal Gm of the transconductor
     bench at the same KM/vctrl (ibn from the constant-gm bias, outputs held at 0.9 V) and C = code x nominal unit
-    cap (cap_array.unit_cap_fF())."""
-    from ibtessa.cells import cab, cap_array
-    from ibtessa.cells import transconductor as tc
-    from ibtessa.sim import Job, run
+    cap (cap_array devices.unit_cap_fF())."""
+    from ibtessa.cells.cab import benches as cab
+    from ibtessa.cells.cap_array.devices import unit_cap_fF
+    from ibtessa.cells.transconductor import benches as tc
+    from ibtessa.sim import run
 
-    grid = SHORT_GRID[:1] if quick else SHORT_GRID
+    grid = TYPICAL if quick else SHORT_GRID
     st = cab.settings()
-    nl = cab._netlists()
-    jobs = []
-    for c, t in grid:
-        for case, s in st.items():
-            jobs.append(Job(bench="integrator_ac.sp.j2",
-                            name=f"plot_cab_{case}_{c}_{t:g}".replace("-", "m"), corner=c, temp=t,
-                            params=dict(s, cap_cell=cab.CAP_CELL), netlist=nl))
+    nl = cab.netlists()
+    jobs = [cab.integrator_job(f"plot_cab_{case}_{c}_{t:g}".replace("-", "m"), c, t, s["km_bits"],
+                               s["vctrl"], sum(b << n for n, b in enumerate(s["cap_bits"])), nl)
+            for c, t in grid for case, s in st.items()]
     ref_pairs = [(s["vctrl"], s["km_bits"]) for s in st.values()]
-    gjobs, _ = _tc_gm_jobs([("tt", 27.0)], [], ref_pairs[0][0], extra_pairs=ref_pairs)
+    gjobs, _ = _tc_gm_jobs(TYPICAL, [], ref_pairs[0][0], extra_pairs=ref_pairs)
     gjobs[0].name = "plot_cab_gmref_tt_27"
     res = run(jobs + gjobs, workers=WORKERS)
     gref = res[-1]
-    fig, am, ap = _bode_axes("CAB Gm-C-opamp integrator vod/vid (transistor level, bias cell incl.)")
+    fig, am, ap = bode_axes("CAB Gm-C-opamp integrator vod/vid (transistor level, bias cell incl.)")
     am.set_ylabel("|H| (dB)", fontsize=8)
     styles = {"lo": "-", "hi": "--", "fu5": ":"}
     for r in res[:-1]:
@@ -236,7 +216,7 @@ def cab_integrator(quick: bool = False, out: Path | None = None) -> list[Path]:
         lab = f"{case} {_lbl(c, t)}: fu {r['fu_hz'] / 1e6:.2f} MHz"
         am.plot(f, db, styles[case], color=COLORS[c], lw=1, label=lab)
         ap.plot(f, ph, styles[case], color=COLORS[c], lw=1)
-    cu_f = cap_array.unit_cap_fF() * 1e-15
+    cu_f = unit_cap_fF() * 1e-15
     for k, (case, s) in enumerate(st.items()):
         a = tc.analyse_sweep(gref.data(f"gm_{k}.txt"))
         code = sum(b << n for n, b in enumerate(s["cap_bits"]))
@@ -250,7 +230,7 @@ def cab_integrator(quick: bool = False, out: Path | None = None) -> list[Path]:
     ap.set_yticks([-180, -90, 0, 90, 180])
     am.legend(fontsize=6, loc="upper right")
     fig.tight_layout()
-    return [_save(fig, "cab_integrator.png", out)]
+    return [save(fig, "cab_integrator.png", out)]
 
 
 PLOTS = {"opamp": opamp_loopgain, "bias": bias_temp, "transconductor": transconductor_gm,

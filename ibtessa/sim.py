@@ -19,7 +19,6 @@ from __future__ import annotations
 
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -29,16 +28,8 @@ import jinja2
 import numpy as np
 
 from ibtessa import BENCHES, BUILD
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODEL_LIB = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
-STDCELL_SPICE = PDK_ROOT / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-
-PROCESS_CORNERS = ("tt", "ss", "ff", "sf", "fs")
-# hh/ll: typical transistors with high/low resistors and capacitors (resistor corners)
-ALL_CORNERS = PROCESS_CORNERS + ("hh", "ll", "hl", "lh")
-TEMPS_C = (-40.0, 27.0, 125.0)
-VDD_NOM_V = 1.8
+from ibtessa.conditions import ALL_CORNERS, VDD_NOM_V, temp_tag
+from ibtessa.tools import MODEL_LIB, STDCELL_SPICE, SimError, require_tool
 
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -59,14 +50,6 @@ _FAIL_PATTERNS = (
     "error on line",
     "fatal error",
 )
-
-
-class SimError(RuntimeError):
-    """A simulation could not produce its results; the message names the deck and the cause."""
-
-
-class ToolMissing(SimError):
-    pass
 
 
 @dataclass
@@ -102,13 +85,6 @@ class Result:
         return read_wrdata(self.workdir / filename)
 
 
-def require_tool(name: str) -> str:
-    path = shutil.which(name)
-    if not path:
-        raise ToolMissing(f"required tool '{name}' is not on PATH; install it or add it to PATH")
-    return path
-
-
 def check_corner(corner: str) -> None:
     base = corner[:-3] if corner.endswith("_mm") else corner
     if base not in ALL_CORNERS:
@@ -122,11 +98,6 @@ _env = jinja2.Environment(
     undefined=jinja2.StrictUndefined,
     keep_trailing_newline=True,
 )
-
-
-def temp_tag(t: float) -> str:
-    """Temperature as a name fragment: -40 -> 'm40', 27 -> '27'."""
-    return f"m{abs(t):g}" if t < 0 else f"{t:g}"
 
 
 _env.globals["tag"] = temp_tag

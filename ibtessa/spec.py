@@ -8,14 +8,20 @@ and so does a listed figure that this run measured and found met (its entry must
 """
 from __future__ import annotations
 
-import importlib
 import tomllib
 from dataclasses import dataclass, field
 
 from ibtessa import SPEC
-from ibtessa.sim import PROCESS_CORNERS, TEMPS_C, SimError
+from ibtessa.bench import BLOCKS
+from ibtessa.conditions import ALL_CORNERS, Conditions
+from ibtessa.tools import SimError
 
-BLOCKS = ("transconductor", "opamp", "cap_array", "switch", "bias", "scan_chain", "cab")
+# block names of earlier releases, still accepted on the command line
+BLOCK_ALIASES = {"switch": "transmission_gate", "bias": "constant_gm_bias"}
+
+
+class SpecError(ValueError):
+    """The table or the unmet list is malformed; the message names the file and the entry."""
 
 
 @dataclass(frozen=True)
@@ -50,6 +56,10 @@ class Row:
     bench: str
     revision: str = ""
     kind: str = "brief"  # "brief": a row of the brief's table; "functional": a pass/fail function
+    corners: tuple[str, ...] = ()   # machine-readable conditions the row holds at
+    temps: tuple[float, ...] = ()
+    vdd: tuple[float, ...] = ()
+    mc: int = 0
 
 
 @dataclass(frozen=True)
@@ -59,61 +69,39 @@ class Measurement:
     value: float
 
 
-@dataclass
-class Conditions:
-    """What the spec checker asks a block to measure."""
-    corners: tuple[str, ...] = PROCESS_CORNERS
-    temps: tuple[float, ...] = TEMPS_C
-    mc: int = 40
-    short: bool = False
-    extracted: bool = False
-    extra: dict = field(default_factory=dict)
-
-    def grid(self) -> list[tuple[str, float]]:
-        """(corner, temp) pairs to simulate. The short form (CI) is typical plus two extremes:
-        tt/27 C, ss/125 C and ff/-40 C (only those of them in corners/temps)."""
-        if self.short:
-            pairs = [("tt", 27.0), ("ss", 125.0), ("ff", -40.0)]
-            return [p for p in pairs if p[0] in self.corners] or pairs[:1]
-        return [(c, float(t)) for c in self.corners for t in self.temps]
-
-
 def load_table(path=None) -> list[Row]:
-    with open(path or SPEC / "cab.toml", "rb") as f:
+    """spec/cab.toml. Each row names its block, its registered bench and the conditions (corners,
+    temperatures, supplies, MC runs) it holds at, as data."""
+    path = path or SPEC / "cab.toml"
+    with open(path, "rb") as f:
         data = tomllib.load(f)
     rows = []
     for r in data["row"]:
         checks = tuple(Check(**c) for c in r["checks"])
         if r["block"] not in BLOCKS:
-            raise ValueError(f"spec row {r['id']}: unknown block '{r['block']}'")
+            raise SpecError(f"{path}: row {r['id']}: unknown block '{r['block']}'")
+        cond = r.get("at", {})
+        bad = [c for c in cond.get("corners", []) if c.removesuffix("_mm") not in ALL_CORNERS]
+        if bad:
+            raise SpecError(f"{path}: row {r['id']}: unknown corner(s) {bad}")
         rows.append(
             Row(r["id"], r["name"], r["block"], r["brief"], checks, r["conditions"], r["bench"],
-                r.get("revision", ""), r.get("kind", "brief"))
+                r.get("revision", ""), r.get("kind", "brief"), tuple(cond.get("corners", ())),
+                tuple(float(t) for t in cond.get("temps", ())), tuple(float(v) for v in cond.get("vdd", ())),
+                int(cond.get("mc", 0)))
         )
     return rows
 
 
 def measure_block(block: str, cond: Conditions) -> tuple[list[Measurement], str]:
-    """Run a block's benches. Returns (measurements, error text). A block without a measurement
-    module yields nothing, so every one of its rows fails."""
-    if block not in BLOCKS:
-        raise SimError(f"unknown block '{block}'; known: {', '.join(BLOCKS)}")
+    """Run every registered bench of a block (ibtessa.bench). Returns (measurements, error text);
+    a bench that cannot run yields nothing, so every row it measures fails."""
+    from ibtessa import bench
+    block = BLOCK_ALIASES.get(block, block)
     try:
-        mod = importlib.import_module(f"ibtessa.cells.{block}")
-    except ModuleNotFoundError as e:
-        if e.name == f"ibtessa.cells.{block}":
-            return [], f"block '{block}' has no cell module yet (ibtessa/cells/{block}.py)"
-        raise
-    if not hasattr(mod, "measure"):
-        return [], f"ibtessa/cells/{block}.py has no measure() yet"
-    try:
-        return list(mod.measure(cond)), ""
+        return bench.measure_block(block, cond), ""
     except SimError as e:
         return [], str(e)
-
-
-class SpecError(ValueError):
-    """The table or the unmet list is malformed; the message names the file and the entry."""
 
 
 @dataclass(frozen=True)
@@ -249,6 +237,7 @@ def lines_json(lines: list[Line]) -> list[dict]:
 
 
 def run_spec_lines(blocks: list[str], cond: Conditions) -> tuple[list[Line], list[str]]:
+    blocks = [BLOCK_ALIASES.get(b, b) for b in blocks]
     table = load_table()
     rows = [r for r in table if r.block in blocks]
     unmet = load_unmet(rows=table)

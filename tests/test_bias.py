@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from ibtessa.cells import bias
+from ibtessa.cells.constant_gm_bias import benches as bias
+from ibtessa.cells.constant_gm_bias.devices import CELL
 from ibtessa.netlist import netlist
 from ibtessa.sim import BUILD
 from ibtessa.spec import Conditions, run_spec
@@ -13,7 +14,7 @@ KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_
 
 @pytest.fixture(scope="module")
 def cell_netlist():
-    return netlist(bias.CELL)
+    return netlist(CELL)
 
 
 def test_netlist_kit_devices_only(cell_netlist):
@@ -28,7 +29,7 @@ def test_netlist_kit_devices_only(cell_netlist):
 
 def test_nominal_current_and_supply(cell_netlist):
     dc = bias.run_dc(Conditions(short=True, corners=("tt",), temps=(27.0,)),
-                     nl={bias.CELL: cell_netlist})
+                     cell_netlist)
     i0, i1 = dc[("tt", 27.0, 1.8)]
     assert 9e-6 < i0 < 11e-6 and 9e-6 < i1 < 11e-6  # ~10 uA unit current into both outputs
     lo, hi = dc[("tt", 27.0, 1.62)][0], dc[("tt", 27.0, 1.98)][0]
@@ -42,12 +43,12 @@ def test_startup_fault_is_caught(cell_netlist):
     bad = "\n".join(l for l in src.splitlines() if not re.match(r"XMS[34] ", l)) + "\n"
     path = BUILD / "netlist" / "constant_gm_bias_fault_nostartup.spice"
     path.write_text(bad)
-    res = bias.run_startup(Conditions(short=True), nl={bias.CELL: path}, pairs=[("tt", 27.0)])
+    res = bias.run_startup(Conditions(short=True), netlist=path, pairs=[("tt", 27.0)])
     assert all(r["ifinal"] < 1e-7 for r in res), res
 
 
 def test_short_spec():
-    text, ok = run_spec(["bias"], Conditions(short=True))
+    text, ok = run_spec(["constant_gm_bias"], Conditions(short=True))
     print(text)
     # every measured condition must be reported, none may be missing
     assert "no measurement" not in text

@@ -1,7 +1,7 @@
-"""Unit tests of the configuration bit order (ibtessa/bitmap.py)."""
+"""Unit tests of the configuration bit order (ibtessa/compiler/bitmap.py)."""
 import pytest
 
-from ibtessa.bitmap import (array_bits, cab_bits, flop_values, from_flops, shift,
+from ibtessa.compiler.bitmap import (array_bits, cab_bits, flop_values, from_flops, shift,
                             to_bitstream)
 
 

@@ -2,13 +2,13 @@
 transistor level) against the integrator range row, plus the CAB current and area rows."""
 import pytest
 
-from ibtessa.cells import cab
+from ibtessa.bench import measure_block
 from ibtessa.spec import Conditions, check, format_lines, load_table, load_unmet, problems
 
 
 @pytest.fixture(scope="module")
 def short_meas():
-    return cab.measure(Conditions(short=True))
+    return measure_block("cab", Conditions(short=True))
 
 
 def _lines(meas, row_id):

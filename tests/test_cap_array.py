@@ -4,17 +4,18 @@ import re
 import numpy as np
 import pytest
 
-from ibtessa.cells import cap_array as ca
+from ibtessa.cells.cap_array import benches as ca
+from ibtessa.cells.cap_array.devices import NBITS_SUPPORTED, cell_name, unit_cap_fF, unit_l_um, unit_w_um
 from ibtessa.netlist import netlist
 from ibtessa.spec import Conditions, run_spec
 
 
-@pytest.mark.parametrize("nbits", ca.NBITS_SUPPORTED)
+@pytest.mark.parametrize("nbits", NBITS_SUPPORTED)
 def test_netlist_identical_units(nbits):
-    text = netlist(ca.cell_name(nbits)).read_text()
+    text = netlist(cell_name(nbits)).read_text()
     caps = re.findall(r"^XC\S+ a x(\d) sky130_fd_pr__cap_mim_m3_1 W=(\S+) L=(\S+)", text, re.M)
     assert len(caps) == 2 ** nbits - 1
-    assert {(w, l) for _, w, l in caps} == {(str(ca.unit_w_um), str(ca.unit_l_um))}
+    assert {(w, l) for _, w, l in caps} == {(str(unit_w_um), str(unit_l_um))}
     for n in range(nbits):  # 2^n units on bit n
         assert sum(1 for x, _, _ in caps if int(x) == n) == 2 ** n
     assert len(re.findall(r"^XS\d x\d b b\d vdd vss transmission_gate", text, re.M)) == nbits
@@ -34,7 +35,7 @@ def test_ac_code_range():
     assert c[1] <= 500.0            # smallest code <= 0.5 pF
     assert np.all(np.diff(c) > 0)   # monotonic
     assert c[0] < 0.05 * c[1]       # all-off coupling is a small fraction of an LSB
-    assert c[1] == pytest.approx(ca.unit_cap_fF(), rel=0.01)
+    assert c[1] == pytest.approx(unit_cap_fF(), rel=0.01)
 
 
 def test_mc_is_random_and_reproducible():

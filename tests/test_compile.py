@@ -9,10 +9,12 @@ import subprocess
 
 import pytest
 
-from ibtessa import BUILD, bitmap
-from ibtessa.array import ArrayError, ArraySpec, spice_bitmap
-from ibtessa.compile import compile_array, main
-from ibtessa.views import verilog
+from ibtessa import BUILD
+from ibtessa.compiler import bitmap
+from ibtessa.compiler.array import ArrayError, ArraySpec
+from ibtessa.compiler.views.spice import spice_bitmap
+from ibtessa.compiler.compile import compile_array, main
+from ibtessa.compiler.views import verilog
 
 OUT = BUILD / "test_compile"
 KIT = re.compile(r"sky130_fd_pr__(nfet_01v8|pfet_01v8|cap_mim_m3_1|res_high_po(_0p35)?)\b")
@@ -59,7 +61,7 @@ def test_compile_sizes(rows, cols, cb, mb):
 def test_transconductor_variant_matches_schematic():
     """The generated 3-bit transconductor equals the xschem netlist (same devices), so the 2/4-bit
     variants come from the same connection list."""
-    from ibtessa.array import transconductor_variant
+    from ibtessa.compiler.views.spice import transconductor_variant
     from ibtessa.netlist import netlist
 
     def devs(text):
@@ -97,7 +99,7 @@ def test_bad_sizes_rejected(argv, msg, capsys, tmp_path):
 
 def test_failed_compile_leaves_old_output(tmp_path, monkeypatch):
     """A failure half-way writes nothing: the previous output stays, no temp dir is left."""
-    from ibtessa.views import spice
+    from ibtessa.compiler.views import spice
     out = tmp_path / "1x1"
     compile_array(ArraySpec(1, 1), out)
     before = sorted(p.name for p in out.iterdir())

@@ -9,10 +9,10 @@ from __future__ import annotations
 
 import pytest
 
-from ibtessa.config import ConfigError, load
-from ibtessa.config_benches import CASES, TOL, run_cases
+from ibtessa.compiler.config import ConfigError, load
+from ibtessa.conditions import TYPICAL
+from ibtessa.compiler.config_benches import CASES, TOL, run_cases
 
-GRID_FULL = (("tt", 27.0), ("ss", 125.0), ("ff", -40.0))
 
 
 def _check(results):
@@ -24,7 +24,7 @@ def _check(results):
 def test_cases_parse_and_bitstreams():
     """Each case resolves (synthetic calibration, no simulation) to a bitstream of the array's length
     whose named bits carry the case's routing."""
-    from ibtessa import bitmap
+    from ibtessa.compiler import bitmap
     cal = {"corner": "synthetic", "km": [1, 2, 4, 8], "vctrl": [0.0, 0.9, 1.8],
            "a_rad_per_s": {str(k): [9.6e6, 26e6, 46e6] for k in (1, 2, 4, 8)}}
     expect = {"integrator": {"cab0_0.sw_in": 1, "cab0_0.sw_fb": 0},
@@ -60,4 +60,34 @@ def test_config_errors(tmp_path):
 
 
 def test_integrator_lowpass_tt():
-    _check(run_cases(["integrator", "lowpass"], grid=(("tt", 27.0),)))
+    _check(run_cases(["integrator", "lowpass"], grid=TYPICAL))
+
+
+def test_calibration_is_keyed_by_the_compiled_array(monkeypatch, tmp_path):
+    """An array with 2 mirror bits and 3 capacitor bits is calibrated on its own CAB: the
+    transconductor_m2 netlist, 2 KM bits, KM 1/2/4, code 4 of the 3-bit array (no simulation:
+    the decks are captured)."""
+    import ibtessa.compiler.config as config
+    import ibtessa.sim as sim
+    seen = []
+
+    class Fake:
+        def __init__(self, job):
+            self.job = job
+
+        def __getitem__(self, k):
+            return 1e6
+
+    def fake_run(jobs, workers=None, root=None):
+        seen.extend(jobs)
+        return [Fake(j) for j in jobs]
+    monkeypatch.setattr(sim, "run", fake_run)
+    monkeypatch.setattr(config, "CAL_DIR", tmp_path)
+    cal = config.calibrate("ss", 125.0, mirror_bits=2, cap_bits=3)
+    assert (cal["mirror_bits"], cal["cap_bits"], cal["km"], cal["code"]) == (2, 3, [1, 2, 4], 4)
+    assert seen and all(j.params["gm_cell"] == "transconductor_m2" and len(j.params["km_bits"]) == 2
+                        and j.params["cap_cell"] == "cap_array_3b" and len(j.params["cap_bits"]) == 3
+                        for j in seen)
+    assert "transconductor_m2" in sim.render(seen[0])
+    # the 3/4-bit calibration of the same corner is a different cache entry
+    assert config.calibrate("ss", 125.0)["mirror_bits"] == 3 and len(list(tmp_path.glob("*.json"))) == 2

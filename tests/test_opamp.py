@@ -10,9 +10,12 @@ from pathlib import Path
 import pytest
 
 from ibtessa import BUILD
-from ibtessa.cells import opamp
+from ibtessa.bench import measure_block
+from ibtessa.cells.opamp import benches as opamp
+from ibtessa.cells.opamp.devices import DEVICES
 from ibtessa.netlist import check_kit_only, netlist
-from ibtessa.sim import Job, run
+from ibtessa.conditions import TYPICAL
+from ibtessa.sim import run
 from ibtessa.spec import Conditions, check, format_lines, load_table
 
 KIT = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_mim_m3_1",
@@ -21,7 +24,7 @@ KIT = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__cap_
 
 @pytest.fixture(scope="module")
 def short_meas():
-    return opamp.measure(Conditions(short=True))
+    return measure_block("opamp", Conditions(short=True))
 
 
 def test_netlist_kit_only():
@@ -31,7 +34,7 @@ def test_netlist_kit_only():
     hdr = next(l for l in text.splitlines() if l.startswith(".subckt"))
     assert hdr.split()[2:] == ["vdd", "vss", "inp", "inn", "vcm", "ibn", "outp", "outn"]
     devs = [l for l in text.splitlines() if l[:1].upper() == "X"]
-    assert len(devs) == len(opamp.DEVICES)
+    assert len(devs) == len(DEVICES)
     for l in devs:
         assert any(k in l for k in KIT), l
 
@@ -77,8 +80,7 @@ def test_planted_fault_cmfb_sense_open():
             n += 1
     assert n == 1
     bad.write_text("\n".join(lines) + "\n")
-    r = run([Job(bench="opamp_loopgain.sp.j2", name="opamp_fault_m9open", corner="tt", temp=27.0,
-                 params=dict(cload="2p", vcm=opamp.VCM_V), netlist={"opamp": bad})])[0]
+    r = run(opamp.loopgain_jobs(Conditions(points=TYPICAL), bad, tag="_fault_m9open"))[0]
     assert abs(r["vocm_v"] - opamp.VCM_V) > 0.05, r["vocm_v"]
     # and the spec checker (not the bench) rejects it through the output-CM row
     rows = [row for row in load_table() if row.id in ("opamp_vocm", "cmfb_pm")]

@@ -36,10 +36,10 @@ def test_coverage_check_rejects_empty_axes(tmp_path):
     """The curve check must fail on a Bode frame with a legend but no curve."""
     import matplotlib.image as mpimg
 
-    fig, am, ap = plots._bode_axes("empty")
+    fig, am, ap = plots.bode_axes("empty")
     for a in (am, ap):
         a.plot([1, 1e10], [0, 0], alpha=0)
     am.legend(["tt 27C: fu 49.2 MHz, PM 74°"], fontsize=7, loc="lower left")
     fig.tight_layout()
-    p = plots._save(fig, "empty.png", tmp_path)
+    p = plots.save(fig, "empty.png", tmp_path)
     assert _trace_coverage(mpimg.imread(p)) < 0.6

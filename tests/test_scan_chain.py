@@ -4,7 +4,10 @@ import re
 
 import pytest
 
-from ibtessa.cells import scan_chain as sc
+from ibtessa.bench import measure_block
+from ibtessa.cells.scan_chain import benches as sc
+from ibtessa.cells.scan_chain import devices as scd
+from ibtessa.cells.scan_chain import schematic as scs
 from ibtessa.netlist import check_kit_only
 from ibtessa.sim import STDCELL_SPICE, run
 from ibtessa.spec import Conditions, check, load_table
@@ -17,12 +20,12 @@ def _inst_lines(path):
 
 def test_spice_netlist_uses_kit_cells_only():
     for n in (1, 8, 16):
-        p = sc.write_spice(n)
+        p = scs.write_spice(n)
         check_kit_only(p)
         text = p.read_text()
-        assert f".subckt scan_chain_{n} " + " ".join(sc.pins(n)) in text
+        assert f".subckt scan_chain_{n} " + " ".join(scd.pins(n)) in text
         cells = set(re.findall(r"(sky130_fd_sc_hd__\w+)\s*$", text, re.M))
-        assert cells == {sc.FLOP_CELL, sc.DOUT_BUF_CELL}
+        assert cells == {scd.FLOP_CELL, scd.DOUT_BUF_CELL}
         kit = STDCELL_SPICE.read_text()
         for c in cells:   # referenced from the kit, with the pin order the kit defines
             assert re.search(rf"^\.subckt {c} (CLK D VGND VNB VPB VPWR Q|A VGND VNB VPB VPWR X)$", kit, re.M)
@@ -33,9 +36,9 @@ def test_spice_netlist_uses_kit_cells_only():
 
 
 def test_xschem_schematic_matches_generator():
-    p = sc.xschem_netlist(8)
-    assert _inst_lines(p) == _inst_lines(sc.write_spice(8))
-    assert re.search(r"^\.subckt scan_chain_8 " + " ".join(sc.pins(8)) + r"\s*$",
+    p = scs.xschem_netlist(8)
+    assert _inst_lines(p) == _inst_lines(scs.write_spice(8))
+    assert re.search(r"^\.subckt scan_chain_8 " + " ".join(scd.pins(8)) + r"\s*$",
                      p.read_text(), re.M)
 
 
@@ -61,7 +64,7 @@ def test_icarus_detects_planted_error():
 
 @pytest.fixture(scope="module")
 def short_measurements():
-    return sc.measure(Conditions(short=True))
+    return measure_block("scan_chain", Conditions(short=True))
 
 
 def test_transistor_level_short(short_measurements):

@@ -12,6 +12,7 @@ import shutil
 
 import pytest
 
+from ibtessa.conditions import TYPICAL
 from ibtessa.signoff import faults as F
 from ibtessa.signoff.drc import klayout_drc, magic_drc
 from ibtessa.signoff.lvs import LvsResult, classify, lvs, subckt_ports
@@ -29,7 +30,7 @@ TG = "transmission_gate"
 
 @pytest.fixture(scope="module")
 def tg_gds():
-    from ibtessa.layout import transmission_gate as tg
+    from ibtessa.cells.transmission_gate import layout as tg
     return tg.build()
 
 
@@ -40,7 +41,7 @@ def tg_lvs(tg_gds):
 
 @pytest.fixture(scope="module")
 def cap3_gds():
-    from ibtessa.layout import cap_array as ca
+    from ibtessa.cells.cap_array import layout as ca
     return ca.build(3)
 
 
@@ -79,7 +80,7 @@ def test_tg_pex_netlist_runs(tg_gds):
     # same subckt name and pin order as the schematic netlist
     from ibtessa.netlist import netlist
     assert subckt_ports(px["pex_rc"], TG) == subckt_ports(netlist(TG), TG)
-    m = switch_ron({"pex_rc": px["pex_rc"]}, corners=(("tt", 27.0),))
+    m = switch_ron({"pex_rc": px["pex_rc"]}, corners=TYPICAL)
     ron = m[("pex_rc", "tt", 27.0)]["ron_max_kohm"]
     assert math.isfinite(ron) and 0.01 < ron <= 2.0, ron
 
@@ -95,7 +96,7 @@ def test_cap_array_3b_signoff(cap3_gds):
 
 
 def test_common_centroid_patterns():
-    from ibtessa.layout.cap_array import centroid_check, pattern
+    from ibtessa.cells.cap_array.layout import centroid_check, pattern
     for nb in (3, 4, 5):
         g = pattern(nb)
         cc = centroid_check(g)
@@ -160,9 +161,9 @@ def test_blackboxed_own_cell_fails(cap3_gds, tmp_path):
 
 
 def test_missing_tool_gives_clear_error(monkeypatch, tmp_path):
-    from ibtessa.layout import common
-    monkeypatch.setattr(common.shutil, "which", lambda name: None)
-    with pytest.raises(common.ToolMissing, match="'magic' not found"):
+    from ibtessa import tools
+    monkeypatch.setattr(tools.shutil, "which", lambda name: None)
+    with pytest.raises(tools.ToolMissing, match="'magic' not found"):
         magic_drc(tmp_path / "x.gds", "x")
-    with pytest.raises(common.ToolMissing, match="'klayout' not found"):
+    with pytest.raises(tools.ToolMissing, match="'klayout' not found"):
         klayout_drc(tmp_path / "x.gds", "x")

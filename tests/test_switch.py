@@ -3,7 +3,9 @@ import re
 
 import pytest
 
-from ibtessa.cells import switch
+from ibtessa.cells.transmission_gate import benches as switch
+from ibtessa.cells.transmission_gate.devices import DEVICES
+from ibtessa.netlist import add_junctions
 from ibtessa.netlist import netlist
 from ibtessa.spec import Conditions, run_spec
 
@@ -13,11 +15,11 @@ def test_netlist_kit_devices_only():
     assert ".subckt transmission_gate a b en vdd vss" in text
     models = re.findall(r"sky130_fd_pr__\w+", text)
     assert models and set(models) <= {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"}
-    assert len(models) == len(switch.DEVICES)
+    assert len(models) == len(DEVICES)
 
 
 def test_junction_netlist_has_areas():
-    p = switch.add_junctions(netlist("transmission_gate"))
+    p = add_junctions(netlist("transmission_gate"))
     fets = [l for l in p.read_text().splitlines() if "_01v8" in l]
     assert fets and all(" ad=" in l and " ps=" in l for l in fets)
 
@@ -40,6 +42,6 @@ def test_switch_on_and_off(details):
 
 
 def test_spec_short():
-    text, ok = run_spec(["switch"], Conditions(short=True))
+    text, ok = run_spec(["transmission_gate"], Conditions(short=True))
     print(text)
     assert ok, text

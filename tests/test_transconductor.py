@@ -4,9 +4,11 @@ import re
 import numpy as np
 import pytest
 
-from ibtessa.cells import transconductor as tc
+from ibtessa.cells.transconductor import benches as tc
+from ibtessa.cells.transconductor import devices as dv
 from ibtessa.netlist import netlist
-from ibtessa.sim import BUILD, Job, run
+from ibtessa import BUILD
+from ibtessa.sim import run
 from ibtessa.spec import Conditions, run_spec
 
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po",
@@ -19,30 +21,27 @@ def cell_netlist():
 
 
 def _gm_run(path, pairs, name, corner="tt", temp=27.0):
-    job = Job("transconductor_gm.sp.j2", name, corner=corner, temp=temp,
-              params=dict(bits=tc.MIRROR_BITS, vcm=tc.VCM_IN_V, vout=tc.VOUT_V, vid_min=-tc.VID_MAX_V,
-                          vid_max=tc.VID_MAX_V, vid_step=tc.VID_STEP_V, vctrls=[pairs[0][0]], pairs=pairs),
-              netlist=tc.bench_netlists(path))
+    job = tc.gm_job(name, corner, temp, pairs, path)
     r = run([job], workers=1)[0]
     return [tc.analyse_sweep(r.data(f"gm_{k}.txt")) for k in range(len(pairs))]
 
 
 def test_netlist_kit_devices_only(cell_netlist):
     text = cell_netlist.read_text()
-    pins = " ".join(tc.pins())
+    pins = " ".join(dv.pins())
     assert re.search(rf"^\.subckt transconductor {pins}\s*$", text, re.M)
     models = [next(w for w in l.split() if w.startswith("sky130")) for l in text.splitlines()
               if l.startswith("X")]
     assert models and set(models) <= KIT, set(models) - KIT
     # the netlist matches the device list of the cell module (sizes included)
-    assert len(models) == len(tc.devices())
-    assert re.search(rf"^XM3 d2 gb1 vx vx sky130_fd_pr__pfet_01v8 L={tc.l_quad_um:g} W={tc.w_quad_um:g} ",
+    assert len(models) == len(dv.devices())
+    assert re.search(rf"^XM3 d2 gb1 vx vx sky130_fd_pr__pfet_01v8 L={dv.l_quad_um:g} W={dv.w_quad_um:g} ",
                      text, re.M)
 
 
 def test_km_steps_and_sign(cell_netlist):
     """Gm(code)/Gm(0) = KM = 1 + code within 2 %, positive Gm (current out of outp for vid > 0)."""
-    pairs = [(tc.VCTRL_MID_V, tc.code_bits(c)) for c in range(2 ** tc.MIRROR_BITS)]
+    pairs = [(tc.VCTRL_MID_V, dv.code_bits(c)) for c in range(2 ** dv.MIRROR_BITS)]
     res = _gm_run(cell_netlist, pairs, "tc_test_km")
     g = np.array([r["gm0"] for r in res])
     assert g[0] > 0
@@ -60,8 +59,8 @@ def test_fault_offset_pair_half_width(cell_netlist):
     def edit(t):
         return re.sub(r"^(XM[34] .* W=)(\S+)", lambda m: f"{m.group(1)}{float(m.group(2)) / 2:g}", t, flags=re.M)
     path = _fault(cell_netlist, "halfpair", edit)
-    assert re.search(rf"^XM3 .* W={tc.w_quad_um / 2:g} ", path.read_text(), re.M)
-    pairs = [(v, tc.code_bits(0)) for v in (tc.VCTRL_MIN_V, tc.VCTRL_MID_V, tc.VCTRL_MAX_V)]
+    assert re.search(rf"^XM3 .* W={dv.w_quad_um / 2:g} ", path.read_text(), re.M)
+    pairs = [(v, dv.code_bits(0)) for v in (tc.VCTRL_MIN_V, tc.VCTRL_MID_V, tc.VCTRL_MAX_V)]
     res = _gm_run(path, pairs, "tc_test_fault_halfpair")
     assert max(r["dev_pct"] for r in res) > 1.0, res
 
@@ -74,8 +73,8 @@ def test_fault_mirror_switch_shorted(cell_netlist):
     path = _fault(cell_netlist, "sw0", edit)
     assert "XTN1N0 d1 vdd gn1_0" in path.read_text()
     # pull-downs fight the shorted switch; compare against nominal KM=1
-    nom = _gm_run(cell_netlist, [(tc.VCTRL_MID_V, tc.code_bits(0))], "tc_test_sw_nom")[0]["gm0"]
-    bad = _gm_run(path, [(tc.VCTRL_MID_V, tc.code_bits(0))], "tc_test_sw_bad")[0]["gm0"]
+    nom = _gm_run(cell_netlist, [(tc.VCTRL_MID_V, dv.code_bits(0))], "tc_test_sw_nom")[0]["gm0"]
+    bad = _gm_run(path, [(tc.VCTRL_MID_V, dv.code_bits(0))], "tc_test_sw_bad")[0]["gm0"]
     assert abs(bad / nom - 1) > 0.05, (bad, nom)
 
 

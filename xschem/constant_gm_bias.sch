@@ -4,125 +4,125 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {iopin.sym} -400 80 0 0 {name=p3 lab=vbp1}
-C {iopin.sym} -400 120 0 0 {name=p4 lab=vbp2}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=vbn1}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=vbn2}
-C {iopin.sym} -400 240 0 0 {name=p7 lab=iout0}
-C {iopin.sym} -400 280 0 0 {name=p8 lab=iout1}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M5 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 30 0 0 {name=l_M5_D lab=x5}
-C {lab_pin.sym} -20 0 0 0 {name=l_M5_G lab=vbp1}
-C {lab_pin.sym} 20 -30 0 0 {name=l_M5_S lab=vdd}
-C {lab_pin.sym} 20 0 0 0 {name=l_M5_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M7 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 30 0 0 {name=l_M7_D lab=vbn1}
-C {lab_pin.sym} 280 0 0 0 {name=l_M7_G lab=vbp2}
-C {lab_pin.sym} 320 -30 0 0 {name=l_M7_S lab=x5}
-C {lab_pin.sym} 320 0 0 0 {name=l_M7_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 0 {name=l_M3_D lab=vbn1}
-C {lab_pin.sym} 580 0 0 0 {name=l_M3_G lab=vbn2}
-C {lab_pin.sym} 620 30 0 0 {name=l_M3_S lab=x1}
-C {lab_pin.sym} 620 0 0 0 {name=l_M3_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M1 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 0 {name=l_M1_D lab=x1}
-C {lab_pin.sym} 880 0 0 0 {name=l_M1_G lab=vbn1}
-C {lab_pin.sym} 920 30 0 0 {name=l_M1_S lab=vss}
-C {lab_pin.sym} 920 0 0 0 {name=l_M1_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M6 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 0 {name=l_M6_D lab=x6}
-C {lab_pin.sym} 1180 0 0 0 {name=l_M6_G lab=vbp1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l_M6_S lab=vdd}
-C {lab_pin.sym} 1220 0 0 0 {name=l_M6_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M8 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 30 0 0 {name=l_M8_D lab=vbp1}
-C {lab_pin.sym} 1480 0 0 0 {name=l_M8_G lab=vbp2}
-C {lab_pin.sym} 1520 -30 0 0 {name=l_M8_S lab=x6}
-C {lab_pin.sym} 1520 0 0 0 {name=l_M8_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M4 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 0 {name=l_M4_D lab=vbp1}
-C {lab_pin.sym} -20 300 0 0 {name=l_M4_G lab=vbn2}
-C {lab_pin.sym} 20 330 0 0 {name=l_M4_S lab=x2}
-C {lab_pin.sym} 20 300 0 0 {name=l_M4_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=M2 W=64 L=2 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 270 0 0 {name=l_M2_D lab=x2}
-C {lab_pin.sym} 280 300 0 0 {name=l_M2_G lab=vbn1}
-C {lab_pin.sym} 320 330 0 0 {name=l_M2_S lab=xr}
-C {lab_pin.sym} 320 300 0 0 {name=l_M2_B lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 600 300 0 0 {name=R1 W=1.41 L=40 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 600 270 0 0 {name=l_R1_P lab=xr}
-C {lab_pin.sym} 600 330 0 0 {name=l_R1_M lab=vss}
-C {lab_pin.sym} 580 300 0 0 {name=l_R1_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 300 0 0 {name=M9 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 330 0 0 {name=l_M9_D lab=x9}
-C {lab_pin.sym} 880 300 0 0 {name=l_M9_G lab=vbp1}
-C {lab_pin.sym} 920 270 0 0 {name=l_M9_S lab=vdd}
-C {lab_pin.sym} 920 300 0 0 {name=l_M9_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 300 0 0 {name=M10 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 330 0 0 {name=l_M10_D lab=vbn2}
-C {lab_pin.sym} 1180 300 0 0 {name=l_M10_G lab=vbp2}
-C {lab_pin.sym} 1220 270 0 0 {name=l_M10_S lab=x9}
-C {lab_pin.sym} 1220 300 0 0 {name=l_M10_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 300 0 0 {name=M11 W=2 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 270 0 0 {name=l_M11_D lab=vbn2}
-C {lab_pin.sym} 1480 300 0 0 {name=l_M11_G lab=vbn2}
-C {lab_pin.sym} 1520 330 0 0 {name=l_M11_S lab=vss}
-C {lab_pin.sym} 1520 300 0 0 {name=l_M11_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=M12 W=8 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l_M12_D lab=vbp2}
-C {lab_pin.sym} -20 600 0 0 {name=l_M12_G lab=vbp2}
-C {lab_pin.sym} 20 570 0 0 {name=l_M12_S lab=vdd}
-C {lab_pin.sym} 20 600 0 0 {name=l_M12_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 300 600 0 0 {name=M13 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 570 0 0 {name=l_M13_D lab=vbp2}
-C {lab_pin.sym} 280 600 0 0 {name=l_M13_G lab=vbn2}
-C {lab_pin.sym} 320 630 0 0 {name=l_M13_S lab=x13}
-C {lab_pin.sym} 320 600 0 0 {name=l_M13_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 600 0 0 {name=M14 W=8 L=2 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l_M14_D lab=x13}
-C {lab_pin.sym} 580 600 0 0 {name=l_M14_G lab=vbn1}
-C {lab_pin.sym} 620 630 0 0 {name=l_M14_S lab=vss}
-C {lab_pin.sym} 620 600 0 0 {name=l_M14_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 900 600 0 0 {name=MS1 W=0.42 L=20 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 630 0 0 {name=l_MS1_D lab=ns}
-C {lab_pin.sym} 880 600 0 0 {name=l_MS1_G lab=vss}
-C {lab_pin.sym} 920 570 0 0 {name=l_MS1_S lab=vdd}
-C {lab_pin.sym} 920 600 0 0 {name=l_MS1_B lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MS2 W=4 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 570 0 0 {name=l_MS2_D lab=ns}
-C {lab_pin.sym} 1180 600 0 0 {name=l_MS2_G lab=vbn1}
-C {lab_pin.sym} 1220 630 0 0 {name=l_MS2_S lab=vss}
-C {lab_pin.sym} 1220 600 0 0 {name=l_MS2_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 600 0 0 {name=MS3 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1520 570 0 0 {name=l_MS3_D lab=vbp1}
-C {lab_pin.sym} 1480 600 0 0 {name=l_MS3_G lab=ns}
-C {lab_pin.sym} 1520 630 0 0 {name=l_MS3_S lab=vss}
-C {lab_pin.sym} 1520 600 0 0 {name=l_MS3_B lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MS4 W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 870 0 0 {name=l_MS4_D lab=vbp2}
-C {lab_pin.sym} -20 900 0 0 {name=l_MS4_G lab=ns}
-C {lab_pin.sym} 20 930 0 0 {name=l_MS4_S lab=vss}
-C {lab_pin.sym} 20 900 0 0 {name=l_MS4_B lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=M15 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 930 0 0 {name=l_M15_D lab=x15}
-C {lab_pin.sym} 280 900 0 0 {name=l_M15_G lab=vbp1}
-C {lab_pin.sym} 320 870 0 0 {name=l_M15_S lab=vdd}
-C {lab_pin.sym} 320 900 0 0 {name=l_M15_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 600 900 0 0 {name=M17 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 930 0 0 {name=l_M17_D lab=iout0}
-C {lab_pin.sym} 580 900 0 0 {name=l_M17_G lab=vbp2}
-C {lab_pin.sym} 620 870 0 0 {name=l_M17_S lab=x15}
-C {lab_pin.sym} 620 900 0 0 {name=l_M17_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 900 900 0 0 {name=M16 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 930 0 0 {name=l_M16_D lab=x16}
-C {lab_pin.sym} 880 900 0 0 {name=l_M16_G lab=vbp1}
-C {lab_pin.sym} 920 870 0 0 {name=l_M16_S lab=vdd}
-C {lab_pin.sym} 920 900 0 0 {name=l_M16_B lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 900 0 0 {name=M18 W=8 L=2 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 930 0 0 {name=l_M18_D lab=iout1}
-C {lab_pin.sym} 1180 900 0 0 {name=l_M18_G lab=vbp2}
-C {lab_pin.sym} 1220 870 0 0 {name=l_M18_S lab=x16}
-C {lab_pin.sym} 1220 900 0 0 {name=l_M18_B lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M5 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 sig_type=std_logic lab=x5}
+C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M7 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=x5}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 0 {name=l9 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 580 0 0 0 {name=l10 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 620 30 0 0 {name=l11 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 620 0 0 0 {name=l12 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M1 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 -30 0 0 {name=l13 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 880 0 0 0 {name=l14 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 920 30 0 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 0 0 0 {name=l16 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M6 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 0 {name=l17 sig_type=std_logic lab=x6}
+C {lab_pin.sym} 1180 0 0 0 {name=l18 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 1220 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M8 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 30 0 0 {name=l21 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1520 -30 0 0 {name=l23 sig_type=std_logic lab=x6}
+C {lab_pin.sym} 1520 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M4 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l25 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 1780 0 0 0 {name=l26 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 1820 30 0 0 {name=l27 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 1820 0 0 0 {name=l28 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=M2 L=2 W=64 nf=16 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l29 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 2080 0 0 0 {name=l30 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 2120 30 0 0 {name=l31 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 2120 0 0 0 {name=l32 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 260 0 0 {name=R1 W=1.41 L=40 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 230 0 0 {name=l33 sig_type=std_logic lab=xr}
+C {lab_pin.sym} 0 290 0 0 {name=l34 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 260 0 0 {name=l35 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 300 260 0 0 {name=M9 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 290 0 0 {name=l36 sig_type=std_logic lab=x9}
+C {lab_pin.sym} 280 260 0 0 {name=l37 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 320 230 0 0 {name=l38 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 260 0 0 {name=l39 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 600 260 0 0 {name=M10 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 290 0 0 {name=l40 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 580 260 0 0 {name=l41 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 620 230 0 0 {name=l42 sig_type=std_logic lab=x9}
+C {lab_pin.sym} 620 260 0 0 {name=l43 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 900 260 0 0 {name=M11 L=4 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 230 0 0 {name=l44 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 880 260 0 0 {name=l45 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 920 290 0 0 {name=l46 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 920 260 0 0 {name=l47 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 260 0 0 {name=M12 L=10 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 0 {name=l48 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1180 260 0 0 {name=l49 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1220 230 0 0 {name=l50 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1220 260 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 260 0 0 {name=M13 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 230 0 0 {name=l52 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1480 260 0 0 {name=l53 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 1520 290 0 0 {name=l54 sig_type=std_logic lab=x13}
+C {lab_pin.sym} 1520 260 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=M14 L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 230 0 0 {name=l56 sig_type=std_logic lab=x13}
+C {lab_pin.sym} 1780 260 0 0 {name=l57 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 1820 290 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1820 260 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 260 0 0 {name=MS1 L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2120 290 0 0 {name=l60 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 2080 260 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2120 230 0 0 {name=l62 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 260 0 0 {name=l63 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=MS2 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 490 0 0 {name=l64 sig_type=std_logic lab=ns}
+C {lab_pin.sym} -20 520 0 0 {name=l65 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 20 550 0 0 {name=l66 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 520 0 0 {name=l67 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 300 520 0 0 {name=MS3 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 490 0 0 {name=l68 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 280 520 0 0 {name=l69 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 320 550 0 0 {name=l70 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 320 520 0 0 {name=l71 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 520 0 0 {name=MS4 L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 490 0 0 {name=l72 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 580 520 0 0 {name=l73 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 620 550 0 0 {name=l74 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 620 520 0 0 {name=l75 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=M15 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 550 0 0 {name=l76 sig_type=std_logic lab=x15}
+C {lab_pin.sym} 880 520 0 0 {name=l77 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 920 490 0 0 {name=l78 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 920 520 0 0 {name=l79 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 520 0 0 {name=M17 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 550 0 0 {name=l80 sig_type=std_logic lab=iout0}
+C {lab_pin.sym} 1180 520 0 0 {name=l81 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1220 490 0 0 {name=l82 sig_type=std_logic lab=x15}
+C {lab_pin.sym} 1220 520 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 520 0 0 {name=M16 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 550 0 0 {name=l84 sig_type=std_logic lab=x16}
+C {lab_pin.sym} 1480 520 0 0 {name=l85 sig_type=std_logic lab=vbp1}
+C {lab_pin.sym} 1520 490 0 0 {name=l86 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1520 520 0 0 {name=l87 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=M18 L=2 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 550 0 0 {name=l88 sig_type=std_logic lab=iout1}
+C {lab_pin.sym} 1780 520 0 0 {name=l89 sig_type=std_logic lab=vbp2}
+C {lab_pin.sym} 1820 490 0 0 {name=l90 sig_type=std_logic lab=x16}
+C {lab_pin.sym} 1820 520 0 0 {name=l91 sig_type=std_logic lab=vdd}
+C {iopin.sym} 0 1040 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 120 1040 0 0 {name=p2 lab=vss}
+C {iopin.sym} 240 1040 0 0 {name=p3 lab=vbp1}
+C {iopin.sym} 360 1040 0 0 {name=p4 lab=vbp2}
+C {iopin.sym} 480 1040 0 0 {name=p5 lab=vbn1}
+C {iopin.sym} 600 1040 0 0 {name=p6 lab=vbn2}
+C {iopin.sym} 720 1040 0 0 {name=p7 lab=iout0}
+C {iopin.sym} 840 1040 0 0 {name=p8 lab=iout1}

@@ -7,9 +7,9 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -100 80 -100 80 100 -80 100 -80 -100 {}
-T {@symname} -40 -10 0 0 0.3 0.3 {}
-T {@name} 60 -120 0 0 0.2 0.2 {}
+P 4 5 -80 -100 80 -100 80 80 -80 80 -80 -100 {}
+T {@symname} -60 -120 0 0 0.25 0.25 {}
+T {@name} 40 -120 0 0 0.2 0.2 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vdd dir=inout}
 L 4 -100 -80 -80 -80 {}
 T {vdd} -75 -86 0 0 0.15 0.15 {}
@@ -28,9 +28,9 @@ T {vcm} -75 -6 0 0 0.15 0.15 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=ibn dir=in}
 L 4 -100 20 -80 20 {}
 T {ibn} -75 14 0 0 0.15 0.15 {}
-B 5 97.5 -82.5 102.5 -77.5 {name=outp dir=out}
-L 4 100 -80 80 -80 {}
-T {outp} 75 -86 0 1 0.15 0.15 {}
-B 5 97.5 -62.5 102.5 -57.5 {name=outn dir=out}
-L 4 100 -60 80 -60 {}
-T {outn} 75 -66 0 1 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=outp dir=out}
+L 4 -100 40 -80 40 {}
+T {outp} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=outn dir=out}
+L 4 -100 60 -80 60 {}
+T {outn} -75 54 0 0 0.15 0.15 {}

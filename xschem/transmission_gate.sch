@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN L=0.15 W=35.0 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN L=0.15 W=35 nf=7 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=a}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=en}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=b}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=pb}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP L=0.15 W=50.0 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP L=0.15 W=50 nf=10 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 30 0 0 {name=l5 sig_type=std_logic lab=a}
 C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=en_b}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=b}

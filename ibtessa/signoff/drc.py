@@ -12,7 +12,8 @@ import subprocess
 import xml.etree.ElementTree as ET
 from pathlib import Path
 
-from ibtessa.layout.common import MAGIC_DIR, PDK_ROOT, require, run_magic
+from ibtessa.layout import MAGIC_DIR
+from ibtessa.tools import PDK_ROOT, require_tool, run_magic
 
 KL_DECK = PDK_ROOT / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 
@@ -35,7 +36,7 @@ def magic_drc(gds, top: str) -> tuple[int, list[str]]:
 
 
 def klayout_drc(gds, top: str | None = None, threads: int = 2) -> tuple[int, dict]:
-    kl = require("klayout")
+    kl = require_tool("klayout")
     if not KL_DECK.exists():
         raise DrcError(f"KLayout deck {KL_DECK} not found")
     gds = Path(gds).resolve()

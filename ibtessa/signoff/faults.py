@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ibtessa import BUILD
-from ibtessa.layout.common import L
+from ibtessa.layout import L
 
 FAULTS = BUILD / "faults"
 
@@ -60,7 +60,7 @@ def mim_spacing(gds, top: str, gap_um: float = 0.5, tag: str | None = None) -> t
 
 
 def tg_wrong_w(w_per_finger_um: float = 4.0) -> Path:
-    from ibtessa.layout import transmission_gate as tg
+    from ibtessa.cells.transmission_gate import layout as tg
     d = FAULTS / "tg_wrong_w"
     return tg.build(out=d / "transmission_gate.gds", w_override={"MN": w_per_finger_um})
 

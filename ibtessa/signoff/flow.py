@@ -13,83 +13,60 @@ import time
 from pathlib import Path
 
 from ibtessa import BUILD
-from ibtessa.layout.common import LAYOUT_BUILD
-
-GENERATORS = {}
-
+from ibtessa.conditions import SIGNOFF_GRID, TYPICAL, Conditions
 
 def generate(cell: str) -> tuple[Path, str]:
     """Build the layout of `cell`; returns (gds, top cell name)."""
     if cell == "transmission_gate":
-        from ibtessa.layout import transmission_gate as m
+        from ibtessa.cells.transmission_gate import layout as m
         return m.build(), cell
     if cell.startswith("cap_array"):
-        from ibtessa.layout import cap_array as m
+        from ibtessa.cells.cap_array import layout as m
         return m.build_cell(cell)
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
 
-FULL_CORNERS = (("tt", 27.0), ("ss", -40.0), ("ss", 125.0), ("ff", -40.0), ("ff", 125.0),
-                ("sf", -40.0), ("fs", -40.0))
-
-
-def switch_ron(netlists: dict[str, Path], corners=FULL_CORNERS, vdd=1.8) -> dict:
-    """Ron (max over Vin 0.6..1.2 V) of the transmission gate with each netlist
-    (benches/switch_ron.sp.j2 takes the netlist path as {{netlist.transmission_gate}})."""
-    from ibtessa.cells import switch as sw
-    from ibtessa.sim import Job, run
-    jobs, keys = [], []
-    for tag, path in netlists.items():
-        for corner, temp in corners:
-            jobs.append(Job(bench="switch_ron.sp.j2", name=f"signoff_ron_{tag}_{corner}_{temp:g}",
-                            corner=corner, temp=temp, vdd=vdd,
-                            params=dict(vin_min=sw.VIN_MIN_V, vin_max=sw.VIN_MAX_V),
-                            netlist={"transmission_gate": Path(path).resolve()}))
-            keys.append((tag, corner, temp))
+def switch_ron(netlists: dict[str, Path], corners=SIGNOFF_GRID, vdd=1.8) -> dict:
+    """Ron (max over Vin 0.6..1.2 V) of the transmission gate with each netlist, through the
+    cell's own switch_ron bench."""
+    from ibtessa.cells.transmission_gate.benches import ron_jobs
+    from ibtessa.sim import run
+    cond = Conditions(points=tuple(corners))
+    jobs = [j for tag, path in netlists.items()
+            for j in ron_jobs(cond, path, tag=f"signoff_ron_{tag}", vdds=(vdd,))]
     res = run(jobs, workers=3)
-    return {k: r.meas for k, r in zip(keys, res)}
+    tags = [tag for tag in netlists for _ in corners]
+    return {(tag, r.job.corner, r.job.temp): r.meas for tag, r in zip(tags, res)}
 
 
 def cap_codes(cell: str, netlists: dict[str, Path], corner="tt", temp=27.0) -> dict:
-    """C(a,b) per code with each netlist (benches/cap_array_ac.sp.j2) -> {tag: (cab_fF, dnl, inl)}."""
-    from ibtessa.cells import cap_array as ca
-    from ibtessa.sim import Job, run
-    nb = {ca.cell_name(n): n for n in ca.NBITS_SUPPORTED}[cell]
-    jobs = [Job(bench="cap_array_ac.sp.j2", name=f"signoff_cap_{cell}_{tag}_{corner}_{temp:g}",
-                corner=corner, temp=temp, vdd=1.8,
-                params=dict(cell=cell, nbits=nb, freq=ca.F_MEAS_HZ, vcm=ca.V_CM),
-                netlist={"cap_array": Path(p).resolve()}) for tag, p in netlists.items()]
-    res = run(jobs, workers=3)
+    """C(a,b) per code with each netlist, through the cell's cap_array_ac bench
+    -> {tag: (cab_fF, dnl, inl)}."""
+    from ibtessa.cells.cap_array.benches import ac_caps, ac_jobs, dnl_inl
+    from ibtessa.cells.cap_array.devices import bits_of
+    from ibtessa.sim import run
+    nb = bits_of(cell)
+    cond = Conditions(points=((corner, temp),))
+    jobs = [j for tag, p in netlists.items() for j in ac_jobs(cond, p, nb, tag=f"signoff_cap_{cell}_{tag}_")]
     out = {}
-    for tag, r in zip(netlists, res):
-        cab, _ = ca.parse_caps(r.log, nb)
-        dnl, inl, lsb = ca.dnl_inl(cab)
-        out[tag] = (cab[0] * 1e15, dnl[0], inl[0])
+    for tag, c in zip(netlists, ac_caps(run(jobs, workers=3), nb)):
+        dnl, inl, lsb = dnl_inl(c["cab_fF"])
+        out[tag] = (c["cab_fF"], dnl[0], inl[0])
     return out
 
 
 def cap_mc(cell: str, netlists: dict[str, Path], nmc: int = 40, seed: int = 1000) -> dict:
-    """Fixed-seed MC DNL (tt_mm, 27 C) with each netlist, as ibtessa.cells.cap_array.run_mc does
-    for the schematic (benches/cap_array_mc.sp.j2; same seeds)."""
+    """Fixed-seed MC DNL (tt_mm, 27 C) with each netlist, through the cell's cap_array_mc bench
+    (the same seeds as the schematic's spec run)."""
     import numpy as np
-    from ibtessa.cells import cap_array as ca
-    from ibtessa.sim import Job, run
-    nb = {ca.cell_name(n): n for n in ca.NBITS_SUPPORTED}[cell]
+    from ibtessa.cells.cap_array.benches import dnl_inl, mc_caps, mc_jobs
+    from ibtessa.cells.cap_array.devices import bits_of
+    from ibtessa.sim import run
+    nb = bits_of(cell)
     out = {}
     for tag, path in netlists.items():
-        nj = min(3, nmc)
-        chunks = [list(range(i, nmc, nj)) for i in range(nj)]
-        js = [Job(bench="cap_array_mc.sp.j2", name=f"signoff_capmc_{cell}_{tag}_{nmc}_{i}",
-                  corner="tt_mm", temp=27.0, vdd=1.8, seed=seed, nmc=nmc,
-                  params=dict(cell=cell, nbits=nb, freq=ca.F_MEAS_HZ, vcm=ca.V_CM, runs=ch),
-                  netlist={"cap_array": Path(path).resolve()}) for i, ch in enumerate(chunks)]
-        res = run(js, workers=3)
-        cab = np.full((nmc, 2 ** nb), np.nan)
-        for r in res:
-            c, _ = ca.parse_caps(r.log, nb)
-            for i in r.job.params["runs"]:
-                cab[i] = c[i]
-        dnl, inl, _ = ca.dnl_inl(cab)
+        js = mc_jobs(Conditions(mc=nmc), path, nb, seed, tag=f"signoff_capmc_{cell}_{tag}_")
+        dnl, inl, _ = dnl_inl(mc_caps(run(js, workers=3), nb))
         out[tag] = (float(np.nanmax(np.abs(dnl))), float(np.nanmax(np.abs(inl))), nmc)
     return out
 
@@ -123,9 +100,9 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
     rows.append(("PEX RC (flat, extresist)", f"{st['R']} R, {st['C']} C, {st['X']} devices",
                  str(px["pex_rc"].relative_to(BUILD.parent))))
     if sim and cell == "transmission_gate":
-        from ibtessa.cells.switch import add_junctions
+        from ibtessa.netlist import add_junctions
         nls = {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]}
-        corners = (("tt", 27.0),) if short else FULL_CORNERS
+        corners = TYPICAL if short else SIGNOFF_GRID
         m = switch_ron(nls, corners=corners)
         for corner, temp in corners:
             a, b = m[("sch", corner, temp)], m[("pex_rc", corner, temp)]
@@ -136,13 +113,13 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
             rows.append((f"qinj {corner} {temp:g}C (fC)",
                          f"sch {a['qinj_fc']:.2f} / post-layout {b['qinj_fc']:.2f}", ""))
     if sim and cell.startswith("cap_array"):
-        from ibtessa.cells.switch import add_junctions
+        from ibtessa.netlist import add_junctions
         m = cap_codes(cell, {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]})
         for tag, (cab, dnl, inl) in m.items():
             rows.append((f"C(a,b) {tag} tt 27C", f"code1 {cab[1]:.1f} fF, full {cab[-1]:.1f} fF",
                          f"max|DNL| {abs(dnl).max():.4f} LSB, max|INL| {abs(inl).max():.4f} LSB"))
     if sim and mc and cell.startswith("cap_array"):
-        from ibtessa.cells.switch import add_junctions
+        from ibtessa.netlist import add_junctions
         m = cap_mc(cell, {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]}, nmc=mc)
         for tag, (dnl, inl, n) in m.items():
             ok &= dnl < 0.25

@@ -14,8 +14,9 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ibtessa import BUILD
-from ibtessa.layout.common import MAGIC_DIR, PDK_ROOT, require, run_magic
+from ibtessa import BUILD, spiceio
+from ibtessa.layout import MAGIC_DIR
+from ibtessa.tools import PDK_ROOT, require_tool, run_magic
 
 NETGEN_SETUP = PDK_ROOT / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 
@@ -53,38 +54,23 @@ def extract(gds, top: str, outdir: Path, mode: str = "lvs") -> dict:
 
 
 def subckt_ports(path, name: str) -> list[str]:
-    """Port list of `.subckt name ...` (with + continuation lines)."""
-    lines = Path(path).read_text().splitlines()
-    for i, l in enumerate(lines):
-        t = l.split()
-        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1] == name:
-            ports = t[2:]
-            j = i + 1
-            while j < len(lines) and lines[j].startswith("+"):
-                ports += lines[j][1:].split()
-                j += 1
-            return [p for p in ports if "=" not in p]
-    raise ValueError(f"no .subckt {name} in {path}")
+    """Port list of `.subckt name ...` (read with klayout.db.Netlist, ibtessa.spiceio)."""
+    nl = spiceio.read(path)  # keep the netlist alive while its circuit is used
+    try:
+        return spiceio.ports(spiceio.circuit(nl, name))
+    except ValueError:
+        raise ValueError(f"no .subckt {name} in {path}") from None
 
 
-def _subckts(lines):
-    """name -> (ports, body lines) of every .subckt in an ext2spice netlist."""
-    out, i = {}, 0
-    while i < len(lines):
-        t = lines[i].split()
-        if t and t[0].lower() == ".subckt":
-            name, ports = t[1], t[2:]
-            i += 1
-            while i < len(lines) and lines[i].startswith("+"):
-                ports += lines[i][1:].split()
-                i += 1
-            body = []
-            while i < len(lines) and not lines[i].lower().startswith(".ends"):
-                body.append(lines[i])
-                i += 1
-            out[name] = ([p for p in ports if "=" not in p], body)
-        i += 1
-    return out
+def _ext2spice_lines(src: Path) -> list[str]:
+    """Lines of an ext2spice netlist with continuation lines joined."""
+    joined = []
+    for l in Path(src).read_text().splitlines():
+        if l.startswith("+") and joined:
+            joined[-1] += " " + l[1:].strip()
+        else:
+            joined.append(l)
+    return joined
 
 
 def drop_shorted_dummies(src: Path, dst: Path) -> tuple[Path, int]:
@@ -92,29 +78,43 @@ def drop_shorted_dummies(src: Path, dst: Path) -> tuple[Path, int]:
     Each generated cap cell holds one sky130_fd_pr__cap_mim_m3_1; an instance of such a cell
     whose two device terminals land on one net is a shorted dummy: it carries no capacitance
     and is not in the schematic. (A cap shorted by mistake still fails LVS: the schematic
-    device it stands for is then missing.)"""
-    lines = Path(src).read_text().splitlines()
-    subs = _subckts(lines)
-    capcells = {}
-    for name, (ports, body) in subs.items():
-        devs = [b.split() for b in body if b[:1] in "Xx"]
-        if len(devs) == 1 and devs[0][3:4] and devs[0][3].startswith("sky130_fd_pr__cap_mim"):
-            capcells[name] = (ports, devs[0][1:3])
-    out, n = [], 0
-    for l in lines:
+    device it stands for is then missing.)
+    The netlist is analysed with klayout.db.Netlist (ibtessa.spiceio); the dummies are then cut
+    from Magic's text, which netgen reads: NetlistSpiceWriter would re-emit every device line
+    with klayout's names and parameter order (NetlistSpiceReader hands the parameters over as a
+    sorted map), and the sign-off reports and tests read Magic's own lines (`w=5 l=0.15`)."""
+    nl = spiceio.read(src)
+
+    def outside(sc, net):
+        """Name of `net` (inside the instantiated cell) as seen from instance sc."""
+        pins = [r.pin() for r in net.each_pin()]
+        if not pins:
+            return net.name
+        pin = next((p for p in pins if p.name() == net.name), pins[0])
+        n = sc.net_for_pin(pin.id())
+        return n.name if n is not None else None
+
+    shorted = set()  # (parent, instance) of shorted dummies
+    for cell in nl.each_circuit():
+        devs = list(cell.each_device())
+        # the cell body is one X line: a MiM device
+        if (len(devs) != 1 or any(True for _ in cell.each_subcircuit())
+                or not devs[0].device_class().name.startswith("sky130_fd_pr__cap_mim")):
+            continue
+        ta, tb = (devs[0].net_for_terminal(i) for i in (0, 1))
+        for sc in cell.each_ref():
+            if outside(sc, ta) == outside(sc, tb):
+                shorted.add((sc.circuit().name, sc.name))
+    out, n, scope = [], 0, None
+    for l in Path(src).read_text().splitlines():
         t = l.split()
-        if t and t[0][:1] in "Xx" and len(t) >= 2:
-            # instance line: X<name> nets... subckt (no continuation in ext2spice instance lines
-            # of these 2-port cells)
-            cname = next((w for w in reversed(t) if "=" not in w), None)
-            if cname in capcells:
-                ports, (ta, tb) = capcells[cname]
-                nets = [w for w in t[1:] if "=" not in w][:-1]
-                pmap = dict(zip(ports, nets))
-                na, nb = pmap.get(ta, ta), pmap.get(tb, tb)
-                if na == nb:
-                    n += 1
-                    continue
+        if t and t[0].lower() == ".subckt":
+            scope = t[1]
+        elif t and t[0].lower().startswith(".ends"):
+            scope = None
+        if t and t[0][:1] in "Xx" and (scope, t[0][1:]) in shorted:
+            n += 1
+            continue
         out.append(l)
     Path(dst).write_text("\n".join(out) + "\n")
     return Path(dst), n
@@ -125,51 +125,26 @@ def drop_floating_well_ports(src: Path, dst: Path) -> tuple[Path, list]:
     `w_<x>_<y>#`) as an implicit substrate port, even when the parent leaves it unconnected.
     Remove such a port from the subckt and its instances when, in EVERY parent instance, the
     net on it appears nowhere else (a floating, private node). A port that the parent really
-    connects (a labelled or shared net) is kept, and LVS then flags it as a pin mismatch."""
-    lines = Path(src).read_text().splitlines()
-    # join continuation lines
-    joined = []
-    for l in lines:
-        if l.startswith("+") and joined:
-            joined[-1] += " " + l[1:].strip()
-        else:
-            joined.append(l)
-    subs = _subckts(joined)
-    # current parent scope of each line
-    scope, cur = [], None
-    for l in joined:
-        t = l.split()
-        if t and t[0].lower() == ".subckt":
-            cur = t[1]
-        scope.append(cur)
-        if t and t[0].lower().startswith(".ends"):
-            cur = None
-    def nets_count(parent):
-        cnt = {}
-        for l, sc in zip(joined, scope):
-            if sc == parent and l[:1] in "Xx":
-                for w in l.split()[1:]:
-                    if "=" not in w:
-                        cnt[w] = cnt.get(w, 0) + 1
-        return cnt
+    connects (a labelled or shared net) is kept, and LVS then flags it as a pin mismatch.
+    Which ports go is decided on klayout.db.Netlist (ibtessa.spiceio); the ports are then cut
+    from Magic's text (continuation lines joined), for the reason given in drop_shorted_dummies."""
+    nl = spiceio.read(src)
     drop = {}  # subckt -> set of port indexes
-    for name, (ports, _) in subs.items():
-        for i, p in enumerate(ports):
-            if not p.startswith("w_"):
+    for cell in nl.each_circuit():
+        for pin in cell.each_pin():
+            if not pin.name().startswith("w_"):
                 continue
-            ok, seen = True, False
-            for l, sc in zip(joined, scope):
-                t = l.split()
-                if l[:1] in "Xx" and t and t[-1] == name:
-                    seen = True
-                    net = t[1 + i]
-                    if nets_count(sc).get(net, 0) != 1 or (sc in subs and net in subs[sc][0]):
-                        ok = False
-            if seen and ok:
-                drop.setdefault(name, set()).add(i)
-    dropped = []
-    out = []
-    for l, sc in zip(joined, scope):
+            refs = list(cell.each_ref())
+            ok = bool(refs)
+            for sc in refs:
+                net = sc.net_for_pin(pin.id())
+                # floating and private: on this one instance pin only, not a port of the parent
+                if net is None or net.pin_count() or net.terminal_count() + net.subcircuit_pin_count() != 1:
+                    ok = False
+            if ok:
+                drop.setdefault(cell.name, set()).add(pin.id())
+    dropped, out = [], []
+    for l in _ext2spice_lines(src):
         t = l.split()
         if t and t[0].lower() == ".subckt" and t[1] in drop:
             keep = [p for i, p in enumerate(t[2:]) if i not in drop[t[1]]]
@@ -247,7 +222,7 @@ def classify(json_path, out_path, cell: str) -> tuple[str, list]:
 
 
 def netgen(layout_spice, lcell: str, sch_spice, scell: str, out: Path) -> tuple[str, list]:
-    ng = require("netgen")
+    ng = require_tool("netgen")
     out = Path(out).resolve()
     layout_spice, sch_spice = Path(layout_spice).resolve(), Path(sch_spice).resolve()
     js = out.with_suffix(".json")

@@ -11,11 +11,18 @@ from __future__ import annotations
 import re
 from pathlib import Path
 
-from ibtessa import BUILD
+import klayout.db as db
+
+from ibtessa import BUILD, spiceio
 from ibtessa.signoff.lvs import extract, subckt_ports
 
 
 def _rewrite_top(src: Path, dst: Path, old: str, new: str, order: list[str]) -> Path:
+    """Rename subckt `old` to `new` with its ports in `order`; every other line stays Magic's.
+    Kept as text: a klayout.db.Circuit cannot reorder its pins (they are numbered as created),
+    and NetlistSpiceWriter would re-emit the thousands of parasitic R/C lines and every device
+    line in its own names and parameter order (tried: spiceio.read + write is equivalent by
+    spiceio.canonical, but the bench-ready file would no longer be Magic's netlist)."""
     lines = src.read_text().splitlines()
     out, i = [], 0
     found = False
@@ -62,11 +69,18 @@ def pex(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str |
 
 
 def stats(path) -> dict:
-    """Count R, C and device lines of an extracted netlist."""
+    """Number of resistors (R), capacitors (C) and X elements (kit devices and subcircuit
+    instances) of an extracted netlist, over all its subckts (read with klayout.db.Netlist)."""
     n = dict(R=0, C=0, X=0)
-    for l in Path(path).read_text().splitlines():
-        if l[:1] in ("R", "C", "X"):
-            n[l[0]] += 1
+    for c in spiceio.read(path).each_circuit():
+        n["X"] += sum(1 for _ in c.each_subcircuit())
+        for d in c.each_device():
+            if spiceio.is_generic(d):
+                n["X"] += 1
+            elif isinstance(d.device_class(), db.DeviceClassResistor):
+                n["R"] += 1
+            elif isinstance(d.device_class(), db.DeviceClassCapacitor):
+                n["C"] += 1
     return n
 
 

@@ -1,0 +1,126 @@
+"""Benches of the configurable analog block (CAB) at transistor level: constant-gm bias,
+transconductor, op-amp and two feedback capacitor arrays as the Gm-C-opamp integrator
+(benches/integrator_ac.sp.j2), for any mirror-bit and capacitor-bit count and any netlists.
+
+Rows: integrator_fu (fu_min_MHz: lowest Gm - KM=1, lowest trim - with the largest capacitor code;
+fu_max_MHz: highest Gm - top KM, highest trim - with the smallest code; excess_phase_deg of the
+integrator set nearest 5 MHz), cab_current (icab_uA at the highest KM and trim, at 1.98 V, the
+whole CAB including the bias core, as in a 1x1 array), and cab_area (from the CAB layout; no
+layout yet -> no measurement -> listed as unmet).
+"""
+from __future__ import annotations
+
+from ibtessa import BUILD
+from ibtessa.bench import Bench, Block
+from ibtessa.cells.cap_array.devices import NBITS_DEFAULT as CAP_BITS_DEFAULT
+from ibtessa.cells.cap_array.devices import cell_name as cap_cell_name
+from ibtessa.cells.transconductor.benches import VCTRL_MAX_V, VCTRL_MIN_V
+from ibtessa.cells.transconductor.devices import MIRROR_BITS
+from ibtessa.cells.transconductor.devices import cell_name as gm_cell_name
+from ibtessa.conditions import VDD_MAX_V
+from ibtessa.spec import Measurement
+
+# Capacitor code of the "fu5" setting (top KM and trim): the integrator nearest the top of the
+# brief's range (code 10: fu 4.7..5.6 MHz at tt/27, ss/125, ff/-40, measured), where its excess phase is held.
+FU5_CAP_CODE = 10
+
+
+def netlists(mirror_bits: int = MIRROR_BITS, cap_bits: int = CAP_BITS_DEFAULT) -> dict:
+    """Schematic netlists (with junction geometry) of the CAB's cells; keys as the bench includes
+    them. A transconductor variant (other mirror-bit count) is written and netlisted in build/."""
+    from ibtessa.cells.transconductor import schematic as gm_sch
+    from ibtessa.netlist import add_junctions, netlist
+    gm = gm_cell_name(mirror_bits)
+    if mirror_bits == MIRROR_BITS:
+        gm_nl = netlist(gm)
+    else:
+        d = BUILD / "xschem_variants"
+        gm_sch.write(d, bits=mirror_bits)
+        gm_nl = netlist(gm, sch_dir=d)
+    return {"constant_gm_bias": add_junctions(netlist("constant_gm_bias")),
+            "transconductor": add_junctions(gm_nl),
+            "opamp": add_junctions(netlist("opamp")),
+            "cap_array": add_junctions(netlist(cap_cell_name(cap_bits)))}
+
+
+def cells(mirror_bits: int = MIRROR_BITS, cap_bits: int = CAP_BITS_DEFAULT) -> dict:
+    """Bench parameters naming the subcircuits (only where they differ from the 3/4-bit cell)."""
+    p = dict(cap_cell=cap_cell_name(cap_bits))
+    if mirror_bits != MIRROR_BITS:
+        p["gm_cell"] = gm_cell_name(mirror_bits)
+    return p
+
+
+def settings(mirror_bits: int = MIRROR_BITS, cap_bits: int = CAP_BITS_DEFAULT) -> dict:
+    top_km = [1] * mirror_bits
+    return {
+        "lo": dict(km_bits=[0] * mirror_bits, vctrl=VCTRL_MIN_V, cap_bits=[1] * cap_bits),
+        "hi": dict(km_bits=top_km, vctrl=VCTRL_MAX_V, cap_bits=[1] + [0] * (cap_bits - 1)),
+        "fu5": dict(km_bits=top_km, vctrl=VCTRL_MAX_V,
+                    cap_bits=[(FU5_CAP_CODE >> n) & 1 for n in range(cap_bits)]),
+    }
+
+
+def integrator_job(name, corner, temp, km_bits, vctrl, cap_code, nl, mirror_bits=MIRROR_BITS,
+                   cap_bits=CAP_BITS_DEFAULT, vdd=None):
+    """One integrator AC deck at a KM bit vector, trim and capacitor code."""
+    from ibtessa.sim import Job
+    kw = {} if vdd is None else dict(vdd=vdd)
+    return Job(bench="integrator_ac.sp.j2", name=name, corner=corner, temp=temp, netlist=nl,
+               params=dict(km_bits=km_bits, vctrl=vctrl, cap_bits=[cap_code >> i & 1 for i in range(cap_bits)],
+                           **cells(mirror_bits, cap_bits)), **kw)
+
+
+def integrator_jobs(cond, netlist=None, tag: str = "cab"):
+    """Per (corner, temp): lo, hi and fu5 settings at 1.8 V, then hi at 1.98 V (supply current).
+    netlist: {cell key: path} overriding the schematic netlists."""
+    from ibtessa.sim import Job
+    nl = dict(netlists(), **(netlist or {}))
+    out = []
+    for corner, temp in cond.grid():
+        for case, s in settings().items():
+            out.append(Job(bench="integrator_ac.sp.j2", name=f"{tag}_{case}_{corner}_{temp:g}",
+                           corner=corner, temp=temp, params=dict(s, **cells()), netlist=nl))
+        out.append(Job(bench="integrator_ac.sp.j2", name=f"{tag}_idd_{corner}_{temp:g}", corner=corner,
+                       temp=temp, vdd=VDD_MAX_V, params=dict(settings()["hi"], **cells()), netlist=nl))
+    return out
+
+
+def layout_area() -> list[Measurement]:
+    """cab_area: bounding box of the CAB GDS from the cab's layout generator
+    (ibtessa/cells/cab/layout.py). Until that exists there is no measurement (the row is listed
+    in spec/unmet.toml)."""
+    import importlib.util
+    if importlib.util.find_spec("ibtessa.cells.cab.layout") is None:
+        return []
+    import klayout.db as db
+    from ibtessa.cells.cab import layout
+    gds = layout.build()
+    ly = db.Layout()
+    ly.read(str(gds))
+    bb = ly.top_cell().dbbox()
+    return [Measurement("cab_width_um", f"GDS {gds.name}", bb.width()),
+            Measurement("cab_height_um", f"GDS {gds.name}", bb.height())]
+
+
+def measure(cond, res: dict) -> list[Measurement]:
+    r = res["integrator_ac"]
+    ms = layout_area()
+    for i in range(0, len(r), 4):
+        lo, hi, fu5, idd = r[i:i + 4]
+        c = f"{lo.job.corner} {lo.job.temp:g}C"
+        ms.append(Measurement("fu_min_MHz", f"{c} KM=1 vctrl=min C=max ph={lo['ph_fu_deg']:.0f}",
+                              lo["fu_hz"] / 1e6))
+        ms.append(Measurement("fu_max_MHz", f"{c} KM=max vctrl=max C=min ph={hi['ph_fu_deg']:.0f}",
+                              hi["fu_hz"] / 1e6))
+        # excess phase of the integrator whose fu is nearest 5 MHz: phase at its fu against -90 deg
+        # (positive = lag); the unmet list holds it to +-10 deg (issue 13)
+        ms.append(Measurement("excess_phase_deg",
+                              f"{c} KM=max vctrl=max C={FU5_CAP_CODE}u fu={fu5['fu_hz'] / 1e6:.2f}MHz",
+                              abs(fu5["ph_fu_deg"]) - 90.0))
+        ms.append(Measurement("icab_uA", f"{c} {VDD_MAX_V}V KM=max vctrl=max", idd["idd_ua"]))
+    return ms
+
+
+BLOCK = Block("cab", (Bench("integrator_ac", "integrator_ac.sp.j2", integrator_jobs),
+                      Bench("cab_layout", "", lambda cond, netlist=None: [])), measure)

@@ -1,0 +1,151 @@
+"""Layout of `transmission_gate` (pins a b en vdd vss), matching xschem/transmission_gate.sch.
+
+Devices (sizes read from devices.DEVICES, the schematic's source):
+  MN  nfet (a-b, gate en, body pb) inside a deep n-well: its guard ring is the p-tap of the
+      isolated p-well (net pb); the deep n-well has an n-well ring tied to vdd by an n-tap.
+  MP  pfet (a-b, gate en_b, body nb): its guard ring is the n-tap of its own n-well (net nb).
+  MNt1/MNt2/MIn nfets in the substrate (guard ring = p-tap to vss),
+  MPt1/MPt2/MIp pfets in n-wells tied to vdd (guard ring = n-tap).
+Floorplan: one row of devices; m3 tracks above (nb pb en_b en a, a outermost) and below (vdd vss b, b outermost) the row;
+every S/D stripe, gate and body goes to its track by an m2 riser + via2. Pins: met3 pin shapes
+with texts on 70/16 on the a, b, en, vdd, vss tracks.
+
+Run: python3 -m ibtessa.cells.transmission_gate.layout  -> build/layout/transmission_gate.gds
+"""
+from __future__ import annotations
+
+import json
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from ibtessa.layout import (LAYOUT_BUILD, MCON, Canvas, Mos, PlacedMos, gencells, import_cell,
+                            write_gds)
+
+CELL = "transmission_gate"
+PINS = ["a", "b", "en", "vdd", "vss"]
+
+
+def device_table():
+    """(name, kind, up-net, down-net, gate, body, W_total, L, nf) in schematic terms."""
+    from ibtessa.cells.transmission_gate.devices import DEVICES
+    out = []
+    # 'up' stripes (odd) and 'down' stripes (even) carry the two S/D nets
+    updown = {"MN": ("a", "b"), "MP": ("a", "b"), "MNt1": ("pb", "b"), "MNt2": ("pb", "vss"),
+              "MIn": ("en_b", "vss"), "MPt1": ("nb", "b"), "MPt2": ("nb", "vdd"), "MIp": ("en_b", "vdd")}
+    for d in DEVICES:
+        p = d.pins
+        up, down = updown[d.name]
+        assert {up, down} == {p["D"], p["S"]}, (d.name, p)
+        out.append(dict(name=d.name, kind=d.kind, up=up, down=down, gate=p["G"], body=p["B"],
+                        W=float(d.W), L=float(d.L), nf=int(d.nf)))
+    return out
+
+
+# innermost first; a and b outermost so that a parent can drop onto them from outside
+TOP_TRACKS = [("nb", 0.5), ("pb", 0.5), ("en_b", 0.5), ("en", 0.5), ("a", 1.0)]
+BOT_TRACKS = [("vdd", 0.6), ("vss", 0.6), ("b", 1.0)]
+GAP = 1.6          # between device bounding boxes (um)
+DNW_HOLE = 0.6     # isolated p-well ring -> n-well ring inner edge
+DNW_ENC = 1.03     # n-well ring overlaps the deep n-well by this inside (nwell.6?)
+NW_OVER = 0.4      # n-well ring outer edge beyond the deep n-well
+
+
+def build(out: Path | None = None, w_override: dict | None = None, name: str = CELL) -> Path:
+    """Generate the device cells with Magic, place and wire them; write GDS (top cell `name`).
+    w_override: {device name: per-finger w (um)} -- used by the planted-fault test only."""
+    out = Path(out or LAYOUT_BUILD / f"{CELL}.gds")
+    devs = device_table()
+    specs = {}
+    for d in devs:
+        w = (w_override or {}).get(d["name"], d["W"] / d["nf"])
+        gen = "sky130::sky130_fd_pr__%s_01v8" % d["kind"]
+        specs[d["name"]] = (gen, dict(w=f"{w:g}", l=f"{d['L']:g}", nf=d["nf"], guard=1,
+                                      full_metal=1))
+    gds = gencells(specs)
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(name)
+    cv = Canvas(ly, top)
+    placed = {}
+    x = 0.0
+    for d in devs:
+        cell = import_cell(ly, gds[d["name"]])
+        m = Mos.of(ly, cell)
+        margin = (DNW_HOLE + DNW_ENC + NW_OVER) if d["name"] == "MN" else 0.0
+        x0 = x + margin - m.bbox.left
+        placed[d["name"]] = PlacedMos(cv, m, x0, 0.0, d["name"])
+        x = x0 + m.bbox.right + margin + (4.6 if d["name"] == "MN" else GAP)
+
+    # deep n-well + n-well ring (vdd) around MN
+    mn = placed["MN"]
+    bx1, bx2 = mn.xspan()
+    by1, by2 = mn.yspan()
+    hole = db.DBox(bx1 - DNW_HOLE, by1 - DNW_HOLE, bx2 + DNW_HOLE, by2 + DNW_HOLE)
+    dnw = hole.enlarged(DNW_ENC, DNW_ENC)
+    ring = dnw.enlarged(NW_OVER, NW_OVER)
+    cv.box("dnwell", dnw.left, dnw.bottom, dnw.right, dnw.top)
+    rr = db.Region(db.DBox(ring).to_itype(ly.dbu)) - db.Region(hole.to_itype(ly.dbu))
+    top.shapes(cv.layer("nwell")).insert(rr)
+    # n-tap on the right side of the ring
+    ntx, nty = (hole.right + ring.right) / 2, 0.0
+    cv.cbox("tap", ntx, nty, 0.53, 0.53)
+    cv.cbox("nsdm", ntx, nty, 0.78, 0.78)
+    cv.cbox("licon", ntx, nty, 0.17, 0.17)
+    cv.cbox("li", ntx, nty, 0.33, 0.33)
+    cv.cbox("mcon", ntx, nty, MCON, MCON)
+    cv.cbox("m1", ntx, nty, 0.41, 0.41)
+    cv.cbox("via1", ntx, nty, 0.15, 0.15)
+    cv.cbox("m2", ntx, nty, 0.32, 0.32)
+
+    # tracks
+    ytop = max(ring.top, max(p.yspan()[1] for p in placed.values())) + 1.0
+    ybot = min(ring.bottom, min(p.yspan()[0] for p in placed.values())) - 1.0
+    tracks, y = {}, ytop
+    for net, w in TOP_TRACKS:
+        tracks[net] = (y + w / 2, w)
+        y += w + 0.45
+    y = ybot
+    for net, w in BOT_TRACKS:
+        tracks[net] = (y - w / 2, w)
+        y -= w + 0.45
+    xs = {n: [] for n in tracks}
+    for d in devs:
+        p = placed[d["name"]]
+        p.route_sd(tracks[d["up"]][0], tracks[d["down"]][0])
+        p.route_gate(tracks[d["gate"]][0])
+        p.route_body(tracks[d["body"]][0])
+        for kind, xx, _, _ in p.sd:
+            xs[d["up"] if kind == "up" else d["down"]].append(xx)
+        xs[d["gate"]].append(p.gx)
+        xs[d["body"]].append(p.bx)
+    # vdd riser from the deep-n-well ring tap
+    yv = tracks["vdd"][0]
+    cv.box("m2", ntx - 0.14, yv - 0.185, ntx + 0.14, nty + 0.16)
+    cv.cbox("via2", ntx, yv, 0.2, 0.2)
+    xs["vdd"].append(ntx)
+    x_left = min(min(v) for v in xs.values() if v) - 1.5
+    x_right = max(max(v) for v in xs.values() if v) + 0.3
+    spans = {}
+    for net, (yc, w) in tracks.items():
+        if not xs[net]:
+            continue
+        x1, x2 = min(xs[net]) - 0.3, max(xs[net]) + 0.3
+        if net in PINS:  # pin tracks span the whole cell, so that a parent can abut / drop anywhere
+            x1, x2 = x_left, x_right
+        spans[net] = (x1, x2)
+        cv.box("m3", x1, yc - w / 2, x2, yc + w / 2)
+        if net in PINS:
+            cv.label("m3pin", net, x1 + 0.4, yc, 0.6, min(w, 0.5))
+    path = write_gds(ly, out)
+    meta = dict(cell=name, tracks={k: list(v) for k, v in tracks.items()}, spans=spans,
+                risers={n: dict(gate=placed[n].gx, body=placed[n].bx, gate_y=placed[n].gate_y)
+                        for n in placed})
+    path.with_suffix(".json").write_text(json.dumps(meta, indent=1))
+    return path
+
+
+if __name__ == "__main__":
+    print(build(Path(sys.argv[1]) if len(sys.argv) > 1 else None))

@@ -1,0 +1,117 @@
+"""SPICE view: one file per cell, the top netlist that includes them, and a merged single deck.
+
+The generated cells (CAB, bias tree, switch matrix, top, transconductor variants) and the Makefile
+are rendered from ibtessa/templates/ (cab.spice.j2, bias_tree.spice.j2, switch_matrix.spice.j2,
+top.spice.j2, transconductor.spice.j2, Makefile.j2); names, pins and bit order come from the
+model in ibtessa.compiler.array."""
+from __future__ import annotations
+
+from pathlib import Path
+
+from ibtessa.compiler import array
+from ibtessa.compiler.array import ArraySpec, cfg_net
+from ibtessa.cells.scan_chain import schematic as scan_chain
+from ibtessa.cells.transconductor import devices as transconductor
+from ibtessa.render import render
+
+XSCHEM_CELLS = ("opamp", "transmission_gate", "constant_gm_bias")
+
+
+def transconductor_variant(bits: int) -> str:
+    """SPICE text of the transconductor with `bits` mirror bits, from transconductor.devices(bits)."""
+    name = "transconductor" if bits == transconductor.MIRROR_BITS else f"transconductor_m{bits}"
+    return render("transconductor.spice.j2", name=name, bits=bits, pins=transconductor.pins(bits),
+                  devices=transconductor.devices(bits))
+
+
+def cab_spice(a: ArraySpec) -> str:
+    return render("cab.spice.j2", a=a, pins=array.cab_pins(a),
+                  km=[f"km{i}" for i in range(a.mirror_bits)],
+                  capp=[f"capp{i}" for i in range(a.cap_bits)], capn=[f"capn{i}" for i in range(a.cap_bits)],
+                  w_inv_n=array.w_inv_n_um, w_inv_p=array.w_inv_p_um, l_inv=array.l_inv_um)
+
+
+def bias_tree_spice(a: ArraySpec) -> str:
+    return render("bias_tree.spice.j2", a=a, outs=[f"i{k}" for k in range(a.n_ibn)],
+                  w=array.w_tree_um, l=array.l_tree_um, nf=array.nf_tree)
+
+
+def matrix_spice(a: ArraySpec) -> str:
+    return render("switch_matrix.spice.j2", a=a, pins=array.matrix_pins(a), switches=array.matrix_routes(a))
+
+
+def top_spice(a: ArraySpec, includes: list[str]) -> str:
+    return render("top.spice.j2", a=a, includes=includes, pins=array.top_pins(a),
+                  ibn=[f"ibn{k}" for k in range(a.n_ibn)], cfg=[cfg_net(b) for b in a.bits()],
+                  cabs=[(f"cab{r}_{c}", array.cab_nets(a, r, c)) for r, c in a.cabs],
+                  matrix_nets=[cfg_net(p) if p.startswith("sm") else p for p in array.matrix_pins(a)])
+
+
+def _fix_junctions(path: Path) -> None:
+    from ibtessa.netlist import add_junctions
+    j = add_junctions(path)
+    j.replace(path)
+
+
+def write(a: ArraySpec, outdir: Path, junctions: bool = False) -> dict[str, Path]:
+    """Write every cell netlist of array `a` into `outdir`; returns {cell: path} (top last)."""
+    from ibtessa.netlist import check_kit_only, netlist
+    outdir = Path(outdir)
+    outdir.mkdir(parents=True, exist_ok=True)
+    files: dict[str, Path] = {}
+    for cell in XSCHEM_CELLS + (a.cap_cell,):
+        files[cell] = netlist(cell, outdir=outdir)
+    if a.mirror_bits == transconductor.MIRROR_BITS:
+        files[a.gm_cell] = netlist("transconductor", outdir=outdir)
+    else:
+        p = outdir / f"{a.gm_cell}.spice"
+        p.write_text(transconductor_variant(a.mirror_bits))
+        check_kit_only(p)
+        files[a.gm_cell] = p
+    for name, text in ((a.cab, cab_spice(a)), (a.bias_tree, bias_tree_spice(a)),
+                       (a.matrix, matrix_spice(a))):
+        p = outdir / f"{name}.spice"
+        p.write_text(text)
+        check_kit_only(p)
+        files[name] = p
+    n = len(a.bits())
+    files[a.chain] = scan_chain.write_spice(n, outdir)
+    if junctions:
+        for cell, p in files.items():
+            if cell != a.chain:
+                _fix_junctions(p)
+    # the top includes the cells by file name (relative to the top file's directory)
+    top = outdir / f"{a.top}.spice"
+    top.write_text(top_spice(a, [p.name for p in files.values()]))
+    files[a.top] = top
+    return files
+
+
+def merge(files: dict[str, Path], out: Path) -> Path:
+    """Single deck: every cell file then the top subckt without its .include lines."""
+    parts = []
+    for cell, p in files.items():
+        text = p.read_text()
+        lines = [l for l in text.splitlines() if not l.lower().startswith(".include")]
+        parts.append(f"* ---- {p.name}\n" + "\n".join(lines) + "\n")
+    out.write_text("".join(parts))
+    return out
+
+
+def makefile(a: ArraySpec, files: dict[str, Path]) -> str:
+    """Make rule that rebuilds the merged deck from the per-cell files (templates/Makefile.j2)."""
+    return render("Makefile.j2", top=a.top, cells=[p.name for c, p in files.items() if c != a.top])
+
+
+def spice_bitmap(top_text: str) -> dict[int, str]:
+    """Scan flop index -> configuration net, from the scan chain instance XSC of a top netlist
+    (read with klayout.db.Netlist, ibtessa.spiceio). The .include lines are left out: the cell
+    files they name are not needed here, and klayout refuses their repeated transmission_gate."""
+    from ibtessa import spiceio
+    text = "\n".join(l for l in top_text.splitlines() if not l.lower().startswith(".include"))
+    for c in spiceio.read_text(text).each_circuit():
+        for d in c.each_device():
+            if d.name == "SC":
+                qs = spiceio.nets(d)[3:-2]
+                return {i: n for i, n in enumerate(qs)}
+    raise ValueError("no scan chain instance XSC in the top netlist")

@@ -1,0 +1,43 @@
+{#- CAB subcircuit: see the ibtessa/compiler/array.py docstring for the topology -#}
+{% from "_spice.j2" import fet %}
+* {{ a.cab }}: configurable analog block (see ibtessa/compiler/array.py docstring), generated
+.subckt {{ a.cab }} {{ pins|join(" ") }}
+{% for g in ("a", "b", "c") %}
+XG{{ g|upper }} vdd vss g{{ g }}_p g{{ g }}_n xp xn vctrl ibn_{{ g }} {{ km|join(" ") }} {{ a.gm_cell }}
+{% endfor %}
+{# op-amp: outp is in phase with inp (cells/opamp.py), so the caps out_p -> xn and out_n -> xp
+    close NEGATIVE feedback only with inn = xn and inp = xp #}
+XOA vdd vss xp xn vcm ibn_o out_p out_n opamp
+XCP out_p xn {{ capp|join(" ") }} vdd vss {{ a.cap_cell }}
+XCN out_n xp {{ capn|join(" ") }} vdd vss {{ a.cap_cell }}
+{# routing: transmission gates (a b en vdd vss) #}
+XSINP ina_p ga_p sw_in vdd vss transmission_gate
+XSINN ina_n ga_n sw_in vdd vss transmission_gate
+XTAP ga_p vcm sw_in_b vdd vss transmission_gate
+XTAN ga_n vcm sw_in_b vdd vss transmission_gate
+XSBP inb_p gb_p sw_b vdd vss transmission_gate
+XSBN inb_n gb_n sw_b vdd vss transmission_gate
+XSBXP inb_p gb_n sw_bx vdd vss transmission_gate
+XSBXN inb_n gb_p sw_bx vdd vss transmission_gate
+XTBP gb_p vcm b_off vdd vss transmission_gate
+XTBN gb_n vcm b_off vdd vss transmission_gate
+XSFBP out_n gc_p sw_fb vdd vss transmission_gate
+XSFBN out_p gc_n sw_fb vdd vss transmission_gate
+XTCP gc_p vcm sw_fb_b vdd vss transmission_gate
+XTCN gc_n vcm sw_fb_b vdd vss transmission_gate
+XSOP out_p oext_p sw_out vdd vss transmission_gate
+XSON out_n oext_n sw_out vdd vss transmission_gate
+{# integrator reset: op-amp in unity feedback (each output to its virtual-ground input) #}
+XRSTP out_p xn rst vdd vss transmission_gate
+XRSTN out_n xp rst vdd vss transmission_gate
+{# inverters: sw_in_b, sw_fb_b #}
+{% for s in ("sw_in", "sw_fb") %}
+{{ fet("I" ~ s ~ "N", "nfet", s ~ "_b", s, "vss", "vss", w_inv_n, l_inv) }}
+{{ fet("I" ~ s ~ "P", "pfet", s ~ "_b", s, "vdd", "vdd", w_inv_p, l_inv) }}
+{% endfor %}
+{# b_off = NOR(sw_b, sw_bx) #}
+{{ fet("NORN1", "nfet", "b_off", "sw_b", "vss", "vss", w_inv_n, l_inv) }}
+{{ fet("NORN2", "nfet", "b_off", "sw_bx", "vss", "vss", w_inv_n, l_inv) }}
+{{ fet("NORP1", "pfet", "nor_x", "sw_b", "vdd", "vdd", 2 * w_inv_p, l_inv) }}
+{{ fet("NORP2", "pfet", "b_off", "sw_bx", "nor_x", "vdd", 2 * w_inv_p, l_inv) }}
+.ends {{ a.cab }}

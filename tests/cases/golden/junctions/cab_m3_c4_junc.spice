@@ -1,0 +1,35 @@
+* cab_m3_c4: configurable analog block (see ibtessa/array.py docstring), generated
+.subckt cab_m3_c4 vdd vss vcm vctrl ibn_a ibn_b ibn_c ibn_o ina_p ina_n inb_p inb_n out_p out_n oext_p oext_n km0 km1 km2 capp0 capp1 capp2 capp3 capn0 capn1 capn2 capn3 sw_in sw_fb sw_out sw_b sw_bx rst
+XGA vdd vss ga_p ga_n xp xn vctrl ibn_a km0 km1 km2 transconductor
+XGB vdd vss gb_p gb_n xp xn vctrl ibn_b km0 km1 km2 transconductor
+XGC vdd vss gc_p gc_n xp xn vctrl ibn_c km0 km1 km2 transconductor
+XOA vdd vss xp xn vcm ibn_o out_p out_n opamp
+XCP out_p xn capp0 capp1 capp2 capp3 vdd vss cap_array
+XCN out_n xp capn0 capn1 capn2 capn3 vdd vss cap_array
+XSINP ina_p ga_p sw_in vdd vss transmission_gate
+XSINN ina_n ga_n sw_in vdd vss transmission_gate
+XTAP ga_p vcm sw_in_b vdd vss transmission_gate
+XTAN ga_n vcm sw_in_b vdd vss transmission_gate
+XSBP inb_p gb_p sw_b vdd vss transmission_gate
+XSBN inb_n gb_n sw_b vdd vss transmission_gate
+XSBXP inb_p gb_n sw_bx vdd vss transmission_gate
+XSBXN inb_n gb_p sw_bx vdd vss transmission_gate
+XTBP gb_p vcm b_off vdd vss transmission_gate
+XTBN gb_n vcm b_off vdd vss transmission_gate
+XSFBP out_n gc_p sw_fb vdd vss transmission_gate
+XSFBN out_p gc_n sw_fb vdd vss transmission_gate
+XTCP gc_p vcm sw_fb_b vdd vss transmission_gate
+XTCN gc_n vcm sw_fb_b vdd vss transmission_gate
+XSOP out_p oext_p sw_out vdd vss transmission_gate
+XSON out_n oext_n sw_out vdd vss transmission_gate
+XRSTP out_p xn rst vdd vss transmission_gate
+XRSTN out_n xp rst vdd vss transmission_gate
+XIsw_inN sw_in_b sw_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIsw_inP sw_in_b sw_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XIsw_fbN sw_fb_b sw_fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XIsw_fbP sw_fb_b sw_fb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XNORN1 b_off sw_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNORN2 b_off sw_bx vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNORP1 nor_x sw_b vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 m=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+XNORP2 b_off sw_bx nor_x vdd sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 m=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+.ends cab_m3_c4

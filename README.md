@@ -38,9 +38,19 @@ it exits non-zero on an unlisted failure, and also when a listed figure is met (
 
 ## Layout of the repository
 
-- `spec/cab.toml` - the specification table as data: the brief's figure, the limit in force, the reason for any revision, conditions, bench.
-- `ibtessa/` - `hand.py` (equations), `devices.py` (device parameters extracted from the kit by ngspice), `sim.py` (renders jinja2 benches into `build/`, runs single-threaded ngspice processes in parallel, parses `meas`/`wrdata`), `spec.py` (table and checker), `netlist.py` (xschem batch netlisting), `cells/` (one module per block: sizes and `measure()`), `cli.py`.
-- `xschem/` schematics, `benches/` ngspice control-script templates, `tests/`, `reports/`.
+The tree follows the flow: spec -> hand analysis -> cells/<block>/ (devices, schematic, benches,
+layout) -> sign-off -> views.
+
+- `spec/cab.toml` - the specification table as data: the brief's figure, the limit in force, the reason for any revision, the conditions in words and as data (`at`: corners, temps, vdd, mc), and the registered bench that measures each row. `spec/unmet.toml` - the one list of figures not yet met.
+- The cell flow, in `ibtessa/`:
+  - `conditions.py` (corners, temperatures, supplies, the short grid), `tools.py` (PDK_ROOT and kit files, tool checks, the Magic runner);
+  - `hand.py` (equations), `devices.py` (kit device parameters by ngspice, and the hand analysis inputs);
+  - `schematic.py` (the one xschem writer: `Device`, `Instance`, .sch/.sym), `netlist.py` (xschem batch netlisting, junction geometry), `layout.py` (Magic device generators and klayout.db placement and wiring);
+  - `sim.py` (renders jinja2 benches from `benches/` into `build/`, runs ngspice in parallel, parses results), `bench.py` (the registry of every block's benches), `spec.py` (table, unmet list, checker), `status.py`, `release.py`, `cli.py`;
+  - `cells/<block>/` for `transconductor`, `opamp`, `cap_array`, `transmission_gate`, `constant_gm_bias`, `scan_chain`, `cab`: `devices.py` (device list and pins), `schematic.py` (writes `xschem/<cell>.sch/.sym`), `benches.py` (every bench of the block as jobs for any netlist, schematic or extracted, and `measure`), `layout.py` where a layout exists (transmission gate, capacitor arrays).
+- `ibtessa/signoff/` - DRC (Magic, KLayout), LVS (netgen), PEX, planted faults, the sign-off flow (`make signoff CELL=...`).
+- The array compiler, `ibtessa/compiler/`: `array.py` (the array model: sizes, names, pins, bit order), `bitmap.py` (scan-chain bit order), `compile.py`, `config.py` (configuration language, calibration keyed by mirror bits, capacitor bits, corner and temperature), `config_benches.py`, `views/` (SPICE, Verilog, datasheet). Text views come from jinja2 templates in `ibtessa/templates/` (`render.py`); SPICE is read and rewritten through `klayout.db.Netlist` (`spiceio.py`).
+- `xschem/` holds only generated schematics and symbols (`make schematics`), `benches/` the ngspice control-script templates, `magic/` Magic Tcl, `tests/` (with `tests/cases/`: configuration cases and the committed rendered decks, `make decks`), `reports/`.
 - Everything generated (netlists, decks, waveforms, GDS) goes to `build/`, which git ignores.
 
 ## Tools and packages
