@@ -6,16 +6,17 @@ from ibtessa.compiler.bitmap import (array_bits, cab_bits, flop_values, from_flo
 
 
 def test_cab_bits_default():
+    """Each transconductor has its own KM bits; all of a CAB's bits are contiguous."""
     b = cab_bits()
-    assert b[:3] == ["km0", "km1", "km2"]
-    assert b[3:7] == ["capp0", "capp1", "capp2", "capp3"]
-    assert b[7:11] == ["capn0", "capn1", "capn2", "capn3"]
-    assert b[11:] == ["sw_in", "sw_fb", "sw_out"]
-    assert len(set(b)) == len(b) == 14
+    assert b[:9] == ["kma0", "kma1", "kma2", "kmb0", "kmb1", "kmb2", "kmc0", "kmc1", "kmc2"]
+    assert b[9:13] == ["capp0", "capp1", "capp2", "capp3"]
+    assert b[13:17] == ["capn0", "capn1", "capn2", "capn3"]
+    assert b[17:] == ["sw_in", "sw_fb", "sw_out", "sw_b", "sw_bx", "rst"]
+    assert len(set(b)) == len(b) == 23
 
 
 def test_cab_bits_sizes():
-    assert len(cab_bits(mirror_bits=4, cap_bits=6)) == 4 + 12 + 3
+    assert len(cab_bits(mirror_bits=4, cap_bits=6)) == 3 * 4 + 12 + 6
     with pytest.raises(ValueError):
         cab_bits(-1)
 
@@ -24,9 +25,9 @@ def test_array_bits_row_major_then_matrix():
     a = array_bits(2, 3, 3, 4, n_matrix_switches=5)
     per = len(cab_bits())
     assert len(a) == 6 * per + 5 and len(set(a)) == len(a)
-    assert a[0] == "cab0_0.km0"
-    assert a[per] == "cab0_1.km0"          # row-major: column index runs first
-    assert a[3 * per] == "cab1_0.km0"
+    assert a[0] == "cab0_0.kma0"
+    assert a[per] == "cab0_1.kma0"          # row-major: column index runs first
+    assert a[3 * per] == "cab1_0.kma0"
     assert a[-5:] == [f"sm{i}" for i in range(5)]
 
 
@@ -65,10 +66,10 @@ def test_planted_wrong_bit_is_detected():
 
 def test_missing_bits_default_zero_and_bad_names_rejected():
     order = cab_bits()
-    assert flop_values({"km1": 1}, order) == [0, 1] + [0] * (len(order) - 2)
+    assert flop_values({"kma1": 1}, order) == [0, 1] + [0] * (len(order) - 2)
     with pytest.raises(ValueError):
         to_bitstream({"km9": 1}, order)    # misspelt / non-existent bit
     with pytest.raises(ValueError):
-        to_bitstream({"km0": 2}, order)
+        to_bitstream({"kma0": 2}, order)
     with pytest.raises(ValueError):
         to_bitstream({}, ["a", "a"])

@@ -2,20 +2,24 @@ r"""Netlist-level FPAA array: CAB subcircuit, switch matrix, bias tree, scan cha
 
 CAB (`cab_m<M>_c<C>`, M mirror bits, C capacitor bits), fully differential Gm-C-op-amp:
 
-    ina --[sw_in]--> GmA --+
+    ina --[sw_in]--> GmA --+      (KM bits kma*, kmb*, kmc*: one array per transconductor)
     inb --[sw_b ]--> GmB --+--> virtual ground (xp, xn) --> op-amp --> out (= op-amp output)
         \-[sw_bx]--/       |       feedback arrays: capp (out_p -> xn), capn (out_n -> xp)
     out --[sw_fb, crossed]--> GmC --+
     out --[sw_out]--> oext (array output pins)
     rst: out_p -- xn, out_n -- xp (integrator reset: op-amp in unity feedback, caps discharged)
 
-  * Three transconductors (GmA, GmB, GmC) share the CAB's KM code (km bits) and trim pin
-    (vctrl<r>_<c>); they all drive the same op-amp virtual ground, so their currents add.
-  * sw_in connects the A input pair to GmA; sw_b connects the B input pair straight to GmB,
-    sw_bx crossed (inverted polarity); sw_fb feeds the CAB's own output back to GmC crossed
-    (negative feedback: a lossy integrator / resistor Gm_C). A transconductor whose input is not
-    connected has its inputs tied to vcm by transmission gates driven by the complement of its
-    enable (inverters / a NOR made of kit fets inside the CAB), so no gate floats.
+  * Three transconductors (GmA, GmB, GmC), each with its own KM bits (kma*, kmb*, kmc*), share
+    the CAB's trim pin (vctrl<r>_<c>); gain ratios are mirror ratios (matched), the absolute
+    frequency is the shared trim and the capacitor code. They all drive the same op-amp virtual
+    ground, so their currents add.
+  * Enables are the routing bits: sw_in routes the A input pair to GmA and powers it; sw_b / sw_bx
+    route the B pair straight / crossed to GmB and power it; sw_fb feeds the CAB's own output
+    back to GmC crossed (negative feedback: a lossy integrator / resistor 1/Gm_C) and powers it.
+    A transconductor that is off has its bias input (ibn from the bias tree) opened by a
+    transmission gate and pulled to vss, so its tail, followers, trim, mirrors and CMFB carry no
+    current, and its inputs tied to vcm (no gate floats); its outputs are then high-impedance.
+  * All of a CAB's configuration bits (bitmap.cab_bits) are contiguous in the scan chain.
   * Sign: v_out = (+Ga v_a +- Gb v_b - Gc v_out) / (s C) (the Gm-C-op-amp integrator of
     benches/integrator_ac.sp.j2 is non-inverting in differential mode).
 
@@ -108,16 +112,9 @@ class ArraySpec:
         return f"bias_tree_{self.n_ibn}"
 
     def matrix_switches(self) -> list[tuple[str, str, str]]:
-        """(bit name, destination, source) in bit order. First, per CAB, the B-input polarity
-        enables of its GmB (destination 'cab<r>_<c>.gmb', source 'straight' | 'crossed'; these
-        drive the CAB's sw_b / sw_bx pins: bitmap.cab_bits is fixed at 14 bits per CAB) and its
-        integrator reset (destination 'cab<r>_<c>.ctl', source 'reset': the CAB's rst pin), then the
-        matrix proper: destination 'cab<r>_<c>.a|b', source 'in' | 'cab<r>_<c>'."""
+        """(bit name, destination, source) in bit order: destination 'cab<r>_<c>.a|b', source
+        'in' | 'cab<r>_<c>' (the array input pair or the raw output of every OTHER CAB)."""
         out = []
-        for r, c in self.cabs:
-            for pol in ("straight", "crossed"):
-                out.append((f"sm{len(out)}", f"cab{r}_{c}.gmb", pol))
-            out.append((f"sm{len(out)}", f"cab{r}_{c}.ctl", "reset"))
         for r, c in self.cabs:
             for port in ("a", "b"):
                 srcs = ["in"] + [f"cab{r2}_{c2}" for r2, c2 in self.cabs if (r2, c2) != (r, c)]
@@ -155,24 +152,22 @@ def top_pins(a: ArraySpec) -> list[str]:
 def cab_pins(a: ArraySpec) -> list[str]:
     return (["vdd", "vss", "vcm", "vctrl", "ibn_a", "ibn_b", "ibn_c", "ibn_o",
              "ina_p", "ina_n", "inb_p", "inb_n", "out_p", "out_n", "oext_p", "oext_n"]
-            + bitmap.cab_bits(a.mirror_bits, a.cap_bits) + ["sw_b", "sw_bx", "rst"])
+            + bitmap.cab_bits(a.mirror_bits, a.cap_bits))
 
 
 def matrix_pins(a: ArraySpec) -> list[str]:
     p = ["vdd", "vss", "in_p", "in_n"]
     for r, c in a.cabs:
         p += [f"o{r}_{c}_p", f"o{r}_{c}_n", f"a{r}_{c}_p", f"a{r}_{c}_n", f"b{r}_{c}_p", f"b{r}_{c}_n"]
-    return p + [s[0] for s in a.matrix_switches() if not s[1].endswith((".gmb", ".ctl"))]
+    return p + [s[0] for s in a.matrix_switches()]
 
 
 def matrix_routes(a: ArraySpec) -> list[tuple[str, str, str, str, str]]:
-    """Matrix switches proper (no GmB polarity / reset bits), in bit order:
-    (bit, destination, source, destination net stem `a<r>_<c>`, source net stem `in` | `o<r>_<c>`);
-    the switch pair connects <source stem>_p/_n to <destination stem>_p/_n."""
+    """Matrix switches in bit order: (bit, destination, source, destination net stem `a<r>_<c>`,
+    source net stem `in` | `o<r>_<c>`); the switch pair connects <source stem>_p/_n to
+    <destination stem>_p/_n."""
     out = []
     for name, dest, src in a.matrix_switches():
-        if dest.endswith((".gmb", ".ctl")):
-            continue
         cab, port = dest.split(".")
         out.append((name, dest, src, f"{port}{cab[3:]}", "in" if src == "in" else f"o{src[3:]}"))
     return out
@@ -185,6 +180,4 @@ def cab_nets(a: ArraySpec, r: int, c: int) -> list[str]:
     nets += [f"a{r}_{c}_p", f"a{r}_{c}_n", f"b{r}_{c}_p", f"b{r}_{c}_n", f"o{r}_{c}_p", f"o{r}_{c}_n",
              f"out{r}_{c}_p", f"out{r}_{c}_n"]
     nets += [cfg_net(f"{pre}.{b}") for b in bitmap.cab_bits(a.mirror_bits, a.cap_bits)]
-    nets += [cfg_net(a.switch_bit(f"{pre}.gmb", pol)) for pol in ("straight", "crossed")]
-    nets.append(cfg_net(a.switch_bit(f"{pre}.ctl", "reset")))
     return nets

@@ -3,7 +3,7 @@
 Everything that needs to know where a configuration bit lives (the compiler that writes a
 bitstream, the scan-chain netlist generator, benches, tests) takes the order from here.
 
-Scan chain convention (see ibtessa/cells/scan_chain.py):
+Scan chain convention (see ibtessa/cells/scan_chain):
 
     din -> flop 0 (q0) -> flop 1 (q1) -> ... -> flop N-1 (q{N-1}) -> dout
 
@@ -16,28 +16,35 @@ from __future__ import annotations
 
 from typing import Iterable
 
-# Routing switch enables of one CAB, in chain order. The lead may append more; appending at the
-# end keeps the position of every existing bit.
+# The CAB's transconductors: GmA (input A), GmB (input B, straight or crossed), GmC (the CAB's own
+# output, crossed: feedback). Each has its own KM bits; its enable is its routing bit (GmA: sw_in,
+# GmB: sw_b or sw_bx, GmC: sw_fb): a transconductor whose input is not routed is powered down.
+GMS = ("a", "b", "c")
+# Routing and control bits of one CAB, in chain order (after the KM and capacitor bits).
 CAB_ROUTING_BITS = (
-    "sw_in",    # connect the CAB input bus to the transconductor input
-    "sw_fb",    # close the transconductor feedback (integrator / resistor configuration)
-    "sw_out",   # connect the CAB output to the output bus
+    "sw_in",    # GmA on, its input to the CAB's A input (else powered down, input at vcm)
+    "sw_fb",    # GmC on, its input to the CAB's own output crossed (negative feedback)
+    "sw_out",   # the CAB output to its output pins
+    "sw_b",     # GmB on, input B straight
+    "sw_bx",    # GmB on, input B crossed (inverted)
+    "rst",      # integrator reset: op-amp in unity feedback, capacitors discharged
 )
 
 
 def cab_bits(mirror_bits: int = 3, cap_bits: int = 4) -> list[str]:
-    """Ordered names of one CAB's configuration bits (flop order within the CAB).
+    """Ordered names of one CAB's configuration bits (flop order within the CAB); all of a CAB's
+    bits are contiguous, so a CAB tile carries its own flip-flops.
 
-    1. ``km0 .. km{mirror_bits-1}``: transconductor KM (output-mirror multiplier) code, LSB first;
+    1. ``kma0 .. kma{m-1}``, ``kmb0 ..``, ``kmc0 ..``: KM code (KM = 1 + code) of GmA, GmB, GmC, LSB first;
     2. ``capp0 .. capp{cap_bits-1}``: binary-weighted feedback capacitor array on the + side, LSB first;
     3. ``capn0 .. capn{cap_bits-1}``: the same for the - side array;
-    4. the routing switch enables of ``CAB_ROUTING_BITS`` (``sw_in, sw_fb, sw_out``).
+    4. ``CAB_ROUTING_BITS`` (``sw_in, sw_fb, sw_out, sw_b, sw_bx, rst``).
 
-    Default: 3 + 4 + 4 + 3 = 14 bits.
+    Default: 9 + 4 + 4 + 6 = 23 bits.
     """
     if mirror_bits < 0 or cap_bits < 0:
         raise ValueError("bit counts must be >= 0")
-    return ([f"km{i}" for i in range(mirror_bits)]
+    return ([f"km{g}{i}" for g in GMS for i in range(mirror_bits)]
             + [f"capp{i}" for i in range(cap_bits)]
             + [f"capn{i}" for i in range(cap_bits)]
             + list(CAB_ROUTING_BITS))

@@ -1,18 +1,21 @@
-"""Configuration language: Python API and TOML file -> KM / vctrl / capacitor codes -> scan bitstream.
+"""Configuration language: Python API and TOML file -> KM per transconductor / trim / capacitor
+codes -> scan bitstream.
 
-Model (ibtessa.hand): each CAB's transconductors share one Gm = 2 K Vb KM (KM code, Vb set by the
-analog trim vctrl), and the CAB integrates into its feedback capacitor C = code * Cu, so every
-transconductor of the CAB contributes an integrator unity frequency w = Gm / C (rad/s, f = w/2pi):
+Model (ibtessa.hand): each of a CAB's three transconductors has Gm_x = 2 K Vb KM_x (its own KM
+code, Vb set by the CAB's analog trim vctrl, shared), and the CAB integrates into its feedback
+capacitor C = code * Cu, so each transconductor contributes an integrator unity frequency
+w_x = Gm_x / C (rad/s, f = w/2pi):
 
-    s v_out = w (+v_a  +- v_b  - v_out[if feedback])            (ibtessa/compiler/array.py)
+    s v_out = w_a v_a  +- w_b v_b  - w_c v_out[if feedback]          (ibtessa/compiler/array.py)
 
-The CAB is therefore described by ONE number, its unity frequency fu_hz = Gm/(2 pi C), plus its
-routing. Calibration (ibtessa/compiler/config.py calibrate): the lead's transistor-level one-CAB integrator
-bench (benches/integrator_ac.sp.j2) measures fu at capacitor code `code` for KM in `km`
-(cal_points) and vctrl in CAL_VCTRL at the corner; a(KM, vctrl) = 2 pi fu code / KM (rad/s per KM per unit cap,
-= Gm_1/Cu). For a target fu and code: KM and vctrl solve KM a(KM, vctrl) / code = 2 pi fu (linear
-interpolation in vctrl; KM chosen so vctrl lands nearest mid-range). Gm in uA/V, where shown, is
-a * Cu with the nominal unit cap (ibtessa/cells/cap_array/devices.unit_cap_fF()).
+A CAB is described by the unity frequency of each transconductor it uses (fu_hz for GmA,
+fu_b_hz, fu_c_hz) plus its routing; their ratios are mirror ratios (integer KM), the absolute
+frequency is the shared trim and the capacitor code. Calibration (calibrate): the cab's
+transistor-level integrator bench (benches/integrator_ac.sp.j2) measures fu at capacitor code
+`code` for KM in `km` (cal_points) and vctrl in CAL_VCTRL at the corner; a(KM, vctrl) =
+2 pi fu code / KM (rad/s per KM per unit cap, = Gm_1/Cu). solve_cab picks the code, the trim and
+each KM. Gm in uA/V, where shown, is a * Cu with the nominal unit cap
+(ibtessa/cells/cap_array/devices.unit_cap_fF()).
 
 TOML example (tests/cases/lowpass.toml):
 
@@ -21,7 +24,8 @@ TOML example (tests/cases/lowpass.toml):
     cols = 1
     [[cab]]
     at = [0, 0]
-    fu_hz = 500e3        # Gm/(2 pi C): integrator unity frequency / low-pass pole
+    fu_hz = 1e6          # GmA: Gm/(2 pi C), integrator unity frequency of the A input
+    fu_c_hz = 500e3      # GmC (feedback): the low-pass pole; DC gain fu_hz / fu_c_hz (fu_b_hz: GmB)
     cap_code = 8         # optional (default: chosen)
     a = "in"             # A input: "in" (array input) or [r, c] (another CAB's output)
     b = [0, 1]           # optional B input (GmB), b_polarity = "straight" | "crossed"
@@ -103,50 +107,48 @@ def _vctrl_for(cal: dict, w: np.ndarray, target: float) -> float:
     return float(PchipInterpolator(w[keep], v[keep])(target))
 
 
-def solve_gm(cal: dict, fu_hz: float, code: int, mirror_bits: int) -> tuple[int, float]:
-    """(KM, vctrl) giving unity frequency fu_hz with capacitor code `code`."""
-    target = 2 * math.pi * fu_hz * code
-    best = None
-    for km in range(1, 2 ** mirror_bits + 1):
-        w = km * _a_of(cal, km)
-        if not (w.min() <= target <= w.max()):
-            continue
-        v = _vctrl_for(cal, w, target)
-        if best is None or abs(v - 0.9) < abs(best[1] - 0.9):
-            best = (km, v)
+def solve_cab(cal: dict, targets: dict[str, float], max_code: int, mirror_bits: int,
+              cap_code: int | None = None) -> tuple[int, float, dict[str, int], float]:
+    """Capacitor code, shared trim and the KM of each transconductor of one CAB for the unity
+    frequencies `targets` {"a"|"b"|"c": fu_hz}. The ratios between a CAB's transconductors are
+    mirror ratios (matched devices, one trim): KM_x / KM_top = fu_x / fu_top, quantised to integers
+    1..2^bits; the trim then sets the largest one from the calibration, w_top = KM_top a(KM_top,
+    vctrl) / code. Picks the smallest worst ratio error (in 0.5 % steps), then vctrl in the
+    well-calibrated middle (0.75..1.05 V), then the largest code.
+    Returns (code, vctrl, {x: KM}, worst relative ratio error)."""
+    kmax = 2 ** mirror_bits
+    top = max(targets, key=targets.get)
+    codes = [cap_code] if cap_code else range(1, max_code + 1)
+    best, lo_hi = None, []
+    for code in codes:
+        for k_top in range(1, kmax + 1):
+            kms = {x: min(kmax, max(1, round(k_top * f / targets[top]))) for x, f in targets.items()}
+            err = max(abs(kms[x] / k_top * targets[top] / f - 1) for x, f in targets.items())
+            a_top = _a_of(cal, k_top)
+            need = 2 * math.pi * targets[top] * code / k_top
+            lo_hi.append((a_top.min() * k_top / code, a_top.max() * k_top / code))
+            if not a_top.min() <= need <= a_top.max():
+                continue
+            v = _vctrl_for(cal, a_top, need)
+            score = (math.ceil(err / 0.005), not (0.75 <= v <= 1.05), abs(v - 0.9) if cap_code else -code)
+            if best is None or score < best[0]:
+                best = (score, (code, v, kms, err))
     if best is None:
-        lo = _a_of(cal, 1).min() / code / (2 * math.pi)
-        hi = 2 ** mirror_bits * _a_of(cal, 2 ** mirror_bits).max() / code / (2 * math.pi)
-        raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with cap code {code}: "
-                          f"{lo:.4g} .. {hi:.4g} Hz at corner {cal['corner']}")
-    return best
-
-
-def choose_code(cal: dict, fu_hz: float, max_code: int, mirror_bits: int) -> int:
-    """Largest capacitor code whose (KM, vctrl) solution has vctrl in the well-calibrated middle
-    (0.75..1.05 V); else the code with vctrl nearest 0.9 V."""
-    best, good = None, []
-    for code in range(1, max_code + 1):
-        try:
-            km, v = solve_gm(cal, fu_hz, code, mirror_bits)
-        except ConfigError:
-            continue
-        if 0.75 <= v <= 1.05:
-            good.append(code)
-        if best is None or abs(v - 0.9) < best[0]:
-            best = (abs(v - 0.9), code)
-    if good:
-        return max(good)
-    if best is None:
-        raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with any capacitor code at corner {cal['corner']}")
+        lo = min(x[0] for x in lo_hi) / (2 * math.pi)
+        hi = max(x[1] for x in lo_hi) / (2 * math.pi)
+        raise ConfigError(f"fu = {targets[top]:.4g} Hz is out of reach: {lo:.4g} .. {hi:.4g} Hz "
+                          f"at corner {cal['corner']}")
     return best[1]
 
 
 # ------------------------------------------------------------------ configuration objects
 @dataclass
 class CabConfig:
+    """One CAB: the unity frequency of each transconductor it uses (fu_x = Gm_x / (2 pi C), x = a
+    for the A input, b for the B input, c for the own-output feedback), its routing and, after
+    resolve(), its capacitor code, KM per transconductor and trim."""
     at: tuple[int, int]
-    fu_hz: float
+    fu_hz: float                      # GmA
     cap_code: int | None = None
     a: str | tuple[int, int] | None = "in"
     b: str | tuple[int, int] | None = None
@@ -154,16 +156,29 @@ class CabConfig:
     feedback: bool = False
     output: bool = True
     reset: bool = False
+    fu_b_hz: float = 0.0              # GmB (0: same as GmA)
+    fu_c_hz: float = 0.0              # GmC (0: same as GmA)
     # filled by resolve()
-    km: int = 0
+    km: dict = field(default_factory=dict)
     vctrl: float = 0.0
+    ratio_err: float = 0.0
+
+    def targets(self) -> dict[str, float]:
+        t = {}
+        if self.a is not None:
+            t["a"] = self.fu_hz
+        if self.b is not None:
+            t["b"] = self.fu_b_hz or self.fu_hz
+        if self.feedback:
+            t["c"] = self.fu_c_hz or self.fu_hz
+        return t
 
 
 @dataclass
 class Config:
     array: ArraySpec
     cabs: list[CabConfig] = field(default_factory=list)
-    target: dict | None = None   # set by design(): the structure's target (kind, f_hz, q)
+    target: dict | None = None   # set by design(): the structure's target (kind, f_hz, q, gain)
 
     # Python API --------------------------------------------------------
     def cab(self, r: int, c: int, fu_hz: float | None = None, **kw) -> CabConfig:
@@ -178,21 +193,26 @@ class Config:
     def integrator(self, r, c, fu_hz, **kw):
         return self.cab(r, c, fu_hz, feedback=False, **kw)
 
-    def lowpass(self, r, c, f_pole_hz, **kw):
-        """Lossy integrator: GmA from the input, GmC from the own output: pole = DC-gain-1 at fu."""
-        return self.cab(r, c, f_pole_hz, feedback=True, **kw)
+    def lowpass(self, r, c, f_pole_hz, dc_gain: float = 1.0, **kw):
+        """Lossy integrator: GmA from the input, GmC from the own output: pole fu_c, DC gain
+        Gm_A / Gm_C."""
+        return self.cab(r, c, dc_gain * f_pole_hz, feedback=True, fu_c_hz=f_pole_hz, **kw)
 
     # resolution --------------------------------------------------------
     def resolve(self, cal: dict) -> None:
         mx = 2 ** self.array.cap_bits - 1
         for cc in self.cabs:
-            if cc.fu_hz <= 0:
-                raise ConfigError(f"cab{cc.at}: no fu_hz (give fu_hz or a [design] section)")
-            if cc.cap_code is None:
-                cc.cap_code = choose_code(cal, cc.fu_hz, mx, self.array.mirror_bits)
-            if not 1 <= cc.cap_code <= mx:
+            t = cc.targets()
+            if not t:
+                raise ConfigError(f"cab{cc.at}: no transconductor in use (route a, b or feedback)")
+            bad = {k: v for k, v in t.items() if not v > 0}
+            if bad:
+                raise ConfigError(f"cab{cc.at}: no unity frequency for Gm {', '.join(bad)} "
+                                  "(give fu_hz / fu_b_hz / fu_c_hz or a [design] section)")
+            if cc.cap_code is not None and not 1 <= cc.cap_code <= mx:
                 raise ConfigError(f"cab{cc.at}: cap_code {cc.cap_code} outside 1..{mx}")
-            cc.km, cc.vctrl = solve_gm(cal, cc.fu_hz, cc.cap_code, self.array.mirror_bits)
+            cc.cap_code, cc.vctrl, cc.km, cc.ratio_err = solve_cab(cal, t, mx, self.array.mirror_bits,
+                                                                   cc.cap_code)
 
     def bits(self) -> dict[str, int]:
         a = self.array
@@ -200,23 +220,23 @@ class Config:
         for cc in self.cabs:
             r, c = cc.at
             pre = bitmap.cab_prefix(r, c)
-            if cc.km < 1:
+            if not cc.km:
                 raise ConfigError("call resolve(cal) first")
-            for i in range(a.mirror_bits):
-                out[f"{pre}km{i}"] = (cc.km - 1) >> i & 1
+            for g, km in cc.km.items():
+                for i in range(a.mirror_bits):
+                    out[f"{pre}km{g}{i}"] = (km - 1) >> i & 1
             for i in range(a.cap_bits):
                 out[f"{pre}capp{i}"] = out[f"{pre}capn{i}"] = cc.cap_code >> i & 1
             out[pre + "sw_fb"] = int(cc.feedback)
             out[pre + "sw_out"] = int(cc.output)
-            if cc.reset:
-                out[a.switch_bit(f"cab{r}_{c}.ctl", "reset")] = 1
+            out[pre + "rst"] = int(cc.reset)
             if cc.a is not None:
                 out[pre + "sw_in"] = 1
                 out[a.switch_bit(f"cab{r}_{c}.a", _src(cc.a))] = 1
             if cc.b is not None:
                 if cc.b_polarity not in ("straight", "crossed"):
                     raise ConfigError(f"b_polarity must be straight or crossed, not {cc.b_polarity!r}")
-                out[a.switch_bit(f"cab{r}_{c}.gmb", cc.b_polarity)] = 1
+                out[pre + ("sw_b" if cc.b_polarity == "straight" else "sw_bx")] = 1
                 out[a.switch_bit(f"cab{r}_{c}.b", _src(cc.b))] = 1
         return out
 
@@ -230,8 +250,8 @@ class Config:
             v[f"vctrl{cc.at[0]}_{cc.at[1]}"] = cc.vctrl
         return v
 
-    def gm_uA_per_V(self, cal: dict, cc: CabConfig) -> float:
-        return 2 * math.pi * cc.fu_hz * cc.cap_code * cap_array.unit_cap_fF() * 1e-15 * 1e6
+    def gm_uA_per_V(self, cal: dict, cc: CabConfig, g: str = "a") -> float:
+        return 2 * math.pi * cc.targets()[g] * cc.cap_code * cap_array.unit_cap_fF() * 1e-15 * 1e6
 
 
 # Excess phase of one CAB integrator, modelled as one real pole: I(s) = w / (s (1 + s/wx)).
@@ -242,24 +262,41 @@ FX_HZ = 5.9e6
 
 
 def design(cfg: Config, kind: str, f_hz: float, q: float | None = None, cabs=None,
-           compensate: bool = True, fx_hz: float = FX_HZ) -> None:
-    """Set the unity frequencies (fu_hz) of the CABs of a standard structure from its target.
+           compensate: bool = True, fx_hz: float = FX_HZ, gain: float = 1.0, kp: float = 1.0,
+           pole_ratio: float = 10.0) -> None:
+    """Set the transconductors' unity frequencies of a standard structure from its target.
 
-    integrator: fu = f.  lowpass: pole f.  pi: zero f (cabs[1], the summer, keeps its fu).
-    bandpass: centre f and quality factor q (cabs[0] damped input integrator, cabs[1] integrator).
-    With compensate, the one-pole excess-phase model (fx_hz) is inverted so that the dominant
-    poles / zero of the real response land on the target.
+    integrator: fu_a = f.
+    lowpass (cabs[0]: A = input, C = feedback): pole f = fu_c, DC gain `gain` = fu_a / fu_c.
+    pi (cabs[0] integrates the input, fu_a0 = zero f; cabs[1]: A = cabs[0], B = input, C = feedback):
+        H = (w_b1 s + w_a1 w_a0) / (s (s + w_c1)); pole w_c1 = pole_ratio x f, w_a1 = w_b1 = kp w_c1,
+        so Kp = kp, zero = f, Ki = kp f.
+    bandpass (cabs[0]: A = input, B = cabs[1] crossed, C = feedback; cabs[1]: A = cabs[0]):
+        H0 = w_a0 s / (s^2 + w_c0 s + w_b0 w_a1): centre sqrt(w_b0 w_a1) = f, Q = centre / w_c0,
+        peak gain w_a0 / w_c0 = `gain`; w_b0 = w_a1.
+    With compensate, the one-pole excess-phase model (fx_hz) of each integrator is inverted so
+    that the dominant poles / zero of the real response land on the target.
     """
-    cfg.target = dict(kind=kind, f_hz=f_hz, q=q)
+    cfg.target = dict(kind=kind, f_hz=f_hz, q=q, gain=gain, kp=kp, pole_ratio=pole_ratio)
     by = {cc.at: cc for cc in cfg.cabs}
     cabs = [tuple(c) for c in (cabs or [cc.at for cc in cfg.cabs])]
     wx = 2 * math.pi * fx_hz if compensate else math.inf
     w = 2 * math.pi * f_hz
+
+    def lossy(w_pole):   # feedback unity frequency whose real pole lands on w_pole
+        # root of s^2/wx + s + w0 = 0 at s = -w:  w0 = w (1 - w/wx)
+        return w_pole * (1 - w_pole / wx) / (2 * math.pi)
     if kind == "integrator":
         by[cabs[0]].fu_hz = f_hz
-    elif kind in ("lowpass", "pi"):
-        # root of s^2/wx + s + w0 = 0 at s = -w:  w0 = w (1 - w/wx)
-        by[cabs[0]].fu_hz = w * (1 - w / wx) / (2 * math.pi)
+    elif kind == "lowpass":
+        c0 = by[cabs[0]]
+        c0.fu_c_hz = lossy(w)
+        c0.fu_hz = gain * c0.fu_c_hz
+    elif kind == "pi":
+        c0, c1 = by[cabs[0]], by[cabs[1]]
+        c0.fu_hz = f_hz
+        c1.fu_c_hz = lossy(pole_ratio * w)
+        c1.fu_hz = c1.fu_b_hz = kp * c1.fu_c_hz
     elif kind == "bandpass":
         if q is None:
             raise ConfigError("bandpass design needs q")
@@ -283,9 +320,12 @@ def design(cfg: Config, kind: str, f_hz: float, q: float | None = None, cabs=Non
         lw = fsolve(eq, [math.log(w / q), math.log(w * q)])
         if max(abs(x) for x in eq(lw)) > 1e-6:
             raise ConfigError(f"band-pass f={f_hz:g} q={q:g} cannot be compensated for fx={fx_hz:g}")
-        w0, w1 = np.exp(lw)
-        by[cabs[0]].fu_hz = float(w0 / (2 * math.pi))
-        by[cabs[1]].fu_hz = float(w1 / (2 * math.pi))
+        w_damp, w1 = np.exp(lw)      # damping w_c0 and w_b0 w_a1 / w_c0
+        wn = math.sqrt(w_damp * w1)
+        c0, c1 = by[cabs[0]], by[cabs[1]]
+        c0.fu_c_hz = float(w_damp / (2 * math.pi))
+        c0.fu_hz = gain * c0.fu_c_hz
+        c0.fu_b_hz = c1.fu_hz = float(wn / (2 * math.pi))
     else:
         raise ConfigError(f"unknown design kind {kind!r}")
 

@@ -113,29 +113,47 @@ def phasors(t, ys, freqs, t0, t1, npts=8192):
     return out
 
 
+def _bp(f, p):
+    """Band-pass: centre p[0], Q p[1], peak gain p[2]."""
+    return p[2] * (1j * f / (p[0] * p[1])) / (1 - (f / p[0]) ** 2 + 1j * f / (p[0] * p[1]))
+
+
 def ideal(kind: str, cfg: Config):
-    """(model function H(f, p), ideal parameter vector, parameter names)."""
-    fu = [cc.fu_hz for cc in cfg.cabs]
-    t = cfg.target
-    if t:   # compare with the requested (designed) response, not the pre-distorted CAB settings
-        if kind in ("integrator", "lowpass"):
-            fu = [t["f_hz"]] + fu[1:]
-        elif kind == "pi":
-            fu = [t["f_hz"], fu[1]]
-        elif kind == "bandpass":
-            return ((lambda f, p: p[2] * (1j * f / (p[0] * p[1])) / (1 - (f / p[0]) ** 2 + 1j * f / (p[0] * p[1]))),
-                    [t["f_hz"], t["q"], 1.0], ["fcentre_hz", "q", "peak_gain"])
+    """(model function H(f, p), ideal parameter vector, parameter names). With a [design]
+    target the ideal is the requested response; otherwise the response of the CABs' settings."""
+    t = cfg.target or {}
+    cabs = cfg.cabs
     if kind == "integrator":
-        return (lambda f, p: p[0] / (1j * f)), [fu[0]], ["fu_hz"]
+        fu = t.get("f_hz") or cabs[0].fu_hz
+        return (lambda f, p: p[0] / (1j * f)), [fu], ["fu_hz"]
     if kind == "lowpass":
-        return (lambda f, p: p[1] / (1 + 1j * f / p[0])), [fu[0], 1.0], ["fpole_hz", "dc_gain"]
+        if t:
+            fp, g = t["f_hz"], t["gain"]
+        else:
+            c0 = cabs[0]
+            fp = c0.fu_c_hz or c0.fu_hz
+            g = c0.fu_hz / fp
+        return (lambda f, p: p[1] / (1 + 1j * f / p[0])), [fp, g], ["fpole_hz", "dc_gain"]
     if kind == "pi":
+        if t:
+            fz, fp, kp = t["f_hz"], t["pole_ratio"] * t["f_hz"], t["kp"]
+        else:
+            c0, c1 = cabs
+            fp = c1.fu_c_hz or c1.fu_hz
+            kp = (c1.fu_b_hz or c1.fu_hz) / fp
+            fz = c1.fu_hz * c0.fu_hz / (c1.fu_b_hz or c1.fu_hz)
+        # H = Kp (s + wz) / s / (1 + s / wp)
         return ((lambda f, p: p[2] * (1 + p[0] / (1j * f)) / (1 + 1j * f / p[1])),
-                [fu[0], fu[1], 1.0], ["fzero_hz", "fpole_hz", "kp"])
+                [fz, fp, kp], ["fzero_hz", "fpole_hz", "kp"])
     if kind == "bandpass":
-        fc, q = math.sqrt(fu[0] * fu[1]), math.sqrt(fu[1] / fu[0])
-        return ((lambda f, p: p[2] * (1j * f / (p[0] * p[1])) / (1 - (f / p[0]) ** 2 + 1j * f / (p[0] * p[1]))),
-                [fc, q, 1.0], ["fcentre_hz", "q", "peak_gain"])
+        if t:
+            fc, q, g = t["f_hz"], t["q"], t["gain"]
+        else:
+            c0, c1 = cabs
+            fc = math.sqrt((c0.fu_b_hz or c0.fu_hz) * c1.fu_hz)
+            q = fc / (c0.fu_c_hz or c0.fu_hz)
+            g = c0.fu_hz / (c0.fu_c_hz or c0.fu_hz)
+        return _bp, [fc, q, g], ["fcentre_hz", "q", "peak_gain"]
     raise ValueError(kind)
 
 
@@ -176,8 +194,17 @@ def analyse(res, meta) -> dict:
         out[n + "_err_pct"] = float(100 * (v / v0 - 1))
     out["key"] = names[0]
     out["key_err_pct"] = out[names[0] + "_err_pct"]
-    out["cabs"] = [dict(at=cc.at, fu_hz=cc.fu_hz, cap_code=cc.cap_code, km=cc.km, vctrl=round(cc.vctrl, 4))
-                   for cc in cfg.cabs]
+    if meta["kind"] == "integrator":
+        # phase of the measured H at the fitted unity frequency, against the ideal -90 deg
+        ph = np.degrees(np.unwrap(np.angle(h)))
+        out["phase_at_fu_deg"] = float(np.interp(math.log(out["fu_hz"]), np.log(freqs), ph))
+    if meta["kind"] == "pi":
+        # integral gain Ki = Kp x zero (rad/s), measured against the ideal
+        out["ki_per_s"] = 2 * math.pi * out["kp"] * out["fzero_hz"]
+        out["ki_per_s_ideal"] = 2 * math.pi * out["kp_ideal"] * out["fzero_hz_ideal"]
+        out["ki_per_s_err_pct"] = float(100 * (out["ki_per_s"] / out["ki_per_s_ideal"] - 1))
+    out["cabs"] = [dict(at=cc.at, targets_hz=cc.targets(), cap_code=cc.cap_code, km=cc.km,
+                        vctrl=round(cc.vctrl, 4), ratio_err=round(cc.ratio_err, 4)) for cc in cfg.cabs]
     return out
 
 
@@ -249,11 +276,13 @@ def results_markdown(results: list[dict], png_dir=None) -> str:
             p = bode_png(results, case, Path(png_dir) / f"config_benches_{case}.png")
             L += [f"![{case} Bode plot]({p.name})", ""]
         extra = [k for k in rs[0] if k.endswith("_ideal") and not k.startswith((key, "fx_"))]
-        hdr = ["corner", "CABs (fu Hz / code / KM / vctrl V)", f"{key} measured", "ideal", "error", "<= 10 %"]
+        hdr = ["corner", "CABs (fu per Gm Hz / code / KM per Gm / vctrl V)", f"{key} measured", "ideal", "error", "<= 10 %"]
         hdr += [e[:-6] + " (ideal)" for e in extra] + ["fx excess-phase pole", "fit rms", "I(vdd) uA"]
         L += ["| " + " | ".join(hdr) + " |", "|" + "---|" * len(hdr)]
         for r in rs:
-            cabs = "; ".join(f"{tuple(c['at'])}: {c['fu_hz']:.4g}/{c['cap_code']}/{c['km']}/{c['vctrl']:.3f}" for c in r["cabs"])
+            cabs = "; ".join(f"{tuple(c['at'])}: " + ",".join(f"{g} {f:.4g}" for g, f in c["targets_hz"].items())
+                             + f"/{c['cap_code']}/" + ",".join(f"{g}{k}" for g, k in c["km"].items())
+                             + f"/{c['vctrl']:.3f}" for c in r["cabs"])
             ok = "PASS" if abs(r["key_err_pct"]) <= 100 * TOL else "FAIL"
             row = [f"{r['corner']} {r['temp']:g} C", cabs, f"{r[key]:.4g}", f"{r[key + '_ideal']:.4g}",
                    f"{r['key_err_pct']:+.2f} %", ok]

@@ -2,10 +2,14 @@
 {% from "_spice.j2" import fet %}
 * {{ a.cab }}: configurable analog block (see ibtessa/compiler/array.py docstring), generated
 .subckt {{ a.cab }} {{ pins|join(" ") }}
-{% for g in ("a", "b", "c") %}
-XG{{ g|upper }} vdd vss g{{ g }}_p g{{ g }}_n xp xn vctrl ibn_{{ g }} {{ km|join(" ") }} {{ a.gm_cell }}
+{# three transconductors, each with its own KM bits and its own bias input ibx_<g>, which its
+   enable connects to the bias-tree branch ibn_<g> (off: opened and pulled to vss) #}
+{% for g, en, en_b in gms %}
+XG{{ g|upper }} vdd vss g{{ g }}_p g{{ g }}_n xp xn vctrl ibx_{{ g }} {{ km[g]|join(" ") }} {{ a.gm_cell }}
+XEN{{ g|upper }} ibn_{{ g }} ibx_{{ g }} {{ en }} vdd vss transmission_gate
+{{ fet("PD" ~ g|upper, "nfet", "ibx_" ~ g, en_b, "vss", "vss", w_inv_n, l_inv) }}
 {% endfor %}
-{# op-amp: outp is in phase with inp (cells/opamp.py), so the caps out_p -> xn and out_n -> xp
+{# op-amp: outp is in phase with inp (cells/opamp), so the caps out_p -> xn and out_n -> xp
     close NEGATIVE feedback only with inn = xn and inp = xp #}
 XOA vdd vss xp xn vcm ibn_o out_p out_n opamp
 XCP out_p xn {{ capp|join(" ") }} vdd vss {{ a.cap_cell }}
@@ -30,11 +34,13 @@ XSON out_n oext_n sw_out vdd vss transmission_gate
 {# integrator reset: op-amp in unity feedback (each output to its virtual-ground input) #}
 XRSTP out_p xn rst vdd vss transmission_gate
 XRSTN out_n xp rst vdd vss transmission_gate
-{# inverters: sw_in_b, sw_fb_b #}
+{# inverters: sw_in_b, sw_fb_b; b_on = NOT b_off #}
 {% for s in ("sw_in", "sw_fb") %}
 {{ fet("I" ~ s ~ "N", "nfet", s ~ "_b", s, "vss", "vss", w_inv_n, l_inv) }}
 {{ fet("I" ~ s ~ "P", "pfet", s ~ "_b", s, "vdd", "vdd", w_inv_p, l_inv) }}
 {% endfor %}
+{{ fet("IBONN", "nfet", "b_on", "b_off", "vss", "vss", w_inv_n, l_inv) }}
+{{ fet("IBONP", "pfet", "b_on", "b_off", "vdd", "vdd", w_inv_p, l_inv) }}
 {# b_off = NOR(sw_b, sw_bx) #}
 {{ fet("NORN1", "nfet", "b_off", "sw_b", "vss", "vss", w_inv_n, l_inv) }}
 {{ fet("NORN2", "nfet", "b_off", "sw_bx", "vss", "vss", w_inv_n, l_inv) }}

@@ -1,5 +1,6 @@
 # First-order low-pass (lossy integrator): CAB(0,0) GmA from the input, GmC from its own output
-# (sw_fb, crossed): H = w/(s + w), pole 500 kHz, DC gain 1.
+# (sw_fb, crossed): H = wa/(s + wc): pole fu_c = 500 kHz, DC gain fu_a / fu_c = 2 (independent:
+# the pole is GmC/C, the gain is the mirror ratio KM_A / KM_C).
 [array]
 rows = 1
 cols = 1
@@ -8,10 +9,11 @@ at = [0, 0]
 a = "in"
 feedback = true
 output = true
-[design]   # fills fu_hz of the CABs (ibtessa.config.design), excess phase pre-distorted
+[design]   # fills the CAB's unity frequencies (ibtessa.compiler.config.design); no excess-phase pre-distortion (compensate = false)
 kind = "lowpass"
 f_hz = 500e3
-compensate = true
+gain = 2.0
+compensate = false
 
 [bench]
 kind = "lowpass"

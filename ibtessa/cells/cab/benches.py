@@ -86,6 +86,52 @@ def integrator_jobs(cond, netlist=None, tag: str = "cab"):
     return out
 
 
+# ---- the CAB as tiled: the compiler's CAB cell with its bias-tree branches ----------------------
+def tiled_cells(mirror_bits: int = MIRROR_BITS, cap_bits: int = CAP_BITS_DEFAULT) -> dict:
+    """The compiled 1x1 array's cell netlists (with junction geometry) in build/cab_tiled/:
+    {"files": [paths to include], "cab": cell name, "tree": bias-tree cell, "bits": CAB bit names}."""
+    from ibtessa.compiler import bitmap
+    from ibtessa.compiler.array import ArraySpec
+    from ibtessa.compiler.views import spice
+    a = ArraySpec(1, 1, cap_bits, mirror_bits)
+    out = BUILD / "cab_tiled" / f"m{mirror_bits}_c{cap_bits}"
+    files = spice.write(a, out, junctions=True)
+    keep = [p for c, p in files.items() if c not in (a.top, a.chain, a.matrix)]
+    return dict(files=keep, cab=a.cab, tree=a.bias_tree, bits=bitmap.cab_bits(mirror_bits, cap_bits))
+
+
+def worst_bits(bits: list[str], mirror_bits: int = MIRROR_BITS) -> dict:
+    """Worst legal configuration: every transconductor on (A, B straight, C feedback), top KM,
+    smallest capacitor code, output switch on."""
+    on = {b: 0 for b in bits}
+    for b in bits:
+        if b.startswith("km") or b in ("sw_in", "sw_b", "sw_fb", "sw_out", "capp0", "capn0"):
+            on[b] = 1
+    return on
+
+
+def tiled_cases(bits: list[str]) -> list:
+    worst = worst_bits(bits)
+    only_a = dict(worst, sw_b=0, sw_fb=0)
+    off = {b: 0 for b in bits}
+    return [("worst", worst, VCTRL_MAX_V), ("only_a", only_a, VCTRL_MAX_V), ("all_off", off, VCTRL_MAX_V)]
+
+
+def tiled_dc_jobs(cond, netlist=None, tag: str = "cabt"):
+    """Supply current of the tiled CAB at 1.8 V and 1.98 V per (corner, temp)."""
+    from ibtessa.conditions import VDD_NOM_V
+    from ibtessa.sim import Job
+    t = tiled_cells()
+    out = []
+    for corner, temp in cond.grid():
+        for vdd in (VDD_NOM_V, VDD_MAX_V):
+            out.append(Job(bench="cab_tiled_dc.sp.j2", name=f"{tag}_{corner}_{temp:g}_{vdd:g}", corner=corner,
+                           temp=temp, vdd=vdd, params=dict(includes=[str(p) for p in t["files"]], cab=t["cab"],
+                                                           tree=t["tree"], bit_names=t["bits"],
+                                                           cases=tiled_cases(t["bits"]))))
+    return out
+
+
 def layout_area() -> list[Measurement]:
     """cab_area: bounding box of the CAB GDS from the cab's layout generator
     (ibtessa/cells/cab/layout.py). Until that exists there is no measurement (the row is listed
@@ -106,6 +152,17 @@ def layout_area() -> list[Measurement]:
 def measure(cond, res: dict) -> list[Measurement]:
     r = res["integrator_ac"]
     ms = layout_area()
+    tiled = res["cab_tiled_dc"]
+    for lo, hi in zip(tiled[0::2], tiled[1::2]):   # 1.8 V then 1.98 V per (corner, temp)
+        ms.append(Measurement("icab_supply_rise_pct", f"{lo.job.corner} {lo.job.temp:g}C {hi.job.vdd:g}V vs "
+                              f"{lo.job.vdd:g}V, worst configuration",
+                              100 * (hi["icab_worst_ua"] / lo["icab_worst_ua"] - 1)))
+    for t in tiled:
+        c = f"{t.job.corner} {t.job.temp:g}C {t.job.vdd:g}V"
+        ms.append(Measurement("icab_uA", f"{c} tiled CAB, all Gm on, top KM, max trim", t["icab_worst_ua"]))
+        ms.append(Measurement("icab_only_a_uA", f"{c} tiled CAB, GmA only", t["icab_only_a_ua"]))
+        ms.append(Measurement("icab_off_uA", f"{c} tiled CAB, every Gm off", t["icab_all_off_ua"]))
+        ms.append(Measurement("ibias_core_uA", f"{c} constant-gm core (once per array)", t["ibias_core_ua"]))
     for i in range(0, len(r), 4):
         lo, hi, fu5, idd = r[i:i + 4]
         c = f"{lo.job.corner} {lo.job.temp:g}C"
@@ -118,9 +175,11 @@ def measure(cond, res: dict) -> list[Measurement]:
         ms.append(Measurement("excess_phase_deg",
                               f"{c} KM=max vctrl=max C={FU5_CAP_CODE}u fu={fu5['fu_hz'] / 1e6:.2f}MHz",
                               abs(fu5["ph_fu_deg"]) - 90.0))
-        ms.append(Measurement("icab_uA", f"{c} {VDD_MAX_V}V KM=max vctrl=max", idd["idd_ua"]))
+        ms.append(Measurement("icab_1tc_uA", f"{c} {VDD_MAX_V}V one-transconductor bench KM=max vctrl=max",
+                              idd["idd_ua"]))
     return ms
 
 
 BLOCK = Block("cab", (Bench("integrator_ac", "integrator_ac.sp.j2", integrator_jobs),
+                      Bench("cab_tiled_dc", "cab_tiled_dc.sp.j2", tiled_dc_jobs),
                       Bench("cab_layout", "", lambda cond, netlist=None: [])), measure)

@@ -15,12 +15,15 @@ PIN_TEXT = {
 }
 
 BIT_TEXT = {
-    "km": "transconductor KM code bit (GmA/GmB/GmC shared), KM = 1 + sum b_n 2^n",
+    "kma": "GmA KM code bit, KM = 1 + sum b_n 2^n", "kmb": "GmB KM code bit, KM = 1 + sum b_n 2^n",
+    "kmc": "GmC (feedback) KM code bit, KM = 1 + sum b_n 2^n",
     "capp": "feedback capacitor code bit, + side array (out_p -> virtual ground)",
     "capn": "feedback capacitor code bit, - side array (out_n -> virtual ground)",
-    "sw_in": "A input pair -> GmA", "sw_fb": "own output -> GmC, crossed (negative feedback, lossy)",
-    "sw_out": "CAB output -> array output pins", "sw_b": "B input pair -> GmB, straight",
-    "sw_bx": "B input pair -> GmB, crossed (inverted)",
+    "sw_in": "A input pair -> GmA, GmA on (off: powered down, input at vcm)",
+    "sw_fb": "own output -> GmC, crossed (negative feedback, lossy), GmC on",
+    "sw_out": "CAB output -> array output pins", "sw_b": "B input pair -> GmB, straight, GmB on",
+    "sw_bx": "B input pair -> GmB, crossed (inverted), GmB on",
+    "rst": "integrator reset: op-amp output to its virtual ground, caps shorted",
 }
 
 
@@ -37,10 +40,6 @@ def _pin_text(p: str) -> str:
 def _bit_text(a: ArraySpec, name: str) -> str:
     if name.startswith("sm"):
         for n, d, s in a.matrix_switches():
-            if n == name and d.endswith(".gmb"):
-                return f"{d[:-4]} sw_b (GmB input straight)" if s == "straight" else f"{d[:-4]} sw_bx (GmB input crossed)"
-            if n == name and d.endswith(".ctl"):
-                return f"{d[:-4]} rst (integrator reset: op-amp output to its virtual ground, caps shorted)"
             if n == name:
                 return f"matrix: {d} <- {s}"
     field = name.split(".", 1)[1]

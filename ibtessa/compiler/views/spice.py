@@ -26,7 +26,8 @@ def transconductor_variant(bits: int) -> str:
 
 def cab_spice(a: ArraySpec) -> str:
     return render("cab.spice.j2", a=a, pins=array.cab_pins(a),
-                  km=[f"km{i}" for i in range(a.mirror_bits)],
+                  gms=[("a", "sw_in", "sw_in_b"), ("b", "b_on", "b_off"), ("c", "sw_fb", "sw_fb_b")],
+                  km={g: [f"km{g}{i}" for i in range(a.mirror_bits)] for g in "abc"},
                   capp=[f"capp{i}" for i in range(a.cap_bits)], capn=[f"capn{i}" for i in range(a.cap_bits)],
                   w_inv_n=array.w_inv_n_um, w_inv_p=array.w_inv_p_um, l_inv=array.l_inv_um)
 

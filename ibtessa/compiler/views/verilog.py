@@ -13,13 +13,14 @@ def fields(a: ArraySpec) -> list[tuple[str, list[str]]]:
     for r, c in a.cabs:
         pre = bitmap.cab_prefix(r, c)
         v = f"cab{r}_{c}_"
-        out.append((v + "km", [f"{pre}km{i}" for i in range(a.mirror_bits)]))
+        for g in bitmap.GMS:
+            out.append((v + f"km{g}", [f"{pre}km{g}{i}" for i in range(a.mirror_bits)]))
         out.append((v + "capp", [f"{pre}capp{i}" for i in range(a.cap_bits)]))
         out.append((v + "capn", [f"{pre}capn{i}" for i in range(a.cap_bits)]))
         for s in bitmap.CAB_ROUTING_BITS:
             out.append((v + s, [pre + s]))
     for name, dest, src in a.matrix_switches():
-        out.append((name, [name]))  # includes the GmB polarity bits (sw_b / sw_bx of each CAB)
+        out.append((name, [name]))
     return out
 
 

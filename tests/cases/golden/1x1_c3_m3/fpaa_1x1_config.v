@@ -2,32 +2,36 @@
 // Scan chain: din -> q[0] -> ... -> q[N-1] -> dout, one bit per rising clk edge;
 // q[i] holds ibtessa.bitmap.array_bits(...)[i]. Fields are LSB first.
 `timescale 1ns/1ps
-module fpaa_1x1_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, sm0, sm1, sm2, sm3, sm4);
+module fpaa_1x1_config (clk, din, dout, cab0_0_kma, cab0_0_kmb, cab0_0_kmc, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_0_sw_b, cab0_0_sw_bx, cab0_0_rst, sm0, sm1);
   input clk, din;
   output dout;
-  output [2:0] cab0_0_km;
+  output [2:0] cab0_0_kma;
+  output [2:0] cab0_0_kmb;
+  output [2:0] cab0_0_kmc;
   output [2:0] cab0_0_capp;
   output [2:0] cab0_0_capn;
   output cab0_0_sw_in;
   output cab0_0_sw_fb;
   output cab0_0_sw_out;
+  output cab0_0_sw_b;
+  output cab0_0_sw_bx;
+  output cab0_0_rst;
   output sm0;
   output sm1;
-  output sm2;
-  output sm3;
-  output sm4;
-  reg [16:0] q;
-  always @(posedge clk) q <= {q[15:0], din};
-  assign dout = q[16];
-  assign cab0_0_km = {q[2], q[1], q[0]};
-  assign cab0_0_capp = {q[5], q[4], q[3]};
-  assign cab0_0_capn = {q[8], q[7], q[6]};
-  assign cab0_0_sw_in = q[9];  // cab0_0.sw_in
-  assign cab0_0_sw_fb = q[10];  // cab0_0.sw_fb
-  assign cab0_0_sw_out = q[11];  // cab0_0.sw_out
-  assign sm0 = q[12];  // sm0
-  assign sm1 = q[13];  // sm1
-  assign sm2 = q[14];  // sm2
-  assign sm3 = q[15];  // sm3
-  assign sm4 = q[16];  // sm4
+  reg [22:0] q;
+  always @(posedge clk) q <= {q[21:0], din};
+  assign dout = q[22];
+  assign cab0_0_kma = {q[2], q[1], q[0]};
+  assign cab0_0_kmb = {q[5], q[4], q[3]};
+  assign cab0_0_kmc = {q[8], q[7], q[6]};
+  assign cab0_0_capp = {q[11], q[10], q[9]};
+  assign cab0_0_capn = {q[14], q[13], q[12]};
+  assign cab0_0_sw_in = q[15];  // cab0_0.sw_in
+  assign cab0_0_sw_fb = q[16];  // cab0_0.sw_fb
+  assign cab0_0_sw_out = q[17];  // cab0_0.sw_out
+  assign cab0_0_sw_b = q[18];  // cab0_0.sw_b
+  assign cab0_0_sw_bx = q[19];  // cab0_0.sw_bx
+  assign cab0_0_rst = q[20];  // cab0_0.rst
+  assign sm0 = q[21];  // sm0
+  assign sm1 = q[22];  // sm1
 endmodule

@@ -2,32 +2,36 @@
 // Scan chain: din -> q[0] -> ... -> q[N-1] -> dout, one bit per rising clk edge;
 // q[i] holds ibtessa.bitmap.array_bits(...)[i]. Fields are LSB first.
 `timescale 1ns/1ps
-module fpaa_1x1_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, sm0, sm1, sm2, sm3, sm4);
+module fpaa_1x1_config (clk, din, dout, cab0_0_kma, cab0_0_kmb, cab0_0_kmc, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_0_sw_b, cab0_0_sw_bx, cab0_0_rst, sm0, sm1);
   input clk, din;
   output dout;
-  output [1:0] cab0_0_km;
+  output [1:0] cab0_0_kma;
+  output [1:0] cab0_0_kmb;
+  output [1:0] cab0_0_kmc;
   output [3:0] cab0_0_capp;
   output [3:0] cab0_0_capn;
   output cab0_0_sw_in;
   output cab0_0_sw_fb;
   output cab0_0_sw_out;
+  output cab0_0_sw_b;
+  output cab0_0_sw_bx;
+  output cab0_0_rst;
   output sm0;
   output sm1;
-  output sm2;
-  output sm3;
-  output sm4;
-  reg [17:0] q;
-  always @(posedge clk) q <= {q[16:0], din};
-  assign dout = q[17];
-  assign cab0_0_km = {q[1], q[0]};
-  assign cab0_0_capp = {q[5], q[4], q[3], q[2]};
-  assign cab0_0_capn = {q[9], q[8], q[7], q[6]};
-  assign cab0_0_sw_in = q[10];  // cab0_0.sw_in
-  assign cab0_0_sw_fb = q[11];  // cab0_0.sw_fb
-  assign cab0_0_sw_out = q[12];  // cab0_0.sw_out
-  assign sm0 = q[13];  // sm0
-  assign sm1 = q[14];  // sm1
-  assign sm2 = q[15];  // sm2
-  assign sm3 = q[16];  // sm3
-  assign sm4 = q[17];  // sm4
+  reg [21:0] q;
+  always @(posedge clk) q <= {q[20:0], din};
+  assign dout = q[21];
+  assign cab0_0_kma = {q[1], q[0]};
+  assign cab0_0_kmb = {q[3], q[2]};
+  assign cab0_0_kmc = {q[5], q[4]};
+  assign cab0_0_capp = {q[9], q[8], q[7], q[6]};
+  assign cab0_0_capn = {q[13], q[12], q[11], q[10]};
+  assign cab0_0_sw_in = q[14];  // cab0_0.sw_in
+  assign cab0_0_sw_fb = q[15];  // cab0_0.sw_fb
+  assign cab0_0_sw_out = q[16];  // cab0_0.sw_out
+  assign cab0_0_sw_b = q[17];  // cab0_0.sw_b
+  assign cab0_0_sw_bx = q[18];  // cab0_0.sw_bx
+  assign cab0_0_rst = q[19];  // cab0_0.rst
+  assign sm0 = q[20];  // sm0
+  assign sm1 = q[21];  // sm1
 endmodule

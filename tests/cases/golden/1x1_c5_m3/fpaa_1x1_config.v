@@ -2,32 +2,36 @@
 // Scan chain: din -> q[0] -> ... -> q[N-1] -> dout, one bit per rising clk edge;
 // q[i] holds ibtessa.bitmap.array_bits(...)[i]. Fields are LSB first.
 `timescale 1ns/1ps
-module fpaa_1x1_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, sm0, sm1, sm2, sm3, sm4);
+module fpaa_1x1_config (clk, din, dout, cab0_0_kma, cab0_0_kmb, cab0_0_kmc, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_0_sw_b, cab0_0_sw_bx, cab0_0_rst, sm0, sm1);
   input clk, din;
   output dout;
-  output [2:0] cab0_0_km;
+  output [2:0] cab0_0_kma;
+  output [2:0] cab0_0_kmb;
+  output [2:0] cab0_0_kmc;
   output [4:0] cab0_0_capp;
   output [4:0] cab0_0_capn;
   output cab0_0_sw_in;
   output cab0_0_sw_fb;
   output cab0_0_sw_out;
+  output cab0_0_sw_b;
+  output cab0_0_sw_bx;
+  output cab0_0_rst;
   output sm0;
   output sm1;
-  output sm2;
-  output sm3;
-  output sm4;
-  reg [20:0] q;
-  always @(posedge clk) q <= {q[19:0], din};
-  assign dout = q[20];
-  assign cab0_0_km = {q[2], q[1], q[0]};
-  assign cab0_0_capp = {q[7], q[6], q[5], q[4], q[3]};
-  assign cab0_0_capn = {q[12], q[11], q[10], q[9], q[8]};
-  assign cab0_0_sw_in = q[13];  // cab0_0.sw_in
-  assign cab0_0_sw_fb = q[14];  // cab0_0.sw_fb
-  assign cab0_0_sw_out = q[15];  // cab0_0.sw_out
-  assign sm0 = q[16];  // sm0
-  assign sm1 = q[17];  // sm1
-  assign sm2 = q[18];  // sm2
-  assign sm3 = q[19];  // sm3
-  assign sm4 = q[20];  // sm4
+  reg [26:0] q;
+  always @(posedge clk) q <= {q[25:0], din};
+  assign dout = q[26];
+  assign cab0_0_kma = {q[2], q[1], q[0]};
+  assign cab0_0_kmb = {q[5], q[4], q[3]};
+  assign cab0_0_kmc = {q[8], q[7], q[6]};
+  assign cab0_0_capp = {q[13], q[12], q[11], q[10], q[9]};
+  assign cab0_0_capn = {q[18], q[17], q[16], q[15], q[14]};
+  assign cab0_0_sw_in = q[19];  // cab0_0.sw_in
+  assign cab0_0_sw_fb = q[20];  // cab0_0.sw_fb
+  assign cab0_0_sw_out = q[21];  // cab0_0.sw_out
+  assign cab0_0_sw_b = q[22];  // cab0_0.sw_b
+  assign cab0_0_sw_bx = q[23];  // cab0_0.sw_bx
+  assign cab0_0_rst = q[24];  // cab0_0.rst
+  assign sm0 = q[25];  // sm0
+  assign sm1 = q[26];  // sm1
 endmodule

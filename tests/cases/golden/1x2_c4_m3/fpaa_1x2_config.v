@@ -2,21 +2,31 @@
 // Scan chain: din -> q[0] -> ... -> q[N-1] -> dout, one bit per rising clk edge;
 // q[i] holds ibtessa.bitmap.array_bits(...)[i]. Fields are LSB first.
 `timescale 1ns/1ps
-module fpaa_1x2_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_1_km, cab0_1_capp, cab0_1_capn, cab0_1_sw_in, cab0_1_sw_fb, cab0_1_sw_out, sm0, sm1, sm2, sm3, sm4, sm5, sm6, sm7, sm8, sm9, sm10, sm11, sm12, sm13);
+module fpaa_1x2_config (clk, din, dout, cab0_0_kma, cab0_0_kmb, cab0_0_kmc, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_0_sw_b, cab0_0_sw_bx, cab0_0_rst, cab0_1_kma, cab0_1_kmb, cab0_1_kmc, cab0_1_capp, cab0_1_capn, cab0_1_sw_in, cab0_1_sw_fb, cab0_1_sw_out, cab0_1_sw_b, cab0_1_sw_bx, cab0_1_rst, sm0, sm1, sm2, sm3, sm4, sm5, sm6, sm7);
   input clk, din;
   output dout;
-  output [2:0] cab0_0_km;
+  output [2:0] cab0_0_kma;
+  output [2:0] cab0_0_kmb;
+  output [2:0] cab0_0_kmc;
   output [3:0] cab0_0_capp;
   output [3:0] cab0_0_capn;
   output cab0_0_sw_in;
   output cab0_0_sw_fb;
   output cab0_0_sw_out;
-  output [2:0] cab0_1_km;
+  output cab0_0_sw_b;
+  output cab0_0_sw_bx;
+  output cab0_0_rst;
+  output [2:0] cab0_1_kma;
+  output [2:0] cab0_1_kmb;
+  output [2:0] cab0_1_kmc;
   output [3:0] cab0_1_capp;
   output [3:0] cab0_1_capn;
   output cab0_1_sw_in;
   output cab0_1_sw_fb;
   output cab0_1_sw_out;
+  output cab0_1_sw_b;
+  output cab0_1_sw_bx;
+  output cab0_1_rst;
   output sm0;
   output sm1;
   output sm2;
@@ -25,39 +35,37 @@ module fpaa_1x2_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab
   output sm5;
   output sm6;
   output sm7;
-  output sm8;
-  output sm9;
-  output sm10;
-  output sm11;
-  output sm12;
-  output sm13;
-  reg [41:0] q;
-  always @(posedge clk) q <= {q[40:0], din};
-  assign dout = q[41];
-  assign cab0_0_km = {q[2], q[1], q[0]};
-  assign cab0_0_capp = {q[6], q[5], q[4], q[3]};
-  assign cab0_0_capn = {q[10], q[9], q[8], q[7]};
-  assign cab0_0_sw_in = q[11];  // cab0_0.sw_in
-  assign cab0_0_sw_fb = q[12];  // cab0_0.sw_fb
-  assign cab0_0_sw_out = q[13];  // cab0_0.sw_out
-  assign cab0_1_km = {q[16], q[15], q[14]};
-  assign cab0_1_capp = {q[20], q[19], q[18], q[17]};
-  assign cab0_1_capn = {q[24], q[23], q[22], q[21]};
-  assign cab0_1_sw_in = q[25];  // cab0_1.sw_in
-  assign cab0_1_sw_fb = q[26];  // cab0_1.sw_fb
-  assign cab0_1_sw_out = q[27];  // cab0_1.sw_out
-  assign sm0 = q[28];  // sm0
-  assign sm1 = q[29];  // sm1
-  assign sm2 = q[30];  // sm2
-  assign sm3 = q[31];  // sm3
-  assign sm4 = q[32];  // sm4
-  assign sm5 = q[33];  // sm5
-  assign sm6 = q[34];  // sm6
-  assign sm7 = q[35];  // sm7
-  assign sm8 = q[36];  // sm8
-  assign sm9 = q[37];  // sm9
-  assign sm10 = q[38];  // sm10
-  assign sm11 = q[39];  // sm11
-  assign sm12 = q[40];  // sm12
-  assign sm13 = q[41];  // sm13
+  reg [53:0] q;
+  always @(posedge clk) q <= {q[52:0], din};
+  assign dout = q[53];
+  assign cab0_0_kma = {q[2], q[1], q[0]};
+  assign cab0_0_kmb = {q[5], q[4], q[3]};
+  assign cab0_0_kmc = {q[8], q[7], q[6]};
+  assign cab0_0_capp = {q[12], q[11], q[10], q[9]};
+  assign cab0_0_capn = {q[16], q[15], q[14], q[13]};
+  assign cab0_0_sw_in = q[17];  // cab0_0.sw_in
+  assign cab0_0_sw_fb = q[18];  // cab0_0.sw_fb
+  assign cab0_0_sw_out = q[19];  // cab0_0.sw_out
+  assign cab0_0_sw_b = q[20];  // cab0_0.sw_b
+  assign cab0_0_sw_bx = q[21];  // cab0_0.sw_bx
+  assign cab0_0_rst = q[22];  // cab0_0.rst
+  assign cab0_1_kma = {q[25], q[24], q[23]};
+  assign cab0_1_kmb = {q[28], q[27], q[26]};
+  assign cab0_1_kmc = {q[31], q[30], q[29]};
+  assign cab0_1_capp = {q[35], q[34], q[33], q[32]};
+  assign cab0_1_capn = {q[39], q[38], q[37], q[36]};
+  assign cab0_1_sw_in = q[40];  // cab0_1.sw_in
+  assign cab0_1_sw_fb = q[41];  // cab0_1.sw_fb
+  assign cab0_1_sw_out = q[42];  // cab0_1.sw_out
+  assign cab0_1_sw_b = q[43];  // cab0_1.sw_b
+  assign cab0_1_sw_bx = q[44];  // cab0_1.sw_bx
+  assign cab0_1_rst = q[45];  // cab0_1.rst
+  assign sm0 = q[46];  // sm0
+  assign sm1 = q[47];  // sm1
+  assign sm2 = q[48];  // sm2
+  assign sm3 = q[49];  // sm3
+  assign sm4 = q[50];  // sm4
+  assign sm5 = q[51];  // sm5
+  assign sm6 = q[52];  // sm6
+  assign sm7 = q[53];  // sm7
 endmodule

@@ -2,33 +2,53 @@
 // Scan chain: din -> q[0] -> ... -> q[N-1] -> dout, one bit per rising clk edge;
 // q[i] holds ibtessa.bitmap.array_bits(...)[i]. Fields are LSB first.
 `timescale 1ns/1ps
-module fpaa_2x2_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_1_km, cab0_1_capp, cab0_1_capn, cab0_1_sw_in, cab0_1_sw_fb, cab0_1_sw_out, cab1_0_km, cab1_0_capp, cab1_0_capn, cab1_0_sw_in, cab1_0_sw_fb, cab1_0_sw_out, cab1_1_km, cab1_1_capp, cab1_1_capn, cab1_1_sw_in, cab1_1_sw_fb, cab1_1_sw_out, sm0, sm1, sm2, sm3, sm4, sm5, sm6, sm7, sm8, sm9, sm10, sm11, sm12, sm13, sm14, sm15, sm16, sm17, sm18, sm19, sm20, sm21, sm22, sm23, sm24, sm25, sm26, sm27, sm28, sm29, sm30, sm31, sm32, sm33, sm34, sm35, sm36, sm37, sm38, sm39, sm40, sm41, sm42, sm43);
+module fpaa_2x2_config (clk, din, dout, cab0_0_kma, cab0_0_kmb, cab0_0_kmc, cab0_0_capp, cab0_0_capn, cab0_0_sw_in, cab0_0_sw_fb, cab0_0_sw_out, cab0_0_sw_b, cab0_0_sw_bx, cab0_0_rst, cab0_1_kma, cab0_1_kmb, cab0_1_kmc, cab0_1_capp, cab0_1_capn, cab0_1_sw_in, cab0_1_sw_fb, cab0_1_sw_out, cab0_1_sw_b, cab0_1_sw_bx, cab0_1_rst, cab1_0_kma, cab1_0_kmb, cab1_0_kmc, cab1_0_capp, cab1_0_capn, cab1_0_sw_in, cab1_0_sw_fb, cab1_0_sw_out, cab1_0_sw_b, cab1_0_sw_bx, cab1_0_rst, cab1_1_kma, cab1_1_kmb, cab1_1_kmc, cab1_1_capp, cab1_1_capn, cab1_1_sw_in, cab1_1_sw_fb, cab1_1_sw_out, cab1_1_sw_b, cab1_1_sw_bx, cab1_1_rst, sm0, sm1, sm2, sm3, sm4, sm5, sm6, sm7, sm8, sm9, sm10, sm11, sm12, sm13, sm14, sm15, sm16, sm17, sm18, sm19, sm20, sm21, sm22, sm23, sm24, sm25, sm26, sm27, sm28, sm29, sm30, sm31);
   input clk, din;
   output dout;
-  output [2:0] cab0_0_km;
+  output [2:0] cab0_0_kma;
+  output [2:0] cab0_0_kmb;
+  output [2:0] cab0_0_kmc;
   output [3:0] cab0_0_capp;
   output [3:0] cab0_0_capn;
   output cab0_0_sw_in;
   output cab0_0_sw_fb;
   output cab0_0_sw_out;
-  output [2:0] cab0_1_km;
+  output cab0_0_sw_b;
+  output cab0_0_sw_bx;
+  output cab0_0_rst;
+  output [2:0] cab0_1_kma;
+  output [2:0] cab0_1_kmb;
+  output [2:0] cab0_1_kmc;
   output [3:0] cab0_1_capp;
   output [3:0] cab0_1_capn;
   output cab0_1_sw_in;
   output cab0_1_sw_fb;
   output cab0_1_sw_out;
-  output [2:0] cab1_0_km;
+  output cab0_1_sw_b;
+  output cab0_1_sw_bx;
+  output cab0_1_rst;
+  output [2:0] cab1_0_kma;
+  output [2:0] cab1_0_kmb;
+  output [2:0] cab1_0_kmc;
   output [3:0] cab1_0_capp;
   output [3:0] cab1_0_capn;
   output cab1_0_sw_in;
   output cab1_0_sw_fb;
   output cab1_0_sw_out;
-  output [2:0] cab1_1_km;
+  output cab1_0_sw_b;
+  output cab1_0_sw_bx;
+  output cab1_0_rst;
+  output [2:0] cab1_1_kma;
+  output [2:0] cab1_1_kmb;
+  output [2:0] cab1_1_kmc;
   output [3:0] cab1_1_capp;
   output [3:0] cab1_1_capn;
   output cab1_1_sw_in;
   output cab1_1_sw_fb;
   output cab1_1_sw_out;
+  output cab1_1_sw_b;
+  output cab1_1_sw_bx;
+  output cab1_1_rst;
   output sm0;
   output sm1;
   output sm2;
@@ -61,87 +81,83 @@ module fpaa_2x2_config (clk, din, dout, cab0_0_km, cab0_0_capp, cab0_0_capn, cab
   output sm29;
   output sm30;
   output sm31;
-  output sm32;
-  output sm33;
-  output sm34;
-  output sm35;
-  output sm36;
-  output sm37;
-  output sm38;
-  output sm39;
-  output sm40;
-  output sm41;
-  output sm42;
-  output sm43;
-  reg [99:0] q;
-  always @(posedge clk) q <= {q[98:0], din};
-  assign dout = q[99];
-  assign cab0_0_km = {q[2], q[1], q[0]};
-  assign cab0_0_capp = {q[6], q[5], q[4], q[3]};
-  assign cab0_0_capn = {q[10], q[9], q[8], q[7]};
-  assign cab0_0_sw_in = q[11];  // cab0_0.sw_in
-  assign cab0_0_sw_fb = q[12];  // cab0_0.sw_fb
-  assign cab0_0_sw_out = q[13];  // cab0_0.sw_out
-  assign cab0_1_km = {q[16], q[15], q[14]};
-  assign cab0_1_capp = {q[20], q[19], q[18], q[17]};
-  assign cab0_1_capn = {q[24], q[23], q[22], q[21]};
-  assign cab0_1_sw_in = q[25];  // cab0_1.sw_in
-  assign cab0_1_sw_fb = q[26];  // cab0_1.sw_fb
-  assign cab0_1_sw_out = q[27];  // cab0_1.sw_out
-  assign cab1_0_km = {q[30], q[29], q[28]};
-  assign cab1_0_capp = {q[34], q[33], q[32], q[31]};
-  assign cab1_0_capn = {q[38], q[37], q[36], q[35]};
-  assign cab1_0_sw_in = q[39];  // cab1_0.sw_in
-  assign cab1_0_sw_fb = q[40];  // cab1_0.sw_fb
-  assign cab1_0_sw_out = q[41];  // cab1_0.sw_out
-  assign cab1_1_km = {q[44], q[43], q[42]};
-  assign cab1_1_capp = {q[48], q[47], q[46], q[45]};
-  assign cab1_1_capn = {q[52], q[51], q[50], q[49]};
-  assign cab1_1_sw_in = q[53];  // cab1_1.sw_in
-  assign cab1_1_sw_fb = q[54];  // cab1_1.sw_fb
-  assign cab1_1_sw_out = q[55];  // cab1_1.sw_out
-  assign sm0 = q[56];  // sm0
-  assign sm1 = q[57];  // sm1
-  assign sm2 = q[58];  // sm2
-  assign sm3 = q[59];  // sm3
-  assign sm4 = q[60];  // sm4
-  assign sm5 = q[61];  // sm5
-  assign sm6 = q[62];  // sm6
-  assign sm7 = q[63];  // sm7
-  assign sm8 = q[64];  // sm8
-  assign sm9 = q[65];  // sm9
-  assign sm10 = q[66];  // sm10
-  assign sm11 = q[67];  // sm11
-  assign sm12 = q[68];  // sm12
-  assign sm13 = q[69];  // sm13
-  assign sm14 = q[70];  // sm14
-  assign sm15 = q[71];  // sm15
-  assign sm16 = q[72];  // sm16
-  assign sm17 = q[73];  // sm17
-  assign sm18 = q[74];  // sm18
-  assign sm19 = q[75];  // sm19
-  assign sm20 = q[76];  // sm20
-  assign sm21 = q[77];  // sm21
-  assign sm22 = q[78];  // sm22
-  assign sm23 = q[79];  // sm23
-  assign sm24 = q[80];  // sm24
-  assign sm25 = q[81];  // sm25
-  assign sm26 = q[82];  // sm26
-  assign sm27 = q[83];  // sm27
-  assign sm28 = q[84];  // sm28
-  assign sm29 = q[85];  // sm29
-  assign sm30 = q[86];  // sm30
-  assign sm31 = q[87];  // sm31
-  assign sm32 = q[88];  // sm32
-  assign sm33 = q[89];  // sm33
-  assign sm34 = q[90];  // sm34
-  assign sm35 = q[91];  // sm35
-  assign sm36 = q[92];  // sm36
-  assign sm37 = q[93];  // sm37
-  assign sm38 = q[94];  // sm38
-  assign sm39 = q[95];  // sm39
-  assign sm40 = q[96];  // sm40
-  assign sm41 = q[97];  // sm41
-  assign sm42 = q[98];  // sm42
-  assign sm43 = q[99];  // sm43
+  reg [123:0] q;
+  always @(posedge clk) q <= {q[122:0], din};
+  assign dout = q[123];
+  assign cab0_0_kma = {q[2], q[1], q[0]};
+  assign cab0_0_kmb = {q[5], q[4], q[3]};
+  assign cab0_0_kmc = {q[8], q[7], q[6]};
+  assign cab0_0_capp = {q[12], q[11], q[10], q[9]};
+  assign cab0_0_capn = {q[16], q[15], q[14], q[13]};
+  assign cab0_0_sw_in = q[17];  // cab0_0.sw_in
+  assign cab0_0_sw_fb = q[18];  // cab0_0.sw_fb
+  assign cab0_0_sw_out = q[19];  // cab0_0.sw_out
+  assign cab0_0_sw_b = q[20];  // cab0_0.sw_b
+  assign cab0_0_sw_bx = q[21];  // cab0_0.sw_bx
+  assign cab0_0_rst = q[22];  // cab0_0.rst
+  assign cab0_1_kma = {q[25], q[24], q[23]};
+  assign cab0_1_kmb = {q[28], q[27], q[26]};
+  assign cab0_1_kmc = {q[31], q[30], q[29]};
+  assign cab0_1_capp = {q[35], q[34], q[33], q[32]};
+  assign cab0_1_capn = {q[39], q[38], q[37], q[36]};
+  assign cab0_1_sw_in = q[40];  // cab0_1.sw_in
+  assign cab0_1_sw_fb = q[41];  // cab0_1.sw_fb
+  assign cab0_1_sw_out = q[42];  // cab0_1.sw_out
+  assign cab0_1_sw_b = q[43];  // cab0_1.sw_b
+  assign cab0_1_sw_bx = q[44];  // cab0_1.sw_bx
+  assign cab0_1_rst = q[45];  // cab0_1.rst
+  assign cab1_0_kma = {q[48], q[47], q[46]};
+  assign cab1_0_kmb = {q[51], q[50], q[49]};
+  assign cab1_0_kmc = {q[54], q[53], q[52]};
+  assign cab1_0_capp = {q[58], q[57], q[56], q[55]};
+  assign cab1_0_capn = {q[62], q[61], q[60], q[59]};
+  assign cab1_0_sw_in = q[63];  // cab1_0.sw_in
+  assign cab1_0_sw_fb = q[64];  // cab1_0.sw_fb
+  assign cab1_0_sw_out = q[65];  // cab1_0.sw_out
+  assign cab1_0_sw_b = q[66];  // cab1_0.sw_b
+  assign cab1_0_sw_bx = q[67];  // cab1_0.sw_bx
+  assign cab1_0_rst = q[68];  // cab1_0.rst
+  assign cab1_1_kma = {q[71], q[70], q[69]};
+  assign cab1_1_kmb = {q[74], q[73], q[72]};
+  assign cab1_1_kmc = {q[77], q[76], q[75]};
+  assign cab1_1_capp = {q[81], q[80], q[79], q[78]};
+  assign cab1_1_capn = {q[85], q[84], q[83], q[82]};
+  assign cab1_1_sw_in = q[86];  // cab1_1.sw_in
+  assign cab1_1_sw_fb = q[87];  // cab1_1.sw_fb
+  assign cab1_1_sw_out = q[88];  // cab1_1.sw_out
+  assign cab1_1_sw_b = q[89];  // cab1_1.sw_b
+  assign cab1_1_sw_bx = q[90];  // cab1_1.sw_bx
+  assign cab1_1_rst = q[91];  // cab1_1.rst
+  assign sm0 = q[92];  // sm0
+  assign sm1 = q[93];  // sm1
+  assign sm2 = q[94];  // sm2
+  assign sm3 = q[95];  // sm3
+  assign sm4 = q[96];  // sm4
+  assign sm5 = q[97];  // sm5
+  assign sm6 = q[98];  // sm6
+  assign sm7 = q[99];  // sm7
+  assign sm8 = q[100];  // sm8
+  assign sm9 = q[101];  // sm9
+  assign sm10 = q[102];  // sm10
+  assign sm11 = q[103];  // sm11
+  assign sm12 = q[104];  // sm12
+  assign sm13 = q[105];  // sm13
+  assign sm14 = q[106];  // sm14
+  assign sm15 = q[107];  // sm15
+  assign sm16 = q[108];  // sm16
+  assign sm17 = q[109];  // sm17
+  assign sm18 = q[110];  // sm18
+  assign sm19 = q[111];  // sm19
+  assign sm20 = q[112];  // sm20
+  assign sm21 = q[113];  // sm21
+  assign sm22 = q[114];  // sm22
+  assign sm23 = q[115];  // sm23
+  assign sm24 = q[116];  // sm24
+  assign sm25 = q[117];  // sm25
+  assign sm26 = q[118];  // sm26
+  assign sm27 = q[119];  // sm27
+  assign sm28 = q[120];  // sm28
+  assign sm29 = q[121];  // sm29
+  assign sm30 = q[122];  // sm30
+  assign sm31 = q[123];  // sm31
 endmodule

@@ -1,4 +1,50 @@
-# CAB (block `cab`): Gm-C-opamp integrator at transistor level
+# CAB (block `cab`)
+
+## Architecture of the CAB as tiled (issue 13)
+
+The compiler's CAB (`cab_m<M>_c<C>`, `ibtessa/templates/cab.spice.j2`, model in
+`ibtessa/compiler/array.py`) holds **three** bias-offset cross-coupled transconductors, one
+two-stage fully differential op-amp with its double-pair CMFB, two capacitor arrays (out_p -> xn,
+out_n -> xp) and the routing switches. All three transconductors drive the op-amp's virtual ground:
+
+    s C v_out = Gm_A v_A  +-  Gm_B v_B  -  Gm_C v_out          (C = code x Cu)
+
+**Why three and not two.** The seed thesis's CAB has two tunable transconductors. A two-Gm CAB
+sums at most two currents at its virtual ground. The configurations the brief asks for need three
+in one CAB: the PI summer takes the input, the integrator's output and its own damping
+(`H = (w_b1 s + w_a1 w_a0) / (s (s + w_c1))`); the band-pass input integrator takes the input, the
+loop feedback from the second integrator and its own damping (`H = w_a0 s / (s^2 + w_c0 s +
+w_b0 w_a1)`). With two Gm per CAB the band-pass must move its damping to the second integrator,
+and the first integrator's output then has a zero at w_c/C (`(s + w0/Q)/(s^2 + ...)`): not a
+band-pass. The low-pass needs two (A and C). So the CAB keeps three, and pays for it only when a
+configuration uses them: a transconductor that is not routed is **powered down**.
+
+**Each transconductor has its own mirror array** (bits `kma*`, `kmb*`, `kmc*`, KM = 1 + code), and
+the three share the CAB's analog trim `vctrl` and capacitor code. Gain ratios are therefore mirror
+ratios (matched devices, independent of corner), and the absolute frequency is set by the trim and
+the capacitor code:
+- integrator: A only, fu = Gm_A / (2 pi C);
+- first-order low-pass: A and C: pole Gm_C / C, **DC gain Gm_A / Gm_C = KM_A / KM_C** (case: gain 2);
+- PI (two CABs): CAB(0,0) integrates the input (the zero); CAB(0,1) takes CAB(0,0) on A, the input
+  on B and its own output on C: Kp = Gm_B / Gm_C (case: 2), zero = Gm_A0 / C0 x Gm_A1 / Gm_B1, pole
+  Gm_C / C placed 10x above the zero;
+- band-pass biquad (two CABs): CAB(0,0) A = input, B = CAB(0,1) crossed, C = damping; CAB(0,1)
+  integrates CAB(0,0): centre sqrt(w_b0 w_a1), **Q = centre / w_c0, peak gain = Gm_A0 / Gm_C0**
+  (case: 1 MHz, Q 2, gain 1), each set by its own transconductor;
+- PID (thesis ch. 4): the PI above plus a derivative from two CABs (a band-limited differentiator
+  made of an integrator in the feedback path of a lossy integrator) summed in a third CAB; not yet
+  a case in tests/cases (listed in spec/unmet.toml).
+
+**Enables are the routing bits**: `sw_in` powers GmA and routes input A to it; `sw_b` / `sw_bx` power
+GmB and route input B straight / crossed; `sw_fb` powers GmC and closes the feedback. Off, a
+transmission gate opens the transconductor's bias input (`ibn` from its bias-tree branch) and an
+nfet pulls it to vss, so its tail, followers, trim pair, output mirrors and CMFB (all mirrored from
+ibn) carry no current; its inputs are tied to vcm and its outputs (mirror nfets and CMFB-driven
+pfet loads, both without gate drive) are high-impedance. `rst` (integrator reset) is a CAB bit.
+**All of a CAB's 23 bits (3 mirror bits, 4 cap bits) are contiguous** in the scan chain
+(`ibtessa/compiler/bitmap.py`), so a CAB tile carries its own flip-flops.
+
+## The Gm-C-opamp integrator bench (one transconductor)
 
 Constant-gm bias, transconductor, op-amp and two 4-bit feedback capacitor arrays, all kit devices
 (`ibtessa/cells/cab.py`, bench `benches/integrator_ac.sp.j2`). Range ends from `cab.settings()`:
