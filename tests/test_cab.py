@@ -53,3 +53,14 @@ def test_integrator_excess_phase_near_5MHz(short_meas):
     for l in ex:
         fu = float(l.condition.split("fu=")[1].rstrip("MHz"))
         assert 2.5 < fu < 10, l.condition
+
+
+def test_floorplan_budget_from_device_lists():
+    """The floorplan budget adds every block of the tiled CAB (device lists; layouts in the report)."""
+    from ibtessa.cells.cab import floorplan
+    bl = floorplan.blocks(with_layouts=False)
+    names = " ".join(b["name"] for b in bl)
+    assert "transconductor" in names and "op-amp" in names and "scan flops" in names
+    s = floorplan.summary(bl)
+    assert s["total_um2"] > s["placed_um2"] > 0 and s["budget_um2"] == 200.0 * 200.0
+    assert "200 x 200 um" in floorplan.report(bl)
