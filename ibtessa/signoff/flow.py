@@ -23,6 +23,9 @@ def generate(cell: str) -> tuple[Path, str]:
     if cell.startswith("cap_array"):
         from ibtessa.cells.cap_array import layout as m
         return m.build_cell(cell)
+    if cell.startswith("transconductor"):
+        from ibtessa.cells.transconductor import layout as m
+        return m.build_cell(cell)
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
 

@@ -18,7 +18,40 @@ from ibtessa import BUILD, spiceio
 from ibtessa.layout import MAGIC_DIR
 from ibtessa.tools import PDK_ROOT, require_tool, run_magic
 
-NETGEN_SETUP = PDK_ROOT / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+KIT_NETGEN_SETUP = PDK_ROOT / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+NETGEN_SETUP = BUILD / "signoff" / "netgen_setup.tcl"
+# The one netgen rule added to the kit's setup: Magic extracts a 0.35 um wide res_high_po as the
+# fixed-width class sky130_fd_pr__res_high_po_0p35 (its width is the class, so the line carries
+# only l), while xschem's res_high_po symbol writes sky130_fd_pr__res_high_po W=0.35. Both are the
+# same kit model; the classes are equated and l (series-merged by the kit setup) is compared.
+# The schematic's W is only accepted if it is the class width: a W other than 0.35 on a
+# res_high_po is refused before netgen runs (check_res_widths).
+NETGEN_EXTRA = """
+if {[lsearch $cells1 sky130_fd_pr__res_high_po_0p35] >= 0 && [lsearch $cells2 sky130_fd_pr__res_high_po] >= 0} {
+    property "-circuit2 sky130_fd_pr__res_high_po" delete W w
+    equate classes "-circuit1 sky130_fd_pr__res_high_po_0p35" "-circuit2 sky130_fd_pr__res_high_po"
+}
+"""
+
+
+def netgen_setup() -> Path:
+    NETGEN_SETUP.parent.mkdir(parents=True, exist_ok=True)
+    text = f"source {KIT_NETGEN_SETUP}\n{NETGEN_EXTRA}"
+    if not NETGEN_SETUP.exists() or NETGEN_SETUP.read_text() != text:
+        NETGEN_SETUP.write_text(text)
+    return NETGEN_SETUP
+
+
+def check_res_widths(sch_spice) -> list[str]:
+    """Schematic res_high_po lines whose W is not 0.35 um (the only width the equate covers)."""
+    bad = []
+    for l in _ext2spice_lines(sch_spice):
+        t = l.split()
+        if len(t) > 1 and t[0][:1] in "Xx" and any(x.lower() == "sky130_fd_pr__res_high_po" for x in t):
+            w = [x.split("=", 1)[1] for x in t if x.lower().startswith("w=")]
+            if w and abs(float(w[0]) - 0.35) > 1e-6:
+                bad.append(f"{t[0]}: res_high_po W={w[0]} (layout class is 0p35)")
+    return bad
 
 
 @dataclass
@@ -74,11 +107,14 @@ def _ext2spice_lines(src: Path) -> list[str]:
 
 
 def drop_shorted_dummies(src: Path, dst: Path) -> tuple[Path, int]:
-    """Remove MiM dummy units whose two plates are on the same net (layout only).
-    Each generated cap cell holds one sky130_fd_pr__cap_mim_m3_1; an instance of such a cell
-    whose two device terminals land on one net is a shorted dummy: it carries no capacitance
-    and is not in the schematic. (A cap shorted by mistake still fails LVS: the schematic
-    device it stands for is then missing.)
+    """Remove dummy devices whose terminals are ALL on one net (layout only).
+    Each generated device cell holds one kit device (a sky130_fd_pr__cap_mim_m3_1 unit, or the
+    fingers of one generated fet or resistor); an instance of such a cell whose device terminals
+    all land on one net is a tied dummy (a MiM with both plates shorted; a fet with drain, gate,
+    source and body on its body rail; a resistor with both ends and body on vss): it conducts
+    nothing, carries no capacitance between nets, and is not in the schematic. (A device
+    shorted by mistake still fails LVS: the schematic device it stands for is then missing;
+    a device with only some terminals shorted is kept and compared.)
     The netlist is analysed with klayout.db.Netlist (ibtessa.spiceio); the dummies are then cut
     from Magic's text, which netgen reads: NetlistSpiceWriter would re-emit every device line
     with klayout's names and parameter order (NetlistSpiceReader hands the parameters over as a
@@ -97,13 +133,15 @@ def drop_shorted_dummies(src: Path, dst: Path) -> tuple[Path, int]:
     shorted = set()  # (parent, instance) of shorted dummies
     for cell in nl.each_circuit():
         devs = list(cell.each_device())
-        # the cell body is one X line: a MiM device
-        if (len(devs) != 1 or any(True for _ in cell.each_subcircuit())
-                or not devs[0].device_class().name.startswith("sky130_fd_pr__cap_mim")):
+        # the cell body is kit devices only (a MiM unit, or the fingers of one generated fet
+        # or resistor), no subcircuits
+        if (not devs or any(True for _ in cell.each_subcircuit())
+                or not all(d.device_class().name.startswith("sky130_fd_pr__") for d in devs)):
             continue
-        ta, tb = (devs[0].net_for_terminal(i) for i in (0, 1))
+        terms = [d.net_for_terminal(t.id()) for d in devs
+                 for t in d.device_class().terminal_definitions()]
         for sc in cell.each_ref():
-            if outside(sc, ta) == outside(sc, tb):
+            if len({outside(sc, t) if t is not None else None for t in terms}) == 1:
                 shorted.add((sc.circuit().name, sc.name))
     out, n, scope = [], 0, None
     for l in Path(src).read_text().splitlines():
@@ -158,6 +196,12 @@ def drop_floating_well_ports(src: Path, dst: Path) -> tuple[Path, list]:
     return Path(dst), dropped
 
 
+def _classes(counts) -> list:
+    """Device counts with the classes equated by NETGEN_EXTRA under one name."""
+    eq = {"sky130_fd_pr__res_high_po_0p35": "sky130_fd_pr__res_high_po"}
+    return sorted((eq.get(n, n), k) for n, k in counts)
+
+
 def classify(json_path, out_path, cell: str) -> tuple[str, list]:
     res = json.loads(Path(json_path).read_text())
     text = Path(out_path).read_text()
@@ -169,7 +213,7 @@ def classify(json_path, out_path, cell: str) -> tuple[str, list]:
         if c.get("badnets") or c.get("badelements"):
             topo.append(f"{name}: {len(c.get('badnets', []))} bad nets, "
                         f"{len(c.get('badelements', []))} bad elements")
-        if c.get("devices") and c["devices"][0] != c["devices"][1]:
+        if c.get("devices") and _classes(c["devices"][0]) != _classes(c["devices"][1]):
             topo.append(f"{name}: devices {c['devices'][0]} vs {c['devices'][1]}")
         if c.get("nets") and c["nets"][0] != c["nets"][1]:
             topo.append(f"{name}: nets {c['nets'][0]} vs {c['nets'][1]}")
@@ -230,7 +274,7 @@ def netgen(layout_spice, lcell: str, sch_spice, scell: str, out: Path) -> tuple[
         if f.exists():
             f.unlink()
     p = subprocess.run([ng, "-batch", "lvs", f"{layout_spice} {lcell}", f"{sch_spice} {scell}",
-                        str(NETGEN_SETUP), str(out), "-json"],
+                        str(netgen_setup()), str(out), "-json"],
                        capture_output=True, text=True, cwd=out.parent, timeout=600)
     if not out.exists() or not js.exists():
         raise RuntimeError(f"netgen wrote no report (rc {p.returncode}): {(p.stdout + p.stderr)[-1500:]}")
@@ -248,6 +292,9 @@ def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str |
     lnet, ndummy = drop_shorted_dummies(ex["lvs"], outdir / f"{top}_lvs_nodummy.spice")
     lnet, wells = drop_floating_well_ports(lnet, outdir / f"{top}_lvs_filtered.spice")
     verdict, det = netgen(lnet, top, sch_netlist, cell, outdir / f"{top}_lvs.out")
+    badw = check_res_widths(sch_netlist)
+    if badw and verdict == "CLEAN":
+        verdict, det = "PROPERTY_ERROR", badw
     # pins: the layout subckt must carry every schematic pin (netgen can match a cell whose
     # layout pin is missing if the net exists internally)
     try:
