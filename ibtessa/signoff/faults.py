@@ -6,6 +6,9 @@ tg_wrong_w()         transmission gate with MN regenerated at another per-finger
                      -> must fail LVS with PROPERTY_ERROR
 tg_open_net(gds)     delete one wire (the m2 riser that brings en_b to MP's gate) -> LVS fails
 tg_missing_pin(gds)  delete the `en` pin text -> LVS PIN_MISMATCH
+tc_ring_gap(gds)     cut a 1 um gap in the transconductor quad's p-tap guard ring (tap, implant,
+                     li, licons) -> the quad layout check fails (ring not closed)
+tc_move_device(gds)  move one quad device (M1) by 1 um -> the common-centroid check fails
 tg_short_net(gds)    an m3 bridge between the `en` and `a` tracks (a net shorted in the layout)
                      -> LVS fails
 """
@@ -132,5 +135,56 @@ def blackbox_subcell(gds, top: str, sub: str = "transmission_gate") -> Path:
         for s in list(sh.each()):
             if not s.is_text():
                 sh.erase(s)
+    ly.write(str(dst))
+    return dst
+
+
+def _tc_meta(gds) -> dict:
+    return json.loads(Path(gds).with_suffix(".json").read_text())
+
+
+def _copy_meta(gds, dst):
+    shutil.copy(Path(gds).with_suffix(".json"), Path(dst).with_suffix(".json"))
+
+
+def tc_ring_gap(gds, width_um: float = 1.0, ring: str = "ptap") -> Path:
+    """Cut a gap of width_um through the top side of the quad's p-tap ring (or, ring='nwell',
+    through the n-well ring and its n-tap ring) in a copy."""
+    dst = _copy(gds, f"tc_ring_gap_{ring}")
+    _copy_meta(gds, dst)
+    meta = _tc_meta(gds)
+    q = meta["quad"]
+    x1, y1, x2, y2 = q["ptap_ring" if ring == "ptap" else "nwell_ring"]
+    xc = (x1 + x2) / 2
+    inner = (db.DBox(*q["ptap_ring"]) if ring == "ptap" else db.DBox(*q["nwell_ring"])).top
+    cut = db.DBox(xc - width_um / 2, y2 - 1.6 if ring != "ptap" else y2 - 0.6, xc + width_um / 2, y2 + 0.2)
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    layers = ["tap", "psdm", "li", "licon"] if ring == "ptap" else ["nwell", "tap", "nsdm", "li", "licon"]
+    cut_r = db.Region(cut.to_itype(ly.dbu))
+    for name in layers:
+        li = ly.layer(*L[name])
+        reg = db.Region(top.shapes(li))
+        top.shapes(li).clear()
+        top.shapes(li).insert(reg - cut_r)
+    ly.write(str(dst))
+    return dst
+
+
+def tc_move_device(gds, unit: str = "M1", dx: float = 1.0, dy: float = 0.0) -> Path:
+    """Move the instance of quad device `unit` by (dx, dy) um in a copy (its wiring stays)."""
+    dst = _copy(gds, f"tc_move_{unit}")
+    _copy_meta(gds, dst)
+    meta = _tc_meta(gds)
+    x0, y0 = next(r["origins"][unit] for r in meta["rows"] if unit in r["origins"])
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    hit = [i for i in top.each_inst()
+           if abs(i.dcplx_trans.disp.x - x0) < 1e-3 and abs(i.dcplx_trans.disp.y - y0) < 1e-3]
+    if len(hit) != 1:
+        raise RuntimeError(f"expected one instance of {unit} at ({x0}, {y0}), found {len(hit)}")
+    hit[0].transform(db.DTrans(db.DVector(dx, dy)))
     ly.write(str(dst))
     return dst

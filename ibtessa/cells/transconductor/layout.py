@@ -417,10 +417,12 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         if r == "quad":
             ring_box = row_box
             band["shield_y"] = (y - 0.3, y_top + len(order) * TRACK_P)
+            band["gate_band"] = (y_top, y_top + len(order) * TRACK_P)
             # ring ties: p-tap ring -> vss, n-tap ring -> vdd (risers down to the bottom band)
             band["ties"] = []
         bands.append(band)
-        meta_rows.append(dict(row=r, units=[u.name for u in us]))
+        meta_rows.append(dict(row=r, units=[u.name for u in us],
+                              origins={u.name: [p.x0, p.y0] for u, p in prs}))
         y = y_top + len(order) * TRACK_P + ROW_GAP
 
     # ---- guard rings around the quad row
@@ -539,7 +541,8 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                           gate_nets=sorted(shield_nets),
                           ptap_ring=[pt_out.left, pt_out.bottom, pt_out.right, pt_out.top],
                           nwell_ring=[nw_out.left, nw_out.bottom, nw_out.right, nw_out.top],
-                          shield=[sh.left, sh.bottom, sh.right, sh.top]))
+                          shield=[sh.left, sh.bottom, sh.right, sh.top],
+                          gate_band=[qb["gate_band"][0], qb["gate_band"][1]]))
     path.with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return path
 
