@@ -96,8 +96,21 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
     ok &= r.clean
     note = "; ".join(r.details[:3]) or str(r.out.relative_to(BUILD.parent))
     if r.dummies_dropped:
-        note += f" ({r.dummies_dropped} shorted MiM dummies dropped)"
+        note += f" ({r.dummies_dropped} tied dummies dropped)"
     rows.append(("LVS netgen", r.verdict, note))
+    if cell.startswith("transconductor"):
+        from ibtessa.signoff.quad_check import quad_check
+        qc = quad_check(gds)
+        ok &= qc.ok
+        f = qc.figures
+        rows.append(("quad check (ring, shield, centroid)", "PASS" if qc.ok else "FAIL",
+                     "; ".join(qc.failures[:3]) or
+                     f"A/B centroid offset {f.get('centroid_offset_um')} um, rings on "
+                     f"{f.get('ptap_ring_net')}/{f.get('ntap_ring_net')}, unshielded gate wiring "
+                     f"{f.get('unshielded_area_um2')} um2"))
+        import json
+        bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
+        rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
     px = pex(gds, cell, sch, top=top)
     st = stats(px["pex_rc"])
     rows.append(("PEX RC (flat, extresist)", f"{st['R']} R, {st['C']} C, {st['X']} devices",
