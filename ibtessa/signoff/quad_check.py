@@ -183,7 +183,7 @@ def quad_check(gds, meta=None) -> QuadCheck:
     elif not bare.is_empty():
         fails.append(f"gate nets not covered by the vss met4 shield: {fig['unshielded_area_um2']} um2 bare")
     vss_m3 = net_shapes("m3", ["vss"]) & win
-    pitch = int(round(0.8 / dbu))
+    pitch = int(round(q.get("track_pitch", 0.8) / dbu))
     nside = 0
     for nm in gnets:
         tracks = [p for p in (net_shapes("m3", [nm]) & win).merged().each()

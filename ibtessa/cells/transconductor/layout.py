@@ -5,8 +5,8 @@ gives a revised layout without touching this file.
 
 Rows (bottom to top), by name:
   nmir   ^M[DO]\\d...     output NMOS mirror array (diodes MD*, units MO*, binary MO*_n x 2^n)
-  nmisc  other nfets      followers FA*, sinks SA*, bias MB/MNP, trim ST*, CMFB C*, MS*/NSR
-  res    res_high_po      offset resistors ROF*
+  nmisc  other nfets      followers FA*, sinks SA*, bias MB/MNP, trim ST*, CMFB C*, MS*/NSR,
+         and res_high_po  offset resistors ROF* (RES_ROW; p-tap ringed like the nfets)
   quad   ^M[1-4]$         cross-coupled input quad, inside the guard rings, under the shield
   pmisc  other pfets      tail MTAIL, MPB, PM*, PT*, PR*, PC, PSR
   pload  ^ML\\d...        output PMOS load array (ML*, ML*_n x 2^n)
@@ -20,7 +20,8 @@ Matching:
     the row centre, alternating sides along the row; units of each role (MO1_2 x 4, ...) are
     spread evenly along the half row (targets (k + 1/2)/m). The quad comes out ABBA:
     M1 M4 M3 M2 (A = M1, M2 on s1/s2; B = M3, M4 on gb1/gb2).
-  * other rows: each pair (X1, X2) mirror-symmetric about the row centre, singles in the middle.
+  * other rows: each pair (X1, X2) mirror-symmetric about the row centre, singles in the middle;
+    they wrap at the width of the widest matched row (cell widths from the generated cells).
   * every row has a dummy at each end: a copy of the end device (same cell), all terminals tied
     to that device's body net (vss, vdd, or vx for the quad). They are not in the schematic:
     LVS drops layout devices whose terminals all sit on one net (ibtessa.signoff.lvs
@@ -50,16 +51,19 @@ from ibtessa.layout import (LAYOUT_BUILD, MCON, VIA1, Canvas, L, Mos, PlacedMos,
                             import_cell, write_gds)
 
 GAP = 1.6            # between device bounding boxes (um): n-well spacing 1.27 with margin
-TRACK_W, TRACK_P = 0.4, 0.8     # met3 tracks
-TRUNK_W, TRUNK_P = 0.6, 1.2     # met4 trunks
+TRACK_W, TRACK_P = 0.4, 0.7     # met3 tracks
+TRUNK_W, TRUNK_P = 0.45, 0.9     # met4 trunks
 BAND_GAP = 1.0       # device bbox -> first track
 ROW_GAP = 1.2        # band -> band of the next row
-MAX_ROW_W = 110.0    # misc rows wrap beyond this width
+MAX_ROW_W = 110.0    # misc rows wrap beyond this width (estimate, no cell widths known)
+WRAP = 1.0           # with cell widths: misc rows wrap at WRAP x the widest matched row
 # guard rings around the quad (um)
 PT_GAP, PT_W = 0.6, 0.45           # quad bbox -> p-tap ring, p-tap width
 NW_GAP, NW_W, NT_W = 0.7, 1.5, 0.45  # p-tap ring -> n-well ring, n-well ring width, n-tap width
 LBL = (70, 5)        # met3 label texts for internal nets
 
+RES_ROW = "nmisc"    # row of the offset resistors: beside the nfets (measured: 143.7 x 212.4 um
+                     # against 145.7 x 232.0 um in a row of their own)
 ROW_ORDER = ["nmir", "nmisc", "res", "quad", "pmisc", "pload", "sw"]
 MATCHED = {"nmir", "pload", "quad"}
 
@@ -67,7 +71,7 @@ MATCHED = {"nmir", "pload", "quad"}
 def role(d) -> str:
     n = d.name
     if d.kind == "res":
-        return "res"
+        return RES_ROW
     if re.match(r"^M[1-4]$", n):
         return "quad"
     if re.match(r"^M[DO]\d", n):
@@ -172,9 +176,9 @@ def arrange_matched(devs: list) -> list[Unit]:
     return left + mid + right[::-1]
 
 
-def arrange_symmetric(devs: list) -> list[list[Unit]]:
+def arrange_symmetric(devs: list, width=None, max_w: float = MAX_ROW_W) -> list[list[Unit]]:
     """Pairs mirror-symmetric about the row centre, singles in the middle; wrapped into rows
-    no wider than MAX_ROW_W (by an estimate of the device widths)."""
+    no wider than max_w (device widths from width(unit), or an estimate)."""
     names = {d.name for d in devs}
     byname = {d.name: d for d in devs}
     groups, seen = [], set()
@@ -191,6 +195,8 @@ def arrange_symmetric(devs: list) -> list[list[Unit]]:
 
     def est(n):
         d = byname[n]
+        if width is not None:
+            return sum(width(u) + GAP for u in units_of(d))
         if d.kind == "res":
             return int(d.m or 1) * (1.9 + GAP)
         nf = int(d.nf)
@@ -199,7 +205,7 @@ def arrange_symmetric(devs: list) -> list[list[Unit]]:
     rows, cur, w = [], [], 2 * 6.0
     for g in groups:
         gw = est(g[1]) + (est(g[2]) if g[2] else 0)
-        if cur and w + gw > MAX_ROW_W:
+        if cur and w + gw > max_w:
             rows.append(cur)
             cur, w = [], 2 * 6.0
         cur.append(g)
@@ -215,16 +221,23 @@ def arrange_symmetric(devs: list) -> list[list[Unit]]:
     return out
 
 
-def plan(devs) -> list[tuple[str, list[Unit]]]:
-    """[(row kind, units left to right incl. the end dummies)], bottom row first."""
+def plan(devs, width=None) -> list[tuple[str, list[Unit]]]:
+    """[(row kind, units left to right incl. the end dummies)], bottom row first.
+    width(unit) -> um (the generated cell's width): misc rows then wrap at the width of the
+    widest matched row (at least MAX_ROW_W / 2), else at MAX_ROW_W by an estimate."""
     by = {}
     for d in devs:
         by.setdefault(role(d), []).append(d)
+    max_w = MAX_ROW_W
+    matched = {r: arrange_matched(by[r]) for r in ROW_ORDER if r in by and r in MATCHED}
+    if width is not None and matched:
+        max_w = WRAP * max(MAX_ROW_W / 2, max(sum(width(u) + GAP for u in us) + 2 * (width(us[0]) + GAP)
+                                              for us in matched.values()))
     rows = []
     for r in ROW_ORDER:
         if r not in by:
             continue
-        lists = [arrange_matched(by[r])] if r in MATCHED else arrange_symmetric(by[r])
+        lists = [matched[r]] if r in MATCHED else arrange_symmetric(by[r], width, max_w)
         for k, us in enumerate(lists):
             tag = f"_{r}{k}"
             rows.append((r, [dummy_of(us[0], tag + "L")] + us + [dummy_of(us[-1], tag + "R")]))
@@ -276,7 +289,14 @@ class PlacedRes:
                 self.cv.cbox("via2", x, down_track, 0.2, 0.2)
 
     def route_body(self, track):
-        PlacedMos._route_col(self, self.bx, self.body_y, track)
+        """Body column -> via1 at its middle -> m2 riser to the track (as PlacedMos does)."""
+        cv, x = self.cv, self.bx
+        ymid = (self.body_y[0] + self.body_y[1]) / 2
+        cv.cbox("via1", x, ymid, VIA1, VIA1)
+        cv.cbox("m1", x, ymid, 0.30, 0.32)
+        lo, hi = (ymid - 0.16, track + 0.185) if track > ymid else (track - 0.185, ymid + 0.16)
+        cv.box("m2", x - self.W2 / 2, lo, x + self.W2 / 2, hi)
+        cv.cbox("via2", x, track, 0.2, 0.2)
 
     def xspan(self):
         return self.x0 + self.bbox.left, self.x0 + self.bbox.right
@@ -327,8 +347,13 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     out = Path(out or LAYOUT_BUILD / f"{name}.gds")
     devs = devs if devs is not None else tdev.devices(bits)
     pins = tdev.pins(bits)
-    rows = plan(devs)
-    gds = gencells(gen_specs(rows))
+    gds = gencells(gen_specs(plan(devs)))   # the cells do not depend on the arrangement
+    widths = {}
+    for k, g in gds.items():
+        src = db.Layout()
+        src.read(str(g))
+        widths[k] = src.top_cell().dbbox().width()
+    rows = plan(devs, width=lambda u: widths[ukey(u)])
 
     ly = db.Layout()
     ly.dbu = 0.001
@@ -542,6 +567,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                           ptap_ring=[pt_out.left, pt_out.bottom, pt_out.right, pt_out.top],
                           nwell_ring=[nw_out.left, nw_out.bottom, nw_out.right, nw_out.top],
                           shield=[sh.left, sh.bottom, sh.right, sh.top],
+                          track_pitch=TRACK_P,
                           gate_band=[qb["gate_band"][0], qb["gate_band"][1]]))
     path.with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return path
