@@ -106,3 +106,15 @@ def test_fault_ring_gap_fails(tc_gds, ring):
 def test_fault_moved_device_fails(tc_gds):
     r = quad_check(F.tc_move_device(tc_gds, "M1", 0.1))
     assert not r.ok and any("common-centroid" in f for f in r.failures), r.failures
+
+
+def test_lvs_compares_resistor_length(tmp_path):
+    """The res_high_po_0p35 <-> res_high_po equate still compares l: offset resistors drawn
+    20 um long instead of 25 fail LVS with a property error."""
+    devs = dv.devices()
+    for d in devs:
+        if d.name.startswith("ROF"):
+            d.L = 20.0
+    g = tl.build(out=tmp_path / "tc_rof20.gds", devs=devs)
+    r = lvs(g, TC, outdir=tmp_path / "lvs")
+    assert r.verdict == "PROPERTY_ERROR", (r.verdict, r.details)
