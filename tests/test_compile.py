@@ -144,3 +144,133 @@ def test_verilog_model_matches_spice_bitmap(rows, cols, cb, mb):
                 nchk += 1
         assert nchk == len(a.bits())
         assert 0 < sum(flops) < len(flops)
+
+
+# ------------------------------------------------------------------ output safety
+def _snapshot(root):
+    """{relative path: bytes} of every file under root (hidden ones included)."""
+    return {str(p.relative_to(root)): p.read_bytes() for p in sorted(root.rglob("*")) if p.is_file()}
+
+
+def _plant(d):
+    d.mkdir(parents=True, exist_ok=True)
+    (d / "notes.txt").write_text("user notes\n")
+    (d / "sub").mkdir(exist_ok=True)
+    (d / "sub" / "data.csv").write_text("1,2\n")
+
+
+def _run(capsys, argv):
+    rc = main(argv)
+    err = capsys.readouterr().err
+    return rc, err
+
+
+def test_refuses_unmarked_nonempty_dir(tmp_path, capsys):
+    out = tmp_path / "mine"
+    _plant(out)
+    before = _snapshot(tmp_path)
+    rc, err = _run(capsys, ["--rows", "1", "--cols", "1", "-o", str(out)])
+    assert rc == 2 and str(out) in err and "refusing" in err and "Traceback" not in err
+    assert len(err.strip().splitlines()) == 1
+    assert _snapshot(tmp_path) == before
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["mine"]
+
+
+def test_refuses_dot_in_user_dir(tmp_path, capsys, monkeypatch):
+    _plant(tmp_path)
+    before = _snapshot(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    rc, err = _run(capsys, ["--rows", "1", "--cols", "1", "-o", "."])
+    assert rc == 2 and str(tmp_path) in err
+    assert _snapshot(tmp_path) == before and len(list(tmp_path.iterdir())) == 2
+
+
+@pytest.mark.parametrize("target", ["file", "file/below"])
+def test_refuses_regular_file(tmp_path, capsys, target):
+    (tmp_path / "file").write_text("precious\n")
+    rc, err = _run(capsys, ["--rows", "1", "--cols", "1", "-o", str(tmp_path / target)])
+    assert rc == 2 and "not a directory" in err and str(tmp_path / "file") in err
+    assert len(err.strip().splitlines()) == 1
+    assert (tmp_path / "file").read_text() == "precious\n"
+    assert [p.name for p in tmp_path.iterdir()] == ["file"]
+
+
+def test_marked_dir_keeps_user_files(tmp_path, capsys):
+    """Success paths: new dir, empty dir, rewrite of a marked dir (other size) with user files."""
+    import os
+    from ibtessa.compiler.compile import MARKER
+    out = tmp_path / "o"
+    assert main(["--rows", "1", "--cols", "1", "-o", str(out)]) == 0
+    assert (out / MARKER).is_file() and (out / "fpaa_1x1.spice").is_file()
+    umask = os.umask(0o022)
+    os.umask(umask)
+    assert out.stat().st_mode & 0o777 == 0o777 & ~umask          # not mkdtemp's 0700
+    _plant(out)
+    (out / "fpaa_1x1.spice.bak").write_text("user backup\n")
+    user = {k: v for k, v in _snapshot(out).items() if k in ("notes.txt", "sub/data.csv", "fpaa_1x1.spice.bak")}
+    assert main(["--rows", "1", "--cols", "2", "-o", str(out)]) == 0
+    after = _snapshot(out)
+    assert {k: after[k] for k in user} == user
+    assert "fpaa_1x2.spice" in after and "fpaa_1x1.spice" not in after   # own old file replaced
+    assert not [p for p in out.iterdir() if ".tmp" in p.name]
+    # the same size again into the marked dir
+    assert main(["--rows", "1", "--cols", "2", "-o", str(out)]) == 0
+    assert {k: _snapshot(out)[k] for k in user} == user
+    # an existing empty directory is accepted
+    empty = tmp_path / "empty"
+    empty.mkdir()
+    assert main(["--rows", "1", "--cols", "1", "-o", str(empty)]) == 0
+    assert (empty / "fpaa_1x1_merged.spice").is_file()
+
+
+def test_marked_dir_refuses_overwriting_user_file(tmp_path, capsys):
+    out = tmp_path / "o"
+    assert main(["--rows", "1", "--cols", "1", "-o", str(out)]) == 0
+    _plant(out)
+    (out / "fpaa_1x2.spice").write_text("user's own netlist\n")    # a name the 1x2 compile writes
+    before = _snapshot(tmp_path)
+    rc, err = _run(capsys, ["--rows", "1", "--cols", "2", "-o", str(out)])
+    assert rc == 2 and str(out / "fpaa_1x2.spice") in err
+    assert _snapshot(tmp_path) == before
+
+
+def test_bad_marker_refused(tmp_path, capsys):
+    from ibtessa.compiler.compile import MARKER
+    out = tmp_path / "o"
+    _plant(out)
+    (out / MARKER).write_text("garbage")
+    before = _snapshot(tmp_path)
+    rc, err = _run(capsys, ["--rows", "1", "--cols", "1", "-o", str(out)])
+    assert rc == 2 and MARKER in err and str(out) in err
+    assert _snapshot(tmp_path) == before
+
+
+def test_failure_paths_keep_user_files(tmp_path, capsys, monkeypatch):
+    """Bad size, bad results file and a tool failure half-way, into a marked directory holding
+    user files and into a new one: nothing changes, no temporary directory is left."""
+    from ibtessa.compiler.views import spice as spice_view
+    out = tmp_path / "o"
+    assert main(["--rows", "1", "--cols", "1", "-o", str(out)]) == 0
+    _plant(out)
+    (tmp_path / "beside.txt").write_text("next to the output\n")
+    before = _snapshot(tmp_path)
+    for argv in (["--rows", "9", "--cols", "1"], ["--rows", "1", "--cols", "1", "--results", str(tmp_path / "none.json")],
+                 ["--rows", "1", "--cols", "1", "--results", str(tmp_path / "beside.txt")]):
+        for o in (out, tmp_path / "new"):
+            rc, err = _run(capsys, argv + ["-o", str(o)])
+            assert rc == 2 and len(err.strip().splitlines()) == 1 and "Traceback" not in err, err
+            assert _snapshot(tmp_path) == before
+    from ibtessa.tools import SimError
+
+    def boom(*a, **k):
+        raise SimError("xschem failed (planted)")
+    monkeypatch.setattr(spice_view, "merge", boom)
+    for o in (out, tmp_path / "new"):
+        rc, err = _run(capsys, ["--rows", "1", "--cols", "2", "-o", str(o)])
+        assert rc == 2 and "planted" in err
+        assert _snapshot(tmp_path) == before
+        assert sorted(p.name for p in tmp_path.iterdir()) == ["beside.txt", "o"]
+    monkeypatch.setattr(spice_view, "merge", lambda *a, **k: (_ for _ in ()).throw(KeyboardInterrupt()))
+    with pytest.raises(KeyboardInterrupt):
+        compile_array(ArraySpec(1, 2), out)
+    assert _snapshot(tmp_path) == before
