@@ -4,12 +4,16 @@ from __future__ import annotations
 import argparse
 import sys
 
-from ibtessa.conditions import ALL_CORNERS
-from ibtessa.tools import SimError
+from ibtessa.conditions import check_corner, check_temp, parse_list
+from ibtessa.tools import SimError, check_pdk
 
 
-def _floats(s: str) -> tuple[float, ...]:
-    return tuple(float(x) for x in s.split(",") if x)
+class Parser(argparse.ArgumentParser):
+    """argparse with a one-line error (no usage block): `<prog>: error: <what> (see --help)`,
+    exit 2."""
+
+    def error(self, message):
+        self.exit(2, f"{self.prog}: error: {message} (see {self.prog} --help)\n")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -17,8 +21,11 @@ def main(argv: list[str] | None = None) -> int:
     if argv[:1] == ["compile"]:
         from ibtessa.compiler.compile import main as compile_main
         return compile_main(argv[1:])
-    ap = argparse.ArgumentParser(prog="ibtessa")
-    sub = ap.add_subparsers(dest="cmd", required=True)
+    if argv[:1] == ["configure"]:
+        from ibtessa.compiler.configure import main as configure_main
+        return configure_main(argv[1:])
+    ap = Parser(prog="ibtessa")
+    sub = ap.add_subparsers(dest="cmd", required=True, parser_class=Parser)
     hp = sub.add_parser("hand", help="hand analysis: every spec row with brief figure, prediction, verdict")
     hp.add_argument("--write", action="store_true", help="write reports/milestone1_hand_analysis.md")
     sp = sub.add_parser("spec", help="measure blocks and hold them against spec/cab.toml")
@@ -45,19 +52,21 @@ def main(argv: list[str] | None = None) -> int:
             return release(args.dirs)
         if args.cmd == "hand":
             from ibtessa import hand
+            check_pdk()
             return hand.main(["--write"] if args.write else [])
         if args.cmd == "spec":
             from ibtessa.spec import (BLOCK_ALIASES, BLOCKS, Conditions, format_lines, lines_json,
                                       problems, run_spec_lines)
-            corners = tuple(c for c in args.corners.split(",") if c)
-            for c in corners:
-                if c not in ALL_CORNERS:
-                    raise SimError(f"unknown corner '{c}'; known: {', '.join(ALL_CORNERS)}")
+            corners = parse_list(args.corners, check_corner, "--corners")
+            temps = parse_list(args.temps, lambda t: check_temp(t, "--temps value"), "--temps")
+            if args.mc < 1:
+                raise SimError(f"--mc {args.mc}: the Monte Carlo run count must be at least 1")
             blocks = [BLOCK_ALIASES.get(b, b) for b in (args.block or BLOCKS)]
             for b in blocks:
                 if b not in BLOCKS:
                     raise SimError(f"unknown block '{b}'; known: {', '.join(BLOCKS)}")
-            cond = Conditions(corners=corners, temps=_floats(args.temps),
+            check_pdk()
+            cond = Conditions(corners=corners, temps=temps,
                               mc=min(args.mc, 10) if args.short else args.mc, short=args.short)
             lines, notes = run_spec_lines(blocks, cond)
             text = "\n".join(notes + [format_lines(lines)])

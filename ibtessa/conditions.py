@@ -13,6 +13,10 @@ TEMPS_C = (-40.0, 27.0, 125.0)
 VDD_NOM_V = 1.8
 VDDS_V = (1.62, 1.8, 1.98)           # nominal +-10 %
 VDD_MAX_V = VDDS_V[-1]
+# what a user may ask for: the kit's 1.8 V device models are characterised over -55..150 C (the
+# brief's range, -40..125 C, lies inside); the supply within +-10 % of 1.8 V
+TEMP_RANGE_C = (-55.0, 150.0)
+VDD_RANGE_V = (VDDS_V[0], VDDS_V[-1])
 # the CI short form: typical, slow-hot, fast-cold
 SHORT_GRID = (("tt", 27.0), ("ss", 125.0), ("ff", -40.0))
 TYPICAL = SHORT_GRID[:1]
@@ -46,3 +50,46 @@ class Conditions:
             pairs = list(SHORT_GRID)
             return [p for p in pairs if p[0] in self.corners] or pairs[:1]
         return [(c, float(t)) for c in self.corners for t in self.temps]
+
+
+class ConditionError(ValueError):
+    """A corner, temperature or supply outside what the flow can simulate (one line naming it)."""
+
+
+def check_corner(c: str, what: str = "corner") -> str:
+    if c not in ALL_CORNERS:
+        raise ConditionError(f"unknown {what} '{c}'; known: {', '.join(ALL_CORNERS)}")
+    return c
+
+
+def check_temp(t, what: str = "temperature") -> float:
+    """A temperature in C as a float, within TEMP_RANGE_C."""
+    try:
+        v = float(t)
+    except (TypeError, ValueError):
+        raise ConditionError(f"{what} '{t}' is not a number (degrees C)") from None
+    lo, hi = TEMP_RANGE_C
+    if not lo <= v <= hi:
+        raise ConditionError(f"{what} {v:g} C is outside {lo:g}..{hi:g} C")
+    return v
+
+
+def check_vdd(v, what: str = "supply") -> float:
+    try:
+        x = float(v)
+    except (TypeError, ValueError):
+        raise ConditionError(f"{what} '{v}' is not a number (V)") from None
+    lo, hi = VDD_RANGE_V
+    if not lo <= x <= hi:
+        raise ConditionError(f"{what} {x:g} V is outside {lo:g}..{hi:g} V (1.8 V +-10 %)")
+    return x
+
+
+def parse_list(text: str, check, what: str) -> tuple:
+    """Comma-separated values checked one by one: `-40,27,125` -> (-40.0, 27.0, 125.0)."""
+    items = [x.strip() for x in str(text).split(",")]
+    if not any(items):
+        raise ConditionError(f"{what}: empty list")
+    if "" in items:
+        raise ConditionError(f"{what} '{text}': empty item in the comma-separated list")
+    return tuple(check(x) for x in items)

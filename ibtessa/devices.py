@@ -4,7 +4,7 @@ For each corner and channel length: threshold voltage and effective square-law K
 maximum slope of sqrt(Id) of a diode-connected device), channel-length modulation lambda (gds/Id
 at a mid-rail operating point), body-effect coefficient gamma (BSIM vth at two source-bulk
 voltages), the res_high_po resistance of a W=1 L=10 um resistor, and MiM capacitance density.
-Results are cached in build/hand/device_params.json.
+Results are cached in build/hand/device_params.json, keyed by the kit (PDK path, model file).
 """
 from __future__ import annotations
 
@@ -67,7 +67,10 @@ def gamma_fit(vt0: float, vtb: float, vsb: float = VSB_V) -> float:
 
 
 def extract(corners=CORNERS, temps=TEMPS_C, lengths=L_UM, use_cache=True) -> list[CornerParams]:
-    key = {"corners": list(corners), "temps": list(temps), "lengths": list(lengths)}
+    from ibtessa.tools import MODEL_LIB, kit_key
+    # keyed by the kit (PDK path and model file): another PDK_ROOT or model re-extracts
+    key = {"corners": list(corners), "temps": list(temps), "lengths": list(lengths),
+           "kit": kit_key(), "model_lib": str(MODEL_LIB)}
     if use_cache and CACHE.exists():
         data = json.loads(CACHE.read_text())
         if data.get("key") == key:

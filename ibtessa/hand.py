@@ -362,7 +362,9 @@ sit on low-swing nodes (op-amp virtual grounds, 0.9 V) and the design shows it b
 def main(argv: list[str] | None = None) -> int:
     import sys
     from ibtessa import ROOT
+    from ibtessa.tools import check_pdk
     argv = sys.argv[2:] if argv is None else argv
+    check_pdk()
     params = extract()
     result = analyse(params)
     print(report(result))

@@ -13,8 +13,8 @@ from dataclasses import dataclass, field
 
 from ibtessa import SPEC
 from ibtessa.bench import BLOCKS
-from ibtessa.conditions import ALL_CORNERS, Conditions
-from ibtessa.tools import SimError
+from ibtessa.conditions import ALL_CORNERS, Conditions, check_temp, check_vdd
+from ibtessa.tools import SimError, check_pdk
 
 # block names of earlier releases, still accepted on the command line
 BLOCK_ALIASES = {"switch": "transmission_gate", "bias": "constant_gm_bias"}
@@ -84,6 +84,13 @@ def load_table(path=None) -> list[Row]:
         bad = [c for c in cond.get("corners", []) if c.removesuffix("_mm") not in ALL_CORNERS]
         if bad:
             raise SpecError(f"{path}: row {r['id']}: unknown corner(s) {bad}")
+        try:
+            for t in cond.get("temps", ()):
+                check_temp(t, "temperature")
+            for v in cond.get("vdd", ()):
+                check_vdd(v, "supply")
+        except ValueError as e:
+            raise SpecError(f"{path}: row {r['id']}: {e}") from None
         rows.append(
             Row(r["id"], r["name"], r["block"], r["brief"], checks, r["conditions"], r["bench"],
                 r.get("revision", ""), r.get("kind", "brief"), tuple(cond.get("corners", ())),
@@ -238,6 +245,7 @@ def lines_json(lines: list[Line]) -> list[dict]:
 
 def run_spec_lines(blocks: list[str], cond: Conditions) -> tuple[list[Line], list[str]]:
     blocks = [BLOCK_ALIASES.get(b, b) for b in blocks]
+    check_pdk()
     table = load_table()
     rows = [r for r in table if r.block in blocks]
     unmet = load_unmet(rows=table)

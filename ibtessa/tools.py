@@ -7,7 +7,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")
 PDK = PDK_ROOT / "sky130A"
 MODEL_LIB = PDK / "libs.tech/combined/sky130.lib.spice"
 STDCELL_SPICE = PDK / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -22,6 +22,35 @@ class SimError(RuntimeError):
 
 class ToolMissing(SimError):
     pass
+
+
+class PdkError(SimError):
+    """PDK_ROOT does not hold a usable sky130A kit."""
+
+
+def check_pdk() -> None:
+    """The one kit check, run by every command before any tool: PDK_ROOT must be a directory
+    holding sky130A with the model library, the xschemrc and the standard-cell SPICE the flow
+    reads. Raises PdkError with one line naming PDK_ROOT and the first missing file."""
+    if not PDK_ROOT.is_dir():
+        raise PdkError(f"PDK_ROOT={PDK_ROOT}: no such directory; set PDK_ROOT to the folder that "
+                       "holds sky130A (default /opt/pdk)")
+    if not PDK.is_dir():
+        hint = (" (PDK_ROOT must be the folder that holds sky130A, not sky130A itself)"
+                if (PDK_ROOT / "libs.tech").is_dir() else "")
+        raise PdkError(f"PDK_ROOT={PDK_ROOT} holds no sky130A kit: {PDK} not found{hint}")
+    for f in (MODEL_LIB, XSCHEMRC, STDCELL_SPICE):
+        if not f.is_file():
+            raise PdkError(f"PDK_ROOT={PDK_ROOT}: the sky130A kit is incomplete, {f} not found")
+
+
+def kit_key() -> str:
+    """Short key of the kit in use (resolved model library path and its content), for caches of
+    measured or extracted values: another PDK_ROOT or model file gives another key."""
+    import hashlib
+    check_pdk()
+    lib = MODEL_LIB.resolve()
+    return hashlib.sha1(str(lib).encode() + b"\0" + lib.read_bytes()).hexdigest()[:10]
 
 
 def require_tool(name: str) -> str:

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from ibtessa.compiler.array import ArrayError, ArraySpec, cfg_net
 from ibtessa.compiler.views import datasheet, spice, verilog
-from ibtessa.tools import SimError
+from ibtessa.tools import SimError, check_pdk
 
 
 MARKER = ".ibtessa-output"
@@ -130,7 +130,8 @@ def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False) -
 
 
 def main(argv: list[str] | None = None) -> int:
-    ap = argparse.ArgumentParser(prog="ibtessa compile", description="netlist-level FPAA compiler")
+    from ibtessa.cli import Parser
+    ap = Parser(prog="ibtessa compile", description="netlist-level FPAA compiler")
     ap.add_argument("--rows", type=int, required=True, help="1..4")
     ap.add_argument("--cols", type=int, required=True, help="1..4")
     ap.add_argument("--cap-bits", type=int, default=4, help="3..5")
@@ -145,6 +146,7 @@ def main(argv: list[str] | None = None) -> int:
         print(f"ibtessa compile: error: {e}; nothing written", file=sys.stderr)
         return 2
     try:
+        check_pdk()
         files = compile_array(a, args.out, args.results, args.junctions)
     except (CompileError, SimError) as e:
         print(f"ibtessa compile: error: {e}; nothing written", file=sys.stderr)

@@ -70,7 +70,8 @@ def calibrate(corner: str = "tt", temp: float = 27.0, workers: int = 3, force: b
     CAL_DIR.mkdir(parents=True, exist_ok=True)
     nl = cab.netlists(mirror_bits, cap_bits)
     # the cache is keyed by the cell netlists: a changed transconductor / op-amp recalibrates
-    h = hashlib.sha1("".join(Path(nl[k]).read_text() for k in sorted(nl)).encode()).hexdigest()[:10]
+    from ibtessa.tools import kit_key   # and by the kit (PDK path and model file)
+    h = hashlib.sha1((kit_key() + "".join(Path(nl[k]).read_text() for k in sorted(nl))).encode()).hexdigest()[:10]
     bits_tag = "" if (mirror_bits, cap_bits) == (3, 4) else f"m{mirror_bits}c{cap_bits}_"
     cache = CAL_DIR / f"cal_{bits_tag}{corner}_{temp:g}_{h}.json"
     if cache.exists() and not force:
