@@ -274,3 +274,56 @@ def test_failure_paths_keep_user_files(tmp_path, capsys, monkeypatch):
     with pytest.raises(KeyboardInterrupt):
         compile_array(ArraySpec(1, 2), out)
     assert _snapshot(tmp_path) == before
+
+
+# ------------------------------------------------------------------ clean views
+def _umask():
+    import os
+    m = os.umask(0o022)
+    os.umask(m)
+    return m
+
+
+@pytest.mark.parametrize("junctions", [False, True])
+def test_views_clean(tmp_path, junctions):
+    """One definition per subckt in the merged deck, one cell per file, no machine path in any
+    output, ordinary file modes."""
+    import os
+    from ibtessa import ROOT
+    from ibtessa.tools import PDK_ROOT
+    a = ArraySpec(1, 2)
+    out = tmp_path / "o"
+    files = compile_array(a, out, junctions=junctions)
+    merged = files["merged"].read_text()
+    names = re.findall(r"^\.subckt\s+(\S+)", merged, re.M | re.I)
+    assert len(names) == len(set(names)), sorted(n for n in names if names.count(n) > 1)
+    for cell, p in files.items():
+        if cell != "merged":
+            defined = re.findall(r"^\.subckt\s+(\S+)", p.read_text(), re.M | re.I)
+            assert defined == [cell], (p.name, defined)
+    m = _umask()
+    assert out.stat().st_mode & 0o777 == 0o777 & ~m
+    home = os.path.expanduser("~")
+    for p in out.iterdir():
+        assert p.stat().st_mode & 0o777 == 0o666 & ~m, p.name
+        text = p.read_text()
+        for bad in {str(ROOT), str(PDK_ROOT), str(tmp_path), home, "/tmp/"}:
+            assert bad not in text, (p.name, bad)
+
+
+def test_ngspice_reads_merged_deck_without_warning(tmp_path):
+    from ibtessa.tools import MODEL_LIB, STDCELL_SPICE, require_tool
+    a = ArraySpec(1, 1)
+    files = compile_array(a, tmp_path / "o")
+    top = (tmp_path / "o" / f"{a.top}.spice").read_text()
+    pins = re.search(rf"^\.subckt {a.top} (.*)$", top, re.M).group(1).split()
+    deck = tmp_path / "read.sp"
+    deck.write_text(f"* ngspice reads the merged deck\n.lib {MODEL_LIB} tt\n.include {STDCELL_SPICE}\n"
+                    f".include {files['merged']}\nXTOP {' '.join(pins)} {a.top}\n"
+                    ".control\necho DECK-READ\nquit\n.endc\n.end\n")
+    p = subprocess.run([require_tool("ngspice"), "-b", str(deck)], capture_output=True, text=True,
+                       cwd=tmp_path, timeout=600)
+    log = p.stdout + p.stderr
+    assert p.returncode == 0 and "DECK-READ" in log, log[-2000:]
+    bad = [l for l in log.splitlines() if any(w in l.lower() for w in ("warning", "error", "redefinition", "unknown"))]
+    assert not bad, bad

@@ -47,6 +47,63 @@ def top_spice(a: ArraySpec, includes: list[str]) -> str:
                   matrix_nets=[cfg_net(p) if p.startswith("sm") else p for p in array.matrix_pins(a)])
 
 
+def _blocks(lines: list[str]) -> list[tuple[str | None, list[str]]]:
+    """Split netlist lines into (subckt name, lines) blocks; text outside a subckt has name None.
+    xschem's comment lines that introduce a subckt (`* expanding symbol`, `** sym_path`,
+    `** sch_path`) go with the block they introduce."""
+    out: list[tuple[str | None, list[str]]] = []
+    cur: list[str] = []
+    name = None
+    for l in lines:
+        t = l.split()
+        if name is None and t and t[0].lower() == ".subckt":
+            intro = []
+            while cur and cur[-1].startswith(("* expanding", "** sym_path", "** sch_path")):
+                intro.insert(0, cur.pop())
+            if cur:
+                out.append((None, cur))
+            name, cur = t[1], intro + [l]
+        elif name is not None and t and t[0].lower() == ".ends":
+            out.append((name, cur + [l]))
+            name, cur = None, []
+        else:
+            cur.append(l)
+    if cur:
+        out.append((name, cur))
+    return out
+
+
+def _body(block: list[str]) -> list[str]:
+    return [l.strip() for l in block if l.strip() and not l.lstrip().startswith("*")]
+
+
+def one_cell_per_file(files: dict[str, Path]) -> None:
+    """Each file holds one cell: a subckt that a netlist defines for a cell with its own file
+    (xschem writes cap_array with transmission_gate inside) is dropped there, after checking that
+    both definitions are the same. Absolute paths of xschem's comments become relative to the
+    project (`** sch_path: xschem/cap_array.sch`), so no machine path is written."""
+    from ibtessa import ROOT
+    from ibtessa.tools import SimError
+    own = {}
+    for cell, p in files.items():
+        for name, bl in _blocks(p.read_text().splitlines()):
+            if name == cell:
+                own[cell] = bl
+    for cell, p in files.items():
+        keep = []
+        for name, bl in _blocks(p.read_text().splitlines()):
+            if name is not None and name != cell and name in own:
+                if _body(bl) != _body(own[name]):
+                    raise SimError(f"{p.name}: subckt {name} differs from the one in {files[name].name}")
+                while keep and not keep[-1].strip():
+                    keep.pop()
+                continue
+            keep += bl
+        text = "\n".join(keep).rstrip("\n") + "\n"
+        text = text.replace(str(ROOT) + "/", "")
+        p.write_text(text)
+
+
 def _fix_junctions(path: Path) -> None:
     from ibtessa.netlist import add_junctions
     j = add_junctions(path)
@@ -76,6 +133,7 @@ def write(a: ArraySpec, outdir: Path, junctions: bool = False) -> dict[str, Path
         files[name] = p
     n = len(a.bits())
     files[a.chain] = scan_chain.write_spice(n, outdir)
+    one_cell_per_file(files)
     if junctions:
         for cell, p in files.items():
             if cell != a.chain:
@@ -106,7 +164,7 @@ def makefile(a: ArraySpec, files: dict[str, Path]) -> str:
 def spice_bitmap(top_text: str) -> dict[int, str]:
     """Scan flop index -> configuration net, from the scan chain instance XSC of a top netlist
     (read with klayout.db.Netlist, ibtessa.spiceio). The .include lines are left out: the cell
-    files they name are not needed here, and klayout refuses their repeated transmission_gate."""
+    files they name are not needed here."""
     from ibtessa import spiceio
     text = "\n".join(l for l in top_text.splitlines() if not l.lower().startswith(".include"))
     for c in spiceio.read_text(text).each_circuit():
