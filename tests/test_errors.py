@@ -42,7 +42,7 @@ BAD = [
     ("pdk-missing-compile", ["compile", "--rows", "1", "--cols", "1", "-o", "OUT"], "/nonexistent", ["PDK_ROOT=/nonexistent"]),
     ("pdk-missing-hand", ["hand"], "/nonexistent", ["PDK_ROOT=/nonexistent"]),
     ("pdk-missing-spec", ["spec", "--short", "--block", "switch"], "/nonexistent", ["PDK_ROOT=/nonexistent"]),
-    # CONFIGURE ("pdk-missing-configure", ["configure", str(ROOT / "tests/cases/lowpass.toml"), "-o", "OUT"], "/nonexistent", ["PDK_ROOT=/nonexistent"]),
+    ("pdk-missing-configure", ["configure", str(ROOT / "tests/cases/lowpass.toml"), "-o", "OUT"], "/nonexistent", ["PDK_ROOT=/nonexistent"]),
     ("pdk-is-sky130A", ["compile", "--rows", "1", "--cols", "1", "-o", "OUT"], REAL_PDK / "sky130A", ["not sky130A itself"]),
     ("pdk-no-model", ["compile", "--rows", "1", "--cols", "1", "-o", "OUT"], "NOMODEL", ["sky130.lib.spice", "not found"]),
     ("pdk-no-model-hand", ["hand"], "NOMODEL", ["sky130.lib.spice"]),

@@ -78,11 +78,13 @@ def _umask() -> int:
     return m
 
 
-def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False) -> dict[str, Path]:
+def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False,
+                  extra: dict[str, str | bytes] | None = None) -> dict[str, Path]:
     """Compile array `a` into `outdir`. Output safety: the views are written into a temporary
     directory first; `outdir` must be new, empty, or marked (file .ibtessa-output, listing the
     files) by an earlier compile; only files that compile wrote are replaced or removed, anything
-    else is left alone. A refusal raises OutputError before anything is written."""
+    else is left alone. A refusal raises OutputError before anything is written. `extra`: more
+    files {name: text or bytes} written (and marked) with the views."""
     outdir = Path(os.path.abspath(outdir))
     mine = check_output(outdir) or []
     if results:
@@ -106,6 +108,8 @@ def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False) -
             {"order": a.bits(), "nets": [cfg_net(b) for b in a.bits()],
              "matrix": a.matrix_switches()}, indent=1))
         (tmp / f"{a.top}_datasheet.md").write_text(datasheet.datasheet(a, results))
+        for n, data in (extra or {}).items():      # further views of the caller (configure)
+            (tmp / n).write_bytes(data if isinstance(data, bytes) else data.encode())
         names = sorted(p.name for p in tmp.iterdir())
         (tmp / MARKER).write_text(json.dumps({"writer": "ibtessa compile", "array": a.tag,
                                               "files": names}, indent=1) + "\n")

@@ -116,11 +116,21 @@ def solve_gm(cal: dict, fu_hz: float, code: int, mirror_bits: int) -> tuple[int,
         if best is None or abs(v - 0.9) < abs(best[1] - 0.9):
             best = (km, v)
     if best is None:
-        lo = _a_of(cal, 1).min() / code / (2 * math.pi)
-        hi = 2 ** mirror_bits * _a_of(cal, 2 ** mirror_bits).max() / code / (2 * math.pi)
-        raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with cap code {code}: "
-                          f"{lo:.4g} .. {hi:.4g} Hz at corner {cal['corner']}")
+        lo, hi = reach(cal, mirror_bits, code)["fu_hz"]
+        raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with cap code {code}: reachable "
+                          f"{lo:.4g} .. {hi:.4g} Hz at corner {cal['corner']} {cal['temp']:g} C")
     return best
+
+
+def reach(cal: dict, mirror_bits: int, code: int | None = None, max_code: int | None = None) -> dict:
+    """Reachable range at the calibration's corner: {'fu_hz': (lo, hi), 'gm_uA_per_V': (lo, hi)};
+    fu with capacitor code `code`, or over codes 1..max_code when code is None."""
+    w_lo = _a_of(cal, 1).min()
+    w_hi = 2 ** mirror_bits * _a_of(cal, 2 ** mirror_bits).max()
+    c_lo, c_hi = (code, code) if code else (max_code or 1, 1)
+    cu = cap_array.unit_cap_fF() * 1e-15
+    return {"fu_hz": (w_lo / c_lo / (2 * math.pi), w_hi / c_hi / (2 * math.pi)),
+            "gm_uA_per_V": (w_lo * cu * 1e6, w_hi * cu * 1e6)}
 
 
 def choose_code(cal: dict, fu_hz: float, max_code: int, mirror_bits: int) -> int:
@@ -139,7 +149,9 @@ def choose_code(cal: dict, fu_hz: float, max_code: int, mirror_bits: int) -> int
     if good:
         return max(good)
     if best is None:
-        raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with any capacitor code at corner {cal['corner']}")
+        lo, hi = reach(cal, mirror_bits, max_code=max_code)["fu_hz"]
+        raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with any capacitor code: reachable "
+                          f"{lo:.4g} .. {hi:.4g} Hz at corner {cal['corner']} {cal['temp']:g} C")
     return best[1]
 
 
@@ -190,10 +202,16 @@ class Config:
             if cc.fu_hz <= 0:
                 raise ConfigError(f"cab{cc.at}: no fu_hz (give fu_hz or a [design] section)")
             if cc.cap_code is None:
-                cc.cap_code = choose_code(cal, cc.fu_hz, mx, self.array.mirror_bits)
+                try:
+                    cc.cap_code = choose_code(cal, cc.fu_hz, mx, self.array.mirror_bits)
+                except ConfigError as e:
+                    raise ConfigError(f"cab{cc.at}: {e}") from None
             if not 1 <= cc.cap_code <= mx:
                 raise ConfigError(f"cab{cc.at}: cap_code {cc.cap_code} outside 1..{mx}")
-            cc.km, cc.vctrl = solve_gm(cal, cc.fu_hz, cc.cap_code, self.array.mirror_bits)
+            try:
+                cc.km, cc.vctrl = solve_gm(cal, cc.fu_hz, cc.cap_code, self.array.mirror_bits)
+            except ConfigError as e:
+                raise ConfigError(f"cab{cc.at}: {e}") from None
 
     def bits(self) -> dict[str, int]:
         a = self.array
@@ -298,24 +316,183 @@ def _src(s) -> str:
     return f"cab{r}_{c}"
 
 
+# ------------------------------------------------------------------ the case file: schema and load
+_RC = "[row, col]"
+_SRC = '"in" or [row, col]'
+SCHEMA: dict[str, dict[str, tuple[str, str]]] = {
+    # section -> key -> (type, meaning)
+    "array": {"rows": ("int", "rows 1..4"), "cols": ("int", "columns 1..4"),
+              "cap_bits": ("int", "capacitor bits 3..5"), "mirror_bits": ("int", "mirror bits 2..4")},
+    "cab": {"at": ("rc", "position " + _RC), "fu_hz": ("float", "unity frequency Gm/(2 pi C), Hz"),
+            "gm_uA_per_V": ("float", "transconductance target, uA/V"),
+            "cap_code": ("int", "feedback capacitor code"), "a": ("src", "A input, " + _SRC),
+            "b": ("src", "B input, " + _SRC), "b_polarity": ("str", '"straight" or "crossed"'),
+            "feedback": ("bool", "own output to GmC"), "output": ("bool", "drive the output pins"),
+            "reset": ("bool", "integrator reset")},
+    "design": {"kind": ("str", "integrator, lowpass, pi or bandpass"), "f_hz": ("float", "Hz"),
+               "q": ("float", "band-pass Q"), "cabs": ("rclist", "CABs of the structure"),
+               "compensate": ("bool", "pre-distort for the excess phase"),
+               "fx_hz": ("float", "excess-phase pole, Hz")},
+    "bench": {"kind": ("str", "integrator, lowpass, pi or bandpass"), "output": ("rc", "CAB measured"),
+              "f_feature_hz": ("float", "Hz"), "settle_s": ("float", "s"), "base_div": ("int", ""),
+              "tones": ("intlist", "tone multiples"), "amp_v": ("float", "V")},
+}
+KINDS = ("integrator", "lowpass", "pi", "bandpass")
+
+
+def _key_lines(text: str) -> dict[tuple, int]:
+    """Line number of every table header and key of a case file: (section,) / (section, index)
+    for headers, (section, index, key) for keys; index counts [[cab]] tables (else 0)."""
+    import re
+    out: dict[tuple, int] = {}
+    sec, idx, count = None, 0, {}
+    for n, line in enumerate(text.splitlines(), 1):
+        s = line.split("#", 1)[0].strip()
+        m = re.match(r"^\[\[\s*([^\]]+?)\s*\]\]$", s) or re.match(r"^\[\s*([^\]]+?)\s*\]$", s)
+        if m:
+            sec = m.group(1).strip('"')
+            idx = count.get(sec, -1) + 1 if s.startswith("[[") else 0
+            count[sec] = idx
+            out.setdefault((sec, idx), n)
+            continue
+        m = re.match(r'^"?([A-Za-z0-9_\-]+)"?\s*=', s)
+        if m:
+            out.setdefault((sec, idx, m.group(1)) if sec else (m.group(1),), n)
+    return out
+
+
+def _type_ok(kind: str, v, a: ArraySpec | None = None) -> bool:
+    def rc(x):
+        return isinstance(x, list) and len(x) == 2 and all(isinstance(i, int) and not isinstance(i, bool) for i in x)
+    return {"int": lambda: isinstance(v, int) and not isinstance(v, bool),
+            "float": lambda: isinstance(v, (int, float)) and not isinstance(v, bool),
+            "bool": lambda: isinstance(v, bool), "str": lambda: isinstance(v, str),
+            "rc": lambda: rc(v), "src": lambda: v == "in" or rc(v),
+            "rclist": lambda: isinstance(v, list) and all(rc(x) for x in v),
+            "intlist": lambda: isinstance(v, list) and all(isinstance(x, int) and not isinstance(x, bool) for x in v),
+            }[kind]()
+
+
 def load(path) -> tuple[Config, dict]:
-    """Read a TOML configuration: returns (Config, the raw dict, e.g. its [bench] table)."""
-    with open(path, "rb") as f:
-        d = tomllib.load(f)
-    ar = d.get("array", {})
+    """Read a TOML case file, checked against SCHEMA: an unknown table or key, a value of the wrong
+    type or out of range raises ConfigError naming the file, the line, the key and what is allowed.
+    Each CAB's target is `fu_hz` (its unity frequency Gm/(2 pi C)) or `gm_uA_per_V` (the Gm of its
+    transconductors, converted with the nominal unit capacitor at `cap_code`, default the
+    calibration code 2^(cap_bits-1)), or comes from the [design] section.
+    Returns (Config, the raw dict, e.g. its [bench] table)."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: no such case file") from None
+    except (OSError, UnicodeDecodeError) as e:
+        raise ConfigError(f"{path}: cannot be read ({e})") from None
+    try:
+        d = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise ConfigError(f"{path}: not valid TOML: {e}") from None
+    lines = _key_lines(text)
+
+    def err(msg, *where):
+        n = lines.get(where) or (lines.get(where[:2]) if len(where) > 2 else None) or lines.get(where[:1])
+        return ConfigError(f"{path}:{n}: {msg}" if n else f"{path}: {msg}")
+
+    for k in d:
+        if k not in SCHEMA:
+            raise err(f"unknown table or key '{k}'; allowed: {', '.join('[' + s + ']' for s in SCHEMA)}",
+                      k, 0) if (k, 0) in lines else err(f"unknown key '{k}'; allowed tables: "
+                                                         f"{', '.join('[' + s + ']' for s in SCHEMA)}", k)
+    tables = {}
+    for sec, keys in SCHEMA.items():
+        v = d.get(sec, [] if sec == "cab" else {})
+        many = sec == "cab"
+        if many and not (isinstance(v, list) and all(isinstance(x, dict) for x in v)):
+            raise err(f"'{sec}' must be [[{sec}]] tables", sec, 0)
+        if not many and not isinstance(v, dict):
+            raise err(f"'{sec}' must be a [{sec}] table", sec)
+        for i, t in enumerate(v if many else [v]):
+            name = f"[[{sec}]] #{i + 1}" if many else f"[{sec}]"
+            for k, x in t.items():
+                if k not in keys:
+                    raise err(f"{name}: unknown key '{k}'; allowed: {', '.join(keys)}", sec, i, k)
+                typ, meaning = keys[k]
+                if not _type_ok(typ, x):
+                    raise err(f"{name}: {k} = {x!r} is not valid ({meaning})", sec, i, k)
+        tables[sec] = v
+    ar = tables["array"]
     try:
         a = ArraySpec(ar.get("rows", 1), ar.get("cols", 1), ar.get("cap_bits", 4), ar.get("mirror_bits", 3))
     except ArrayError as e:
-        raise ConfigError(f"{path}: {e}") from None
+        raise err(f"[array]: {e}", "array", 0) from None
+    if not tables["cab"]:
+        raise err("no [[cab]] table: configure at least one CAB", "cab", 0)
+    mx = 2 ** a.cap_bits - 1
     cfg = Config(a)
-    for c in d.get("cab", []):
+    for i, c in enumerate(tables["cab"]):
         c = dict(c)
+        name = f"[[cab]] #{i + 1}"
+        if "at" not in c:
+            raise err(f"{name}: 'at' = [row, col] is required", "cab", i)
         r, col = c.pop("at")
+        if (r, col) not in a.cabs:
+            raise err(f"{name}: at = [{r}, {col}] is outside the {a.tag} array (rows 0..{a.rows - 1}, "
+                      f"cols 0..{a.cols - 1})", "cab", i, "at")
+        if any(x.at == (r, col) for x in cfg.cabs):
+            raise err(f"{name}: CAB [{r}, {col}] is configured twice", "cab", i, "at")
+        for k in ("fu_hz", "gm_uA_per_V"):
+            if k in c and not (c[k] > 0 and math.isfinite(c[k])):
+                raise err(f"{name}: {k} = {c[k]!r} must be a positive number", "cab", i, k)
+        if "fu_hz" in c and "gm_uA_per_V" in c:
+            raise err(f"{name}: give fu_hz or gm_uA_per_V, not both", "cab", i, "gm_uA_per_V")
+        if "cap_code" in c and not 1 <= c["cap_code"] <= mx:
+            raise err(f"{name}: cap_code {c['cap_code']} is outside 1..{mx} ({a.cap_bits} capacitor bits)",
+                      "cab", i, "cap_code")
+        if "b_polarity" in c and c["b_polarity"] not in ("straight", "crossed"):
+            raise err(f"{name}: b_polarity = {c['b_polarity']!r}; allowed: \"straight\", \"crossed\"",
+                      "cab", i, "b_polarity")
         for k in ("a", "b"):
             if isinstance(c.get(k), list):
-                c[k] = tuple(c[k])
+                src = tuple(c[k])
+                others = [x for x in a.cabs if x != (r, col)]
+                if src not in others:
+                    raise err(f"{name}: {k} = {list(src)} is not another CAB of the {a.tag} array "
+                              f"(allowed: \"in\"{''.join(f', [{x[0]}, {x[1]}]' for x in others)})",
+                              "cab", i, k)
+                c[k] = src
+        gm = c.pop("gm_uA_per_V", None)
+        if gm is not None:
+            c.setdefault("cap_code", cal_points(a.mirror_bits, a.cap_bits)[1])
+            c["fu_hz"] = gm * 1e-6 / (2 * math.pi * c["cap_code"] * cap_array.unit_cap_fF() * 1e-15)
         cfg.cab(r, col, c.pop("fu_hz", None), **c)
-    if "design" in d:
-        g = dict(d["design"])
+    g = tables["design"]
+    if g:
+        g = dict(g)
+        if g.get("kind") not in KINDS:
+            raise err(f"[design]: kind = {g.get('kind')!r}; allowed: {', '.join(KINDS)}", "design", 0, "kind")
+        for k in ("f_hz", "q", "fx_hz"):
+            if k in g and not (g[k] > 0 and math.isfinite(g[k])):
+                raise err(f"[design]: {k} = {g[k]!r} must be a positive number", "design", 0, k)
+        if "f_hz" not in g:
+            raise err("[design]: f_hz is required", "design", 0)
+        if g["kind"] == "bandpass" and "q" not in g:
+            raise err("[design]: a bandpass needs q", "design", 0)
+        cabs = [tuple(x) for x in g.get("cabs", [cc.at for cc in cfg.cabs])]
+        need = {"bandpass": 2, "pi": 2}.get(g["kind"], 1)
+        mine = [cc.at for cc in cfg.cabs]
+        bad = [x for x in cabs if x not in mine]
+        if bad or len(cabs) < need:
+            raise err(f"[design]: cabs = {[list(x) for x in cabs]}: a {g['kind']} needs {need} of the "
+                      f"configured CABs {[list(x) for x in mine]}", "design", 0, "cabs")
         design(cfg, g.pop("kind"), g.pop("f_hz"), **g)
+    else:
+        for i, cc in enumerate(cfg.cabs):
+            if cc.fu_hz <= 0:
+                raise err(f"[[cab]] #{i + 1} at {list(cc.at)}: no target; give fu_hz (Hz) or "
+                          "gm_uA_per_V (uA/V), or a [design] section", "cab", i)
+    b = tables["bench"]
+    if b:
+        if "kind" in b and b["kind"] not in KINDS:
+            raise err(f"[bench]: kind = {b['kind']!r}; allowed: {', '.join(KINDS)}", "bench", 0, "kind")
+        if "output" in b and tuple(b["output"]) not in [cc.at for cc in cfg.cabs]:
+            raise err(f"[bench]: output = {b['output']} is not a configured CAB", "bench", 0, "output")
     return cfg, d

@@ -64,12 +64,14 @@ def settle_config(cfg: Config) -> Config:
     return c2
 
 
-def build(case: str, corner: str = "tt", temp: float = 27.0, vdd: float = 1.8):
-    """Return (Job, meta) for a case file tests/cases/<case>.toml."""
+def build(case: str, corner: str = "tt", temp: float = 27.0, vdd: float = 1.8, path=None,
+          bench: dict | None = None, name: str | None = None):
+    """Return (Job, meta) for a case file tests/cases/<case>.toml (or `path`), its [bench] table
+    (or `bench`), job name `name` (default cfg_<case>_<corner>_<temp>)."""
     from ibtessa.compiler.compile import compile_array
     from ibtessa.sim import Job
-    cfg, raw = load(CASES / f"{case}.toml")
-    b = raw["bench"]
+    cfg, raw = load(path or CASES / f"{case}.toml")
+    b = bench if bench is not None else raw["bench"]
     a = cfg.array
     cal = calibrate(corner, temp, mirror_bits=a.mirror_bits, cap_bits=a.cap_bits)
     cfg.resolve(cal)
@@ -92,7 +94,7 @@ def build(case: str, corner: str = "tt", temp: float = 27.0, vdd: float = 1.8):
                   amp=float(b.get("amp_v", 0.005)), fbase=fbase, tsettle=twin0 - tcfg, twin0=twin0,
                   tstop=tstop, tcfg=tcfg, tstep=f"{min(1 / fmax / 50, 5e-9):.3g}",
                   tmax=f"{min(1 / fmax / 40, 5e-9):.3g}")
-    job = Job(bench="config_tran.sp.j2", name=f"cfg_{case}_{corner}_{temp:g}", corner=corner, temp=temp,
+    job = Job(bench="config_tran.sp.j2", name=name or f"cfg_{case}_{corner}_{temp:g}", corner=corner, temp=temp,
               vdd=vdd, params=params, timeout_s=3000)
     meta = dict(case=case, kind=b["kind"], cfg=cfg, tones=[f for f, _ in tones], twin0=twin0,
                 tstop=tstop, out=b.get("output", [0, 0]), corner=corner, temp=temp)
@@ -204,15 +206,16 @@ def reanalyse(case: str, corner: str = "tt", temp: float = 27.0) -> dict:
     return analyse(Result(job, wd, meas, log), meta)
 
 
-def bode_png(results: list[dict], case: str, path) -> Path:
-    """Bode plot of one case: measured tones at every corner (markers) against the ideal (line)."""
+def bode_png(results: list[dict], case: str, path, cfg: Config | None = None) -> Path:
+    """Bode plot of one case: measured tones at every corner (markers) against the ideal (line);
+    `cfg`: the configuration (default: loaded from tests/cases/<case>.toml)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     rs = [r for r in results if r["case"] == case]
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(5.5, 5), sharex=True)
     r0 = rs[0]
-    model0, p0, _ = ideal(r0["kind"], load(CASES / f"{case}.toml")[0])
+    model0, p0, _ = ideal(r0["kind"], cfg or load(CASES / f"{case}.toml")[0])
     f = np.logspace(np.log10(min(r0["freqs"]) / 1.5), np.log10(max(r0["freqs"]) * 1.5), 200)
     h = model0(f, p0)
     a1.semilogx(f, 20 * np.log10(np.abs(h)), "k-", label="ideal Gm/C")
