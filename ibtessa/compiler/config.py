@@ -118,8 +118,13 @@ def solve_gm(cal: dict, fu_hz: float, code: int, mirror_bits: int) -> tuple[int,
     if best is None:
         lo, hi = reach(cal, mirror_bits, code)["fu_hz"]
         raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with cap code {code}: reachable "
-                          f"{lo:.4g} .. {hi:.4g} Hz at corner {cal['corner']} {cal['temp']:g} C")
+                          f"{lo:.4g} .. {hi:.4g} Hz at {_where(cal)}")
     return best
+
+
+def _where(cal: dict) -> str:
+    t = cal.get("temp")
+    return f"corner {cal.get('corner', '?')}" + (f" {t:g} C" if t is not None else "")
 
 
 def reach(cal: dict, mirror_bits: int, code: int | None = None, max_code: int | None = None) -> dict:
@@ -151,7 +156,7 @@ def choose_code(cal: dict, fu_hz: float, max_code: int, mirror_bits: int) -> int
     if best is None:
         lo, hi = reach(cal, mirror_bits, max_code=max_code)["fu_hz"]
         raise ConfigError(f"fu = {fu_hz:.4g} Hz is out of reach with any capacitor code: reachable "
-                          f"{lo:.4g} .. {hi:.4g} Hz at corner {cal['corner']} {cal['temp']:g} C")
+                          f"{lo:.4g} .. {hi:.4g} Hz at {_where(cal)}")
     return best[1]
 
 
