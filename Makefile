@@ -5,8 +5,10 @@ PYTHON ?= python3
 # the spec check fails on any row without a measurement that spec/unmet.toml does not list
 BLOCKS ?=
 BLOCK_ARGS = $(foreach b,$(BLOCKS),--block $(b))
+# the results the datasheet reads (reports/spec_results.json): written by a run of every block only
+RESULTS_ARG = $(if $(BLOCKS),,--json reports/spec_results.json)
 
-.PHONY: all setup hand compile spec spec-full test clean release unmet status schematics decks
+.PHONY: all setup hand compile spec spec-full calibration test clean release unmet status schematics decks
 
 all: setup hand compile
 
@@ -23,11 +25,15 @@ hand:
 
 spec:
 	@mkdir -p build
-	$(PYTHON) -m ibtessa spec --short $(BLOCK_ARGS) | tee build/spec_short.txt; exit $${PIPESTATUS[0]}
+	$(PYTHON) -m ibtessa spec --short $(BLOCK_ARGS) $(RESULTS_ARG) | tee build/spec_short.txt; exit $${PIPESTATUS[0]}
 
 spec-full:
 	@mkdir -p build
-	$(PYTHON) -m ibtessa spec $(BLOCK_ARGS) | tee build/spec_full.txt; exit $${PIPESTATUS[0]}
+	$(PYTHON) -m ibtessa spec $(BLOCK_ARGS) $(RESULTS_ARG) | tee build/spec_full.txt; exit $${PIPESTATUS[0]}
+
+# the CAB calibration (integrator bench, tt 27 C) the datasheet reads for Gm and fu per code
+calibration:
+	$(PYTHON) -c "import json; from ibtessa.compiler.config import calibrate; from ibtessa.compiler.views.datasheet import calibration_path; from ibtessa.compiler.array import ArraySpec; c = calibrate('tt', 27.0); calibration_path(ArraySpec(1, 1)).write_text(json.dumps(c, indent=1))"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -50,7 +50,7 @@ def test_compile_sizes(rows, cols, cb, mb):
     # scan chain length = bit map length; one CAB instance per position; 4 bias outputs per CAB
     assert len(spice_bitmap(top)) == len(a.bits())
     assert len(re.findall(rf"^Xcab\d_\d .* {a.cab}$", top, re.M)) == rows * cols
-    assert (out / f"{a.top}_datasheet.md").read_text().count("not measured") >= 10
+    assert "## Specification" in (out / f"{a.top}_datasheet.md").read_text()
     # make rule reproduces the merged deck
     if shutil.which("make"):
         p = subprocess.run(["make", "-B", "-s", "-C", str(out)], capture_output=True, text=True)
@@ -327,3 +327,37 @@ def test_ngspice_reads_merged_deck_without_warning(tmp_path):
     assert p.returncode == 0 and "DECK-READ" in log, log[-2000:]
     bad = [l for l in log.splitlines() if any(w in l.lower() for w in ("warning", "error", "redefinition", "unknown"))]
     assert not bad, bad
+
+
+# ------------------------------------------------------------------ datasheet
+def test_datasheet_filled_by_default(tmp_path):
+    """`compile` without --results fills the datasheet from the committed results of the last
+    `make spec` (reports/spec_results.json): a measured value in every row of the table that the
+    results measure (the rest are unmet-list rows without a measurement), conditions, current,
+    pins with direction and range, scan timing and power-on state, Gm and fu per code."""
+    import json
+    from ibtessa import ROOT
+    from ibtessa.compiler.views.datasheet import DEFAULT_RESULTS
+    from ibtessa.spec import load_table
+    assert DEFAULT_RESULTS == ROOT / "reports" / "spec_results.json" and DEFAULT_RESULTS.is_file()
+    res = json.loads(DEFAULT_RESULTS.read_text())["lines"]
+    measured = {l["quantity"] for l in res if l["value"] is not None}
+    unmeasured = {l["quantity"] for l in res if l["value"] is None and l["verdict"].startswith("UNMET")}
+    a = ArraySpec(1, 1)
+    assert main(["--rows", "1", "--cols", "1", "-o", str(tmp_path / "o")]) == 0
+    text = (tmp_path / "o" / f"{a.top}_datasheet.md").read_text()
+    spec = text.split("## Specification")[1].split("## Unmet")[0]
+    rows = [l.split(" | ") for l in spec.splitlines() if l.startswith("| ") and not l.startswith("| row")]
+    checks = [ch.quantity for r in load_table() for ch in r.checks]
+    assert len(rows) == len(checks) >= 19
+    for r in rows:
+        q, meas = r[2], r[4]
+        if q in measured:
+            assert meas != "not measured" and ("PASS" in meas or "UNMET" in meas), r
+        else:
+            assert q in unmeasured and meas == "not measured", r
+    for words in ("## Conditions", "-40..125 C", "1.62..1.98 V", "Per CAB", "uA at tt 27C",
+                  "| vdd | supply |", "| clk | digital input |", "| vctrl0_0 | analog input | 0..1.8 V",
+                  "Input common-mode range", "5ns clk", "Power-on state", "## Gm and fu per code",
+                  "| 8 |", "## Unmet figures", "cab_current"):
+        assert words in text, words

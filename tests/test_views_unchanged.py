@@ -1,7 +1,8 @@
 """The array text views (netlists, Verilog model and testbench, Makefile, datasheet, bit map) are
 rendered from ibtessa/templates/; they must stay byte-identical to the golden copies in
 tests/cases/golden/<RxC>_c<cap bits>_m<mirror bits>/, generated from the f-string code before
-the move to templates (commit 3ce5ba9). The junction-geometry copies (ibtessa.netlist.add_junctions,
+the move to templates (commit 3ce5ba9); the datasheets were regenerated when they were filled
+from the spec results (issue 16). The junction-geometry copies (ibtessa.netlist.add_junctions,
 rewritten through klayout.db.Netlist) must be netlist-equivalent to tests/cases/golden/junctions/."""
 from __future__ import annotations
 
@@ -31,13 +32,20 @@ def _files(a: ArraySpec) -> dict[str, Path]:
     return {c: Path(f"{c}.spice") for c in cells}
 
 
+def golden_datasheet(a: ArraySpec) -> str:
+    """The datasheet filled from fixed copies of the spec results and the calibration
+    (tests/cases/golden/spec_results.json, calibration_m3_c4_tt_27.json), so that a new `make spec`
+    does not change the goldens."""
+    return datasheet.datasheet(a, GOLDEN / "spec_results.json", GOLDEN / "calibration_m3_c4_tt_27.json")
+
+
 def rendered(a: ArraySpec) -> dict[str, str]:
     files = _files(a)
     out = {f"{a.cab}.spice": spice.cab_spice(a), f"{a.bias_tree}.spice": spice.bias_tree_spice(a),
            f"{a.matrix}.spice": spice.matrix_spice(a),
            f"{a.top}.spice": spice.top_spice(a, [p.name for p in files.values()]),
            "Makefile": spice.makefile(a, files | {a.top: Path(f"{a.top}.spice")}),
-           f"{a.top}_config.v": verilog.model(a), f"{a.top}_datasheet.md": datasheet.datasheet(a)}
+           f"{a.top}_config.v": verilog.model(a), f"{a.top}_datasheet.md": golden_datasheet(a)}
     if a.gm_cell != "transconductor":
         out[f"{a.gm_cell}.spice"] = spice.transconductor_variant(a.mirror_bits)
     rnd = random.Random(7)
@@ -62,7 +70,9 @@ def test_compiled_views_match_golden(case, tmp_path):
     a = _spec(case)
     compile_array(a, tmp_path / case)
     for g in (GOLDEN / case).iterdir():
-        if g.name != "tb.v":
+        if g.name.endswith("_datasheet.md"):   # filled from reports/: the rendered default
+            assert (tmp_path / case / g.name).read_text() == datasheet.datasheet(a), g.name
+        elif g.name != "tb.v":
             assert (tmp_path / case / g.name).read_text() == g.read_text(), g.name
 
 

@@ -107,7 +107,7 @@ def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False,
         (tmp / f"{a.top}_bitmap.json").write_text(json.dumps(
             {"order": a.bits(), "nets": [cfg_net(b) for b in a.bits()],
              "matrix": a.matrix_switches()}, indent=1))
-        (tmp / f"{a.top}_datasheet.md").write_text(datasheet.datasheet(a, results))
+        (tmp / f"{a.top}_datasheet.md").write_text(datasheet.datasheet(a, results or datasheet.DEFAULT_RESULTS))
         for n, data in (extra or {}).items():      # further views of the caller (configure)
             (tmp / n).write_bytes(data if isinstance(data, bytes) else data.encode())
         names = sorted(p.name for p in tmp.iterdir())
@@ -141,7 +141,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--cap-bits", type=int, default=4, help="3..5")
     ap.add_argument("--mirror-bits", type=int, default=3, help="2..4")
     ap.add_argument("-o", "--out", required=True, help="output directory, e.g. build/2x2")
-    ap.add_argument("--results", help="JSON measurements for the datasheet (else 'not measured')")
+    ap.add_argument("--results", help="JSON measurements for the datasheet (default: the last "
+                    "`make spec` / `make spec-full`, reports/spec_results.json)")
     ap.add_argument("--junctions", action="store_true", help="fet junction geometry (simulation copy)")
     args = ap.parse_args(argv)
     try:

@@ -21,10 +21,20 @@ python3 -m ibtessa compile --rows R --cols C [--cap-bits 3..5] [--mirror-bits 2.
 python3 -m ibtessa configure CASE.toml -o DIR [--corner tt] [--temp 27] [--vdd 1.8] [--simulate]
 make spec                                               # short-form spec check of every block (tt/27, ss/125, ff/-40)
 make spec-full                                          # every block at 5 corners x 3 temperatures, 40-run MC
+make calibration                                        # CAB calibration at tt 27 C into reports/ (Gm and fu per code of the datasheet)
 make signoff CELL=transmission_gate                     # layout -> Magic + KLayout DRC -> LVS -> PEX -> post-layout Ron (signoff.mk)
 make -f config.mk config-benches                        # the four configuration benches at tt/ss/ff (~20 min)
 python3 -m ibtessa.plots                                # regenerate the report plots
 ```
+
+## Datasheet
+
+`compile` fills the datasheet (`build/1x1/fpaa_1x1_datasheet.md` from `make`) from
+`reports/spec_results.json`, the results of the last `make spec` or `make spec-full` of every
+block (committed as a small view), and from `reports/calibration_m3_c4_tt_27.json` (`make
+calibration`): conditions, measured values per condition with the worst case, CAB current, pins
+with direction and voltage range, scan timing and power-on state, Gm and fu per code, and the
+unmet figures. `--results FILE` takes another results file.
 
 ## Output directories
 
