@@ -19,7 +19,7 @@ from ibtessa.sim import Job, run
 
 CACHE = BUILD / "hand" / "device_params.json"
 W_UM = 2.0
-L_UM = (0.5, 1.0)
+L_UM = (0.15, 0.5, 1.0)
 VSB_V = 0.6
 TWO_PHI_F_V = 0.8  # 2*phi_F assumed for the body-effect fit
 RES_W_UM, RES_L_UM = 1.0, 10.0

@@ -64,6 +64,25 @@ def stage_gain(gm_over_id: float, lam_n: float, lam_p: float) -> float:
     return gm_over_id / (lam_n + lam_p)
 
 
+def opamp_gain_from_op(op: dict) -> tuple[float, float, float]:
+    """Differential DC gain of the two-stage op-amp from the devices' gm/gds at the operating point
+    (S): stage 1 = input pair M1 into the diode load M3d with the cross-coupled M3c (a negative
+    differential conductance -gm3c), bleed MS1: A1 = gm1 / (gm3d - gm3c + gds1 + gds3d + gds3c + gdsS1);
+    stage 2 = common-source M5 into the CMFB-driven load M7: A2 = gm5 / (gds5 + gds7).
+    Returns (A1, A2, A1 A2)."""
+    g1 = op["gm_m3d"] - op["gm_m3c"] + op["gds_m1"] + op["gds_m3d"] + op["gds_m3c"] + op["gds_ms1"]
+    a1 = op["gm_m1"] / g1
+    a2 = op["gm_m5"] / (op["gds_m5"] + op["gds_m7"])
+    return a1, a2, a1 * a2
+
+
+def opamp_cmrr_from_op(op: dict, pair_mismatch: float = 0.01, load_mismatch: float = 0.01) -> float:
+    """CMRR (dB) of the first stage from the operating point: the tail output conductance gdsT turns
+    a common-mode input into a differential one through the pair's and the loads' gm mismatch
+    (each of the same order, uncorrelated): CMRR = 2 gm1 / gdsT / sqrt(dpair^2 + dload^2)."""
+    return db(2 * op["gm_m1"] / op["gds_mt"] / math.hypot(pair_mismatch, load_mismatch))
+
+
 def db(x: float) -> float:
     return 20 * math.log10(x)
 
@@ -81,11 +100,14 @@ def cmrr_dB(gm1_uA_per_V: float, r_tail_ohm: float, mismatch: float) -> float:
     return db(2 * gm1_uA_per_V * 1e-6 * r_tail_ohm / mismatch)
 
 
-def tg_ron_ohm(vin_V: float, vdd_V: float, n: CornerParams, wl_n: float, wl_p: float) -> float:
-    """CMOS transmission gate in triode at small Vds: G = K'n W/L (Vdd - Vin - Vtn(Vsb=Vin)) + K'p W/L (Vin - |Vtp|)."""
-    vtn = n.nfet.vt_V + n.nfet.gamma_sqrtV * (math.sqrt(0.8 + vin_V) - math.sqrt(0.8))
-    # pfet bulk at vdd: |Vtp| rises with Vsb = vdd - vin
-    vtp = n.pfet.vt_V + n.pfet.gamma_sqrtV * (math.sqrt(0.8 + vdd_V - vin_V) - math.sqrt(0.8))
+def tg_ron_ohm(vin_V: float, vdd_V: float, n: CornerParams, wl_n: float, wl_p: float,
+               bulk_switched: bool = False) -> float:
+    """CMOS transmission gate in triode at small Vds: G = K'n W/L (Vdd - Vin - Vtn(Vsb)) + K'p W/L (Vin - |Vtp|(Vsb)).
+    Bulks at the rails: Vsb = Vin (nfet), Vdd - Vin (pfet); bulk_switched (the bulks tied to the
+    signal while on, as in cells/transmission_gate): Vsb = 0, no body effect."""
+    vsb_n, vsb_p = (0.0, 0.0) if bulk_switched else (vin_V, vdd_V - vin_V)
+    vtn = n.nfet.vt_V + n.nfet.gamma_sqrtV * (math.sqrt(0.8 + vsb_n) - math.sqrt(0.8))
+    vtp = n.pfet.vt_V + n.pfet.gamma_sqrtV * (math.sqrt(0.8 + vsb_p) - math.sqrt(0.8))
     g = n.nfet.kp_uA_per_V2 * 1e-6 * wl_n * max(vdd_V - vin_V - vtn, 0.0)
     g += n.pfet.kp_uA_per_V2 * 1e-6 * wl_p * max(vin_V - vtp, 0.0)
     return math.inf if g == 0 else 1.0 / g
@@ -127,7 +149,38 @@ def _p(params, c, t, l=0.5):
     return lookup(params, c, t, l)
 
 
-def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN) -> dict[str, dict]:
+# corners of the op-amp operating-point runs (typical and the extremes of the CI short form)
+OP_GRID = (("tt", 27.0), ("ss", 125.0), ("ff", -40.0), ("sf", -40.0), ("fs", -40.0), ("ss", -40.0),
+           ("ff", 125.0))
+
+
+def opamp_op(grid=OP_GRID) -> dict[tuple[str, float], dict]:
+    """gm, gds, id (S, A) of the op-amp's devices at the operating point per (corner, temp), by
+    ngspice (ibtessa.cells.opamp.benches.op_jobs); cached in build/hand/opamp_op.json keyed by
+    the kit and the op-amp netlist."""
+    import hashlib
+    import json
+    from ibtessa import BUILD
+    from ibtessa.cells.opamp import benches as ob
+    from ibtessa.conditions import Conditions
+    from ibtessa.netlist import netlist
+    from ibtessa.sim import run
+    from ibtessa.tools import kit_key
+    nl = netlist("opamp")
+    key = hashlib.sha1((kit_key() + nl.read_text() + repr(grid)).encode()).hexdigest()[:12]
+    cache = BUILD / "hand" / "opamp_op.json"
+    if cache.exists():
+        d = json.loads(cache.read_text())
+        if d.get("key") == key:
+            return {(c, float(t)): v for c, t, v in d["op"]}
+    res = run(ob.op_jobs(Conditions(points=grid), netlist=nl))
+    out = {(r.job.corner, float(r.job.temp)): dict(r.meas) for r in res}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "op": [[c, t, v] for (c, t), v in out.items()]}, indent=1))
+    return out
+
+
+def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN, op_grid=OP_GRID) -> dict[str, dict]:
     """Return per spec row: prediction text, predicted worst figures and the verdict."""
     params = params or extract()
     grid = [(c, t) for c in PROCESS_CORNERS for t in TEMPS_C]
@@ -175,48 +228,56 @@ def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN) -> dict
         f"{80e-6/(2*math.pi*5e6)*1e12:.2f} pF at 80 uA/V)",
         values={"fu_min_MHz": fu_lo / 1e6, "fu_max_MHz": fu_hi / 1e6})
 
-    # --- op-amp (L = 1 um for gain devices)
-    worst_gain, worst_pm, worst_cmrr = 1e9, 1e9, 1e9
+    # --- op-amp: PM from the plan's two-pole model; gain and CMRR from the small-signal equations
+    # with the op-amp's own devices' gm/gds at the operating point (benches/opamp_op.sp.j2)
+    worst_pm = 1e9
     for ct in grid:
-        p = _p(params, *ct, l=1.0)
-        a1 = stage_gain(plan.gm_over_id, p.nfet.lambda_per_V, p.pfet.lambda_per_V)
-        a2 = stage_gain(plan.gm_over_id, p.nfet.lambda_per_V, p.pfet.lambda_per_V)
-        worst_gain = min(worst_gain, db(a1 * a2))
         gm1 = plan.gm_over_id * plan.opamp_i1_uA / 2
         gm6 = plan.gm_over_id * plan.opamp_i2_uA
         gbw = gm1 * 1e-6 / (2 * math.pi * plan.cc_pF * 1e-12)
         p2 = gm6 * 1e-6 / (2 * math.pi * (plan.cl_pF + 0.5) * 1e-12)
         worst_pm = min(worst_pm, opamp_pm_deg(gbw, p2))
-        r_tail = 1 / (p.nfet.lambda_per_V * plan.opamp_i1_uA * 1e-6)
-        worst_cmrr = min(worst_cmrr, cmrr_dB(gm1, r_tail, 0.01))
+    ops = opamp_op(op_grid)
+    gains = {ct: opamp_gain_from_op(o) for ct, o in ops.items()}
+    cmrrs = {ct: opamp_cmrr_from_op(o) for ct, o in ops.items()}
+    gw = min(gains, key=lambda ct: gains[ct][2])
+    cw = min(cmrrs, key=cmrrs.get)
+    worst_gain, worst_cmrr = db(gains[gw][2]), cmrrs[cw]
+    og = ops[gw]
     out["opamp_gain"] = dict(
-        prediction=f"two stages, each (gm/Id)/(lambda_n+lambda_p) at gm/Id={plan.gm_over_id:g}, L=1 um: "
-        f"worst {worst_gain:.1f} dB", values={"dc_gain_dB": worst_gain})
+        prediction=f"A1 = gm1/(gm3d - gm3c + gds1 + gds3d + gds3c + gdsS1) x A2 = gm5/(gds5 + gds7) with gm/gds "
+        f"of the op-amp's devices at the operating point (ngspice .op, {len(ops)} corners): worst "
+        f"{worst_gain:.1f} dB at {gw[0]} {gw[1]:g} C (A1 = {gains[gw][0]:.1f}: gm1 {og['gm_m1']*1e6:.0f}, "
+        f"gm3d {og['gm_m3d']*1e6:.0f}, gm3c {og['gm_m3c']*1e6:.0f} uS; A2 = {gains[gw][1]:.1f})",
+        values={"dc_gain_dB": worst_gain})
     out["opamp_pm"] = dict(
         prediction=f"GBW = gm1/(2 pi Cc) = {gbw/1e6:.1f} MHz, p2 = gm6/(2 pi (CL+Cpar)) = {p2/1e6:.1f} MHz, "
         f"zero nulled: PM = {worst_pm:.1f} deg worst", values={"pm_deg": worst_pm})
     out["opamp_cmrr"] = dict(
-        prediction=f"2 gm1 r_tail/(dgm/gm) with 1 % pair mismatch: worst {worst_cmrr:.1f} dB",
-        values={"cmrr_dB": worst_cmrr})
+        prediction=f"2 gm1/gdsT/sqrt(dpair^2 + dload^2) with gm1, gdsT at the operating point and 1 % pair "
+        f"and 1 % load mismatch: worst {worst_cmrr:.1f} dB at {cw[0]} {cw[1]:g} C (gm1 {ops[cw]['gm_m1']*1e6:.0f} uS, "
+        f"gdsT {ops[cw]['gds_mt']*1e6:.2f} uS)", values={"cmrr_dB": worst_cmrr})
     out["cmfb_pm"] = dict(
         prediction="CM loop: CMFB pair gm ~ half the differential gm1 and the same second-stage pole -> "
         f"PM >= the differential loop's ({worst_pm:.0f} deg) with the same Miller capacitors",
         values={"cmfb_pm_deg": worst_pm})
 
     # --- switch
+    from ibtessa.cells.transmission_gate import devices as tgd
+    wl_n, wl_p = tgd.w_n_um / tgd.l_sw_um, tgd.w_p_um / tgd.l_sw_um
     worst_ron, worst_at = 0.0, ""
     for (c, t) in grid:
-        p = _p(params, c, t, l=0.5)
-        for vdd in (1.8,):
+        p = _p(params, c, t, l=tgd.l_sw_um)
+        for vdd in (1.62, 1.8, 1.98):
             for i in range(13):
                 vin = 0.6 + 0.05 * i
-                r = tg_ron_ohm(vin, vdd, p, plan.tg_wl_n, plan.tg_wl_p)
+                r = tg_ron_ohm(vin, vdd, p, wl_n, wl_p, bulk_switched=True)
                 if r > worst_ron:
                     worst_ron, worst_at = r, f"{c} {t:g} C {vdd} V vin={vin:.2f} V"
     out["switch_ron"] = dict(
-        prediction=f"triode Ron of a TG (nfet W/L={plan.tg_wl_n:.1f}, pfet W/L={plan.tg_wl_p:.1f}) over "
-        f"0.6..1.2 V: worst {worst_ron/1e3:.2f} kOhm at {worst_at} (the pfet is off near mid-rail: "
-        "|Vtp| ~1 V, so the nfet alone must meet the row)",
+        prediction=f"triode Ron of the TG as drawn (nfet W/L={wl_n:.0f}, pfet W/L={wl_p:.0f}, bulks switched "
+        f"to the signal: no body effect; K', Vt extracted at L = {tgd.l_sw_um:g} um) over 0.6..1.2 V and 1.62..1.98 V: "
+        f"worst {worst_ron/1e3:.3f} kOhm at {worst_at}",
         values={"ron_kohm": worst_ron / 1e3})
 
     # --- constant-gm bias
@@ -309,6 +370,115 @@ def report(result: dict[str, dict]) -> str:
     return "\n".join(out)
 
 
+# ---------------------------------------------------------------- prediction against measurement
+GAIN_DB_TOL = 3.0     # a gain (dB) prediction off by more than this is flagged
+RATIO_TOL = 0.25      # any other prediction (currents, Gm, frequencies, ...) off by more than 25 %
+
+# why a flagged prediction is off (shown only while the row is flagged)
+EXPLAIN = {
+    "gm_deviation": "the square law has no Gm deviation while the quad conducts; the measured one comes from "
+                    "mobility degradation, body effect and the source-follower control stage, not modelled",
+    "integrator_fu": "the plan's unit capacitor (0.27 pF) and 80 uA/V at the smallest C give the upper end; the "
+                     "drawn array's C and the measured Gm at code 1 differ, and the op-amp's excess phase moves "
+                     "the measured unity frequency (the 5 MHz end is an unmet excess-phase figure)",
+    "opamp_cmrr": "the equation assumes 1 % pair and 1 % load mismatch; the bench takes the worst of 10 Monte "
+                  "Carlo seeds of the kit's mismatch models, an effective mismatch about twice that",
+    "cmfb_pm": "the prediction is only a lower bound (the differential loop's margin); the CM loop's unity "
+               "frequency is about a third of the differential one, far below its second pole",
+    "switch_ron": "square-law triode conduction near threshold at the 1.62 V supply: the prediction's worst "
+                  "point (mid-rail, -40 C) is where both devices are barely on and the square law overstates "
+                  "Ron; the bench's worst corner is ff -40 C",
+    "bias_current": "the square-law beta multiplier with the resistor's corner ratio; the drawn wide-swing "
+                    "cascode bias differs in its device sizes and resistor from the plan",
+    "bias_startup": "the bench reports the time from the end of the supply ramp to the settled current: the "
+                    "bias is already up before VDD settles, so 0 us is not a start-up time (start-up from VDD at "
+                    "90 % and for a supply step, and the start-up-device fault, are not done yet)",
+    "cap_dnl": "the prediction is 4 sigma of the MiM mismatch; the measured value is the worst of 10 fixed-seed "
+               "Monte Carlo runs, about 2 sigma",
+    "cab_current": "the plan's budget (transconductor 120 + op-amp 100 + bias share 20 uA at 1.8 V) is not the drawn "
+                   "CAB: measured at 1.98 V with KM and trim at maximum, where the transconductor's control stage "
+                   "and tail scale with the bias current (+25 % at ss 125 C, bias row)",
+}
+
+
+def measured_worst(path=None) -> dict[tuple[str, str], tuple[float, float, str]]:
+    """{(row, quantity): (min, max, condition of the worst)} of the last spec results
+    (reports/spec_results.json, `make spec` / `make spec-full`)."""
+    import json
+    from pathlib import Path
+    from ibtessa import ROOT
+    path = Path(path or ROOT / "reports" / "spec_results.json")
+    if not path.is_file():
+        return {}
+    out: dict = {}
+    for l in json.loads(path.read_text())["lines"]:
+        if l["value"] is None:
+            continue
+        k = (l["row"], l["quantity"])
+        lo, hi, _ = out.get(k, (math.inf, -math.inf, ""))
+        out[k] = (min(lo, l["value"]), max(hi, l["value"]), "")
+    conds = {}
+    for l in json.loads(path.read_text())["lines"]:
+        if l["value"] is not None and l["margin"] is not None:
+            k = (l["row"], l["quantity"])
+            if k not in conds or l["margin"] < conds[k][0]:
+                conds[k] = (l["margin"], l["value"], l["condition"])
+    return {k: (lo, hi, conds.get(k, (0, 0, ""))[2], conds.get(k, (0, hi, ""))[1]) for k, (lo, hi, _) in out.items()}
+
+
+def compare(quantity: str, pred: float, meas: float) -> tuple[str, bool]:
+    """(ratio text, flagged): dB quantities by difference (> 3 dB), percent deviations as the ratio
+    of the currents they stand for, the rest by ratio (> 25 %)."""
+    if quantity.endswith("_dB"):
+        d = pred - meas
+        return f"{d:+.1f} dB", abs(d) > GAIN_DB_TOL
+    if quantity == "ibias_dev_pct":
+        r = (1 + pred / 100) / (1 + meas / 100)
+    elif meas == 0:
+        return ("1" if pred == 0 else "inf"), pred != 0
+    else:
+        r = pred / meas
+    return f"{r:.2f}", not (1 - RATIO_TOL <= r <= 1 + RATIO_TOL)
+
+
+def tracking(result: dict[str, dict], results_path=None) -> list[tuple]:
+    """(row, quantity, prediction, measured, condition, ratio, flag) for every check of the brief's rows."""
+    meas = measured_worst(results_path)
+    out = []
+    for r in [r for r in load_table() if r.kind == "brief"]:
+        for c in r.checks:
+            pv = result[r.id]["values"].get(c.quantity)
+            m = meas.get((r.id, c.quantity))
+            if pv is None or m is None:
+                out.append((r.id, c.quantity, "-" if pv is None else _num(pv), "no measurement" if m is None else "-",
+                            "", "-", "not compared"))
+                continue
+            lo, hi, cond, worst = m
+            if isinstance(pv, list):   # a predicted range: its ends against the measured ends
+                t1, f1 = compare(c.quantity, pv[0], lo)
+                t2, f2 = compare(c.quantity, pv[1], hi)
+                ratio, flag, mtext = f"{t1} / {t2}", f1 or f2, f"{_num(lo)}..{_num(hi)}"
+            else:
+                ratio, flag = compare(c.quantity, pv, worst)
+                mtext = _num(worst)
+            out.append((r.id, c.quantity, _num(pv), mtext, cond, ratio,
+                        f"FLAGGED: {EXPLAIN.get(r.id, 'no explanation recorded')}" if flag else "ok"))
+    return out
+
+
+def _num(v) -> str:
+    if isinstance(v, list):
+        return "..".join(_num(x) for x in v)
+    return "inf" if v == math.inf else f"{v:.4g}"
+
+
+def tracking_table(rows: list[tuple]) -> str:
+    out = ["| row | quantity | prediction (worst) | last measured (worst) | condition | prediction/measured | flag |",
+           "|---|---|---|---|---|---|---|"]
+    out += ["| " + " | ".join(str(x).replace("|", "\\|") for x in r) + " |" for r in rows]
+    return "\n".join(out)
+
+
 def device_table(params: list[CornerParams]) -> str:
     out = ["| corner | T (C) | L (um) | nfet Vt (V) | nfet K' (uA/V^2) | nfet lambda (1/V) | nfet gamma | "
            "pfet |Vt| (V) | pfet K' | pfet lambda | pfet gamma | R high_po 1x10 um (Ohm) | MiM (fF/um^2) |",
@@ -336,6 +506,14 @@ for the written reason. After this milestone the table (spec/cab.toml) is fixed.
 
 {report(result)}
 
+## Prediction against measurement
+
+Each prediction against the worst value of the last `make spec` / `make spec-full`
+(reports/spec_results.json). A gain off by more than {GAIN_DB_TOL:g} dB, or any other figure
+(currents, Gm, frequencies, ...) off by more than {RATIO_TOL:.0%}, is flagged with the reason.
+
+{tracking_table(tracking(result))}
+
 ## Input common-mode window of the transconductor (headroom at 1.8 V)
 
 Tail current source Vdsat 0.15 V, quad overdrive 0.1 V, 0.15 V peak per input (0.3 V differential):
@@ -352,6 +530,9 @@ With |Vtp| about 1 V and the nfet's Vt raised by body effect, the pfet of a CMOS
 is off near mid-rail and the nfet's overdrive is only Vdd - Vin - Vtn(Vin): on paper the gate has a
 dead zone near 1.0 V at -40 C. The switch row is therefore *at risk* over 0.6..1.2 V; switches should
 sit on low-swing nodes (op-amp virtual grounds, 0.9 V) and the design shows it by simulation.
+The drawn gate (cells/transmission_gate) switches both bulks to the signal while on, which removes
+the body effect; with its sizes and the K', Vt extracted at L = 0.15 um the prediction is finite
+(the switch row above), and the square law near threshold still overstates Ron (see the comparison).
 
 ## Device parameters extracted from the kit (W = {2.0:g} um)
 
@@ -368,6 +549,9 @@ def main(argv: list[str] | None = None) -> int:
     params = extract()
     result = analyse(params)
     print(report(result))
+    print("\nPrediction against the last measurement (reports/spec_results.json; flagged beyond "
+          f"{GAIN_DB_TOL:g} dB for gains, {RATIO_TOL:.0%} otherwise):")
+    print(tracking_table(tracking(result)))
     print("\nInput common-mode window (transconductor headroom at 1.8 V):")
     print(result["_headroom"])
     if "--write" in argv:

@@ -5,6 +5,7 @@ import pytest
 
 from ibtessa import hand
 from ibtessa.devices import gamma_fit, lambda_fit, sqrt_law_fit
+from ibtessa.spec import load_table
 
 import numpy as np
 
@@ -85,3 +86,39 @@ def test_hand_analysis_covers_every_brief_row():
             assert f"| {row.id} |" in text
             assert row.brief in text
             assert hand.verdict(row, result[row.id]) != "no prediction"
+
+
+def test_opamp_equations_from_operating_point():
+    op = dict(gm_m1=200e-6, gds_m1=2e-6, gm_m3d=75e-6, gds_m3d=0.5e-6, gm_m3c=56e-6, gds_m3c=0.4e-6,
+              gds_ms1=0.1e-6, gm_m5=370e-6, gds_m5=2.7e-6, gm_m7=366e-6, gds_m7=2.5e-6, gds_mt=4e-6)
+    a1, a2, a = hand.opamp_gain_from_op(op)
+    assert a1 == pytest.approx(200 / (75 - 56 + 2 + 0.5 + 0.4 + 0.1))
+    assert a2 == pytest.approx(370 / 5.2) and a == pytest.approx(a1 * a2)
+    assert hand.opamp_cmrr_from_op(op, 0.01, 0.0) == pytest.approx(hand.db(2 * 200 / 4 / 0.01))
+
+
+@pytest.mark.parametrize("q,pred,meas,flag", [
+    ("dc_gain_dB", 54.0, 56.5, False), ("dc_gain_dB", 81.4, 56.6, True), ("icab_uA", 240.0, 344.0, True),
+    ("icab_uA", 300.0, 260.0, False), ("ibias_dev_pct", 20.0, 25.0, False), ("startup_us", 1.2, 0.0, True),
+    ("ron_kohm", math.inf, 0.5, True)])
+def test_compare_flags(q, pred, meas, flag):
+    assert hand.compare(q, pred, meas)[1] is flag
+
+
+def test_hand_tracks_the_last_measurement():
+    """Every brief row shows prediction, last measured value and their ratio; the op-amp gain from
+    the operating point is within 3 dB of the measurement; the switch Ron is finite; every flagged
+    row carries its explanation."""
+    result = hand.analyse()
+    rows = hand.tracking(result)
+    brief = [r for r in load_table() if r.kind == "brief"]
+    assert len(brief) == 14 and {r[0] for r in rows} == {r.id for r in brief}
+    by = {(r[0], r[1]): r for r in rows}
+    assert by[("opamp_gain", "dc_gain_dB")][6] == "ok", by[("opamp_gain", "dc_gain_dB")]
+    assert by[("switch_ron", "ron_kohm")][2] != "inf"
+    for r in rows:
+        assert r[6] == "ok" or r[6] == "not compared" or ("FLAGGED: " in r[6] and "no explanation" not in r[6]), r
+        if r[6] != "not compared":
+            assert r[3] not in ("-", "no measurement") and r[5] != "-", r
+    text = hand.tracking_table(rows)
+    assert text.count("\n") == len(rows) + 1

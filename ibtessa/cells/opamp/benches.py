@@ -66,6 +66,19 @@ def loopgain_jobs(cond, netlist=None, vdd: float = 1.8, tag: str = ""):
                 vdd=vdd, params=_prm(), netlist={"opamp": p}) for c, t in cond.grid()]
 
 
+# devices whose small-signal parameters the hand analysis reads at the operating point
+OP_DEVICES = (("m1", "nfet"), ("mt", "nfet"), ("m3d", "pfet"), ("m3c", "pfet"), ("ms1", "nfet"),
+              ("m5", "pfet"), ("m7", "nfet"))
+
+
+def op_jobs(cond, netlist=None, vdd: float = 1.8):
+    """Operating point (benches/opamp_op.sp.j2): gm, gds, id of OP_DEVICES, for ibtessa.hand."""
+    from ibtessa.sim import Job
+    p = _netlist(netlist)
+    return [Job(bench="opamp_op.sp.j2", name=f"opamp_op_{_tag(c, t)}", corner=c, temp=t, vdd=vdd,
+                params=dict(_prm(), devices=OP_DEVICES), netlist={"opamp": p}) for c, t in cond.grid()]
+
+
 def cmfb_jobs(cond, netlist=None, vdd: float = 1.8, tag: str = ""):
     from ibtessa.sim import Job
     pc = cmprobe_netlist(_netlist(netlist))

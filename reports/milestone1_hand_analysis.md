@@ -16,16 +16,42 @@ for the written reason. After this milestone the table (spec/cab.toml) is fixed.
 | gm_deviation | Gm deviation under 1 % over +-0.3 V differential input | gm_dev_pct <= 1 | square law: Gm exactly 2KVb while all four quad devices conduct, |vid| <= Iss/(2KVb) = 0.67 V worst (Iss=12 uA, Vb=0.3 V) > 0.3 V; residual deviation from mobility degradation and body effect only (not in the square law) | confirmed |
 | thd | THD under -40 dB at 0.4 Vpp differential and 100 kHz, by coherent FFT | thd_dB <= -40 | cubic model bounded by the deviation row (1 % at 0.3 V -> a3 = 0.111 /V^2): HD3 = a3 A^2/4 = -59.1 dB at 0.2 V peak; square-law even terms cancel in the fully differential quad | confirmed |
 | integrator_fu | Integrator unity frequency tunable from 0.2 to 5 MHz | fu_min_MHz <= 0.2; fu_max_MHz >= 5 | f_u = Gm/(2 pi C): C = 0.27..4.05 pF (4-bit, Cu=0.27 pF); f_u 0.196..47.2 MHz (upper end op-amp limited; 5 MHz needs C <= 2.55 pF at 80 uA/V) | confirmed |
-| opamp_gain | Op-amp DC gain at least 50 dB | dc_gain_dB >= 50 | two stages, each (gm/Id)/(lambda_n+lambda_p) at gm/Id=12, L=1 um: worst 81.4 dB | confirmed |
+| opamp_gain | Op-amp DC gain at least 50 dB | dc_gain_dB >= 50 | A1 = gm1/(gm3d - gm3c + gds1 + gds3d + gds3c + gdsS1) x A2 = gm5/(gds5 + gds7) with gm/gds of the op-amp's devices at the operating point (ngspice .op, 7 corners): worst 54.8 dB at ff 125 C (A1 = 8.9: gm1 168, gm3d 64, gm3c 48 uS; A2 = 61.4) | confirmed |
 | opamp_pm | phase margin at least 60 deg with 2 pF load, measured by loop-gain probe | pm_deg >= 60 | GBW = gm1/(2 pi Cc) = 15.9 MHz, p2 = gm6/(2 pi (CL+Cpar)) = 30.6 MHz, zero nulled: PM = 62.5 deg worst | confirmed |
-| opamp_cmrr | CMRR at least 60 dB | cmrr_dB >= 60 | 2 gm1 r_tail/(dgm/gm) with 1 % pair mismatch: worst 84.1 dB | confirmed |
+| opamp_cmrr | CMRR at least 60 dB | cmrr_dB >= 60 | 2 gm1/gdsT/sqrt(dpair^2 + dload^2) with gm1, gdsT at the operating point and 1 % pair and 1 % load mismatch: worst 73.5 dB at fs -40 C (gm1 226 uS, gdsT 6.74 uS) | confirmed |
 | cmfb_pm | CMFB phase margin at least 60 deg | cmfb_pm_deg >= 60 | CM loop: CMFB pair gm ~ half the differential gm1 and the same second-stage pole -> PM >= the differential loop's (62 deg) with the same Miller capacitors | confirmed |
-| switch_ron | Switch on-resistance at most 2 kOhm | ron_kohm <= 2 | triode Ron of a TG (nfet W/L=26.7, pfet W/L=26.7) over 0.6..1.2 V: worst inf kOhm at tt -40 C 1.8 V vin=1.00 V (the pfet is off near mid-rail: |Vtp| ~1 V, so the nfet alone must meet the row) | at risk (limit kept) |
+| switch_ron | Switch on-resistance at most 2 kOhm | ron_kohm <= 2 | triode Ron of the TG as drawn (nfet W/L=233, pfet W/L=333, bulks switched to the signal: no body effect; K', Vt extracted at L = 0.15 um) over 0.6..1.2 V and 1.62..1.98 V: worst 1.158 kOhm at ss -40 C 1.62 V vin=0.90 V | confirmed |
 | bias_current | Bias current within +-20 % over corners, temperature and +-10 % supply | ibias_dev_pct -50..90 | I = 2(1-1/sqrt m)^2/(K' W/L R^2) ~ 1/(mu R^2): K' falls with temperature while res_high_po R rises; fet corners x temps: -31 % (ff -40 C) .. +38 % (ss 125 C); with resistor corners hh/ll: -44 % (hh -40 C) .. +78 % (ll 125 C); supply enters only through lambda (~1-2 %) | revised: Revised at milestone 1 from hand analysis (reports/milestone1_hand_analysis.md): a constant-gm reference holds gm = 1/R_B, so its current I = 2(1-1/sqrt m)^2/(K' W/L R^2) follows 1/(mu R^2). With K' and res_high_po R extracted from the kit, temperature and fet corners alone move I by -31 %..+38 %, and the resistor corners hh/ll (R +-14 %) take it to -44 %..+78 %; no poly resistor of the kit rises fast enough with temperature (R would need ~T^0.75) to cancel mu(T). +-20 % is not reachable by the brief's topology; the limit is the hand-analysis extreme plus a margin for the second-order terms the square law omits (Vt, lambda, supply). What the CAB needs from the bias, gm tracking 1/R_B, is kept by construction. |
 | bias_startup | start-up within 10 us | startup_us <= 10 | start-up injects ~5 uA into ~1 pF of gate capacitance: dV 1 V / (5 uA/1 pF) = 0.2 us, plus the loop settling (~1 us): well inside 10 us | confirmed |
 | cap_dnl | Capacitor-array DNL under 0.25 LSB over 40 Monte Carlo runs | dnl_lsb <= 0.25 | MiM unit sigma 0.046 % (model sw_mm_cmim/sqrt(area)); worst transition sigma(DNL) = sigma_u sqrt(2^N-1) = 0.0018 LSB; 4 sigma = 0.007 LSB << 0.25 LSB; switch junction parasitics to the substrate do not load a-b | confirmed |
 | cab_current | CAB current at most 300 uA | icab_uA <= 300 | transconductor 120 (KM=8) + op-amp 100 + bias share 20 = 240 uA at 1.8 V; +10 % supply adds ~lambda*0.18 V | confirmed |
 | cab_area | area at most 200 x 200 um | cab_width_um <= 200; cab_height_um <= 200 | 50 MiM units of 11.4 um (pitch 12.7 um) = 8125 um^2, + ~6000 um^2 transistors and guard rings + 16 flops: 14525 um^2 -> a 121 um square | confirmed |
+
+## Prediction against measurement
+
+Each prediction against the worst value of the last `make spec` / `make spec-full`
+(reports/spec_results.json). A gain off by more than 3 dB, or any other figure
+(currents, Gm, frequencies, ...) off by more than 25%, is flagged with the reason.
+
+| row | quantity | prediction (worst) | last measured (worst) | condition | prediction/measured | flag |
+|---|---|---|---|---|---|---|
+| gm_range | gm_min_uA_per_V | 5 | 4.605 | ff -40C 1.8V KM=1 vctrl=0 | 1.09 | ok |
+| gm_range | gm_max_uA_per_V | 80 | 88.84 | ss 125C 1.8V KM=8 vctrl=1.8 | 0.90 | ok |
+| gm_deviation | gm_dev_pct | 0 | 0.8576 | ff -40C 1.8V worst KM=2 vctrl=0 | 0.00 | FLAGGED: the square law has no Gm deviation while the quad conducts; the measured one comes from mobility degradation, body effect and the source-follower control stage, not modelled |
+| thd | thd_dB | -59.08 | -59.07 | ff -40C 1.8V worst KM=8 vctrl=0 | -0.0 dB | ok |
+| integrator_fu | fu_min_MHz | 0.1965 | 0.1575 | ff -40C KM=1 vctrl=min C=max ph=-88 | 1.25 | ok |
+| integrator_fu | fu_max_MHz | 47.16 | 24.95 | ss 125C KM=max vctrl=max C=min ph=-181 | 1.89 | FLAGGED: the plan's unit capacitor (0.27 pF) and 80 uA/V at the smallest C give the upper end; the drawn array's C and the measured Gm at code 1 differ, and the op-amp's excess phase moves the measured unity frequency (the 5 MHz end is an unmet excess-phase figure) |
+| opamp_gain | dc_gain_dB | 54.79 | 55.95 | ss 125C 1.8V 2pF/out | -1.2 dB | ok |
+| opamp_pm | pm_deg | 62.49 | 68.78 | ff -40C 1.8V 2pF/out fu=63.4MHz | 0.91 | ok |
+| opamp_cmrr | cmrr_dB | 73.53 | 68.8 | ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst | +4.7 dB | FLAGGED: the equation assumes 1 % pair and 1 % load mismatch; the bench takes the worst of 10 Monte Carlo seeds of the kit's mismatch models, an effective mismatch about twice that |
+| cmfb_pm | cmfb_pm_deg | 62.49 | 100.8 | ff -40C 1.8V 2pF/out fu=17.1MHz | 0.62 | FLAGGED: the prediction is only a lower bound (the differential loop's margin); the CM loop's unity frequency is about a third of the differential one, far below its second pole |
+| switch_ron | ron_kohm | 1.158 | 0.5003 | ff -40C 1.62V Vin 0.6..1.2 | 2.32 | FLAGGED: square-law triode conduction near threshold at the 1.62 V supply: the prediction's worst point (mid-rail, -40 C) is where both devices are barely on and the square law overstates Ron; the bench's worst corner is ff -40 C |
+| bias_current | ibias_dev_pct | -43.54..78.45 | -30.21..52.51 | hh -40C 1.62V I=7.09uA | 0.81 / 1.17 | ok |
+| bias_startup | startup_us | 1.2 | 0.0007086 | tt 27C fast ramp 1us | 1693.50 | FLAGGED: the bench reports the time from the end of the supply ramp to the settled current: the bias is already up before VDD settles, so 0 us is not a start-up time (start-up from VDD at 90 % and for a supply step, and the start-up-device fault, are not done yet) |
+| cap_dnl | dnl_lsb | 0.007172 | 0.002393 | tt_mm 27C 1.8V 10 MC runs 4b seed 1000 | 3.00 | FLAGGED: the prediction is 4 sigma of the MiM mismatch; the measured value is the worst of 10 fixed-seed Monte Carlo runs, about 2 sigma |
+| cab_current | icab_uA | 240 | 424.7 | ss 125C 1.98V KM=max vctrl=max | 0.57 | FLAGGED: the plan's budget (transconductor 120 + op-amp 100 + bias share 20 uA at 1.8 V) is not the drawn CAB: measured at 1.98 V with KM and trim at maximum, where the transconductor's control stage and tail scale with the bias current (+25 % at ss 125 C, bias row) |
+| cab_area | cab_width_um | 120.5 | no measurement |  | - | not compared |
+| cab_area | cab_height_um | 120.5 | no measurement |  | - | not compared |
 
 ## Input common-mode window of the transconductor (headroom at 1.8 V)
 
@@ -47,47 +73,71 @@ With |Vtp| about 1 V and the nfet's Vt raised by body effect, the pfet of a CMOS
 is off near mid-rail and the nfet's overdrive is only Vdd - Vin - Vtn(Vin): on paper the gate has a
 dead zone near 1.0 V at -40 C. The switch row is therefore *at risk* over 0.6..1.2 V; switches should
 sit on low-swing nodes (op-amp virtual grounds, 0.9 V) and the design shows it by simulation.
+The drawn gate (cells/transmission_gate) switches both bulks to the signal while on, which removes
+the body effect; with its sizes and the K', Vt extracted at L = 0.15 um the prediction is finite
+(the switch row above), and the square law near threshold still overstates Ron (see the comparison).
 
 ## Device parameters extracted from the kit (W = 2 um)
 
 | corner | T (C) | L (um) | nfet Vt (V) | nfet K' (uA/V^2) | nfet lambda (1/V) | nfet gamma | pfet |Vt| (V) | pfet K' | pfet lambda | pfet gamma | R high_po 1x10 um (Ohm) | MiM (fF/um^2) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | -40 | 0.15 | 0.698 | 257 | 0.534 | 0.288 | 0.795 | 66 | 0.630 | 0.303 | 3533 | 2.060 |
+| tt | 27 | 0.15 | 0.654 | 202 | 0.444 | 0.301 | 0.654 | 51 | 0.478 | 0.357 | 3628 | 2.060 |
+| tt | 125 | 0.15 | 0.602 | 156 | 0.361 | 0.321 | 0.450 | 37 | 0.385 | 0.436 | 3833 | 2.060 |
 | tt | -40 | 0.5 | 0.664 | 297 | 0.084 | 0.422 | 1.043 | 77 | 0.096 | 0.432 | 3533 | 2.060 |
 | tt | 27 | 0.5 | 0.609 | 214 | 0.080 | 0.439 | 0.922 | 61 | 0.081 | 0.457 | 3628 | 2.060 |
 | tt | 125 | 0.5 | 0.546 | 154 | 0.080 | 0.463 | 0.744 | 47 | 0.080 | 0.493 | 3833 | 2.060 |
 | tt | -40 | 1 | 0.631 | 329 | 0.073 | 0.418 | 1.071 | 80 | 0.030 | 0.442 | 3533 | 2.060 |
 | tt | 27 | 1 | 0.575 | 228 | 0.072 | 0.435 | 0.960 | 64 | 0.030 | 0.466 | 3628 | 2.060 |
 | tt | 125 | 1 | 0.507 | 157 | 0.074 | 0.459 | 0.798 | 49 | 0.035 | 0.502 | 3833 | 2.060 |
+| ss | -40 | 0.15 | 0.730 | 235 | 0.536 | 0.321 | 0.858 | 62 | 0.583 | 0.311 | 3495 | 2.060 |
+| ss | 27 | 0.15 | 0.679 | 179 | 0.431 | 0.334 | 0.719 | 48 | 0.436 | 0.365 | 3589 | 2.060 |
+| ss | 125 | 0.15 | 0.621 | 137 | 0.341 | 0.354 | 0.518 | 36 | 0.353 | 0.444 | 3791 | 2.060 |
 | ss | -40 | 0.5 | 0.681 | 285 | 0.085 | 0.422 | 1.059 | 73 | 0.092 | 0.425 | 3495 | 2.060 |
 | ss | 27 | 0.5 | 0.627 | 205 | 0.081 | 0.439 | 0.938 | 58 | 0.077 | 0.449 | 3589 | 2.060 |
 | ss | 125 | 0.5 | 0.563 | 147 | 0.080 | 0.463 | 0.760 | 45 | 0.076 | 0.486 | 3791 | 2.060 |
 | ss | -40 | 1 | 0.648 | 316 | 0.074 | 0.419 | 1.083 | 77 | 0.029 | 0.442 | 3495 | 2.060 |
 | ss | 27 | 1 | 0.592 | 219 | 0.071 | 0.435 | 0.972 | 61 | 0.029 | 0.466 | 3589 | 2.060 |
 | ss | 125 | 1 | 0.524 | 151 | 0.072 | 0.459 | 0.810 | 47 | 0.034 | 0.502 | 3791 | 2.060 |
+| ff | -40 | 0.15 | 0.668 | 286 | 0.538 | 0.247 | 0.719 | 67 | 0.658 | 0.299 | 3572 | 2.060 |
+| ff | 27 | 0.15 | 0.630 | 229 | 0.461 | 0.260 | 0.575 | 50 | 0.508 | 0.352 | 3668 | 2.060 |
+| ff | 125 | 0.15 | 0.585 | 177 | 0.387 | 0.279 | 0.368 | 36 | 0.407 | 0.431 | 3875 | 2.060 |
 | ff | -40 | 0.5 | 0.646 | 310 | 0.083 | 0.422 | 1.027 | 80 | 0.100 | 0.442 | 3572 | 2.060 |
 | ff | 27 | 0.5 | 0.592 | 224 | 0.080 | 0.439 | 0.906 | 63 | 0.085 | 0.467 | 3668 | 2.060 |
 | ff | 125 | 0.5 | 0.529 | 161 | 0.080 | 0.463 | 0.727 | 49 | 0.084 | 0.504 | 3875 | 2.060 |
 | ff | -40 | 1 | 0.614 | 342 | 0.073 | 0.418 | 1.058 | 82 | 0.030 | 0.442 | 3572 | 2.060 |
 | ff | 27 | 1 | 0.558 | 237 | 0.073 | 0.434 | 0.948 | 66 | 0.031 | 0.466 | 3668 | 2.060 |
 | ff | 125 | 1 | 0.491 | 163 | 0.075 | 0.458 | 0.787 | 51 | 0.036 | 0.502 | 3875 | 2.060 |
+| sf | -40 | 0.15 | 0.651 | 257 | 0.454 | 0.288 | 0.876 | 68 | 0.817 | 0.305 | 3533 | 2.060 |
+| sf | 27 | 0.15 | 0.607 | 203 | 0.389 | 0.301 | 0.733 | 53 | 0.563 | 0.358 | 3628 | 2.060 |
+| sf | 125 | 0.15 | 0.555 | 157 | 0.326 | 0.320 | 0.527 | 39 | 0.417 | 0.437 | 3833 | 2.060 |
 | sf | -40 | 0.5 | 0.630 | 298 | 0.081 | 0.422 | 1.097 | 76 | 0.110 | 0.432 | 3533 | 2.060 |
 | sf | 27 | 0.5 | 0.576 | 215 | 0.079 | 0.439 | 0.975 | 60 | 0.085 | 0.457 | 3628 | 2.060 |
 | sf | 125 | 0.5 | 0.512 | 155 | 0.080 | 0.463 | 0.797 | 46 | 0.079 | 0.493 | 3833 | 2.060 |
 | sf | -40 | 1 | 0.600 | 330 | 0.072 | 0.418 | 1.117 | 79 | 0.031 | 0.442 | 3533 | 2.060 |
 | sf | 27 | 1 | 0.544 | 229 | 0.072 | 0.435 | 1.006 | 63 | 0.029 | 0.466 | 3628 | 2.060 |
 | sf | 125 | 1 | 0.476 | 157 | 0.075 | 0.459 | 0.843 | 48 | 0.033 | 0.502 | 3833 | 2.060 |
+| fs | -40 | 0.15 | 0.746 | 257 | 0.631 | 0.289 | 0.715 | 62 | 0.516 | 0.302 | 3533 | 2.060 |
+| fs | 27 | 0.15 | 0.701 | 201 | 0.513 | 0.302 | 0.575 | 48 | 0.422 | 0.356 | 3628 | 2.060 |
+| fs | 125 | 0.15 | 0.649 | 155 | 0.407 | 0.321 | 0.374 | 35 | 0.366 | 0.435 | 3833 | 2.060 |
 | fs | -40 | 0.5 | 0.698 | 297 | 0.090 | 0.422 | 0.989 | 77 | 0.087 | 0.431 | 3533 | 2.060 |
 | fs | 27 | 0.5 | 0.643 | 214 | 0.083 | 0.439 | 0.869 | 61 | 0.079 | 0.456 | 3628 | 2.060 |
 | fs | 125 | 0.5 | 0.580 | 153 | 0.081 | 0.463 | 0.691 | 47 | 0.082 | 0.493 | 3833 | 2.060 |
 | fs | -40 | 1 | 0.662 | 327 | 0.075 | 0.418 | 1.025 | 80 | 0.030 | 0.442 | 3533 | 2.060 |
 | fs | 27 | 1 | 0.606 | 227 | 0.072 | 0.435 | 0.915 | 64 | 0.031 | 0.466 | 3628 | 2.060 |
 | fs | 125 | 1 | 0.538 | 156 | 0.073 | 0.459 | 0.753 | 50 | 0.037 | 0.502 | 3833 | 2.060 |
+| hh | -40 | 0.15 | 0.698 | 257 | 0.534 | 0.288 | 0.795 | 66 | 0.630 | 0.303 | 4018 | 2.341 |
+| hh | 27 | 0.15 | 0.654 | 202 | 0.444 | 0.301 | 0.654 | 51 | 0.478 | 0.357 | 4126 | 2.341 |
+| hh | 125 | 0.15 | 0.602 | 156 | 0.361 | 0.321 | 0.450 | 37 | 0.385 | 0.436 | 4359 | 2.341 |
 | hh | -40 | 0.5 | 0.664 | 297 | 0.084 | 0.422 | 1.043 | 77 | 0.096 | 0.432 | 4018 | 2.341 |
 | hh | 27 | 0.5 | 0.609 | 214 | 0.080 | 0.439 | 0.922 | 61 | 0.081 | 0.457 | 4126 | 2.341 |
 | hh | 125 | 0.5 | 0.546 | 154 | 0.080 | 0.463 | 0.744 | 47 | 0.080 | 0.493 | 4359 | 2.341 |
 | hh | -40 | 1 | 0.631 | 329 | 0.073 | 0.418 | 1.071 | 80 | 0.030 | 0.442 | 4018 | 2.341 |
 | hh | 27 | 1 | 0.575 | 228 | 0.072 | 0.435 | 0.960 | 64 | 0.030 | 0.466 | 4126 | 2.341 |
 | hh | 125 | 1 | 0.507 | 157 | 0.074 | 0.459 | 0.798 | 49 | 0.035 | 0.502 | 4359 | 2.341 |
+| ll | -40 | 0.15 | 0.698 | 257 | 0.534 | 0.288 | 0.795 | 66 | 0.630 | 0.303 | 3018 | 1.800 |
+| ll | 27 | 0.15 | 0.654 | 202 | 0.444 | 0.301 | 0.654 | 51 | 0.478 | 0.357 | 3099 | 1.800 |
+| ll | 125 | 0.15 | 0.602 | 156 | 0.361 | 0.321 | 0.450 | 37 | 0.385 | 0.436 | 3273 | 1.800 |
 | ll | -40 | 0.5 | 0.664 | 297 | 0.084 | 0.422 | 1.043 | 77 | 0.096 | 0.432 | 3018 | 1.800 |
 | ll | 27 | 0.5 | 0.609 | 214 | 0.080 | 0.439 | 0.922 | 61 | 0.081 | 0.457 | 3099 | 1.800 |
 | ll | 125 | 0.5 | 0.546 | 154 | 0.080 | 0.463 | 0.744 | 47 | 0.080 | 0.493 | 3273 | 1.800 |
