@@ -1,5 +1,5 @@
-* integrator_ac: Gm-C-opamp integrator of one CAB, all transistor level: constant-gm bias (iout0 ->
-* transconductor ibn, iout1 -> op-amp ibn), transconductor (KM bits {{km_bits}}, vctrl = {{vctrl}} V),
+* integrator_ac: Gm-C-opamp integrator of one CAB, all transistor level: constant-gm bias (bias-tree
+* branches -> transconductor ibn and op-amp ibn), transconductor (KM bits {{km_bits}}, vctrl = {{vctrl}} V),
 * op-amp, and two {{cap_cell}} feedback arrays (bits {{cap_bits}}: a to the op-amp output, b to its
 * input, the virtual ground). Input: differential AC 1 V (+-0.5) around 0.9 V.
 * Bench-only: 1 GOhm DC paths across each feedback capacitor fix the open-loop DC point (pole < 50 Hz).
@@ -20,8 +20,13 @@ VCT vctrl 0 {{vctrl}}
 {% for b in km_bits %}VKM{{loop.index0}} km{{loop.index0}} 0 {{ vdd if b else 0 }}
 {% endfor %}{% for b in cap_bits %}VCB{{loop.index0}} cb{{loop.index0}} 0 {{ vdd if b else 0 }}
 {% endfor %}
-XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 ibgm ibop constant_gm_bias
-XGM vdd 0 inp inn gp gn vctrl ibgm {% for b in km_bits %}km{{loop.index0}} {% endfor %}{{ gm_cell|default("transconductor") }}
+XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 vdd vdd constant_gm_bias
+* bias-tree branches as tiled (PMOS cascode W=4 L=2 nf=2 on vbp1/vbp2, ~5 uA): transconductor, op-amp
+XBRS1 brx1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC1 ibgm vbp2 brx1 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRS2 brx2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC2 ibop vbp2 brx2 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XGM vdd 0 inp inn gp gn vctrl ibgm vcm vdd {% for b in km_bits %}km{{loop.index0}} {% endfor %}{{ gm_cell|default("transconductor") }}
 XOA vdd 0 gp gn vcm ibop outp outn opamp
 XCP outp gn {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}
 XCN outn gp {% for b in cap_bits %}cb{{loop.index0}} {% endfor %}vdd 0 {{cap_cell}}

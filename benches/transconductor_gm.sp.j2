@@ -24,12 +24,12 @@ Vb{{n}} b{{n}} 0 0
 {%- endfor %}
 Vop outp 0 {{vout}}
 Von outn 0 {{vout}}
-X1 vdd 0 inp inn outp outn vctrl ibn {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
+X1 vdd 0 inp inn outp outn vctrl ibn cm vdd {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
 * standalone copy (own supply, outputs free, CMFB closed; 100 kOhm differential bench load) for the
 * output common mode and the supply current in use
 Vdd2 vdd2 0 {{vdd}}
 Rl2 outp2 outn2 100k
-X2 vdd2 0 cm cm outp2 outn2 vctrl ibn2 {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
+X2 vdd2 0 cm cm outp2 outn2 vctrl ibn2 cm vdd2 {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
 .control
 set wr_singlescale
 set wr_vecnames
@@ -48,7 +48,7 @@ echo "MEAS vx_{{k}} $&v(x1.vx)"
 echo "MEAS vs_{{k}} $&v(x1.s1)"
 echo "MEAS vgb_{{k}} $&v(x1.gb1)"
 echo "MEAS vd1_{{k}} $&v(x1.d1)"
-echo "MEAS vref_{{k}} $&v(x1.vref)"
+echo "MEAS vref_{{k}} $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_{{k}} $&vb_int"
 echo "MEAS iss_{{k}} $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"

@@ -21,7 +21,7 @@ Vb{{n}} b{{n}} 0 0
 {%- endfor %}
 Vop outp 0 {{vout}}
 Von outn 0 {{vout}}
-X1 vdd 0 inp inn outp outn vctrl ibn {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
+X1 vdd 0 inp inn outp outn vctrl ibn cm vdd {% for n in range(bits) %}b{{n}} {% endfor %}transconductor
 .control
 set noaskquit
 let run = 0

@@ -34,9 +34,10 @@ def _files(a: ArraySpec) -> dict[str, Path]:
 
 def golden_datasheet(a: ArraySpec) -> str:
     """The datasheet filled from fixed copies of the spec results and the calibration
-    (tests/cases/golden/spec_results.json, calibration_m3_c4_tt_27.json), so that a new `make spec`
-    does not change the goldens."""
-    return datasheet.datasheet(a, GOLDEN / "spec_results.json", GOLDEN / "calibration_m3_c4_tt_27.json")
+    (tests/cases/golden/spec_results.json, calibration_m3_c4_tt_27.json) and of the unmet list
+    (unmet.toml), so that a new `make spec` or a change of the list does not change the goldens."""
+    return datasheet.datasheet(a, GOLDEN / "spec_results.json", GOLDEN / "calibration_m3_c4_tt_27.json",
+                               GOLDEN / "unmet.toml")
 
 
 def rendered(a: ArraySpec) -> dict[str, str]:

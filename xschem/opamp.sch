@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=16 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=9.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -44,12 +44,12 @@ C {lab_pin.sym} 1700 30 0 0 {name=l29 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 1660 0 0 0 {name=l30 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 1700 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.5 W=30 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M5 L=0.5 W=18 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l33 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 200 0 0 {name=l34 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 20 170 0 0 {name=l35 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 200 0 0 {name=l36 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 240 200 0 0 {name=M6 L=0.5 W=30 nf=20 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 240 200 0 0 {name=M6 L=0.5 W=18 nf=12 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 260 230 0 0 {name=l37 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 220 200 0 0 {name=l38 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 260 170 0 0 {name=l39 sig_type=std_logic lab=vdd}
@@ -74,12 +74,12 @@ C {lab_pin.sym} 1220 170 0 0 {name=l53 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1180 200 0 0 {name=l54 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1220 230 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 200 0 0 {name=l56 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=MTA L=2 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1440 200 0 0 {name=MTA L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 0 {name=l57 sig_type=std_logic lab=ta}
 C {lab_pin.sym} 1420 200 0 0 {name=l58 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1460 230 0 0 {name=l59 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1460 200 0 0 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MTB L=2 W=8 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 200 0 0 {name=MTB L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 170 0 0 {name=l61 sig_type=std_logic lab=tb}
 C {lab_pin.sym} 1660 200 0 0 {name=l62 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1700 230 0 0 {name=l63 sig_type=std_logic lab=vss}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -80 -100 80 -100 80 140 -80 140 -80 -100 {}
+P 4 5 -80 -100 80 -100 80 180 -80 180 -80 -100 {}
 T {@symname} -60 -120 0 0 0.25 0.25 {}
 T {@name} 40 -120 0 0 0.2 0.2 {}
 B 5 -102.5 -82.5 -97.5 -77.5 {name=vdd dir=inout}
@@ -34,12 +34,18 @@ T {vctrl} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=ibn dir=in}
 L 4 -100 60 -80 60 {}
 T {ibn} -75 54 0 0 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=b0 dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=vcm dir=in}
 L 4 -100 80 -80 80 {}
-T {b0} -75 74 0 0 0.15 0.15 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=b1 dir=in}
+T {vcm} -75 74 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=en dir=in}
 L 4 -100 100 -80 100 {}
-T {b1} -75 94 0 0 0.15 0.15 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=b2 dir=in}
+T {en} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=b0 dir=in}
 L 4 -100 120 -80 120 {}
-T {b2} -75 114 0 0 0.15 0.15 {}
+T {b0} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=b1 dir=in}
+L 4 -100 140 -80 140 {}
+T {b1} -75 134 0 0 0.15 0.15 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=b2 dir=in}
+L 4 -100 160 -80 160 {}
+T {b2} -75 154 0 0 0.15 0.15 {}

@@ -16,9 +16,10 @@ CAB (`cab_m<M>_c<C>`, M mirror bits, C capacitor bits), fully differential Gm-C-
   * Enables are the routing bits: sw_in routes the A input pair to GmA and powers it; sw_b / sw_bx
     route the B pair straight / crossed to GmB and power it; sw_fb feeds the CAB's own output
     back to GmC crossed (negative feedback: a lossy integrator / resistor 1/Gm_C) and powers it.
-    A transconductor that is off has its bias input (ibn from the bias tree) opened by a
-    transmission gate and pulled to vss, so its tail, followers, trim, mirrors and CMFB carry no
-    current, and its inputs tied to vcm (no gate floats); its outputs are then high-impedance.
+    The routing bit drives the transconductor's `en` pin: off, the cell opens its bias input (ibn
+    from the bias tree) and pulls its gate lines to the rails, so its tail, followers, trim,
+    mirrors and CMFB carry no current; its inputs are tied to vcm (no gate floats) and its outputs
+    are high-impedance. The transconductors' CMFB and trim reference is the array's vcm.
   * All of a CAB's configuration bits (bitmap.cab_bits) are contiguous in the scan chain.
   * Sign: v_out = (+Ga v_a +- Gb v_b - Gc v_out) / (s C) (the Gm-C-op-amp integrator of
     benches/integrator_ac.sp.j2 is non-inverting in differential mode).
@@ -29,7 +30,7 @@ pair of transmission gates (one scan bit `sm<i>`) from each source: the array in
 
 Bias tree (`bias_tree_<N>`): one PMOS cascode current source per ibn pin (4 per CAB: GmA, GmB,
 GmC, op-amp), gates on vbp1/vbp2 of the ONE constant_gm_bias, the same sizes as the bias cell's
-own iout mirrors (W=8 L=2 nf=2): ~10 uA each. The bias cell's iout0/iout1 are parked at vdd.
+own iout mirrors at half width (W=4 L=2 nf=2): ~5.8 uA each. The bias cell's iout0/iout1 are parked at vdd.
 
 Scan chain (`scan_chain_<N>`, ibtessa/cells/scan_chain): flop i (pin q<i>) drives the net named
 by ibtessa.compiler.bitmap.array_bits(...)[i] (dots replaced by underscores, prefixed `cfg_`).
@@ -50,7 +51,7 @@ CAP_BITS_RANGE = (3, 5)
 MIRROR_BITS_RANGE = (2, 4)
 
 # bias-tree source: same device as the bias cell's iout mirrors (M15/M17)
-w_tree_um, l_tree_um, nf_tree = 8.0, 2.0, 2
+w_tree_um, l_tree_um, nf_tree = 4.0, 2.0, 2   # ~5.8 uA per ibn pin (rev 4, issue 13)
 # routing-logic inverters / NOR inside the CAB
 w_inv_n_um, w_inv_p_um, l_inv_um = 0.84, 1.68, 0.15
 

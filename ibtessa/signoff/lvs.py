@@ -143,15 +143,19 @@ def drop_shorted_dummies(src: Path, dst: Path) -> tuple[Path, int]:
         for sc in cell.each_ref():
             if len({outside(sc, t) if t is not None else None for t in terms}) == 1:
                 shorted.add((sc.circuit().name, sc.name))
-    out, n, scope = [], 0, None
+    out, n, scope, dropping = [], 0, None, False
     for l in Path(src).read_text().splitlines():
         t = l.split()
+        if dropping and t and t[0].startswith("+"):
+            continue   # continuation lines of a dropped instance go with it
+        dropping = False
         if t and t[0].lower() == ".subckt":
             scope = t[1]
         elif t and t[0].lower().startswith(".ends"):
             scope = None
         if t and t[0][:1] in "Xx" and (scope, t[0][1:]) in shorted:
             n += 1
+            dropping = True
             continue
         out.append(l)
     Path(dst).write_text("\n".join(out) + "\n")

@@ -2,12 +2,10 @@
 {% from "_spice.j2" import fet %}
 * {{ a.cab }}: configurable analog block (see ibtessa/compiler/array.py docstring), generated
 .subckt {{ a.cab }} {{ pins|join(" ") }}
-{# three transconductors, each with its own KM bits and its own bias input ibx_<g>, which its
-   enable connects to the bias-tree branch ibn_<g> (off: opened and pulled to vss) #}
+{# three transconductors, each with its own KM bits; its enable pin (en: the routing bit that
+   uses it) powers it down when off (ibn input opened, tail, mirrors and CMFB off) #}
 {% for g, en, en_b in gms %}
-XG{{ g|upper }} vdd vss g{{ g }}_p g{{ g }}_n xp xn vctrl ibx_{{ g }} {{ km[g]|join(" ") }} {{ a.gm_cell }}
-XEN{{ g|upper }} ibn_{{ g }} ibx_{{ g }} {{ en }} vdd vss transmission_gate
-{{ fet("PD" ~ g|upper, "nfet", "ibx_" ~ g, en_b, "vss", "vss", w_inv_n, l_inv) }}
+XG{{ g|upper }} vdd vss g{{ g }}_p g{{ g }}_n xp xn vctrl ibn_{{ g }} vcm {{ en }} {{ km[g]|join(" ") }} {{ a.gm_cell }}
 {% endfor %}
 {# op-amp: outp is in phase with inp (cells/opamp), so the caps out_p -> xn and out_n -> xp
     close NEGATIVE feedback only with inn = xn and inp = xp #}

@@ -132,6 +132,64 @@ def tiled_dc_jobs(cond, netlist=None, tag: str = "cabt"):
     return out
 
 
+# ---- operating point: headroom of every device meant to be saturated (bench cab_op.sp.j2) --------
+W_TREE_UM = 4.0
+HR_EXEMPT = ("a_sta", "a_stb")   # trim steering pair: one side is off at either trim end
+SWITCH_PREFIX = ("IV", "TN1", "TN2", "TPN", "TPP", "PD", "PU", "EN")
+
+
+def op_probes() -> list[tuple]:
+    """(label, instance path, kind) of every transistor meant to be saturated: GmA's and the
+    op-amp's devices except switches, inverters and diode-connected ones, and the bias-tree
+    branches of GmA and the op-amp."""
+    from ibtessa.cells.opamp.devices import DEVICES as OPAMP
+    from ibtessa.cells.transconductor.devices import devices as gm_devices
+    pr = [(f"a_{d.name}", f"xga.x{d.name.lower()}", d.kind) for d in gm_devices()
+          if d.kind != "res" and not d.name.startswith(SWITCH_PREFIX) and d.pins["D"] != d.pins["G"]]
+    pr += [(f"o_{d.name}", f"xoa.x{d.name.lower()}", d.kind) for d in OPAMP
+           if d.kind in ("nfet", "pfet") and d.pins["D"] != d.pins["G"]]
+    pr += [(f"t_{p}{k}", f"x{p.lower()}{k}", "pfet") for k in "ao" for p in ("MS", "MC")]
+    return pr
+
+
+def op_jobs(cond, netlist=None, vdds=None, trims=("max", "min"), en=(1, 1), tag: str = "cabop"):
+    """GmA and GmB at top KM (max trim) or KM 1 (min trim), op-amp in reset, three bias-tree
+    branches; at 1.8 V and 1.98 V per (corner, temp)."""
+    from ibtessa.conditions import VDD_NOM_V
+    from ibtessa.netlist import netlist as xschem_netlist
+    from ibtessa.sim import Job
+    nl = {c: xschem_netlist(c) for c in ("constant_gm_bias", "transconductor", "opamp")}
+    nl.update(netlist or {})
+    top, zero = [1] * MIRROR_BITS, [0] * MIRROR_BITS
+    out = []
+    for corner, temp in cond.grid():
+        for v in (vdds or (VDD_NOM_V, VDD_MAX_V)):
+            for tr in trims:
+                vc = VCTRL_MAX_V if tr == "max" else VCTRL_MIN_V
+                km = top if tr == "max" else zero
+                out.append(Job("cab_op.sp.j2", f"{tag}_{corner}_{temp:g}_{v:g}_{tr}", corner=corner, temp=temp,
+                               vdd=v, params=dict(wtree=W_TREE_UM, vctrl_a=vc, vctrl_b=vc, km_a=km, km_b=km,
+                                                  en_a=en[0], en_b=en[1], probes=op_probes(), trim=tr),
+                               netlist=nl, timeout_s=300))
+    return out
+
+
+def op_rows(results) -> list[dict]:
+    """Per deck: current split, the cell device with the least Vds - Vdsat, and the bias tree's."""
+    rows = []
+    for r in results:
+        m = r.meas
+        hr = {k[3:]: v for k, v in m.items() if k.startswith("hr_") and m.get("id_" + k[3:], 0) > 1e-8}
+        cell = {k: v for k, v in hr.items() if not k.startswith("t_") and k not in HR_EXEMPT}
+        worst = min(cell, key=cell.get)
+        rows.append(dict(corner=r.job.corner, temp=r.job.temp, vdd=r.job.vdd, trim=r.job.params["trim"],
+                         idd_ua=m["idd_ua"], gma_ua=m["ia_ua"], gmb_ua=m["ib_ua"], opamp_ua=m["io_ua"],
+                         branches_ua=m["ibr_ua"], tail_hr_mV=1e3 * m["hr_a_mtail"], worst=worst,
+                         worst_hr_mV=1e3 * cell[worst],
+                         tree_hr_mV=1e3 * min(v for k, v in hr.items() if k.startswith("t_"))))
+    return rows
+
+
 def layout_area() -> list[Measurement]:
     """cab_area: bounding box of the CAB GDS from the cab's layout generator
     (ibtessa/cells/cab/layout.py). Until that exists there is no measurement (the row is listed
@@ -152,6 +210,12 @@ def layout_area() -> list[Measurement]:
 def measure(cond, res: dict) -> list[Measurement]:
     r = res["integrator_ac"]
     ms = layout_area()
+    for o in op_rows(res["cab_op"]):
+        if o["vdd"] > 1.85:
+            continue   # headroom is held at the nominal 1.8 V
+        c = f"{o['corner']} {o['temp']:g}C {o['vdd']:g}V {o['trim']} trim"
+        ms.append(Measurement("headroom_cell_mV", f"{c} worst {o['worst']}", o["worst_hr_mV"]))
+        ms.append(Measurement("headroom_tree_mV", f"{c} bias-tree branch", o["tree_hr_mV"]))
     tiled = res["cab_tiled_dc"]
     for lo, hi in zip(tiled[0::2], tiled[1::2]):   # 1.8 V then 1.98 V per (corner, temp)
         ms.append(Measurement("icab_supply_rise_pct", f"{lo.job.corner} {lo.job.temp:g}C {hi.job.vdd:g}V vs "
@@ -182,4 +246,5 @@ def measure(cond, res: dict) -> list[Measurement]:
 
 BLOCK = Block("cab", (Bench("integrator_ac", "integrator_ac.sp.j2", integrator_jobs),
                       Bench("cab_tiled_dc", "cab_tiled_dc.sp.j2", tiled_dc_jobs),
+                      Bench("cab_op", "cab_op.sp.j2", op_jobs),
                       Bench("cab_layout", "", lambda cond, netlist=None: [])), measure)

@@ -8,15 +8,15 @@ from ibtessa.schematic import Device
 CELL = "opamp"
 
 # ---- sizes (um) -------------------------------------------------------------------------------
-w_bias_um, l_bias_um, nf_bias = 16.0, 2.0, 8  # MB0 diode, 10 uA
+w_bias_um, l_bias_um, nf_bias = 9.2, 2.0, 4  # MB0 diode, ~5.8 uA (bias-tree branch, W=4 cascode)
 w_tail_um, l_tail_um, nf_tail = 32.0, 2.0, 16  # MT, 2x MB0 -> 20 uA
 w_in_um, l_in_um, nf_in = 20.0, 0.5, 4   # M1/M2
 w_ld_um, w_lc_um, l_l_um = 6.0, 4.5, 0.5 # M3d/M4d diode (4 fingers), M3c/M4c cross-coupled (3)
 nf_ld, nf_lc = 4, 3
-w_cs_um, l_cs_um, nf_cs = 30.0, 0.5, 20  # M5/M6: W_cs/(W_ld+W_lc) x 10 uA = 28.6 uA
+w_cs_um, l_cs_um, nf_cs = 18.0, 0.5, 12  # M5/M6: second stage at its phase-margin need (rev 4, issue 13)
 w_ls_um, l_ls_um, nf_ls = 12.0, 1.0, 6  # M7/M8 second-stage NMOS loads, 6 x M18
 w_cmd_um, l_cmd_um = 2.0, 1.0            # M18 CMFB NMOS diode (vcmfb), 5 uA
-w_ctail_um = 8.0                          # MTA/MTB CMFB tails (l_tail_um), 5 uA each
+w_ctail_um = 4.0                          # MTA/MTB CMFB tails (l_tail_um), ~2.5 uA each
 w_cin_um, l_cin_um = 4.0, 0.5            # M9..M12 CMFB pairs
 w_cp_um, l_cp_um = 2.0, 0.5              # M15/M16/M17 CMFB PMOS diodes/mirror
 cc_w_um = cc_l_um = 19.0                 # Miller MiM cap per side (0.73 pF measured)

@@ -1,5 +1,11 @@
 """Fully differential bias-offset cross-coupled transconductor (seed thesis ch. 2.3.3 and 3.4).
 
+Rev 4 (tiled CAB, issue 13; numbers in the commit messages of branch cab-tiled): tail 600/4 (~9 uA,
+saturated at 1.8 V), quad 2.52/4 in 1.26 um fingers, follower 4/2 with 2.5 uA sinks, I0 sized as a
+fraction (i0_frac) of a same-L copy of the tail, 1:4 output mirrors (diode one finger, unit four),
+Vb trim ~1/2 of rev 3; CMFB and trim reference = the array's vcm pin (internal vdd/2 divider removed);
+pin en powers the cell down. ibn ~5.8 uA from a W=4 bias-tree branch. The rev 3 text below is history.
+
 Topology (reports/transconductor.md has the hand analysis):
   * PMOS input quad M1..M4 (W/L = 5.6/4.3), common source vx, bulk tied to vx (no body effect, as
     in the thesis' P-type version), tail MTAIL ~31 uA (mirror of ibn via MNP/MPB).

@@ -142,10 +142,11 @@ def _fmt(v: float) -> str:
     return f"{v:.4g}"
 
 
-def datasheet(a: ArraySpec, results_path=DEFAULT_RESULTS, cal_path=None) -> str:
+def datasheet(a: ArraySpec, results_path=DEFAULT_RESULTS, cal_path=None, unmet_path=None) -> str:
     """Markdown datasheet (templates/datasheet.md.j2), filled from the spec results of the last
-    `make spec` / `make spec-full` (results_path; None: none) and the calibration of this size
-    (cal_path; default reports/calibration_m<mb>_c<cb>_tt_27.json when it exists)."""
+    `make spec` / `make spec-full` (results_path; None: none), the calibration of this size
+    (cal_path; default reports/calibration_m<mb>_c<cb>_tt_27.json when it exists) and the unmet
+    list (unmet_path; default spec/unmet.toml)."""
     from ibtessa.spec import PASS, load_table, load_unmet
     res, head = _results(results_path if results_path and Path(results_path).is_file() else None)
     bits = a.bits()
@@ -164,7 +165,7 @@ def datasheet(a: ArraySpec, results_path=DEFAULT_RESULTS, cal_path=None) -> str:
             spec.append(tuple(_cell(x) for x in (row.name, row.brief, ch.quantity, ch.limit_text(),
                                                  meas, cond, per)))
     unmet = []
-    for u in load_unmet():
+    for u in load_unmet(unmet_path):
         ms = [m for q in res.values() for m in q if m[2] != PASS and m[3] in (u.id, u.row)]
         none = [q for q, r in head.get("unmeasured", []) if r in (u.id, u.row)]
         run = ("; ".join(f"{c}: {_fmt(v)}" for c, v, _, _ in ms) or

@@ -1,5 +1,5 @@
-* integrator_ac: Gm-C-opamp integrator of one CAB, all transistor level: constant-gm bias (iout0 ->
-* transconductor ibn, iout1 -> op-amp ibn), transconductor (KM bits [0, 0, 0], vctrl = 0.0 V),
+* integrator_ac: Gm-C-opamp integrator of one CAB, all transistor level: constant-gm bias (bias-tree
+* branches -> transconductor ibn and op-amp ibn), transconductor (KM bits [0, 0, 0], vctrl = 0.0 V),
 * op-amp, and two cap_array feedback arrays (bits [1, 1, 1, 1]: a to the op-amp output, b to its
 * input, the virtual ground). Input: differential AC 1 V (+-0.5) around 0.9 V.
 * Bench-only: 1 GOhm DC paths across each feedback capacitor fix the open-loop DC point (pole < 50 Hz).
@@ -25,8 +25,13 @@ VCB1 cb1 0 1.8
 VCB2 cb2 0 1.8
 VCB3 cb3 0 1.8
 
-XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 ibgm ibop constant_gm_bias
-XGM vdd 0 inp inn gp gn vctrl ibgm km0 km1 km2 transconductor
+XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 vdd vdd constant_gm_bias
+* bias-tree branches as tiled (PMOS cascode W=4 L=2 nf=2 on vbp1/vbp2, ~5 uA): transconductor, op-amp
+XBRS1 brx1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC1 ibgm vbp2 brx1 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRS2 brx2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC2 ibop vbp2 brx2 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XGM vdd 0 inp inn gp gn vctrl ibgm vcm vdd km0 km1 km2 transconductor
 XOA vdd 0 gp gn vcm ibop outp outn opamp
 XCP outp gn cb0 cb1 cb2 cb3 vdd 0 cap_array
 XCN outn gp cb0 cb1 cb2 cb3 vdd 0 cap_array

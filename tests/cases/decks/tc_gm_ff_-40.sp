@@ -13,10 +13,14 @@
 .temp -40.0
 .options gmin=1e-15 abstol=1e-13 reltol=1e-4
 Vdd vdd 0 1.8
-* ibn from the CAB's own constant-gm bias (iout0 -> ibn; iout1 -> ibn2), on its own supply vddb
+* ibn from the CAB's constant-gm bias through a bias-tree branch (-> ibn; a second branch -> ibn2), on its own supply vddb
 .include <ROOT>/build/netlist/constant_gm_bias.spice
 Vddb vddb 0 1.8
-XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 ibn ibn2 constant_gm_bias
+XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 vddb vddb constant_gm_bias
+XBRS1 bias_x1 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC1 ibn bias_bp2 bias_x1 vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRS2 bias_x2 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC2 ibn2 bias_bp2 bias_x2 vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
 Vcm cm 0 0.9
 Vid vid 0 0
 Einp inp cm vid 0 0.5
@@ -27,12 +31,12 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vop outp 0 0.9
 Von outn 0 0.9
-X1 vdd 0 inp inn outp outn vctrl ibn b0 b1 b2 transconductor
+X1 vdd 0 inp inn outp outn vctrl ibn cm vdd b0 b1 b2 transconductor
 * standalone copy (own supply, outputs free, CMFB closed; 100 kOhm differential bench load) for the
 * output common mode and the supply current in use
 Vdd2 vdd2 0 1.8
 Rl2 outp2 outn2 100k
-X2 vdd2 0 cm cm outp2 outn2 vctrl ibn2 b0 b1 b2 transconductor
+X2 vdd2 0 cm cm outp2 outn2 vctrl ibn2 cm vdd2 b0 b1 b2 transconductor
 .control
 set wr_singlescale
 set wr_vecnames
@@ -50,7 +54,7 @@ echo "MEAS vx_0 $&v(x1.vx)"
 echo "MEAS vs_0 $&v(x1.s1)"
 echo "MEAS vgb_0 $&v(x1.gb1)"
 echo "MEAS vd1_0 $&v(x1.d1)"
-echo "MEAS vref_0 $&v(x1.vref)"
+echo "MEAS vref_0 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_0 $&vb_int"
 echo "MEAS iss_0 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -71,7 +75,7 @@ echo "MEAS vx_1 $&v(x1.vx)"
 echo "MEAS vs_1 $&v(x1.s1)"
 echo "MEAS vgb_1 $&v(x1.gb1)"
 echo "MEAS vd1_1 $&v(x1.d1)"
-echo "MEAS vref_1 $&v(x1.vref)"
+echo "MEAS vref_1 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_1 $&vb_int"
 echo "MEAS iss_1 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -92,7 +96,7 @@ echo "MEAS vx_2 $&v(x1.vx)"
 echo "MEAS vs_2 $&v(x1.s1)"
 echo "MEAS vgb_2 $&v(x1.gb1)"
 echo "MEAS vd1_2 $&v(x1.d1)"
-echo "MEAS vref_2 $&v(x1.vref)"
+echo "MEAS vref_2 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_2 $&vb_int"
 echo "MEAS iss_2 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -113,7 +117,7 @@ echo "MEAS vx_3 $&v(x1.vx)"
 echo "MEAS vs_3 $&v(x1.s1)"
 echo "MEAS vgb_3 $&v(x1.gb1)"
 echo "MEAS vd1_3 $&v(x1.d1)"
-echo "MEAS vref_3 $&v(x1.vref)"
+echo "MEAS vref_3 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_3 $&vb_int"
 echo "MEAS iss_3 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -134,7 +138,7 @@ echo "MEAS vx_4 $&v(x1.vx)"
 echo "MEAS vs_4 $&v(x1.s1)"
 echo "MEAS vgb_4 $&v(x1.gb1)"
 echo "MEAS vd1_4 $&v(x1.d1)"
-echo "MEAS vref_4 $&v(x1.vref)"
+echo "MEAS vref_4 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_4 $&vb_int"
 echo "MEAS iss_4 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -155,7 +159,7 @@ echo "MEAS vx_5 $&v(x1.vx)"
 echo "MEAS vs_5 $&v(x1.s1)"
 echo "MEAS vgb_5 $&v(x1.gb1)"
 echo "MEAS vd1_5 $&v(x1.d1)"
-echo "MEAS vref_5 $&v(x1.vref)"
+echo "MEAS vref_5 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_5 $&vb_int"
 echo "MEAS iss_5 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -176,7 +180,7 @@ echo "MEAS vx_6 $&v(x1.vx)"
 echo "MEAS vs_6 $&v(x1.s1)"
 echo "MEAS vgb_6 $&v(x1.gb1)"
 echo "MEAS vd1_6 $&v(x1.d1)"
-echo "MEAS vref_6 $&v(x1.vref)"
+echo "MEAS vref_6 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_6 $&vb_int"
 echo "MEAS iss_6 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -197,7 +201,7 @@ echo "MEAS vx_7 $&v(x1.vx)"
 echo "MEAS vs_7 $&v(x1.s1)"
 echo "MEAS vgb_7 $&v(x1.gb1)"
 echo "MEAS vd1_7 $&v(x1.d1)"
-echo "MEAS vref_7 $&v(x1.vref)"
+echo "MEAS vref_7 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_7 $&vb_int"
 echo "MEAS iss_7 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -218,7 +222,7 @@ echo "MEAS vx_8 $&v(x1.vx)"
 echo "MEAS vs_8 $&v(x1.s1)"
 echo "MEAS vgb_8 $&v(x1.gb1)"
 echo "MEAS vd1_8 $&v(x1.d1)"
-echo "MEAS vref_8 $&v(x1.vref)"
+echo "MEAS vref_8 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_8 $&vb_int"
 echo "MEAS iss_8 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -239,7 +243,7 @@ echo "MEAS vx_9 $&v(x1.vx)"
 echo "MEAS vs_9 $&v(x1.s1)"
 echo "MEAS vgb_9 $&v(x1.gb1)"
 echo "MEAS vd1_9 $&v(x1.d1)"
-echo "MEAS vref_9 $&v(x1.vref)"
+echo "MEAS vref_9 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_9 $&vb_int"
 echo "MEAS iss_9 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -260,7 +264,7 @@ echo "MEAS vx_10 $&v(x1.vx)"
 echo "MEAS vs_10 $&v(x1.s1)"
 echo "MEAS vgb_10 $&v(x1.gb1)"
 echo "MEAS vd1_10 $&v(x1.d1)"
-echo "MEAS vref_10 $&v(x1.vref)"
+echo "MEAS vref_10 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_10 $&vb_int"
 echo "MEAS iss_10 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -281,7 +285,7 @@ echo "MEAS vx_11 $&v(x1.vx)"
 echo "MEAS vs_11 $&v(x1.s1)"
 echo "MEAS vgb_11 $&v(x1.gb1)"
 echo "MEAS vd1_11 $&v(x1.d1)"
-echo "MEAS vref_11 $&v(x1.vref)"
+echo "MEAS vref_11 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_11 $&vb_int"
 echo "MEAS iss_11 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -302,7 +306,7 @@ echo "MEAS vx_12 $&v(x1.vx)"
 echo "MEAS vs_12 $&v(x1.s1)"
 echo "MEAS vgb_12 $&v(x1.gb1)"
 echo "MEAS vd1_12 $&v(x1.d1)"
-echo "MEAS vref_12 $&v(x1.vref)"
+echo "MEAS vref_12 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_12 $&vb_int"
 echo "MEAS iss_12 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -323,7 +327,7 @@ echo "MEAS vx_13 $&v(x1.vx)"
 echo "MEAS vs_13 $&v(x1.s1)"
 echo "MEAS vgb_13 $&v(x1.gb1)"
 echo "MEAS vd1_13 $&v(x1.d1)"
-echo "MEAS vref_13 $&v(x1.vref)"
+echo "MEAS vref_13 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_13 $&vb_int"
 echo "MEAS iss_13 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -344,7 +348,7 @@ echo "MEAS vx_14 $&v(x1.vx)"
 echo "MEAS vs_14 $&v(x1.s1)"
 echo "MEAS vgb_14 $&v(x1.gb1)"
 echo "MEAS vd1_14 $&v(x1.d1)"
-echo "MEAS vref_14 $&v(x1.vref)"
+echo "MEAS vref_14 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_14 $&vb_int"
 echo "MEAS iss_14 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -365,7 +369,7 @@ echo "MEAS vx_15 $&v(x1.vx)"
 echo "MEAS vs_15 $&v(x1.s1)"
 echo "MEAS vgb_15 $&v(x1.gb1)"
 echo "MEAS vd1_15 $&v(x1.d1)"
-echo "MEAS vref_15 $&v(x1.vref)"
+echo "MEAS vref_15 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_15 $&vb_int"
 echo "MEAS iss_15 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -386,7 +390,7 @@ echo "MEAS vx_16 $&v(x1.vx)"
 echo "MEAS vs_16 $&v(x1.s1)"
 echo "MEAS vgb_16 $&v(x1.gb1)"
 echo "MEAS vd1_16 $&v(x1.d1)"
-echo "MEAS vref_16 $&v(x1.vref)"
+echo "MEAS vref_16 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_16 $&vb_int"
 echo "MEAS iss_16 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"
@@ -407,7 +411,7 @@ echo "MEAS vx_17 $&v(x1.vx)"
 echo "MEAS vs_17 $&v(x1.s1)"
 echo "MEAS vgb_17 $&v(x1.gb1)"
 echo "MEAS vd1_17 $&v(x1.d1)"
-echo "MEAS vref_17 $&v(x1.vref)"
+echo "MEAS vref_17 $&v(cm)"
 let vb_int = v(x1.gb1) - v(x1.s1)
 echo "MEAS vb_17 $&vb_int"
 echo "MEAS iss_17 $&@m.x1.xmtail.msky130_fd_pr__pfet_01v8[id]"

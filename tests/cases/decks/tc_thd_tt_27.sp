@@ -11,11 +11,12 @@
 .temp 27.0
 .options gmin=1e-15 abstol=1e-13 reltol=1e-4
 Vdd vdd 0 1.8
-* ibn from the CAB's own constant-gm bias (iout0 -> ibn; iout1 -> a 0.6 V dump), on its own supply vddb
+* ibn from the CAB's constant-gm bias through a bias-tree branch (-> ibn), on its own supply vddb
 .include <ROOT>/build/netlist/constant_gm_bias.spice
 Vddb vddb 0 1.8
-XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 ibn bias_o1 constant_gm_bias
-Vbias_o1 bias_o1 0 0.6
+XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 vddb vddb constant_gm_bias
+XBRS1 bias_x1 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRC1 ibn bias_bp2 bias_x1 vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
 Vcm cm 0 0.9
 Vid vid 0 sin(0 0.2 100000.0)
 Einp inp cm vid 0 0.5
@@ -26,7 +27,7 @@ Vb1 b1 0 0
 Vb2 b2 0 0
 Vop outp 0 0.9
 Von outn 0 0.9
-X1 vdd 0 inp inn outp outn vctrl ibn b0 b1 b2 transconductor
+X1 vdd 0 inp inn outp outn vctrl ibn cm vdd b0 b1 b2 transconductor
 .control
 set wr_singlescale
 set wr_vecnames

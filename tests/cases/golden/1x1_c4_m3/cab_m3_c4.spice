@@ -1,14 +1,8 @@
 * cab_m3_c4: configurable analog block (see ibtessa/compiler/array.py docstring), generated
 .subckt cab_m3_c4 vdd vss vcm vctrl ibn_a ibn_b ibn_c ibn_o ina_p ina_n inb_p inb_n out_p out_n oext_p oext_n kma0 kma1 kma2 kmb0 kmb1 kmb2 kmc0 kmc1 kmc2 capp0 capp1 capp2 capp3 capn0 capn1 capn2 capn3 sw_in sw_fb sw_out sw_b sw_bx rst
-XGA vdd vss ga_p ga_n xp xn vctrl ibx_a kma0 kma1 kma2 transconductor
-XENA ibn_a ibx_a sw_in vdd vss transmission_gate
-XPDA ibx_a sw_in_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XGB vdd vss gb_p gb_n xp xn vctrl ibx_b kmb0 kmb1 kmb2 transconductor
-XENB ibn_b ibx_b b_on vdd vss transmission_gate
-XPDB ibx_b b_off vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
-XGC vdd vss gc_p gc_n xp xn vctrl ibx_c kmc0 kmc1 kmc2 transconductor
-XENC ibn_c ibx_c sw_fb vdd vss transmission_gate
-XPDC ibx_c sw_fb_b vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
+XGA vdd vss ga_p ga_n xp xn vctrl ibn_a vcm sw_in kma0 kma1 kma2 transconductor
+XGB vdd vss gb_p gb_n xp xn vctrl ibn_b vcm b_on kmb0 kmb1 kmb2 transconductor
+XGC vdd vss gc_p gc_n xp xn vctrl ibn_c vcm sw_fb kmc0 kmc1 kmc2 transconductor
 XOA vdd vss xp xn vcm ibn_o out_p out_n opamp
 XCP out_p xn capp0 capp1 capp2 capp3 vdd vss cap_array
 XCN out_n xp capn0 capn1 capn2 capn3 vdd vss cap_array

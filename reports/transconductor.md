@@ -14,7 +14,44 @@ Pins: `vdd vss inp inn outp outn vctrl ibn b0 b1 b2`. ~10 uA into `ibn` (diode-c
 Sign: vid = v(inp) - v(inn) > 0 drives current **out of outp** and into outn; Gm = (i_out,outp - i_out,outn)/vid
 (the thesis' io = i1 - i2 definition, eq. 2.67/3.15).
 
-## Verdict (full grid, 1.8 V, all KM codes, trim vctrl = 0 .. 1.8 V)
+## Revision 4 (2026-12-16, session 3): the cell as tiled in the CAB (issue 13)
+
+Files moved with the one-package-per-block refactor: `ibtessa/cells/transconductor/` (devices.py,
+schematic.py, benches.py, layout.py). Pins: `vdd vss inp inn outp outn vctrl ibn vcm en b0 b1 b2`:
+`vcm` is the CMFB and trim reference (the array's 0.9 V; the internal vdd/2 divider is gone), `en`
+powers the cell down (ibn input opened, gate lines pulled to the rails). ibn ~5.8 uA from a W=4
+bias-tree branch.
+
+| device(s) | rev 3 | rev 4 | why |
+|---|---|---|---|
+| MTAIL | 156/1 nf12, ~31 uA | 600/4 nf60, 5 x MPB, Iss ~6.5-11 uA | saturated at 1.8 V, high output resistance |
+| quad M1..M4 | 5.6/4.3 | 2.52/4 nf2 (1.26 um fingers) | the narrow-finger bin has ~0.1 V lower |Vt| |
+| followers FA | 16/1 nf4 | 4/2, sinks 2.5 units | lowers s by ~60 mV |
+| I0 sinks MS / PSR | sub_ratio 3.5 of a pb-diode copy | I0 = 0.42 x a same-L copy of the tail | I0 tracks the actual tail |
+| output mirrors | 1:1, 6/2 | 1:4 (diode one finger, unit four), loads 8/1 | class-A current per unit /4 |
+| trim | PT 7.3/2, PM 3.9/1 | PT 2.8/2, PM 19.5/2, STA/STB 3/4 | Vb ~26-43 mV (min) .. 65-123 mV (max) |
+| enable | none | ENS series switch, ENPD/ENPB/ENPT/ENPC pulls | power-down (measured 0.000-0.62 uA off) |
+
+Measured by the circuit study on its own benches (branch cab-tiled, 5 corners x 3 temperatures,
+1.8 V unless stated; the short-form spec of this tree is in `reports/spec_results.json`):
+- Gm at KM 1, min trim 3.65-4.53 uA/V (<= 5); KM 8, max trim 81.7 (ss/125) - 95.8 uA/V (>= 80).
+- Large-signal deviation passes except **fs/-40 (1.47 % max trim, 1.98 % min trim) and fs/27 (1.05 %
+  min trim)**: at fs the follower output s is lowest (0.18-0.20 V) and the +-0.12 V gate swing drives
+  the follower sinks into triode at the peaks. A follower of W=8 fixes fs (0.52/0.43 %) but crushes
+  the tail at sf/125; a PMOS-side loop holding vx a fixed drop below vdd would fix both (not built).
+- Incremental deviation 0.49-12.5 % (worst fs/-40): listed in spec/unmet.toml.
+- THD -55.4 (sf/-40) to -67.9 dB.
+- Two transconductors + op-amp + three branches, both at top KM and trim: 169.6-264.5 uA at 1.8 V,
+  172.9-272.4 uA at 1.98 V (+0.4..+6.0 %); each transconductor 67.8 uA at tt/27, 1.98 V.
+- Tail Vds - Vdsat >= 53 mV (sf/125) at 1.8 V; every cell device meant to be saturated >= 50 mV;
+  the bias-tree branch cascode's bottom device is not (listed).
+
+What did not work (measured): a 2:1 mirror with the rev 3 Vb and a 10 uA tail (4-11 % deviation,
+too little quad overdrive); a 0.4 uA residual (the diodes starve at max trim, 13 % incremental);
+an L=2 tail (too little output resistance, worse deviation at sf/-40); a 2/2 follower (2.6 %);
+keeping the internal vdd/2 reference (the Gm and op-amp CM loops fight at 1.98 V: +23 % current).
+
+## Revision 3 verdict (history)
 
 **Revision 3 (2026-12-16, session 2): every transconductor row passes at all 5 corners x 3 temperatures**
 (`python3 -m ibtessa spec --block transconductor`: 60 passed, 0 failed). What changed, and why (the

@@ -102,6 +102,8 @@ Worst case over the conditions measured (schematic), then every measured conditi
 | CAB area | area at most 200 x 200 um | cab_height_um | <= 200 | not measured |  |  |
 | Scan chain shift-in / shift-out | Scan flip-flop chain for the configuration bits, from sky130_fd_sc_hd | scan_errors | <= 0 | 0 (PASS) | tt 27C 1.8V N=8 5ns clk | tt 27C 1.8V N=8 5ns clk: 0; ss 125C 1.8V N=8 5ns clk: 0; ff -40C 1.8V N=8 5ns clk: 0; ss 125C 1.62V N=8 5ns clk: 0; Icarus gate-level N=8 kit Verilog: 0 |
 | Op-amp output common-mode accuracy | double-pair CMFB (planted fault: CMFB sense device opened -> CMFB phase margin or output common-mode) | vocm_err_mV | -50..50 | -2.48 (PASS) | ss 125C 1.8V 2pF/out | tt 27C 1.8V 2pF/out: -1.201; ss 125C 1.8V 2pF/out: -2.48; ff -40C 1.8V 2pF/out: 0.06 |
+| CAB saturation headroom | CAB current at most 300 uA; ... at 1.8 V and -40 to 125 C (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | headroom_cell_mV | >= 50 | not measured |  |  |
+| CAB current rise with supply | CAB current at most 300 uA (issue 13: at 1.98 V within +15 % of the 1.8 V value) | icab_supply_rise_pct | <= 15 | not measured |  |  |
 
 ## Unmet figures
 
@@ -116,8 +118,9 @@ From spec/unmet.toml (no release while this list holds a row); measured: this ru
 | integrator_excess_phase | integrator_fu | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | \|phase at fu + 90 deg\| <= 10 deg for the integrator set nearest 5 MHz | tt 27C KM=max vctrl=max C=10u fu=5.11MHz: 13.97; ss 125C KM=max vctrl=max C=10u fu=4.73MHz: 17.98; ff -40C KM=max vctrl=max C=10u fu=5.59MHz: 12.3 |
 | postlayout_table | - | One CAB laid out whole ... It must pass DRC and LVS and meet the table after RC extraction. The 1x1 size passes the full table after extraction at tt, ss and ff. | every row of spec/cab.toml on the extracted CAB at tt, ss, ff | not in the spec run: no measurement: no CAB layout yet (transmission gate and capacitor arrays are signed off as leaf cells) |
 | array_signoff | - | Sizes 1x1, 1x2 and 2x2 are generated, DRC-clean and LVS-matched. | zero DRC errors (Magic and KLayout), LVS match with properties and pins, per size | not in the spec run: no measurement: the compiler writes SPICE, Verilog and datasheets but no GDS or LEF |
-| cab_supply_rise | cab_current | CAB current at most 300 uA (and, issue 13: the CAB current at 1.98 V within +15 % of its 1.8 V value; a tail in triode is not a current source) | <= +15 % from 1.8 V to 1.98 V, worst configuration | tt 27C 1.98V KM=max vctrl=max: 343.9; ss 125C 1.98V KM=max vctrl=max: 424.7 |
 | pid_case | - | Configuration benches ... integrator, first-order low-pass, PI controller, and a two-CAB biquad band-pass (issue 13: and a PID controller as in the thesis, tests/cases/pid.toml) | PID zero(s), Kp, Ki, Kd within 10 % of the ideal at tt, ss, ff | not in the spec run: no measurement: no PID case yet (the CAB architecture for it is in reports/cab.md) |
 | rows_in_place | - | Specification per CAB (issue 13: the transconductor rows and integrator_fu measured with the transconductors inside the CAB subcircuit, outputs at the op-amp's actual virtual ground, biased by the bias tree) | gm_range, gm_deviation, thd and integrator_fu measured on the tiled CAB | not in the spec run: no measurement in place: the transconductor rows use the transconductor's own benches (outputs held at 0.9 V, ibn from the constant-gm bias cell) and integrator_fu the one-transconductor integrator bench; only cab_current is measured on the tiled CAB |
 | bandpass_q | - | its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass Q 2) | Q within 10 % of 2 | not in the spec run: Q 1.51 (-24.5 %) at tt/27 (centre -1.3 %, within the brief's 10 %) |
 | bandpass_peak_gain | - | its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass peak gain 1) | peak gain within 10 % of 1 | not in the spec run: 0.81 (-18.6 %) at tt/27 |
+| bias_tree_headroom | cab_headroom | Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 mV for the bias-tree branch cascodes | not in the spec run: -23.0 mV (ss/125), 16.1 mV (tt/27), 28.6 mV (ff/-40) |
+| gm_deviation | gm_deviation | Gm deviation under 1 % over +-0.3 V differential input | < 1 % (large-signal Iout/Vid against its value at Vid -> 0) | not in the spec run: transconductor rev 4: 1.98 % (fs/-40, min trim), 1.47 % (fs/-40, max trim), 1.05 % (fs/27, min trim); tt, ss, ff, sf pass (0.16..0.82 %) |
