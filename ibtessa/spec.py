@@ -125,12 +125,14 @@ class Unmet:
     date: str
     to_meet: str
     checks: tuple[Check, ...] = ()
+    at: tuple[str, ...] = ()   # corners where it fails, when only some do: a run without them
+                               # does not judge the entry (no "listed but met" from a short grid)
 
     def as_row(self, block: str) -> Row:
         return Row(self.id, self.id, block, self.brief, self.checks, self.condition, "", "", "unmet")
 
 
-UNMET_KEYS = {"id", "row", "brief", "limit", "measured", "condition", "date", "to_meet", "checks"}
+UNMET_KEYS = {"id", "row", "brief", "limit", "measured", "condition", "date", "to_meet", "checks", "at"}
 
 
 def load_unmet(path=None, rows: list[Row] | None = None) -> list[Unmet]:
@@ -145,13 +147,14 @@ def load_unmet(path=None, rows: list[Row] | None = None) -> list[Unmet]:
     for e in data.get("unmet", []):
         eid = e.get("id", "?")
         extra = set(e) - UNMET_KEYS
-        missing = (UNMET_KEYS - {"checks"}) - set(e)
+        missing = (UNMET_KEYS - {"checks", "at"}) - set(e)
         if extra or missing:
             raise SpecError(f"{path}: entry '{eid}': unknown key(s) {sorted(extra)} / missing {sorted(missing)}")
         if e["row"] and e["row"] not in ids:   # "" = a figure beyond the table (arrays, configurations)
             raise SpecError(f"{path}: entry '{eid}': row '{e['row']}' is not a row of spec/cab.toml")
         checks = tuple(Check(**c) for c in e.get("checks", []))
-        out.append(Unmet(**{k: v for k, v in e.items() if k != "checks"}, checks=checks))
+        out.append(Unmet(**{k: v for k, v in e.items() if k not in ("checks", "at")}, checks=checks,
+                         at=tuple(e.get("at", ()))))
     if len({u.id for u in out}) != len(out):
         raise SpecError(f"{path}: duplicate entry id")
     return out
@@ -168,6 +171,7 @@ class Line:
     value: float | None
     passed: bool
     listed: str = ""   # id of the unmet-list entry that names this check ("" if none)
+    listed_at: tuple = ()   # the entry's failing corners (see Unmet.at)
 
     @property
     def verdict(self) -> str:
@@ -183,21 +187,24 @@ def check(rows: list[Row], measurements: list[Measurement], unmet: list[Unmet] =
     for m in measurements:
         by_q.setdefault(m.quantity, []).append(m)
     listed_rows = {u.row: u.id for u in unmet if u.row and not u.checks}
+    at_of = {u.id: u.at for u in unmet}
     lines = []
     for row in rows:
         for c in row.checks:
             ms = by_q.get(c.quantity, [])
             if not ms:
-                lines.append(Line(row, c, "no measurement", None, False, listed_rows.get(row.id, "")))
+                lid = listed_rows.get(row.id, "")
+                lines.append(Line(row, c, "no measurement", None, False, lid, at_of.get(lid, ())))
             for m in ms:
                 ok = m.value == m.value and c.margin(m.value) >= 0  # NaN fails
-                lines.append(Line(row, c, m.condition, m.value, ok, listed_rows.get(row.id, "")))
+                lid = listed_rows.get(row.id, "")
+                lines.append(Line(row, c, m.condition, m.value, ok, lid, at_of.get(lid, ())))
     blocks = {r.id: r.block for r in rows}
     for u in unmet:
         for c in u.checks:
             for m in by_q.get(c.quantity, []):
                 ok = m.value == m.value and c.margin(m.value) >= 0
-                lines.append(Line(u.as_row(blocks.get(u.row, "")), c, m.condition, m.value, ok, u.id))
+                lines.append(Line(u.as_row(blocks.get(u.row, "")), c, m.condition, m.value, ok, u.id, u.at))
     return lines
 
 
@@ -207,7 +214,10 @@ def listed_but_met(lines: list[Line]) -> list[str]:
     for l in lines:
         if l.listed:
             by_entry.setdefault(l.listed, []).append(l)
-    return [e for e, ls in by_entry.items() if all(l.passed for l in ls)]
+    def judged(ls):   # an entry failing only at some corners is judged only by a run that has them
+        at = ls[0].listed_at
+        return not at or any(l.condition.split()[:1] and l.condition.split()[0] in at for l in ls)
+    return [e for e, ls in by_entry.items() if judged(ls) and all(l.passed for l in ls)]
 
 
 def problems(lines: list[Line]) -> list[str]:

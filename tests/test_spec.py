@@ -164,3 +164,15 @@ def test_nothing_in_tests_is_skipped():
         if f.name == "test_spec.py":
             text = text.split("def test_nothing_in_tests_is_skipped")[0]
         assert not any(w in text for w in words), f
+
+
+def test_entry_failing_at_some_corners_is_judged_only_there():
+    """An entry that fails only at fs is not 'met' by a run without fs; a run with fs judges it."""
+    rows = [r for r in load_table() if r.id == "switch_ron"]
+    e = _entry(id="ron_fs", at=("fs",))
+    lines = check(rows, [Measurement("ron_kohm", "tt 27C 1.8V", 1.5)], [e])
+    assert listed_but_met(lines) == [] and not problems(lines)
+    lines = check(rows, [Measurement("ron_kohm", "fs -40C 1.8V", 1.5)], [e])
+    assert listed_but_met(lines) == ["ron_fs"]
+    lines = check(rows, [Measurement("ron_kohm", "fs -40C 1.8V", 2.5)], [e])
+    assert lines[0].verdict == UNMET and not problems(lines)

@@ -11,6 +11,8 @@
 # checks    : (optional) the figure as data, when it is not the row's own check: a quantity that a
 #             block's benches measure, held to the brief's figure. Without checks the entry lists
 #             the failing checks of its row.
+# at        : (optional) the corners where the figure fails, when only some do; a run that does not
+#             measure them does not judge the entry (a short grid cannot call it met).
 
 [[unmet]]
 id = "bias_current_brief"
@@ -145,5 +147,6 @@ brief = "Gm deviation under 1 % over +-0.3 V differential input"
 limit = "< 1 % (large-signal Iout/Vid against its value at Vid -> 0)"
 measured = "transconductor rev 4: 1.98 % (fs/-40, min trim), 1.47 % (fs/-40, max trim), 1.05 % (fs/27, min trim); tt, ss, ff, sf pass (0.16..0.82 %)"
 condition = "full grid (5 corners x 3 temperatures), 1.8 V; the CI short grid (tt/27, ss/125, ff/-40) passes"
+at = ["fs"]
 date = "2026-12-16"
 to_meet = "set the follower output level from the PMOS side (a loop holding the quad's common source a fixed drop below vdd), so the follower sinks stay saturated at fs without crushing the tail at sf"

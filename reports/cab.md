@@ -44,6 +44,31 @@ pfet loads, both without gate drive) are high-impedance. `rst` (integrator reset
 **All of a CAB's 23 bits (3 mirror bits, 4 cap bits) are contiguous** in the scan chain
 (`ibtessa/compiler/bitmap.py`), so a CAB tile carries its own flip-flops.
 
+## Current, supply and headroom of the CAB as tiled (measured, short grid)
+
+`cab_tiled_dc` (bench on the compiler's CAB cell, `ibtessa/cells/cab/benches.py`): the CAB cell
+with its four bias-tree branches on one supply, the constant-gm core on another; worst legal
+configuration = every transconductor on (sw_in, sw_b, sw_fb), top KM on all three, max trim.
+
+| configuration | tt/27 1.8 V | tt/27 1.98 V | ss/125 1.8 V | ss/125 1.98 V | ff/-40 1.8 V | ff/-40 1.98 V |
+|---|---|---|---|---|---|---|
+| transconductor rev 3, enables outside the cell | 485.4 | 696.6 | 544.1 | 853.0 | 445.2 | 562.9 |
+| **transconductor rev 4 (en pin, 1:4 mirrors, saturated tail)** | **307.0** | **316.5** | **376.4** | **390.3** | **257.9** | **265.6** |
+
+The brief's figure is 300 uA: met at ff/-40, not at tt/27 (+7 uA) nor ss/125; listed in
+spec/unmet.toml. The rise from 1.8 V to 1.98 V is now +3.0..+3.7 % (derived row `cab_supply_rise`,
+<= 15 %; rev 3: +26..+57 %). With rev 3, every transconductor off left 106.7 uA (op-amp, its
+branch); GmA alone 231 uA.
+
+`cab_op` (operating point, GmA and GmB at top KM/max trim and KM 1/min trim, op-amp in reset):
+every cell device meant to be saturated keeps >= 94.9 mV (ss/125, op-amp tail MT) at 1.8 V
+(derived row `cab_headroom`, >= 50 mV). The bias-tree branch's bottom device does not
+(-23.0 mV at ss/125, 16.1 mV at tt/27): listed.
+
+The op-amp's second stage cut to its phase-margin need (18/0.5) lowered its loop unity frequency to
+21.8-36.4 MHz, and the integrator set near 5 MHz now shows 41-44 deg excess phase (rev 3: 12-18);
+listed, with the unity-frequency range itself still passing (fu_max 12.6-14.1 MHz).
+
 ## The Gm-C-opamp integrator bench (one transconductor)
 
 Constant-gm bias, transconductor, op-amp and two 4-bit feedback capacitor arrays, all kit devices
