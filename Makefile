@@ -8,7 +8,7 @@ BLOCK_ARGS = $(foreach b,$(BLOCKS),--block $(b))
 # the results the datasheet reads (reports/spec_results.json): written by a run of every block only
 RESULTS_ARG = $(if $(BLOCKS),,--json reports/spec_results.json)
 
-.PHONY: all setup hand compile spec spec-full calibration test clean release unmet status schematics decks
+.PHONY: all setup hand compile spec spec-full calibration test clean release unmet status schematics decks configure-example
 
 all: setup hand compile
 
@@ -52,6 +52,10 @@ schematics:
 # change of the decks is intended (tests/test_decks.py holds the tree to them)
 decks:
 	$(PYTHON) -m ibtessa.bench --write-decks tests/cases/decks
+
+# the README's configure example end to end, with the transistor-level response and its Bode plot
+configure-example:
+	$(PYTHON) -m ibtessa configure tests/cases/lowpass.toml -o build/configure_example --corner tt --simulate
 
 unmet:
 	@$(PYTHON) -m ibtessa unmet

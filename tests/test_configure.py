@@ -159,17 +159,16 @@ def test_configure_writes_bitstream_trim_and_stimulus(case, tmp_path, capsys, sy
 
 
 def test_readme_example_end_to_end(tmp_path):
-    """The README example: tests/cases/lowpass.toml at tt with --simulate, as a user runs it
-    (calibration and transient at transistor level; minutes)."""
+    """The README example, tests/cases/lowpass.toml at tt, as a user runs it (without --simulate:
+    the transistor-level response of the same case is the lowpass of test_config_benches'
+    test_all_cases_tt; the whole example with --simulate and its Bode plot is
+    `make configure-example`, outside CI)."""
     out = tmp_path / "lowpass"
     p = subprocess.run([sys.executable, "-m", "ibtessa", "configure", str(CASES / "lowpass.toml"),
-                        "-o", str(out), "--corner", "tt", "--simulate"], cwd=ROOT,
+                        "-o", str(out), "--corner", "tt"], cwd=ROOT,
                        env=dict(os.environ, PYTHONPATH=str(ROOT)), capture_output=True, text=True,
                        timeout=3600)
     assert p.returncode == 0, p.stderr[-2000:]
-    assert "simulated (tt 27 C): fpole_hz" in p.stdout
-    png = out / "fpaa_1x1_bode.png"
-    assert png.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and png.stat().st_size > 5000
-    r = json.loads((out / "fpaa_1x1_response.json").read_text())
-    assert r["kind"] == "lowpass" and abs(r["key_err_pct"]) <= 10, r["key_err_pct"]
-    assert len(r["freqs"]) == len(r["h_mag"]) >= 5
+    for f in ("fpaa_1x1_bitstream.txt", "fpaa_1x1_bitstream.bin", "fpaa_1x1_trim.txt", "fpaa_1x1_stimulus.v",
+              "fpaa_1x1_configuration.json", "fpaa_1x1_datasheet.md"):
+        assert (out / f).is_file() and (out / f).stat().st_size > 0, f

@@ -25,6 +25,7 @@ make calibration                                        # CAB calibration at tt 
 make signoff CELL=transmission_gate                     # layout -> Magic + KLayout DRC -> LVS -> PEX -> post-layout Ron (signoff.mk)
 make signoff CELL=transconductor                        # ... and the guard-ring / shield / common-centroid check of the input quad
 make -f config.mk config-benches                        # the four configuration benches at tt/ss/ff (not in CI)
+make configure-example                                  # the configure example below with --simulate and its Bode plot (not in CI)
 make unmet                                              # the one list of figures not yet met (CI prints it last)
 make status                                             # rewrite the Status section below from a short-form spec run
 make release                                            # versioned tarball of the compiled views; refused while the unmet list holds a row
@@ -36,7 +37,9 @@ python3 -m ibtessa.plots                                # regenerate the report 
 
 CI (`.ci/run`) installs the Python packages, runs `make test` and prints the unmet list last.
 Measured wall time of `taskset -c 0,1 bash .ci/run` (2 cores): 17 min 16 s at commit d4fd419
-(before the four configuration cases ran in CI); see the closing notes for the current figure.
+(before the four configuration cases ran in CI); 48 min 25 s at commit 3c53547 (250 tests; other
+simulations ran on the remaining cores for part of it), after which the configure example's
+transient moved to `make configure-example`.
 
 ## Datasheet
 
