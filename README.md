@@ -39,7 +39,9 @@ CI (`.ci/run`) installs the Python packages, runs `make test` and prints the unm
 Measured wall time of `taskset -c 0,1 bash .ci/run` (2 cores): 17 min 16 s at commit d4fd419
 (before the four configuration cases ran in CI); 48 min 25 s at commit 3c53547 (250 tests; other
 simulations ran on the remaining cores for part of it), after which the configure example's
-transient moved to `make configure-example`.
+transient moved to `make configure-example`; **40 min 19 s at commit f52e5ca** (250 passed, the
+machine otherwise idle). The target is under 40 minutes: the next trims are the transconductor's
+short-form sweep and MC and the two slow configuration transients (pi, band-pass).
 
 ## Datasheet
 
