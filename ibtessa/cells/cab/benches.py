@@ -74,15 +74,16 @@ def integrator_job(name, corner, temp, km_bits, vctrl, cap_code, nl, mirror_bits
 def integrator_jobs(cond, netlist=None, tag: str = "cab"):
     """Per (corner, temp): lo, hi and fu5 settings at 1.8 V, then hi at 1.98 V (supply current).
     netlist: {cell key: path} overriding the schematic netlists."""
-    from ibtessa.sim import Job
     nl = dict(netlists(), **(netlist or {}))
+    code = lambda s: sum(b << n for n, b in enumerate(s["cap_bits"]))  # noqa: E731
     out = []
     for corner, temp in cond.grid():
         for case, s in settings().items():
-            out.append(Job(bench="integrator_ac.sp.j2", name=f"{tag}_{case}_{corner}_{temp:g}",
-                           corner=corner, temp=temp, params=dict(s, **cells()), netlist=nl))
-        out.append(Job(bench="integrator_ac.sp.j2", name=f"{tag}_idd_{corner}_{temp:g}", corner=corner,
-                       temp=temp, vdd=VDD_MAX_V, params=dict(settings()["hi"], **cells()), netlist=nl))
+            out.append(integrator_job(f"{tag}_{case}_{corner}_{temp:g}", corner, temp, s["km_bits"],
+                                      s["vctrl"], code(s), nl))
+        hi = settings()["hi"]
+        out.append(integrator_job(f"{tag}_idd_{corner}_{temp:g}", corner, temp, hi["km_bits"], hi["vctrl"],
+                                  code(hi), nl, vdd=VDD_MAX_V))
     return out
 
 
