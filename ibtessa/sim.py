@@ -171,7 +171,7 @@ def run(jobs: list[Job], workers: int | None = None, root: Path | None = None) -
     names = [j.name for j in jobs]
     if len(set(names)) != len(names):
         raise SimError("job names must be unique")
-    workers = workers or max(1, os.cpu_count() or 1)
+    workers = workers or max(1, len(os.sched_getaffinity(0)))  # the cores this process may use (taskset)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futs = [pool.submit(run_job, j, root) for j in jobs]
         results, errors = [], []
