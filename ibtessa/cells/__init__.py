@@ -7,7 +7,7 @@ import importlib
 
 # blocks whose schematic.py writes committed files in xschem/
 SCHEMATIC_BLOCKS = ("transmission_gate", "cap_array", "constant_gm_bias", "opamp", "transconductor",
-                    "scan_chain")
+                    "scan_chain", "bias_branch")
 
 
 def write_schematics(outdir=None) -> list:

@@ -28,9 +28,9 @@ Switch matrix (`switch_matrix_<R>x<C>`): for every CAB and each of its two input
 pair of transmission gates (one scan bit `sm<i>`) from each source: the array input pair
 (in_p/in_n) and the raw output of every OTHER CAB. `matrix_switches()` lists them in bit order.
 
-Bias tree (`bias_tree_<N>`): one PMOS cascode current source per ibn pin (4 per CAB: GmA, GmB,
-GmC, op-amp), gates on vbp1/vbp2 of the ONE constant_gm_bias, the same sizes as the bias cell's
-own iout mirrors at half width (W=4 L=2 nf=2): ~5.8 uA each. The bias cell's iout0/iout1 are parked at vdd.
+Bias tree (`bias_tree_<N>`): one `bias_branch` cell (ibtessa/cells/bias_branch: a PMOS cascode
+current source) per ibn pin (4 per CAB: GmA, GmB, GmC, op-amp), gates on vbp1/vbp2 of the ONE
+constant_gm_bias, the same sizes as the bias cell's own iout mirrors at half width (W=4 L=2 nf=2): ~5.8 uA each. The bias cell's iout0/iout1 are parked at vdd.
 
 Scan chain (`scan_chain_<N>`, ibtessa/cells/scan_chain): flop i (pin q<i>) drives the net named
 by ibtessa.compiler.bitmap.array_bits(...)[i] (dots replaced by underscores, prefixed `cfg_`).
@@ -43,6 +43,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ibtessa.compiler import bitmap
+from ibtessa.cells.bias_branch import devices as bias_branch
 from ibtessa.cells.cap_array import devices as cap_array
 from ibtessa.cells.transconductor import devices as transconductor
 
@@ -50,8 +51,9 @@ ROWS_RANGE = (1, 4)
 CAP_BITS_RANGE = (3, 5)
 MIRROR_BITS_RANGE = (2, 4)
 
-# bias-tree source: same device as the bias cell's iout mirrors (M15/M17)
-w_tree_um, l_tree_um, nf_tree = 4.0, 2.0, 2   # ~5.8 uA per ibn pin (rev 4, issue 13)
+# bias-tree branch: its own cell (ibtessa/cells/bias_branch), the bias cell's iout mirror devices
+# (M15/M17) at half width; ~5.8 uA per ibn pin (rev 4, issue 13)
+w_tree_um, l_tree_um, nf_tree = bias_branch.w_um, bias_branch.l_um, bias_branch.nf
 # routing-logic inverters / NOR inside the CAB
 w_inv_n_um, w_inv_p_um, l_inv_um = 0.84, 1.68, 0.15
 

@@ -14,7 +14,7 @@ from ibtessa.cells.scan_chain import schematic as scan_chain
 from ibtessa.cells.transconductor import devices as transconductor
 from ibtessa.render import render
 
-XSCHEM_CELLS = ("opamp", "transmission_gate", "constant_gm_bias")
+XSCHEM_CELLS = ("opamp", "transmission_gate", "constant_gm_bias", "bias_branch")
 
 
 def transconductor_variant(bits: int) -> str:

@@ -11,6 +11,7 @@
 .include <ROOT>/build/cab_tiled/m3_c4/opamp.spice
 .include <ROOT>/build/cab_tiled/m3_c4/transmission_gate.spice
 .include <ROOT>/build/cab_tiled/m3_c4/constant_gm_bias.spice
+.include <ROOT>/build/cab_tiled/m3_c4/bias_branch.spice
 .include <ROOT>/build/cab_tiled/m3_c4/cap_array.spice
 .include <ROOT>/build/cab_tiled/m3_c4/transconductor.spice
 .include <ROOT>/build/cab_tiled/m3_c4/cab_m3_c4.spice

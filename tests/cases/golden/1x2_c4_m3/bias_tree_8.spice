@@ -1,19 +1,11 @@
-* bias_tree_8: 8 PMOS cascode current sources (W=4 L=2 nf=2) on vbp1/vbp2 of the constant_gm_bias, one per ibn pin
+* bias_tree_8: 8 bias_branch cells (PMOS cascode, W=4 L=2 nf=2) on vbp1/vbp2 of the constant_gm_bias, one per ibn pin
 .subckt bias_tree_8 vdd vbp1 vbp2 i0 i1 i2 i3 i4 i5 i6 i7
-XMS0 x0 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC0 i0 vbp2 x0 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS1 x1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC1 i1 vbp2 x1 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS2 x2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC2 i2 vbp2 x2 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS3 x3 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC3 i3 vbp2 x3 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS4 x4 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC4 i4 vbp2 x4 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS5 x5 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC5 i5 vbp2 x5 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS6 x6 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC6 i6 vbp2 x6 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMS7 x7 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XMC7 i7 vbp2 x7 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XB0 vdd vbp1 vbp2 i0 bias_branch
+XB1 vdd vbp1 vbp2 i1 bias_branch
+XB2 vdd vbp1 vbp2 i2 bias_branch
+XB3 vdd vbp1 vbp2 i3 bias_branch
+XB4 vdd vbp1 vbp2 i4 bias_branch
+XB5 vdd vbp1 vbp2 i5 bias_branch
+XB6 vdd vbp1 vbp2 i6 bias_branch
+XB7 vdd vbp1 vbp2 i7 bias_branch
 .ends bias_tree_8

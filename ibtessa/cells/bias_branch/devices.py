@@ -1,0 +1,19 @@
+"""Devices and pins of `bias_branch`: PMOS cascode current source (MS on vbp1, MC on vbp2),
+the same devices as the constant_gm_bias's own iout mirrors (M15/M17) at half width."""
+from __future__ import annotations
+
+from ibtessa.schematic import Device
+
+CELL = "bias_branch"
+PINS = [(p, "inout") for p in ("vdd", "vbp1", "vbp2", "iout")]
+
+w_um, l_um, nf = 4.0, 2.0, 2   # ~5.8 uA per ibn pin (rev 4, issue 13)
+
+DEVICES = [
+    Device("MS", "pfet", dict(D="x", G="vbp1", S="vdd", B="vdd"), w_um, l_um, nf),
+    Device("MC", "pfet", dict(D="iout", G="vbp2", S="x", B="vdd"), w_um, l_um, nf),
+]
+
+
+def devices() -> list[Device]:
+    return list(DEVICES)
