@@ -20,16 +20,21 @@ from ibtessa.tools import PDK_ROOT, require_tool, run_magic
 
 KIT_NETGEN_SETUP = PDK_ROOT / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 NETGEN_SETUP = BUILD / "signoff" / "netgen_setup.tcl"
-# The one netgen rule added to the kit's setup: Magic extracts a 0.35 um wide res_high_po as the
-# fixed-width class sky130_fd_pr__res_high_po_0p35 (its width is the class, so the line carries
-# only l), while xschem's res_high_po symbol writes sky130_fd_pr__res_high_po W=0.35. Both are the
-# same kit model; the classes are equated and l (series-merged by the kit setup) is compared.
-# The schematic's W is only accepted if it is the class width: a W other than 0.35 on a
-# res_high_po is refused before netgen runs (check_res_widths).
+# The one netgen rule added to the kit's setup: Magic extracts a res_high_po of a kit width as
+# the fixed-width class sky130_fd_pr__res_high_po_<w> (0p35, 0p69, 1p41, 2p85, 5p73: the width is
+# the class, so the line carries only l), while xschem's res_high_po symbol writes
+# sky130_fd_pr__res_high_po W=<w>. Both are the same kit model; the (one) class found in the
+# layout is equated with the generic class and l (series-merged by the kit setup) is compared.
+# The schematic's W is only accepted if it is a class width and, per cell, the one class the
+# layout holds: anything else is refused before/after netgen (check_res_widths, res_classes).
+RES_CLASSES = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
 NETGEN_EXTRA = """
-if {[lsearch $cells1 sky130_fd_pr__res_high_po_0p35] >= 0 && [lsearch $cells2 sky130_fd_pr__res_high_po] >= 0} {
-    property "-circuit2 sky130_fd_pr__res_high_po" delete W w
-    equate classes "-circuit1 sky130_fd_pr__res_high_po_0p35" "-circuit2 sky130_fd_pr__res_high_po"
+foreach cls {0p35 0p69 1p41 2p85 5p73} {
+    if {[lsearch $cells1 sky130_fd_pr__res_high_po_$cls] >= 0 && [lsearch $cells2 sky130_fd_pr__res_high_po] >= 0} {
+        property "-circuit2 sky130_fd_pr__res_high_po" delete W w
+        equate classes "-circuit1 sky130_fd_pr__res_high_po_$cls" "-circuit2 sky130_fd_pr__res_high_po"
+        break
+    }
 }
 """
 
@@ -42,16 +47,35 @@ def netgen_setup() -> Path:
     return NETGEN_SETUP
 
 
-def check_res_widths(sch_spice) -> list[str]:
-    """Schematic res_high_po lines whose W is not 0.35 um (the only width the equate covers)."""
-    bad = []
+def _res_widths(sch_spice) -> list[tuple[str, float]]:
+    out = []
     for l in _ext2spice_lines(sch_spice):
         t = l.split()
         if len(t) > 1 and t[0][:1] in "Xx" and any(x.lower() == "sky130_fd_pr__res_high_po" for x in t):
             w = [x.split("=", 1)[1] for x in t if x.lower().startswith("w=")]
-            if w and abs(float(w[0]) - 0.35) > 1e-6:
-                bad.append(f"{t[0]}: res_high_po W={w[0]} (layout class is 0p35)")
+            if w:
+                out.append((t[0], float(w[0])))
+    return out
+
+
+def check_res_widths(sch_spice, layout_classes=None) -> list[str]:
+    """Schematic res_high_po lines whose W is not a kit class width, or not the width of the
+    class the layout holds (layout_classes: the res_high_po_<w> classes of the extracted
+    netlist; default: 0p35 only, as before the other classes were drawn)."""
+    classes = {"0p35"} if layout_classes is None else set(layout_classes)
+    allowed = {RES_CLASSES[c] for c in classes if c in RES_CLASSES}
+    bad = []
+    for name, w in _res_widths(sch_spice):
+        if not any(abs(w - a) < 1e-6 for a in allowed):
+            bad.append(f"{name}: res_high_po W={w:g} (layout class {'/'.join(sorted(classes)) or 'none'})")
+    if len(classes) > 1 and _res_widths(sch_spice):
+        bad.append(f"layout holds res_high_po classes {sorted(classes)}: only one can be equated")
     return bad
+
+
+def res_classes(layout_spice) -> set:
+    """The fixed-width res_high_po classes (0p35, 1p41, ...) used in an extracted netlist."""
+    return set(re.findall(r"sky130_fd_pr__res_high_po_(\dp\d\d)\b", Path(layout_spice).read_text()))
 
 
 @dataclass
@@ -202,7 +226,7 @@ def drop_floating_well_ports(src: Path, dst: Path) -> tuple[Path, list]:
 
 def _classes(counts) -> list:
     """Device counts with the classes equated by NETGEN_EXTRA under one name."""
-    eq = {"sky130_fd_pr__res_high_po_0p35": "sky130_fd_pr__res_high_po"}
+    eq = {f"sky130_fd_pr__res_high_po_{c}": "sky130_fd_pr__res_high_po" for c in RES_CLASSES}
     return sorted((eq.get(n, n), k) for n, k in counts)
 
 
@@ -296,7 +320,7 @@ def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str |
     lnet, ndummy = drop_shorted_dummies(ex["lvs"], outdir / f"{top}_lvs_nodummy.spice")
     lnet, wells = drop_floating_well_ports(lnet, outdir / f"{top}_lvs_filtered.spice")
     verdict, det = netgen(lnet, top, sch_netlist, cell, outdir / f"{top}_lvs.out")
-    badw = check_res_widths(sch_netlist)
+    badw = check_res_widths(sch_netlist, res_classes(lnet) or {"0p35"})
     if badw and verdict == "CLEAN":
         verdict, det = "PROPERTY_ERROR", badw
     # pins: the layout subckt must carry every schematic pin (netgen can match a cell whose
