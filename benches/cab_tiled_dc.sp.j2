@@ -12,7 +12,7 @@ VDDC vddc 0 {{vdd}}
 VDDB vddb 0 {{vdd}}
 VCM vcm 0 0.9
 XBIAS vddb 0 vbp1 vbp2 vbn1 vbn2 vddb vddb constant_gm_bias
-XTREE vddc vbp1 vbp2 ibn_a ibn_b ibn_c ibn_o {{ tree }}
+XTREE vddc 0 vbp1 vbp2 ibn_a ibn_b ibn_c ibn_o {{ tree }}
 VCT vctrl 0 {{ cases[0][2] }}
 {% for b in bit_names %}VB_{{ b }} cfg_{{ b }} 0 {{ vdd if cases[0][1][b] else 0 }}
 {% endfor %}

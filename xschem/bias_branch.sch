@@ -15,6 +15,7 @@ C {lab_pin.sym} 280 0 0 0 {name=l6 sig_type=std_logic lab=vbp2}
 C {lab_pin.sym} 320 -30 0 0 {name=l7 sig_type=std_logic lab=x}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 C {iopin.sym} 0 520 0 0 {name=p1 lab=vdd}
-C {iopin.sym} 120 520 0 0 {name=p2 lab=vbp1}
-C {iopin.sym} 240 520 0 0 {name=p3 lab=vbp2}
-C {iopin.sym} 360 520 0 0 {name=p4 lab=iout}
+C {iopin.sym} 120 520 0 0 {name=p2 lab=vss}
+C {iopin.sym} 240 520 0 0 {name=p3 lab=vbp1}
+C {iopin.sym} 360 520 0 0 {name=p4 lab=vbp2}
+C {iopin.sym} 480 520 0 0 {name=p5 lab=iout}

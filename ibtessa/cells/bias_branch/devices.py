@@ -5,7 +5,8 @@ from __future__ import annotations
 from ibtessa.schematic import Device
 
 CELL = "bias_branch"
-PINS = [(p, "inout") for p in ("vdd", "vbp1", "vbp2", "iout")]
+# vss: the p-substrate under the branch (its layout's p-tap ring); no device terminal is on it
+PINS = [(p, "inout") for p in ("vdd", "vss", "vbp1", "vbp2", "iout")]
 
 w_um, l_um, nf = 4.0, 2.0, 2   # ~5.8 uA per ibn pin (rev 4, issue 13)
 

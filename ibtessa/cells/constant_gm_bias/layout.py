@@ -278,17 +278,8 @@ def build(cell: str = "constant_gm_bias", out: Path | None = None, devs=None) ->
                 top.shapes(ly.layer(*LBL)).insert(db.DText(n, db.DTrans(db.DVector(x1 + 0.2, yy))))
     y_lo = -RING_GAP
     y_hi = y - ROW_GAP + 1.0
-    for n, tx in trunk_x.items():
-        ys = ys_net.get(n)
-        if not ys:
-            raise RuntimeError(f"{cell}: pin {n} is on no track (nothing in the layout connects it)")
-        ya = min(ys) - 0.3
-        yb = y_hi if n in pins else max(ys) + 0.3
-        cv.box("m4", tx - TRUNK_W / 2, ya, tx + TRUNK_W / 2, yb)
-        if n in pins:
-            cv.label("m4pin", n, tx, yb - 0.4, TRUNK_W, 0.6)
 
-    # ---- outer p+ substrate tap ring (vss), tied to the vss trunk's lowest track
+    # ---- outer p+ substrate tap ring (vss), tied to the foot of the vss trunk
     inner = db.DBox(-RING_GAP, y_lo - 0.5, max(trunk_x.values()) + TRUNK_W / 2 + RING_GAP, y_hi + RING_GAP)
     outer = inner.enlarged(RING_W, RING_W)
     ring = db.Region(outer.to_itype(ly.dbu)) - db.Region(inner.to_itype(ly.dbu))
@@ -309,10 +300,10 @@ def build(cell: str = "constant_gm_bias", out: Path | None = None, devs=None) ->
         cv.cbox("licon", xx, mid["b"], 0.17, 0.17)
         cv.cbox("licon", xx, mid["t"], 0.17, 0.17)
         xx += 0.5
-    # tie: mcon + via1 + via2 + via3 on the bottom side of the ring under the vss trunk
+    # tie: mcon + via1 + via2 + via3 stack on the ring's bottom side, under the vss trunk (the
+    # only connection of vss in a cell without nfets: the bias-tree branch)
     if "vss" in trunk_x:
-        tx = trunk_x["vss"]
-        ty = mid["b"]
+        tx, ty = trunk_x["vss"], mid["b"]
         cv.cbox("mcon", tx, ty, MCON, MCON)
         cv.cbox("m1", tx, ty, 0.32, 0.32)
         cv.cbox("via1", tx, ty, VIA1, VIA1)
@@ -320,7 +311,17 @@ def build(cell: str = "constant_gm_bias", out: Path | None = None, devs=None) ->
         cv.cbox("via2", tx, ty, 0.2, 0.2)
         cv.cbox("m3", tx, ty, 0.6, 0.6)      # met3 minimum area
         cv.cbox("via3", tx, ty, 0.2, 0.2)
-        cv.box("m4", tx - TRUNK_W / 2, ty - 0.2, tx + TRUNK_W / 2, min(ys_net["vss"]))
+        ys_net.setdefault("vss", []).append(ty)
+
+    for n, tx in trunk_x.items():
+        ys = ys_net.get(n)
+        if not ys:
+            raise RuntimeError(f"{cell}: pin {n} is on no track (nothing in the layout connects it)")
+        ya = min(ys) - 0.3
+        yb = y_hi if n in pins else max(ys) + 0.3
+        cv.box("m4", tx - TRUNK_W / 2, ya, tx + TRUNK_W / 2, yb)
+        if n in pins:
+            cv.label("m4pin", n, tx, yb - 0.4, TRUNK_W, 0.6)
 
     path = write_gds(ly, out)
     bb = top.dbbox()

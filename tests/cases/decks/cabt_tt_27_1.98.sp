@@ -21,7 +21,7 @@ VDDC vddc 0 1.98
 VDDB vddb 0 1.98
 VCM vcm 0 0.9
 XBIAS vddb 0 vbp1 vbp2 vbn1 vbn2 vddb vddb constant_gm_bias
-XTREE vddc vbp1 vbp2 ibn_a ibn_b ibn_c ibn_o bias_tree_4
+XTREE vddc 0 vbp1 vbp2 ibn_a ibn_b ibn_c ibn_o bias_tree_4
 VCT vctrl 0 1.8
 VB_kma0 cfg_kma0 0 1.98
 VB_kma1 cfg_kma1 0 1.98
