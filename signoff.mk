@@ -6,6 +6,8 @@
 #   make signoff-test                       tests/test_signoff.py (sign-off + planted faults)
 CELL ?= transmission_gate
 SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor
+# constant-gm bias core and bias-tree branch (issue 14): make signoff CELL=constant_gm_bias / bias_branch
+SIGNOFF_CELLS += constant_gm_bias bias_branch
 PYTHON ?= python3
 
 .PHONY: signoff signoff-all signoff-test

@@ -26,6 +26,9 @@ def generate(cell: str) -> tuple[Path, str]:
     if cell.startswith("transconductor"):
         from ibtessa.cells.transconductor import layout as m
         return m.build_cell(cell)
+    if cell in ("constant_gm_bias", "bias_branch"):
+        from ibtessa.cells.constant_gm_bias import layout as m
+        return m.build_cell(cell)
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
 
@@ -111,6 +114,10 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
         rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
+    if cell in ("constant_gm_bias", "bias_branch"):   # bias core and bias-tree branch (issue 14)
+        import json
+        bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
+        rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
     px = pex(gds, cell, sch, top=top)
     st = stats(px["pex_rc"])
     rows.append(("PEX RC (flat, extresist)", f"{st['R']} R, {st['C']} C, {st['X']} devices",
@@ -141,6 +148,12 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
             ok &= dnl < 0.25
             rows.append((f"DNL MC {tag} tt_mm 27C", f"max|DNL| {dnl:.4f} LSB ({n} runs)",
                          f"max|INL| {inl:.4f} LSB; limit DNL 0.25"))
+    if sim and cell in ("constant_gm_bias", "bias_branch"):
+        from ibtessa.conditions import SHORT_GRID
+        from ibtessa.signoff.bias import rows_for
+        good, more = rows_for(cell, sch, px["pex_rc"], pairs=TYPICAL if short else SHORT_GRID)
+        ok &= good
+        rows += more
     w = max(len(r[0]) for r in rows)
     text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
     text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
