@@ -11,6 +11,8 @@ Rows (bottom to top); devices are put in groups by their connections:
          pfets (M12 vbp2 diode, start-up pull-up MS1)
   pcas   pfets with G = vbp2 (not diode-connected), finger size of pmir (M7, M8, M10, M17, M18)
   pmir   pfets with S = vdd, G = vbp1 (M5, M6, M9, M15, M16)
+         (pcas and pmir of at most MERGE_UNITS fingers together, as in the bias-tree branch,
+         share one common-centroid row: DUM MC MS MS MC DUM)
 Every device is one or more Magic sky130 gencells (guard ring on: p-tap ring for nfets and the
 resistor, n-tap ring for pfets, each tied to the device's body net).
 
@@ -54,6 +56,7 @@ ROW_GAP = 1.2        # band -> band of the next row
 RING_GAP, RING_W = 1.0, 0.45    # layout -> outer p-tap ring, its width
 ROW_ORDER = ["nmir", "ncas", "misc", "pcas", "pmir"]
 MISC_GROUPS = ("nmisc", "res", "pmisc")   # side by side in the misc row
+MERGE_UNITS = 8      # pcas and pmir with at most this many units together share one row
 MATCHED = {"nmir", "ncas", "pcas", "pmir"}
 RES_W = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
 CELLS = ("constant_gm_bias", "bias_branch")
@@ -137,6 +140,10 @@ def plan(devs) -> list[tuple[str, list[Unit]]]:
     by = {}
     for d in devs:
         by.setdefault(rl[d.name], []).append(d)
+    # small pfet mirror + cascode (the bias-tree branch): one common-centroid row of both
+    nunits = sum(int(d.nf) * int(d.m or 1) for g in ("pcas", "pmir") for d in by.get(g, []))
+    if "pcas" in by and "pmir" in by and nunits <= MERGE_UNITS:
+        by["pmir"] = by.pop("pcas") + by["pmir"]
     rows = []
     for r in ROW_ORDER:
         us = []
