@@ -110,6 +110,57 @@ Two layout iterations reduced the systematic DNL of the 5-bit array from 0.146 t
 
 The a-lane coupling had been 0.4 um beside the bit lanes.
 
+## Constant-gm bias and bias-tree branch (issue 14)
+
+Commands: `make signoff CELL=constant_gm_bias` (564 s on 4 cores, 18 ngspice runs, most of it the
+100 us start-up ramps on the RC netlist) and `make signoff CELL=bias_branch` (51 s);
+`python3 -m pytest -q tests/test_bias_layout.py` (11 tests, 65 s on 2 cores). Layout:
+`ibtessa/cells/constant_gm_bias/layout.py` (both cells, generated from each block's devices()).
+The branch became its own cell `bias_branch` (pins vdd vss vbp1 vbp2 iout; vss is the substrate
+under it, no device terminal) and `bias_tree_<N>` instantiates it.
+
+| cell | size (um) | Magic drc(full) | KLayout sky130A_mr FEOL+BEOL | LVS | PEX RC (flat) |
+|---|---|---|---|---|---|
+| constant_gm_bias | 137.8 x 121.7 | 0 | 0 | CLEAN (23 devices, 18 nets, 8 pins; 10 tied dummies dropped) | 28879 R, 7152 C, 63 devices |
+| bias_branch | 41.4 x 15.7 | 0 | 0 | CLEAN (2 devices, 5 nets, 5 pins; 2 tied dummies dropped) | 2395 R, 803 C, 6 devices |
+
+Layout of the bias core (rows bottom to top): nmir (M2's 16 fingers, M1 and M14 2 each, as nf=1
+units: `D M2 M2 M2 M2 M1 M14 M2 M2 M2 M2 | mirror image D`), ncas (M3 M4 M13), misc (M11, MS2..MS4,
+R_B with a dummy resistor each side, M12, MS1), pcas (M7 M8 M10 M17 M18), pmir (M5 M6 M9 M15 M16).
+Every matched row is common-centroid (each device's unit origins average to the row centre within
+5 nm, tested) with a dummy at each end; every device has its own gencell guard ring, and a p+ tap
+ring (vss) surrounds the cell. R_B (res_high_po W 1.41, L 40) is one device: drawn as 4 series
+segments of 10 um it measured -11.8 % bias current at tt/27 (each kit res_high_po instance carries
+its own end resistance), so it is not segmented. LVS: `ibtessa/signoff/lvs.py` now equates the
+layout's fixed-width class (`res_high_po_1p41` here; it was 0p35 only) with xschem's generic
+res_high_po and still compares l; the schematic W must be that class's width.
+
+Post-layout, the block's own benches (bias_dc: iout0 into 0.6 V / iout1 into a W 4 L 1 diode;
+bias_startup: 0 -> 1.8 V ramps of 1 us and 100 us) on the flat RC extraction, against the
+schematic netlist with junction geometry:
+
+| corner, temp | iout0 at 1.62 / 1.8 / 1.98 V, sch (uA) | post-layout (uA) | change |
+|---|---|---|---|
+| tt 27 | 10.10 / 10.16 / 10.17 | 10.05 / 10.12 / 10.12 | -0.4 % |
+| ss 125 | 12.54 / 12.70 / 12.71 | 12.44 / 12.60 / 12.61 | -0.8 % |
+| ff -40 | 8.22 / 8.25 / 8.25 | 8.23 / 8.27 / 8.27 | +0.2 % |
+
+| figure (spec row limit) | schematic | post-layout |
+|---|---|---|
+| ibias_dev_pct worst over the 3 points and 3 supplies (-50..90; brief +-20 %) | -19.13 % (ff -40 C 1.62 V) | -18.62 % (ff -40 C 1.62 V) |
+| start-up, fast ramp 1 us, tt / ss 125 / ff -40 (<= 10 us) | 0 / 0.001 / 0 us | 0.048 / 0.072 / 0.037 us |
+| start-up, slow ramp 100 us | 0 / 0 / 0 us | 0 / 0 / 0 us |
+
+(iout1 moves as iout0, within 0.01 uA.) Bias-tree branch (bench `bias_branch_dc`: the branch on the
+schematic bias core into a W 4 L 1 diode), sch / post-layout at 1.8 V: tt 27 5.808 / 5.776 uA
+(-0.55 %), ss 125 6.994 / 6.938 (-0.80 %), ff -40 4.951 / 4.944 (-0.14 %); 1.62 and 1.98 V within
+0.85 % too.
+
+Planted faults (tests/test_bias_layout.py, on copies): start-up kick device MS3's gate riser cut
+(ns opened) -> NETLIST_MISMATCH (1 bad net, nets 19 vs 18); sense device MS2's drain riser cut ->
+NETLIST_MISMATCH (same); R_B drawn 30 um instead of 40 -> PROPERTY_ERROR (`l circuit1: 30
+circuit2: 40`).
+
 ## Planted faults (tests/test_signoff.py; all caught)
 
 | fault (on a copy in build/faults/) | Magic | KLayout | LVS |
