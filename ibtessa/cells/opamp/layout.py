@@ -57,7 +57,7 @@ MIRROR.update({v: k for k, v in list(MIRROR.items())})
 LEFT = {"inp", "o1n", "outp", "zp", "ta"}
 
 # rows, bottom to top; a row lists groups outermost first (nested symmetrically)
-FLOOR = [["bias:0"], ["bias:1", "ncmfb"], ["nload", "inpair"], ["pload", "pcmfb"], ["pcs"]]
+FLOOR = [["bias:0"], ["bias:1", "ncmfb"], ["nload", "inpair"], ["pcs", "pload", "pcmfb"]]
 GUARDED = {"inpair"}                # groups with their own p-tap ring inside the row
 MAX_UF = {"bias": 4, "nload": 3, "ncmfb": 1, "pload": 2, "pcs": 4, "pcmfb": 1}
 MAX_ROW_W = 46.0                    # rows wider than this are split (outer part / inner part)
@@ -66,12 +66,14 @@ DIFF_GAP = 0.42     # diffusion to diffusion between units
 RING_CLR = 0.35     # unit bbox (implant / n-well edge) to the inner edge of a ring
 RING_W = 0.45       # tap ring width (licons down its middle)
 NW_ENC = 0.25       # n-well beyond the n-tap ring
-BAND_GAP = 0.6      # ring (or n-well) edge to the first track of a band
-ROW_GAP = 0.9       # top band of a row to the bottom band of the next
-TRACK_W, TRACK_P = 0.34, 0.68       # met3 tracks
+BAND_GAP = 0.25     # ring edge to the first track of a band (met3 may pass over the ring)
+ROW_GAP = 0.6       # top band of a row to the bottom band (or ring) of the next
+NW_SP = 0.8         # n-well edge to the tracks / rings of an nfet row
+TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
+SUP_W = 0.45        # met4 supply trunks
 TRUNK_W, TRUNK_P = 0.40, 0.85       # met4 trunks
 RISER_W = 0.20      # m2 stripe risers
-CAP_GAP = 2.0       # top band to the MiM plates (capm to unrelated met3 >= 1.34)
+CAP_GAP = 1.2       # top band to the MiM plates (capm to unrelated met3 >= 1.34)
 CAP_SEP = 1.6       # between the two MiM bottom plates (on the axis)
 RES_GAP = 1.2       # resistor to its MiM plate
 LBL = (70, 5)       # met3 label texts (internal net names)
@@ -422,14 +424,18 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
         kind = row[0][1][0].kind
         body = row[0][1][0].nets["body"]
         # x positions: diffusions DIFF_GAP apart; a guarded segment gets ring room both sides
-        flat = []  # (unit, group, guarded); one dummy between two unguarded segments
-        prev_guard = None
-        for g, us in row:
+        flat = []  # (unit, group, guarded); one dummy between two unguarded segments: the
+        prev_guard = None  # one of the segment nearer the row centre (keeps the row symmetric)
+        nseg = len(row)
+        for si, (g, us) in enumerate(row):
             guard = g in GUARDED
             for k, u in enumerate(us):
                 if (k == 0 and flat and not guard and prev_guard is False and u.dummy
                         and flat[-1][0].dummy):
-                    flat.pop()
+                    if si <= (nseg - 1) / 2:
+                        flat.pop()
+                    else:
+                        continue
                 flat.append((u, g, guard))
             prev_guard = guard
         seq = []   # (unit, x of diff left, group, guarded)
@@ -452,23 +458,17 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
         below = max(fets[u.key].diff.bottom - fets[u.key].bbox.bottom for u, *_ in seq)
         above = max(fets[u.key].bbox.top - fets[u.key].diff.bottom for u, *_ in seq)
         bot, topb = Band(), Band()
-        # contacts are collected with device coordinates, so first fix the row's local y
-        # (band heights are known only after the contacts: two passes)
-        for u, xd, g, guard in seq:
-            if not u.dummy:
-                f = fets[u.key]
-                for k in range(len(f.stripes)):
-                    (topb if k % 2 else bot).add(u.nets["up" if k % 2 else "down"], 0)
-                topb.add(u.nets["gate"], 0)
-        bot.add(body, 0)
-        nb = len(bot.contacts)
-        y_ring_bot = y + nb * TRACK_P + BAND_GAP + (NW_ENC if kind == "pfet" else 0)
+        # bottom band: source nets other than the body (body-net sources go onto the ring's m1
+        # rail); top band: drains and gates
+        bnets = sorted({u.nets["down"] for u, *_ in seq if not u.dummy} - {body})
+        nb = len(bnets)
+        if kind == "pfet" and ri > 0 and rows[ri - 1][0][1][0].kind == "nfet":
+            y += NW_SP
+        y_ring_bot = y + (nb * TRACK_P + BAND_GAP if nb else 0) + (NW_ENC if kind == "pfet" else 0)
         y_diff = y_ring_bot + RING_W + RING_CLR + below
         y_ring_top = y_diff + above + RING_CLR
-        y_band_top = y_ring_top + RING_W + BAND_GAP + (NW_ENC if kind == "pfet" else 0)
-        bot.contacts, topb.contacts = {}, {}
-        for i, n in enumerate(sorted({u.nets["down"] for u, *_ in seq if not u.dummy} | {body},
-                                     key=lambda n: (n != body, n))):
+        y_band_top = y_ring_top + RING_W + BAND_GAP
+        for i, n in enumerate(bnets):
             bot.y[n] = y + TRACK_W / 2 + i * TRACK_P
             bot.contacts[n] = []
         tnets = {u.nets["up"] for u, *_ in seq if not u.dummy} | {u.nets["gate"] for u, *_ in seq
@@ -527,6 +527,8 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
         meta_rows.append(dict(row=ri, kind=kind, groups=[g for g, _ in row],
                               units=[u.name for u, *_ in seq], origins=origins))
         y = y_band_top + len(topb.y) * TRACK_P + ROW_GAP
+        if kind == "pfet" and ri + 1 < len(rows) and rows[ri + 1][0][1][0].kind == "nfet":
+            y = max(y, outer_in.top + RING_W + NW_ENC + NW_SP)
 
     # ---- rings (tap + implant + li + licons) and n-wells
     for kind, inner, net, ri, what in rings:
@@ -534,14 +536,6 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
             draw_bars(cv, kind, inner)
             continue
         draw_ring(cv, ly, top, kind, inner)
-        # ties: bottom corners, m2 riser down to the body track of the row's bottom band
-        bot = bands[2 * ri]
-        for x in (inner.left - RING_W / 2, inner.right + RING_W / 2):
-            yt = inner.bottom - RING_W / 2
-            cv.mcon(x, yt)
-            cv.cbox("m1", x, yt, 0.32, 0.32)
-            riser(cv, x, yt, bot.y[net], stack_from="m1")
-            bot.drop(net, x)
     for nw in nwells:
         cv.box("nwell", nw.left, nw.bottom, nw.right, nw.top)
 
@@ -550,6 +544,7 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
     last = bands[-1]
     cap_meta = {}
     trunk_up = {}     # net -> (x, y_top): trunks that continue up into a MiM top plate
+    res_x = []        # |x| of the resistor drops (no trunk may sit there)
     if caps:
         ccs = sorted(caps, key=side_of)
         for d in ccs:
@@ -602,28 +597,57 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
             else:
                 cv.box("m3", pl.right - 0.5, yh - 0.2, xr, yh + 0.2)
             top.shapes(ly.layer(*LBL)).insert(db.DText(d.pins["c1"], db.DTrans(db.DVector(xr, yh))))
-            # bottom end -> the first-stage net's track in the last band (m2 riser)
+            # bottom end -> the first-stage net's track in the last band: via stack up to met4
+            # and a met4 drop outside the trunk range (the rows' m2 risers are below it)
             yl = g5(lo.center().y)
             cv.box("m1", xr - 0.16, lo.bottom, xr + 0.16, lo.top)
             for yy in (yl - 0.5, yl, yl + 0.5):
                 cv.cbox("via1", xr, yy, VIA1, VIA1)
             cv.box("m2", xr - 0.16, yl - 0.7, xr + 0.16, yl + 0.7)
+            cv.cbox("via2", xr, yl, VIA2, VIA2)
+            cv.cbox("m3", xr, yl, 0.5, 0.5)
+            cv.cbox("via3", xr, yl, VIA3, VIA3)
             if other not in last.y:
                 raise RuntimeError(f"{r.name}: net {other} has no track in the top band")
-            riser(cv, xr, yl, last.y[other], width=0.32)
-            last.drop(other, xr)
+            yo = last.y[other]
+            cv.box("m4", xr - TRUNK_W / 2, yo - 0.3, xr + TRUNK_W / 2, yl + 0.3)
+            cv.cbox("via3", xr, yo, VIA3, VIA3)
+            last.contacts[other].append(xr)
             cap_meta[d.name]["res"] = r.name
+            cap_meta[d.name]["res_x"] = xr
+            res_x.append(abs(xr))
 
     # ---- trunks
     nb_of = {}
     for bi, b in enumerate(bands):
         for n in b.y:
             nb_of.setdefault(n, set()).add(bi)
-    tnets = [n for n in pins] + sorted(n for n, s in nb_of.items() if len(s) > 1 and n not in pins)
+    supplies = [n for n in ("vss", "vdd") if n in pins]
+    tnets = supplies + [n for n in pins if n not in supplies]
+    tnets += sorted(n for n, s in nb_of.items() if len(s) > 1 and n not in pins)
     tnets += [n for n in trunk_up if n not in tnets]
-    xs_all = [x for b in bands for xl in b.contacts.values() for x in xl]
-    half = max(abs(x) for x in xs_all)
-    slots = assign_trunks(tnets, bands, half, trunk_up)
+    half = max(max(abs(r[1].left), abs(r[1].right)) for r in rings)
+    if res_x:
+        half = min(half, min(res_x) - 1.0)
+    slots = assign_trunks(tnets, bands, half - TRUNK_P, trunk_up, first=supplies)
+    # supply trunks (on the axis / a symmetric pair): each row ring ties to its rail at both
+    # ends (via stack on the ring side at mid-height, met3 strap across the row to the trunk)
+    xsup = {n: slots[n] for n in supplies}
+    for kind, inner, net, ri, what in rings:
+        if what != "row" or net not in xsup:
+            continue
+        yt = g5(inner.center().y)
+        xl, xr = inner.left - RING_W / 2, inner.right + RING_W / 2
+        for xx in (xl, xr):
+            cv.mcon(xx, yt)
+            cv.cbox("m1", xx, yt, 0.32, 0.32)
+            cv.cbox("via1", xx, yt, VIA1, VIA1)
+            cv.cbox("m2", xx, yt, 0.32, 0.37)
+            cv.cbox("via2", xx, yt, VIA2, VIA2)
+        cv.box("m3", xl - 0.2, yt - 0.2, xr + 0.2, yt + 0.2)
+        for xt in xsup[net]:
+            cv.cbox("via3", xt, yt, VIA3, VIA3)
+    sup_y = {n: [g5(r[1].center().y) for r in rings if r[2] == n and r[4] == "row"] for n in xsup}
     y_bot = -0.4
     ytop = {}
     for n, xl in slots.items():
@@ -634,16 +658,18 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
                     cv.cbox("via3", x, b.y[n], VIA3, VIA3)
                     b.contacts[n].append(x)
                 ys.append(b.y[n])
+        ys += sup_y.get(n, [])
         lo = y_bot if n in pins else min(ys) - 0.3
         hi = max(ys) + 0.3 if ys else lo + 1
         if n in trunk_up:
             hi = trunk_up[n][1]
+        w = SUP_W if n in xsup else TRUNK_W
         for x in xl:
-            cv.box("m4", x - TRUNK_W / 2, lo, x + TRUNK_W / 2, hi)
+            cv.box("m4", x - w / 2, lo, x + w / 2, hi)
         ytop[n] = hi
         if n in pins:
             for x in xl[:1]:
-                cv.label("m4pin", n, x, lo + 0.4, TRUNK_W, 0.8)
+                cv.label("m4pin", n, x, lo + 0.4, w, 0.8)
     for b in bands:
         draw_drops(cv, b)
     # ---- tracks
@@ -721,9 +747,8 @@ def wire_unit(cv, u: Unit, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
     for k, s in enumerate(f.stripes):
         cx = g5(X((s.left + s.right) / 2))
         up = k % 2 == 1
-        if u.dummy:
+        if u.dummy or (not up and u.nets["down"] == u.nets["body"]):
             cv.box("m1", cx - 0.115, ybot_ring - 0.145, cx + 0.115, Y(s.bottom) + 0.1)
-            cv.cbox("mcon", cx, ybot_ring, MCON, MCON)
             continue
         if up:
             lo, hi = Y(s.center().y) + 0.05, Y(s.top) - 0.1
@@ -770,6 +795,22 @@ def draw_ring(cv, ly, top, kind, inner: db.DBox):
     ring("tap", inner, outer)
     ring(imp, inner.enlarged(-0.125, -0.125), outer.enlarged(0.125, 0.125))
     ring("li", inner, outer)
+    # m1 rail on the bottom side and up both sides (body-net sources and dummies land on it;
+    # the supply ties sit on the sides), mcons along it
+    cv.box("m1", outer.left, outer.bottom, outer.right, inner.bottom)
+    cv.box("m1", outer.left, outer.bottom, inner.left, inner.top)
+    cv.box("m1", inner.right, outer.bottom, outer.right, inner.top)
+    xx = outer.left + 0.3
+    while xx < outer.right - 0.3:
+        cv.cbox("mcon", xx, outer.bottom + RING_W / 2, MCON, MCON)
+        xx += 0.5
+    yc = inner.center().y
+    for xm in (inner.left - RING_W / 2, inner.right + RING_W / 2):
+        yy = outer.bottom + 0.8
+        while yy < inner.top - 0.3:
+            if abs(yy - yc) > 0.4:
+                cv.cbox("mcon", xm, yy, MCON, MCON)
+            yy += 0.5
     ml, mr = inner.left - RING_W / 2, inner.right + RING_W / 2
     mb, mt = inner.bottom - RING_W / 2, inner.top + RING_W / 2
     yy = outer.bottom + 0.6
@@ -799,7 +840,7 @@ def draw_bars(cv, kind, inner: db.DBox):
             yy += 0.5
 
 
-def assign_trunks(nets, bands, half, trunk_up) -> dict:
+def assign_trunks(nets, bands, half, trunk_up, first=()) -> dict:
     """x positions of the met4 trunks: a differential net and its mirror on (x, -x); any other
     net on the axis or on a symmetric pair (x, -x). Greedy by cost = track length added."""
     def cost(n, x):
@@ -810,11 +851,11 @@ def assign_trunks(nets, bands, half, trunk_up) -> dict:
                 c += max(0, lo - x) + max(0, x - hi)
         return c
 
-    kmax = int(half / TRUNK_P) + 6
+    kmax = int(half / TRUNK_P)
     free = {k for k in range(-kmax, kmax + 1)}
     X = lambda k: g5(k * TRUNK_P)
     slots, done = {}, set()
-    order = sorted(nets, key=lambda n: (n not in trunk_up, n not in MIRROR, n))
+    order = sorted(nets, key=lambda n: (n not in first, n not in trunk_up, n not in MIRROR, n))
     for n in order:
         if n in done:
             continue
