@@ -2,10 +2,11 @@
 #   make signoff CELL=transmission_gate     generate -> DRC (Magic + KLayout) -> LVS -> PEX -> post-layout Ron
 #   make signoff CELL=cap_array             (also cap_array_3b, cap_array_5b)
 #   make signoff CELL=transconductor        (+ the quad check: guard rings, shield, common centroid)
+#   make signoff CELL=opamp                 (+ its benches on the extracted netlist, tt/27 ss/125 ff/-40)
 #   make signoff-all                        every signed-off leaf cell
 #   make signoff-test                       tests/test_signoff.py (sign-off + planted faults)
 CELL ?= transmission_gate
-SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor
+SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor opamp
 PYTHON ?= python3
 
 .PHONY: signoff signoff-all signoff-test

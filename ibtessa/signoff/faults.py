@@ -11,6 +11,8 @@ tc_ring_gap(gds)     cut a 1 um gap in the transconductor quad's p-tap guard rin
 tc_move_device(gds)  move one quad device (M1) by 1 um -> the common-centroid check fails
 tg_short_net(gds)    an m3 bridge between the `en` and `a` tracks (a net shorted in the layout)
                      -> LVS fails
+opamp_open_device(gds)  the drain of CMFB sense device M9 opened in the op-amp layout (its m2
+                     risers to the cx track deleted) -> LVS fails, the output CM leaves its band
 """
 from __future__ import annotations
 
@@ -186,5 +188,35 @@ def tc_move_device(gds, unit: str = "M1", dx: float = 1.0, dy: float = 0.0) -> P
     if len(hit) != 1:
         raise RuntimeError(f"expected one instance of {unit} at ({x0}, {y0}), found {len(hit)}")
     hit[0].transform(db.DTrans(db.DVector(dx, dy)))
+    ly.write(str(dst))
+    return dst
+
+
+def opamp_open_device(gds, device: str = "M9", terminal: str = "up") -> Path:
+    """Open one terminal of an op-amp device in a copy of its layout: delete the m2 risers that
+    take every unit of `device` (default M9, a CMFB sense device; terminal 'up' = its drain
+    stripes, 'gate' = its gate strap's m1) to their met3 track. -> LVS must fail."""
+    dst = _copy(gds, f"opamp_open_{device}_{terminal}")
+    _copy_meta(gds, dst)
+    meta = _tc_meta(gds)
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    layer = ly.layer(*L["m1" if terminal == "gate" else "m2"])
+    sh = top.shapes(layer)
+    n = 0
+    for u in meta["units"].values():
+        if u["dev"] != device:
+            continue
+        for x, y1, y2 in u["wires"][terminal]:
+            # the part of the wire between the device and the track (not the pads at either end)
+            lo, hi = sorted((y1, y2))
+            probe = db.DBox(x - 0.05, lo + 0.4, x + 0.05, hi - 0.4).to_itype(ly.dbu)
+            hits = [s for s in sh.each_overlapping(probe)]
+            for s in hits:
+                sh.erase(s)
+                n += 1
+    if not n:
+        raise RuntimeError(f"no {terminal} wire of {device} found in {gds}")
     ly.write(str(dst))
     return dst

@@ -13,7 +13,7 @@ import time
 from pathlib import Path
 
 from ibtessa import BUILD
-from ibtessa.conditions import SIGNOFF_GRID, TYPICAL, Conditions
+from ibtessa.conditions import SHORT_GRID, SIGNOFF_GRID, TYPICAL, Conditions
 
 def generate(cell: str) -> tuple[Path, str]:
     """Build the layout of `cell`; returns (gds, top cell name)."""
@@ -25,6 +25,9 @@ def generate(cell: str) -> tuple[Path, str]:
         return m.build_cell(cell)
     if cell.startswith("transconductor"):
         from ibtessa.cells.transconductor import layout as m
+        return m.build_cell(cell)
+    if cell == "opamp":
+        from ibtessa.cells.opamp import layout as m
         return m.build_cell(cell)
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
@@ -111,6 +114,10 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
         rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
+    if cell == "opamp":
+        import json
+        bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
+        rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
     px = pex(gds, cell, sch, top=top)
     st = stats(px["pex_rc"])
     rows.append(("PEX RC (flat, extresist)", f"{st['R']} R, {st['C']} C, {st['X']} devices",
@@ -141,6 +148,12 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
             ok &= dnl < 0.25
             rows.append((f"DNL MC {tag} tt_mm 27C", f"max|DNL| {dnl:.4f} LSB ({n} runs)",
                          f"max|INL| {inl:.4f} LSB; limit DNL 0.25"))
+    if sim and cell == "opamp":   # the op-amp's own benches, schematic vs extracted RC netlist
+        from ibtessa.cells.opamp import postlayout as opl
+        corners = TYPICAL if short else SHORT_GRID
+        good, r_ = opl.table(opl.compare({"sch": sch, "pex_rc": px["pex_rc"]}, corners), corners)
+        ok &= good
+        rows += r_
     w = max(len(r[0]) for r in rows)
     text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
     text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"

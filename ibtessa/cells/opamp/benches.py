@@ -21,21 +21,32 @@ MC_SEED = 4242  # fixed MC seed base for the CMRR bench
 def cmprobe_netlist(path: Path) -> Path:
     """Variant of the cell netlist for the CMFB loop-gain bench: the gates of the output-stage
     loads M7/M8 get their own net vcmfbx, and vcmfb/vcmfbx become pins, so the bench can put a
-    loop-gain probe between the CMFB output and the loads. Nothing else changes."""
-    text = Path(path).read_text()
+    loop-gain probe between the CMFB output and the loads. Nothing else changes.
+    An extracted netlist (no XM7/XM8 names, one line per finger, nodes `net` or `net.<k>` after
+    RC extraction) is cut the same way: every nfet with its drain or source (Magic writes either
+    first) on outp/outn and its gate on vcmfb (the loads' fingers) gets its gate on vcmfbx; the
+    wiring's R/C stay on vcmfb."""
+    lines = Path(path).read_text().splitlines()
+    extracted = not any(re.match(r"^xm[78]\s", l.lower()) for l in lines)
+    base = lambda n: n.split(".")[0].lower()
     out, seen = [], 0
-    for line in text.splitlines():
+    for line in lines:
         low = line.lower()
+        f = line.split()
         if low.startswith(".subckt opamp "):
             line = line.replace(".subckt opamp ", ".subckt opamp_cmprobe ", 1) + " vcmfb vcmfbx"
-        elif re.match(r"^xm[78]\s", low):
-            f = line.split()
+        elif not extracted and re.match(r"^xm[78]\s", low):
             assert f[2] == "vcmfb", line
             f[2] = "vcmfbx"
             line = " ".join(f)
             seen += 1
+        elif (extracted and len(f) > 5 and low.startswith("x") and "nfet" in f[5].lower()
+              and {base(f[1]), base(f[3])} & {"outp", "outn"} and base(f[2]) == "vcmfb"):
+            f[2] = "vcmfbx"
+            line = " ".join(f)
+            seen += 1
         out.append(line)
-    if seen != 2:
+    if seen < 2 or (not extracted and seen != 2):
         raise RuntimeError(f"{path}: expected the two CMFB-driven loads XM7/XM8, found {seen}")
     dst = Path(path).with_name("opamp_cmprobe.spice")
     dst.write_text("\n".join(out) + "\n")

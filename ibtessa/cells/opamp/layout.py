@@ -521,8 +521,7 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
             y0 = g5(y_diff - f.diff.bottom)
             top.insert(db.DCellInstArray(f.cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
             origins[u.name] = [x0, y0]
-            placed.append((u, x0, y0, f, ri, g))
-            wire_unit(cv, u, f, x0, y0, bot, topb, outer_in)
+            placed.append((u, x0, y0, f, ri, g, wire_unit(cv, u, f, x0, y0, bot, topb, outer_in)))
         bands += [bot, topb]
         meta_rows.append(dict(row=ri, kind=kind, groups=[g for g, _ in row],
                               units=[u.name for u, *_ in seq], origins=origins))
@@ -693,8 +692,8 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
                             what=w) for k, b, n, ri, w in rings],
                 units={u.name: dict(dev=u.dev, x0=x0, y0=y0, nf=u.nf, wf=u.wf, L=u.L,
                                     center=[x0 + f.diff.center().x, y0 + f.diff.center().y],
-                                    row=ri, group=g, dummy=u.dummy, nets=u.nets)
-                       for u, x0, y0, f, ri, g in placed})
+                                    row=ri, group=g, dummy=u.dummy, nets=u.nets, wires=w)
+                       for u, x0, y0, f, ri, g, w in placed})
     path.with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return path
 
@@ -742,6 +741,7 @@ def wire_unit(cv, u: Unit, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
     Dummies: stripes down onto the ring (m1 + mcon), gate strap up onto the ring."""
     X = lambda v: v + x0
     Y = lambda v: v + y0
+    wires = {}      # m2 risers per terminal: [x, y_from, y_track] (for faults and checks)
     ytop_ring = ring_in.top + RING_W / 2
     ybot_ring = ring_in.bottom - RING_W / 2
     for k, s in enumerate(f.stripes):
@@ -769,6 +769,8 @@ def wire_unit(cv, u: Unit, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
         band = topb if up else bot
         riser(cv, cx, max(ys) if up else min(ys), band.y[net])
         band.drop(net, cx)
+        wires.setdefault("up" if up else "down", []).append([cx, max(ys) if up else min(ys),
+                                                               band.y[net]])
     # gate: bar over the pads, strap up from the first pad
     p0, p1 = f.pads[0], f.pads[-1]
     cv.box("m1", X(p0.left), Y(p0.bottom), X(p1.right), Y(p0.top))
@@ -776,12 +778,14 @@ def wire_unit(cv, u: Unit, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
     if u.dummy:
         cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, ytop_ring + 0.145)
         cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
-        return
+        return wires
     net = u.nets["gate"]
     yt = topb.y[net]
     cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, yt + 0.16)
     cv.cbox("via1", gx, yt, VIA1, VIA1)
     topb.drop(net, gx)
+    wires["gate"] = [[gx, Y(p0.bottom), yt]]
+    return wires
 
 
 def draw_ring(cv, ly, top, kind, inner: db.DBox):
