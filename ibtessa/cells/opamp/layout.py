@@ -8,7 +8,8 @@ one device per finger and netgen adds the widths in parallel, so the units compa
 schematic's W/L). Placement and wiring in klayout.db.
 
 Groups (by nets, not by names):
-  bias    nfets with gate ibn (MB0, MT, MTA/MTB, MS1/MS2)      mirror row(s), interdigitated
+  bias    nfets with gate ibn (MB0, MT, MTA/MTB)                mirror row(s), interdigitated
+  sink    nfets with gate ibn on the first-stage nets (MS1/MS2)  beside the input pair
   ncmfb   nfets with gate outp/outn/vcm (M9..M12)               the two CMFB pairs, interdigitated
   nload   nfets with gate vcmfb (M7/M8 and the diode M18)       interdigitated
   inpair  nfets with gate inp/inn (M1/M2)                       common centroid ABBA, own p-tap ring
@@ -57,9 +58,9 @@ MIRROR.update({v: k for k, v in list(MIRROR.items())})
 LEFT = {"inp", "o1n", "outp", "zp", "ta"}
 
 # rows, bottom to top; a row lists groups outermost first (nested symmetrically)
-FLOOR = [["bias:0"], ["bias:1", "ncmfb"], ["nload", "inpair"], ["pcs", "pload", "pcmfb"]]
+FLOOR = [["bias:0"], ["bias:1", "ncmfb"], ["nload", "sink", "inpair"], ["pcs", "pload", "pcmfb"]]
 GUARDED = {"inpair"}                # groups with their own p-tap ring inside the row
-MAX_UF = {"bias": 4, "nload": 3, "ncmfb": 1, "pload": 2, "pcs": 4, "pcmfb": 1}
+MAX_UF = {"bias": 4, "nload": 3, "ncmfb": 1, "pload": 2, "pcs": 4, "pcmfb": 1, "sink": 1}
 MAX_ROW_W = 46.0                    # rows wider than this are split (outer part / inner part)
 
 DIFF_GAP = 0.42     # diffusion to diffusion between units
@@ -136,6 +137,8 @@ def group_of(d) -> str:
     g, dr = d.pins.get("G"), d.pins.get("D")
     first = {"o1n", "o1p"}
     if d.kind == "nfet":
+        if g == "ibn" and dr in first:
+            return "sink"       # start-up sinks on the first-stage outputs: next to the pair
         if g == "ibn":
             return "bias"
         if g in ("inp", "inn"):
