@@ -14,7 +14,7 @@ Groups (by nets, not by names):
   nload   nfets with gate vcmfb (M7/M8 and the diode M18)       interdigitated
   inpair  nfets with gate inp/inn (M1/M2)                       common centroid ABBA, own p-tap ring
   pload   pfets whose drain and gate are first-stage nets (M3d/M3c/M4c/M4d)   interdigitated
-  pcs     pfets driving outp/outn (M5/M6)                       interdigitated
+  pcs     pfets driving outp/outn (M5/M6)                       mirror-symmetric, one side each
   pcmfb   the other pfets (M15/M16/M17)                         symmetric
 Differential partners are found by mirroring the nets (inp<->inn, o1n<->o1p, outp<->outn,
 zp<->zn, ta<->tb); a pair sits mirror-symmetric about the cell's vertical axis, left side = the
@@ -59,7 +59,9 @@ LEFT = {"inp", "o1n", "outp", "zp", "ta"}
 
 # rows, bottom to top; a row lists groups outermost first (nested symmetrically)
 FLOOR = [["bias:0"], ["bias:1", "ncmfb"], ["nload", "sink", "inpair"], ["pcs", "pload", "pcmfb"]]
-GUARDED = {"inpair"}                # groups with their own p-tap ring inside the row
+GUARDED = {"inpair"}
+SIDED = {"pcs"}     # pairs kept on their own side (not interdigitated): M5 left, M6 right, so the
+                    # first-stage gate tracks o1n/o1p each span half the row (less wiring C)                # groups with their own p-tap ring inside the row
 MAX_UF = {"bias": 4, "nload": 3, "ncmfb": 1, "pload": 2, "pcs": 4, "pcmfb": 1, "sink": 1}
 MAX_ROW_W = 46.0                    # rows wider than this are split (outer part / inner part)
 
@@ -237,6 +239,18 @@ def arrange_id(devs, cap: int) -> list[Unit]:
     return left + mid + right[::-1]
 
 
+def arrange_sided(devs, cap: int) -> list[Unit]:
+    """Mirror-symmetric, each pair's left device entirely on the left half; singles between."""
+    pairs, singles = pairs_singles(devs)
+    left, right = [], []
+    for a, b in pairs:
+        k = unit_nf(int(a.nf), cap)
+        left += units_of(a, k)
+        right = units_of(b, k) + right
+    mid = [u for d in singles for u in units_of(d, unit_nf(int(d.nf), cap))]
+    return left + mid + right
+
+
 def width_of(us, widths) -> float:
     return sum(widths[u.key] for u in us) + DIFF_GAP * max(0, len(us) - 1)
 
@@ -264,7 +278,12 @@ def plan(devs, widths=None) -> list[list[tuple[str, list[Unit]]]]:
         by.setdefault(group_of(d), []).append(d)
     seqs = {}
     for g, ds in by.items():
-        seqs[g] = arrange_cc(ds) if g == "inpair" else arrange_id(ds, MAX_UF.get(g, 2))
+        if g == "inpair":
+            seqs[g] = arrange_cc(ds)
+        elif g in SIDED:
+            seqs[g] = arrange_sided(ds, MAX_UF.get(g, 2))
+        else:
+            seqs[g] = arrange_id(ds, MAX_UF.get(g, 2))
     if widths is None:
         widths = {}
     est = lambda u: widths.get(u.key, u.nf * (u.L + 0.29) + 0.6)
@@ -361,15 +380,14 @@ class Band:
         self.contacts.setdefault(net, []).append(x)
 
     def order(self) -> list[str]:
+        """Left-half nets, then the neutral ones, then the right-half nets in mirror order: a
+        differential net and its mirror are never neighbours (their coupling would count
+        twice for the differential signal)."""
         nets = sorted(self.contacts)
-        out = [n for n in nets if n not in MIRROR]
-        for n in nets:
-            if n in MIRROR and n in LEFT:
-                out.append(n)
-                if mirror_net(n) in self.contacts:
-                    out.append(mirror_net(n))
-        out += [n for n in nets if n in MIRROR and n not in out]
-        return out
+        left = [n for n in nets if n in LEFT]
+        right = [mirror_net(n) for n in reversed(left) if mirror_net(n) in self.contacts]
+        rest = [n for n in nets if n in MIRROR and n not in left and n not in right]
+        return left + [n for n in nets if n not in MIRROR] + right + rest
 
     def height(self) -> float:
         return len(self.contacts) * TRACK_P
