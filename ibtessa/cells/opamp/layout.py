@@ -922,9 +922,37 @@ def build_cell(cell: str = CELL) -> tuple[Path, str]:
     return build(), cell
 
 
+def snapshot(gds: Path, png: Path, w: int = 900, h: int = 1050) -> Path:
+    """PNG of the layout (klayout.lay): wells, diffusion, poly, li, met1..met4, MiM."""
+    import klayout.lay as lay
+    colors = {(64, 20): 0x88cc88, (65, 20): 0x00aa00, (65, 44): 0x556b2f, (66, 20): 0xff0000,
+              (67, 20): 0x9999ff, (68, 20): 0x0000ff, (69, 20): 0xff00ff, (70, 20): 0x00cccc,
+              (71, 20): 0xcc8800, (89, 44): 0x884400, (86, 20): 0xaa00aa}
+    v = lay.LayoutView()
+    v.load_layout(str(gds), True)
+    v.max_hier()
+    it = v.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        c = colors.get((lp.source_layer, lp.source_datatype))
+        lp.visible = c is not None
+        if c is not None:
+            lp.fill_color = lp.frame_color = c
+            lp.dither_pattern = 5
+        v.set_layer_properties(it, lp)
+        it.next()
+    v.zoom_fit()
+    v.save_image(str(png), w, h)
+    return Path(png)
+
+
 if __name__ == "__main__":
+    import sys
     from ibtessa.cells.opamp.devices import DEVICES
     for r in plan(DEVICES):
         print(" | ".join(g + ": " + " ".join(u.name for u in us) for g, us in r))
     p = build()
     print(p, json.loads(p.with_suffix(".json").read_text())["bbox"])
+    if "--png" in sys.argv:   # python3 -m ibtessa.cells.opamp.layout --png
+        from ibtessa import ROOT
+        print(snapshot(p, ROOT / "reports" / "img" / "opamp_layout.png"))

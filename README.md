@@ -24,6 +24,7 @@ make spec-full                                          # every block at 5 corne
 make calibration                                        # CAB calibration at tt 27 C into reports/ (Gm and fu per code of the datasheet)
 make signoff CELL=transmission_gate                     # layout -> Magic + KLayout DRC -> LVS -> PEX -> post-layout Ron (signoff.mk)
 make signoff CELL=transconductor                        # ... and the guard-ring / shield / common-centroid check of the input quad
+make signoff CELL=opamp                                 # ... and the op-amp's benches on the extracted netlist (tt/27, ss/125, ff/-40)
 make -f config.mk config-benches                        # the four configuration benches at tt/ss/ff (not in CI)
 make configure-example                                  # the configure example below with --simulate and its Bode plot (not in CI)
 make unmet                                              # the one list of figures not yet met (CI prints it last)

@@ -185,3 +185,87 @@ The a-lane coupling had been 0.4 um beside the bit lanes.
   - The 4-bit array is 186 x 119 um, set by the row of four gates below a 126 um wide array. The brief's CAB is 200 x 200 um in total, so the CAB floorplan will need the gates beside the array, or a smaller gate.
 - No cell-level density or fill checks. The brief asks for those on the finished tile only.
 - `signoff.mk` is not included in the Makefile yet. The lead adds `include signoff.mk`.
+
+## Op-amp (issue 14, op-amp bullet)
+
+`make signoff CELL=opamp` (`python3 -m ibtessa.signoff.flow opamp [--short]`) runs generate, Magic `drc(full)`, KLayout `sky130A_mr.drc` (FEOL + BEOL), netgen LVS against the xschem netlist, Magic C and flat RC extraction, and then the op-amp's own benches (`ibtessa/cells/opamp/benches.py` through `ibtessa/cells/opamp/postlayout.py`) on both the schematic netlist and the extracted RC netlist.
+The benches run at tt/27, ss/125 and ff/-40. `--short` runs them at tt only.
+`tests/test_opamp_layout.py` (8 tests) is the short form: DRC, LVS, the loop-gain bench on the extracted netlist at tt, and the planted fault. It took 91 s on 2 cores (`taskset -c 0,1`) with the machine shared.
+
+**Layout** (`ibtessa/cells/opamp/layout.py`, image `reports/img/opamp_layout.png` from `python3 -m ibtessa.cells.opamp.layout --png`).
+It is generated from `devices.DEVICES`:
+- Every fet is a set of Magic gencell units (guard ring off) that keep the device's own W per finger and L. netgen adds the fingers in parallel.
+- Devices are grouped by their nets, not by their names.
+- Differential partners are found by mirroring the nets (inp/inn, o1n/o1p, outp/outn, zp/zn, ta/tb).
+- A resize in `devices.py` gives a new layout. The test builds one with M1/M2 at W = 24 um.
+
+Rows, from bottom to top (units left to right, D = tied dummy):
+
+| row | content |
+|---|---|
+| 0 | bias mirror: D MTA MT MT MTB D (L = 2) |
+| 1 | D MT MB0/2 D, then the CMFB pairs **M9 M11 M18 M10 M12** (interdigitated, diode in the middle), then D MB0/2 MT D |
+| 2 | D M7 M8 D MS1 D, then a p-tap guard ring around **D M1 M2 M2 M1 D** (ABBA, centroid offset 0), then D MS2 D M7 M8 D |
+| 3 | one n-well: D M5 M5 M5, then the loads **M3c M4d M3c M4d M3c** and pfet mirror M16 M15 M17, then **M4c M3d M4c M3d M4c**, then M6 M6 M6 D |
+| top | RZ1, CC1 (cap_mim_m3_1 19 x 19), then CC2 (the mirror image of CC1), then RZ2. The top plates take the outp/outn trunks; the bottom plates go to the resistors. |
+
+- **Symmetry.** Every matched group is a mirror image about the cell axis. The input pair is common-centroid.
+- **Dummies.** Each group has end dummies (one-finger copies, tied to the ring). LVS drops the 20 tied dummies by the stated rule in `lvs.py`.
+- **Guard rings.** Each row sits in its own guard ring: a p-tap ring on vss, or an n-tap ring on vdd inside the n-well.
+  - Each ring has an m1 rail on three sides. Sources on the body net land on the rail, so there is no body track.
+  - Each ring is tied to the vss or vdd trunk at both ends.
+- **Routing.** Each row has met3 tracks below (sources) and above (drains, gates).
+  - Nets shared between rows get met4 trunks on mirror positions.
+  - A differential net and its mirror are never adjacent tracks.
+- **Pins.** Every port of the subckt is a met4 pin at the bottom edge.
+- **Bounding box: 56.9 x 66.5 um** (3784 um2), against the aim of about 60 x 60. The two 0.73 pF MiMs and their resistors take 20.6 um of the height, and the L = 2 bias devices set the row width.
+
+| check | result |
+|---|---|
+| Magic drc(full) | 0 |
+| KLayout sky130A_mr FEOL+BEOL | 0 |
+| LVS (netgen) | CLEAN: match uniquely, no property errors, pins vdd vss inp inn vcm ibn outp outn; 20 tied dummies dropped |
+| PEX RC (flat, extresist) | 9256 R, 3128 C, 120 devices |
+| flow wall time | 420 s (4 cores, shared machine) |
+
+**Post-layout figures** (2 pF per output, 1.8 V, 5.8 uA into ibn; CMRR is the worst of 10 MC seeds from 4242). The limits come from `spec/cab.toml`.
+
+| figure | tt 27 C sch / post | ss 125 C sch / post | ff -40 C sch / post | limit |
+|---|---|---|---|---|
+| DC gain (dB) | 56.15 / 56.14 | 55.63 / 55.65 | 55.90 / 55.86 | >= 50 |
+| PM by loop-gain probe (deg) | 75.25 / 68.68 | 72.61 / 66.89 | 76.92 / 69.27 | >= 60 |
+| loop fu (MHz) | 28.65 / 26.12 | 21.83 / 19.75 | 36.36 / 33.49 | - |
+| CMRR (dB) | 70.55 / 71.33 | 69.25 / 69.71 | 70.56 / 71.42 | >= 60 |
+| CMFB PM (deg) | 97.63 / 94.23 | 97.09 / 93.90 | 98.28 / 94.61 | >= 60 |
+| output CM - vcm (mV) | 23.40 / 23.36 | 20.86 / 26.24 | 24.96 / 19.37 | -50..50 |
+| supply current (uA) | 67.99 / 68.04 | 70.11 / 69.54 | 65.77 / 66.66 | - |
+
+All rows pass after extraction. The layout costs **6.6 to 7.7 deg of phase margin**.
+I located the loss at tt with the loop-gain bench on variants of the netlist:
+
+| netlist | PM at tt (deg) |
+|---|---|
+| devices only (LVS netlist) | 74.7 |
+| hierarchical C extraction | 71.5 |
+| flat RC extraction | 68.7 |
+| flat RC, parasitic C on o1n/o1p removed | 75.2 |
+| flat RC, parasitic C on outp/outn removed | 68.7 |
+
+So the loss is the wiring capacitance of the first-stage outputs: 59 fF on o1n, of which 32 fF is to the substrate and 11 fF to vdd.
+Two layout iterations brought it down from 69 fF, which raised the PM from 66.2 to 68.7 deg:
+- the start-up sinks MS1/MS2 moved next to the input pair;
+- M5 and M6 were placed one per side instead of interdigitated;
+- o1n and o1p are no longer neighbouring tracks.
+
+Whoever trims the second stage for the integrator's excess phase should budget about 7 deg for the layout.
+
+The MiM fringe adds 32.7 fF from outp to zp beyond the model. The bottom plate is on zp (the schematic's c1), with 43 fF to the substrate.
+Removing the zp parasitics lowers the PM (67.4 deg at tt), so they do no harm here.
+
+**CMFB bench on an extracted netlist.** `benches.cmprobe_netlist` now also cuts an extracted netlist.
+- Every nfet finger with its drain or source on outp/outn and its gate on vcmfb gets its gate moved to vcmfbx. Magic writes either terminal first: the first version missed 3 of the 12 fingers and reported a CMFB PM of 124 deg.
+- The R/C of the vcmfb wiring stay on the vcmfb side.
+
+**Planted fault** (`faults.opamp_open_device`): the m2 risers from the drain of CMFB sense device M9 to its cx track are deleted in a copy.
+- LVS: NETLIST_MISMATCH (nets 19 vs 18).
+- Extracted and run through the loop-gain bench at tt: output CM 1.667 V (+767 mV), and the loop gain never crosses 0 dB. The opamp_vocm and opamp_pm rows fail.
