@@ -44,7 +44,6 @@ Run: python3 -m ibtessa.cells.opamp.layout  -> build/layout/opamp.gds (+ .json)
 from __future__ import annotations
 
 import json
-import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -669,7 +668,6 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
             cv.cbox("via3", xt, yt, VIA3, VIA3)
     sup_y = {n: [g5(r[1].center().y) for r in rings if r[2] == n and r[4] == "row"] for n in xsup}
     y_bot = -0.4
-    ytop = {}
     for n, xl in slots.items():
         ys = []
         for b in bands:
@@ -686,7 +684,6 @@ def build(out: Path | None = None, devs=None, name: str = CELL) -> Path:
         w = SUP_W if n in xsup else TRUNK_W
         for x in xl:
             cv.box("m4", x - w / 2, lo, x + w / 2, hi)
-        ytop[n] = hi
         if n in pins:
             for x in xl[:1]:
                 cv.label("m4pin", n, x, lo + 0.4, w, 0.8)
