@@ -25,6 +25,7 @@ make calibration                                        # CAB calibration at tt 
 make signoff CELL=transmission_gate                     # layout -> Magic + KLayout DRC -> LVS -> PEX -> post-layout Ron (signoff.mk)
 make signoff CELL=transconductor                        # ... and the guard-ring / shield / common-centroid check of the input quad
 make signoff CELL=constant_gm_bias                      # ... post-layout bias current and start-up at tt/27, ss/125, ff/-40 (also CELL=bias_branch)
+make signoff CELL=opamp                                 # ... and the op-amp's benches on the extracted netlist (tt/27, ss/125, ff/-40)
 make -f config.mk config-benches                        # the four configuration benches at tt/ss/ff (not in CI)
 make configure-example                                  # the configure example below with --simulate and its Bode plot (not in CI)
 make unmet                                              # the one list of figures not yet met (CI prints it last)
