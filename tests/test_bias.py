@@ -6,7 +6,6 @@ import pytest
 from ibtessa.cells.constant_gm_bias import benches as bias
 from ibtessa.cells.constant_gm_bias.devices import CELL
 from ibtessa.netlist import netlist
-from ibtessa.sim import BUILD
 from ibtessa.spec import Conditions, run_spec
 
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__res_high_po"}
@@ -36,15 +35,45 @@ def test_nominal_current_and_supply(cell_netlist):
     assert abs(hi - lo) / i0 < 0.03  # cascoded loop: supply +-10 % moves I by under 3 %
 
 
-def test_startup_fault_is_caught(cell_netlist):
-    """Planted fault: start-up kick devices MS3/MS4 removed. The supply-ramp bench must then
-    leave the bias in the zero-current state (so the start-up measurement can fail)."""
-    src = cell_netlist.read_text()
-    bad = "\n".join(l for l in src.splitlines() if not re.match(r"XMS[34] ", l)) + "\n"
-    path = BUILD / "netlist" / "constant_gm_bias_fault_nostartup.spice"
-    path.write_text(bad)
-    res = bias.run_startup(Conditions(short=True), netlist=path, pairs=[("tt", 27.0)])
-    assert all(r["ifinal"] < 1e-7 for r in res), res
+# the fault runs at typical and at the cold fast corner, every supply waveform (step and ramps)
+FAULT_PAIRS = [("tt", 27.0), ("ff", -40.0)]
+
+
+def test_startup_fault_fails_the_row():
+    """Planted fault: the start-up branch MS1..MS4 removed (ibtessa.signoff.faults.bias_no_startup,
+    a copy of the schematic netlist). From 0 V the core must stay in its zero-current state (pA)
+    for the supply step and every ramp, and the spec checker must FAIL row bias_startup."""
+    from ibtessa.signoff import faults
+    from ibtessa.sim import run
+    from ibtessa.spec import FAIL, check, load_table
+    bad = faults.bias_no_startup()
+    assert "XMS" not in bad.read_text() and "XM1 " in bad.read_text()
+    cond = Conditions(short=True)
+    dc_jobs = bias.dc_jobs(cond, bad, vdds=(1.8,), tag="bias_dc_fault", pairs=FAULT_PAIRS)
+    su_jobs = bias.startup_jobs(cond, bad, pairs=FAULT_PAIRS, tag="bias_su_fault")
+    res = run(dc_jobs + su_jobs, workers=3)
+    dc, su = res[:len(dc_jobs)], res[len(dc_jobs):]
+    times = bias.startup_times(su)
+    assert len(times) == len(FAULT_PAIRS) * len(bias.SUPPLIES)
+    assert all(t["ifinal"] < 1e-9 for t in times), times   # stuck at zero current
+    # the DC operating point still finds the running state: only a transient shows the fault
+    assert all(i1 > 5e-6 for _, i1 in bias.dc_currents(dc).values())
+    ms = bias.measure(cond, {"bias_dc": dc, "bias_startup": su})
+    row = [r for r in load_table() if r.id == "bias_startup"]
+    lines = check(row, ms)
+    assert len(lines) == len(times) and all(l.verdict == FAIL for l in lines), \
+        [(l.condition, l.value, l.verdict) for l in lines]
+
+
+def test_startup_times_from_vdd_at_90_percent():
+    """startup_time_us counts from VDD at 90 % to the current within 5 % for good."""
+    import numpy as np
+    t = np.linspace(0, 50e-6, 5001)
+    i = np.where(t < 3e-6, 0.0, 10e-6)            # the current appears at 3 us
+    su, final = bias.startup_time_us(t, i, 0.9)
+    assert final == 10e-6 and abs(su - 2.1) < 0.02
+    su, _ = bias.startup_time_us(t, np.zeros_like(t), 0.9)
+    assert su == float("inf")
 
 
 def test_short_spec():

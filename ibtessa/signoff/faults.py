@@ -11,6 +11,10 @@ tc_ring_gap(gds)     cut a 1 um gap in the transconductor quad's p-tap guard rin
 tc_move_device(gds)  move one quad device (M1) by 1 um -> the common-centroid check fails
 tg_short_net(gds)    an m3 bridge between the `en` and `a` tracks (a net shorted in the layout)
                      -> LVS fails
+
+Netlist faults (a copy of the cell's schematic netlist, written through ibtessa.spiceio):
+bias_no_startup()    constant_gm_bias without its start-up branch (MS1..MS4) -> the bias stays in
+                     its zero-current state and the bias_startup row fails
 """
 from __future__ import annotations
 
@@ -188,3 +192,29 @@ def tc_move_device(gds, unit: str = "M1", dx: float = 1.0, dy: float = 0.0) -> P
     hit[0].transform(db.DTrans(db.DVector(dx, dy)))
     ly.write(str(dst))
     return dst
+
+
+def remove_devices(netlist, cell: str, names, tag: str) -> Path:
+    """Copy of a cell netlist without the devices `names` (instance names as in devices.py, without
+    the X of the SPICE line), written to build/faults/<tag>/<cell>.spice."""
+    from ibtessa import spiceio
+    nl = spiceio.read(Path(netlist))
+    c = spiceio.circuit(nl, cell)
+    want = {n.upper() for n in names}
+    found = [d for d in c.each_device() if d.name.upper().lstrip("X") in want]
+    if {d.name.upper().lstrip("X") for d in found} != want:
+        raise RuntimeError(f"{cell}: devices {sorted(want)} not all found in {netlist}")
+    for d in found:
+        c.remove_device(d)
+    c.purge_nets()
+    d = FAULTS / tag
+    d.mkdir(parents=True, exist_ok=True)
+    return spiceio.write(nl, d / f"{cell}.spice", f"{Path(netlist).name} without {', '.join(names)} "
+                         f"(planted fault {tag}, ibtessa.signoff.faults)")
+
+
+def bias_no_startup(netlist=None) -> Path:
+    """constant_gm_bias with its start-up branch (devices.STARTUP) removed."""
+    from ibtessa.cells.constant_gm_bias.devices import CELL, STARTUP
+    from ibtessa.netlist import netlist as xschem_netlist
+    return remove_devices(netlist or xschem_netlist(CELL), CELL, STARTUP, "bias_no_startup")

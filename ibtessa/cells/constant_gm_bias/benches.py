@@ -1,6 +1,6 @@
 """Benches of `constant_gm_bias`, for any netlist of the cell: bias_dc (output currents over
-corners, temperatures and supplies, benches/bias_dc.sp.j2) and bias_startup (supply-ramp start-up,
-benches/bias_startup.sp.j2). Rows: bias_current (ibias_dev_pct), bias_startup (startup_us)."""
+corners, temperatures and supplies, benches/bias_dc.sp.j2) and bias_startup (start-up from 0 V
+for a supply step and three ramps, benches/bias_startup.sp.j2). Rows: bias_current (ibias_dev_pct), bias_startup (startup_us)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -13,9 +13,12 @@ from ibtessa.conditions import RES_CORNERS, VDDS_V
 from ibtessa.spec import Measurement
 
 W_LOAD_UM, L_LOAD_UM = 4.0, 1.0           # diode-connected nfet load (a CAB's ibn pin)
-RAMPS_US = {"fast": 1.0, "slow": 100.0}
+# supply waveforms of the start-up bench: name -> (0 -> VDD rise time us, time step ns); the step
+# is a 1 ns edge. Start-up time = from VDD at 90 % to the current within SETTLE_TOL of final.
+SUPPLIES = {"step": (0.001, 10), "ramp1us": (1.0, 10), "ramp10us": (10.0, 20), "ramp100us": (100.0, 100)}
 SETTLE_WINDOW_US = 40.0                   # simulated time after the end of the ramp
 SETTLE_TOL = 0.05
+STUCK_FRACTION = 0.5                      # ifinal below this x the DC current = zero-current state
 
 
 def netlists(netlist=None) -> dict:
@@ -62,54 +65,65 @@ def run_dc(cond, netlist=None) -> dict:
     return dc_currents(run(dc_jobs(cond, netlist), workers=3))
 
 
-def startup_time_us(t_s: np.ndarray, i_a: np.ndarray, t_ramp_us: float, tol=SETTLE_TOL):
-    """Time (us, counted from the end of the ramp) after which |i - final| <= tol*final for good.
-    final = mean over the last 2 us. Returns (startup_us, final_A)."""
+def startup_time_us(t_s: np.ndarray, i_a: np.ndarray, t90_us: float, tol=SETTLE_TOL):
+    """Start-up time (us): from VDD reaching 90 % of its final value (t90_us) to the time after
+    which |i - final| <= tol*final holds for good; final = mean over the last 2 us. Negative when
+    the current is already settled before VDD reaches 90 % (a ramp the loop tracks).
+    Returns (startup_us, final_A); inf when the current never settles (or final <= 0)."""
     t_us = t_s * 1e6
     final = float(np.mean(i_a[t_us >= t_us[-1] - 2.0]))
     if not final > 0:
         return float("inf"), final
     bad = np.abs(i_a - final) > tol * abs(final)
     if not bad.any():
-        return 0.0, final
+        return float(t_us[0]) - t90_us, final
     last_bad = int(np.nonzero(bad)[0][-1])
     if last_bad + 1 >= len(t_us):
         return float("inf"), final
-    return max(0.0, float(t_us[last_bad + 1]) - t_ramp_us), final
+    return float(t_us[last_bad + 1]) - t90_us, final
 
 
 def startup_pairs(cond) -> list[tuple[str, float]]:
+    """The grid plus the resistor corners: hh/-40 C and ll/125 C in the short form (the bias
+    current's extremes, as bias_dc), hh and ll at every temperature in the full form."""
     pairs = list(cond.grid())
-    if not cond.short:
-        pairs += [(c, float(t)) for c in RES_CORNERS for t in cond.temps]
+    extra = [("hh", -40.0), ("ll", 125.0)] if cond.short else \
+        [(c, float(t)) for c in RES_CORNERS for t in cond.temps]
+    for p in extra:
+        if p not in pairs:
+            pairs.append(p)
     return pairs
 
 
-def startup_jobs(cond, netlist=None, pairs=None):
-    """Supply-ramp start-up (fast, slow) per (corner, temp). Each ramp starts from 0 V, i.e. from
-    the zero-current state; a circuit that stays there ends with ifinal ~ 0 (see tests)."""
+def startup_netlists(netlist=None) -> dict:
+    """The cell's netlist (or `netlist`) with fet junction geometry (ibtessa.netlist.add_junctions):
+    junction capacitance couples the supply edge into the gates and junction leakage is what can
+    lift a core out of its zero-current state, so both belong in a start-up bench."""
+    from ibtessa.netlist import add_junctions
+    return {k: add_junctions(v) for k, v in netlists(netlist).items()}
+
+
+def startup_jobs(cond, netlist=None, pairs=None, tag: str = "bias_su"):
+    """One deck per (corner, temp), one transient per supply waveform of SUPPLIES (step and ramps),
+    each from 0 V, i.e. from the zero-current state; a circuit that stays there ends with
+    ifinal ~ 0 (see tests)."""
     from ibtessa.sim import Job
-    nl = netlists(netlist)
-    jobs = []
-    for c, t in (startup_pairs(cond) if pairs is None else pairs):
-        for ramp, tr in RAMPS_US.items():
-            tstop = tr + SETTLE_WINDOW_US
-            step = 50 if tr > 10 else 10
-            jobs.append(Job(bench="bias_startup.sp.j2", name=f"bias_su_{ramp}_{_tag(c, t)}",
-                            corner=c, temp=t,
-                            params=dict(ramp=ramp, tramp_us=tr, tstop_us=tstop,
-                                        tstep_ns=step, wl=W_LOAD_UM, ll=L_LOAD_UM), netlist=nl))
-    return jobs
+    nl = startup_netlists(netlist)
+    sup = [dict(name=k, tramp_us=tr, tstop_us=tr + SETTLE_WINDOW_US, tstep_ns=step)
+           for k, (tr, step) in SUPPLIES.items()]
+    return [Job(bench="bias_startup.sp.j2", name=f"{tag}_{_tag(c, t)}", corner=c, temp=t,
+                params=dict(supplies=sup, wl=W_LOAD_UM, ll=L_LOAD_UM), netlist=nl)
+            for c, t in (startup_pairs(cond) if pairs is None else pairs)]
 
 
 def startup_times(results) -> list[dict]:
     out = []
     for r in results:
-        tr = r.job.params["tramp_us"]
-        d = r.data("startup.txt")
-        su, final = startup_time_us(d[:, 0], d[:, 1], tr)
-        out.append(dict(corner=r.job.corner, temp=r.job.temp, ramp=r.job.params["ramp"], tramp_us=tr,
-                        startup_us=su, ifinal=final))
+        for s in r.job.params["supplies"]:
+            d = r.data(f"startup_{s['name']}.txt")
+            su, final = startup_time_us(d[:, 0], d[:, 1], 0.9 * s["tramp_us"])
+            out.append(dict(corner=r.job.corner, temp=r.job.temp, ramp=s["name"], tramp_us=s["tramp_us"],
+                            startup_us=su, ifinal=final))
     return out
 
 
@@ -129,11 +143,18 @@ def measure(cond, res: dict) -> list[Measurement]:
         ms.append(Measurement("ibias_dev_pct", f"{c} {t:g}C {v:g}V I={i0 * 1e6:.2f}uA", worst))
     for s in startup_times(res["bias_startup"]):
         val = s["startup_us"]
-        # staying in (or settling to) the zero-current state is a failed start-up
-        if not s["ifinal"] > 0.5 * ref0:
-            val = float("inf")
-        what = f"{s['ramp']} ramp {s['tramp_us']:g}us"
-        ms.append(Measurement("startup_us", f"{s['corner']} {s['temp']:g}C {what}", val))
+        # staying in (or settling to) the zero-current state is a failed start-up: the final
+        # current against the DC current of the same corner and temperature (into the diode load)
+        i_dc = dc.get((s["corner"], s["temp"], 1.8), (ref0, ref1))[1]
+        stuck = not s["ifinal"] > STUCK_FRACTION * i_dc
+        what = "step 1ns" if s["ramp"] == "step" else f"ramp {s['tramp_us']:g}us"
+        if stuck:
+            val, note = float("inf"), f" stuck I={s['ifinal'] * 1e12:.3g}pA"
+        elif val < 0:
+            val, note = 0.0, f" settled {-s['startup_us']:.3g}us before 90%"
+        else:
+            note = ""
+        ms.append(Measurement("startup_us", f"{s['corner']} {s['temp']:g}C {what}{note}", val))
     return ms
 
 

@@ -17,6 +17,7 @@ w_cp_um, l_cp_um = 8.0, 10.0              # M12: vbp2 diode, (W/L) = (W/L)_p / 5
 w_su_pull_um, l_su_pull_um = 0.42, 20.0   # MS1: weak always-on pull-up of start-up node ns
 w_su_sense_um, l_su_sense_um = 4.0, 1.0   # MS2: senses vbn1, pulls ns low once running
 w_su_kick_um, l_su_kick_um = 1.0, 1.0     # MS3/MS4: pull vbp1/vbp2 down while ns is high
+STARTUP = ("MS1", "MS2", "MS3", "MS4")    # the start-up branch (removed by faults.bias_no_startup)
 
 
 def _n(name, d, g, s, w, l, nf):
