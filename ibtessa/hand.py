@@ -14,6 +14,7 @@ from ibtessa.conditions import PROCESS_CORNERS, RES_CORNERS, TEMPS_C
 from ibtessa.spec import load_table
 
 VDD_V = 1.8
+VDD_MAX_V = 1.98
 VCM_V = 0.9
 
 
@@ -137,9 +138,6 @@ class Plan:
     bias_wl: float = 4.0  # constant-gm reference device W/L (L = 1 um)
     bias_r_ohm: float = 20000.0
     mim_sigma_10x10: float = 0.00053  # relative sigma of a 10x10 um MiM (recipes s2, from the model)
-    i_transconductor_uA: float = 120.0
-    i_opamp_uA: float = 100.0
-    i_bias_share_uA: float = 20.0
 
 
 PLAN = Plan()
@@ -180,6 +178,151 @@ def opamp_op(grid=OP_GRID) -> dict[tuple[str, float], dict]:
     return out
 
 
+# ---------------------------------------------------------------- CAB current from the drawn devices
+def wl_ratio(devs, out: str, ref: str) -> float:
+    """Current-mirror ratio (W/L m)_out / (W/L m)_ref of two devices of a cell's devices() list."""
+    by = {d.name: d for d in devs}
+    for n in (out, ref):
+        if n not in by:
+            raise KeyError(f"device {n} not in the cell's devices() (the CAB current hand analysis names it)")
+    f = lambda d: d.W / d.L * d.m  # noqa: E731
+    return f(by[out]) / f(by[ref])
+
+
+def bias_ref_uA(kp_uA_per_V2: float, r_ohm: float) -> float:
+    """Constant-gm (beta-multiplier) current of the drawn cell (cells/constant_gm_bias/devices.py):
+    I = 2 (1 - 1/sqrt m)^2 / (K' (W/L)_1 R_B^2), M2 = m x M1; every output (M15..M18) 1:1."""
+    from ibtessa.cells.constant_gm_bias import devices as b
+    return constant_gm_current_uA(kp_uA_per_V2, b.w_n_um / b.l_n_um, r_ohm, b.m_ratio)
+
+
+def tree_branch_uA(i_ref_uA: float) -> float:
+    """One bias-tree branch (compiler.array: W/L of the PMOS cascode source against the bias
+    cell's 1:1 output M15)."""
+    from ibtessa.cells.constant_gm_bias import devices as b
+    from ibtessa.compiler import array
+    return i_ref_uA * (array.w_tree_um / array.l_tree_um) / (b.w_p_um / b.l_p_um)
+
+
+def transconductor_current_uA(i_ibn_uA: float, km: int | None = None) -> dict[str, float]:
+    """Supply current of one enabled transconductor (cells/transconductor/devices.py) at top KM
+    (every mirror bit on) and maximum trim, by the mirror ratios of its devices from the ibn diode
+    MB (inputs at vcm, outputs held at vcm by the CMFB: both halves balanced). Branches (uA):
+      pb   MNP (MB mirror) into the PMOS bias diode MPB
+      tail MTAIL = MPB x W/L ratio                       (Iss)
+      fol  SA1 + SA2 (MB mirrors): each sinks its follower's current plus I_R (PM + PT copies),
+           so the control stage draws exactly SA1 + SA2 from the supply while I_R < SA
+      trim ST (MB mirror): steered into the PT diode at max trim (or into vdd through STB)
+      cmfb CT1 + CT2 (MB mirrors)
+      i0   PSR (MPB mirror) into the I0 reference diode NSR
+      out  both output branches: the diode MD carries the residual r = Iss/2 - I0 per side
+           (I0 = NSR mirror MS1), and KM output units of (W/L)_MO/(W/L)_MD each mirror it,
+           sourced by the CMFB-driven PMOS loads ML."""
+    from ibtessa.cells.transconductor import devices as t
+    devs = t.devices()
+    bits = t.MIRROR_BITS
+    km = km or 2 ** bits
+    i_pb = i_ibn_uA * wl_ratio(devs, "MNP", "MB")
+    iss = i_pb * wl_ratio(devs, "MTAIL", "MPB")
+    i_psr = i_pb * wl_ratio(devs, "PSR", "MPB")
+    i0 = i_psr * wl_ratio(devs, "MS1", "NSR")
+    r = max(iss / 2 - i0, 0.0)
+    unit = wl_ratio(devs, "MO1", "MD1")
+    out = 2 * r * unit * km
+    return dict(pb=i_pb, tail=iss, fol=i_ibn_uA * (wl_ratio(devs, "SA1", "MB") + wl_ratio(devs, "SA2", "MB")),
+                trim=i_ibn_uA * wl_ratio(devs, "ST", "MB"),
+                cmfb=i_ibn_uA * (wl_ratio(devs, "CT1", "MB") + wl_ratio(devs, "CT2", "MB")),
+                i0=i_psr, out=out, _residual=r, _unit=unit, _km=km)
+
+
+def opamp_current_uA(i_ibn_uA: float) -> dict[str, float]:
+    """Supply current of the op-amp (cells/opamp/devices.py) by its mirror ratios from the ibn
+    diode MB0: tail MT, start-up sinks MS1 + MS2, CMFB tails MTA + MTB (through the PMOS diodes
+    M15/M16), the CMFB mirror M17 (half of both CMFB tails into the diode M18) and the two
+    second-stage NMOS loads M7/M8 (M18 mirrors) that the PMOS M5/M6 feed."""
+    from ibtessa.cells.opamp.devices import DEVICES as devs
+    i_ta = i_ibn_uA * wl_ratio(devs, "MTA", "MB0")
+    i_tb = i_ibn_uA * wl_ratio(devs, "MTB", "MB0")
+    i17 = 0.5 * (i_ta + i_tb) * wl_ratio(devs, "M17", "M15")
+    return dict(tail=i_ibn_uA * wl_ratio(devs, "MT", "MB0"),
+                startup=i_ibn_uA * (wl_ratio(devs, "MS1", "MB0") + wl_ratio(devs, "MS2", "MB0")),
+                cmfb=i_ta + i_tb + i17,
+                stage2=i17 * (wl_ratio(devs, "M7", "M18") + wl_ratio(devs, "M8", "M18")))
+
+
+def cab_current_uA(i_ref_uA: float) -> dict:
+    """The tiled CAB (the row's bench: three transconductors enabled at top KM and max trim, the
+    op-amp, and the four bias-tree branches, one per ibn pin; switches and logic draw no static
+    current): {part: uA} and the total."""
+    ib = tree_branch_uA(i_ref_uA)
+    gm = transconductor_current_uA(ib)
+    oa = opamp_current_uA(ib)
+    gm_sum = sum(v for k, v in gm.items() if not k.startswith("_"))
+    parts = {"tree": 4 * ib, "gm": 3 * gm_sum, "opamp": sum(oa.values())}
+    return dict(parts=parts, total=sum(parts.values()), branch=ib, gm=gm, gm_each=gm_sum, opamp=oa)
+
+
+def bias_kit(corners=PROCESS_CORNERS + RES_CORNERS, temps=TEMPS_C) -> dict[tuple[str, float], dict]:
+    """Kit values of the drawn constant-gm bias by ngspice (benches/hand_bias.sp.j2), per
+    (corner, temp): r = R_B (res_high_po at its W, L and its ~0.1 V drop), cggn / cggp = gate
+    capacitance per gate area (F/um^2) of the core's nfet / pfet in saturation at 10 uA. Cached in
+    build/hand/bias_kit.json keyed by the kit and the geometry."""
+    import json
+    from ibtessa import BUILD
+    from ibtessa.cells.constant_gm_bias import devices as b
+    from ibtessa.conditions import temp_tag
+    from ibtessa.sim import Job, run
+    from ibtessa.tools import kit_key
+    geo = dict(w=b.w_r_um, l=b.l_r_um, v=0.1, wf=b.w_n_um, lf=b.l_n_um, nff=b.nf_n, ibias=10e-6)
+    key = dict(kit=kit_key(), geo=geo, corners=list(corners), temps=list(temps))
+    cache = BUILD / "hand" / "bias_kit.json"
+    if cache.exists():
+        d = json.loads(cache.read_text())
+        if d.get("key") == key:
+            return {(c, float(t)): v for c, t, v in d["kit"]}
+    res = run([Job(bench="hand_bias.sp.j2", name=f"hand_bias_{c}", corner=c, params=dict(temps=list(temps), **geo))
+               for c in corners])
+    out = {(r.job.corner, float(t)): {q: r[f"{q}_{temp_tag(t)}"] for q in ("r", "cggn", "cggp")}
+           for r in res for t in temps}
+    cache.parent.mkdir(parents=True, exist_ok=True)
+    cache.write_text(json.dumps({"key": key, "kit": [[c, t, v] for (c, t), v in out.items()]}, indent=1))
+    return out
+
+
+SETTLE_LN = math.log(1 / 0.05)   # a first-order pole settles to within 5 % in ln(20) = 3.0 time constants
+
+
+def bias_startup_us(p: CornerParams, kit: dict, i_ref_uA: float) -> dict:
+    """Start-up of the drawn constant-gm bias from a supply step (cells/constant_gm_bias/devices.py):
+    (1) the start-up kick (MS3/MS4 pull vbp1/vbp2 low) turns every pfet on; the pfet sources then
+        charge the nfet gate line vbn1 (gates of M1, M2, M14, MS2) to Vgs1 = Vt + sqrt(2I/(K' W/L))
+        at about the loop's current: t1 = C_vbn1 Vgs1 / I;
+    (2) the loop then settles with its slowest node, a gate line C loaded by the conductance gm of
+        the diode that sets it (vbn1: M1; vbn2: M11; vbp1: M6; vbp2: M12, the weak L=10 diode):
+        t2 = ln(20) max(C/gm); gm = sqrt(2 K' W/L I) at I_ref.
+    Returns the node time constants (ns), t1, t2 and the start-up time (us)."""
+    from ibtessa.cells.constant_gm_bias import devices as b
+    devs = b.devices()
+    by = {d.name: d for d in devs}
+    i = i_ref_uA * 1e-6
+    cg = {"nfet": kit["cggn"], "pfet": kit["cggp"]}
+    def cnode(n):
+        return sum(d.W * d.L * cg[d.kind] for d in devs if d.kind in cg and d.pins["G"] == n)
+    taus = {}
+    for node, dev in (("vbn1", "M1"), ("vbn2", "M11"), ("vbp1", "M6"), ("vbp2", "M12")):
+        d = by[dev]
+        fp = p.nfet if d.kind == "nfet" else p.pfet
+        gm = math.sqrt(2 * fp.kp_uA_per_V2 * 1e-6 * d.W / d.L * i)
+        taus[node] = cnode(node) / gm
+    m1 = by["M1"]
+    vgs1 = p.nfet.vt_V + math.sqrt(2 * i / (p.nfet.kp_uA_per_V2 * 1e-6 * m1.W / m1.L))
+    t1 = cnode("vbn1") * vgs1 / i
+    slow = max(taus, key=taus.get)
+    t2 = SETTLE_LN * taus[slow]
+    return dict(taus_ns={k: v * 1e9 for k, v in taus.items()}, slow=slow, t1_us=t1 * 1e6, t2_us=t2 * 1e6,
+                c_vbn1_fF=cnode("vbn1") * 1e15, vgs1_V=vgs1, startup_us=(t1 + t2) * 1e6)
+
+
 def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN, op_grid=OP_GRID) -> dict[str, dict]:
     """Return per spec row: prediction text, predicted worst figures and the verdict."""
     params = params or extract()
@@ -217,15 +360,17 @@ def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN, op_grid
         f"= {thd:.1f} dB at 0.2 V peak; square-law even terms cancel in the fully differential quad",
         values={"thd_dB": thd})
 
-    # --- integrator
-    c_min = plan.c_unit_pF
-    c_max = plan.c_unit_pF * (2**plan.cap_bits - 1)
+    # --- integrator: the drawn capacitor array (cells/cap_array: unit MiM, 2^N - 1 units at the top code)
+    from ibtessa.cells.cap_array import devices as ca
+    cu = ca.unit_w_um * ca.unit_l_um * _p(params, "tt", 27.0).cmim_fF_per_um2 / 1e3
+    c_min = cu
+    c_max = cu * (2**ca.NBITS_DEFAULT - 1)
     fu_lo = integrator_fu_Hz(5.0, c_max)
     fu_hi = integrator_fu_Hz(80.0, c_min)
     out["integrator_fu"] = dict(
-        prediction=f"f_u = Gm/(2 pi C): C = {c_min:.2f}..{c_max:.2f} pF ({plan.cap_bits}-bit, Cu={plan.c_unit_pF} pF); "
-        f"f_u {fu_lo/1e6:.3f}..{fu_hi/1e6:.1f} MHz (upper end op-amp limited; 5 MHz needs C <= "
-        f"{80e-6/(2*math.pi*5e6)*1e12:.2f} pF at 80 uA/V)",
+        prediction=f"f_u = Gm/(2 pi C): drawn array C = {c_min:.3f}..{c_max:.2f} pF ({ca.NBITS_DEFAULT}-bit, unit MiM "
+        f"{ca.unit_w_um:g} x {ca.unit_l_um:g} um = {cu*1e3:.0f} fF); f_u {fu_lo/1e6:.3f}..{fu_hi/1e6:.1f} MHz at "
+        f"Gm 5..80 uA/V (upper end op-amp limited; 5 MHz needs C <= {80e-6/(2*math.pi*5e6)*1e12:.2f} pF at 80 uA/V)",
         values={"fu_min_MHz": fu_lo / 1e6, "fu_max_MHz": fu_hi / 1e6})
 
     # --- op-amp: PM from the plan's two-pole model; gain and CMRR from the small-signal equations
@@ -299,9 +444,21 @@ def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN, op_grid
         f"{fhi[0]:+.0f} % ({fhi[1]} {fhi[2]:g} C); with resistor corners hh/ll: {lo[0]:+.0f} % ({lo[1]} {lo[2]:g} C)"
         f" .. {hi[0]:+.0f} % ({hi[1]} {hi[2]:g} C); supply enters only through lambda (~1-2 %)",
         values={"ibias_dev_pct": [lo[0], hi[0]]})
+    su = {}
+    for ct in [(c, t) for c in PROCESS_CORNERS + RES_CORNERS for t in TEMPS_C]:
+        p1 = _p(params, *ct, 1.0)
+        su[ct] = bias_startup_us(p1, bias_kit()[ct], bias_ref_uA(p1.nfet.kp_uA_per_V2, bias_kit()[ct]["r"]))
+    sw = max(su, key=lambda ct: su[ct]["startup_us"])
+    st = su[("tt", 27.0)]
+    w = su[sw]
     out["bias_startup"] = dict(
-        prediction="start-up injects ~5 uA into ~1 pF of gate capacitance: dV 1 V / (5 uA/1 pF) = 0.2 us, "
-        "plus the loop settling (~1 us): well inside 10 us", values={"startup_us": 1.2})
+        prediction=f"supply step, from the drawn devices: the kick turns the pfets on and they charge vbn1 "
+        f"(C {st['c_vbn1_fF']:.0f} fF of gates) to Vgs1 {st['vgs1_V']:.2f} V at I_ref: t1 = C Vgs1/I = "
+        f"{st['t1_us']*1e3:.0f} ns; then the slowest gate line settles to 5 %: ln(20) C/gm, node time constants "
+        + ", ".join(f"{k} {v:.1f}" for k, v in st["taus_ns"].items()) + f" ns ({st['slow']}: the weak diode "
+        f"M12, W/L 8/10, on 5 pfet gates): t2 = {st['t2_us']*1e3:.0f} ns; tt 27 C {st['startup_us']*1e3:.0f} ns, "
+        f"worst {w['startup_us']*1e3:.0f} ns at {sw[0]} {sw[1]:g} C; a ramp slower than this is tracked "
+        "(settled before VDD reaches 90 %): well inside 10 us", values={"startup_us": w["startup_us"]})
 
     # --- capacitor array
     sig_u = plan.mim_sigma_10x10 * 10.0 / math.sqrt(plan.c_unit_pF / 0.206 * 100.0)
@@ -311,11 +468,32 @@ def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN, op_grid
         f"sigma(DNL) = sigma_u sqrt(2^N-1) = {sd:.4f} LSB; 4 sigma = {4*sd:.3f} LSB << 0.25 LSB; "
         "switch junction parasitics to the substrate do not load a-b", values={"dnl_lsb": 4 * sd})
 
-    icab = plan.i_transconductor_uA + plan.i_opamp_uA + plan.i_bias_share_uA
+    # --- CAB current: branch by branch from the drawn devices, the bias from the constant-gm equation
+    kit = bias_kit()
+    rb = {ct: k["r"] for ct, k in kit.items()}
+    cab = {}
+    for ct in grid:
+        p = _p(params, *ct, 1.0)
+        i_ref = bias_ref_uA(p.nfet.kp_uA_per_V2, rb[ct])
+        c18 = cab_current_uA(i_ref)
+        # +10 % supply: the currents are set by nfet mirrors into held nodes; only the PMOS sources'
+        # output conductance sees the extra 0.18 V: I(1.98) = I(1.8) (1 + lambda_p 0.18)
+        cab[ct] = (i_ref, c18, c18["total"] * (1 + p.pfet.lambda_per_V * (VDD_MAX_V - VDD_V)))
+    tw = ("tt", 27.0)
+    cw = max(cab, key=lambda ct: cab[ct][2])
+    i_ref, c, hi = cab[tw]
+    g = c["gm"]
     out["cab_current"] = dict(
-        prediction=f"transconductor {plan.i_transconductor_uA:g} (KM=8) + op-amp {plan.i_opamp_uA:g} + bias "
-        f"share {plan.i_bias_share_uA:g} = {icab:g} uA at 1.8 V; +10 % supply adds ~lambda*0.18 V",
-        values={"icab_uA": icab})
+        prediction=f"from the cells' devices.py: constant-gm I = 2(1-1/sqrt m)^2/(K' W/L R_B^2) = {i_ref:.2f} uA "
+        f"(tt 27 C, R_B {rb[tw]/1e3:.2f} kOhm); bias-tree branch {c['branch']:.2f} uA (W/L 1/2 of the 1:1 output); "
+        f"each transconductor at KM={g['_km']}, max trim {c['gm_each']:.1f} uA (tail {g['tail']:.1f}, "
+        f"outputs {g['out']:.1f} = 2 x {g['_km']} x {g['_unit']:g} x residual {g['_residual']:.2f}, followers "
+        f"{g['fol']:.1f}, pb/I0/trim/CMFB {g['pb'] + g['i0'] + g['trim'] + g['cmfb']:.1f}); op-amp "
+        f"{c['parts']['opamp']:.1f} uA (tail {c['opamp']['tail']:.1f}, second stage {c['opamp']['stage2']:.1f}, "
+        f"CMFB {c['opamp']['cmfb']:.1f}, start-up {c['opamp']['startup']:.1f}); 4 tree branches "
+        f"{c['parts']['tree']:.1f}: {c['total']:.1f} uA at 1.8 V, {hi:.1f} at 1.98 V (1 + lambda_p 0.18); "
+        f"worst {cab[cw][2]:.1f} uA at {cw[0]} {cw[1]:g} C, 1.98 V (I_ref {cab[cw][0]:.2f} uA)",
+        values={"icab_uA": cab[cw][2]})
     cdens = _p(params, "tt", 27.0).cmim_fF_per_um2
     side = math.sqrt(plan.c_unit_pF * 1e3 / cdens)
     pitch = side + 1.3  # capm.2a/2b spacing
@@ -378,9 +556,13 @@ RATIO_TOL = 0.25      # any other prediction (currents, Gm, frequencies, ...) of
 EXPLAIN = {
     "gm_deviation": "the square law has no Gm deviation while the quad conducts; the measured one comes from "
                     "mobility degradation, body effect and the source-follower control stage, not modelled",
-    "integrator_fu": "the plan's unit capacitor (0.27 pF) and 80 uA/V at the smallest C give the upper end; the "
-                     "drawn array's C and the measured Gm at code 1 differ, and the op-amp's excess phase moves "
-                     "the measured unity frequency (the 5 MHz end is an unmet excess-phase figure)",
+    "integrator_fu": "fu_max: Gm/(2 pi C) at the smallest code (one unit, 0.31 pF) is above the op-amp's own loop "
+                     "unity frequency (21.8 MHz at ss 125 C, opamp_pm row); there the integrator's gain falls "
+                     "with the op-amp's poles (phase -182 deg at the measured crossing), so the measured crossing "
+                     "is set by the op-amp, not by Gm/C (the row asks only that the range reach 5 MHz, which it "
+                     "does); fu_min: the measured Gm at KM=1 and minimum trim is below the 5 uA/V the "
+                     "prediction takes (4.43 uA/V at ff -40 C, gm_range row), and the op-amp input and switch "
+                     "parasitics add to the array's largest C",
     "opamp_cmrr": "the equation assumes 1 % pair and 1 % load mismatch; the bench takes the worst of 10 Monte "
                   "Carlo seeds of the kit's mismatch models, an effective mismatch about twice that",
     "cmfb_pm": "the prediction is only a lower bound (the differential loop's margin); the CM loop's unity "
@@ -390,14 +572,16 @@ EXPLAIN = {
                   "Ron; the bench's worst corner is ff -40 C",
     "bias_current": "the square-law beta multiplier with the resistor's corner ratio; the drawn wide-swing "
                     "cascode bias differs in its device sizes and resistor from the plan",
-    "bias_startup": "the bench reports the time from the end of the supply ramp to the settled current: the "
-                    "bias is already up before VDD settles, so 0 us is not a start-up time (start-up from VDD at "
-                    "90 % and for a supply step, and the start-up-device fault, are not done yet)",
+    "bias_startup": "the first phase (the pfets charging vbn1) is taken at the reference current I_ref, an "
+                    "upper bound: during the step the kick overdrives the pfets (iout peaks near 2.7 x I_ref), "
+                    "most of all at cold, where I_ref is lowest; the prediction's worst corner (hh -40 C, "
+                    "I_ref 7.1 uA) measures about half of it, and the measured worst is the supply step at ss/ll 125 C",
     "cap_dnl": "the prediction is 4 sigma of the MiM mismatch; the measured value is the worst of 10 fixed-seed "
                "Monte Carlo runs, about 2 sigma",
-    "cab_current": "the plan's budget (transconductor 120 + op-amp 100 + bias share 20 uA at 1.8 V) is not the drawn "
-                   "CAB: measured at 1.98 V with KM and trim at maximum, where the transconductor's control stage "
-                   "and tail scale with the bias current (+25 % at ss 125 C, bias row)",
+    "cab_current": "the branch sum takes every mirror at its W/L ratio; the bias-tree branches (2 um pfet "
+                   "fingers) carry about 14 % more than half of the 4 um-finger 1:1 output (narrow-width effect "
+                   "of the kit's pfet, not in the square law: 5.81 against 5.08 uA at tt 27 C), and every CAB "
+                   "current scales with the branch",
 }
 
 

@@ -122,3 +122,33 @@ def test_hand_tracks_the_last_measurement():
             assert r[3] not in ("-", "no measurement") and r[5] != "-", r
     text = hand.tracking_table(rows)
     assert text.count("\n") == len(rows) + 1
+
+
+def test_cab_current_is_the_sum_of_the_drawn_branches():
+    """The CAB current hand analysis adds the branches of the drawn cells: four bias-tree branches,
+    three transconductors at top KM (outputs 2 x KM x unit ratio x residual) and the op-amp."""
+    from ibtessa.cells.transconductor import devices as t
+    c = hand.cab_current_uA(10.0)
+    ib = c["branch"]
+    assert ib == pytest.approx(5.0)   # W/L 4/2 against the bias cell's 8/2 output
+    g = c["gm"]
+    assert g["_km"] == 2 ** t.MIRROR_BITS
+    assert g["out"] == pytest.approx(2 * g["_km"] * g["_unit"] * g["_residual"])
+    assert g["tail"] == pytest.approx(ib * hand.wl_ratio(t.devices(), "MNP", "MB") *
+                                      hand.wl_ratio(t.devices(), "MTAIL", "MPB"))
+    assert c["total"] == pytest.approx(4 * ib + 3 * c["gm_each"] + sum(c["opamp"].values()))
+    # linear in the reference current
+    assert hand.cab_current_uA(20.0)["total"] == pytest.approx(2 * c["total"])
+
+
+def test_bias_startup_equation():
+    """t = C_vbn1 Vgs1 / I + ln(20) max(C/gm): doubling every gate capacitance doubles it."""
+    from ibtessa.devices import CornerParams, FetParams
+    n = FetParams(0.6, 228.0, 0.07, 0.4)
+    p = FetParams(0.96, 64.0, 0.03, 0.45)
+    cp = CornerParams("tt", 27.0, 1.0, n, p, 3600.0, 2.0)
+    a = hand.bias_startup_us(cp, {"r": 9500.0, "cggn": 5e-15, "cggp": 5e-15}, 10.0)
+    b = hand.bias_startup_us(cp, {"r": 9500.0, "cggn": 1e-14, "cggp": 1e-14}, 10.0)
+    assert b["startup_us"] == pytest.approx(2 * a["startup_us"])
+    assert a["t2_us"] == pytest.approx(math.log(20) * max(a["taus_ns"].values()) / 1e3)
+    assert a["slow"] == "vbp2"   # the weak L=10 pfet diode M12

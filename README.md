@@ -105,7 +105,7 @@ Spec check of blocks transconductor, opamp, cap_array, transmission_gate, consta
 | cmfb_pm | opamp | CMFB phase margin at least 60 deg | >= 60 | 97.09 (ss 125C 1.8V 2pF/out fu=5.6MHz) | PASS (3 lines) |
 | switch_ron | transmission_gate | Switch on-resistance at most 2 kOhm | <= 2 | 0.5003 (ff -40C 1.62V Vin 0.6..1.2) | PASS (9 lines) |
 | bias_current | constant_gm_bias | Bias current within +-20 % over corners, temperature and +-10 % supply | -50..90 | -30.21 (hh -40C 1.62V I=7.09uA) | PASS (15 lines) |
-| bias_startup | constant_gm_bias | start-up within 10 us | <= 10 | 0.0007086 (tt 27C fast ramp 1us) | PASS (6 lines) |
+| bias_startup | constant_gm_bias | start-up within 10 us | <= 10 | 0.144 (ss 125C step 1ns) | PASS (20 lines) |
 | cap_dnl | cap_array | Capacitor-array DNL under 0.25 LSB over 40 Monte Carlo runs | <= 0.25 | 0.002393 (tt_mm 27C 1.8V 10 MC runs 4b seed 1000) | PASS (1 lines) |
 | cab_current | cab | CAB current at most 300 uA | <= 300 | 390.3 (ss 125C 1.98V tiled CAB, all Gm on, top KM, max trim) | PASS / UNMET (listed) (6 lines) |
 | cab_area | cab | area at most 200 x 200 um | <= 200 | no measurement | UNMET (listed) (2 lines) |
