@@ -24,9 +24,9 @@ LAYOUT_BUILD = BUILD / "layout"
 L = dict(
     nwell=(64, 20), dnwell=(64, 18), diff=(65, 20), tap=(65, 44), poly=(66, 20), licon=(66, 44),
     li=(67, 20), mcon=(67, 44), m1=(68, 20), via1=(68, 44), m2=(69, 20), via2=(69, 44),
-    m3=(70, 20), via3=(70, 44), m4=(71, 20), via4=(71, 44), capm=(89, 44),
+    m3=(70, 20), via3=(70, 44), m4=(71, 20), via4=(71, 44), m5=(72, 20), capm=(89, 44),
     nsdm=(93, 44), psdm=(94, 20),
-    m1pin=(68, 16), m2pin=(69, 16), m3pin=(70, 16), m4pin=(71, 16),
+    m1pin=(68, 16), m2pin=(69, 16), m3pin=(70, 16), m4pin=(71, 16), m5pin=(72, 16),
 )
 
 # via rules (um): size, lower-metal enclosure (all / one pair of sides), upper enclosure

@@ -22,8 +22,27 @@ class DrcError(RuntimeError):
     pass
 
 
-def magic_drc(gds, top: str) -> tuple[int, list[str]]:
+def flat_copy(gds, top: str) -> Path:
+    """A flattened copy of `top` (klayout.db) beside the GDS: `<stem>_flat.gds`."""
+    import klayout.db as db
     gds = Path(gds).resolve()
+    ly = db.Layout()
+    ly.read(str(gds))
+    ly.cell(top).flatten(-1, True)
+    out = gds.with_name(gds.stem + "_flat.gds")
+    ly.write(str(out))
+    return out
+
+
+def magic_drc(gds, top: str, flat: bool = False) -> tuple[int, list[str]]:
+    """flat=True checks a flattened copy: the geometry that is made, every rule of drc(full).
+    Used for a cell that holds signed-off blocks as subcells: Magic's hierarchical check reports
+    "Can't overlap those layers" along the implant bands of a block's tap rings when that block
+    is a subcell (not when it is the top cell, and not on the same shapes flattened; KLayout's
+    deck, which is flat, reports nothing there)."""
+    gds = Path(gds).resolve()
+    if flat:
+        gds = flat_copy(gds, top)
     outp = run_magic(MAGIC_DIR / "drc.tcl", dict(GDS=gds, TOP=top), cwd=gds.parent)
     m = re.search(r"^DRCCOUNT (\d+)", outp, re.M)
     if not m:

@@ -13,6 +13,10 @@ tg_short_net(gds)    an m3 bridge between the `en` and `a` tracks (a net shorted
                      -> LVS fails
 opamp_open_device(gds)  the drain of CMFB sense device M9 opened in the op-amp layout (its m2
                      risers to the cx track deleted) -> LVS fails, the output CM leaves its band
+cab_short_tracks(gds)   an m3 bridge between two neighbouring channel tracks of the CAB (a net
+                     shorted in the CAB layout) -> LVS fails
+cab_open_track(gds)  a 1 um cut in one net's channel track between two of its columns (a net
+                     opened in the CAB layout) -> LVS fails
 
 Netlist faults (a copy of the cell's schematic netlist, written through ibtessa.spiceio):
 bias_no_startup()    constant_gm_bias without its start-up branch (MS1..MS4) -> the bias stays in
@@ -250,3 +254,52 @@ def bias_no_startup(netlist=None) -> Path:
     from ibtessa.cells.constant_gm_bias.devices import CELL, STARTUP
     from ibtessa.netlist import netlist as xschem_netlist
     return remove_devices(netlist or xschem_netlist(CELL), CELL, STARTUP, "bias_no_startup")
+
+
+def _cab_meta(gds) -> dict:
+    return json.loads(Path(gds).with_suffix(".json").read_text())
+
+
+def cab_short_tracks(gds, net1: str = "xp") -> Path:
+    """An m3 bridge from `net1`'s channel track to the nearest track above it whose span
+    overlaps (a net shorted in the CAB layout)."""
+    meta = _cab_meta(gds)
+    ty, sp = meta["tracks"], meta["spans"]
+    lo1, hi1 = sp[net1]
+    for y2, net2 in sorted((y, n) for n, y in ty.items() if y > ty[net1]):
+        lo, hi = max(lo1, sp[net2][0]), min(hi1, sp[net2][1])
+        if hi - lo > 2.0:
+            break
+    else:
+        raise ValueError(f"no track above {net1} overlaps its span")
+    dst = _copy(gds, f"cab_short_{net1}_{net2}")
+    _copy_meta(gds, dst)
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    x = (lo + hi) / 2
+    top.shapes(ly.layer(*L["m3"])).insert(db.DBox(x, ty[net1], x + 0.5, y2))
+    ly.write(str(dst))
+    return dst
+
+
+def cab_open_track(gds, net: str = "xp") -> Path:
+    """Cut `net`'s channel track (1 um gap) between its first two columns."""
+    meta = _cab_meta(gds)
+    cols = meta["columns"][net]
+    if len(cols) < 2:
+        raise ValueError(f"net {net} has fewer than two columns in the CAB channel")
+    x = (cols[0] + cols[1]) / 2
+    y, w = meta["tracks"][net], meta["track_w"][net]
+    dst = _copy(gds, f"cab_open_{net}")
+    _copy_meta(gds, dst)
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    li = ly.layer(*L["m3"])
+    cut = db.Region(db.DBox(x - 0.5, y - w, x + 0.5, y + w).to_itype(ly.dbu))
+    m3 = db.Region(top.shapes(li))
+    top.shapes(li).clear()
+    top.shapes(li).insert(m3 - cut)
+    ly.write(str(dst))
+    return dst

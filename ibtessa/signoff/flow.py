@@ -15,6 +15,13 @@ from pathlib import Path
 from ibtessa import BUILD
 from ibtessa.conditions import SHORT_GRID, SIGNOFF_GRID, TYPICAL, Conditions
 
+def cab_bits(cell: str) -> tuple[int, int] | None:
+    """(mirror bits, capacitor bits) of a CAB cell name `cab_m<M>_c<C>`, else None."""
+    import re
+    m = re.fullmatch(r"cab_m(\d)_c(\d)", cell)
+    return (int(m.group(1)), int(m.group(2))) if m else None
+
+
 def generate(cell: str) -> tuple[Path, str]:
     """Build the layout of `cell`; returns (gds, top cell name)."""
     if cell == "transmission_gate":
@@ -32,6 +39,9 @@ def generate(cell: str) -> tuple[Path, str]:
     if cell == "opamp":
         from ibtessa.cells.opamp import layout as m
         return m.build_cell(cell)
+    if cab_bits(cell):
+        from ibtessa.cells.cab import layout as m
+        return m.build(*cab_bits(cell))
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
 
@@ -90,14 +100,21 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
     t0 = time.time()
     gds, top = generate(cell)
     rows.append(("generate", str(gds.relative_to(BUILD.parent)), f"{time.time() - t0:.1f} s"))
-    n, msgs = magic_drc(gds, top)
+    n, msgs = magic_drc(gds, top, flat=bool(cab_bits(cell)))
     ok &= n == 0
-    rows.append(("DRC Magic drc(full)", f"{n} errors", "; ".join(msgs[:5]) or "-"))
+    rows.append(("DRC Magic drc(full)" + (" (flattened)" if cab_bits(cell) else ""), f"{n} errors",
+                 "; ".join(msgs[:5]) or "-"))
     n, per = klayout_drc(gds, top)
     ok &= n == 0
     rows.append(("DRC KLayout sky130A_mr feol+beol", f"{n} errors",
                  ", ".join(f"{k}:{v}" for k, v in per.items()) or "-"))
-    sch = netlist(cell)
+    if cab_bits(cell):
+        from ibtessa.cells.cab.layout import schematic
+        from ibtessa.compiler.array import ArraySpec
+        m_, c_ = cab_bits(cell)
+        sch = schematic(ArraySpec(1, 1, cap_bits=c_, mirror_bits=m_))
+    else:
+        sch = netlist(cell)
     r = lvs(gds, cell, sch, top=top)
     ok &= r.clean
     note = "; ".join(r.details[:3]) or str(r.out.relative_to(BUILD.parent))
@@ -117,6 +134,22 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
         rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
+    if cab_bits(cell):   # the CAB: the quad check on each transconductor it holds, and its size
+        from ibtessa.signoff.quad_check import quad_check
+        from ibtessa.cells.transconductor.layout import build_cell as gm_build
+        gm = "transconductor" if m_ == 3 else f"transconductor_m{m_}"
+        qc = quad_check(gm_build(gm)[0])
+        ok &= qc.ok
+        rows.append(("quad check of the transconductor cell", "PASS" if qc.ok else "FAIL",
+                     "; ".join(qc.failures[:3]) or "ring, shield, centroid"))
+        import json
+        meta = json.loads(gds.with_suffix(".json").read_text())
+        rows.append(("bounding box", f"{meta['width_um']:.1f} x {meta['height_um']:.1f} um",
+                     "brief: at most 200 x 200 um"))
+        w = max(len(r[0]) for r in rows)
+        text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
+        text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
+        return ok, text
     if cell in ("constant_gm_bias", "bias_branch", "opamp"):   # issue 14 layouts
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]

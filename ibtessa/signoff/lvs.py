@@ -319,6 +319,11 @@ def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str |
     ex = extract(gds, top, outdir, mode="lvs")
     lnet, ndummy = drop_shorted_dummies(ex["lvs"], outdir / f"{top}_lvs_nodummy.spice")
     lnet, wells = drop_floating_well_ports(lnet, outdir / f"{top}_lvs_filtered.spice")
+    while True:   # one level per pass: a cell's well port goes once its parent's port has gone
+        lnet, more = drop_floating_well_ports(lnet, lnet)
+        if not more:
+            break
+        wells += more
     verdict, det = netgen(lnet, top, sch_netlist, cell, outdir / f"{top}_lvs.out")
     badw = check_res_widths(sch_netlist, res_classes(lnet) or {"0p35"})
     if badw and verdict == "CLEAN":

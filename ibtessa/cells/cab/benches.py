@@ -192,15 +192,11 @@ def op_rows(results) -> list[dict]:
 
 
 def layout_area() -> list[Measurement]:
-    """cab_area: bounding box of the CAB GDS from the cab's layout generator
-    (ibtessa/cells/cab/layout.py). Until that exists there is no measurement (the row is listed
-    in spec/unmet.toml)."""
-    import importlib.util
-    if importlib.util.find_spec("ibtessa.cells.cab.layout") is None:
-        return []
+    """cab_area: bounding box of the CAB GDS from the CAB's layout generator
+    (ibtessa/cells/cab/layout.py: the compiler's CAB cell, 3 mirror bits, 4 capacitor bits)."""
     import klayout.db as db
     from ibtessa.cells.cab import layout
-    gds = layout.build()
+    gds, _ = layout.build()
     ly = db.Layout()
     ly.read(str(gds))
     bb = ly.top_cell().dbbox()

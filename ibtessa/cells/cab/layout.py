@@ -1,0 +1,501 @@
+"""Layout of the CAB `cab_m<M>_c<C>` (issue 14): the compiler's CAB subcircuit placed and wired
+from its own netlist, so LVS matches by construction.
+
+The CAB netlist (ibtessa/templates/cab.spice.j2, written by the compiler) is read with
+klayout.db.Netlist: every subcircuit instance (transconductor, opamp, cap_array,
+transmission_gate) becomes an instance of that block's signed-off layout (each block's
+layout.py), and the CAB's own devices (the routing logic: inverters and a NOR) become one
+generated cell `<cab>_logic` (a row of Magic gencells with met3 tracks, as the transmission
+gate). The routing follows the netlist's nets, never a hand list.
+
+Floorplan (two rows about one routing channel):
+  row B (above the channel, pins facing down): op-amp, capacitor arrays, transmission gates,
+         routing logic;
+  channel: one met3 track per net (horizontal), power tracks wider; met4 columns (vertical)
+         from each pin to its net's track, via3 at the track;
+  row A (below the channel, pins facing up): the transconductors.
+A pin is reached by a met4 column from the channel: a met4 pin at the leaf edge facing the
+channel is extended; a met3 pin track (transmission gate, logic, the arrays' switch rows) gets
+a column dropped onto it (checked free of the leaf's own met4); a met4 pin on the far edge
+(the arrays' top plate `a`) is lifted to met5 (via4) and brought down over the leaf.
+Tracks are ordered so that no column from row B meets a column from row A (vertical
+constraints, topological order); a cycle is an error naming the nets. CAB pins are met3 pin
+shapes with texts at the track ends on the CAB's left/right edge.
+
+    python3 -m ibtessa.cells.cab.layout [--mirror-bits 3] [--cap-bits 4]  -> build/layout/<cab>.gds
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+from ibtessa import BUILD, spiceio
+from ibtessa.compiler.array import ArraySpec
+from ibtessa.layout import LAYOUT_BUILD, Canvas, L, Mos, PlacedMos, gencells, import_cell, write_gds
+
+# channel and columns (um)
+TRACK_W, TRACK_S = 0.4, 0.4          # met3 tracks
+POWER_W = 2.0                        # vdd / vss tracks
+COL_W, COL_S = 0.4, 0.4              # met4 columns (met4 min width/space 0.3)
+EDGE_GAP = 1.2                       # leaf bbox -> first/last track
+LEAF_GAP = 5.0                       # between leaf bounding boxes in a row (deep n-well to n-well 4.5)
+M5_W, M5_S = 1.6, 1.6                # met5 (met5.1 / met5.2)
+VIA4, M4_ENC4, M5_ENC4 = 0.80, 0.19, 0.31  # via4 is 0.8 um square (via4.1_a/b)
+POWER = ("vdd", "vss")
+GRID = 0.005                         # sky130 manufacturing grid
+
+
+def snap(v: float) -> float:
+    return round(v / GRID) * GRID
+
+
+# ------------------------------------------------------------------ schematic (the source)
+def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
+    """The compiler's netlists of the CAB and the cells under it, merged into one deck: the LVS
+    reference and the source of the connectivity."""
+    from ibtessa.compiler.views import spice
+    outdir = Path(outdir or BUILD / "signoff" / a.cab / "sch")
+    files = spice.write(a, outdir)
+    cells = (a.gm_cell, "opamp", a.cap_cell, "transmission_gate", a.cab)
+    return spice.merge({c: files[c] for c in cells}, outdir / f"{a.cab}.spice")
+
+
+@dataclass
+class Inst:
+    name: str
+    cell: str
+    nets: dict                 # leaf pin -> CAB net
+
+
+@dataclass
+class Fet:
+    name: str
+    kind: str                  # nfet / pfet
+    d: str
+    g: str
+    s: str
+    b: str
+    w: float
+    l: float
+    nf: int
+
+
+def connectivity(sch: Path, cab: str) -> tuple[list[str], list[Inst], list[Fet]]:
+    """CAB ports, subcircuit instances and own devices, read with klayout.db.Netlist."""
+    nl = spiceio.read(sch)
+    c = spiceio.circuit(nl, cab)
+    insts = []
+    for sc in c.each_subcircuit():
+        ref = sc.circuit_ref()
+        nets = {}
+        for p in ref.each_pin():
+            n = sc.net_for_pin(p.id())
+            nets[p.name()] = n.name if n is not None else None
+        insts.append(Inst(sc.name, ref.name, nets))
+    fets = []
+    for d in c.each_device():
+        model = d.device_class().name
+        kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
+        if kind is None:
+            raise ValueError(f"{cab}: device {d.name} ({model}) has no layout generator in the CAB")
+        p = spiceio.params(d)
+        n = spiceio.nets(d)
+        nf = int(p.get("nf", 1) or 1)
+        fets.append(Fet(d.name, kind, n[0], n[1], n[2], n[3], float(p["W"]), float(p["L"]), nf))
+    return spiceio.ports(c), insts, fets
+
+
+# ------------------------------------------------------------------ leaves
+def leaf_gds(cell: str) -> Path:
+    """The signed-off layout of a block, by cell name."""
+    from ibtessa.signoff.flow import generate
+    gds, top = generate(cell)
+    assert top == cell, (top, cell)
+    return gds
+
+
+def merge_in(ly: db.Layout, gds: Path, top: str) -> db.Cell:
+    """Copy cell `top` of `gds` (with its tree) into ly. A cell name already in ly must hold the
+    same geometry (the same generator output); anything else is an error."""
+    if ly.has_cell(top):
+        return ly.cell(top)
+    src = db.Layout()
+    src.read(str(gds))
+    if abs(src.dbu - ly.dbu) > 1e-12:
+        raise RuntimeError(f"{gds.name}: database unit {src.dbu} differs from the CAB's {ly.dbu}")
+    for c in src.each_cell():
+        if ly.has_cell(c.name) and c.name != top:
+            mine = ly.cell(c.name)
+            if mine.dbbox() != c.dbbox():
+                raise RuntimeError(f"cell name clash: {c.name} differs between {gds.name} and the CAB")
+    # copy bottom-up so that children already present are reused
+    mapping = {}
+    for ci in src.each_cell_bottom_up():
+        c = src.cell(ci)
+        if ly.has_cell(c.name):
+            mapping[ci] = ly.cell(c.name).cell_index()
+            continue
+        new = ly.create_cell(c.name)
+        mapping[ci] = new.cell_index()
+        for li in src.layer_indexes():
+            info = src.get_info(li)
+            new.shapes(ly.layer(info.layer, info.datatype)).insert(c.shapes(li))
+        for inst in c.each_inst():
+            arr = inst.cell_inst.dup()
+            arr.cell_index = mapping[inst.cell_index]
+            new.insert(arr)
+    return ly.cell(top)
+
+
+@dataclass
+class Access:
+    """How a leaf pin is reached from the channel, in leaf coordinates."""
+    pin: str
+    kind: str                  # 'edge': met4 at the channel-facing edge (extended);
+                               # 'track': met3 track (a met4 column dropped onto it);
+                               # 'far': met4 at the opposite edge (lifted to met5)
+    x1: float
+    x2: float
+    y: float                   # where the column ends on the leaf (inside the pin / track centre)
+    poly: db.Region | None = None   # the met3 track polygon (dbu), for 'track'
+
+
+def pin_shapes(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DBox]]:
+    """(text, layer name, box) of the pin shapes (datatype 16) that carry a text."""
+    out = []
+    for lname in ("m3pin", "m4pin"):
+        li = ly.find_layer(*L[lname])
+        if li is None:
+            continue
+        texts = [(s.text_string, s.dtext.position()) for s in cell.shapes(li).each() if s.is_text()]
+        boxes = [s.dbbox() for s in cell.shapes(li).each() if not s.is_text()]
+        for t, p in texts:
+            b = next((b for b in boxes if b.contains(p)), None)
+            if b is not None:
+                out.append((t, lname[:2], b))
+    return out
+
+
+def accesses(ly: db.Layout, cell: db.Cell, facing: str) -> dict[str, list[Access]]:
+    """pin -> ways in from the channel; facing 'down': the channel is below the leaf."""
+    bb = cell.dbbox()
+    m3 = db.Region(cell.begin_shapes_rec(ly.layer(*L["m3"]))).merged()
+    out: dict[str, list[Access]] = {}
+    down = facing == "down"
+    for name, layer, b in pin_shapes(ly, cell):
+        near_gap = (b.bottom - bb.bottom) if down else (bb.top - b.top)
+        far_gap = (bb.top - b.top) if down else (b.bottom - bb.bottom)
+        if layer == "m4" and near_gap < 1.0:
+            acc = Access(name, "edge", b.left, b.right, (b.top if down else b.bottom))
+        elif layer == "m4" and far_gap < 1.0:
+            acc = Access(name, "far", b.left, b.right, (b.bottom if down else b.top))
+        elif layer == "m3":
+            c = db.Point(round(b.center().x / ly.dbu), round(b.center().y / ly.dbu))
+            poly = db.Region([p for p in m3.each() if p.inside(c)])
+            if poly.is_empty():
+                raise ValueError(f"{cell.name}: pin {name} has no met3 under its text")
+            tb = poly.bbox().to_dtype(ly.dbu)
+            acc = Access(name, "track", tb.left, tb.right, b.center().y, poly)
+        else:
+            raise ValueError(f"{cell.name}: pin {name} on {layer} cannot be reached from the channel")
+        out.setdefault(name, []).append(acc)
+    return out
+
+
+# ------------------------------------------------------------------ the routing logic cell
+def logic_cell(ly: db.Layout, name: str, fets: list[Fet]) -> db.Cell:
+    """A row of Magic gencells (guard rings on) with a met3 track per net above (drains, gates)
+    and below (sources, bodies); every track spans the cell, with a pin text, so that the CAB
+    drops a met4 column onto it anywhere."""
+    specs = {f.name: ("sky130::sky130_fd_pr__%s_01v8" % f.kind,
+                      dict(w=f"{f.w / f.nf:g}", l=f"{f.l:g}", nf=f.nf, guard=1, full_metal=1))
+             for f in fets}
+    gds = gencells(specs)
+    top = ly.create_cell(name)
+    cv = Canvas(ly, top)
+    placed, x = {}, 0.0
+    for f in fets:
+        m = Mos.of(ly, import_cell(ly, gds[f.name]))
+        x0 = x - m.bbox.left
+        placed[f.name] = PlacedMos(cv, m, x0, 0.0, f.name)
+        x = x0 + m.bbox.right + 1.6
+    rails = set(POWER)
+    plan = {}
+    for f in fets:
+        # the rail (or the source) goes down, the other S/D net up
+        down, up = (f.s, f.d) if f.s in rails or f.d not in rails else (f.d, f.s)
+        plan[f.name] = (up, down)
+    above = []
+    for f in fets:
+        for n in (plan[f.name][0], f.g):
+            if n not in above:
+                above.append(n)
+    below = []
+    for f in fets:
+        for n in (plan[f.name][1], f.b):
+            if n not in below:
+                below.append(n)
+    ytop = max(p.yspan()[1] for p in placed.values()) + 1.0
+    ybot = min(p.yspan()[0] for p in placed.values()) - 1.0
+    tracks_up, tracks_dn = {}, {}
+    y = ytop
+    for n in above:
+        tracks_up[n] = y + TRACK_W / 2
+        y += TRACK_W + 0.45
+    y = ybot
+    for n in below:
+        w = 0.6 if n in rails else TRACK_W
+        tracks_dn[n] = (y - w / 2, w)
+        y -= w + 0.45
+    for f in fets:
+        p = placed[f.name]
+        up, down = plan[f.name]
+        p.route_sd(tracks_up[up], tracks_dn[down][0])
+        p.route_gate(tracks_up[f.g])
+        p.route_body(tracks_dn[f.b][0])
+    x1 = min(p.xspan()[0] for p in placed.values()) - 0.5
+    x2 = max(p.xspan()[1] for p in placed.values()) + 0.5
+    for n, yc in tracks_up.items():
+        cv.box("m3", x1, yc - TRACK_W / 2, x2, yc + TRACK_W / 2)
+        cv.label("m3pin", n, x1 + 0.3, yc, 0.4, TRACK_W)
+    for n, (yc, w) in tracks_dn.items():
+        cv.box("m3", x1, yc - w / 2, x2, yc + w / 2)
+        cv.label("m3pin", n, x1 + 0.3, yc, 0.4, w)
+    return top
+
+
+# ------------------------------------------------------------------ channel routing
+@dataclass
+class Placed:
+    inst: Inst
+    cell: db.Cell
+    dx: float
+    dy: float = 0.0
+    acc: dict = field(default_factory=dict)
+
+
+@dataclass
+class Column:
+    """A met4 column from a leaf pin to its net's channel track."""
+    net: str
+    x1: float                  # CAB x
+    x2: float
+    leaf: Placed
+    y_leaf: float              # leaf y where it ends on the leaf
+    side: str                  # 'B' (leaf above the channel) or 'A' (below)
+    kind: str                  # Access kind
+
+    @property
+    def y_cab(self) -> float:
+        return self.y_leaf + self.leaf.dy
+
+
+def order_tracks(nets: list[str], cols: list[Column]) -> list[str]:
+    """Bottom-to-top order of the tracks: a row-B column (coming down to its track) that shares
+    x with a row-A column (coming up to its own) must end above it."""
+    import graphlib
+    below = {n: set() for n in nets}    # n -> nets whose tracks must lie below n's
+    a_cols = [c for c in cols if c.side == "A"]
+    for cb in (c for c in cols if c.side == "B"):
+        for ca in a_cols:
+            if ca.net != cb.net and ca.x1 - COL_S < cb.x2 and cb.x1 - COL_S < ca.x2:
+                below[cb.net].add(ca.net)
+    # unconstrained nets: row-A-only nets low, row-B-only nets high (shorter columns)
+    score = {n: 0.0 for n in nets}
+    for c in cols:
+        score[c.net] += 1 if c.side == "B" else -1
+    ts = graphlib.TopologicalSorter({n: sorted(below[n], key=lambda m: score[m]) for n in
+                                     sorted(nets, key=lambda m: score[m])})
+    try:
+        return list(ts.static_order())
+    except graphlib.CycleError as e:
+        raise RuntimeError(f"channel: column conflict cycle between nets {e.args[1]}") from None
+
+
+def place_row(leaf_cells, row, facing, acc_of) -> list[Placed]:
+    x, out = 0.0, []
+    for i in row:
+        c = leaf_cells[i.cell]
+        bb = c.dbbox()
+        out.append(Placed(i, c, snap(x - bb.left), 0.0, acc_of(i.cell, facing)))
+        x = snap(x + bb.width() + LEAF_GAP)
+    return out
+
+
+def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
+    """Every pin access as a met4 column (x fixed for edge and far pins; for a met3 track the
+    first x along it that clashes with no other column and no met4 of the leaf)."""
+    cols, taken, m4_of = [], [], {}
+
+    def clash(x1, x2):
+        return any(x1 - COL_S < t2 and t1 - COL_S < x2 for t1, t2 in taken)
+
+    every = [(side, p, pin, ac) for side, row in (("A", pa), ("B", pb)) for p in row
+             for pin, accs in p.acc.items() for ac in accs if p.inst.nets.get(pin)]
+    # fixed columns first
+    for side, p, pin, ac in every:
+        if ac.kind == "edge":
+            cols.append(Column(p.inst.nets[pin], ac.x1 + p.dx, ac.x2 + p.dx, p, ac.y, side, "edge"))
+        elif ac.kind == "far":
+            xc, w = snap((ac.x1 + ac.x2) / 2 + p.dx), VIA4 + 2 * M4_ENC4
+            cols.append(Column(p.inst.nets[pin], xc - w / 2, xc + w / 2, p, ac.y, side, "far"))
+        else:
+            continue
+        taken.append((cols[-1].x1, cols[-1].x2))
+    for side, p, pin, ac in every:
+        if ac.kind != "track":
+            continue
+        if p.inst.cell not in m4_of:
+            m4_of[p.inst.cell] = db.Region(p.cell.begin_shapes_rec(ly.layer(*L["m4"])))
+        m4, bb, dbu = m4_of[p.inst.cell], p.cell.dbbox(), ly.dbu
+        x = snap(ac.x1 + 0.3)
+        while x + COL_W <= ac.x2 - 0.3:
+            xc = x + COL_W / 2
+            y_lo, y_hi = (bb.bottom - 0.1, ac.y + 0.5) if side == "B" else (ac.y - 0.5, bb.top + 0.1)
+            probe = db.Region(db.DBox(x - COL_S, y_lo, x + COL_W + COL_S, y_hi).to_itype(dbu))
+            pad = db.Region(db.DBox(xc - 0.19, ac.y - 0.19, xc + 0.19, ac.y + 0.19).to_itype(dbu))
+            if (not clash(x + p.dx, x + COL_W + p.dx) and m4.interacting(probe).is_empty()
+                    and (pad - ac.poly).is_empty()):
+                break
+            x = snap(x + 0.05)
+        else:
+            raise RuntimeError(f"{p.inst.name}: no free column onto pin {pin}")
+        cols.append(Column(p.inst.nets[pin], x + p.dx, x + COL_W + p.dx, p, ac.y, side, "track"))
+        taken.append((cols[-1].x1, cols[-1].x2))
+    return cols
+
+
+def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> tuple[Path, str]:
+    """Generate the CAB layout; returns (gds, top cell name)."""
+    a = ArraySpec(1, 1, cap_bits=cap_bits, mirror_bits=mirror_bits)
+    cab = a.cab
+    ports, insts, fets = connectivity(schematic(a), cab)
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cab)
+    cv = Canvas(ly, top)
+    leaf_cells = {}
+    for i in insts:
+        if i.cell not in leaf_cells:
+            leaf_cells[i.cell] = merge_in(ly, leaf_gds(i.cell), i.cell)
+    extra = []
+    if fets:
+        logic = Inst(f"{cab}_logic", f"{cab}_logic",
+                     {n: n for f in fets for n in (f.d, f.g, f.s, f.b)})
+        leaf_cells[logic.cell] = logic_cell(ly, logic.cell, fets)
+        extra = [logic]
+    known = {a.gm_cell, "opamp", a.cap_cell, "transmission_gate"}
+    if any(i.cell not in known for i in insts):
+        raise ValueError(f"{cab}: no place in the floorplan for {[i.cell for i in insts if i.cell not in known]}")
+    row_a = [i for i in insts if i.cell == a.gm_cell]
+    row_b = ([i for i in insts if i.cell == "opamp"] + [i for i in insts if i.cell == a.cap_cell]
+             + [i for i in insts if i.cell == "transmission_gate"] + extra)
+
+    cache = {}
+
+    def acc_of(cell_name, facing):
+        if (cell_name, facing) not in cache:
+            cache[cell_name, facing] = accesses(ly, leaf_cells[cell_name], facing)
+        return cache[cell_name, facing]
+
+    pa, pb = place_row(leaf_cells, row_a, "up", acc_of), place_row(leaf_cells, row_b, "down", acc_of)
+    wa = max((p.dx + p.cell.dbbox().right for p in pa), default=0.0)
+    wb = max((p.dx + p.cell.dbbox().right for p in pb), default=0.0)
+    for p in (pa if wa < wb else pb):       # centre the narrower row
+        p.dx = snap(p.dx + abs(wb - wa) / 2)
+    cols = columns(ly, pa, pb)
+
+    nets = sorted({c.net for c in cols} | set(ports))
+    order = order_tracks(nets, cols)
+    widths = {n: (POWER_W if n in POWER else TRACK_W) for n in order}
+    y, ty = EDGE_GAP, {}
+    for n in order:
+        ty[n] = snap(y + widths[n] / 2)
+        y += widths[n] + TRACK_S
+    ch_h = snap(y - TRACK_S + EDGE_GAP)
+    for p in pa:                        # row A: tops at y = 0; row B: bottoms at the channel top
+        p.dy = snap(-p.cell.dbbox().top)
+    for p in pb:
+        p.dy = snap(ch_h - p.cell.dbbox().bottom)
+    for p in pa + pb:
+        top.insert(db.DCellInstArray(p.cell.cell_index(), db.DTrans(db.DVector(p.dx, p.dy))))
+
+    xs = {n: [] for n in nets}
+    for c in cols:
+        yt = ty[c.net]
+        xs[c.net] += [c.x1, c.x2]
+        xc = snap((c.x1 + c.x2) / 2)
+        if c.kind == "far":
+            far_route(cv, xc, c.y_cab, c.side, yt, ch_h)
+            continue
+        y1, y2 = sorted((c.y_cab, yt))
+        cv.box("m4", c.x1, y1 - (0.2 if y1 == yt else 0), c.x2, y2 + (0.2 if y2 == yt else 0))
+        cv.via3(xc, yt)
+        if c.kind == "track":
+            cv.via3(xc, c.y_cab)
+    x_left = min(p.dx + p.cell.dbbox().left for p in pa + pb) - 2.0
+    x_right = max(p.dx + p.cell.dbbox().right for p in pa + pb) + 2.0
+    spans = {}
+    for n in order:
+        w = widths[n]
+        x1 = min(xs[n]) - 0.3 if xs[n] else x_left
+        x2 = max(xs[n]) + 0.3 if xs[n] else x_right
+        if n in ports:
+            if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2:
+                x1 = x_left
+                cv.label("m3pin", n, x1 + 0.3, ty[n], 0.4, min(w, 0.4))
+            else:
+                x2 = x_right
+                cv.label("m3pin", n, x2 - 0.3, ty[n], 0.4, min(w, 0.4))
+        cv.box("m3", x1, ty[n] - w / 2, x2, ty[n] + w / 2)
+        spans[n] = (x1, x2)
+
+    out = Path(out or LAYOUT_BUILD / f"{cab}.gds")
+    write_gds(ly, out)
+    bb = top.dbbox()
+    meta = dict(cell=cab, bbox=[bb.left, bb.bottom, bb.right, bb.top], width_um=bb.width(),
+                height_um=bb.height(), channel_um=ch_h, tracks=ty, track_w=widths, spans=spans,
+                columns={n: sorted(snap((c.x1 + c.x2) / 2) for c in cols if c.net == n) for n in nets},
+                rows=dict(A=[(p.inst.name, p.inst.cell, p.dx, p.dy) for p in pa],
+                          B=[(p.inst.name, p.inst.cell, p.dx, p.dy) for p in pb]))
+    out.with_suffix(".json").write_text(json.dumps(meta, indent=1))
+    return out, cab
+
+
+def far_route(cv: Canvas, xc: float, y_pin: float, side: str, yt: float, ch_h: float):
+    """A met4 pin on the leaf's far edge: m4 out past the edge, via4, met5 back over the leaf to
+    the channel, via4, m4 to the track, via3."""
+    up = side == "B"                  # leaf above the channel: its far edge is its top
+    pad = VIA4 + 2 * M4_ENC4
+    m5 = max(M5_W, VIA4 + 2 * M5_ENC4)
+    y_pad = y_pin + (1.5 + pad / 2) * (1 if up else -1)
+    cv.box("m4", xc - 0.2, min(y_pin, y_pad), xc + 0.2, max(y_pin, y_pad))
+    cv.cbox("m4", xc, y_pad, pad, pad)
+    cv.cbox("via4", xc, y_pad, VIA4, VIA4)
+    y_land = (ch_h - EDGE_GAP / 2 - pad / 2) if up else (EDGE_GAP / 2 + pad / 2)
+    cv.box("m5", xc - m5 / 2, min(y_pad, y_land) - m5 / 2, xc + m5 / 2, max(y_pad, y_land) + m5 / 2)
+    cv.cbox("m4", xc, y_land, pad, pad)
+    cv.cbox("via4", xc, y_land, VIA4, VIA4)
+    cv.box("m4", xc - COL_W / 2, min(y_land, yt) - 0.2, xc + COL_W / 2, max(y_land, yt) + 0.2)
+    cv.via3(xc, yt)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--mirror-bits", type=int, default=3)
+    ap.add_argument("--cap-bits", type=int, default=4)
+    args = ap.parse_args(argv)
+    gds, cab = build(args.mirror_bits, args.cap_bits)
+    meta = json.loads(gds.with_suffix(".json").read_text())
+    print(f"{gds}: {cab} {meta['width_um']:.1f} x {meta['height_um']:.1f} um")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
