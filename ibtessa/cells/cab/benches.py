@@ -196,10 +196,10 @@ def layout_area() -> list[Measurement]:
     (ibtessa/cells/cab/layout.py: the compiler's CAB cell, 3 mirror bits, 4 capacitor bits)."""
     import klayout.db as db
     from ibtessa.cells.cab import layout
-    gds, _ = layout.build()
+    gds, cab = layout.build()
     ly = db.Layout()
     ly.read(str(gds))
-    bb = ly.top_cell().dbbox()
+    bb = ly.cell(cab).dbbox()
     return [Measurement("cab_width_um", f"GDS {gds.name}", bb.width()),
             Measurement("cab_height_um", f"GDS {gds.name}", bb.height())]
 

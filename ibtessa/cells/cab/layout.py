@@ -11,16 +11,17 @@ gate). The routing follows the netlist's nets, never a hand list.
 Floorplan (two rows about one routing channel):
   row B (above the channel, pins facing down): op-amp, capacitor arrays, transmission gates,
          routing logic;
-  channel: one met3 track per net (horizontal), power tracks wider; met4 columns (vertical)
+  channel: met3 tracks (horizontal), power tracks wider; met4 columns (vertical)
          from each pin to its net's track, via3 at the track;
   row A (below the channel, pins facing up): the transconductors.
 A pin is reached by a met4 column from the channel: a met4 pin at the leaf edge facing the
 channel is extended; a met3 pin track (transmission gate, logic, the arrays' switch rows) gets
 a column dropped onto it (checked free of the leaf's own met4); a met4 pin on the far edge
 (the arrays' top plate `a`) is lifted to met5 (via4) and brought down over the leaf.
-Tracks are ordered so that no column from row B meets a column from row A (vertical
-constraints, topological order); a cycle is an error naming the nets. CAB pins are met3 pin
-shapes with texts at the track ends on the CAB's left/right edge.
+Tracks are assigned by the constrained left-edge algorithm: nets whose spans do not overlap
+share a track, and no column from row B meets a column from row A (vertical constraints); a
+cycle is an error naming the nets. CAB pins are met3 pin shapes with texts at the track ends on
+the CAB's left/right edge.
 
     python3 -m ibtessa.cells.cab.layout [--mirror-bits 3] [--cap-bits 4]  -> build/layout/<cab>.gds
 """
@@ -43,6 +44,8 @@ TRACK_W, TRACK_S = 0.4, 0.4          # met3 tracks
 POWER_W = 2.0                        # vdd / vss tracks
 COL_W, COL_S = 0.4, 0.4              # met4 columns (met4 min width/space 0.3)
 EDGE_GAP = 1.2                       # leaf bbox -> first/last track
+TG_STACK = 3                         # transmission gates stacked per row-B slot
+STACK_GAP = 5.0                      # between stacked leaves (deep n-well to n-well 4.5)
 LEAF_GAP = 5.0                       # between leaf bounding boxes in a row (deep n-well to n-well 4.5)
 M5_W, M5_S = 1.6, 1.6                # met5 (met5.1 / met5.2)
 VIA4, M4_ENC4, M5_ENC4 = 0.80, 0.19, 0.31  # via4 is 0.8 um square (via4.1_a/b)
@@ -135,7 +138,10 @@ def merge_in(ly: db.Layout, gds: Path, top: str) -> db.Cell:
                 raise RuntimeError(f"cell name clash: {c.name} differs between {gds.name} and the CAB")
     # copy bottom-up so that children already present are reused
     mapping = {}
+    tree = set(src.cell(top).called_cells()) | {src.cell(top).cell_index()}
     for ci in src.each_cell_bottom_up():
+        if ci not in tree:
+            continue
         c = src.cell(ci)
         if ly.has_cell(c.name):
             mapping[ci] = ly.cell(c.name).cell_index()
@@ -275,6 +281,8 @@ class Placed:
     inst: Inst
     cell: db.Cell
     dx: float
+    rel: float = 0.0           # y offset from the channel edge (row B: up from the channel's
+                               # top; row A: down from its bottom), so dy = rel (+ channel height)
     dy: float = 0.0
     acc: dict = field(default_factory=dict)
 
@@ -295,50 +303,80 @@ class Column:
         return self.y_leaf + self.leaf.dy
 
 
-def order_tracks(nets: list[str], cols: list[Column]) -> list[str]:
-    """Bottom-to-top order of the tracks: a row-B column (coming down to its track) that shares
-    x with a row-A column (coming up to its own) must end above it."""
-    import graphlib
-    below = {n: set() for n in nets}    # n -> nets whose tracks must lie below n's
+def vertical_constraints(nets: list[str], cols: list[Column]) -> dict[str, set]:
+    """net -> nets whose tracks must lie below its own: a row-B column (coming down to its
+    track) that shares x with a row-A column (coming up to its own) must end above it."""
+    below = {n: set() for n in nets}
     a_cols = [c for c in cols if c.side == "A"]
     for cb in (c for c in cols if c.side == "B"):
         for ca in a_cols:
             if ca.net != cb.net and ca.x1 - COL_S < cb.x2 and cb.x1 - COL_S < ca.x2:
                 below[cb.net].add(ca.net)
-    # unconstrained nets: row-A-only nets low, row-B-only nets high (shorter columns)
-    score = {n: 0.0 for n in nets}
-    for c in cols:
-        score[c.net] += 1 if c.side == "B" else -1
-    ts = graphlib.TopologicalSorter({n: sorted(below[n], key=lambda m: score[m]) for n in
-                                     sorted(nets, key=lambda m: score[m])})
-    try:
-        return list(ts.static_order())
-    except graphlib.CycleError as e:
-        raise RuntimeError(f"channel: column conflict cycle between nets {e.args[1]}") from None
+    return below
 
 
-def place_row(leaf_cells, row, facing, acc_of) -> list[Placed]:
+def assign_tracks(spans: dict[str, tuple[float, float]], below: dict[str, set]) -> list[list[str]]:
+    """Constrained left-edge channel routing: tracks from the bottom up, each filled left to right
+    with nets whose spans do not overlap and whose lower neighbours (vertical constraints) are
+    already placed; power nets get a track of their own. A cycle is an error naming the nets."""
+    tracks, placed, left = [], set(), set(spans)
+    while left:
+        ready = sorted((n for n in left if below[n] <= placed), key=lambda n: (spans[n][0], n))
+        if not ready:
+            raise RuntimeError(f"channel: vertical constraints form a cycle among {sorted(left)}")
+        power = [n for n in ready if n in POWER]
+        if power:
+            row = [power[0]]
+        else:
+            row, hi = [], -1e9
+            for n in ready:
+                if spans[n][0] > hi + TRACK_S:
+                    row.append(n)
+                    hi = spans[n][1]
+        tracks.append(row)
+        placed |= set(row)
+        left -= set(row)
+    return tracks
+
+
+def place_row(leaf_cells, slots, facing, acc_of) -> list[Placed]:
+    """Slots left to right; the leaves of a slot stacked away from the channel (the first at
+    the channel's edge). rel: the leaf's y offset against the channel edge."""
     x, out = 0.0, []
-    for i in row:
-        c = leaf_cells[i.cell]
-        bb = c.dbbox()
-        out.append(Placed(i, c, snap(x - bb.left), 0.0, acc_of(i.cell, facing)))
-        x = snap(x + bb.width() + LEAF_GAP)
+    for slot in slots:
+        h, w = 0.0, 0.0
+        for i in slot:
+            c = leaf_cells[i.cell]
+            bb = c.dbbox()
+            rel = (h - bb.bottom) if facing == "down" else (-h - bb.top)
+            out.append(Placed(i, c, snap(x - bb.left), snap(rel), 0.0, acc_of(i.cell, facing)))
+            h = snap(h + bb.height() + STACK_GAP)
+            w = max(w, bb.width())
+        x = snap(x + w + LEAF_GAP)
     return out
 
 
 def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
     """Every pin access as a met4 column (x fixed for edge and far pins; for a met3 track the
-    first x along it that clashes with no other column and no met4 of the leaf)."""
-    cols, taken, m4_of = [], [], {}
+    first x along it that clashes with no other column and crosses no met4 of any leaf on its
+    way from the channel, leaves stacked below it included). Works in coordinates relative to
+    the channel edge (Placed.rel), before the channel's height is known."""
+    cols, taken = [], []
+    dbu = ly.dbu
 
     def clash(x1, x2):
         return any(x1 - COL_S < t2 and t1 - COL_S < x2 for t1, t2 in taken)
 
+    m4 = {}
+    for side, row in (("A", pa), ("B", pb)):
+        r = db.Region()
+        for p in row:
+            t = db.DCplxTrans(1.0, 0, False, p.dx, p.rel).to_itrans(dbu)
+            r += db.Region(p.cell.begin_shapes_rec(ly.layer(*L["m4"]))).transformed(t)
+        m4[side] = r.merged()
     every = [(side, p, pin, ac) for side, row in (("A", pa), ("B", pb)) for p in row
              for pin, accs in p.acc.items() for ac in accs if p.inst.nets.get(pin)]
-    # fixed columns first
-    for side, p, pin, ac in every:
+    for side, p, pin, ac in every:          # fixed columns first
         if ac.kind == "edge":
             cols.append(Column(p.inst.nets[pin], ac.x1 + p.dx, ac.x2 + p.dx, p, ac.y, side, "edge"))
         elif ac.kind == "far":
@@ -350,24 +388,37 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
     for side, p, pin, ac in every:
         if ac.kind != "track":
             continue
-        if p.inst.cell not in m4_of:
-            m4_of[p.inst.cell] = db.Region(p.cell.begin_shapes_rec(ly.layer(*L["m4"])))
-        m4, bb, dbu = m4_of[p.inst.cell], p.cell.dbbox(), ly.dbu
-        x = snap(ac.x1 + 0.3)
-        while x + COL_W <= ac.x2 - 0.3:
+        y = ac.y + p.rel                   # the track, relative to the channel edge
+        x = snap(ac.x1 + p.dx + 0.3)
+        while x + COL_W <= ac.x2 + p.dx - 0.3:
             xc = x + COL_W / 2
-            y_lo, y_hi = (bb.bottom - 0.1, ac.y + 0.5) if side == "B" else (ac.y - 0.5, bb.top + 0.1)
+            y_lo, y_hi = (-0.1, y + 0.5) if side == "B" else (y - 0.5, 0.1)
             probe = db.Region(db.DBox(x - COL_S, y_lo, x + COL_W + COL_S, y_hi).to_itype(dbu))
-            pad = db.Region(db.DBox(xc - 0.19, ac.y - 0.19, xc + 0.19, ac.y + 0.19).to_itype(dbu))
-            if (not clash(x + p.dx, x + COL_W + p.dx) and m4.interacting(probe).is_empty()
+            pad = db.Region(db.DBox(xc - p.dx - 0.19, ac.y - 0.19, xc - p.dx + 0.19, ac.y + 0.19).to_itype(dbu))
+            if (not clash(x, x + COL_W) and m4[side].interacting(probe).is_empty()
                     and (pad - ac.poly).is_empty()):
                 break
             x = snap(x + 0.05)
         else:
             raise RuntimeError(f"{p.inst.name}: no free column onto pin {pin}")
-        cols.append(Column(p.inst.nets[pin], x + p.dx, x + COL_W + p.dx, p, ac.y, side, "track"))
+        cols.append(Column(p.inst.nets[pin], x, x + COL_W, p, ac.y, side, "track"))
         taken.append((cols[-1].x1, cols[-1].x2))
     return cols
+
+
+def barycentre_order(slots_b: list[list[Inst]], pa: list[Placed]) -> list[list[Inst]]:
+    """Row-B slots sorted by the mean x of the row-A leaves they share nets with (shorter
+    tracks); slots that share none keep their order after the others."""
+    xs = {}
+    for p in pa:
+        for n in set(p.inst.nets.values()) - set(POWER) - {None}:
+            xs.setdefault(n, []).append(p.dx + p.cell.dbbox().center().x)
+
+    def key(k_slot):
+        k, slot = k_slot
+        v = [x for i in slot for n in set(i.nets.values()) if n in xs for x in xs[n]]
+        return (0, sum(v) / len(v), k) if v else (1, 0.0, k)
+    return [slot for _, slot in sorted(enumerate(slots_b), key=key)]
 
 
 def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> tuple[Path, str]:
@@ -393,9 +444,10 @@ def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> t
     known = {a.gm_cell, "opamp", a.cap_cell, "transmission_gate"}
     if any(i.cell not in known for i in insts):
         raise ValueError(f"{cab}: no place in the floorplan for {[i.cell for i in insts if i.cell not in known]}")
-    row_a = [i for i in insts if i.cell == a.gm_cell]
-    row_b = ([i for i in insts if i.cell == "opamp"] + [i for i in insts if i.cell == a.cap_cell]
-             + [i for i in insts if i.cell == "transmission_gate"] + extra)
+    row_a = [[i] for i in insts if i.cell == a.gm_cell]
+    tgs = [i for i in insts if i.cell == "transmission_gate"]
+    row_b = ([[i] for i in insts if i.cell == "opamp"] + [[i] for i in insts if i.cell == a.cap_cell]
+             + [tgs[k:k + TG_STACK] for k in range(0, len(tgs), TG_STACK)] + [[e] for e in extra])
 
     cache = {}
 
@@ -404,7 +456,8 @@ def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> t
             cache[cell_name, facing] = accesses(ly, leaf_cells[cell_name], facing)
         return cache[cell_name, facing]
 
-    pa, pb = place_row(leaf_cells, row_a, "up", acc_of), place_row(leaf_cells, row_b, "down", acc_of)
+    pa = place_row(leaf_cells, row_a, "up", acc_of)
+    pb = place_row(leaf_cells, barycentre_order(row_b, pa), "down", acc_of)
     wa = max((p.dx + p.cell.dbbox().right for p in pa), default=0.0)
     wb = max((p.dx + p.cell.dbbox().right for p in pb), default=0.0)
     for p in (pa if wa < wb else pb):       # centre the narrower row
@@ -412,24 +465,34 @@ def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> t
     cols = columns(ly, pa, pb)
 
     nets = sorted({c.net for c in cols} | set(ports))
-    order = order_tracks(nets, cols)
-    widths = {n: (POWER_W if n in POWER else TRACK_W) for n in order}
+    x_left = snap(min(p.dx + p.cell.dbbox().left for p in pa + pb) - 2.0)
+    x_right = snap(max(p.dx + p.cell.dbbox().right for p in pa + pb) + 2.0)
+    spans, pin_side = {}, {}
+    for n in nets:
+        xs = [x for c in cols if c.net == n for x in (c.x1, c.x2)]
+        x1, x2 = (min(xs) - 0.3, max(xs) + 0.3) if xs else (x_left, x_right)
+        if n in ports:      # a CAB pin: the track runs on to the nearer edge
+            pin_side[n] = "left" if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2 else "right"
+            x1, x2 = (x_left, x2) if pin_side[n] == "left" else (x1, x_right)
+        spans[n] = (snap(x1), snap(x2))
+    tracks = assign_tracks(spans, vertical_constraints(nets, cols))
+    widths = {n: (POWER_W if n in POWER else TRACK_W) for n in nets}
     y, ty = EDGE_GAP, {}
-    for n in order:
-        ty[n] = snap(y + widths[n] / 2)
-        y += widths[n] + TRACK_S
+    for row in tracks:
+        w = max(widths[n] for n in row)
+        for n in row:
+            ty[n] = snap(y + w / 2)
+        y += w + TRACK_S
     ch_h = snap(y - TRACK_S + EDGE_GAP)
-    for p in pa:                        # row A: tops at y = 0; row B: bottoms at the channel top
-        p.dy = snap(-p.cell.dbbox().top)
+    for p in pa:                        # row A hangs below y = 0, row B stands on y = ch_h
+        p.dy = p.rel
     for p in pb:
-        p.dy = snap(ch_h - p.cell.dbbox().bottom)
+        p.dy = snap(ch_h + p.rel)
     for p in pa + pb:
         top.insert(db.DCellInstArray(p.cell.cell_index(), db.DTrans(db.DVector(p.dx, p.dy))))
 
-    xs = {n: [] for n in nets}
     for c in cols:
         yt = ty[c.net]
-        xs[c.net] += [c.x1, c.x2]
         xc = snap((c.x1 + c.x2) / 2)
         if c.kind == "far":
             far_route(cv, xc, c.y_cab, c.side, yt, ch_h)
@@ -439,28 +502,18 @@ def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> t
         cv.via3(xc, yt)
         if c.kind == "track":
             cv.via3(xc, c.y_cab)
-    x_left = min(p.dx + p.cell.dbbox().left for p in pa + pb) - 2.0
-    x_right = max(p.dx + p.cell.dbbox().right for p in pa + pb) + 2.0
-    spans = {}
-    for n in order:
-        w = widths[n]
-        x1 = min(xs[n]) - 0.3 if xs[n] else x_left
-        x2 = max(xs[n]) + 0.3 if xs[n] else x_right
-        if n in ports:
-            if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2:
-                x1 = x_left
-                cv.label("m3pin", n, x1 + 0.3, ty[n], 0.4, min(w, 0.4))
-            else:
-                x2 = x_right
-                cv.label("m3pin", n, x2 - 0.3, ty[n], 0.4, min(w, 0.4))
+    for n in nets:
+        (x1, x2), w = spans[n], widths[n]
         cv.box("m3", x1, ty[n] - w / 2, x2, ty[n] + w / 2)
-        spans[n] = (x1, x2)
+        if n in pin_side:
+            cv.label("m3pin", n, x1 + 0.3 if pin_side[n] == "left" else x2 - 0.3, ty[n], 0.4, min(w, 0.4))
 
     out = Path(out or LAYOUT_BUILD / f"{cab}.gds")
     write_gds(ly, out)
     bb = top.dbbox()
     meta = dict(cell=cab, bbox=[bb.left, bb.bottom, bb.right, bb.top], width_um=bb.width(),
-                height_um=bb.height(), channel_um=ch_h, tracks=ty, track_w=widths, spans=spans,
+                height_um=bb.height(), channel_um=ch_h, n_tracks=len(tracks), tracks=ty,
+                track_w=widths, spans=spans,
                 columns={n: sorted(snap((c.x1 + c.x2) / 2) for c in cols if c.net == n) for n in nets},
                 rows=dict(A=[(p.inst.name, p.inst.cell, p.dx, p.dy) for p in pa],
                           B=[(p.inst.name, p.inst.cell, p.dx, p.dy) for p in pb]))
