@@ -7,7 +7,9 @@
 * Reports icab_<case>_ua (CAB + its bias-tree branches) and ibias_core_ua.
 {{lib}}
 {% for p in includes %}.include {{ p }}
-{% endfor %}.temp {{temp}}
+{% endfor %}{% if extracted is defined and extracted %}* extracted netlist: nodes held only by parasitic capacitors get a 1 TOhm shunt (numerical aid)
+.option rshunt=1e12
+{% endif %}.temp {{temp}}
 VDDC vddc 0 {{vdd}}
 VDDB vddb 0 {{vdd}}
 VCM vcm 0 0.9

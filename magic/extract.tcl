@@ -1,4 +1,4 @@
-# Extraction of a GDS for LVS and PEX.  Env: GDS, TOP, OUT (directory), MODE (lvs|pex|all)
+# Extraction of a GDS for LVS and PEX.  Env: GDS, TOP, OUT (directory), MODE (lvs|c|all)
 #   <OUT>/<TOP>_lvs.spice     LVS netlist (ext2spice lvs, no parasitics)
 #   <OUT>/<TOP>_pex_c.spice   C-only parasitics (hierarchical)
 #   <OUT>/<TOP>_pex_rc.spice  full R+C: flattened copy <TOP>_flat, then extresist (recipes s5)
@@ -21,6 +21,7 @@ ext2spice lvs
 ext2spice cthresh 0
 ext2spice -o ${top}_pex_c.spice
 puts "EXTRACTED ${top}_pex_c.spice"
+if {$mode eq "c"} { quit -noprompt }
 flatten ${top}_flat
 load ${top}_flat
 select top cell

@@ -65,3 +65,20 @@ def test_planted_layout_faults_fail_lvs(cab_gds, cab_sch, fault):
     bad = F.cab_short_tracks(cab_gds) if fault == "short" else F.cab_open_track(cab_gds)
     r = lvs(bad, CAB, cab_sch, outdir=bad.parent / "lvs", top=CAB)
     assert r.verdict == "NETLIST_MISMATCH", (fault, r.verdict, r.details)
+
+
+def test_postlayout_short(cab_gds, cab_sch):
+    """The CAB extracted (Magic, C) simulates in the CAB's own benches: the in-place integrator at
+    tt/27 C (lo and hi settings) and the tiled supply current, schematic beside post-layout. The
+    low end of the integrator range (4.65 pF, KM 1) must agree within 15 %: the layout adds
+    parasitics, not a different circuit; the high end and the current are judged by the spec
+    rows and the unmet list (the table is printed by `make signoff CELL=cab_m3_c4`)."""
+    from ibtessa.cells.cab import postlayout as cpl
+    from ibtessa.conditions import TYPICAL
+    from ibtessa.signoff.pex import pex, stats
+    px = pex(cab_gds, CAB, cab_sch, rc=False)
+    assert stats(px["pex_c"])["C"] > 100
+    m = cpl.compare({"sch": None, "pex_c": px["pex_c"]}, TYPICAL)
+    sch, post = m[("sch", "tt", 27.0)], m[("pex_c", "tt", 27.0)]
+    assert abs(post["fu_min_MHz"] / sch["fu_min_MHz"] - 1) < 0.15, (sch, post)
+    assert post["fu_max_MHz"] > 1.0 and abs(post["icab_uA"] / sch["icab_uA"] - 1) < 0.05, (sch, post)

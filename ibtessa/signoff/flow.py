@@ -146,6 +146,17 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         meta = json.loads(gds.with_suffix(".json").read_text())
         rows.append(("bounding box", f"{meta['width_um']:.1f} x {meta['height_um']:.1f} um",
                      "brief: at most 200 x 200 um"))
+        px = pex(gds, cell, sch, top=top, rc=False)
+        st = stats(px["pex_c"])
+        rows.append(("PEX C (hierarchical)", f"{st['C']} C, {st['X']} devices/instances",
+                     str(px["pex_c"].relative_to(BUILD.parent))))
+        if sim:
+            from ibtessa.cells.cab import postlayout as cpl
+            from ibtessa.conditions import SHORT_GRID
+            corners = TYPICAL if short else SHORT_GRID
+            good, r_ = cpl.table(cpl.compare({"sch": None, "pex_c": px["pex_c"]}, corners), corners)
+            ok &= good
+            rows += r_
         w = max(len(r[0]) for r in rows)
         text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
         text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"

@@ -92,7 +92,8 @@ class LvsResult:
 
 
 def extract(gds, top: str, outdir: Path, mode: str = "lvs") -> dict:
-    """Magic extraction (magic/extract.tcl). mode 'lvs' or 'all' (adds C and RC PEX netlists)."""
+    """Magic extraction (magic/extract.tcl). mode 'lvs', 'c' (adds the C-only PEX netlist) or
+    'all' (C and flat RC)."""
     gds = Path(gds).resolve()
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
@@ -103,6 +104,7 @@ def extract(gds, top: str, outdir: Path, mode: str = "lvs") -> dict:
     res = {"lvs": outdir / f"{top}_lvs.spice"}
     if mode != "lvs":
         res["pex_c"] = outdir / f"{top}_pex_c.spice"
+    if mode == "all":
         res["pex_rc"] = outdir / f"{top}_pex_rc.spice"
     for k, p in res.items():
         if not p.exists():

@@ -51,18 +51,22 @@ def _rewrite_top(src: Path, dst: Path, old: str, new: str, order: list[str]) -> 
     return dst
 
 
-def pex(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str | None = None) -> dict:
-    """Returns {'lvs','pex_c','pex_rc'} paths (bench-ready: subckt `cell`, schematic pin order)."""
+def pex(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str | None = None,
+        rc: bool = True) -> dict:
+    """Returns {'lvs','pex_c','pex_rc'} paths (bench-ready: subckt `cell`, schematic pin order);
+    rc=False: C only (no 'pex_rc'), for cells whose flat RC netlist is too large to simulate."""
     top = top or cell
     if sch_netlist is None:
         from ibtessa.netlist import netlist
         sch_netlist = netlist(cell)
     order = subckt_ports(sch_netlist, cell)
     outdir = Path(outdir or BUILD / "signoff" / top)
-    raw = extract(gds, top, outdir, mode="all")
+    raw = extract(gds, top, outdir, mode="all" if rc else "c")
     res = {}
     res["lvs"] = _rewrite_top(raw["lvs"], outdir / f"{cell}_ext_lvs.spice", top, cell, order)
     res["pex_c"] = _rewrite_top(raw["pex_c"], outdir / f"{cell}_ext_c.spice", top, cell, order)
+    if not rc:
+        return res
     res["pex_rc"] = _rewrite_top(raw["pex_rc"], outdir / f"{cell}_ext_rc.spice", f"{top}_flat", cell,
                                  order)
     return res

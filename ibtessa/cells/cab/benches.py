@@ -10,6 +10,8 @@ layout yet -> no measurement -> listed as unmet).
 """
 from __future__ import annotations
 
+from pathlib import Path
+
 from ibtessa import BUILD
 from ibtessa.bench import Bench, Block
 from ibtessa.cells.cap_array.devices import NBITS_DEFAULT as CAP_BITS_DEFAULT
@@ -119,17 +121,71 @@ def tiled_cases(bits: list[str]) -> list:
 
 
 def tiled_dc_jobs(cond, netlist=None, tag: str = "cabt"):
-    """Supply current of the tiled CAB at 1.8 V and 1.98 V per (corner, temp)."""
+    """Supply current of the tiled CAB at 1.8 V and 1.98 V per (corner, temp).
+    netlist: {"cab": path} puts an extracted CAB in place of the compiled one."""
     from ibtessa.conditions import VDD_NOM_V
     from ibtessa.sim import Job
     t = tiled_cells()
+    files = [str(p) for p in t["files"]]
+    extracted = bool(netlist and netlist.get("cab"))
+    if extracted:
+        files = with_extracted(files, netlist["cab"])
     out = []
     for corner, temp in cond.grid():
         for vdd in (VDD_NOM_V, VDD_MAX_V):
             out.append(Job(bench="cab_tiled_dc.sp.j2", name=f"{tag}_{corner}_{temp:g}_{vdd:g}", corner=corner,
-                           temp=temp, vdd=vdd, params=dict(includes=[str(p) for p in t["files"]], cab=t["cab"],
+                           temp=temp, vdd=vdd, params=dict(includes=files, cab=t["cab"],
                                                            tree=t["tree"], bit_names=t["bits"],
-                                                           cases=tiled_cases(t["bits"]))))
+                                                           cases=tiled_cases(t["bits"]),
+                                                           **({"extracted": True} if extracted else {}))))
+    return out
+
+
+# ---- the integrator in place: the CAB cell configured as an integrator (cab_integrator_ac) ------
+INPLACE_SERVO_GAIN = 1.0
+
+
+def with_extracted(files: list[str], cab_netlist) -> list[str]:
+    """The tiled CAB's include list with an extracted CAB netlist in place of the compiled cell;
+    the extracted file brings its own copies of the cells under the CAB, so their schematic
+    files go too (the bias core, branches and tree stay)."""
+    from ibtessa import spiceio
+    own = {c.name for c in spiceio.read(cab_netlist).each_circuit()}
+    return [f for f in files if Path(f).stem not in own] + [str(Path(cab_netlist).resolve())]
+
+
+def inplace_bits(bits: list[str], km_code: int, cap_code: int, mirror_bits: int = MIRROR_BITS) -> dict:
+    """The CAB's bits for an integrator on GmA: sw_in, KM_A code, capacitor code on both arrays."""
+    on = {b: 0 for b in bits}
+    on["sw_in"] = 1
+    for n in range(mirror_bits):
+        on[f"kma{n}"] = km_code >> n & 1
+    for b in bits:
+        if b.startswith(("capp", "capn")):
+            on[b] = cap_code >> int(b[4:]) & 1
+    return on
+
+
+def inplace_jobs(cond, netlist=None, tag: str = "cabi"):
+    """The integrator_fu settings (lo, hi, fu5: see settings()) on the tiled CAB cell per
+    (corner, temp). netlist: {"cab": path} puts an extracted CAB in place of the compiled one."""
+    from ibtessa.sim import Job
+    t = tiled_cells()
+    files = [str(p) for p in t["files"]]
+    extracted = bool(netlist and netlist.get("cab"))
+    if extracted:
+        files = with_extracted(files, netlist["cab"])
+    code = lambda v: sum(b << n for n, b in enumerate(v))  # noqa: E731
+    out = []
+    for corner, temp in cond.grid():
+        for case, s in settings().items():
+            bits = inplace_bits(t["bits"], code(s["km_bits"]), code(s["cap_bits"]))
+            out.append(Job(bench="cab_integrator_ac.sp.j2", name=f"{tag}_{case}_{corner}_{temp:g}",
+                           corner=corner, temp=temp,
+                           params=dict(includes=files, cab=t["cab"], tree=t["tree"], bit_names=t["bits"],
+                                       bits=bits, km_bits=s["km_bits"], cap_code=code(s["cap_bits"]),
+                                       vctrl=s["vctrl"], servo_gain=INPLACE_SERVO_GAIN, case=case,
+                                       extracted=extracted)))
     return out
 
 

@@ -168,13 +168,14 @@ class Access:
     x1: float
     x2: float
     y: float                   # where the column ends on the leaf (inside the pin / track centre)
-    poly: db.Region | None = None   # the met3 track polygon (dbu), for 'track'
+    poly: db.Region | None = None   # the track polygon (dbu), for 'track'
+    layer: str = "m4"                # the pin's metal
 
 
 def pin_shapes(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DBox]]:
     """(text, layer name, box) of the pin shapes (datatype 16) that carry a text."""
     out = []
-    for lname in ("m3pin", "m4pin"):
+    for lname in ("m1pin", "m2pin", "m3pin", "m4pin"):
         li = ly.find_layer(*L[lname])
         if li is None:
             continue
@@ -190,7 +191,7 @@ def pin_shapes(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DBox]]:
 def accesses(ly: db.Layout, cell: db.Cell, facing: str) -> dict[str, list[Access]]:
     """pin -> ways in from the channel; facing 'down': the channel is below the leaf."""
     bb = cell.dbbox()
-    m3 = db.Region(cell.begin_shapes_rec(ly.layer(*L["m3"]))).merged()
+    metal = {}
     out: dict[str, list[Access]] = {}
     down = facing == "down"
     for name, layer, b in pin_shapes(ly, cell):
@@ -200,17 +201,37 @@ def accesses(ly: db.Layout, cell: db.Cell, facing: str) -> dict[str, list[Access
             acc = Access(name, "edge", b.left, b.right, (b.top if down else b.bottom))
         elif layer == "m4" and far_gap < 1.0:
             acc = Access(name, "far", b.left, b.right, (b.bottom if down else b.top))
-        elif layer == "m3":
+        elif layer in ("m1", "m2", "m3"):
+            if layer not in metal:
+                metal[layer] = db.Region(cell.begin_shapes_rec(ly.layer(*L[layer]))).merged()
             c = db.Point(round(b.center().x / ly.dbu), round(b.center().y / ly.dbu))
-            poly = db.Region([p for p in m3.each() if p.inside(c)])
+            poly = db.Region([p for p in metal[layer].each() if p.inside(c)])
             if poly.is_empty():
-                raise ValueError(f"{cell.name}: pin {name} has no met3 under its text")
+                raise ValueError(f"{cell.name}: pin {name} has no {layer} under its text")
             tb = poly.bbox().to_dtype(ly.dbu)
-            acc = Access(name, "track", tb.left, tb.right, b.center().y, poly)
+            acc = Access(name, "track", tb.left, tb.right, b.center().y, poly, layer)
         else:
             raise ValueError(f"{cell.name}: pin {name} on {layer} cannot be reached from the channel")
         out.setdefault(name, []).append(acc)
     return out
+
+
+# a met4 column drops onto a pin track through a via stack; the landing pads of each via
+# (um: square pad on the lower metal, on the upper metal)
+VIA_STACK = {"m3": [("via3", 0.20, 0.38, 0.38)],
+             "m2": [("via3", 0.20, 0.38, 0.38), ("via2", 0.20, 0.37, 0.38)],
+             "m1": [("via3", 0.20, 0.38, 0.38), ("via2", 0.20, 0.37, 0.38), ("via1", 0.15, 0.32, 0.37)]}
+LOWER = {"via3": "m3", "via2": "m2", "via1": "m1"}
+UPPER = {"via3": "m4", "via2": "m3", "via1": "m2"}
+METAL_S = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
+
+
+def drop(cv: Canvas, x: float, y: float, layer: str):
+    """The via stack from a met4 column down to a `layer` track at (x, y)."""
+    for via, size, lo, hi in VIA_STACK[layer]:
+        cv.cbox(via, x, y, size, size)
+        cv.cbox(LOWER[via], x, y, lo, lo)
+        cv.cbox(UPPER[via], x, y, hi, hi)
 
 
 # ------------------------------------------------------------------ the routing logic cell
@@ -297,6 +318,7 @@ class Column:
     y_leaf: float              # leaf y where it ends on the leaf
     side: str                  # 'B' (leaf above the channel) or 'A' (below)
     kind: str                  # Access kind
+    layer: str = "m4"          # the pin's metal ('track': the via stack goes down to it)
 
     @property
     def y_cab(self) -> float:
@@ -367,13 +389,14 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
     def clash(x1, x2):
         return any(x1 - COL_S < t2 and t1 - COL_S < x2 for t1, t2 in taken)
 
-    m4 = {}
+    obst = {}       # (side, metal) -> the leaves' shapes, channel-relative coordinates
     for side, row in (("A", pa), ("B", pb)):
-        r = db.Region()
-        for p in row:
-            t = db.DCplxTrans(1.0, 0, False, p.dx, p.rel).to_itrans(dbu)
-            r += db.Region(p.cell.begin_shapes_rec(ly.layer(*L["m4"]))).transformed(t)
-        m4[side] = r.merged()
+        for metal in ("m2", "m3", "m4"):
+            r = db.Region()
+            for p in row:
+                t = db.DCplxTrans(1.0, 0, False, p.dx, p.rel).to_itrans(dbu)
+                r += db.Region(p.cell.begin_shapes_rec(ly.layer(*L[metal]))).transformed(t)
+            obst[side, metal] = r.merged()
     every = [(side, p, pin, ac) for side, row in (("A", pa), ("B", pb)) for p in row
              for pin, accs in p.acc.items() for ac in accs if p.inst.nets.get(pin)]
     for side, p, pin, ac in every:          # fixed columns first
@@ -394,14 +417,24 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
             xc = x + COL_W / 2
             y_lo, y_hi = (-0.1, y + 0.5) if side == "B" else (y - 0.5, 0.1)
             probe = db.Region(db.DBox(x - COL_S, y_lo, x + COL_W + COL_S, y_hi).to_itype(dbu))
-            pad = db.Region(db.DBox(xc - p.dx - 0.19, ac.y - 0.19, xc - p.dx + 0.19, ac.y + 0.19).to_itype(dbu))
-            if (not clash(x, x + COL_W) and m4[side].interacting(probe).is_empty()
-                    and (pad - ac.poly).is_empty()):
+            ok = not clash(x, x + COL_W) and obst[side, "m4"].interacting(probe).is_empty()
+            for via, _, lo, hi in VIA_STACK[ac.layer]:
+                if not ok:
+                    break
+                low = LOWER[via]
+                padl = db.DBox(xc - p.dx - lo / 2, ac.y - lo / 2, xc - p.dx + lo / 2, ac.y + lo / 2)
+                if low == ac.layer:      # the landing pad lies on the pin's own track
+                    ok = (db.Region(padl.to_itype(dbu)) - ac.poly).is_empty()
+                else:                    # a pad on a metal between: clear of the leaves' shapes
+                    sp = METAL_S[low]
+                    padc = db.DBox(xc - lo / 2 - sp, y - lo / 2 - sp, xc + lo / 2 + sp, y + lo / 2 + sp)
+                    ok = obst[side, low].interacting(db.Region(padc.to_itype(dbu))).is_empty()
+            if ok:
                 break
             x = snap(x + 0.05)
         else:
             raise RuntimeError(f"{p.inst.name}: no free column onto pin {pin}")
-        cols.append(Column(p.inst.nets[pin], x, x + COL_W, p, ac.y, side, "track"))
+        cols.append(Column(p.inst.nets[pin], x, x + COL_W, p, ac.y, side, "track", ac.layer))
         taken.append((cols[-1].x1, cols[-1].x2))
     return cols
 
@@ -501,7 +534,7 @@ def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> t
         cv.box("m4", c.x1, y1 - (0.2 if y1 == yt else 0), c.x2, y2 + (0.2 if y2 == yt else 0))
         cv.via3(xc, yt)
         if c.kind == "track":
-            cv.via3(xc, c.y_cab)
+            drop(cv, xc, c.y_cab, c.layer)
     for n in nets:
         (x1, x2), w = spans[n], widths[n]
         cv.box("m3", x1, ty[n] - w / 2, x2, ty[n] + w / 2)
