@@ -320,3 +320,54 @@ Removing the zp parasitics lowers the PM (67.4 deg at tt), so they do no harm he
 **Planted fault** (`faults.opamp_open_device`): the m2 risers from the drain of CMFB sense device M9 to its cx track are deleted in a copy.
 - LVS: NETLIST_MISMATCH (nets 19 vs 18).
 - Extracted and run through the loop-gain bench at tt: output CM 1.667 V (+767 mV), and the loop gain never crosses 0 dB. The opamp_vocm and opamp_pm rows fail.
+
+## The CAB top (issue 14: the CAB laid out whole)
+
+Command: `make signoff CELL=cab_m3_c4` (generate, Magic DRC on the flattened cell, KLayout DRC,
+LVS against the compiled CAB subcircuit, the transconductor's quad check, bounding box, Magic C
+extraction, the CAB's benches on schematic and extracted netlists at tt/27, ss/125, ff/-40).
+Tests: `tests/test_cab_layout.py` (DRC both decks, LVS with pins, planted short and open in the
+CAB's channel, post-layout short form at tt/27).
+
+How it is built (`ibtessa/cells/cab/layout.py`): the compiler's CAB netlist (`cab.spice.j2`,
+written by `ibtessa.compiler.views.spice`) is read with `klayout.db.Netlist`; each subcircuit
+instance becomes an instance of its block's signed-off layout, and the CAB's own ten routing-logic
+devices become one generated cell. Connectivity comes from the netlist only, so LVS matches by
+construction. Floorplan: row A (transconductors, pins up), one routing channel (met3 tracks,
+constrained left-edge assignment; met4 columns from every pin, via stacks onto met1/2/3 pin
+tracks, met5 for a pin on a leaf's far edge), row B (op-amp, capacitor arrays, transmission gates
+stacked three high, logic; pins down, slots in barycentric order).
+
+Measured (16 Dec 2026, with the leaf layouts at commit 78d70bf..14bafcc):
+
+| item | value |
+|---|---|
+| size | 2469.6 x 402.5 um (brief: at most 200 x 200 um; set by three 818.5 um wide transconductors) |
+| channel | 24 tracks, 24.4 um (one track per net would be 52 tracks, 46.8 um) |
+| DRC | Magic drc(full) 0 (flattened), KLayout sky130A_mr FEOL+BEOL 0 |
+| LVS | CLEAN against `cab_m3_c4` (57 tied dummies dropped; floating well ports dropped level by level) |
+| planted faults | m3 bridge between two channel tracks: NETLIST_MISMATCH; 1 um cut in the `xp` track: NETLIST_MISMATCH |
+| PEX C | 3418 C, 420 devices/instances, 36 s |
+| flow run time | 98 s without simulation on one core |
+
+Magic's hierarchical drc(full) reports "Can't overlap those layers" along the implant bands of
+the transconductor's quad guard rings whenever the transconductor is a subcell (also inside a
+bare wrapper cell), not when it is the top cell and not on the same shapes flattened; KLayout's
+flat deck reports nothing there. The CAB is therefore checked flattened in Magic (every rule of
+drc(full) on the geometry that is made).
+
+Post-layout (C extraction), schematic / extracted, `make signoff CELL=cab_m3_c4`:
+
+| quantity | tt 27 C | ss 125 C | ff -40 C | limit (brief) |
+|---|---|---|---|---|
+| fu, KM 1, min trim, C max (MHz) | 0.137 / 0.145 | 0.125 / 0.129 | 0.151 / 0.165 | <= 0.2 (0.2 to 5 MHz) |
+| fu, top KM, max trim, C min (MHz) | 12.88 / 4.24 | 12.13 / 3.96 | 13.59 / 4.46 | >= 5 (0.2 to 5 MHz) |
+| phase at fu, lo (deg) | -89.2 / -74.0 | -89.2 / -73.5 | -89.3 / -74.0 | (ideal -90) |
+| excess phase at C code 10 (deg) | 43.3 / 85.0 | 41.8 / 84.1 | 44.8 / 82.7 | +-10 (unmet list) |
+| CAB current, worst configuration (uA) | 316.5 / 316.5 | 390.3 / 385.5 | 265.6 / 270.3 | <= 300 (300 uA) |
+
+The extracted CAB loses the top of its range: the 2.5 mm channel tracks of `xp`/`xn` and the
+outputs load the virtual ground and the op-amp, and the lead at the low end (-74 deg) is
+feed-forward coupling into the virtual ground. These numbers are for a layout that is 12x too
+wide; they are in spec/unmet.toml (`postlayout_table`) and are re-measured when the compact
+leaves land.
