@@ -9,6 +9,7 @@ import pytest
 
 from ibtessa.cells.cab import layout as cl
 from ibtessa.compiler.array import ArraySpec
+from ibtessa.compose import connectivity
 from ibtessa.signoff import faults as F
 from ibtessa.signoff.drc import klayout_drc, magic_drc
 from ibtessa.signoff.lvs import lvs, subckt_ports
@@ -37,7 +38,7 @@ def cab_sch():
 def test_connectivity_is_the_compiled_cab(cab_sch):
     """Every instance and device of the compiled CAB subcircuit is placed: the leaves by cell,
     the CAB's own routing logic as one generated cell."""
-    ports, insts, fets = cl.connectivity(cab_sch, CAB)
+    ports, insts, fets = connectivity(cab_sch, CAB)
     assert ports == subckt_ports(cab_sch, CAB)
     cells = sorted(i.cell for i in insts)
     assert cells.count("transconductor") == 3 and cells.count("opamp") == 1

@@ -1,27 +1,12 @@
-"""Layout of the CAB `cab_m<M>_c<C>` (issue 14): the compiler's CAB subcircuit placed and wired
-from its own netlist, so LVS matches by construction.
+"""Layout of the CAB `cab_m<M>_c<C>` (issue 14): the compiler's CAB subcircuit composed from the
+signed-off block layouts by ibtessa.compose (placed and wired from the CAB's own netlist, so LVS
+matches by construction).
 
-The CAB netlist (ibtessa/templates/cab.spice.j2, written by the compiler) is read with
-klayout.db.Netlist: every subcircuit instance (transconductor, opamp, cap_array,
-transmission_gate) becomes an instance of that block's signed-off layout (each block's
-layout.py), and the CAB's own devices (the routing logic: inverters and a NOR) become one
-generated cell `<cab>_logic` (a row of Magic gencells with met3 tracks, as the transmission
-gate). The routing follows the netlist's nets, never a hand list.
-
-Floorplan (two rows about one routing channel):
-  row B (above the channel, pins facing down): op-amp, capacitor arrays, transmission gates,
-         routing logic;
-  channel: met3 tracks (horizontal), power tracks wider; met4 columns (vertical)
-         from each pin to its net's track, via3 at the track;
-  row A (below the channel, pins facing up): the transconductors.
-A pin is reached by a met4 column from the channel: a met4 pin at the leaf edge facing the
-channel is extended; a met3 pin track (transmission gate, logic, the arrays' switch rows) gets
-a column dropped onto it (checked free of the leaf's own met4); a met4 pin on the far edge
-(the arrays' top plate `a`) is lifted to met5 (via4) and brought down over the leaf.
-Tracks are assigned by the constrained left-edge algorithm: nets whose spans do not overlap
-share a track, and no column from row B meets a column from row A (vertical constraints); a
-cycle is an error naming the nets. CAB pins are met3 pin shapes with texts at the track ends on
-the CAB's left/right edge.
+Floorplan (two rows about one routing channel, ibtessa.compose):
+  row A (below the channel, pins facing up): the three transconductors;
+  row B (above, pins facing down): op-amp, capacitor arrays, transmission gates stacked three
+         high, the CAB's routing logic (inverters and a NOR, one generated cell); slots in
+         barycentric order of the transconductors they serve.
 
     python3 -m ibtessa.cells.cab.layout [--mirror-bits 3] [--cap-bits 4]  -> build/layout/<cab>.gds
 """
@@ -30,34 +15,15 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-from dataclasses import dataclass, field
 from pathlib import Path
 
-import klayout.db as db
-
-from ibtessa import BUILD, spiceio
+from ibtessa import BUILD
 from ibtessa.compiler.array import ArraySpec
-from ibtessa.layout import LAYOUT_BUILD, Canvas, L, Mos, PlacedMos, gencells, import_cell, write_gds
+from ibtessa.compose import compose
 
-# channel and columns (um)
-TRACK_W, TRACK_S = 0.4, 0.4          # met3 tracks
-POWER_W = 2.0                        # vdd / vss tracks
-COL_W, COL_S = 0.4, 0.4              # met4 columns (met4 min width/space 0.3)
-EDGE_GAP = 1.2                       # leaf bbox -> first/last track
 TG_STACK = 3                         # transmission gates stacked per row-B slot
-STACK_GAP = 5.0                      # between stacked leaves (deep n-well to n-well 4.5)
-LEAF_GAP = 5.0                       # between leaf bounding boxes in a row (deep n-well to n-well 4.5)
-M5_W, M5_S = 1.6, 1.6                # met5 (met5.1 / met5.2)
-VIA4, M4_ENC4, M5_ENC4 = 0.80, 0.19, 0.31  # via4 is 0.8 um square (via4.1_a/b)
-POWER = ("vdd", "vss")
-GRID = 0.005                         # sky130 manufacturing grid
 
 
-def snap(v: float) -> float:
-    return round(v / GRID) * GRID
-
-
-# ------------------------------------------------------------------ schematic (the source)
 def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
     """The compiler's netlists of the CAB and the cells under it, merged into one deck: the LVS
     reference and the source of the connectivity."""
@@ -68,52 +34,6 @@ def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
     return spice.merge({c: files[c] for c in cells}, outdir / f"{a.cab}.spice")
 
 
-@dataclass
-class Inst:
-    name: str
-    cell: str
-    nets: dict                 # leaf pin -> CAB net
-
-
-@dataclass
-class Fet:
-    name: str
-    kind: str                  # nfet / pfet
-    d: str
-    g: str
-    s: str
-    b: str
-    w: float
-    l: float
-    nf: int
-
-
-def connectivity(sch: Path, cab: str) -> tuple[list[str], list[Inst], list[Fet]]:
-    """CAB ports, subcircuit instances and own devices, read with klayout.db.Netlist."""
-    nl = spiceio.read(sch)
-    c = spiceio.circuit(nl, cab)
-    insts = []
-    for sc in c.each_subcircuit():
-        ref = sc.circuit_ref()
-        nets = {}
-        for p in ref.each_pin():
-            n = sc.net_for_pin(p.id())
-            nets[p.name()] = n.name if n is not None else None
-        insts.append(Inst(sc.name, ref.name, nets))
-    fets = []
-    for d in c.each_device():
-        model = d.device_class().name
-        kind = "nfet" if "nfet" in model else "pfet" if "pfet" in model else None
-        if kind is None:
-            raise ValueError(f"{cab}: device {d.name} ({model}) has no layout generator in the CAB")
-        p = spiceio.params(d)
-        n = spiceio.nets(d)
-        nf = int(p.get("nf", 1) or 1)
-        fets.append(Fet(d.name, kind, n[0], n[1], n[2], n[3], float(p["W"]), float(p["L"]), nf))
-    return spiceio.ports(c), insts, fets
-
-
-# ------------------------------------------------------------------ leaves
 def leaf_gds(cell: str) -> Path:
     """The signed-off layout of a block, by cell name."""
     from ibtessa.signoff.flow import generate
@@ -122,454 +42,26 @@ def leaf_gds(cell: str) -> Path:
     return gds
 
 
-def merge_in(ly: db.Layout, gds: Path, top: str) -> db.Cell:
-    """Copy cell `top` of `gds` (with its tree) into ly. A cell name already in ly must hold the
-    same geometry (the same generator output); anything else is an error."""
-    if ly.has_cell(top):
-        return ly.cell(top)
-    src = db.Layout()
-    src.read(str(gds))
-    if abs(src.dbu - ly.dbu) > 1e-12:
-        raise RuntimeError(f"{gds.name}: database unit {src.dbu} differs from the CAB's {ly.dbu}")
-    for c in src.each_cell():
-        if ly.has_cell(c.name) and c.name != top:
-            mine = ly.cell(c.name)
-            if mine.dbbox() != c.dbbox():
-                raise RuntimeError(f"cell name clash: {c.name} differs between {gds.name} and the CAB")
-    # copy bottom-up so that children already present are reused
-    mapping = {}
-    tree = set(src.cell(top).called_cells()) | {src.cell(top).cell_index()}
-    for ci in src.each_cell_bottom_up():
-        if ci not in tree:
-            continue
-        c = src.cell(ci)
-        if ly.has_cell(c.name):
-            mapping[ci] = ly.cell(c.name).cell_index()
-            continue
-        new = ly.create_cell(c.name)
-        mapping[ci] = new.cell_index()
-        for li in src.layer_indexes():
-            info = src.get_info(li)
-            new.shapes(ly.layer(info.layer, info.datatype)).insert(c.shapes(li))
-        for inst in c.each_inst():
-            arr = inst.cell_inst.dup()
-            arr.cell_index = mapping[inst.cell_index]
-            new.insert(arr)
-    return ly.cell(top)
-
-
-@dataclass
-class Access:
-    """How a leaf pin is reached from the channel, in leaf coordinates."""
-    pin: str
-    kind: str                  # 'edge': met4 at the channel-facing edge (extended);
-                               # 'track': met3 track (a met4 column dropped onto it);
-                               # 'far': met4 at the opposite edge (lifted to met5)
-    x1: float
-    x2: float
-    y: float                   # where the column ends on the leaf (inside the pin / track centre)
-    poly: db.Region | None = None   # the track polygon (dbu), for 'track'
-    layer: str = "m4"                # the pin's metal
-
-
-def pin_shapes(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DBox]]:
-    """(text, layer name, box) of the pin shapes (datatype 16) that carry a text."""
-    out = []
-    for lname in ("m1pin", "m2pin", "m3pin", "m4pin"):
-        li = ly.find_layer(*L[lname])
-        if li is None:
-            continue
-        texts = [(s.text_string, s.dtext.position()) for s in cell.shapes(li).each() if s.is_text()]
-        boxes = [s.dbbox() for s in cell.shapes(li).each() if not s.is_text()]
-        for t, p in texts:
-            b = next((b for b in boxes if b.contains(p)), None)
-            if b is not None:
-                out.append((t, lname[:2], b))
-    return out
-
-
-def accesses(ly: db.Layout, cell: db.Cell, facing: str) -> dict[str, list[Access]]:
-    """pin -> ways in from the channel; facing 'down': the channel is below the leaf."""
-    bb = cell.dbbox()
-    metal = {}
-    out: dict[str, list[Access]] = {}
-    down = facing == "down"
-    for name, layer, b in pin_shapes(ly, cell):
-        near_gap = (b.bottom - bb.bottom) if down else (bb.top - b.top)
-        far_gap = (bb.top - b.top) if down else (b.bottom - bb.bottom)
-        if layer == "m4" and near_gap < 1.0:
-            acc = Access(name, "edge", b.left, b.right, (b.top if down else b.bottom))
-        elif layer == "m4" and far_gap < 1.0:
-            acc = Access(name, "far", b.left, b.right, (b.bottom if down else b.top))
-        elif layer in ("m1", "m2", "m3"):
-            if layer not in metal:
-                metal[layer] = db.Region(cell.begin_shapes_rec(ly.layer(*L[layer]))).merged()
-            c = db.Point(round(b.center().x / ly.dbu), round(b.center().y / ly.dbu))
-            poly = db.Region([p for p in metal[layer].each() if p.inside(c)])
-            if poly.is_empty():
-                raise ValueError(f"{cell.name}: pin {name} has no {layer} under its text")
-            tb = poly.bbox().to_dtype(ly.dbu)
-            acc = Access(name, "track", tb.left, tb.right, b.center().y, poly, layer)
-        else:
-            raise ValueError(f"{cell.name}: pin {name} on {layer} cannot be reached from the channel")
-        out.setdefault(name, []).append(acc)
-    return out
-
-
-# a met4 column drops onto a pin track through a via stack; the landing pads of each via
-# (um: square pad on the lower metal, on the upper metal)
-VIA_STACK = {"m3": [("via3", 0.20, 0.38, 0.38)],
-             "m2": [("via3", 0.20, 0.38, 0.38), ("via2", 0.20, 0.37, 0.38)],
-             "m1": [("via3", 0.20, 0.38, 0.38), ("via2", 0.20, 0.37, 0.38), ("via1", 0.15, 0.32, 0.37)]}
-LOWER = {"via3": "m3", "via2": "m2", "via1": "m1"}
-UPPER = {"via3": "m4", "via2": "m3", "via1": "m2"}
-METAL_S = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
-
-
-def drop(cv: Canvas, x: float, y: float, layer: str):
-    """The via stack from a met4 column down to a `layer` track at (x, y)."""
-    for via, size, lo, hi in VIA_STACK[layer]:
-        cv.cbox(via, x, y, size, size)
-        cv.cbox(LOWER[via], x, y, lo, lo)
-        cv.cbox(UPPER[via], x, y, hi, hi)
-
-
-# ------------------------------------------------------------------ the routing logic cell
-def logic_cell(ly: db.Layout, name: str, fets: list[Fet]) -> db.Cell:
-    """A row of Magic gencells (guard rings on) with a met3 track per net above (drains, gates)
-    and below (sources, bodies); every track spans the cell, with a pin text, so that the CAB
-    drops a met4 column onto it anywhere."""
-    specs = {f.name: ("sky130::sky130_fd_pr__%s_01v8" % f.kind,
-                      dict(w=f"{f.w / f.nf:g}", l=f"{f.l:g}", nf=f.nf, guard=1, full_metal=1))
-             for f in fets}
-    gds = gencells(specs)
-    top = ly.create_cell(name)
-    cv = Canvas(ly, top)
-    placed, x = {}, 0.0
-    for f in fets:
-        m = Mos.of(ly, import_cell(ly, gds[f.name]))
-        x0 = x - m.bbox.left
-        placed[f.name] = PlacedMos(cv, m, x0, 0.0, f.name)
-        x = x0 + m.bbox.right + 1.6
-    rails = set(POWER)
-    plan = {}
-    for f in fets:
-        # the rail (or the source) goes down, the other S/D net up
-        down, up = (f.s, f.d) if f.s in rails or f.d not in rails else (f.d, f.s)
-        plan[f.name] = (up, down)
-    above = []
-    for f in fets:
-        for n in (plan[f.name][0], f.g):
-            if n not in above:
-                above.append(n)
-    below = []
-    for f in fets:
-        for n in (plan[f.name][1], f.b):
-            if n not in below:
-                below.append(n)
-    ytop = max(p.yspan()[1] for p in placed.values()) + 1.0
-    ybot = min(p.yspan()[0] for p in placed.values()) - 1.0
-    tracks_up, tracks_dn = {}, {}
-    y = ytop
-    for n in above:
-        tracks_up[n] = y + TRACK_W / 2
-        y += TRACK_W + 0.45
-    y = ybot
-    for n in below:
-        w = 0.6 if n in rails else TRACK_W
-        tracks_dn[n] = (y - w / 2, w)
-        y -= w + 0.45
-    for f in fets:
-        p = placed[f.name]
-        up, down = plan[f.name]
-        p.route_sd(tracks_up[up], tracks_dn[down][0])
-        p.route_gate(tracks_up[f.g])
-        p.route_body(tracks_dn[f.b][0])
-    x1 = min(p.xspan()[0] for p in placed.values()) - 0.5
-    x2 = max(p.xspan()[1] for p in placed.values()) + 0.5
-    for n, yc in tracks_up.items():
-        cv.box("m3", x1, yc - TRACK_W / 2, x2, yc + TRACK_W / 2)
-        cv.label("m3pin", n, x1 + 0.3, yc, 0.4, TRACK_W)
-    for n, (yc, w) in tracks_dn.items():
-        cv.box("m3", x1, yc - w / 2, x2, yc + w / 2)
-        cv.label("m3pin", n, x1 + 0.3, yc, 0.4, w)
-    return top
-
-
-# ------------------------------------------------------------------ channel routing
-@dataclass
-class Placed:
-    inst: Inst
-    cell: db.Cell
-    dx: float
-    rel: float = 0.0           # y offset from the channel edge (row B: up from the channel's
-                               # top; row A: down from its bottom), so dy = rel (+ channel height)
-    dy: float = 0.0
-    acc: dict = field(default_factory=dict)
-
-
-@dataclass
-class Column:
-    """A met4 column from a leaf pin to its net's channel track."""
-    net: str
-    x1: float                  # CAB x
-    x2: float
-    leaf: Placed
-    y_leaf: float              # leaf y where it ends on the leaf
-    side: str                  # 'B' (leaf above the channel) or 'A' (below)
-    kind: str                  # Access kind
-    layer: str = "m4"          # the pin's metal ('track': the via stack goes down to it)
-
-    @property
-    def y_cab(self) -> float:
-        return self.y_leaf + self.leaf.dy
-
-
-def vertical_constraints(nets: list[str], cols: list[Column]) -> dict[str, set]:
-    """net -> nets whose tracks must lie below its own: a row-B column (coming down to its
-    track) that shares x with a row-A column (coming up to its own) must end above it."""
-    below = {n: set() for n in nets}
-    a_cols = [c for c in cols if c.side == "A"]
-    for cb in (c for c in cols if c.side == "B"):
-        for ca in a_cols:
-            if ca.net != cb.net and ca.x1 - COL_S < cb.x2 and cb.x1 - COL_S < ca.x2:
-                below[cb.net].add(ca.net)
-    return below
-
-
-def assign_tracks(spans: dict[str, tuple[float, float]], below: dict[str, set]) -> list[list[str]]:
-    """Constrained left-edge channel routing: tracks from the bottom up, each filled left to right
-    with nets whose spans do not overlap and whose lower neighbours (vertical constraints) are
-    already placed; power nets get a track of their own. A cycle is an error naming the nets."""
-    tracks, placed, left = [], set(), set(spans)
-    while left:
-        ready = sorted((n for n in left if below[n] <= placed), key=lambda n: (spans[n][0], n))
-        if not ready:
-            raise RuntimeError(f"channel: vertical constraints form a cycle among {sorted(left)}")
-        power = [n for n in ready if n in POWER]
-        if power:
-            row = [power[0]]
-        else:
-            row, hi = [], -1e9
-            for n in ready:
-                if spans[n][0] > hi + TRACK_S:
-                    row.append(n)
-                    hi = spans[n][1]
-        tracks.append(row)
-        placed |= set(row)
-        left -= set(row)
-    return tracks
-
-
-def place_row(leaf_cells, slots, facing, acc_of) -> list[Placed]:
-    """Slots left to right; the leaves of a slot stacked away from the channel (the first at
-    the channel's edge). rel: the leaf's y offset against the channel edge."""
-    x, out = 0.0, []
-    for slot in slots:
-        h, w = 0.0, 0.0
-        for i in slot:
-            c = leaf_cells[i.cell]
-            bb = c.dbbox()
-            rel = (h - bb.bottom) if facing == "down" else (-h - bb.top)
-            out.append(Placed(i, c, snap(x - bb.left), snap(rel), 0.0, acc_of(i.cell, facing)))
-            h = snap(h + bb.height() + STACK_GAP)
-            w = max(w, bb.width())
-        x = snap(x + w + LEAF_GAP)
-    return out
-
-
-def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
-    """Every pin access as a met4 column (x fixed for edge and far pins; for a met3 track the
-    first x along it that clashes with no other column and crosses no met4 of any leaf on its
-    way from the channel, leaves stacked below it included). Works in coordinates relative to
-    the channel edge (Placed.rel), before the channel's height is known."""
-    cols, taken = [], []
-    dbu = ly.dbu
-
-    def clash(x1, x2):
-        return any(x1 - COL_S < t2 and t1 - COL_S < x2 for t1, t2 in taken)
-
-    obst = {}       # (side, metal) -> the leaves' shapes, channel-relative coordinates
-    for side, row in (("A", pa), ("B", pb)):
-        for metal in ("m2", "m3", "m4"):
-            r = db.Region()
-            for p in row:
-                t = db.DCplxTrans(1.0, 0, False, p.dx, p.rel).to_itrans(dbu)
-                r += db.Region(p.cell.begin_shapes_rec(ly.layer(*L[metal]))).transformed(t)
-            obst[side, metal] = r.merged()
-    every = [(side, p, pin, ac) for side, row in (("A", pa), ("B", pb)) for p in row
-             for pin, accs in p.acc.items() for ac in accs if p.inst.nets.get(pin)]
-    for side, p, pin, ac in every:          # fixed columns first
-        if ac.kind == "edge":
-            cols.append(Column(p.inst.nets[pin], ac.x1 + p.dx, ac.x2 + p.dx, p, ac.y, side, "edge"))
-        elif ac.kind == "far":
-            xc, w = snap((ac.x1 + ac.x2) / 2 + p.dx), VIA4 + 2 * M4_ENC4
-            cols.append(Column(p.inst.nets[pin], xc - w / 2, xc + w / 2, p, ac.y, side, "far"))
-        else:
-            continue
-        taken.append((cols[-1].x1, cols[-1].x2))
-    for side, p, pin, ac in every:
-        if ac.kind != "track":
-            continue
-        y = ac.y + p.rel                   # the track, relative to the channel edge
-        x = snap(ac.x1 + p.dx + 0.3)
-        while x + COL_W <= ac.x2 + p.dx - 0.3:
-            xc = x + COL_W / 2
-            y_lo, y_hi = (-0.1, y + 0.5) if side == "B" else (y - 0.5, 0.1)
-            probe = db.Region(db.DBox(x - COL_S, y_lo, x + COL_W + COL_S, y_hi).to_itype(dbu))
-            ok = not clash(x, x + COL_W) and obst[side, "m4"].interacting(probe).is_empty()
-            for via, _, lo, hi in VIA_STACK[ac.layer]:
-                if not ok:
-                    break
-                low = LOWER[via]
-                padl = db.DBox(xc - p.dx - lo / 2, ac.y - lo / 2, xc - p.dx + lo / 2, ac.y + lo / 2)
-                if low == ac.layer:      # the landing pad lies on the pin's own track
-                    ok = (db.Region(padl.to_itype(dbu)) - ac.poly).is_empty()
-                else:                    # a pad on a metal between: clear of the leaves' shapes
-                    sp = METAL_S[low]
-                    padc = db.DBox(xc - lo / 2 - sp, y - lo / 2 - sp, xc + lo / 2 + sp, y + lo / 2 + sp)
-                    ok = obst[side, low].interacting(db.Region(padc.to_itype(dbu))).is_empty()
-            if ok:
-                break
-            x = snap(x + 0.05)
-        else:
-            raise RuntimeError(f"{p.inst.name}: no free column onto pin {pin}")
-        cols.append(Column(p.inst.nets[pin], x, x + COL_W, p, ac.y, side, "track", ac.layer))
-        taken.append((cols[-1].x1, cols[-1].x2))
-    return cols
-
-
-def barycentre_order(slots_b: list[list[Inst]], pa: list[Placed]) -> list[list[Inst]]:
-    """Row-B slots sorted by the mean x of the row-A leaves they share nets with (shorter
-    tracks); slots that share none keep their order after the others."""
-    xs = {}
-    for p in pa:
-        for n in set(p.inst.nets.values()) - set(POWER) - {None}:
-            xs.setdefault(n, []).append(p.dx + p.cell.dbbox().center().x)
-
-    def key(k_slot):
-        k, slot = k_slot
-        v = [x for i in slot for n in set(i.nets.values()) if n in xs for x in xs[n]]
-        return (0, sum(v) / len(v), k) if v else (1, 0.0, k)
-    return [slot for _, slot in sorted(enumerate(slots_b), key=key)]
+def plan(a: ArraySpec):
+    """The CAB's floorplan: (row A slots, row B slots)."""
+    def split(insts):
+        known = {a.gm_cell, "opamp", a.cap_cell, "transmission_gate", f"{a.cab}_devices"}
+        odd = [i.cell for i in insts if i.cell not in known]
+        if odd:
+            raise ValueError(f"{a.cab}: no place in the floorplan for {odd}")
+        row_a = [[i] for i in insts if i.cell == a.gm_cell]
+        tgs = [i for i in insts if i.cell == "transmission_gate"]
+        row_b = ([[i] for i in insts if i.cell == "opamp"] + [[i] for i in insts if i.cell == a.cap_cell]
+                 + [tgs[k:k + TG_STACK] for k in range(0, len(tgs), TG_STACK)]
+                 + [[i] for i in insts if i.cell == f"{a.cab}_devices"])
+        return row_a, row_b
+    return split
 
 
 def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> tuple[Path, str]:
     """Generate the CAB layout; returns (gds, top cell name)."""
     a = ArraySpec(1, 1, cap_bits=cap_bits, mirror_bits=mirror_bits)
-    cab = a.cab
-    ports, insts, fets = connectivity(schematic(a), cab)
-
-    ly = db.Layout()
-    ly.dbu = 0.001
-    top = ly.create_cell(cab)
-    cv = Canvas(ly, top)
-    leaf_cells = {}
-    for i in insts:
-        if i.cell not in leaf_cells:
-            leaf_cells[i.cell] = merge_in(ly, leaf_gds(i.cell), i.cell)
-    extra = []
-    if fets:
-        logic = Inst(f"{cab}_logic", f"{cab}_logic",
-                     {n: n for f in fets for n in (f.d, f.g, f.s, f.b)})
-        leaf_cells[logic.cell] = logic_cell(ly, logic.cell, fets)
-        extra = [logic]
-    known = {a.gm_cell, "opamp", a.cap_cell, "transmission_gate"}
-    if any(i.cell not in known for i in insts):
-        raise ValueError(f"{cab}: no place in the floorplan for {[i.cell for i in insts if i.cell not in known]}")
-    row_a = [[i] for i in insts if i.cell == a.gm_cell]
-    tgs = [i for i in insts if i.cell == "transmission_gate"]
-    row_b = ([[i] for i in insts if i.cell == "opamp"] + [[i] for i in insts if i.cell == a.cap_cell]
-             + [tgs[k:k + TG_STACK] for k in range(0, len(tgs), TG_STACK)] + [[e] for e in extra])
-
-    cache = {}
-
-    def acc_of(cell_name, facing):
-        if (cell_name, facing) not in cache:
-            cache[cell_name, facing] = accesses(ly, leaf_cells[cell_name], facing)
-        return cache[cell_name, facing]
-
-    pa = place_row(leaf_cells, row_a, "up", acc_of)
-    pb = place_row(leaf_cells, barycentre_order(row_b, pa), "down", acc_of)
-    wa = max((p.dx + p.cell.dbbox().right for p in pa), default=0.0)
-    wb = max((p.dx + p.cell.dbbox().right for p in pb), default=0.0)
-    for p in (pa if wa < wb else pb):       # centre the narrower row
-        p.dx = snap(p.dx + abs(wb - wa) / 2)
-    cols = columns(ly, pa, pb)
-
-    nets = sorted({c.net for c in cols} | set(ports))
-    x_left = snap(min(p.dx + p.cell.dbbox().left for p in pa + pb) - 2.0)
-    x_right = snap(max(p.dx + p.cell.dbbox().right for p in pa + pb) + 2.0)
-    spans, pin_side = {}, {}
-    for n in nets:
-        xs = [x for c in cols if c.net == n for x in (c.x1, c.x2)]
-        x1, x2 = (min(xs) - 0.3, max(xs) + 0.3) if xs else (x_left, x_right)
-        if n in ports:      # a CAB pin: the track runs on to the nearer edge
-            pin_side[n] = "left" if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2 else "right"
-            x1, x2 = (x_left, x2) if pin_side[n] == "left" else (x1, x_right)
-        spans[n] = (snap(x1), snap(x2))
-    tracks = assign_tracks(spans, vertical_constraints(nets, cols))
-    widths = {n: (POWER_W if n in POWER else TRACK_W) for n in nets}
-    y, ty = EDGE_GAP, {}
-    for row in tracks:
-        w = max(widths[n] for n in row)
-        for n in row:
-            ty[n] = snap(y + w / 2)
-        y += w + TRACK_S
-    ch_h = snap(y - TRACK_S + EDGE_GAP)
-    for p in pa:                        # row A hangs below y = 0, row B stands on y = ch_h
-        p.dy = p.rel
-    for p in pb:
-        p.dy = snap(ch_h + p.rel)
-    for p in pa + pb:
-        top.insert(db.DCellInstArray(p.cell.cell_index(), db.DTrans(db.DVector(p.dx, p.dy))))
-
-    for c in cols:
-        yt = ty[c.net]
-        xc = snap((c.x1 + c.x2) / 2)
-        if c.kind == "far":
-            far_route(cv, xc, c.y_cab, c.side, yt, ch_h)
-            continue
-        y1, y2 = sorted((c.y_cab, yt))
-        cv.box("m4", c.x1, y1 - (0.2 if y1 == yt else 0), c.x2, y2 + (0.2 if y2 == yt else 0))
-        cv.via3(xc, yt)
-        if c.kind == "track":
-            drop(cv, xc, c.y_cab, c.layer)
-    for n in nets:
-        (x1, x2), w = spans[n], widths[n]
-        cv.box("m3", x1, ty[n] - w / 2, x2, ty[n] + w / 2)
-        if n in pin_side:
-            cv.label("m3pin", n, x1 + 0.3 if pin_side[n] == "left" else x2 - 0.3, ty[n], 0.4, min(w, 0.4))
-
-    out = Path(out or LAYOUT_BUILD / f"{cab}.gds")
-    write_gds(ly, out)
-    bb = top.dbbox()
-    meta = dict(cell=cab, bbox=[bb.left, bb.bottom, bb.right, bb.top], width_um=bb.width(),
-                height_um=bb.height(), channel_um=ch_h, n_tracks=len(tracks), tracks=ty,
-                track_w=widths, spans=spans,
-                columns={n: sorted(snap((c.x1 + c.x2) / 2) for c in cols if c.net == n) for n in nets},
-                rows=dict(A=[(p.inst.name, p.inst.cell, p.dx, p.dy) for p in pa],
-                          B=[(p.inst.name, p.inst.cell, p.dx, p.dy) for p in pb]))
-    out.with_suffix(".json").write_text(json.dumps(meta, indent=1))
-    return out, cab
-
-
-def far_route(cv: Canvas, xc: float, y_pin: float, side: str, yt: float, ch_h: float):
-    """A met4 pin on the leaf's far edge: m4 out past the edge, via4, met5 back over the leaf to
-    the channel, via4, m4 to the track, via3."""
-    up = side == "B"                  # leaf above the channel: its far edge is its top
-    pad = VIA4 + 2 * M4_ENC4
-    m5 = max(M5_W, VIA4 + 2 * M5_ENC4)
-    y_pad = y_pin + (1.5 + pad / 2) * (1 if up else -1)
-    cv.box("m4", xc - 0.2, min(y_pin, y_pad), xc + 0.2, max(y_pin, y_pad))
-    cv.cbox("m4", xc, y_pad, pad, pad)
-    cv.cbox("via4", xc, y_pad, VIA4, VIA4)
-    y_land = (ch_h - EDGE_GAP / 2 - pad / 2) if up else (EDGE_GAP / 2 + pad / 2)
-    cv.box("m5", xc - m5 / 2, min(y_pad, y_land) - m5 / 2, xc + m5 / 2, max(y_pad, y_land) + m5 / 2)
-    cv.cbox("m4", xc, y_land, pad, pad)
-    cv.cbox("via4", xc, y_land, VIA4, VIA4)
-    cv.box("m4", xc - COL_W / 2, min(y_land, yt) - 0.2, xc + COL_W / 2, max(y_land, yt) + 0.2)
-    cv.via3(xc, yt)
+    return compose(schematic(a), a.cab, plan(a), leaf_gds, out)
 
 
 def main(argv=None) -> int:
