@@ -40,6 +40,8 @@ STACK_GAP = 5.0                      # between stacked leaves (deep n-well to n-
 LEAF_GAP = 5.0                       # between leaf bounding boxes in a row (deep n-well to n-well 4.5)
 M5_W, M5_S = 1.6, 1.6                # met5 (met5.1 / met5.2)
 VIA4, M4_ENC4, M5_ENC4 = 0.80, 0.19, 0.31  # via4 is 0.8 um square (via4.1_a/b)
+EDGE_PIN = 2.0                       # a met4 pin this close to a leaf edge is reached across it
+EDGE3_VIA = 0.45                     # 'edge3' pins: via3 this far outside the leaf edge
 POWER = ("vdd", "vss")
 GRID = 0.005                         # sky130 manufacturing grid
 
@@ -54,6 +56,7 @@ class Inst:
     name: str
     cell: str
     nets: dict                 # leaf pin -> net of the composed cell
+    turn: bool = False         # set by a plan: turn the leaf so that its pin edge faces the channel
 
 
 @dataclass
@@ -136,6 +139,7 @@ class Access:
     """How a leaf pin is reached from the channel, in leaf coordinates."""
     pin: str
     kind: str                  # 'edge': met4 at the channel-facing edge (extended);
+                               # 'edge3': met3 track end at that edge (m3 out, via3);
                                # 'track': met3 track (a met4 column dropped onto it);
                                # 'far': met4 at the opposite edge (lifted to met5)
     x1: float
@@ -143,17 +147,18 @@ class Access:
     y: float                   # where the column ends on the leaf (inside the pin / track centre)
     poly: db.Region | None = None   # the track polygon (dbu), for 'track'
     layer: str = "m4"                # the pin's metal
+    y_via: float = 0.0               # 'edge3': the via3 just outside the edge
 
 
-def pin_shapes(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DBox]]:
-    """(text, layer name, box) of the pin shapes (datatype 16) that carry a text."""
+def pin_shapes(ly: db.Layout, cell: db.Cell, tr: db.DCplxTrans = db.DCplxTrans()) -> list[tuple[str, str, db.DBox]]:
+    """(text, layer name, box) of the pin shapes (datatype 16) that carry a text, transformed by tr."""
     out = []
     for lname in ("m1pin", "m2pin", "m3pin", "m4pin"):
         li = ly.find_layer(*L[lname])
         if li is None:
             continue
-        texts = [(s.text_string, s.dtext.position()) for s in cell.shapes(li).each() if s.is_text()]
-        boxes = [s.dbbox() for s in cell.shapes(li).each() if not s.is_text()]
+        texts = [(s.text_string, tr.trans(s.dtext.position())) for s in cell.shapes(li).each() if s.is_text()]
+        boxes = [s.dbbox().transformed(tr) for s in cell.shapes(li).each() if not s.is_text()]
         for t, p in texts:
             b = next((b for b in boxes if b.contains(p)), None)
             if b is not None:
@@ -161,28 +166,37 @@ def pin_shapes(ly: db.Layout, cell: db.Cell) -> list[tuple[str, str, db.DBox]]:
     return out
 
 
-def accesses(ly: db.Layout, cell: db.Cell, facing: str) -> dict[str, list[Access]]:
-    """pin -> ways in from the channel; facing 'down': the channel is below the leaf."""
-    bb = cell.dbbox()
+def accesses(ly: db.Layout, cell: db.Cell, facing: str, t: db.DCplxTrans = db.DCplxTrans()) -> dict[str, list[Access]]:
+    """pin -> ways in from the channel; facing 'down': the channel is below the leaf (the leaf
+    seen through t, its orientation in the composition)."""
+    bb = cell.dbbox().transformed(t)
     metal = {}
     out: dict[str, list[Access]] = {}
     down = facing == "down"
-    for name, layer, b in pin_shapes(ly, cell):
+    for name, layer, b in pin_shapes(ly, cell, t):
         near_gap = (b.bottom - bb.bottom) if down else (bb.top - b.top)
         far_gap = (bb.top - b.top) if down else (b.bottom - bb.bottom)
-        if layer == "m4" and near_gap < 1.0:
+        if layer == "m4" and near_gap < EDGE_PIN:
             acc = Access(name, "edge", b.left, b.right, (b.top if down else b.bottom))
-        elif layer == "m4" and far_gap < 1.0:
+        elif layer == "m4" and far_gap < EDGE_PIN:
             acc = Access(name, "far", b.left, b.right, (b.bottom if down else b.top))
         elif layer in ("m1", "m2", "m3"):
             if layer not in metal:
-                metal[layer] = db.Region(cell.begin_shapes_rec(ly.layer(*L[layer]))).merged()
+                metal[layer] = db.Region(cell.begin_shapes_rec(ly.layer(*L[layer]))).transformed(
+                    t.to_itrans(ly.dbu)).merged()
             c = db.Point(round(b.center().x / ly.dbu), round(b.center().y / ly.dbu))
             poly = db.Region([p for p in metal[layer].each() if p.inside(c)])
             if poly.is_empty():
                 raise ValueError(f"{cell.name}: pin {name} has no {layer} under its text")
             tb = poly.bbox().to_dtype(ly.dbu)
-            acc = Access(name, "track", tb.left, tb.right, b.center().y, poly, layer)
+            if layer == "m3" and near_gap < 1.0 and tb.width() < 1.5:
+                # the end of a track that runs to the facing edge (a composed cell's pin):
+                # out past the edge in m3, via3, then the met4 column
+                edge = bb.bottom if down else bb.top
+                acc = Access(name, "edge3", b.left, b.right, b.center().y, poly, layer,
+                             y_via=edge - EDGE3_VIA if down else edge + EDGE3_VIA)
+            else:
+                acc = Access(name, "track", tb.left, tb.right, b.center().y, poly, layer)
         else:
             raise ValueError(f"{cell.name}: pin {name} on {layer} cannot be reached from the channel")
         out.setdefault(name, []).append(acc)
@@ -280,6 +294,11 @@ class Placed:
                                # top; row A: down from its bottom), so dy = rel (+ channel height)
     dy: float = 0.0
     acc: dict = field(default_factory=dict)
+    t: db.DCplxTrans = field(default_factory=db.DCplxTrans)   # the leaf's orientation
+
+    @property
+    def bbox(self) -> db.DBox:
+        return self.cell.dbbox().transformed(self.t)
 
 
 @dataclass
@@ -293,6 +312,7 @@ class Column:
     side: str                  # 'B' (leaf above the channel) or 'A' (below)
     kind: str                  # Access kind
     layer: str = "m4"          # the pin's metal ('track': the via stack goes down to it)
+    pin_y: float = 0.0         # 'edge3': leaf y of the pin (the m3 stub runs from it to the via)
 
     @property
     def y_abs(self) -> float:
@@ -335,17 +355,61 @@ def assign_tracks(spans: dict[str, tuple[float, float]], below: dict[str, set]) 
     return tracks
 
 
-def place_row(leaf_cells, slots, facing, acc_of) -> list[Placed]:
+def pin_edge_of(ly: db.Layout, cell: db.Cell) -> str | None:
+    """The edge a leaf's pins sit on ('top', 'bottom', 'left', 'right'), by vote of its met4 pins
+    near an edge and its met3 track ends that run to an edge; None when its pins are tracks
+    across it (reachable from either side) or do not agree."""
+    bb = cell.dbbox()
+    m3 = None
+    votes = {}
+    for name, layer, b in pin_shapes(ly, cell):
+        gaps = dict(top=bb.top - b.top, bottom=b.bottom - bb.bottom, left=b.left - bb.left,
+                    right=bb.right - b.right)
+        e = min(gaps, key=gaps.get)
+        if layer == "m4" and gaps[e] < EDGE_PIN:
+            votes[e] = votes.get(e, 0) + 1
+        elif layer == "m3" and gaps[e] < 1.0:
+            if m3 is None:
+                m3 = db.Region(cell.begin_shapes_rec(ly.layer(*L["m3"]))).merged()
+            c = db.Point(round(b.center().x / ly.dbu), round(b.center().y / ly.dbu))
+            tb = db.Region([q for q in m3.each() if q.inside(c)]).bbox().to_dtype(ly.dbu)
+            across = tb.width() if e in ("top", "bottom") else tb.height()
+            if across < 1.5:
+                votes[e] = votes.get(e, 0) + 1
+    if not votes:
+        return None
+    e = max(votes, key=votes.get)
+    return e if votes[e] * 2 > sum(votes.values()) else None
+
+
+# rotation (degrees, counter-clockwise) that turns a pin edge to face up
+TURN_UP = dict(top=0.0, left=270.0, bottom=180.0, right=90.0)
+
+
+def orientation(ly: db.Layout, cell: db.Cell, facing: str, base: db.DCplxTrans) -> db.DCplxTrans:
+    """The leaf's orientation in the composition: its pin edge turned towards the channel
+    (facing 'up' for row A, 'down' for row B), after the composition's own turn `base`."""
+    e = pin_edge_of(ly, cell)
+    if e is None:
+        return base
+    turned = db.DCplxTrans(1.0, TURN_UP[e] + (180.0 if facing == "down" else 0.0), False, 0, 0)
+    # base turns the whole composition; undo it for the leaf's own edge
+    return turned if base.angle == 0 else base * db.DCplxTrans(1.0, -base.angle, False, 0, 0) * turned
+
+
+def place_row(leaf_cells, slots, facing, acc_of, orient_of) -> list[Placed]:
     """Slots left to right; the leaves of a slot stacked away from the channel (the first at
-    the channel's edge). rel: the leaf's y offset against the channel edge."""
+    the channel's edge). rel: the leaf's y offset against the channel edge; orient_of(cell
+    name, facing) -> the leaf's orientation."""
     x, out = 0.0, []
     for slot in slots:
         h, w = 0.0, 0.0
         for i in slot:
             c = leaf_cells[i.cell]
-            bb = c.dbbox()
+            t = orient_of(i.cell, facing)
+            bb = c.dbbox().transformed(t)
             rel = (h - bb.bottom) if facing == "down" else (-h - bb.top)
-            out.append(Placed(i, c, snap(x - bb.left), snap(rel), 0.0, acc_of(i.cell, facing)))
+            out.append(Placed(i, c, snap(x - bb.left), snap(rel), 0.0, acc_of(i.cell, facing), t))
             h = snap(h + bb.height() + STACK_GAP)
             w = max(w, bb.width())
         x = snap(x + w + LEAF_GAP)
@@ -368,7 +432,7 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
         for metal in ("m2", "m3", "m4"):
             r = db.Region()
             for p in row:
-                t = db.DCplxTrans(1.0, 0, False, p.dx, p.rel).to_itrans(dbu)
+                t = (db.DCplxTrans(1.0, 0, False, p.dx, p.rel) * p.t).to_itrans(dbu)
                 r += db.Region(p.cell.begin_shapes_rec(ly.layer(*L[metal]))).transformed(t)
             obst[side, metal] = r.merged()
     every = [(side, p, pin, ac) for side, row in (("A", pa), ("B", pb)) for p in row
@@ -376,6 +440,10 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
     for side, p, pin, ac in every:          # fixed columns first
         if ac.kind == "edge":
             cols.append(Column(p.inst.nets[pin], ac.x1 + p.dx, ac.x2 + p.dx, p, ac.y, side, "edge"))
+        elif ac.kind == "edge3":
+            xc = snap((ac.x1 + ac.x2) / 2 + p.dx)
+            cols.append(Column(p.inst.nets[pin], xc - COL_W / 2, xc + COL_W / 2, p, ac.y_via, side,
+                               "edge3", "m3", ac.y))
         elif ac.kind == "far":
             xc, w = snap((ac.x1 + ac.x2) / 2 + p.dx), VIA4 + 2 * M4_ENC4
             cols.append(Column(p.inst.nets[pin], xc - w / 2, xc + w / 2, p, ac.y, side, "far"))
@@ -419,7 +487,7 @@ def barycentre_order(slots_b: list[list[Inst]], pa: list[Placed]) -> list[list[I
     xs = {}
     for p in pa:
         for n in set(p.inst.nets.values()) - set(POWER) - {None}:
-            xs.setdefault(n, []).append(p.dx + p.cell.dbbox().center().x)
+            xs.setdefault(n, []).append(p.dx + p.bbox.center().x)
 
     def key(k_slot):
         k, slot = k_slot
@@ -429,16 +497,23 @@ def barycentre_order(slots_b: list[list[Inst]], pa: list[Placed]) -> list[list[I
 
 
 def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path],
-            out: Path | None = None) -> tuple[Path, str]:
+            out: Path | None = None, vertical: bool = False, pin_edge: str = "nearest") -> tuple[Path, str]:
     """Lay out `.subckt cell` of netlist `sch`: plan(insts) -> (row A slots, row B slots), lists of
     lists of Inst (the cell's own devices come as one more Inst, `<cell>_devices`); leaf_gds(name)
     -> the GDS of a subcircuit's layout (top cell = name). Returns (gds, cell); writes a .json
-    beside the GDS (size, channel, tracks, columns, rows)."""
+    beside the GDS (size, channel, tracks, columns, rows; in the composition's frame).
+    vertical: the channel runs vertically (the composition is made turned by 90 degrees, the
+    leaves upright in the result): row B lies right of the channel and faces it with its leaves'
+    left edges, row A left of it with their right edges; the cell's pins come out at the ends of
+    the channel (top/bottom). pin_edge: 'nearest', 'left' or 'right' (in the composition's
+    frame) end of the track where each pin of the cell is put."""
     ports, insts, fets = connectivity(sch, cell)
     ly = db.Layout()
     ly.dbu = 0.001
-    top = ly.create_cell(cell)
+    frame = ly.create_cell(f"{cell}$frame")     # the composition, turned back at the end
+    top = frame
     cv = Canvas(ly, top)
+    orient = db.DCplxTrans(1.0, 90.0, False, 0, 0) if vertical else db.DCplxTrans()
     leaf_cells = {}
     for i in insts:
         if i.cell not in leaf_cells:
@@ -454,28 +529,37 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
                          f"{sorted(i.name for i in insts)}")
     cache = {}
 
+    turned = {i.cell for slot in row_a + row_b for i in slot if i.turn}
+
+    def orient_of(cell_name, facing):
+        if cell_name not in turned:
+            return orient
+        return orientation(ly, leaf_cells[cell_name], facing, orient)
+
     def acc_of(cell_name, facing):
         if (cell_name, facing) not in cache:
-            cache[cell_name, facing] = accesses(ly, leaf_cells[cell_name], facing)
+            cache[cell_name, facing] = accesses(ly, leaf_cells[cell_name], facing,
+                                                orient_of(cell_name, facing))
         return cache[cell_name, facing]
 
-    pa = place_row(leaf_cells, row_a, "up", acc_of)
-    pb = place_row(leaf_cells, barycentre_order(row_b, pa), "down", acc_of)
-    wa = max((p.dx + p.cell.dbbox().right for p in pa), default=0.0)
-    wb = max((p.dx + p.cell.dbbox().right for p in pb), default=0.0)
+    pa = place_row(leaf_cells, row_a, "up", acc_of, orient_of)
+    pb = place_row(leaf_cells, barycentre_order(row_b, pa), "down", acc_of, orient_of)
+    wa = max((p.dx + p.bbox.right for p in pa), default=0.0)
+    wb = max((p.dx + p.bbox.right for p in pb), default=0.0)
     for p in (pa if wa < wb else pb):       # centre the narrower row
         p.dx = snap(p.dx + abs(wb - wa) / 2)
     cols = columns(ly, pa, pb)
 
     nets = sorted({c.net for c in cols} | set(ports))
-    x_left = snap(min(p.dx + p.cell.dbbox().left for p in pa + pb) - 2.0)
-    x_right = snap(max(p.dx + p.cell.dbbox().right for p in pa + pb) + 2.0)
+    x_left = snap(min(p.dx + p.bbox.left for p in pa + pb) - 2.0)
+    x_right = snap(max(p.dx + p.bbox.right for p in pa + pb) + 2.0)
     spans, pin_side = {}, {}
     for n in nets:
         xs = [x for c in cols if c.net == n for x in (c.x1, c.x2)]
         x1, x2 = (min(xs) - 0.3, max(xs) + 0.3) if xs else (x_left, x_right)
         if n in ports:      # a pin of the cell: the track runs on to the nearer edge
-            pin_side[n] = "left" if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2 else "right"
+            pin_side[n] = pin_edge if pin_edge != "nearest" else (
+                "left" if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2 else "right")
             x1, x2 = (x_left, x2) if pin_side[n] == "left" else (x1, x_right)
         spans[n] = (snap(x1), snap(x2))
     tracks = assign_tracks(spans, vertical_constraints(nets, cols))
@@ -492,7 +576,7 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
     for p in pb:
         p.dy = snap(ch_h + p.rel)
     for p in pa + pb:
-        top.insert(db.DCellInstArray(p.cell.cell_index(), db.DTrans(db.DVector(p.dx, p.dy))))
+        top.insert(db.DCellInstArray(p.cell.cell_index(), db.DCplxTrans(1.0, 0, False, p.dx, p.dy) * p.t))
 
     for c in cols:
         yt = ty[c.net]
@@ -500,6 +584,10 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
         if c.kind == "far":
             far_route(cv, xc, c.y_abs, c.side, yt, ch_h)
             continue
+        if c.kind == "edge3":        # m3 from the pin's track end out to the via3
+            y_pin = c.pin_y + c.leaf.dy
+            cv.box("m3", xc - 0.2, min(y_pin, c.y_abs), xc + 0.2, max(y_pin, c.y_abs))
+            drop(cv, xc, c.y_abs, "m3")
         y1, y2 = sorted((c.y_abs, yt))
         cv.box("m4", c.x1, y1 - (0.2 if y1 == yt else 0), c.x2, y2 + (0.2 if y2 == yt else 0))
         cv.via3(xc, yt)
@@ -511,10 +599,19 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
         if n in pin_side:
             cv.label("m3pin", n, x1 + 0.3 if pin_side[n] == "left" else x2 - 0.3, ty[n], 0.4, min(w, 0.4))
 
+    final = ly.create_cell(cell)
+    back = db.DCplxTrans(1.0, 270.0, False, 0, 0) if vertical else db.DCplxTrans()
+    ib = back.to_itrans(ly.dbu)
+    for li in ly.layer_indexes():
+        final.shapes(li).insert(frame.shapes(li), ib)
+    for inst in frame.each_inst():
+        final.insert(db.DCellInstArray(inst.cell_index, back * inst.dcplx_trans))
+    frame.delete()
     out = Path(out or LAYOUT_BUILD / f"{cell}.gds")
     write_gds(ly, out)
-    bb = top.dbbox()
-    meta = dict(cell=cell, bbox=[bb.left, bb.bottom, bb.right, bb.top], width_um=bb.width(),
+    bb = final.dbbox()
+    meta = dict(cell=cell, frame="vertical" if vertical else "horizontal",
+                bbox=[bb.left, bb.bottom, bb.right, bb.top], width_um=bb.width(),
                 height_um=bb.height(), channel_um=ch_h, n_tracks=len(tracks), tracks=ty,
                 track_w=widths, spans=spans,
                 columns={n: sorted(snap((c.x1 + c.x2) / 2) for c in cols if c.net == n) for n in nets},

@@ -47,10 +47,31 @@ def netgen_setup() -> Path:
     return NETGEN_SETUP
 
 
-def _res_widths(sch_spice) -> list[tuple[str, float]]:
-    out = []
+def _cells_under(sch_spice, cell: str) -> set[str]:
+    """Names (upper case) of `cell` and every subckt it instantiates, at any depth."""
+    nl = spiceio.read(sch_spice)
+    seen, todo = set(), [spiceio.circuit(nl, cell)]
+    while todo:
+        c = todo.pop()
+        if c.name.upper() in seen:
+            continue
+        seen.add(c.name.upper())
+        todo += [sc.circuit_ref() for sc in c.each_subcircuit()]
+    return seen
+
+
+def _res_widths(sch_spice, cell: str | None = None) -> list[tuple[str, float]]:
+    """(instance, W) of the res_high_po lines of the netlist (of `cell`'s hierarchy only)."""
+    under = _cells_under(sch_spice, cell) if cell else None
+    out, scope = [], None
     for l in _ext2spice_lines(sch_spice):
         t = l.split()
+        if t and t[0].lower() == ".subckt":
+            scope = t[1].upper()
+        elif t and t[0].lower().startswith(".ends"):
+            scope = None
+        if under is not None and scope not in under:
+            continue
         if len(t) > 1 and t[0][:1] in "Xx" and any(x.lower() == "sky130_fd_pr__res_high_po" for x in t):
             w = [x.split("=", 1)[1] for x in t if x.lower().startswith("w=")]
             if w:
@@ -58,17 +79,17 @@ def _res_widths(sch_spice) -> list[tuple[str, float]]:
     return out
 
 
-def check_res_widths(sch_spice, layout_classes=None) -> list[str]:
+def check_res_widths(sch_spice, layout_classes=None, cell: str | None = None) -> list[str]:
     """Schematic res_high_po lines whose W is not a kit class width, or not the width of the
     class the layout holds (layout_classes: the res_high_po_<w> classes of the extracted
     netlist; default: 0p35 only, as before the other classes were drawn)."""
     classes = {"0p35"} if layout_classes is None else set(layout_classes)
     allowed = {RES_CLASSES[c] for c in classes if c in RES_CLASSES}
     bad = []
-    for name, w in _res_widths(sch_spice):
+    for name, w in _res_widths(sch_spice, cell):
         if not any(abs(w - a) < 1e-6 for a in allowed):
             bad.append(f"{name}: res_high_po W={w:g} (layout class {'/'.join(sorted(classes)) or 'none'})")
-    if len(classes) > 1 and _res_widths(sch_spice):
+    if len(classes) > 1 and _res_widths(sch_spice, cell):
         bad.append(f"layout holds res_high_po classes {sorted(classes)}: only one can be equated")
     return bad
 
@@ -327,7 +348,7 @@ def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str |
             break
         wells += more
     verdict, det = netgen(lnet, top, sch_netlist, cell, outdir / f"{top}_lvs.out")
-    badw = check_res_widths(sch_netlist, res_classes(lnet) or {"0p35"})
+    badw = check_res_widths(sch_netlist, res_classes(lnet) or {"0p35"}, cell)
     if badw and verdict == "CLEAN":
         verdict, det = "PROPERTY_ERROR", badw
     # pins: the layout subckt must carry every schematic pin (netgen can match a cell whose

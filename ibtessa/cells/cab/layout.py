@@ -7,6 +7,8 @@ Floorplan (two rows about one routing channel, ibtessa.compose):
   row B (above, pins facing down): op-amp, capacitor arrays, transmission gates stacked three
          high, the CAB's routing logic (inverters and a NOR, one generated cell); slots in
          barycentric order of the transconductors they serve.
+The CAB's pins are met3 track ends on its left edge (in the channel band), where the array
+reaches them.
 
     python3 -m ibtessa.cells.cab.layout [--mirror-bits 3] [--cap-bits 4]  -> build/layout/<cab>.gds
 """
@@ -22,6 +24,8 @@ from ibtessa.compiler.array import ArraySpec
 from ibtessa.compose import compose
 
 TG_STACK = 3                         # transmission gates stacked per row-B slot
+PIN_EDGE = "left"                    # every CAB pin at the left end of its channel track: one
+                                     # edge for the array to reach (ibtessa.compiler.views.layout)
 
 
 def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
@@ -61,7 +65,7 @@ def plan(a: ArraySpec):
 def build(mirror_bits: int = 3, cap_bits: int = 4, out: Path | None = None) -> tuple[Path, str]:
     """Generate the CAB layout; returns (gds, top cell name)."""
     a = ArraySpec(1, 1, cap_bits=cap_bits, mirror_bits=mirror_bits)
-    return compose(schematic(a), a.cab, plan(a), leaf_gds, out)
+    return compose(schematic(a), a.cab, plan(a), leaf_gds, out, pin_edge=PIN_EDGE)
 
 
 def main(argv=None) -> int:
