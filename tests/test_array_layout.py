@@ -56,3 +56,31 @@ def test_turned_leaf_faces_the_channel():
         pins = [s.dbbox().transformed(t) for s in c.shapes(ly.layer(71, 16)).each() if not s.is_text()]
         gap = min((bb.top - p.top) if want == "top" else (p.bottom - bb.bottom) for p in pins)
         assert gap < 2.0, (facing, gap)
+
+
+def test_lef_reads_in_openroad(parts, tmp_path):
+    """The LEF abstract of a composed cell reads in OpenROAD with the sky130hd technology LEF:
+    its size is the GDS bounding box and it carries one pin per port of the subcircuit."""
+    import os
+    import re
+    import subprocess
+    import klayout.db as db
+    from ibtessa.compiler.views.lef import write
+    from ibtessa.signoff.lvs import subckt_ports
+    sch, leaf_gds = parts
+    cell = A.bias_tree
+    gds = leaf_gds(cell)
+    lef = write(gds, cell, tmp_path / f"{cell}.lef")
+    tlef = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef")
+    tcl = tmp_path / "read.tcl"
+    tcl.write_text(f"read_lef {tlef}\nread_lef {lef}\nset m [[ord::get_db] findMaster {cell}]\n"
+                   "puts \"MASTER [$m getWidth] [$m getHeight] [llength [$m getMTerms]]\"\nexit\n")
+    assert shutil.which("openroad"), "openroad not on PATH"
+    p = subprocess.run(["openroad", "-no_init", "-exit", str(tcl)], capture_output=True, text=True, timeout=300)
+    m = re.search(r"MASTER (\d+) (\d+) (\d+)", p.stdout)
+    assert m, p.stdout[-800:] + p.stderr[-800:]
+    ly = db.Layout()
+    ly.read(str(gds))
+    bb = ly.cell(cell).dbbox()
+    assert abs(int(m.group(1)) / 1000 - bb.width()) < 0.01 and abs(int(m.group(2)) / 1000 - bb.height()) < 0.01
+    assert int(m.group(3)) == len(subckt_ports(sch, cell))
