@@ -40,7 +40,9 @@ STACK_GAP = 5.0                      # between stacked leaves (deep n-well to n-
 LEAF_GAP = 5.0                       # between leaf bounding boxes in a row (deep n-well to n-well 4.5)
 M5_W, M5_S = 1.6, 1.6                # met5 (met5.1 / met5.2)
 VIA4, M4_ENC4, M5_ENC4 = 0.80, 0.19, 0.31  # via4 is 0.8 um square (via4.1_a/b)
+SLIDE_STEPS, SLIDE_UM = 60, 0.35     # row-B slides tried against a vertical-constraint cycle
 EDGE_PIN = 2.0                       # a met4 pin this close to a leaf edge is reached across it
+SIDE_CLEAR = 0.6                     # 'side' pins: leaf edge -> first column
 EDGE3_VIA = 0.45                     # 'edge3' pins: via3 this far outside the leaf edge
 POWER = ("vdd", "vss")
 GRID = 0.005                         # sky130 manufacturing grid
@@ -57,6 +59,14 @@ class Inst:
     cell: str
     nets: dict                 # leaf pin -> net of the composed cell
     turn: bool = False         # set by a plan: turn the leaf so that its pin edge faces the channel
+
+    def net(self, pin: str) -> str | None:
+        """The net on a leaf pin; SPICE names compare without case (a netlist that also holds
+        a kit cell with pin `A` spells every `a` so)."""
+        for k, v in self.nets.items():
+            if k.lower() == pin.lower():
+                return v
+        return None
 
 
 @dataclass
@@ -140,6 +150,8 @@ class Access:
     pin: str
     kind: str                  # 'edge': met4 at the channel-facing edge (extended);
                                # 'edge3': met3 track end at that edge (m3 out, via3);
+                               # 'side': met3 pin on a side edge (m3 out sideways, via3,
+                               # a met4 column beside the leaf);
                                # 'track': met3 track (a met4 column dropped onto it);
                                # 'far': met4 at the opposite edge (lifted to met5)
     x1: float
@@ -147,7 +159,8 @@ class Access:
     y: float                   # where the column ends on the leaf (inside the pin / track centre)
     poly: db.Region | None = None   # the track polygon (dbu), for 'track'
     layer: str = "m4"                # the pin's metal
-    y_via: float = 0.0               # 'edge3': the via3 just outside the edge
+    y_via: float = 0.0               # 'edge3': the via3 just outside the edge; 'side': the edge x
+    side: str = ""                   # 'side': 'left' or 'right'
 
 
 def pin_shapes(ly: db.Layout, cell: db.Cell, tr: db.DCplxTrans = db.DCplxTrans()) -> list[tuple[str, str, db.DBox]]:
@@ -189,25 +202,36 @@ def accesses(ly: db.Layout, cell: db.Cell, facing: str, t: db.DCplxTrans = db.DC
             if poly.is_empty():
                 raise ValueError(f"{cell.name}: pin {name} has no {layer} under its text")
             tb = poly.bbox().to_dtype(ly.dbu)
-            if layer == "m3" and near_gap < 1.0 and tb.width() < 1.5:
+            left_gap, right_gap = b.left - bb.left, bb.right - b.right
+            if layer == "m3" and near_gap < 1.0 and (tb.width() < 1.5 or tb.height() > 4 * tb.width()):
                 # the end of a track that runs to the facing edge (a composed cell's pin):
                 # out past the edge in m3, via3, then the met4 column
                 edge = bb.bottom if down else bb.top
                 acc = Access(name, "edge3", b.left, b.right, b.center().y, poly, layer,
                              y_via=edge - EDGE3_VIA if down else edge + EDGE3_VIA)
+            elif layer == "m3" and min(left_gap, right_gap) < 1.0 and tb.width() < 1.5 + b.width():
+                # a met3 pin on a side edge: out past that edge in m3, via3, and a met4 column
+                # beside the leaf down (up) to the channel
+                side = "left" if left_gap < right_gap else "right"
+                acc = Access(name, "side", b.left, b.right, b.center().y, poly, layer,
+                             y_via=bb.left if side == "left" else bb.right, side=side)
             else:
                 acc = Access(name, "track", tb.left, tb.right, b.center().y, poly, layer)
         else:
             raise ValueError(f"{cell.name}: pin {name} on {layer} cannot be reached from the channel")
         out.setdefault(name, []).append(acc)
+    for name, accs in out.items():   # a pin reachable from the channel side needs no met5 lift
+        if any(a.kind != "far" for a in accs):
+            out[name] = [a for a in accs if a.kind != "far"]
     return out
 
 
 # a met4 column drops onto a pin track through a via stack; the landing pads of each via
 # (um: square pad on the lower metal, on the upper metal)
+# (a met3 pad between two vias is 0.5 um square: met3 minimum area 0.24 um2, met3.6)
 VIA_STACK = {"m3": [("via3", 0.20, 0.38, 0.38)],
-             "m2": [("via3", 0.20, 0.38, 0.38), ("via2", 0.20, 0.37, 0.38)],
-             "m1": [("via3", 0.20, 0.38, 0.38), ("via2", 0.20, 0.37, 0.38), ("via1", 0.15, 0.32, 0.37)]}
+             "m2": [("via3", 0.20, 0.50, 0.38), ("via2", 0.20, 0.37, 0.50)],
+             "m1": [("via3", 0.20, 0.50, 0.38), ("via2", 0.20, 0.37, 0.50), ("via1", 0.15, 0.32, 0.37)]}
 LOWER = {"via3": "m3", "via2": "m2", "via1": "m1"}
 UPPER = {"via3": "m4", "via2": "m3", "via1": "m2"}
 METAL_S = {"m1": 0.14, "m2": 0.14, "m3": 0.3, "m4": 0.3}
@@ -408,10 +432,13 @@ def place_row(leaf_cells, slots, facing, acc_of, orient_of) -> list[Placed]:
             c = leaf_cells[i.cell]
             t = orient_of(i.cell, facing)
             bb = c.dbbox().transformed(t)
+            acc = acc_of(i.cell, facing)
+            pads = {sd: sum(1 for a in acc.values() for x in a if x.kind == "side" and x.side == sd)
+                    * (COL_W + COL_S) for sd in ("left", "right")}
             rel = (h - bb.bottom) if facing == "down" else (-h - bb.top)
-            out.append(Placed(i, c, snap(x - bb.left), snap(rel), 0.0, acc_of(i.cell, facing), t))
+            out.append(Placed(i, c, snap(x + pads["left"] - bb.left), snap(rel), 0.0, acc, t))
             h = snap(h + bb.height() + STACK_GAP)
-            w = max(w, bb.width())
+            w = max(w, bb.width() + pads["left"] + pads["right"])
         x = snap(x + w + LEAF_GAP)
     return out
 
@@ -436,20 +463,30 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
                 r += db.Region(p.cell.begin_shapes_rec(ly.layer(*L[metal]))).transformed(t)
             obst[side, metal] = r.merged()
     every = [(side, p, pin, ac) for side, row in (("A", pa), ("B", pb)) for p in row
-             for pin, accs in p.acc.items() for ac in accs if p.inst.nets.get(pin)]
+             for pin, accs in p.acc.items() for ac in accs if p.inst.net(pin)]
     for side, p, pin, ac in every:          # fixed columns first
         if ac.kind == "edge":
-            cols.append(Column(p.inst.nets[pin], ac.x1 + p.dx, ac.x2 + p.dx, p, ac.y, side, "edge"))
+            cols.append(Column(p.inst.net(pin), ac.x1 + p.dx, ac.x2 + p.dx, p, ac.y, side, "edge"))
         elif ac.kind == "edge3":
             xc = snap((ac.x1 + ac.x2) / 2 + p.dx)
-            cols.append(Column(p.inst.nets[pin], xc - COL_W / 2, xc + COL_W / 2, p, ac.y_via, side,
+            cols.append(Column(p.inst.net(pin), xc - COL_W / 2, xc + COL_W / 2, p, ac.y_via, side,
                                "edge3", "m3", ac.y))
         elif ac.kind == "far":
             xc, w = snap((ac.x1 + ac.x2) / 2 + p.dx), VIA4 + 2 * M4_ENC4
-            cols.append(Column(p.inst.nets[pin], xc - w / 2, xc + w / 2, p, ac.y, side, "far"))
+            cols.append(Column(p.inst.net(pin), xc - w / 2, xc + w / 2, p, ac.y, side, "far"))
         else:
             continue
         taken.append((cols[-1].x1, cols[-1].x2))
+    for side, p, pin, ac in every:       # side pins: the nearest free x outside the leaf
+        if ac.kind != "side":
+            continue
+        step = -0.05 if ac.side == "left" else 0.05
+        x = snap(ac.y_via + p.dx + (-SIDE_CLEAR - COL_W if ac.side == "left" else SIDE_CLEAR))
+        while clash(x, x + COL_W):
+            x = snap(x + step)
+        cols.append(Column(p.inst.net(pin), x, x + COL_W, p, ac.y, side, "side", "m3",
+                           (ac.x1 + ac.x2) / 2))
+        taken.append((x, x + COL_W))
     for side, p, pin, ac in every:
         if ac.kind != "track":
             continue
@@ -476,7 +513,7 @@ def columns(ly: db.Layout, pa: list[Placed], pb: list[Placed]) -> list[Column]:
             x = snap(x + 0.05)
         else:
             raise RuntimeError(f"{p.inst.name}: no free column onto pin {pin}")
-        cols.append(Column(p.inst.nets[pin], x, x + COL_W, p, ac.y, side, "track", ac.layer))
+        cols.append(Column(p.inst.net(pin), x, x + COL_W, p, ac.y, side, "track", ac.layer))
         taken.append((cols[-1].x1, cols[-1].x2))
     return cols
 
@@ -498,8 +535,9 @@ def barycentre_order(slots_b: list[list[Inst]], pa: list[Placed]) -> list[list[I
 
 def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path],
             out: Path | None = None, vertical: bool = False, pin_edge: str = "nearest") -> tuple[Path, str]:
-    """Lay out `.subckt cell` of netlist `sch`: plan(insts) -> (row A slots, row B slots), lists of
-    lists of Inst (the cell's own devices come as one more Inst, `<cell>_devices`); leaf_gds(name)
+    """Lay out `.subckt cell` of netlist `sch`: plan(insts, sizes) -> (row A slots, row B slots),
+    lists of lists of Inst (the cell's own devices come as one more Inst, `<cell>_devices`;
+    sizes: leaf cell name -> (width, height) as drawn, before any turn); leaf_gds(name)
     -> the GDS of a subcircuit's layout (top cell = name). Returns (gds, cell); writes a .json
     beside the GDS (size, channel, tracks, columns, rows; in the composition's frame).
     vertical: the channel runs vertically (the composition is made turned by 90 degrees, the
@@ -522,7 +560,8 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
         dev = Inst(f"{cell}_devices", f"{cell}_devices", {n: n for f in fets for n in (f.d, f.g, f.s, f.b)})
         leaf_cells[dev.cell] = device_row_cell(ly, dev.cell, fets)
         insts = insts + [dev]
-    row_a, row_b = plan(insts)
+    sizes = {n: (c.dbbox().width(), c.dbbox().height()) for n, c in leaf_cells.items()}
+    row_a, row_b = plan(insts, sizes)
     placed = [i.name for slot in row_a + row_b for i in slot]
     if sorted(placed) != sorted(i.name for i in insts):
         raise ValueError(f"{cell}: the floorplan places {sorted(placed)}, the netlist holds "
@@ -548,21 +587,30 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
     wb = max((p.dx + p.bbox.right for p in pb), default=0.0)
     for p in (pa if wa < wb else pb):       # centre the narrower row
         p.dx = snap(p.dx + abs(wb - wa) / 2)
-    cols = columns(ly, pa, pb)
-
-    nets = sorted({c.net for c in cols} | set(ports))
-    x_left = snap(min(p.dx + p.bbox.left for p in pa + pb) - 2.0)
-    x_right = snap(max(p.dx + p.bbox.right for p in pa + pb) + 2.0)
-    spans, pin_side = {}, {}
-    for n in nets:
-        xs = [x for c in cols if c.net == n for x in (c.x1, c.x2)]
-        x1, x2 = (min(xs) - 0.3, max(xs) + 0.3) if xs else (x_left, x_right)
-        if n in ports:      # a pin of the cell: the track runs on to the nearer edge
-            pin_side[n] = pin_edge if pin_edge != "nearest" else (
-                "left" if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2 else "right")
-            x1, x2 = (x_left, x2) if pin_side[n] == "left" else (x1, x_right)
-        spans[n] = (snap(x1), snap(x2))
-    tracks = assign_tracks(spans, vertical_constraints(nets, cols))
+    # a cycle of vertical constraints (columns from both rows crossing each other's tracks):
+    # slide row B along the channel until there is none
+    for k in range(SLIDE_STEPS + 1):
+        cols = columns(ly, pa, pb)
+        nets = sorted({c.net for c in cols} | set(ports))
+        x_left = snap(min([p.dx + p.bbox.left for p in pa + pb] + [c.x1 for c in cols]) - 2.0)
+        x_right = snap(max([p.dx + p.bbox.right for p in pa + pb] + [c.x2 for c in cols]) + 2.0)
+        spans, pin_side = {}, {}
+        for n in nets:
+            xs = [x for c in cols if c.net == n for x in (c.x1, c.x2)]
+            x1, x2 = (min(xs) - 0.3, max(xs) + 0.3) if xs else (x_left, x_right)
+            if n in ports:      # a pin of the cell: the track runs on to the nearer edge
+                pin_side[n] = pin_edge if pin_edge != "nearest" else (
+                    "left" if (x1 + x2) / 2 - x_left < x_right - (x1 + x2) / 2 else "right")
+                x1, x2 = (x_left, x2) if pin_side[n] == "left" else (x1, x_right)
+            spans[n] = (snap(x1), snap(x2))
+        try:
+            tracks = assign_tracks(spans, vertical_constraints(nets, cols))
+            break
+        except RuntimeError:
+            if k == SLIDE_STEPS:
+                raise
+            for p in pb:
+                p.dx = snap(p.dx + SLIDE_UM)
     widths = {n: (POWER_W if n in POWER else TRACK_W) for n in nets}
     y, ty = EDGE_GAP, {}
     for row in tracks:
@@ -578,11 +626,29 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
     for p in pa + pb:
         top.insert(db.DCellInstArray(p.cell.cell_index(), db.DCplxTrans(1.0, 0, False, p.dx, p.dy) * p.t))
 
+    track_vias: dict[str, list[float]] = {}
+
+    def track_via(net, x, y):
+        """via3 onto the net's track, once: a column of the same net from the other row that
+        meets the track within a pad's width lands on the via already there."""
+        if any(abs(x - v) < 0.35 for v in track_vias.get(net, [])):
+            return
+        track_vias.setdefault(net, []).append(x)
+        cv.via3(x, y)
+
     for c in cols:
         yt = ty[c.net]
         xc = snap((c.x1 + c.x2) / 2)
         if c.kind == "far":
             far_route(cv, xc, c.y_abs, c.side, yt, ch_h)
+            continue
+        if c.kind == "side":         # m3 from the pin out sideways to the via3, column from there
+            x_pin = c.pin_y + c.leaf.dx
+            cv.box("m3", min(x_pin, xc), c.y_abs - 0.2, max(x_pin, xc), c.y_abs + 0.2)
+            drop(cv, xc, c.y_abs, "m3")
+            y1, y2 = sorted((c.y_abs, yt))
+            cv.box("m4", c.x1, y1 - 0.2, c.x2, y2 + 0.2)
+            track_via(c.net, xc, yt)
             continue
         if c.kind == "edge3":        # m3 from the pin's track end out to the via3
             y_pin = c.pin_y + c.leaf.dy
@@ -590,7 +656,7 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
             drop(cv, xc, c.y_abs, "m3")
         y1, y2 = sorted((c.y_abs, yt))
         cv.box("m4", c.x1, y1 - (0.2 if y1 == yt else 0), c.x2, y2 + (0.2 if y2 == yt else 0))
-        cv.via3(xc, yt)
+        track_via(c.net, xc, yt)
         if c.kind == "track":
             drop(cv, xc, c.y_abs, c.layer)
     for n in nets:

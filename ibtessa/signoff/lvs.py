@@ -89,8 +89,6 @@ def check_res_widths(sch_spice, layout_classes=None, cell: str | None = None) ->
     for name, w in _res_widths(sch_spice, cell):
         if not any(abs(w - a) < 1e-6 for a in allowed):
             bad.append(f"{name}: res_high_po W={w:g} (layout class {'/'.join(sorted(classes)) or 'none'})")
-    if len(classes) > 1 and _res_widths(sch_spice, cell):
-        bad.append(f"layout holds res_high_po classes {sorted(classes)}: only one can be equated")
     return bad
 
 
@@ -332,6 +330,28 @@ def netgen(layout_spice, lcell: str, sch_spice, scell: str, out: Path) -> tuple[
     return classify(js, out, scell)
 
 
+def res_class_schematic(src: Path, dst: Path) -> Path:
+    """The schematic with each generic `sky130_fd_pr__res_high_po W=<w>` written as the kit's
+    fixed-width class `sky130_fd_pr__res_high_po_<w>` (w a class width; its W dropped, since the
+    class is the width), as Magic extracts it. netgen's `equate classes` pairs one class with
+    one other, so a cell that holds two widths (the array: offset resistors 0p35, R_B 1p41) is
+    compared this way. A W that is no class width is left as it is and fails LVS (and
+    check_res_widths). Kept as text for the reason given in drop_shorted_dummies."""
+    out = []
+    for l in _ext2spice_lines(src):
+        t = l.split()
+        if len(t) > 1 and t[0][:1] in "Xx" and "sky130_fd_pr__res_high_po" in [x.lower() for x in t]:
+            w = [x.split("=", 1)[1] for x in t if x.lower().startswith("w=")]
+            cls = next((c for c, v in RES_CLASSES.items() if w and abs(float(w[0]) - v) < 1e-6), None)
+            if cls:
+                t = [f"sky130_fd_pr__res_high_po_{cls}" if x.lower() == "sky130_fd_pr__res_high_po" else x
+                     for x in t if not x.lower().startswith("w=")]
+                l = " ".join(t)
+        out.append(l)
+    Path(dst).write_text("\n".join(out) + "\n")
+    return Path(dst)
+
+
 def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str | None = None) -> LvsResult:
     """LVS of layout `gds` (top cell `top`, default `cell`) against the schematic of `cell`."""
     top = top or cell
@@ -347,8 +367,12 @@ def lvs(gds, cell: str, sch_netlist=None, outdir: Path | None = None, top: str |
         if not more:
             break
         wells += more
-    verdict, det = netgen(lnet, top, sch_netlist, cell, outdir / f"{top}_lvs.out")
-    badw = check_res_widths(sch_netlist, res_classes(lnet) or {"0p35"}, cell)
+    classes = res_classes(lnet)
+    sch_cmp = sch_netlist
+    if len(classes) > 1:    # more than one resistor width: compare by class (see res_class_schematic)
+        sch_cmp = res_class_schematic(sch_netlist, outdir / f"{cell}_sch_res_classes.spice")
+    verdict, det = netgen(lnet, top, sch_cmp, cell, outdir / f"{top}_lvs.out")
+    badw = check_res_widths(sch_netlist, classes or {"0p35"}, cell)
     if badw and verdict == "CLEAN":
         verdict, det = "PROPERTY_ERROR", badw
     # pins: the layout subckt must carry every schematic pin (netgen can match a cell whose

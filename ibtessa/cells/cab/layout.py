@@ -3,10 +3,11 @@ signed-off block layouts by ibtessa.compose (placed and wired from the CAB's own
 matches by construction).
 
 Floorplan (two rows about one routing channel, ibtessa.compose):
-  row A (below the channel, pins facing up): the three transconductors;
-  row B (above, pins facing down): op-amp, capacitor arrays, transmission gates stacked three
-         high, the CAB's routing logic (inverters and a NOR, one generated cell); slots in
-         barycentric order of the transconductors they serve.
+  row A (below the channel, pins facing up): the three transconductors (turned);
+  row B (above, pins facing down): op-amp, capacitor arrays, the CAB's routing logic (inverters
+         and a NOR, one generated cell);
+  the transmission gates in stacks as tall as the row's blocks, each stack given to the
+  narrower row; row-B slots in barycentric order of the row-A blocks they share nets with.
 The CAB's pins are met3 track ends on its left edge (in the channel band), where the array
 reaches them.
 
@@ -21,9 +22,11 @@ from pathlib import Path
 
 from ibtessa import BUILD
 from ibtessa.compiler.array import ArraySpec
-from ibtessa.compose import compose
+from ibtessa.compose import LEAF_GAP, STACK_GAP, compose
 
-TG_STACK = 3                         # transmission gates stacked per row-B slot
+MAX_STACK = 3            # transmission gates per stack: every pin of the upper ones is reached by a
+                         # met4 column passing over the lower ones (a stack of six ran out of columns)
+
 PIN_EDGE = "left"                    # every CAB pin at the left end of its channel track: one
                                      # edge for the array to reach (ibtessa.compiler.views.layout)
 
@@ -34,8 +37,8 @@ def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
     from ibtessa.compiler.views import spice
     outdir = Path(outdir or BUILD / "signoff" / a.cab / "sch")
     files = spice.write(a, outdir)
-    cells = (a.gm_cell, "opamp", a.cap_cell, "transmission_gate", a.cab)
-    return spice.merge({c: files[c] for c in cells}, outdir / f"{a.cab}.spice")
+    top_level = (a.top, a.chain, a.matrix, a.bias_tree)
+    return spice.merge({c: p for c, p in files.items() if c not in top_level}, outdir / f"{a.cab}.spice")
 
 
 def leaf_gds(cell: str) -> Path:
@@ -47,17 +50,32 @@ def leaf_gds(cell: str) -> Path:
 
 
 def plan(a: ArraySpec):
-    """The CAB's floorplan: (row A slots, row B slots)."""
-    def split(insts):
-        known = {a.gm_cell, "opamp", a.cap_cell, "transmission_gate", f"{a.cab}_devices"}
-        odd = [i.cell for i in insts if i.cell not in known]
+    """The CAB's floorplan: (row A slots, row B slots). Row A: the transconductors (turned so
+    that their pins face the channel); row B: op-amp, capacitor arrays, routing logic; the
+    transmission gates in stacks as tall as each row's blocks, dealt to the narrower row."""
+    def split(insts, sizes):
+        switch = lambda c: c.startswith("transmission_gate")   # noqa: E731 (any sized variant)
+        known = {a.gm_cell, "opamp", a.cap_cell, f"{a.cab}_devices"}
+        odd = [i.cell for i in insts if i.cell not in known and not switch(i.cell)]
         if odd:
             raise ValueError(f"{a.cab}: no place in the floorplan for {odd}")
         row_a = [[i] for i in insts if i.cell == a.gm_cell]
-        tgs = [i for i in insts if i.cell == "transmission_gate"]
+        for (i,) in row_a:      # turned so that their pin edge faces the channel
+            i.turn = True
         row_b = ([[i] for i in insts if i.cell == "opamp"] + [[i] for i in insts if i.cell == a.cap_cell]
-                 + [tgs[k:k + TG_STACK] for k in range(0, len(tgs), TG_STACK)]
                  + [[i] for i in insts if i.cell == f"{a.cab}_devices"])
+        tgs = [i for i in insts if switch(i.cell)]
+        if not tgs:
+            return row_a, row_b
+        tw, th = sizes[tgs[0].cell]
+        width = lambda row: sum(max(sizes[i.cell][0] for i in s) + LEAF_GAP for s in row)  # noqa: E731
+        height = lambda row: max(max(sizes[i.cell][1] for i in s) for s in row)  # noqa: E731
+        per = {id(r): max(1, min(MAX_STACK, int((height(r) + STACK_GAP) // (th + STACK_GAP))))
+               for r in (row_a, row_b)}
+        while tgs:
+            r = min((row_a, row_b), key=width)
+            r.append(tgs[:per[id(r)]])
+            tgs = tgs[per[id(r)]:]
         return row_a, row_b
     return split
 

@@ -31,16 +31,16 @@ def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
     return spice.merge(files, outdir / f"{a.top}_merged.spice")
 
 
-def _row_a_only(insts):
+def _row_a_only(insts, sizes=None):
     return [[i] for i in insts], []
 
 
-def _stacks(insts):
+def _stacks(insts, sizes=None):
     return [], [insts[k:k + TG_STACK] for k in range(0, len(insts), TG_STACK)]
 
 
 def _top_plan(a: ArraySpec):
-    def plan(insts):
+    def plan(insts, sizes=None):
         for i in insts:
             i.turn = True
         cabs = [i for i in insts if i.cell == a.cab]
