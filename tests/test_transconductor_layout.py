@@ -1,6 +1,8 @@
-"""Layout of the transconductor (issue 14, first bullet): generated from devices(), zero DRC
-errors in both decks, LVS clean with properties and pins, the quad layout check (guard ring,
-shield, common centroid) passes, and planted faults (a gap in a ring, a moved quad device) fail it."""
+"""Layout of the transconductor (issue 14, first bullet): generated from devices() and folded
+into rows (ibtessa.cells.transconductor.layout), zero DRC errors in both decks, LVS clean with
+properties and pins, the quad layout check (guard ring, shield, common centroid) passes, planted
+faults (a gap in a ring, a moved quad device) fail it, and the cell stays within its area."""
+import json
 import shutil
 
 import pytest
@@ -13,6 +15,8 @@ from ibtessa.signoff.lvs import lvs, subckt_ports
 from ibtessa.signoff.quad_check import quad_check
 
 TC = "transconductor"
+MAX_AREA_UM2 = 19000.0      # measured 102.6 x 183.0 um = 18,773 um2 (rev 4 device list)
+MAX_SIDE_UM = 190.0
 
 
 @pytest.fixture(scope="module", autouse=True)
@@ -31,33 +35,48 @@ def tc_lvs(tc_gds):
     return lvs(tc_gds, TC)
 
 
+def segments(rows):
+    return [(g, us) for row in rows for g, us in row]
+
+
 def test_plan_follows_device_list():
-    """Every device of devices() is placed m times; matched rows are point-symmetric (side 1 at
-    p, side 2 at N-1-p) with a dummy at each end; the quad is ABBA."""
+    """Every device of devices() is placed whole: its units have its finger width and length
+    and their fingers add up to its W x m; matched groups are mirror-symmetric (side 1 at p,
+    side 2 at N-1-p) with a dummy at each end; the quad is ABBA; binary units are spread."""
     devs = dv.devices()
     rows = tl.plan(devs)
-    placed = [u for _, us in rows for u in us if not u.dummy]
-    want = {d.name: int(d.m or 1) for d in devs}
-    got = {}
-    for u in placed:
-        got[u.dev] = got.get(u.dev, 0) + 1
-    assert got == want
-    for r, us in rows:
-        assert us[0].dummy and us[-1].dummy and not any(u.dummy for u in us[1:-1]), r
-        if r in tl.MATCHED:
+    width = {}
+    for g, us in segments(rows):
+        for u in us:
+            if u.dummy or u.kind == "res":
+                continue
+            d = next(d for d in devs if d.name == u.dev)
+            assert u.wf == pytest.approx(d.W / d.nf) and u.L == d.L, u.name
+            width[u.dev] = width.get(u.dev, 0.0) + u.wf * u.nf
+    fets = [d for d in devs if d.kind != "res"]
+    assert width == pytest.approx({d.name: d.W * d.m for d in fets})
+    assert any(g == "res" for g, _ in segments(rows))
+    for g, us in segments(rows):
+        if g in tl.NO_DUMMY:
+            assert not any(u.dummy for u in us), g
+            continue
+        assert us[0].dummy and us[-1].dummy and not any(u.dummy for u in us[1:-1]), g
+        if g in tl.MATCHED:
             inner = us[1:-1]
             for a, b in zip(inner, reversed(inner)):
-                assert a.dev == b.dev or tl.partner(a.dev, {b.dev}) == b.dev, (r, a.name, b.name)
-    quad = [u.dev for r, us in rows if r == "quad" for u in us[1:-1]]
+                assert a.dev == b.dev or tl.partner(a.dev, {b.dev}) == b.dev, (g, a.name, b.name)
+    quad = [u.dev for g, us in segments(rows) if g == "quad" for u in us[1:-1]]
     assert quad in (["M1", "M4", "M3", "M2"], ["M2", "M3", "M4", "M1"])
-    # binary units spread: MO1_2's 4 units are not adjacent in the half row
-    nmir = [u.dev for r, us in rows if r == "nmir" for u in us]
+    nmir = [u.dev for g, us in segments(rows) if g == "nmir" for u in us]
     pos = [i for i, d in enumerate(nmir) if d == "MO1_2"]
     assert len(pos) == 4 and min(b - a for a, b in zip(pos, pos[1:])) > 1
+    # the tail is folded: 60 fingers in units of at most MAX_UF['tail'] fingers over rows
+    tail = [u for g, us in segments(rows) if g == "tail" for u in us if not u.dummy]
+    assert len(tail) > 1 and max(u.nf for u in tail) <= tl.MAX_UF["tail"]
 
 
 def test_layout_follows_sizes(tmp_path):
-    """Revised sizes in the device list give a revised layout (quad W 5.6 -> 8 um)."""
+    """Revised sizes in the device list give a revised layout (quad W 2.52 -> 8 um)."""
     devs = dv.devices()
     for d in devs:
         if d.name in ("M1", "M2", "M3", "M4"):
@@ -66,6 +85,28 @@ def test_layout_follows_sizes(tmp_path):
     r = quad_check(g)
     assert r.ok, r.failures
     assert r.figures["gate_area_A"] == pytest.approx(2 * 8.0 * dv.l_quad_um, rel=1e-3)
+
+
+def test_bounding_box_within_area(tc_gds):
+    x1, y1, x2, y2 = json.loads(tc_gds.with_suffix(".json").read_text())["bbox"]
+    w, h = x2 - x1, y2 - y1
+    assert w * h <= MAX_AREA_UM2, f"{w:.1f} x {h:.1f} um = {w * h:.0f} um2"
+    assert max(w, h) <= MAX_SIDE_UM, f"{w:.1f} x {h:.1f} um"
+
+
+def test_pins_at_the_bottom_edge(tc_gds):
+    """Every pin is a met4 pin shape whose text sits within 2 um of the cell's bottom edge."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(tc_gds))
+    top = ly.cell(TC)
+    texts = {}
+    for s in top.shapes(ly.layer(71, 16)).each():
+        if s.is_text():
+            texts[s.text.string] = s.text.trans.disp.y * ly.dbu
+    assert set(texts) == set(dv.pins())
+    y0 = top.dbbox().bottom
+    assert all(y - y0 <= 2.0 for y in texts.values()), texts
 
 
 def test_drc_magic_zero(tc_gds):
@@ -83,11 +124,10 @@ def test_lvs_clean(tc_lvs):
     text = tc_lvs.out.read_text()
     assert "Circuits match uniquely" in text and "Property errors" not in text
     assert set(subckt_ports(tc_lvs.layout_netlist, TC)) == set(dv.pins())
-    # the end dummies (all terminals on their body rail) are the only devices LVS drops; with the
-    # rev 4 device list 16 of the 20 planned dummy instances are cut from the extracted text; why
-    # the other 4 are not is not yet explained (netgen still matches uniquely, 91 = 91 devices)
-    ndum = sum(1 for _, us in tl.plan(dv.devices()) for u in us if u.dummy)
-    assert 0 < tc_lvs.dummies_dropped <= ndum
+    # the end dummies (all terminals on their ring's net) and the two dummy resistors of the
+    # stack are exactly the devices LVS drops
+    ndum = sum(1 for g, us in segments(tl.plan(dv.devices())) for u in us if u.dummy)
+    assert tc_lvs.dummies_dropped == ndum + 2
 
 
 def test_quad_check_passes(tc_gds):

@@ -1,576 +1,937 @@
-"""Layout of `transconductor` (and `transconductor_m<bits>`), generated FROM the device list
-(ibtessa.cells.transconductor.devices: devices(bits), pins(bits)): every W/L/nf/m is read from
-there, devices are grouped into rows by the role their name gives, so a revised device list
-gives a revised layout without touching this file.
+"""Compact layout of `transconductor` (and `transconductor_m<bits>`), generated FROM the device
+list (ibtessa.cells.transconductor.devices: devices(bits), pins(bits)): every W/L/nf/m is read
+from there, so a revised device list gives a revised layout without touching this file.
 
-Rows (bottom to top), by name:
-  nmir   ^M[DO]\\d...     output NMOS mirror array (diodes MD*, units MO*, binary MO*_n x 2^n)
-  nmisc  other nfets      followers FA*, sinks SA*, bias MB/MNP, trim ST*, CMFB C*, MS*/NSR,
-         and res_high_po  offset resistors ROF* (RES_ROW; p-tap ringed like the nfets)
-  quad   ^M[1-4]$         cross-coupled input quad, inside the guard rings, under the shield
-  pmisc  other pfets      tail MTAIL, MPB, PM*, PT*, PR*, PC, PSR
-  pload  ^ML\\d...        output PMOS load array (ML*, ML*_n x 2^n)
-  sw     ^(IV|TN|TP|PD|PU) mirror-bit switches, inverters, pull-downs/ups
-Every device is one Magic sky130 gencell (guard ring on: p-tap ring for nfets and resistors,
-n-tap ring for pfets, tied to the device's body net); a device with m > 1 is m unit instances.
+Devices are Magic sky130 gencells with the guard ring off (ibtessa.layout.gencells); the rings
+are drawn per row. A device is FOLDED into units of its own finger width and length with at most
+MAX_UF[group] fingers each (MTAIL nf=60 -> 12 units of 5 fingers); a device of multiplier m gives
+m such sets. Magic extracts one device per finger and the kit's netgen setup
+($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl) merges parallel fets with `w add`, `l
+critical` and deletes nf/mult, so the units compare as the schematic's total W and L: the
+schematic is unchanged, LVS matches by construction.
 
-Matching:
-  * matched rows (quad, nmir, pload) are common-centroid and interdigitated: the two halves of
-    the differential circuit (names with digit 1 <-> 2, and M3 <-> M4) sit point-symmetric about
-    the row centre, alternating sides along the row; units of each role (MO1_2 x 4, ...) are
-    spread evenly along the half row (targets (k + 1/2)/m). The quad comes out ABBA:
-    M1 M4 M3 M2 (A = M1, M2 on s1/s2; B = M3, M4 on gb1/gb2).
-  * other rows: each pair (X1, X2) mirror-symmetric about the row centre, singles in the middle;
-    they wrap at the width of the widest matched row (cell widths from the generated cells).
-  * every row has a dummy at each end: a copy of the end device (same cell), all terminals tied
-    to that device's body net (vss, vdd, or vx for the quad). They are not in the schematic:
-    LVS drops layout devices whose terminals all sit on one net (ibtessa.signoff.lvs
-    drop_tied_dummies, stated there), as it drops shorted MiM dummies.
-Quad protection: a p+ substrate tap ring (vss) around the quad row, inside an n-well ring with
-an n+ tap ring (vdd); a grounded met4 shield over the quad, its rings and its gate-track band,
-and met3 vss tracks between and beside the gate-net tracks (s1, gb1, gb2, s2).
+Groups (by name; `pwide` by finger width):
+  quad   M1..M4          cross-coupled input quad: ABBA (M1 M4 M3 M2) with end dummies, in an
+                         n-well (vx) with its n-tap ring, inside a p+ tap ring (vss), inside an
+                         n-well ring with an n+ tap (vdd); a grounded met4 shield over it and its
+                         gate tracks, which have vss met3 tracks on both sides. Top of the cell.
+  nmir   MD*, MO*        output NMOS mirror array, interdigitated (binary units spread), ROTATED
+  nsub   NSR, MS*        I0 sinks and their diode, ROTATED (their height matches the mirror's)
+  nmisc  other nfets     bias MB/MNP, followers FA/SA, trim ST*, CMFB C*
+  res    ROF*            offset resistors: a stack of rotated res_high_po, ABBA (1D 2D 2U 1U)
+                         between two dummy resistors, side 2 the mirror image of side 1
+  nsw    nfets of the mirror-bit switches, inverters, pull-downs and the enable (IV TN TP PD EN)
+  psw    pfets of the same, pmisc: PT*, PC
+  pload  ML*             output PMOS load array, interdigitated
+  tail   MTAIL           folded into rows of units
+  pwide  pfets with fingers wider than ROT_WF (PSR, MPB, PM*): ROTATED, fingers horizontal
+Rows (FLOOR, bottom to top) hold groups nested symmetrically (outer group halves left and right
+of the inner one); a group wider than MAX_ROW_W is split over several rows. Every group except
+pwide and res has a dummy at each end (one-finger copy of the end unit, all terminals on the
+row's ring; LVS drops such tied dummies, ibtessa.signoff.lvs). Differential partners (names
+with digit 1 <-> 2) sit mirror-symmetric about the cell's vertical axis; matched groups are
+interdigitated (spread).
 
-Routing (as the transmission gate): each row has a band of met3 tracks above (drain stripes and
-gates) and below (source stripes and bodies); every stripe, gate and body goes to its track by
-an m2 riser + via2. Tracks run right to one met4 trunk per net (via3); pins are met4 pin shapes
-with texts (71/16) on the trunks of pins(bits). Internal nets carry met3 texts (70/5).
+Wiring (as the op-amp, ibtessa.cells.opamp.layout): a p-tap (nfet rows) or n-tap ring in an
+n-well (pfet rows) around each row with an m1 rail on its bottom and sides; sources on the body
+net land on the rail, other sources go down to a band of met3 tracks below the row, drains and
+gates up to a band above it. Tracks are packed (nets whose spans do not overlap share a track).
+Nets in more than one band and pins get a vertical met4 trunk; differential nets on mirror
+positions. Pins are met4 pin shapes with texts (71/16) at the BOTTOM edge of the cell (trunk
+ends); internal nets carry met3 texts (70/5).
 
-Run: python3 -m ibtessa.cells.transconductor.layout [bits]  -> build/layout/<cell>.gds (+ .json)
+Run: python3 -m ibtessa.cells.transconductor.layout [bits] [--png]
+     -> build/layout/<cell>.gds (+ .json), with --png reports/img/transconductor_layout.png
 """
 from __future__ import annotations
 
 import json
 import re
 import sys
+from collections import defaultdict
 from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from ibtessa.layout import (LAYOUT_BUILD, MCON, VIA1, Canvas, L, Mos, PlacedMos, gencells,
-                            import_cell, write_gds)
+from ibtessa.cells.opamp.layout import (RING_CLR, RING_W, Band, Fet, draw_drops, draw_ring, g5,
+                                        riser, snap, snapshot, spread, unit_nf)
+from ibtessa.guarded_rows import LBL, GridCanvas, PlacedRes, Unit, dummy_of  # noqa: F401 (constant_gm_bias)
+from ibtessa.layout import LAYOUT_BUILD, MCON, VIA1, VIA2, VIA3, L, gencells, import_cell, write_gds
 
-GAP = 1.6            # between device bounding boxes (um): n-well spacing 1.27 with margin
-TRACK_W, TRACK_P = 0.4, 0.7     # met3 tracks
-TRUNK_W, TRUNK_P = 0.45, 0.9     # met4 trunks
-BAND_GAP = 1.0       # device bbox -> first track
-ROW_GAP = 1.2        # band -> band of the next row
-MAX_ROW_W = 110.0    # misc rows wrap beyond this width (estimate, no cell widths known)
-WRAP = 1.0           # with cell widths: misc rows wrap at WRAP x the widest matched row
-# guard rings around the quad (um)
-PT_GAP, PT_W = 0.6, 0.45           # quad bbox -> p-tap ring, p-tap width
-NW_GAP, NW_W, NT_W = 0.7, 1.5, 0.45  # p-tap ring -> n-well ring, n-well ring width, n-tap width
-LBL = (70, 5)        # met3 label texts for internal nets
-
-RES_ROW = "nmisc"    # row of the offset resistors: beside the nfets (measured: 143.7 x 212.4 um
-                     # against 145.7 x 232.0 um in a row of their own)
-ROW_ORDER = ["nmir", "nmisc", "res", "quad", "pmisc", "pload", "sw"]
+ROT_WF = 10.0        # fingers wider than this (um) are drawn rotated
+MAX_ROW_W = 76.0     # diffusion width of a row (um); wider groups are split over rows
+MAX_UF = {"tail": 5, "nmir": 4, "nsub": 2, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
+          "quad": 2, "pwide": 64}
+ROTATED = {"nmir", "nsub", "pwide"}
 MATCHED = {"nmir", "pload", "quad"}
+NO_DUMMY = {"pwide", "res"}
+FLOOR = [["nsw"], ["nmisc", "res"], ["nsub", "nmir"], ["psw", "pmisc"], ["pload"], ["tail"],
+         ["pwide"]]
+
+DIFF_GAP = 0.42      # diffusion to diffusion between units
+ROT_GAP = 0.3        # extra room beside a rotated unit (its gate pads and strap)
+RES_GAP = 1.0        # resistor stack to the next unit
+NW_ENC = 0.25        # n-well beyond an n-tap ring
+BAND_GAP = 0.25      # ring edge to the first track of a band
+ROW_GAP = 0.6        # top band of a row to the next row
+NW_SP = 0.8          # n-well edge to the tracks / rings of an nfet row
+NW_NW = 1.27         # n-well to n-well of another net
+TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
+TRACK_SEP = 0.45     # end to end of two nets on one track
+SUP_W = 0.45         # met4 supply trunks
+TRUNK_W, TRUNK_P = 0.40, 0.85       # met4 trunks
+RISER_STEP = 5.0     # um between the risers along a rotated unit's stripes
+RES_SP = 0.84        # rpm to rpm in the resistor stack
+# quad rings (um): vx n-well -> p-tap ring -> n-well ring (vdd n-tap inside)
+PT_GAP = 0.3         # vx n-well to the p-tap ring
+NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
+NWR_W = RING_W + 2 * NW_ENC         # n-well ring width
+SHIELD_M = 0.5       # shield beyond the n-well ring
+QUAD_BAND = ["vss", "s1", "vss", "gb1", "vss", "gb2", "vss", "s2", "vss"]
+
+MIRROR = {"inp": "inn", "outp": "outn", "s1": "s2", "gb1": "gb2", "d1": "d2", "m1": "m2",
+          "c1": "c2"}
+MIRROR.update({f"gn1_{n}": f"gn2_{n}" for n in range(8)})
+LEFT = set(MIRROR)
+MIRROR.update({v: k for k, v in list(MIRROR.items())})
 
 
-def role(d) -> str:
+# ------------------------------------------------------------------------------------ plan
+@dataclass
+class Piece:
+    """One placed unit: `nf` fingers of device `dev` (wf x L each), or a dummy ('' dev)."""
+    name: str
+    dev: str
+    kind: str           # nfet / pfet / res
+    wf: float           # finger width (um)
+    L: float
+    nf: int
+    nets: dict          # up (drain), down (source), gate, body
+    dummy: bool = False
+    rot: bool = False   # drawn rotated by 90 deg (fingers horizontal)
+
+    @property
+    def key(self) -> str:
+        return f"{self.kind[0]}_{self.wf:g}_{self.L:g}_{self.nf}".replace(".", "p")
+
+
+def finger_w(d) -> float:
+    return float(d.W) / int(d.nf)
+
+
+def group_of(d) -> str:
     n = d.name
     if d.kind == "res":
-        return RES_ROW
+        return "res"
     if re.match(r"^M[1-4]$", n):
         return "quad"
     if re.match(r"^M[DO]\d", n):
         return "nmir"
+    if re.match(r"^(NSR|MS\d)$", n):
+        return "nsub"
     if re.match(r"^ML\d", n):
         return "pload"
-    if re.match(r"^(IV|TN|TP|PD|PU)", n):
-        return "sw"
-    return "nmisc" if d.kind == "nfet" else "pmisc"
+    if re.match(r"^(IV|TN|TP|PD|PU|EN)", n):
+        return "nsw" if d.kind == "nfet" else "psw"
+    if n == "MTAIL":
+        return "tail"
+    if d.kind == "pfet":
+        return "pwide" if finger_w(d) > ROT_WF else "pmisc"
+    return "nmisc"
 
 
-def partner(name: str, names: set) -> str | None:
-    """Mirror partner: first digit 1<->2 (or 3<->4) if such a device exists."""
+def partner(name: str, names) -> str | None:
+    """Mirror partner: the first digit 1 <-> 2 (3 <-> 4), if such a device exists."""
     m = re.search(r"\d", name)
     if not m:
         return None
     sw = {"1": "2", "2": "1", "3": "4", "4": "3"}.get(m.group())
-    if not sw:
-        return None
-    p = name[:m.start()] + sw + name[m.end():]
+    p = name[:m.start()] + sw + name[m.end():] if sw else None
     return p if p in names else None
 
 
-class GridCanvas(Canvas):
-    """Canvas whose centred boxes (vias, pads) have their centre on the 5 nm grid, so that a
-    0.15 um via never comes out 0.151 um from rounding its two edges separately."""
-
-    def cbox(self, name, x, y, w, h):
-        super().cbox(name, round(x / 0.005) * 0.005, round(y / 0.005) * 0.005, w, h)
-
-
-@dataclass
-class Unit:
-    """One placed device instance (a device of multiplier m gives m units)."""
-    name: str          # instance name (device name, or device_u<k>, or DUM...)
-    dev: str           # device name ('' for dummies)
-    kind: str          # nfet / pfet / res
-    W: float
-    L: float
-    nf: int
-    nets: dict         # up, down, gate, body (fets) / up, down, body (res)
-    dummy: bool = False
-
-    @property
-    def key(self):
-        return (self.kind, round(self.W / self.nf, 4), self.L, self.nf)
+def pieces_of(d, group: str) -> list[Piece]:
+    """The units of device d: m sets of nf / nf_u units of nf_u fingers."""
+    nf = int(d.nf)
+    k = unit_nf(nf, MAX_UF.get(group, 2))
+    nets = dict(up=d.pins["D"], down=d.pins["S"], gate=d.pins["G"], body=d.pins["B"])
+    n = int(d.m or 1) * (nf // k)
+    return [Piece(d.name if n == 1 else f"{d.name}_u{i}", d.name, d.kind, round(finger_w(d), 4),
+                  float(d.L), k, dict(nets), rot=group in ROTATED) for i in range(n)]
 
 
-def units_of(d) -> list[Unit]:
-    p = d.pins
-    if d.kind == "res":
-        nets = dict(up=p["P"], down=p["M"], body=p["B"])
-        W, nf = float(d.W), 1
-    else:
-        nets = dict(up=p["D"], down=p["S"], gate=p["G"], body=p["B"])
-        W, nf = float(d.W), int(d.nf)
-    m = int(d.m or 1)
-    return [Unit(d.name if m == 1 else f"{d.name}_u{k}", d.name, d.kind, W, float(d.L), nf,
-                 dict(nets)) for k in range(m)]
-
-
-def dummy_of(u: Unit, tag: str) -> Unit:
+def dummy(u: Piece, tag: str) -> Piece:
     b = u.nets["body"]
-    nets = {k: b for k in u.nets}
-    return Unit(f"DUM{tag}", "", u.kind, u.W, u.L, u.nf, nets, dummy=True)
+    return Piece(f"DUM{tag}", "", u.kind, u.wf, u.L, 1, dict(up=b, down=b, gate=b, body=b), True,
+                 u.rot)
 
 
-def spread(roles: list[tuple[str, int]]) -> list[str]:
-    """Role sequence with each role's units spread evenly: targets (k + 1/2)/m, stable order."""
-    items = []
-    for i, (r, m) in enumerate(roles):
-        items += [((k + 0.5) / m, i, r) for k in range(m)]
-    return [r for _, _, r in sorted(items)]
-
-
-def arrange_matched(devs: list) -> list[Unit]:
-    """Common-centroid interdigitated row: the unit for role r at position p of the left half
-    comes from side p%2 of r's pair; the mirrored position gets the other side."""
+def arrange(devs, group: str) -> list[Piece]:
+    """Pairs mirror-symmetric, interdigitated (the unit of pair r at position p of the left half
+    comes from side p % 2, its mirror position from the other side); singles in the middle.
+    The quad: A B B A = M1 M4 M3 M2."""
     names = {d.name for d in devs}
-    byname = {d.name: d for d in devs}
-    pairs, seen, singles = [], set(), []
+    pool = {d.name: pieces_of(d, group) for d in devs}
+    if group == "quad":
+        return [pool[n][0] for n in ("M1", "M4", "M3", "M2") if n in pool]
+    pairs, singles, seen = [], [], set()
     for d in devs:
         if d.name in seen:
             continue
         p = partner(d.name, names)
-        if p and p not in seen:
+        if p:
             pairs.append((d.name, p))
             seen |= {d.name, p}
         else:
             singles.append(d.name)
             seen.add(d.name)
-    pool = {n: units_of(byname[n]) for n in names}
-    seq = spread([(a, len(pool[a])) for a, _ in pairs])
     sides = {a: (a, b) for a, b in pairs}
     left, right = [], []
-    for k, r in enumerate(seq):
+    for k, r in enumerate(spread([(a, len(pool[a])) for a, _ in pairs])):
         a, b = sides[r]
-        first, second = (a, b) if k % 2 == 0 else (b, a)
+        first, second = (a, b) if k % 2 == 0 or group not in MATCHED else (b, a)
         left.append(pool[first].pop(0))
         right.append(pool[second].pop(0))
     mid = [u for n in singles for u in pool[n]]
     return left + mid + right[::-1]
 
 
-def arrange_symmetric(devs: list, width=None, max_w: float = MAX_ROW_W) -> list[list[Unit]]:
-    """Pairs mirror-symmetric about the row centre, singles in the middle; wrapped into rows
-    no wider than max_w (device widths from width(unit), or an estimate)."""
-    names = {d.name for d in devs}
-    byname = {d.name: d for d in devs}
-    groups, seen = [], set()
-    for d in devs:
-        if d.name in seen:
-            continue
-        p = partner(d.name, names)
-        if p and p not in seen:
-            groups.append(("pair", d.name, p))
-            seen |= {d.name, p}
-        else:
-            groups.append(("single", d.name, None))
-            seen.add(d.name)
-
-    def est(n):
-        d = byname[n]
-        if width is not None:
-            return sum(width(u) + GAP for u in units_of(d))
-        if d.kind == "res":
-            return int(d.m or 1) * (1.9 + GAP)
-        nf = int(d.nf)
-        return int(d.m or 1) * (nf * (float(d.L) + 0.9) + 1.6 + GAP)
-
-    rows, cur, w = [], [], 2 * 6.0
-    for g in groups:
-        gw = est(g[1]) + (est(g[2]) if g[2] else 0)
-        if cur and w + gw > max_w:
-            rows.append(cur)
-            cur, w = [], 2 * 6.0
-        cur.append(g)
-        w += gw
-    if cur:
-        rows.append(cur)
-    out = []
-    for gs in rows:
-        left = [u for g in gs if g[0] == "pair" for u in units_of(byname[g[1]])]
-        mid = [u for g in gs if g[0] == "single" for u in units_of(byname[g[1]])]
-        right = [u for g in reversed(gs) if g[0] == "pair" for u in units_of(byname[g[2]])]
-        out.append(left + mid + right)
-    return out
-
-
-def plan(devs, width=None) -> list[tuple[str, list[Unit]]]:
-    """[(row kind, units left to right incl. the end dummies)], bottom row first.
-    width(unit) -> um (the generated cell's width): misc rows then wrap at the width of the
-    widest matched row (at least MAX_ROW_W / 2), else at MAX_ROW_W by an estimate."""
-    by = {}
-    for d in devs:
-        by.setdefault(role(d), []).append(d)
-    max_w = MAX_ROW_W
-    matched = {r: arrange_matched(by[r]) for r in ROW_ORDER if r in by and r in MATCHED}
-    if width is not None and matched:
-        max_w = WRAP * max(MAX_ROW_W / 2, max(sum(width(u) + GAP for u in us) + 2 * (width(us[0]) + GAP)
-                                              for us in matched.values()))
+def split(seq, width, max_w) -> list[list[Piece]]:
+    """A symmetric sequence in rows no wider than max_w: the outer part first (the units of one
+    device: in order, as many as fit)."""
     rows = []
-    for r in ROW_ORDER:
-        if r not in by:
-            continue
-        lists = [matched[r]] if r in MATCHED else arrange_symmetric(by[r], width, max_w)
-        for k, us in enumerate(lists):
-            tag = f"_{r}{k}"
-            rows.append((r, [dummy_of(us[0], tag + "L")] + us + [dummy_of(us[-1], tag + "R")]))
+    if len({u.dev for u in seq}) == 1:
+        for u in seq:
+            if not rows or sum(width(v) for v in rows[-1] + [u]) > max_w:
+                rows.append([])
+            rows[-1].append(u)
+        return rows
+    while len(seq) > 2 and sum(width(u) for u in seq) > max_w:
+        n, a = len(seq), 1
+        while a < n // 2 and sum(width(u) for u in seq[:a + 1] + seq[n - a - 1:]) <= max_w:
+            a += 1
+        rows.append(seq[:a] + seq[n - a:])
+        seq = seq[a:n - a]
+    rows.append(seq)
     return rows
 
 
-# ------------------------------------------------------------------ resistor geometry/wiring
-class PlacedRes:
-    """A res_high_po gencell at (x0, y0): top m1 end pad -> riser up (P), bottom pad -> riser
-    down (M); body: mcons on the right side of the p-tap ring + m1 column."""
+def nest(groups) -> list[tuple[str, list[Piece]]]:
+    """Outer group halves around the inner ones; each group with a dummy at each end."""
+    def dum(g, us):
+        if g in NO_DUMMY:
+            return us
+        return [dummy(us[0], f"_{g}_L")] + us + [dummy(us[-1], f"_{g}_R")]
 
-    W2 = 0.28
-
-    def __init__(self, cv: Canvas, cell: db.Cell, x0: float, y0: float):
-        self.cv, self.cell, self.x0, self.y0 = cv, cell, x0, y0
-        ly = cv.ly
-        cv.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x0, y0))))
-        pads = sorted((s.dbbox() for s in cell.shapes(ly.layer(*L["m1"])).each()),
-                      key=lambda b: b.bottom)
-        self.bbox = cell.dbbox()
-        self.pads = [pads[0], pads[-1]]
-        li = [s.dbbox() for s in cell.shapes(ly.layer(*L["li"])).each()]
-        self.ring_r = max((b for b in li if b.height() > 5 and b.width() < 0.2), key=lambda b: b.right)
-        self.sd = []
-        for k, p in enumerate(self.pads):  # bottom = down, top = up
-            cx = x0 + p.center().x
-            ys = [y0 + p.bottom + 0.25, y0 + p.top - 0.25]
-            for y in ys:
-                cv.cbox("via1", cx, y, VIA1, VIA1)
-            cv.box("m1", cx - 0.16, y0 + p.bottom, cx + 0.16, y0 + p.top)
-            self.sd.append(("down" if k == 0 else "up", cx, y0 + p.bottom, y0 + p.top))
-        r = self.ring_r
-        rc = x0 + (r.left + r.right) / 2
-        self.bx = rc
-        y = r.bottom + 0.4
-        while y + 0.085 < r.top - 0.3:
-            cv.cbox("mcon", rc, y0 + y, MCON, MCON)
-            y += 0.4
-        cv.box("m1", rc - 0.15, y0 + r.bottom + 0.25, rc + 0.15, y0 + r.top - 0.25)
-        self.body_y = (y0 + r.bottom + 0.25, y0 + r.top - 0.25)
-
-    def route_sd(self, up_track, down_track):
-        for kind, x, ylo, yhi in self.sd:
-            if kind == "up":
-                self.cv.box("m2", x - self.W2 / 2, ylo, x + self.W2 / 2, up_track + 0.185)
-                self.cv.cbox("via2", x, up_track, 0.2, 0.2)
-            else:
-                self.cv.box("m2", x - self.W2 / 2, down_track - 0.185, x + self.W2 / 2, yhi)
-                self.cv.cbox("via2", x, down_track, 0.2, 0.2)
-
-    def route_body(self, track):
-        """Body column -> via1 at its middle -> m2 riser to the track (as PlacedMos does)."""
-        cv, x = self.cv, self.bx
-        ymid = (self.body_y[0] + self.body_y[1]) / 2
-        cv.cbox("via1", x, ymid, VIA1, VIA1)
-        cv.cbox("m1", x, ymid, 0.30, 0.32)
-        lo, hi = (ymid - 0.16, track + 0.185) if track > ymid else (track - 0.185, ymid + 0.16)
-        cv.box("m2", x - self.W2 / 2, lo, x + self.W2 / 2, hi)
-        cv.cbox("via2", x, track, 0.2, 0.2)
-
-    def xspan(self):
-        return self.x0 + self.bbox.left, self.x0 + self.bbox.right
-
-    def yspan(self):
-        return self.y0 + self.bbox.bottom, self.y0 + self.bbox.top
+    (g, us), rest = groups[0], groups[1:]
+    if not rest:
+        return [(g, dum(g, us))]
+    h = len(us) // 2
+    left, mid, right = us[:h], us[h:len(us) - h], us[len(us) - h:]
+    out = [(g, dum(g + "a", left))] if left else []
+    inner = nest(rest)
+    if mid:
+        inner = [(g, dum(g + "m", mid))] + inner
+    out += inner
+    if right:
+        out.append((g, dum(g + "b", right)))
+    return out
 
 
-def gen_specs(rows) -> dict:
+def plan(devs, widths=None) -> list[list[tuple[str, list[Piece]]]]:
+    """Rows bottom first, each a list of (group, units incl. dummies) segments, then the quad
+    as the last row. widths: {unit key: diffusion width} (estimated without it)."""
+    by = defaultdict(list)
+    for d in devs:
+        by[group_of(d)].append(d)
+    widths = widths or {}
+
+    def width(u):
+        if u.kind == "res":
+            return 30.0
+        w = widths.get(u.key, u.nf * (u.L + 0.29) + 0.29)
+        return (u.wf + 0.7 if u.rot else w) + DIFF_GAP
+
+    seqs = {g: arrange(ds, g) for g, ds in by.items() if g != "res"}
+    if "res" in by:
+        seqs["res"] = [Piece("ROF", "", "res", 0.35, float(by["res"][0].L), 1, {})]
+    rows = []
+    for spec in FLOOR:
+        gs = [g for g in spec if g in seqs]
+        if not gs:
+            continue
+        if len(gs) == 1:
+            for part in split(seqs[gs[0]], width, MAX_ROW_W):
+                rows.append(nest([(gs[0], part)]))
+        else:
+            rows.append(nest([(g, seqs[g]) for g in gs]))
+    if "quad" in seqs:
+        rows.append(nest([("quad", seqs["quad"])]))
+    return rows
+
+
+def gen_specs(rows, devs) -> dict:
     specs = {}
-    for _, us in rows:
-        for u in us:
-            k = "_".join(str(x).replace(".", "p") for x in u.key)
-            if k in specs:
-                continue
-            if u.kind == "res":
-                specs[k] = ("sky130::sky130_fd_pr__res_high_po_0p35",
-                            dict(w=f"{u.W:g}", l=f"{u.L:g}", guard=1))
-            else:
-                specs[k] = ("sky130::sky130_fd_pr__%s_01v8" % u.kind,
-                            dict(w=f"{u.W / u.nf:g}", l=f"{u.L:g}", nf=u.nf, guard=1, full_metal=1))
+    for row in rows:
+        for _, us in row:
+            for u in us + [dummy(v, "x") for v in us if v.kind != "res"]:
+                if u.kind == "res":
+                    continue
+                specs[u.key] = ("sky130::sky130_fd_pr__%s_01v8" % u.kind,
+                                dict(w=f"{u.wf:g}", l=f"{u.L:g}", nf=u.nf, guard=0, full_metal=1,
+                                     botc=0))
+    for d in devs:
+        if d.kind == "res":
+            specs[res_key(d.L)] = ("sky130::sky130_fd_pr__res_high_po_0p35",
+                                   dict(w="0.35", l=f"{float(d.L):g}", guard=0))
     return specs
 
 
-def ukey(u):
-    return "_".join(str(x).replace(".", "p") for x in u.key)
+def res_key(length) -> str:
+    return f"r_{float(length):g}".replace(".", "p")
 
 
-def band_order(nets: list[str], shielded: set) -> list[str]:
-    """Track order of a band; each shielded net gets vss tracks on both sides."""
-    plain = sorted(n for n in nets if n not in shielded)
-    sh = [n for n in nets if n in shielded]
-    if not sh:
-        return plain
-    out = ["vss"]
-    for n in sh:
-        out += [n, "vss"]
-    return out + [n for n in plain if n != "vss"]
+# ------------------------------------------------------------------------------ geometry
+R90 = db.DTrans(db.DTrans.R90)
+R270 = db.DTrans(db.DTrans.R270)
 
 
+@dataclass
+class RotFet:
+    """A fet cell drawn rotated by 90 deg: stripes horizontal (bottom to top), gate pads on the
+    left. Boxes in the rotated cell's coordinates."""
+    cell: db.Cell
+    diff: db.DBox
+    bbox: db.DBox
+    stripes: list
+    pads: list
+
+    @classmethod
+    def of(cls, f: Fet):
+        t = lambda b: b.transformed(R90)
+        return cls(f.cell, t(f.diff), t(f.bbox), sorted((t(s) for s in f.stripes),
+                                                         key=lambda b: b.bottom),
+                   sorted((t(p) for p in f.pads), key=lambda b: b.bottom))
+
+
+class ResStack:
+    """The offset resistors: res_high_po cells rotated (bodies horizontal) in a stack, bottom
+    to top DUM 1D 2D 2U 1U DUM (A B B A per side), side 1 drawn R90 (P end left for 1U, right
+    for 1D), side 2 its mirror image, so gb1/s1 are on the left, gb2/s2 on the right and m1/m2
+    (the middle nodes) join by one m2 riser each in the right / left pad column."""
+
+    ORDER = ["DUM", "ROF1D", "ROF2D", "ROF2U", "ROF1U", "DUM"]
+
+    def __init__(self, ly, cell: db.Cell, devs):
+        self.cell = cell
+        self.devs = {d.name: d for d in devs if d.kind == "res"}
+        body = cell.dbbox_per_layer(ly.layer(86, 20))           # rpm: the resistor's outline
+        m1 = sorted((s.dbbox() for s in cell.shapes(ly.layer(*L["m1"])).each()),
+                    key=lambda b: b.bottom)
+        self.top_pad, self.bot_pad = m1[-1], m1[0]               # P end, M end (unrotated)
+        self.len, self.h = body.height(), body.width()
+        self.pitch = self.h + RES_SP
+        self.diff = db.DBox(-self.len / 2, 0, self.len / 2, len(self.ORDER) * self.pitch - RES_SP)
+        self.bbox = self.diff
+
+    def rows(self):
+        """(name, trans of the cell (R90 / R270 about its centre), y centre) bottom to top."""
+        out = []
+        for k, n in enumerate(self.ORDER):
+            yc = k * self.pitch + self.h / 2
+            p_left = n in ("ROF1U", "ROF2D", "DUM")    # R90 puts the P (top) end on the left
+            out.append((n, R90 if p_left else R270, yc))
+        return out
+
+
+def place_x(row, geo) -> list:
+    """[(unit, segment group, x of its diffusion's left edge)] centred on x = 0."""
+    seq, x, prev = [], 0.0, None
+    for g, us in row:
+        for u in us:
+            f = geo[u.key]
+            if prev is not None:
+                pf = geo[prev.key]
+                if "res" in (u.kind, prev.kind):
+                    gap = RES_GAP + (pf.bbox.right - pf.diff.right) + (f.diff.left - f.bbox.left)
+                elif u.rot or prev.rot:
+                    gap = max(DIFF_GAP, (pf.bbox.right - pf.diff.right)
+                              + (f.diff.left - f.bbox.left) + ROT_GAP)
+                else:
+                    gap = DIFF_GAP
+                x += gap
+            seq.append([u, g, x])
+            x += f.diff.width()
+            prev = u
+    shift = -x / 2
+    for s in seq:
+        s[2] = g5(s[2] + shift)
+    return seq
+
+
+# ------------------------------------------------------------------------------- wiring
+class DryCanvas:
+    """Draws nothing: the first pass only collects the track contacts of the bands."""
+
+    def box(self, *a):
+        pass
+
+    cbox = mcon = box
+
+
+def via1_pad(cv, x, y):
+    cv.cbox("via1", x, y, VIA1, VIA1)
+    cv.cbox("m1", x, y, 0.32, 0.26)
+    cv.cbox("m2", x, y, 0.32, 0.26)
+
+
+def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) -> dict:
+    """As the op-amp's wire_unit: stripes odd (drain) up, even (source) down by m2 risers (a
+    source on the body net by m1 onto the ring's rail); gate bar + m1 strap up. A gate pad
+    closer than 0.5 um to a drain stripe (L = 0.15, one finger) takes its strap up over the
+    source stripe instead, so its via pad clears the drain riser. Dummies: stripes onto the
+    rail, gate strap onto the ring."""
+    X = lambda v: v + x0
+    Y = lambda v: v + y0
+    wires = {}
+    ytop_ring = ring_in.top + RING_W / 2
+    ybot_ring = ring_in.bottom - RING_W / 2
+    xs = [g5(X((s.left + s.right) / 2)) for s in f.stripes]
+    for k, s in enumerate(f.stripes):
+        cx = xs[k]
+        up = k % 2 == 1
+        if u.dummy or (not up and u.nets["down"] == u.nets["body"]):
+            cv.box("m1", cx - 0.115, ybot_ring - 0.145, cx + 0.115, Y(s.bottom) + 0.1)
+            continue
+        if up:
+            lo, hi = Y(s.center().y) + 0.05, Y(s.top) - 0.1
+        else:
+            lo, hi = Y(s.bottom) + 0.1, Y(s.center().y) - 0.05
+        n = max(1, int((hi - lo - VIA1) / 0.4) + 1)
+        if hi - lo < VIA1 + 0.1:
+            ys = [(lo + hi) / 2]
+        else:
+            p = (hi - lo - VIA1) / max(1, n - 1) if n > 1 else 0
+            ys = [lo + VIA1 / 2 + i * p for i in range(n)]
+        ys = [g5(v) for v in ys]
+        for yy in ys:
+            cv.cbox("via1", cx, yy, VIA1, VIA1)
+        cv.box("m1", cx - 0.13, min(ys) - 0.16, cx + 0.13, max(ys) + 0.16)
+        cv.box("m2", cx - 0.13, min(ys) - 0.16, cx + 0.13, max(ys) + 0.16)
+        net = u.nets["up" if up else "down"]
+        band = topb if up else bot
+        riser(cv, cx, max(ys) if up else min(ys), band.y[net])
+        band.drop(net, cx)
+        wires.setdefault("up" if up else "down", []).append([cx, max(ys) if up else min(ys),
+                                                               band.y[net]])
+    p0, p1 = f.pads[0], f.pads[-1]
+    gx = g5(X((p0.left + p0.right) / 2))
+    bar_l, bar_r = X(p0.left), X(p1.right)
+    if not u.dummy and len(xs) > 1 and abs(xs[1] - gx) < 0.5:
+        gx = xs[0]
+        bar_l = min(bar_l, gx - 0.13)
+    cv.box("m1", bar_l, Y(p0.bottom), bar_r, Y(p0.top))
+    if u.dummy:
+        cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, ytop_ring + 0.145)
+        cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
+        return wires
+    net = u.nets["gate"]
+    yt = topb.y[net]
+    cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, yt + 0.16)
+    cv.cbox("via1", gx, yt, VIA1, VIA1)
+    topb.drop(net, gx)
+    wires["gate"] = [[gx, Y(p0.bottom), yt]]
+    return wires
+
+
+def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) -> dict:
+    """A rotated fet: every RISER_STEP along the stripes one m2 riser up from the drain stripes
+    (via1 on each) to the top band, one down from the source stripes to the ring's m1 rail (a
+    source on the body net) or to the bottom band; gate pads joined by an m1 bar on the left,
+    an m1 strap up to the top band. A dummy: all stripes to the rail, gate strap onto the ring."""
+    X = lambda v: g5(v + x0)
+    Y = lambda v: g5(v + y0)
+    wires = {}
+    rail_y = g5(ring_in.bottom - RING_W / 2)
+    d_st = [s for k, s in enumerate(f.stripes) if k % 2 == 1]
+    s_st = [s for k, s in enumerate(f.stripes) if k % 2 == 0]
+    xl, xr = f.diff.left + 0.3, f.diff.right - 0.3
+    n = max(1, int((xr - xl) / RISER_STEP) + 1)
+    step = (xr - xl) / n
+    for i in range(n):
+        xd, xs = X(xl + i * step + step / 4), X(xl + i * step + 3 * step / 4)
+        if n == 1 and xr - xl < 1.2:
+            xd, xs = X(f.diff.left + 0.25), X(f.diff.right - 0.25)
+        if u.dummy:
+            ys = [Y(s.center().y) for s in f.stripes]
+            for y in ys:
+                via1_pad(cv, xs, y)
+            via1_pad(cv, xs, rail_y)
+            cv.box("m2", xs - 0.1, rail_y, xs + 0.1, max(ys))
+            continue
+        ys = [Y(s.center().y) for s in d_st]
+        for y in ys:
+            via1_pad(cv, xd, y)
+        net = u.nets["up"]
+        cv.box("m2", xd - 0.1, min(ys), xd + 0.1, topb.y[net])
+        topb.drop(net, xd)
+        wires.setdefault("up", []).append([xd, min(ys), topb.y[net]])
+        ys = [Y(s.center().y) for s in s_st]
+        for y in ys:
+            via1_pad(cv, xs, y)
+        if u.nets["down"] == u.nets["body"]:
+            via1_pad(cv, xs, rail_y)
+            cv.box("m2", xs - 0.1, rail_y, xs + 0.1, max(ys))
+        else:
+            net = u.nets["down"]
+            cv.box("m2", xs - 0.1, bot.y[net], xs + 0.1, max(ys))
+            bot.drop(net, xs)
+    # gate: m1 bar over the pads, strap up
+    p0, p1 = f.pads[0], f.pads[-1]
+    gx = X((p0.left + p0.right) / 2)
+    cv.box("m1", X(p0.left), Y(p0.bottom), X(p0.right), Y(p1.top))
+    ytop_ring = ring_in.top + RING_W / 2
+    if u.dummy:
+        cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, ytop_ring + 0.145)
+        cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
+        return wires
+    net = u.nets["gate"]
+    yt = topb.y[net]
+    cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, yt + 0.16)
+    cv.cbox("via1", gx, yt, VIA1, VIA1)
+    topb.drop(net, gx)
+    wires["gate"] = [[gx, Y(p0.bottom), yt]]
+    return wires
+
+
+def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) -> dict:
+    """Resistor stack: end pads of the lower two resistors down to the bottom band, of the
+    upper two up to the top band; 1U.M-1D.P (m1) and 2U.M-2D.P (m2) by one m2 riser each;
+    dummies: end pads by m1 onto the ring (bottom rail / top side)."""
+    pads = {}       # name -> {'P': (x_left, x_right, y), 'M': ...}
+    for n, tr, yc in st.rows():
+        d = {}
+        for term, pad in (("P", st.top_pad), ("M", st.bot_pad)):
+            b = pad.transformed(tr)
+            d[term] = (g5(x0 + b.left), g5(x0 + b.right), g5(y0 + yc))
+        pads.setdefault(n, []).append(d)
+    devs = st.devs
+    wires = {}
+
+    def riser(x, y_pad, band, net):
+        via1_pad(cv, x, y_pad)
+        cv.box("m2", x - 0.1, min(y_pad, band.y[net]), x + 0.1, max(y_pad, band.y[net]))
+        band.drop(net, x)
+        wires.setdefault(net, []).append([x, y_pad, band.y[net]])
+
+    inner = lambda p: p[0] + 0.3 if p[0] > x0 else p[1] - 0.3     # pad end nearer the centre
+    outer = lambda p: p[1] - 0.3 if p[0] > x0 else p[0] + 0.3
+    for lower, upper in (("ROF1D", "ROF1U"), ("ROF2D", "ROF2U")):
+        if lower not in devs or upper not in devs:
+            continue
+        lo, up = pads[lower][0], pads[upper][0]
+        riser(outer(lo["M"]), lo["M"][2], bot, devs[lower].pins["M"])
+        riser(outer(up["P"]), up["P"][2], topb, devs[upper].pins["P"])
+        # middle node: one riser from the upper M pad to the lower P pad (same pad column)
+        x = inner(up["M"])
+        via1_pad(cv, x, up["M"][2])
+        via1_pad(cv, x, lo["P"][2])
+        cv.box("m2", x - 0.1, lo["P"][2], x + 0.1, up["M"][2])
+    ytop_ring, ybot_ring = ring_in.top + RING_W / 2, ring_in.bottom - RING_W / 2
+    for k, d in enumerate(pads["DUM"]):
+        for term in ("P", "M"):
+            xa, xb, y = d[term]
+            x = g5((xa + xb) / 2)
+            if k == 0:
+                cv.box("m1", x - 0.13, ybot_ring, x + 0.13, y + 0.13)
+            else:
+                cv.box("m1", x - 0.13, y - 0.13, x + 0.13, ytop_ring + 0.145)
+                cv.cbox("mcon", x, ytop_ring, MCON, MCON)
+    return wires
+
+
+def ring_ties(cv, inner: db.DBox, trunk_xs, ys):
+    """The ring's side rails to m3 straps at heights ys, out to (and across) the trunks."""
+    xl, xr = inner.left - RING_W / 2, inner.right + RING_W / 2
+    for yt in ys:
+        for xx in (xl, xr):
+            cv.cbox("via1", xx, yt, VIA1, VIA1)
+            cv.cbox("m2", xx, yt, 0.32, 0.37)
+            cv.cbox("via2", xx, yt, VIA2, VIA2)
+        lo = min([xl] + list(trunk_xs)) - 0.2
+        hi = max([xr] + list(trunk_xs)) + 0.2
+        cv.box("m3", lo, yt - 0.2, hi, yt + 0.2)
+        for xt in trunk_xs:
+            cv.cbox("via3", xt, yt, VIA3, VIA3)
+
+
+# ------------------------------------------------------------------------------ trunks
+def assign_trunks(nets, bands, kmax, kmin_of) -> dict:
+    """x of the met4 trunks: vss/vdd on the outermost symmetric pairs, a differential net and
+    its mirror on (x, -x), any other net on the free slot that adds the least track length.
+    kmin_of(net): the smallest |slot| the net may use (nets of the shielded quad stay outside
+    the shield)."""
+    def cost(n, x):
+        c = 0.0
+        for b in bands:
+            xs = b.contacts.get(n)
+            if xs:
+                c += max(0, min(xs) - x) + max(0, x - max(xs))
+        return c
+
+    X = lambda k: g5(k * TRUNK_P)
+    free = set(range(-kmax, kmax + 1))
+    slots = {}
+    for k, n in ((kmax, "vss"), (kmax - 1, "vdd")):
+        if n in nets:
+            slots[n] = [X(-k), X(k)]
+            free -= {k, -k}
+    for n in sorted(nets, key=lambda n: (n not in MIRROR, n)):
+        if n in slots:
+            continue
+        if n in MIRROR and MIRROR[n] in nets:
+            a = n if n in LEFT else MIRROR[n]
+            cand = [k for k in free if k < 0 and -k in free and -k >= kmin_of(a)]
+            k = min(cand, key=lambda k: cost(a, X(k)) + cost(MIRROR[a], X(-k)) + 0.01 * abs(k))
+            free -= {k, -k}
+            slots[a], slots[MIRROR[a]] = [X(k)], [X(-k)]
+        else:
+            cand = [k for k in free if abs(k) >= kmin_of(n)]
+            k = min(cand, key=lambda k: cost(n, X(k)) + 0.01 * abs(k))
+            free.discard(k)
+            slots[n] = [X(k)]
+    return slots
+
+
+def pack(band: Band, slots: dict, fixed=None) -> dict:
+    """Track index per net (left-edge packing of the nets' x spans, trunks included); fixed:
+    an explicit order (one track each)."""
+    spans = {}
+    for n, xs in band.contacts.items():
+        xs = list(xs) + (slots.get(n, []) if n in slots else [])
+        if xs:
+            spans[n] = (min(xs) - 0.3, max(xs) + 0.3)
+    if fixed is not None:
+        return {n: i for i, n in enumerate(fixed) if n in spans or n == "vss"}
+    ends, idx = [], {}
+    for n in sorted(spans, key=lambda n: spans[n]):
+        lo, hi = spans[n]
+        for t, e in enumerate(ends):
+            if e + TRACK_SEP <= lo:
+                ends[t], idx[n] = hi, t
+                break
+        else:
+            ends.append(hi)
+            idx[n] = len(ends) - 1
+    return idx
+
+
+# ------------------------------------------------------------------------------- build
 def build(bits: int | None = None, out: Path | None = None, name: str | None = None,
-          devs=None, move: dict | None = None) -> Path:
-    """Generate, place and wire; write GDS (+ .json meta). devs: a device list to use instead of
-    devices(bits) (tests); move: {unit name: (dx, dy)} planted-fault offset (um)."""
+          devs=None) -> Path:
+    """Generate, place and wire; write GDS + JSON meta. devs: a device list to use instead of
+    devices(bits) (tests)."""
     from ibtessa.cells.transconductor import devices as tdev
     bits = tdev.MIRROR_BITS if bits is None else bits
     name = name or tdev.cell_name(bits)
     out = Path(out or LAYOUT_BUILD / f"{name}.gds")
-    devs = devs if devs is not None else tdev.devices(bits)
+    devs = list(devs if devs is not None else tdev.devices(bits))
     pins = tdev.pins(bits)
-    gds = gencells(gen_specs(plan(devs)))   # the cells do not depend on the arrangement
-    widths = {}
-    for k, g in gds.items():
-        src = db.Layout()
-        src.read(str(g))
-        widths[k] = src.top_cell().dbbox().width()
-    rows = plan(devs, width=lambda u: widths[ukey(u)])
 
+    # the plan depends on the cell widths: plan, generate, re-plan until every cell exists
+    widths = None
+    for _ in range(4):
+        rows = plan(devs, widths)
+        gds = gencells(gen_specs(rows, devs))
+        new = {}
+        for k, p in gds.items():
+            if k[:2] in ("n_", "p_"):
+                src = db.Layout()
+                src.read(str(p))
+                c = src.cell(next(iter(src.top_cell().each_child_cell())))
+                new[k] = c.dbbox_per_layer(src.layer(*L["diff"])).width()
+        if new == widths:
+            break
+        widths = new
     ly = db.Layout()
     ly.dbu = 0.001
     top = ly.create_cell(name)
     cv = GridCanvas(ly, top)
-    cells, mos = {}, {}
-    for k, p in gds.items():
-        cells[k] = import_cell(ly, p)
-        if not k.startswith("res"):
-            mos[k] = Mos.of(ly, cells[k])
-
-    quad_nets = set()
-    for r, us in rows:
-        if r == "quad":
-            quad_nets = {u.nets["gate"] for u in us if not u.dummy}
-    shield_nets = quad_nets - {"vx"}
-
-    placed, bands, y = {}, [], 0.0
-    ring_box = None
-    meta_rows = []
-    for r, us in rows:
-        # bands: bottom (down stripes, bodies), top (up stripes, gates)
-        bot = sorted({u.nets["down"] for u in us} | {u.nets["body"] for u in us})
-        topn = sorted({u.nets["up"] for u in us} | {u.nets.get("gate", u.nets["up"]) for u in us})
-        if r == "quad":
-            bot = sorted(set(bot) | {"vss", "vdd"})
-            topn = band_order(topn + ["vss"], shield_nets)
-        bot_y = {}
-        for i, n in enumerate(bot):
-            bot_y[n] = y + TRACK_W / 2 + i * TRACK_P
-        y_dev = y + len(bot) * TRACK_P + BAND_GAP
-        # geometry of the row
-        geos = []
-        for u in us:
-            c = cells[ukey(u)]
-            geos.append(c.dbbox())
-        margin = 0.0
-        if r == "quad":
-            margin = PT_GAP + PT_W + NW_GAP + NW_W
-        y_dev += margin
-        hmax = max(g.height() for g in geos)
-        x = margin
-        prs = []
-        for u, g in zip(us, geos):
-            x0 = x - g.left
-            y0 = y_dev - g.bottom
-            dx, dy = (move or {}).get(u.name, (0.0, 0.0))
-            if u.kind == "res":
-                p = PlacedRes(cv, cells[ukey(u)], x0 + dx, y0 + dy)
-            else:
-                p = PlacedMos(cv, mos[ukey(u)], x0 + dx, y0 + dy, u.name)
-            placed[u.name] = p
-            prs.append((u, p))
-            x = x0 + g.right + GAP
-        row_box = db.DBox(margin, y_dev, x - GAP, y_dev + hmax)
-        y_top = y_dev + hmax + margin + BAND_GAP
-        top_y = {}
-        order = topn
-        for i, n in enumerate(order):
-            top_y.setdefault(n, [])
-            top_y[n].append(y_top + TRACK_W / 2 + i * TRACK_P)
-        # route
-        for u, p in prs:
-            up = top_y[u.nets["up"]][0]
-            dn = bot_y[u.nets["down"]]
-            p.route_sd(up, dn)
-            if u.kind != "res":
-                p.route_gate(top_y[u.nets["gate"]][0])
-            p.route_body(bot_y[u.nets["body"]])
-        xs = {}
-        for u, p in prs:
-            for kind, xx, _, _ in p.sd:
-                if kind == "up":
-                    xs.setdefault(("t", u.nets["up"]), []).append(xx)
+    cells = {k: import_cell(ly, p) for k, p in gds.items()}
+    fets = {k: Fet.of(ly, c) for k, c in cells.items() if k[:2] in ("n_", "p_")}
+    geo = {}
+    for row in rows:
+        for _, us in row:
+            for u in us:
+                if u.kind == "res":
+                    geo[u.key] = ResStack(ly, cells[res_key(u.L)], devs)
                 else:
-                    xs.setdefault(("b", u.nets["down"]), []).append(xx)
-            if u.kind != "res":
-                xs.setdefault(("t", u.nets["gate"]), []).append(p.gx)
-            xs.setdefault(("b", u.nets["body"]), []).append(p.bx)
-        band = dict(row=r, box=row_box, tracks=[])
-        for n, yy in bot_y.items():
-            band["tracks"].append((n, yy, xs.get(("b", n), [])))
-        for n, ys in top_y.items():
-            for k, yy in enumerate(ys):
-                band["tracks"].append((n, yy, xs.get(("t", n), []) if k == 0 else []))
-        if r == "quad":
-            ring_box = row_box
-            band["shield_y"] = (y - 0.3, y_top + len(order) * TRACK_P)
-            band["gate_band"] = (y_top, y_top + len(order) * TRACK_P)
-            # ring ties: p-tap ring -> vss, n-tap ring -> vdd (risers down to the bottom band)
-            band["ties"] = []
-        bands.append(band)
-        meta_rows.append(dict(row=r, units=[u.name for u in us],
-                              origins={u.name: [p.x0, p.y0] for u, p in prs}))
-        y = y_top + len(order) * TRACK_P + ROW_GAP
+                    geo[u.key] = RotFet.of(fets[u.key]) if u.rot else fets[u.key]
 
-    # ---- guard rings around the quad row
-    q = ring_box
-    pt_in = q.enlarged(PT_GAP, PT_GAP)
-    pt_out = pt_in.enlarged(PT_W, PT_W)
-    nw_in = pt_out.enlarged(NW_GAP, NW_GAP)
-    nw_out = nw_in.enlarged(NW_W, NW_W)
-    nt_mid = nw_in.enlarged(NW_W / 2, NW_W / 2)
-    nt_in, nt_out = nt_mid.enlarged(-NT_W / 2, -NT_W / 2), nt_mid.enlarged(NT_W / 2, NT_W / 2)
+    def insert(u, x0, y0):
+        g = geo[u.key]
+        if u.kind == "res":
+            for _, tr, yc in g.rows():
+                t = db.DTrans(db.DVector(x0, g5(y0 + yc))) * tr
+                top.insert(db.DCellInstArray(g.cell.cell_index(), t))
+            return
+        t = db.DTrans(db.DVector(x0, y0)) * (R90 if u.rot else db.DTrans())
+        top.insert(db.DCellInstArray(g.cell.cell_index(), t))
 
-    def ring(layer, inner, outer):
-        rr = db.Region(outer.to_itype(ly.dbu)) - db.Region(inner.to_itype(ly.dbu))
-        top.shapes(cv.layer(layer)).insert(rr)
+    def wire(c, u, x0, y0, bot, topb, ring_in):
+        g = geo[u.key]
+        if u.kind == "res":
+            return wire_res(c, g, x0, y0, bot, topb, ring_in)
+        if u.rot:
+            return wire_rot(c, u, g, x0, y0, bot, topb, ring_in)
+        return wire_fet(c, u, g, x0, y0, bot, topb, ring_in)
 
-    def licons(inner, outer):
-        """licon column/row along the middle of a ring, 0.5 um pitch, corners skipped."""
-        mid_l, mid_r = (inner.left + outer.left) / 2, (inner.right + outer.right) / 2
-        mid_b, mid_t = (inner.bottom + outer.bottom) / 2, (inner.top + outer.top) / 2
-        yy = outer.bottom + 0.6
-        while yy < outer.top - 0.6:
-            cv.cbox("licon", mid_l, yy, 0.17, 0.17)
-            cv.cbox("licon", mid_r, yy, 0.17, 0.17)
-            yy += 0.5
-        xx = outer.left + 0.6
-        while xx < outer.right - 0.6:
-            cv.cbox("licon", xx, mid_b, 0.17, 0.17)
-            cv.cbox("licon", xx, mid_t, 0.17, 0.17)
-            xx += 0.5
+    # ---- pass 1 (x only): placement and the contacts of every band
+    xs_rows = [place_x(row, geo) for row in rows]
+    nq = len(rows) - 1 if rows and rows[-1][0][0] == "quad" else len(rows)
+    dry_bands = []
+    for ri, seq in enumerate(xs_rows):
+        bot, topb = Band(), Band()
+        bot.y, topb.y = defaultdict(float), defaultdict(float)
+        bot.contacts, topb.contacts = defaultdict(list), defaultdict(list)
+        fake = db.DBox(-1, 0, 1, 1)
+        for u, g, xd in seq:
+            wire(DryCanvas(), u, g5(xd - geo[u.key].diff.left), 0.0, bot, topb, fake)
+        if ri == nq:     # the quad: vss tracks, its ring ties
+            topb.contacts.setdefault("vss", []).append(0.0)
+        dry_bands += [bot, topb]
+    quad_nets = set(dry_bands[-1].contacts) | {"vx", "vss", "vdd"} if nq < len(rows) else set()
+    nb_of = defaultdict(set)
+    for bi, b in enumerate(dry_bands):
+        for n in b.contacts:
+            nb_of[n].add(bi)
+    tnets = [n for n in pins] + sorted(n for n, s in nb_of.items() if len(s) > 1 and n not in pins)
+    if quad_nets:
+        tnets += [n for n in ("vx",) if n not in tnets]
+    # quad extent (for the shield keep-out): its unit span plus its rings
+    half = 0.0
+    for seq in xs_rows:
+        for u, g, xd in seq:
+            f = geo[u.key]
+            half = max(half, abs(xd - (f.diff.left - f.bbox.left)), abs(xd + f.diff.width()
+                                                                         + f.bbox.right - f.diff.right))
+    half += RING_CLR + RING_W + 1.0
+    q_half = 0.0
+    if quad_nets:
+        for u, g, xd in xs_rows[nq]:
+            f = geo[u.key]
+            q_half = max(q_half, abs(xd - (f.diff.left - f.bbox.left)),
+                         abs(xd + f.diff.width() + f.bbox.right - f.diff.right))
+        q_half += RING_CLR + RING_W + NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W + SHIELD_M
+    kmax = int(half / TRUNK_P)
+    kq = int((q_half + 0.3 + TRUNK_W / 2) / TRUNK_P) + 1
+    slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0)
 
-    ring("tap", pt_in, pt_out)
-    ring("psdm", pt_in.enlarged(0.125, 0.125), pt_out.enlarged(0.125, 0.125))
-    ring("li", pt_in, pt_out)
-    licons(pt_in, pt_out)
-    ring("nwell", nw_in, nw_out)
-    ring("tap", nt_in, nt_out)
-    ring("nsdm", nt_in.enlarged(0.125, 0.125), nt_out.enlarged(0.125, 0.125))
-    ring("li", nt_in, nt_out)
-    licons(nt_in, nt_out)
-    qb = next(b for b in bands if b["row"] == "quad")
-    ties = {}
-    for net, inner, outer in (("vss", pt_in, pt_out), ("vdd", nt_in, nt_out)):
-        tx = (inner.left + outer.left) / 2
-        ty = (inner.bottom + outer.bottom) / 2
-        cv.cbox("mcon", tx, ty, MCON, MCON)
-        cv.cbox("m1", tx, ty, 0.32, 0.32)
-        cv.cbox("via1", tx, ty, VIA1, VIA1)
-        yt = next(yy for n, yy, _ in qb["tracks"] if n == net)
-        cv.box("m2", tx - 0.14, yt - 0.185, tx + 0.14, ty + 0.16)
-        cv.cbox("via2", tx, yt, 0.2, 0.2)
-        ties[net] = tx
-    for i, (n, yy, xl) in enumerate(qb["tracks"]):
-        if n in ties and not xl:
-            qb["tracks"][i] = (n, yy, [ties[n]])
-        elif n in ties:
-            xl.append(ties[n])
-
-    # ---- trunks
-    x_right = max(max(b["box"].right for b in bands), nw_out.right) + 2.0
-    nets_bands = {}
-    for bi, b in enumerate(bands):
-        for n, yy, xl in b["tracks"]:
-            nets_bands.setdefault(n, set()).add(bi)
-    trunk_nets = [n for n in pins if n in nets_bands or True]
-    trunk_nets += sorted(n for n, s in nets_bands.items()
-                         if n not in pins and (len(s) > 1 or
-                                               sum(1 for b in bands for t in b["tracks"] if t[0] == n) > 1))
-    trunk_x = {n: x_right + TRUNK_W / 2 + i * TRUNK_P for i, n in enumerate(trunk_nets)}
-    ys_net = {}
-    x_shield_l = nw_out.left - 0.5
-    for b in bands:
-        for n, yy, xl in b["tracks"]:
-            if n in trunk_x:
-                x1 = min(xl) - 0.3 if xl else (x_shield_l if b["row"] == "quad" else trunk_x[n] - 1)
-                x2 = trunk_x[n] + 0.3
-                cv.cbox("via3", trunk_x[n], yy, 0.2, 0.2)
-                ys_net.setdefault(n, []).append(yy)
-            else:
-                x1, x2 = min(xl) - 0.3, max(xl) + 0.3
-            if b["row"] == "quad" and n == "vss":
-                x1 = min(x1, x_shield_l)
-            cv.box("m3", x1, yy - TRACK_W / 2, x2, yy + TRACK_W / 2)
-            if n not in pins:
-                top.shapes(ly.layer(*LBL)).insert(db.DText(n, db.DTrans(db.DVector(x1 + 0.2, yy))))
-    y_hi = max(yy for b in bands for _, yy, _ in b["tracks"]) + 1.0
-    y_lo = min(yy for b in bands for _, yy, _ in b["tracks"]) - 1.0
-    for n, tx in trunk_x.items():
-        ys = ys_net.get(n, [])
-        ya = min(ys) - 0.3 if ys else y_hi - 2
-        if n in pins:
-            yb = y_hi
+    # ---- pass 2: rows bottom to top
+    bands, placed, rings, meta_rows, nwells = [], [], [], [], []
+    y, prev_kind, quad = 0.0, None, None
+    for ri, (row, seq) in enumerate(zip(rows, xs_rows)):
+        is_quad = ri == nq
+        kind = "pfet" if is_quad else next(u.kind for u, *_ in seq if u.kind != "res")
+        body = next(u.nets["body"] for u, *_ in seq if u.kind != "res")
+        bot, topb = Band(), Band()
+        idx_b = pack(dry_bands[2 * ri], slots)
+        idx_t = pack(dry_bands[2 * ri + 1], slots, QUAD_BAND + sorted(
+            n for n in dry_bands[2 * ri + 1].contacts if n not in QUAD_BAND) if is_quad else None)
+        nbt = max(idx_b.values()) + 1 if idx_b else 0
+        ntt = max(idx_t.values()) + 1 if idx_t else 0
+        if is_quad:
+            y = max(y, nwells[-1].top + NW_NW if nwells else y)
+        elif kind == "pfet" and prev_kind == "nfet":
+            y += NW_SP
+        for n, i in idx_b.items():
+            bot.y[n] = g5(y + TRACK_W / 2 + i * TRACK_P)
+            bot.contacts[n] = []
+        margin = 0.0
+        if is_quad:   # vx n-well ring, p-tap ring, n-well ring outside the row's n-tap ring
+            margin = NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W
+        y_ring_bot = y + (nbt * TRACK_P + BAND_GAP if nbt else 0) + margin + (
+            NW_ENC if kind == "pfet" else 0)
+        below = max(geo[u.key].diff.bottom - geo[u.key].bbox.bottom for u, *_ in seq)
+        above = max(geo[u.key].bbox.top - geo[u.key].diff.bottom for u, *_ in seq)
+        y_diff = g5(y_ring_bot + RING_W + RING_CLR + below)
+        y_ring_top = y_diff + above + RING_CLR
+        xs_l = min(xd - (geo[u.key].diff.left - geo[u.key].bbox.left) for u, _, xd in seq)
+        xs_r = max(xd + geo[u.key].diff.width() + geo[u.key].bbox.right - geo[u.key].diff.right
+                   for u, _, xd in seq)
+        ring_in = snap(db.DBox(xs_l - RING_CLR, y_ring_bot + RING_W, xs_r + RING_CLR, y_ring_top))
+        y_band_top = ring_in.top + RING_W + margin + BAND_GAP
+        for n, i in idx_t.items():
+            topb.y[n] = g5(y_band_top + TRACK_W / 2 + i * TRACK_P)
+            topb.contacts[n] = []
+        draw_ring(cv, ly, top, kind, ring_in)
+        rings.append((kind, ring_in, body, ri))
+        if kind == "pfet":
+            nw = ring_in.enlarged(RING_W + NW_ENC, RING_W + NW_ENC)
+            if nwells and not is_quad and nw.bottom - nwells[-1].top < NW_NW:
+                cv.box("nwell", nw.left, nwells[-1].top - 0.1, nw.right, nw.bottom + 0.1)
+                cv.box("nwell", nwells[-1].left, nwells[-1].top - 0.1, nwells[-1].right,
+                       nw.bottom + 0.1)
+            cv.box("nwell", nw.left, nw.bottom, nw.right, nw.top)
+            if not is_quad:
+                nwells.append(nw)
+        # implant over each run of fets (not over the resistor stack)
+        runs, cur = [], []
+        for u, g, xd in seq:
+            if u.kind == "res":
+                runs.append(cur)
+                cur = []
+                continue
+            cur.append((u, xd))
+        runs.append(cur)
+        for run in runs:
+            hull = db.DBox()
+            for u, xd in run:
+                f = geo[u.key]
+                hull += f.bbox.moved(db.DVector(xd - f.diff.left, y_diff - f.diff.bottom))
+            if not hull.empty():
+                cv.box("nsdm" if kind == "nfet" else "psdm", hull.left, hull.bottom, hull.right,
+                       hull.top)
+        origins = {}
+        for u, g, xd in seq:
+            f = geo[u.key]
+            x0, y0 = g5(xd - f.diff.left), g5(y_diff - f.diff.bottom)
+            insert(u, x0, y0)
+            origins[u.name] = [x0, y0]
+            placed.append((u, x0, y0, ri, g, wire(cv, u, x0, y0, bot, topb, ring_in)))
+        bands += [bot, topb]
+        meta_rows.append(dict(row=ri, kind=kind, groups=[g for g, _ in row],
+                              units=[u.name for u, *_ in seq], origins=origins))
+        if is_quad:
+            quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt)
         else:
-            yb = max(ys) + 0.3
-        cv.box("m4", tx - TRUNK_W / 2, ya, tx + TRUNK_W / 2, yb)
+            ring_ties(cv, ring_in, slots.get(body, []), [g5(ring_in.center().y)])
+        y = y_band_top + ntt * TRACK_P + ROW_GAP
+        if kind == "pfet" and ri + 1 < len(rows) and xs_rows[ri + 1][0][0].kind == "nfet":
+            y = max(y, ring_in.top + RING_W + NW_ENC + NW_SP)
+        prev_kind = kind
+
+    # ---- trunks, tracks
+    y_bot = -0.4
+    for n, xl in slots.items():
+        ys = [b.y[n] for b in bands if n in b.y]
+        if quad and n in quad["ties"]:
+            ys.append(quad["ties"][n])
+        for b in bands:
+            if n in b.y:
+                for x in xl:
+                    cv.cbox("via3", x, b.y[n], VIA3, VIA3)
+                    b.contacts[n].append(x)
+        ys += [g5(r[1].center().y) for r in rings if r[2] == n and not (quad and r[3] == nq)]
+        if not ys and n not in pins:
+            continue
+        lo = y_bot if n in pins else min(ys) - 0.3
+        hi = max(ys) + 0.3 if ys else lo + 1.0
+        w = SUP_W if n in ("vss", "vdd") else TRUNK_W
+        for x in xl:
+            cv.box("m4", x - w / 2, lo, x + w / 2, hi)
         if n in pins:
-            cv.label("m4pin", n, tx, yb - 0.4, TRUNK_W, 0.6)
+            cv.label("m4pin", n, xl[0], lo + 0.4, w, 0.8)
+    for b in bands:
+        draw_drops(cv, b)
+    labelled = set()
+    for b in bands:
+        for n, yy in b.y.items():
+            xl = b.contacts[n]
+            if not xl:
+                continue
+            x1, x2 = min(xl) - 0.3, max(xl) + 0.3
+            cv.box("m3", x1, yy - TRACK_W / 2, x2, yy + TRACK_W / 2)
+            if n not in pins and n not in labelled:
+                top.shapes(ly.layer(*LBL)).insert(db.DText(n, db.DTrans(db.DVector(g5(x1 + 0.2), yy))))
+                labelled.add(n)
+    if quad:
+        draw_shield(cv, quad, slots)
 
-    # ---- shield: met4 over the quad, its rings and its bands, tied to vss by via3s
-    sy1, sy2 = qb["shield_y"]
-    sh = db.DBox(x_shield_l, sy1, x_right - 0.6, sy2)
-    cv.box("m4", sh.left, sh.bottom, sh.right, sh.top)
-    for n, yy, xl in qb["tracks"]:
-        if n == "vss":
-            cv.cbox("via3", x_shield_l + 0.4, yy, 0.2, 0.2)
-
+    for c in cells.values():      # generated cells the plan did not use
+        if c.parent_cells() == 0:
+            ly.delete_cell(c.cell_index())
     path = write_gds(ly, out)
-    quad = next(us for r, us in rows if r == "quad")
-    meta = dict(cell=name, bbox=[top.dbbox().left, top.dbbox().bottom, top.dbbox().right,
-                                 top.dbbox().top],
-                rows=meta_rows,
-                quad=dict(units=[u.name for u in quad],
-                          a_nets=sorted({u.nets["gate"] for u in quad if not u.dummy
-                                         and u.dev in ("M1", "M2")}),
-                          b_nets=sorted({u.nets["gate"] for u in quad if not u.dummy
-                                         and u.dev in ("M3", "M4")}),
-                          gate_nets=sorted(shield_nets),
-                          ptap_ring=[pt_out.left, pt_out.bottom, pt_out.right, pt_out.top],
-                          nwell_ring=[nw_out.left, nw_out.bottom, nw_out.right, nw_out.top],
-                          shield=[sh.left, sh.bottom, sh.right, sh.top],
-                          track_pitch=TRACK_P,
-                          gate_band=[qb["gate_band"][0], qb["gate_band"][1]]))
+    bb = top.dbbox()
+    meta = dict(cell=name, bbox=[bb.left, bb.bottom, bb.right, bb.top], rows=meta_rows,
+                trunks=slots,
+                units={u.name: dict(dev=u.dev, x0=x0, y0=y0, nf=u.nf, wf=u.wf, L=u.L, rot=u.rot,
+                                    row=ri, group=g, dummy=u.dummy, nets=u.nets, wires=w)
+                       for u, x0, y0, ri, g, w in placed})
+    if quad:
+        qu = [u for u, *_ in xs_rows[nq]]
+        meta["quad"] = dict(units=[u.name for u in qu],
+                            a_nets=sorted({u.nets["gate"] for u in qu if u.dev in ("M1", "M2")}),
+                            b_nets=sorted({u.nets["gate"] for u in qu if u.dev in ("M3", "M4")}),
+                            gate_nets=sorted({u.nets["gate"] for u in qu if not u.dummy}),
+                            ptap_ring=box_list(quad["ptap"]), nwell_ring=box_list(quad["nwell"]),
+                            shield=box_list(quad["shield"]), track_pitch=TRACK_P,
+                            gate_band=list(quad["band"]))
     path.with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return path
+
+
+def box_list(b: db.DBox) -> list:
+    return [b.left, b.bottom, b.right, b.top]
+
+
+def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, ntracks: int) -> dict:
+    """Around the quad row's n-tap ring (vx): its n-well, a p-tap ring (vss), an n-well ring with
+    an n+ tap ring (vdd). Ties: each ring's side rails by m3 straps out to the trunks of its net
+    (vx at the middle, vss above, vdd below). The vss tracks of the gate band span the shield."""
+    nw_vx = ring_in.enlarged(RING_W + NW_ENC, RING_W + NW_ENC)
+    cv.box("nwell", nw_vx.left, nw_vx.bottom, nw_vx.right, nw_vx.top)
+    pt_in = nw_vx.enlarged(PT_GAP, PT_GAP)
+    draw_ring(cv, ly, top, "nfet", pt_in)
+    pt_out = pt_in.enlarged(RING_W, RING_W)
+    nt_in = pt_out.enlarged(NWR_GAP + NW_ENC, NWR_GAP + NW_ENC)
+    draw_ring(cv, ly, top, "pfet", nt_in)
+    nw_in, nw_out = pt_out.enlarged(NWR_GAP, NWR_GAP), pt_out.enlarged(NWR_GAP + NWR_W, NWR_GAP + NWR_W)
+    ring = db.Region(nw_out.to_itype(ly.dbu)) - db.Region(nw_in.to_itype(ly.dbu))
+    top.shapes(cv.layer("nwell")).insert(ring)
+    yc = g5(ring_in.center().y)
+    ties = {}
+    for net, inner, dy in (("vx", ring_in, 0.0), ("vss", pt_in, 0.8), ("vdd", nt_in, -0.8)):
+        ring_ties_outward(cv, inner, slots.get(net, []), g5(yc + dy))
+        ties[net] = g5(yc + dy)
+    y_end = y_band + ntracks * TRACK_P
+    shield = db.DBox(nw_out.left - SHIELD_M, nw_out.bottom - 0.3, nw_out.right + SHIELD_M, y_end + 0.3)
+    # vss tracks: every free index of the fixed band order that holds vss
+    vss_ys = [g5(y_band + TRACK_W / 2 + i * TRACK_P) for i, n in enumerate(QUAD_BAND) if n == "vss"]
+    return dict(ptap=pt_out, nwell=nw_out, shield=shield, band=(y_band, y_end), vss_ys=vss_ys,
+                ties=ties)
+
+
+def ring_ties_outward(cv, inner: db.DBox, trunk_xs, yt):
+    """Via stacks on both side rails of a ring at height yt, m3 straps out to the trunks on
+    each side (a trunk on the left takes the left strap)."""
+    for side, xx in ((-1, inner.left - RING_W / 2), (1, inner.right + RING_W / 2)):
+        xs = [x for x in trunk_xs if (x - xx) * side > 0]
+        if not xs:
+            continue
+        cv.cbox("via1", xx, yt, VIA1, VIA1)
+        cv.cbox("m2", xx, yt, 0.32, 0.37)
+        cv.cbox("via2", xx, yt, VIA2, VIA2)
+        end = max(xs, key=abs)
+        cv.box("m3", min(xx, end) - 0.2, yt - 0.2, max(xx, end) + 0.2, yt + 0.2)
+        for xt in xs:
+            cv.cbox("via3", xt, yt, VIA3, VIA3)
+
+
+def draw_shield(cv, q: dict, slots: dict):
+    """Grounded met4 over the quad, its rings and its gate band; vss met3 tracks across it,
+    via3 to the shield and to the vss trunks."""
+    sh = q["shield"]
+    cv.box("m4", sh.left, sh.bottom, sh.right, sh.top)
+    xs = slots.get("vss", [])
+    lo, hi = min(xs + [sh.left]) - 0.3, max(xs + [sh.right]) + 0.3
+    for yy in q["vss_ys"]:
+        cv.box("m3", lo, yy - TRACK_W / 2, hi, yy + TRACK_W / 2)
+        for x in (sh.left + 0.4, sh.right - 0.4):
+            cv.cbox("via3", x, yy, VIA3, VIA3)
+        for x in xs:
+            cv.cbox("via3", x, yy, VIA3, VIA3)
 
 
 def build_cell(cell: str) -> tuple[Path, str]:
@@ -582,8 +943,14 @@ def build_cell(cell: str) -> tuple[Path, str]:
 
 
 if __name__ == "__main__":
-    b = int(sys.argv[1]) if len(sys.argv) > 1 else None
-    for r, us in plan(__import__("ibtessa.cells.transconductor.devices", fromlist=["x"]).devices(
-            b if b else 3)):
-        print(r, " ".join(u.name for u in us))
-    print(build(b))
+    from ibtessa.cells.transconductor import devices as tdev
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    b = int(args[0]) if args else None
+    for r in plan(tdev.devices(b or tdev.MIRROR_BITS)):
+        print(" | ".join(g + ": " + " ".join(u.name for u in us) for g, us in r))
+    p = build(b)
+    bb = json.loads(p.with_suffix(".json").read_text())["bbox"]
+    print(p, f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = {(bb[2] - bb[0]) * (bb[3] - bb[1]):.0f} um2")
+    if "--png" in sys.argv:
+        from ibtessa import ROOT
+        print(snapshot(p, ROOT / "reports" / "img" / "transconductor_layout.png"))
