@@ -15,8 +15,8 @@ Groups (by name; `pwide` by finger width):
                          n-well (vx) with its n-tap ring, inside a p+ tap ring (vss), inside an
                          n-well ring with an n+ tap (vdd); a grounded met4 shield over it and its
                          gate tracks, which have vss met3 tracks on both sides. Top of the cell.
-  nmir   MD*, MO*        output NMOS mirror array, interdigitated (binary units spread), ROTATED
-  nsub   NSR, MS*        I0 sinks and their diode, ROTATED (their height matches the mirror's)
+  nmir   MD*, MO*, MS*, NSR   output NMOS mirror array and the I0 sinks with their diode,
+                         interdigitated (binary units spread), ROTATED (fingers horizontal)
   nmisc  other nfets     bias MB/MNP, followers FA/SA, trim ST*, CMFB C*
   res    ROF*            offset resistors: a stack of rotated res_high_po, ABBA (1D 2D 2U 1U)
                          between two dummy resistors, side 2 the mirror image of side 1
@@ -61,12 +61,12 @@ from ibtessa.layout import LAYOUT_BUILD, MCON, VIA1, VIA2, VIA3, L, gencells, im
 
 ROT_WF = 10.0        # fingers wider than this (um) are drawn rotated
 MAX_ROW_W = 76.0     # diffusion width of a row (um); wider groups are split over rows
-MAX_UF = {"tail": 5, "nmir": 4, "nsub": 2, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
-          "quad": 2, "pwide": 64}
-ROTATED = {"nmir", "nsub", "pwide"}
+MAX_UF = {"tail": 5, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
+          "quad": 2, "pwide": 64, "pwpair": 64}
+ROTATED = {"nmir"}   # and every device with fingers wider than ROT_WF
 MATCHED = {"nmir", "pload", "quad"}
-NO_DUMMY = {"pwide", "res"}
-FLOOR = [["nsw"], ["nmisc", "res"], ["nsub", "nmir"], ["psw", "pmisc"], ["pload"], ["tail"],
+NO_DUMMY = {"pwide", "pwpair", "res"}
+FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pmisc"], ["pwpair", "pload"], ["tail"],
          ["pwide"]]
 
 DIFF_GAP = 0.42      # diffusion to diffusion between units
@@ -120,25 +120,23 @@ def finger_w(d) -> float:
     return float(d.W) / int(d.nf)
 
 
-def group_of(d) -> str:
+def group_of(d, names) -> str:
     n = d.name
     if d.kind == "res":
         return "res"
     if re.match(r"^M[1-4]$", n):
         return "quad"
-    if re.match(r"^M[DO]\d", n):
+    if re.match(r"^(M[DO]\d|NSR$|MS\d)", n):
         return "nmir"
-    if re.match(r"^(NSR|MS\d)$", n):
-        return "nsub"
     if re.match(r"^ML\d", n):
         return "pload"
     if re.match(r"^(IV|TN|TP|PD|PU|EN)", n):
         return "nsw" if d.kind == "nfet" else "psw"
     if n == "MTAIL":
         return "tail"
-    if d.kind == "pfet":
-        return "pwide" if finger_w(d) > ROT_WF else "pmisc"
-    return "nmisc"
+    if d.kind == "pfet" and finger_w(d) > ROT_WF:
+        return "pwpair" if partner(n, names) else "pwide"
+    return "pmisc" if d.kind == "pfet" else "nmisc"
 
 
 def partner(name: str, names) -> str | None:
@@ -158,7 +156,8 @@ def pieces_of(d, group: str) -> list[Piece]:
     nets = dict(up=d.pins["D"], down=d.pins["S"], gate=d.pins["G"], body=d.pins["B"])
     n = int(d.m or 1) * (nf // k)
     return [Piece(d.name if n == 1 else f"{d.name}_u{i}", d.name, d.kind, round(finger_w(d), 4),
-                  float(d.L), k, dict(nets), rot=group in ROTATED) for i in range(n)]
+                  float(d.L), k, dict(nets), rot=group in ROTATED or finger_w(d) > ROT_WF)
+            for i in range(n)]
 
 
 def dummy(u: Piece, tag: str) -> Piece:
@@ -219,23 +218,23 @@ def split(seq, width, max_w) -> list[list[Piece]]:
 
 def nest(groups) -> list[tuple[str, list[Piece]]]:
     """Outer group halves around the inner ones; each group with a dummy at each end."""
-    def dum(g, us):
+    def dum(g, tag, us):
         if g in NO_DUMMY:
             return us
-        return [dummy(us[0], f"_{g}_L")] + us + [dummy(us[-1], f"_{g}_R")]
+        return [dummy(us[0], f"_{tag}_L")] + us + [dummy(us[-1], f"_{tag}_R")]
 
     (g, us), rest = groups[0], groups[1:]
     if not rest:
-        return [(g, dum(g, us))]
+        return [(g, dum(g, g, us))]
     h = len(us) // 2
     left, mid, right = us[:h], us[h:len(us) - h], us[len(us) - h:]
-    out = [(g, dum(g + "a", left))] if left else []
+    out = [(g, dum(g, g + "a", left))] if left else []
     inner = nest(rest)
     if mid:
-        inner = [(g, dum(g + "m", mid))] + inner
+        inner = [(g, dum(g, g + "m", mid))] + inner
     out += inner
     if right:
-        out.append((g, dum(g + "b", right)))
+        out.append((g, dum(g, g + "b", right)))
     return out
 
 
@@ -243,8 +242,9 @@ def plan(devs, widths=None) -> list[list[tuple[str, list[Piece]]]]:
     """Rows bottom first, each a list of (group, units incl. dummies) segments, then the quad
     as the last row. widths: {unit key: diffusion width} (estimated without it)."""
     by = defaultdict(list)
+    names = {d.name for d in devs}
     for d in devs:
-        by[group_of(d)].append(d)
+        by[group_of(d, names)].append(d)
     widths = widths or {}
 
     def width(u):
@@ -604,6 +604,14 @@ def assign_trunks(nets, bands, kmax, kmin_of) -> dict:
     return slots
 
 
+def track_span(xs) -> tuple[float, float]:
+    """x extent of a met3 track through contacts xs: 0.3 um beyond them, at least 0.8 um long
+    (met3 minimum area 0.24 um2)."""
+    lo, hi = min(xs) - 0.3, max(xs) + 0.3
+    grow = max(0.0, 0.8 - (hi - lo)) / 2
+    return g5(lo - grow), g5(hi + grow)
+
+
 def pack(band: Band, slots: dict, fixed=None) -> dict:
     """Track index per net (left-edge packing of the nets' x spans, trunks included); fixed:
     an explicit order (one track each)."""
@@ -611,7 +619,7 @@ def pack(band: Band, slots: dict, fixed=None) -> dict:
     for n, xs in band.contacts.items():
         xs = list(xs) + (slots.get(n, []) if n in slots else [])
         if xs:
-            spans[n] = (min(xs) - 0.3, max(xs) + 0.3)
+            spans[n] = track_span(xs)
     if fixed is not None:
         return {n: i for i, n in enumerate(fixed) if n in spans or n == "vss"}
     ends, idx = [], {}
@@ -802,7 +810,8 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             placed.append((u, x0, y0, ri, g, wire(cv, u, x0, y0, bot, topb, ring_in)))
         bands += [bot, topb]
         meta_rows.append(dict(row=ri, kind=kind, groups=[g for g, _ in row],
-                              units=[u.name for u, *_ in seq], origins=origins))
+                              units=[u.name for u, *_ in seq], origins=origins,
+                              ring=box_list(ring_in), tracks_below=nbt, tracks_above=ntt))
         if is_quad:
             quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt)
         else:
@@ -841,7 +850,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             xl = b.contacts[n]
             if not xl:
                 continue
-            x1, x2 = min(xl) - 0.3, max(xl) + 0.3
+            x1, x2 = track_span(xl)
             cv.box("m3", x1, yy - TRACK_W / 2, x2, yy + TRACK_W / 2)
             if n not in pins and n not in labelled:
                 top.shapes(ly.layer(*LBL)).insert(db.DText(n, db.DTrans(db.DVector(g5(x1 + 0.2), yy))))
