@@ -83,6 +83,7 @@ SUP_W = 0.45         # met4 supply trunks
 TRUNK_W, TRUNK_P = 0.40, 0.85       # met4 trunks
 RISER_STEP = 5.0     # um between the risers along a rotated unit's stripes
 RES_SP = 0.84        # rpm to rpm in the resistor stack
+OVER_M = 0.35        # diffusion edge to the first track of a row with its tracks over the devices
 # quad rings (um): vx n-well -> p-tap ring -> n-well ring (vdd n-tap inside)
 PT_GAP = 0.3         # vx n-well to the p-tap ring
 NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
@@ -386,7 +387,8 @@ def via1_pad(cv, x, y):
     cv.cbox("m2", x, y, 0.32, 0.26)
 
 
-def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) -> dict:
+def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DBox,
+             top_rail: bool = False) -> dict:
     """As the op-amp's wire_unit: stripes odd (drain) up, even (source) down by m2 risers (a
     source on the body net by m1 onto the ring's rail); gate bar + m1 strap up. A gate pad
     closer than 0.5 um to a drain stripe (L = 0.15, one finger) takes its strap up over the
@@ -432,20 +434,22 @@ def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
         gx = xs[0]
         bar_l = min(bar_l, gx - 0.13)
     cv.box("m1", bar_l, Y(p0.bottom), bar_r, Y(p0.top))
-    if u.dummy:
+    if u.dummy:   # onto the ring: by an mcon, or onto the m1 rail of the row above
         cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, ytop_ring + 0.145)
-        cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
+        if not top_rail:
+            cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
         return wires
     net = u.nets["gate"]
     yt = topb.y[net]
-    cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, yt + 0.16)
+    cv.box("m1", gx - 0.13, min(Y(p0.bottom), yt - 0.16), gx + 0.13, max(Y(p0.top), yt + 0.16))
     cv.cbox("via1", gx, yt, VIA1, VIA1)
     topb.drop(net, gx)
     wires["gate"] = [[gx, Y(p0.bottom), yt]]
     return wires
 
 
-def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) -> dict:
+def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db.DBox,
+             top_rail: bool = False) -> dict:
     """A rotated fet: every RISER_STEP along the stripes one m2 riser up from the drain stripes
     (via1 on each) to the top band, one down from the source stripes to the ring's m1 rail (a
     source on the body net) or to the bottom band; gate pads joined by an m1 bar on the left,
@@ -474,7 +478,7 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
         for y in ys:
             via1_pad(cv, xd, y)
         net = u.nets["up"]
-        cv.box("m2", xd - 0.1, min(ys), xd + 0.1, topb.y[net])
+        cv.box("m2", xd - 0.1, min(ys + [topb.y[net]]), xd + 0.1, max(ys + [topb.y[net]]))
         topb.drop(net, xd)
         wires.setdefault("up", []).append([xd, min(ys), topb.y[net]])
         ys = [Y(s.center().y) for s in s_st]
@@ -494,11 +498,12 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
     ytop_ring = ring_in.top + RING_W / 2
     if u.dummy:
         cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, ytop_ring + 0.145)
-        cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
+        if not top_rail:
+            cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
         return wires
     net = u.nets["gate"]
     yt = topb.y[net]
-    cv.box("m1", gx - 0.13, Y(p0.bottom), gx + 0.13, yt + 0.16)
+    cv.box("m1", gx - 0.13, min(Y(p0.bottom), yt - 0.16), gx + 0.13, max(Y(p1.top), yt + 0.16))
     cv.cbox("via1", gx, yt, VIA1, VIA1)
     topb.drop(net, gx)
     wires["gate"] = [[gx, Y(p0.bottom), yt]]
@@ -687,13 +692,13 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         t = db.DTrans(db.DVector(x0, y0)) * (R90 if u.rot else db.DTrans())
         top.insert(db.DCellInstArray(g.cell.cell_index(), t))
 
-    def wire(c, u, x0, y0, bot, topb, ring_in):
+    def wire(c, u, x0, y0, bot, topb, ring_in, top_rail=False):
         g = geo[u.key]
         if u.kind == "res":
             return wire_res(c, g, x0, y0, bot, topb, ring_in)
         if u.rot:
-            return wire_rot(c, u, g, x0, y0, bot, topb, ring_in)
-        return wire_fet(c, u, g, x0, y0, bot, topb, ring_in)
+            return wire_rot(c, u, g, x0, y0, bot, topb, ring_in, top_rail)
+        return wire_fet(c, u, g, x0, y0, bot, topb, ring_in, top_rail)
 
     # ---- pass 1 (x only): placement and the contacts of every band
     xs_rows = [place_x(row, geo) for row in rows]
@@ -736,17 +741,51 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     kq = int((q_half + 0.3 + TRUNK_W / 2) / TRUNK_P) + 1
     slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0)
 
+    # ---- which rows carry their tracks over the devices (every source on the ring's net and
+    # room for the tracks): no bands; consecutive such rows of one well share a ring side
+    idx = []
+    over = []
+    for ri, seq in enumerate(xs_rows):
+        is_quad = ri == nq
+        fixed = QUAD_BAND + sorted(n for n in dry_bands[2 * ri + 1].contacts
+                                   if n not in QUAD_BAND) if is_quad else None
+        idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots, fixed)))
+        fets_ = [u for u, *_ in seq if u.kind != "res"]
+        room = max(geo[u.key].diff.height() for u in fets_) - 2 * OVER_M
+        ntt = max(idx[-1][1].values()) + 1 if idx[-1][1] else 0
+        over.append(not is_quad and len(fets_) == len(seq) and not idx[-1][0]
+                    and all(u.dummy or u.nets["down"] == u.nets["body"] for u in fets_)
+                    and ntt * TRACK_P <= room)
+    kinds = [("pfet" if ri == nq else next(u.kind for u, *_ in seq if u.kind != "res"),
+              next(u.nets["body"] for u, *_ in seq if u.kind != "res"))
+             for ri, seq in enumerate(xs_rows)]
+    shared = [ri > 0 and over[ri] and over[ri - 1] and kinds[ri] == kinds[ri - 1]
+              for ri in range(len(rows))]
+
+    def extent(ri):
+        seq = xs_rows[ri]
+        return (min(xd - (geo[u.key].diff.left - geo[u.key].bbox.left) for u, _, xd in seq),
+                max(xd + geo[u.key].diff.width() + geo[u.key].bbox.right - geo[u.key].diff.right
+                    for u, _, xd in seq))
+    ext = [extent(ri) for ri in range(len(rows))]
+    for ri in range(len(rows)):      # a block of rows sharing ring sides: one x extent
+        if shared[ri]:
+            j = ri
+            while j > 0 and shared[j]:
+                j -= 1
+            blk = range(j, ri + 1)
+            lo, hi = min(ext[k][0] for k in blk), max(ext[k][1] for k in blk)
+            for k in blk:
+                ext[k] = (lo, hi)
+
     # ---- pass 2: rows bottom to top
     bands, placed, rings, meta_rows, nwells = [], [], [], [], []
-    y, prev_kind, quad = 0.0, None, None
+    y, prev_kind, quad, ring_in = 0.0, None, None, None
     for ri, (row, seq) in enumerate(zip(rows, xs_rows)):
         is_quad = ri == nq
-        kind = "pfet" if is_quad else next(u.kind for u, *_ in seq if u.kind != "res")
-        body = next(u.nets["body"] for u, *_ in seq if u.kind != "res")
+        kind, body = kinds[ri]
         bot, topb = Band(), Band()
-        idx_b = pack(dry_bands[2 * ri], slots)
-        idx_t = pack(dry_bands[2 * ri + 1], slots, QUAD_BAND + sorted(
-            n for n in dry_bands[2 * ri + 1].contacts if n not in QUAD_BAND) if is_quad else None)
+        idx_b, idx_t = idx[ri]
         nbt = max(idx_b.values()) + 1 if idx_b else 0
         ntt = max(idx_t.values()) + 1 if idx_t else 0
         if is_quad:
@@ -759,19 +798,21 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         margin = 0.0
         if is_quad:   # vx n-well ring, p-tap ring, n-well ring outside the row's n-tap ring
             margin = NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W
-        y_ring_bot = y + (nbt * TRACK_P + BAND_GAP if nbt else 0) + margin + (
-            NW_ENC if kind == "pfet" else 0)
+        if shared[ri]:
+            y_ring_bot = ring_in.top
+        else:
+            y_ring_bot = y + (nbt * TRACK_P + BAND_GAP if nbt else 0) + margin + (
+                NW_ENC if kind == "pfet" else 0)
         below = max(geo[u.key].diff.bottom - geo[u.key].bbox.bottom for u, *_ in seq)
         above = max(geo[u.key].bbox.top - geo[u.key].diff.bottom for u, *_ in seq)
         y_diff = g5(y_ring_bot + RING_W + RING_CLR + below)
         y_ring_top = y_diff + above + RING_CLR
-        xs_l = min(xd - (geo[u.key].diff.left - geo[u.key].bbox.left) for u, _, xd in seq)
-        xs_r = max(xd + geo[u.key].diff.width() + geo[u.key].bbox.right - geo[u.key].diff.right
-                   for u, _, xd in seq)
-        ring_in = snap(db.DBox(xs_l - RING_CLR, y_ring_bot + RING_W, xs_r + RING_CLR, y_ring_top))
+        ring_in = snap(db.DBox(ext[ri][0] - RING_CLR, y_ring_bot + RING_W, ext[ri][1] + RING_CLR,
+                               y_ring_top))
         y_band_top = ring_in.top + RING_W + margin + BAND_GAP
         for n, i in idx_t.items():
-            topb.y[n] = g5(y_band_top + TRACK_W / 2 + i * TRACK_P)
+            topb.y[n] = g5((y_diff + OVER_M if over[ri] else y_band_top) + TRACK_W / 2
+                           + i * TRACK_P)
             topb.contacts[n] = []
         draw_ring(cv, ly, top, kind, ring_in)
         rings.append((kind, ring_in, body, ri))
@@ -807,17 +848,24 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             x0, y0 = g5(xd - f.diff.left), g5(y_diff - f.diff.bottom)
             insert(u, x0, y0)
             origins[u.name] = [x0, y0]
-            placed.append((u, x0, y0, ri, g, wire(cv, u, x0, y0, bot, topb, ring_in)))
+            top_rail = ri + 1 < len(rows) and shared[ri + 1]
+            placed.append((u, x0, y0, ri, g, wire(cv, u, x0, y0, bot, topb, ring_in, top_rail)))
         bands += [bot, topb]
         meta_rows.append(dict(row=ri, kind=kind, groups=[g for g, _ in row],
                               units=[u.name for u, *_ in seq], origins=origins,
-                              ring=box_list(ring_in), tracks_below=nbt, tracks_above=ntt))
+                              ring=box_list(ring_in), tracks_below=nbt, tracks_above=ntt,
+                              tracks_over_devices=over[ri], shares_ring_below=shared[ri]))
         if is_quad:
             quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt)
+        elif over[ri]:
+            ring_ties_outward(cv, ring_in, slots.get(body, []), g5(ring_in.bottom - RING_W / 2))
         else:
             ring_ties(cv, ring_in, slots.get(body, []), [g5(ring_in.center().y)])
-        y = y_band_top + ntt * TRACK_P + ROW_GAP
-        if kind == "pfet" and ri + 1 < len(rows) and xs_rows[ri + 1][0][0].kind == "nfet":
+        if over[ri]:
+            y = ring_in.top + RING_W + ROW_GAP
+        else:
+            y = y_band_top + ntt * TRACK_P + ROW_GAP
+        if kind == "pfet" and ri + 1 < len(rows) and kinds[ri + 1][0] == "nfet":
             y = max(y, ring_in.top + RING_W + NW_ENC + NW_SP)
         prev_kind = kind
 
@@ -832,7 +880,8 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                 for x in xl:
                     cv.cbox("via3", x, b.y[n], VIA3, VIA3)
                     b.contacts[n].append(x)
-        ys += [g5(r[1].center().y) for r in rings if r[2] == n and not (quad and r[3] == nq)]
+        ys += [g5(r[1].bottom - RING_W / 2 if over[r[3]] else r[1].center().y) for r in rings
+               if r[2] == n and not (quad and r[3] == nq)]
         if not ys and n not in pins:
             continue
         lo = y_bot if n in pins else min(ys) - 0.3
@@ -923,6 +972,7 @@ def ring_ties_outward(cv, inner: db.DBox, trunk_xs, yt):
         cv.cbox("m2", xx, yt, 0.32, 0.37)
         cv.cbox("via2", xx, yt, VIA2, VIA2)
         end = max(xs, key=abs)
+        end = xx + side * max(abs(end - xx), 0.5)      # met3 area >= 0.24 um2
         cv.box("m3", min(xx, end) - 0.2, yt - 0.2, max(xx, end) + 0.2, yt + 0.2)
         for xt in xs:
             cv.cbox("via3", xt, yt, VIA3, VIA3)
