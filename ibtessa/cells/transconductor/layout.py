@@ -81,9 +81,11 @@ TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
 TRACK_SEP = 0.45     # end to end of two nets on one track
 SUP_W = 0.45         # met4 supply trunks
 TRUNK_W, TRUNK_P = 0.40, 0.85       # met4 trunks
+RISER_W = 0.28       # m2 risers: as wide as the via pads on them (no notches)
 RISER_STEP = 5.0     # um between the risers along a rotated unit's stripes
 RES_SP = 0.84        # rpm to rpm in the resistor stack
 OVER_M = 0.35        # diffusion edge to the first track of a row with its tracks over the devices
+OVER_MIN_L = 0.5     # gate straps run down between the stripes: not in rows of shorter gates
 # quad rings (um): vx n-well -> p-tap ring -> n-well ring (vdd n-tap inside)
 PT_GAP = 0.3         # vx n-well to the p-tap ring
 NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
@@ -423,7 +425,7 @@ def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
         cv.box("m2", cx - 0.13, min(ys) - 0.16, cx + 0.13, max(ys) + 0.16)
         net = u.nets["up" if up else "down"]
         band = topb if up else bot
-        riser(cv, cx, max(ys) if up else min(ys), band.y[net])
+        riser(cv, cx, max(ys) if up else min(ys), band.y[net], RISER_W)
         band.drop(net, cx)
         wires.setdefault("up" if up else "down", []).append([cx, max(ys) if up else min(ys),
                                                                band.y[net]])
@@ -472,13 +474,14 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
             for y in ys:
                 via1_pad(cv, xs, y)
             via1_pad(cv, xs, rail_y)
-            cv.box("m2", xs - 0.1, rail_y, xs + 0.1, max(ys))
+            cv.box("m2", xs - RISER_W / 2, rail_y, xs + RISER_W / 2, max(ys))
             continue
         ys = [Y(s.center().y) for s in d_st]
         for y in ys:
             via1_pad(cv, xd, y)
         net = u.nets["up"]
-        cv.box("m2", xd - 0.1, min(ys + [topb.y[net]]), xd + 0.1, max(ys + [topb.y[net]]))
+        cv.box("m2", xd - RISER_W / 2, min(ys + [topb.y[net]]), xd + RISER_W / 2,
+               max(ys + [topb.y[net]]))
         topb.drop(net, xd)
         wires.setdefault("up", []).append([xd, min(ys), topb.y[net]])
         ys = [Y(s.center().y) for s in s_st]
@@ -486,10 +489,10 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
             via1_pad(cv, xs, y)
         if u.nets["down"] == u.nets["body"]:
             via1_pad(cv, xs, rail_y)
-            cv.box("m2", xs - 0.1, rail_y, xs + 0.1, max(ys))
+            cv.box("m2", xs - RISER_W / 2, rail_y, xs + RISER_W / 2, max(ys))
         else:
             net = u.nets["down"]
-            cv.box("m2", xs - 0.1, bot.y[net], xs + 0.1, max(ys))
+            cv.box("m2", xs - RISER_W / 2, bot.y[net], xs + RISER_W / 2, max(ys))
             bot.drop(net, xs)
     # gate: m1 bar over the pads, strap up
     p0, p1 = f.pads[0], f.pads[-1]
@@ -526,7 +529,8 @@ def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) 
 
     def riser(x, y_pad, band, net):
         via1_pad(cv, x, y_pad)
-        cv.box("m2", x - 0.1, min(y_pad, band.y[net]), x + 0.1, max(y_pad, band.y[net]))
+        cv.box("m2", x - RISER_W / 2, min(y_pad, band.y[net]), x + RISER_W / 2,
+               max(y_pad, band.y[net]))
         band.drop(net, x)
         wires.setdefault(net, []).append([x, y_pad, band.y[net]])
 
@@ -542,7 +546,7 @@ def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) 
         x = inner(up["M"])
         via1_pad(cv, x, up["M"][2])
         via1_pad(cv, x, lo["P"][2])
-        cv.box("m2", x - 0.1, lo["P"][2], x + 0.1, up["M"][2])
+        cv.box("m2", x - RISER_W / 2, lo["P"][2], x + RISER_W / 2, up["M"][2])
     ytop_ring, ybot_ring = ring_in.top + RING_W / 2, ring_in.bottom - RING_W / 2
     for k, d in enumerate(pads["DUM"]):
         for term in ("P", "M"):
@@ -753,14 +757,13 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         fets_ = [u for u, *_ in seq if u.kind != "res"]
         room = max(geo[u.key].diff.height() for u in fets_) - 2 * OVER_M
         ntt = max(idx[-1][1].values()) + 1 if idx[-1][1] else 0
-        over.append(not is_quad and len(fets_) == len(seq) and not idx[-1][0]
-                    and all(u.dummy or u.nets["down"] == u.nets["body"] for u in fets_)
-                    and ntt * TRACK_P <= room)
+        over.append(not is_quad and len(fets_) == len(seq) and ntt * TRACK_P <= room
+                    and min(u.L for u in fets_) >= OVER_MIN_L)
     kinds = [("pfet" if ri == nq else next(u.kind for u, *_ in seq if u.kind != "res"),
               next(u.nets["body"] for u, *_ in seq if u.kind != "res"))
              for ri, seq in enumerate(xs_rows)]
     shared = [ri > 0 and over[ri] and over[ri - 1] and kinds[ri] == kinds[ri - 1]
-              for ri in range(len(rows))]
+              and not idx[ri][0] for ri in range(len(rows))]
 
     def extent(ri):
         seq = xs_rows[ri]
