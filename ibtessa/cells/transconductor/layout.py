@@ -66,6 +66,7 @@ MAX_UF = {"tail": 5, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "p
 ROTATED = {"nmir"}   # and every device with fingers wider than ROT_WF
 MATCHED = {"nmir", "pload", "quad"}
 NO_DUMMY = {"pwide", "pwpair", "res"}
+SWITCHES = {"nsw", "psw"}   # placed bit by bit, not mirror-symmetric
 FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pmisc"], ["pwpair", "pload"], ["tail"],
          ["pwide"]]
 
@@ -95,7 +96,6 @@ QUAD_BAND = ["vss", "s1", "vss", "gb1", "vss", "gb2", "vss", "s2", "vss"]
 
 MIRROR = {"inp": "inn", "outp": "outn", "s1": "s2", "gb1": "gb2", "d1": "d2", "m1": "m2",
           "c1": "c2"}
-MIRROR.update({f"gn1_{n}": f"gn2_{n}" for n in range(8)})
 LEFT = set(MIRROR)
 MIRROR.update({v: k for k, v in list(MIRROR.items())})
 
@@ -169,6 +169,18 @@ def dummy(u: Piece, tag: str) -> Piece:
                  u.rot)
 
 
+def bit_of(name: str) -> int:
+    """The mirror bit of a switch device (its trailing digit); the enable devices last."""
+    m = re.search(r"(\d)$", name)
+    return int(m.group(1)) if m and not name.startswith("EN") else 99
+
+
+def switch_order(d):
+    role = next((k for k, p in enumerate(("TN1", "PD1", "IV", "PD2", "TN2", "TP", "PU"))
+                 if d.name.startswith(p)), 9)
+    return bit_of(d.name), role, d.name
+
+
 def arrange(devs, group: str) -> list[Piece]:
     """Pairs mirror-symmetric, interdigitated (the unit of pair r at position p of the left half
     comes from side p % 2, its mirror position from the other side); singles in the middle.
@@ -177,6 +189,8 @@ def arrange(devs, group: str) -> list[Piece]:
     pool = {d.name: pieces_of(d, group) for d in devs}
     if group == "quad":
         return [pool[n][0] for n in ("M1", "M4", "M3", "M2") if n in pool]
+    if group in SWITCHES:     # by mirror bit: the nets of one bit stay local
+        return [u for d in sorted(devs, key=switch_order) for u in pool[d.name]]
     pairs, singles, seen = [], [], set()
     for d in devs:
         if d.name in seen:
@@ -231,6 +245,10 @@ def nest(groups) -> list[tuple[str, list[Piece]]]:
         return [(g, dum(g, g, us))]
     h = len(us) // 2
     left, mid, right = us[:h], us[h:len(us) - h], us[len(us) - h:]
+    if g in SWITCHES:        # split between two bits, nearest the middle
+        cuts = [k for k in range(1, len(us)) if bit_of(us[k - 1].dev) != bit_of(us[k].dev)]
+        h = min(cuts, key=lambda k: abs(2 * k - len(us))) if cuts else h
+        left, mid, right = us[:h], [], us[h:]
     out = [(g, dum(g, g + "a", left))] if left else []
     inner = nest(rest)
     if mid:
