@@ -531,9 +531,10 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
     return wires
 
 
-def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) -> dict:
-    """Resistor stack: end pads of the lower two resistors down to the bottom band, of the
-    upper two up to the top band; 1U.M-1D.P (m1) and 2U.M-2D.P (m2) by one m2 riser each;
+def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox,
+             top_rail: bool = False) -> dict:
+    """Resistor stack: the outer end pads of the lower two resistors to the source tracks, of
+    the upper two to the drain/gate tracks; 1U.M-1D.P (m1) and 2U.M-2D.P (m2) by one m2 riser each;
     dummies: end pads by m1 onto the ring (bottom rail / top side)."""
     pads = {}       # name -> {'P': (x_left, x_right, y), 'M': ...}
     for n, tr, yc in st.rows():
@@ -552,14 +553,17 @@ def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) 
         band.drop(net, x)
         wires.setdefault(net, []).append([x, y_pad, band.y[net]])
 
-    inner = lambda p: p[0] + 0.3 if p[0] > x0 else p[1] - 0.3     # pad end nearer the centre
+    # three riser columns per pad column: outer (the lower resistor's end), middle (the upper
+    # one's), inner (the middle node), so that risers may run either way past the other pads
+    inner = lambda p: p[0] + 0.3 if p[0] > x0 else p[1] - 0.3
     outer = lambda p: p[1] - 0.3 if p[0] > x0 else p[0] + 0.3
+    middle = lambda p: g5((p[0] + p[1]) / 2)
     for lower, upper in (("ROF1D", "ROF1U"), ("ROF2D", "ROF2U")):
         if lower not in devs or upper not in devs:
             continue
         lo, up = pads[lower][0], pads[upper][0]
         riser(outer(lo["M"]), lo["M"][2], bot, devs[lower].pins["M"])
-        riser(outer(up["P"]), up["P"][2], topb, devs[upper].pins["P"])
+        riser(middle(up["P"]), up["P"][2], topb, devs[upper].pins["P"])
         # middle node: one riser from the upper M pad to the lower P pad (same pad column)
         x = inner(up["M"])
         via1_pad(cv, x, up["M"][2])
@@ -574,7 +578,8 @@ def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox) 
                 cv.box("m1", x - 0.13, ybot_ring, x + 0.13, y + 0.13)
             else:
                 cv.box("m1", x - 0.13, y - 0.13, x + 0.13, ytop_ring + 0.145)
-                cv.cbox("mcon", x, ytop_ring, MCON, MCON)
+                if not top_rail:
+                    cv.cbox("mcon", x, ytop_ring, MCON, MCON)
     return wires
 
 
@@ -717,7 +722,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     def wire(c, u, x0, y0, bot, topb, ring_in, top_rail=False):
         g = geo[u.key]
         if u.kind == "res":
-            return wire_res(c, g, x0, y0, bot, topb, ring_in)
+            return wire_res(c, g, x0, y0, bot, topb, ring_in, top_rail)
         if u.rot:
             return wire_rot(c, u, g, x0, y0, bot, topb, ring_in, top_rail)
         return wire_fet(c, u, g, x0, y0, bot, topb, ring_in, top_rail)
@@ -763,25 +768,20 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     kq = int((q_half + 0.3 + TRUNK_W / 2) / TRUNK_P) + 1
     slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0)
 
-    # ---- which rows carry their tracks over the devices (every source on the ring's net and
-    # room for the tracks): no bands; consecutive such rows of one well share a ring side
+    # ---- every row but the quad carries its tracks inside its ring, over the devices: source
+    # tracks low, drain and gate tracks above them; units with short gates (their gate straps
+    # may only go up) sit between the two; consecutive rows of one well share a ring side
     idx = []
-    over = []
     for ri, seq in enumerate(xs_rows):
-        is_quad = ri == nq
         fixed = QUAD_BAND + sorted(n for n in dry_bands[2 * ri + 1].contacts
-                                   if n not in QUAD_BAND) if is_quad else None
+                                   if n not in QUAD_BAND) if ri == nq else None
         idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots, fixed)))
-        fets_ = [u for u, *_ in seq if u.kind != "res"]
-        room = max(geo[u.key].diff.height() for u in fets_) - 2 * OVER_M
-        ntt = max(idx[-1][1].values()) + 1 if idx[-1][1] else 0
-        over.append(not is_quad and len(fets_) == len(seq) and ntt * TRACK_P <= room
-                    and min(u.L for u in fets_) >= OVER_MIN_L)
+    over = [ri != nq for ri in range(len(rows))]
     kinds = [("pfet" if ri == nq else next(u.kind for u, *_ in seq if u.kind != "res"),
               next(u.nets["body"] for u, *_ in seq if u.kind != "res"))
              for ri, seq in enumerate(xs_rows)]
     shared = [ri > 0 and over[ri] and over[ri - 1] and kinds[ri] == kinds[ri - 1]
-              and not idx[ri][0] for ri in range(len(rows))]
+              for ri in range(len(rows))]
 
     def extent(ri):
         seq = xs_rows[ri]
@@ -813,28 +813,49 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             y = max(y, nwells[-1].top + NW_NW if nwells else y)
         elif kind == "pfet" and prev_kind == "nfet":
             y += NW_SP
-        for n, i in idx_b.items():
-            bot.y[n] = g5(y + TRACK_W / 2 + i * TRACK_P)
-            bot.contacts[n] = []
+        if not over[ri]:
+            for n, i in idx_b.items():
+                bot.y[n] = g5(y + TRACK_W / 2 + i * TRACK_P)
+                bot.contacts[n] = []
         margin = 0.0
         if is_quad:   # vx n-well ring, p-tap ring, n-well ring outside the row's n-tap ring
             margin = NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W
         if shared[ri]:
             y_ring_bot = ring_in.top
         else:
-            y_ring_bot = y + (nbt * TRACK_P + BAND_GAP if nbt else 0) + margin + (
+            y_ring_bot = y + (nbt * TRACK_P + BAND_GAP if nbt and not over[ri] else 0) + margin + (
                 NW_ENC if kind == "pfet" else 0)
         below = max(geo[u.key].diff.bottom - geo[u.key].bbox.bottom for u, *_ in seq)
-        above = max(geo[u.key].bbox.top - geo[u.key].diff.bottom for u, *_ in seq)
         y_diff = g5(y_ring_bot + RING_W + RING_CLR + below)
+        lift = {}       # unit -> raise of its diffusion (short-gate units in a row with tracks)
+        if over[ri]:
+            y_src = y_diff + OVER_M
+            small = [u for u, *_ in seq if u.kind != "res" and u.L < OVER_MIN_L]
+            y_top0 = y_src + nbt * TRACK_P
+            if small:
+                rise = g5(nbt * TRACK_P + (OVER_M if nbt else 0))
+                lift = {id(u): rise for u in small}
+                y_top0 = max(y_top0, y_diff + rise + max(geo[u.key].bbox.top - geo[u.key].diff.bottom
+                                                         for u in small) + 0.3)
+            for n, i in idx_b.items():
+                bot.y[n] = g5(y_src + TRACK_W / 2 + i * TRACK_P)
+                bot.contacts[n] = []
+            for n, i in idx_t.items():
+                topb.y[n] = g5(y_top0 + TRACK_W / 2 + i * TRACK_P)
+                topb.contacts[n] = []
+            need = y_top0 + ntt * TRACK_P + OVER_M - y_diff
+        above = max(geo[u.key].bbox.top - geo[u.key].diff.bottom + lift.get(id(u), 0.0)
+                    for u, *_ in seq)
+        if over[ri]:
+            above = max(above, need)
         y_ring_top = y_diff + above + RING_CLR
         ring_in = snap(db.DBox(ext[ri][0] - RING_CLR, y_ring_bot + RING_W, ext[ri][1] + RING_CLR,
                                y_ring_top))
         y_band_top = ring_in.top + RING_W + margin + BAND_GAP
-        for n, i in idx_t.items():
-            topb.y[n] = g5((y_diff + OVER_M if over[ri] else y_band_top) + TRACK_W / 2
-                           + i * TRACK_P)
-            topb.contacts[n] = []
+        if not over[ri]:
+            for n, i in idx_t.items():
+                topb.y[n] = g5(y_band_top + TRACK_W / 2 + i * TRACK_P)
+                topb.contacts[n] = []
         draw_ring(cv, ly, top, kind, ring_in)
         rings.append((kind, ring_in, body, ri))
         if kind == "pfet":
@@ -859,14 +880,15 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             hull = db.DBox()
             for u, xd in run:
                 f = geo[u.key]
-                hull += f.bbox.moved(db.DVector(xd - f.diff.left, y_diff - f.diff.bottom))
+                hull += f.bbox.moved(db.DVector(xd - f.diff.left,
+                                                y_diff + lift.get(id(u), 0.0) - f.diff.bottom))
             if not hull.empty():
                 cv.box("nsdm" if kind == "nfet" else "psdm", hull.left, hull.bottom, hull.right,
                        hull.top)
         origins = {}
         for u, g, xd in seq:
             f = geo[u.key]
-            x0, y0 = g5(xd - f.diff.left), g5(y_diff - f.diff.bottom)
+            x0, y0 = g5(xd - f.diff.left), g5(y_diff + lift.get(id(u), 0.0) - f.diff.bottom)
             insert(u, x0, y0)
             origins[u.name] = [x0, y0]
             top_rail = ri + 1 < len(rows) and shared[ri + 1]
