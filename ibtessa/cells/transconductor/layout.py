@@ -54,7 +54,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ibtessa.cells.opamp.layout import (RING_CLR, RING_W, Band, Fet, draw_drops, draw_ring, g5,
+from ibtessa.cells.opamp.layout import (RING_W, Band, Fet, draw_drops, draw_ring, g5,
                                         riser, snap, snapshot, spread, unit_nf)
 from ibtessa.guarded_rows import LBL, GridCanvas, PlacedRes, Unit, dummy_of  # noqa: F401 (constant_gm_bias)
 from ibtessa.layout import LAYOUT_BUILD, MCON, VIA1, VIA2, VIA3, L, gencells, import_cell, write_gds
@@ -71,6 +71,7 @@ FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pmisc"], ["pwpair", "ploa
          ["pwide"]]
 
 DIFF_GAP = 0.42      # diffusion to diffusion between units
+RING_CLR = 0.2       # unit bounding box (implant) to the inner edge of its row's tap ring
 ROT_GAP = 0.3        # extra room beside a rotated unit (its gate pads and strap)
 RES_GAP = 1.0        # resistor stack to the next unit
 NW_ENC = 0.25        # n-well beyond an n-tap ring
@@ -92,6 +93,7 @@ PT_GAP = 0.3         # vx n-well to the p-tap ring
 NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
 NWR_W = RING_W + 2 * NW_ENC         # n-well ring width
 SHIELD_M = 0.5       # shield beyond the n-well ring
+QUAD_TAP_SP = 0.63   # the row below's n-tap ring to the quad's n-tap ring (implants 0.38 apart)
 QUAD_BAND = ["vss", "s1", "vss", "gb1", "vss", "gb2", "vss", "s2", "vss"]
 
 MIRROR = {"inp": "inn", "outp": "outn", "s1": "s2", "gb1": "gb2", "d1": "d2", "m1": "m2",
@@ -809,8 +811,8 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         idx_b, idx_t = idx[ri]
         nbt = max(idx_b.values()) + 1 if idx_b else 0
         ntt = max(idx_t.values()) + 1 if idx_t else 0
-        if is_quad:
-            y = max(y, nwells[-1].top + NW_NW if nwells else y)
+        if is_quad and nwells:   # n-tap rings QUAD_TAP_SP apart, the n-wells joined (below)
+            y = ring_in.top + RING_W + QUAD_TAP_SP - 2 * NW_ENC
         elif kind == "pfet" and prev_kind == "nfet":
             y += NW_SP
         if not over[ri]:
@@ -900,6 +902,9 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                               tracks_over_devices=over[ri], shares_ring_below=shared[ri]))
         if is_quad:
             quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt)
+            if nwells:        # one vdd well with the row below
+                nw = quad["nwell"]
+                cv.box("nwell", nw.left, nwells[-1].top - 0.1, nw.right, nw.bottom + 0.1)
         elif over[ri]:
             ring_ties_outward(cv, ring_in, slots.get(body, []), g5(ring_in.bottom - RING_W / 2))
         else:
