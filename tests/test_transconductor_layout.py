@@ -15,7 +15,7 @@ from ibtessa.signoff.lvs import lvs, subckt_ports
 from ibtessa.signoff.quad_check import quad_check
 
 TC = "transconductor"
-MAX_AREA_UM2 = 10650.0      # measured 80.5 x 131.7 um = 10,598 um2 (rev 4 device list)
+MAX_AREA_UM2 = 9850.0       # measured 66.9 x 146.7 um = 9,811 um2 (rev 4 device list)
 MAX_SIDE_UM = 190.0
 
 

@@ -60,15 +60,15 @@ from ibtessa.guarded_rows import LBL, GridCanvas, PlacedRes, Unit, dummy_of  # n
 from ibtessa.layout import LAYOUT_BUILD, MCON, VIA1, VIA2, VIA3, L, gencells, import_cell, write_gds
 
 ROT_WF = 10.0        # fingers wider than this (um) are drawn rotated
-MAX_ROW_W = 76.0     # diffusion width of a row (um); wider groups are split over rows
-MAX_UF = {"tail": 5, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
-          "quad": 2, "pwide": 64, "pwpair": 64}
+MAX_ROW_W = 56.0     # diffusion width of a row's units (um, dummies apart); wider groups are split
+MAX_UF = {"tail": 4, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
+          "quad": 2, "pwide": 64, "pwpair": 64, "pwdiode": 64}
 ROTATED = {"nmir"}   # and every device with fingers wider than ROT_WF
 MATCHED = {"nmir", "pload", "quad"}
-NO_DUMMY = {"pwide", "pwpair", "res"}
+NO_DUMMY = {"pwide", "pwpair", "pwdiode", "res"}
 SWITCHES = {"nsw", "psw"}   # placed bit by bit, not mirror-symmetric
-FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pmisc"], ["pwpair", "pload"], ["tail"],
-         ["pwide"]]
+FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pwdiode"], ["pwpair", "pmisc"], ["pload"],
+         ["tail"], ["pwide"]]
 
 DIFF_GAP = 0.42      # diffusion to diffusion between units
 RING_CLR = 0.2       # unit bounding box (implant) to the inner edge of its row's tap ring
@@ -140,7 +140,9 @@ def group_of(d, names) -> str:
     if n == "MTAIL":
         return "tail"
     if d.kind == "pfet" and finger_w(d) > ROT_WF:
-        return "pwpair" if partner(n, names) else "pwide"
+        if partner(n, names):
+            return "pwpair"
+        return "pwdiode" if d.pins["D"] == d.pins["G"] else "pwide"
     return "pmisc" if d.kind == "pfet" else "nmisc"
 
 
