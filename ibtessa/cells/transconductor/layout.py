@@ -46,6 +46,7 @@ Run: python3 -m ibtessa.cells.transconductor.layout [bits] [--png]
 from __future__ import annotations
 
 import json
+import math
 import re
 import sys
 from collections import defaultdict
@@ -82,6 +83,7 @@ NW_NW = 1.27         # n-well to n-well of another net
 TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
 TRACK_SEP = 0.45     # end to end of two nets on one track
 SUP_W = 0.45         # met4 supply trunks
+SUP_CLR = 0.75       # supply trunk to the next trunk, centre to centre (met4 spacing 0.3)
 TRUNK_W, TRUNK_P = 0.40, 0.85       # met4 trunks
 RISER_W = 0.28       # m2 risers: as wide as the via pads on them (no notches)
 RISER_STEP = 5.0     # um between the risers along a rotated unit's stripes
@@ -91,8 +93,9 @@ OVER_MIN_L = 0.5     # gate straps run down between the stripes: not in rows of 
 # quad rings (um): vx n-well -> p-tap ring -> n-well ring (vdd n-tap inside)
 PT_GAP = 0.3         # vx n-well to the p-tap ring
 NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
-NWR_W = RING_W + 2 * NW_ENC         # n-well ring width
-SHIELD_M = 0.5       # shield beyond the n-well ring
+NWR_ENC = 0.195      # n-well ring beyond its n-tap ring (ring 0.84 wide: nwell.1)
+NWR_W = RING_W + 2 * NWR_ENC        # n-well ring width
+SHIELD_M = 0.0       # shield beyond the n-well ring (it covers the ring's whole x span)
 QUAD_TAP_SP = 0.63   # the row below's n-tap ring to the quad's n-tap ring (implants 0.38 apart)
 QUAD_BAND = ["vss", "s1", "vss", "gb1", "vss", "gb2", "vss", "s2", "vss"]
 
@@ -603,8 +606,8 @@ def ring_ties(cv, inner: db.DBox, trunk_xs, ys):
 
 
 # ------------------------------------------------------------------------------ trunks
-def assign_trunks(nets, bands, kmax, kmin_of) -> dict:
-    """x of the met4 trunks: vss/vdd on the outermost symmetric pairs, a differential net and
+def assign_trunks(nets, bands, kmax, kmin_of, fixed) -> dict:
+    """x of the met4 trunks: fixed ones (vss/vdd over the ring sides), a differential net and
     its mirror on (x, -x), any other net on the free slot that adds the least track length.
     kmin_of(net): the smallest |slot| the net may use (nets of the shielded quad stay outside
     the shield)."""
@@ -617,12 +620,9 @@ def assign_trunks(nets, bands, kmax, kmin_of) -> dict:
         return c
 
     X = lambda k: g5(k * TRUNK_P)
-    free = set(range(-kmax, kmax + 1))
-    slots = {}
-    for k, n in ((kmax, "vss"), (kmax - 1, "vdd")):
-        if n in nets:
-            slots[n] = [X(-k), X(k)]
-            free -= {k, -k}
+    slots = {n: xs for n, xs in fixed.items() if n in nets}
+    free = {k for k in range(-kmax, kmax + 1)
+            if all(abs(X(k) - x) >= SUP_CLR for xs in slots.values() for x in xs)}
     for n in sorted(nets, key=lambda n: (n not in MIRROR, n)):
         if n in slots:
             continue
@@ -753,33 +753,6 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     tnets = [n for n in pins] + sorted(n for n, s in nb_of.items() if len(s) > 1 and n not in pins)
     if quad_nets:
         tnets += [n for n in ("vx",) if n not in tnets]
-    # quad extent (for the shield keep-out): its unit span plus its rings
-    half = 0.0
-    for seq in xs_rows:
-        for u, g, xd in seq:
-            f = geo[u.key]
-            half = max(half, abs(xd - (f.diff.left - f.bbox.left)), abs(xd + f.diff.width()
-                                                                         + f.bbox.right - f.diff.right))
-    half += RING_CLR + RING_W + 1.0
-    q_half = 0.0
-    if quad_nets:
-        for u, g, xd in xs_rows[nq]:
-            f = geo[u.key]
-            q_half = max(q_half, abs(xd - (f.diff.left - f.bbox.left)),
-                         abs(xd + f.diff.width() + f.bbox.right - f.diff.right))
-        q_half += RING_CLR + RING_W + NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W + SHIELD_M
-    kmax = int(half / TRUNK_P)
-    kq = int((q_half + 0.3 + TRUNK_W / 2) / TRUNK_P) + 1
-    slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0)
-
-    # ---- every row but the quad carries its tracks inside its ring, over the devices: source
-    # tracks low, drain and gate tracks above them; units with short gates (their gate straps
-    # may only go up) sit between the two; consecutive rows of one well share a ring side
-    idx = []
-    for ri, seq in enumerate(xs_rows):
-        fixed = QUAD_BAND + sorted(n for n in dry_bands[2 * ri + 1].contacts
-                                   if n not in QUAD_BAND) if ri == nq else None
-        idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots, fixed)))
     over = [ri != nq for ri in range(len(rows))]
     kinds = [("pfet" if ri == nq else next(u.kind for u, *_ in seq if u.kind != "res"),
               next(u.nets["body"] for u, *_ in seq if u.kind != "res"))
@@ -803,6 +776,40 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             for k in blk:
                 ext[k] = (lo, hi)
 
+    # quad extent (for the shield keep-out): its unit span plus its rings
+    half = 0.0
+    for seq in xs_rows:
+        for u, g, xd in seq:
+            f = geo[u.key]
+            half = max(half, abs(xd - (f.diff.left - f.bbox.left)), abs(xd + f.diff.width()
+                                                                         + f.bbox.right - f.diff.right))
+    half += RING_CLR + RING_W + 1.0
+    q_half = 0.0
+    if quad_nets:
+        for u, g, xd in xs_rows[nq]:
+            f = geo[u.key]
+            q_half = max(q_half, abs(xd - (f.diff.left - f.bbox.left)),
+                         abs(xd + f.diff.width() + f.bbox.right - f.diff.right))
+        q_half += RING_CLR + RING_W + NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W + SHIELD_M
+    # vss / vdd trunks over the side rails of the widest ring of their net
+    sup = {}
+    for ri in range(len(rows)):
+        if ri != nq:
+            x = g5(max(abs(ext[ri][0]), abs(ext[ri][1])) + RING_CLR + RING_W / 2)
+            sup[kinds[ri][1]] = max(sup.get(kinds[ri][1], 0.0), x)
+    sup = {n: [-x, x] for n, x in sup.items() if n in ("vss", "vdd")}
+    kmax = int(max(x for xs in sup.values() for x in xs) / TRUNK_P)
+    kq = math.ceil((q_half + 0.4 + TRUNK_W / 2) / TRUNK_P - 1e-6)   # met4.5b: 0.4 to the shield
+    slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0, sup)
+
+    # ---- every row but the quad carries its tracks inside its ring, over the devices: source
+    # tracks low, drain and gate tracks above them; units with short gates (their gate straps
+    # may only go up) sit between the two; consecutive rows of one well share a ring side
+    idx = []
+    for ri, seq in enumerate(xs_rows):
+        fixed = QUAD_BAND + sorted(n for n in dry_bands[2 * ri + 1].contacts
+                                   if n not in QUAD_BAND) if ri == nq else None
+        idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots, fixed)))
     # ---- pass 2: rows bottom to top
     bands, placed, rings, meta_rows, nwells = [], [], [], [], []
     y, prev_kind, quad, ring_in = 0.0, None, None, None
@@ -814,7 +821,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         nbt = max(idx_b.values()) + 1 if idx_b else 0
         ntt = max(idx_t.values()) + 1 if idx_t else 0
         if is_quad and nwells:   # n-tap rings QUAD_TAP_SP apart, the n-wells joined (below)
-            y = ring_in.top + RING_W + QUAD_TAP_SP - 2 * NW_ENC
+            y = ring_in.top + RING_W + QUAD_TAP_SP - NW_ENC - NWR_ENC
         elif kind == "pfet" and prev_kind == "nfet":
             y += NW_SP
         if not over[ri]:
@@ -993,7 +1000,7 @@ def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, n
     pt_in = nw_vx.enlarged(PT_GAP, PT_GAP)
     draw_ring(cv, ly, top, "nfet", pt_in)
     pt_out = pt_in.enlarged(RING_W, RING_W)
-    nt_in = pt_out.enlarged(NWR_GAP + NW_ENC, NWR_GAP + NW_ENC)
+    nt_in = pt_out.enlarged(NWR_GAP + NWR_ENC, NWR_GAP + NWR_ENC)
     draw_ring(cv, ly, top, "pfet", nt_in)
     nw_in, nw_out = pt_out.enlarged(NWR_GAP, NWR_GAP), pt_out.enlarged(NWR_GAP + NWR_W, NWR_GAP + NWR_W)
     ring = db.Region(nw_out.to_itype(ly.dbu)) - db.Region(nw_in.to_itype(ly.dbu))
@@ -1015,7 +1022,7 @@ def ring_ties_outward(cv, inner: db.DBox, trunk_xs, yt):
     """Via stacks on both side rails of a ring at height yt, m3 straps out to the trunks on
     each side (a trunk on the left takes the left strap)."""
     for side, xx in ((-1, inner.left - RING_W / 2), (1, inner.right + RING_W / 2)):
-        xs = [x for x in trunk_xs if (x - xx) * side > 0]
+        xs = [x for x in trunk_xs if (x - xx) * side > -0.01]
         if not xs:
             continue
         cv.cbox("via1", xx, yt, VIA1, VIA1)
