@@ -15,7 +15,7 @@ from ibtessa.signoff.lvs import lvs, subckt_ports
 from ibtessa.signoff.quad_check import quad_check
 
 TC = "transconductor"
-MAX_AREA_UM2 = 9700.0       # measured 65.8 x 146.5 um = 9,639 um2 (rev 4 device list)
+MAX_AREA_UM2 = 9450.0       # measured 65.8 x 143.3 um = 9,428 um2 (rev 4 device list)
 MAX_SIDE_UM = 190.0
 
 

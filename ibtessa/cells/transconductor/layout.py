@@ -97,7 +97,6 @@ NWR_ENC = 0.195      # n-well ring beyond its n-tap ring (ring 0.84 wide: nwell.
 NWR_W = RING_W + 2 * NWR_ENC        # n-well ring width
 SHIELD_M = 0.0       # shield beyond the n-well ring (it covers the ring's whole x span)
 QUAD_TAP_SP = 0.63   # the row below's n-tap ring to the quad's n-tap ring (implants 0.38 apart)
-QUAD_BAND = ["vss", "s1", "vss", "gb1", "vss", "gb2", "vss", "s2", "vss"]
 
 MIRROR = {"inp": "inn", "outp": "outn", "s1": "s2", "gb1": "gb2", "d1": "d2", "m1": "m2",
           "c1": "c2"}
@@ -648,16 +647,30 @@ def track_span(xs) -> tuple[float, float]:
     return g5(lo - grow), g5(hi + grow)
 
 
-def pack(band: Band, slots: dict, fixed=None) -> dict:
-    """Track index per net (left-edge packing of the nets' x spans, trunks included); fixed:
-    an explicit order (one track each)."""
+def quad_tracks(band: Band, slots: dict, gates: set) -> dict:
+    """Track index per net of the quad's band: the gate nets packed, every gate track between
+    two vss tracks (vss, g, vss, g, ..., vss), then the other nets packed. The vss indices are
+    the even ones up to 2 x the number of gate tracks."""
+    def sub(nets):
+        b = Band()
+        b.contacts = {n: band.contacts[n] for n in nets}
+        return pack(b, slots)
+    g = sub([n for n in band.contacts if n in gates])
+    o = sub([n for n in band.contacts if n not in gates and n != "vss"])
+    ng = max(g.values()) + 1 if g else 0
+    idx = {n: 1 + 2 * i for n, i in g.items()}
+    idx.update({n: 2 * ng + 1 + i for n, i in o.items()})
+    idx["vss"] = 2 * ng
+    return idx
+
+
+def pack(band: Band, slots: dict) -> dict:
+    """Track index per net (left-edge packing of the nets' x spans, trunks included)."""
     spans = {}
     for n, xs in band.contacts.items():
         xs = list(xs) + (slots.get(n, []) if n in slots else [])
         if xs:
             spans[n] = track_span(xs)
-    if fixed is not None:
-        return {n: i for i, n in enumerate(fixed) if n in spans or n == "vss"}
     ends, idx = [], {}
     for n in sorted(spans, key=lambda n: spans[n]):
         lo, hi = spans[n]
@@ -746,6 +759,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             topb.contacts.setdefault("vss", []).append(0.0)
         dry_bands += [bot, topb]
     quad_nets = set(dry_bands[-1].contacts) | {"vx", "vss", "vdd"} if nq < len(rows) else set()
+    quad_gates = {u.nets["gate"] for u, *_ in xs_rows[nq] if not u.dummy} if quad_nets else set()
     nb_of = defaultdict(set)
     for bi, b in enumerate(dry_bands):
         for n in b.contacts:
@@ -807,9 +821,11 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     # may only go up) sit between the two; consecutive rows of one well share a ring side
     idx = []
     for ri, seq in enumerate(xs_rows):
-        fixed = QUAD_BAND + sorted(n for n in dry_bands[2 * ri + 1].contacts
-                                   if n not in QUAD_BAND) if ri == nq else None
-        idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots, fixed)))
+        if ri == nq:
+            idx.append((pack(dry_bands[2 * ri], slots), quad_tracks(dry_bands[2 * ri + 1], slots,
+                                                                    quad_gates)))
+            continue
+        idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots)))
     # ---- pass 2: rows bottom to top
     bands, placed, rings, meta_rows, nwells = [], [], [], [], []
     y, prev_kind, quad, ring_in = 0.0, None, None, None
@@ -910,7 +926,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                               ring=box_list(ring_in), tracks_below=nbt, tracks_above=ntt,
                               tracks_over_devices=over[ri], shares_ring_below=shared[ri]))
         if is_quad:
-            quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt)
+            quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt, idx_t["vss"])
             if nwells:        # one vdd well with the row below
                 nw = quad["nwell"]
                 cv.box("nwell", nw.left, nwells[-1].top - 0.1, nw.right, nw.bottom + 0.1)
@@ -991,7 +1007,8 @@ def box_list(b: db.DBox) -> list:
     return [b.left, b.bottom, b.right, b.top]
 
 
-def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, ntracks: int) -> dict:
+def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, ntracks: int,
+                    vss_top: int) -> dict:
     """Around the quad row's n-tap ring (vx): its n-well, a p-tap ring (vss), an n-well ring with
     an n+ tap ring (vdd). Ties: each ring's side rails by m3 straps out to the trunks of its net
     (vx at the middle, vss above, vdd below). The vss tracks of the gate band span the shield."""
@@ -1012,8 +1029,8 @@ def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, n
         ties[net] = g5(yc + dy)
     y_end = y_band + ntracks * TRACK_P
     shield = db.DBox(nw_out.left - SHIELD_M, nw_out.bottom - 0.3, nw_out.right + SHIELD_M, y_end + 0.3)
-    # vss tracks: every free index of the fixed band order that holds vss
-    vss_ys = [g5(y_band + TRACK_W / 2 + i * TRACK_P) for i, n in enumerate(QUAD_BAND) if n == "vss"]
+    # vss tracks: the even indices 0 .. vss_top (quad_tracks), between and beside the gate tracks
+    vss_ys = [g5(y_band + TRACK_W / 2 + i * TRACK_P) for i in range(0, vss_top + 1, 2)]
     return dict(ptap=pt_out, nwell=nw_out, shield=shield, band=(y_band, y_end), vss_ys=vss_ys,
                 ties=ties)
 
