@@ -78,7 +78,7 @@ RES_GAP = 1.0        # resistor stack to the next unit
 NW_ENC = 0.25        # n-well beyond an n-tap ring
 BAND_GAP = 0.25      # ring edge to the first track of a band
 ROW_GAP = 0.6        # top band of a row to the next row
-NW_SP = 0.8          # n-well edge to the tracks / rings of an nfet row
+NW_SP = 0.35         # n-well edge to the p-tap ring of an nfet row (nwell to p+ tap 0.13)
 NW_NW = 1.27         # n-well to n-well of another net
 TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
 TRACK_SEP = 0.45     # end to end of two nets on one track
@@ -1046,7 +1046,8 @@ def ring_ties_outward(cv, inner: db.DBox, trunk_xs, yt):
         cv.cbox("m2", xx, yt, 0.32, 0.37)
         cv.cbox("via2", xx, yt, VIA2, VIA2)
         end = max(xs, key=abs)
-        end = xx + side * max(abs(end - xx), 0.5)      # met3 area >= 0.24 um2
+        if abs(end - xx) < 0.5:        # a trunk on the rail: the strap inward (met3 area)
+            end = xx - side * 0.5
         cv.box("m3", min(xx, end) - 0.2, yt - 0.2, max(xx, end) + 0.2, yt + 0.2)
         for xt in xs:
             cv.cbox("via3", xt, yt, VIA3, VIA3)
