@@ -767,7 +767,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     tnets = [n for n in pins] + sorted(n for n, s in nb_of.items() if len(s) > 1 and n not in pins)
     if quad_nets:
         tnets += [n for n in ("vx",) if n not in tnets]
-    over = [ri != nq for ri in range(len(rows))]
+    over = [True] * len(rows)     # every row carries its tracks inside its ring
     kinds = [("pfet" if ri == nq else next(u.kind for u, *_ in seq if u.kind != "res"),
               next(u.nets["body"] for u, *_ in seq if u.kind != "res"))
              for ri, seq in enumerate(xs_rows)]
@@ -871,6 +871,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                 topb.y[n] = g5(y_top0 + TRACK_W / 2 + i * TRACK_P)
                 topb.contacts[n] = []
             need = y_top0 + ntt * TRACK_P + OVER_M - y_diff
+            y_tracks = y_top0
         above = max(geo[u.key].bbox.top - geo[u.key].diff.bottom + lift.get(id(u), 0.0)
                     for u, *_ in seq)
         if over[ri]:
@@ -880,6 +881,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                                y_ring_top))
         y_band_top = ring_in.top + RING_W + margin + BAND_GAP
         if not over[ri]:
+            y_tracks = y_band_top
             for n, i in idx_t.items():
                 topb.y[n] = g5(y_band_top + TRACK_W / 2 + i * TRACK_P)
                 topb.contacts[n] = []
@@ -926,7 +928,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                               ring=box_list(ring_in), tracks_below=nbt, tracks_above=ntt,
                               tracks_over_devices=over[ri], shares_ring_below=shared[ri]))
         if is_quad:
-            quad = draw_quad_rings(cv, ly, top, ring_in, y_band_top, slots, ntt, idx_t["vss"])
+            quad = draw_quad_rings(cv, ly, top, ring_in, y_tracks, slots, ntt, idx_t["vss"])
             if nwells:        # one vdd well with the row below
                 nw = quad["nwell"]
                 cv.box("nwell", nw.left, nwells[-1].top - 0.1, nw.right, nw.bottom + 0.1)
@@ -1010,8 +1012,9 @@ def box_list(b: db.DBox) -> list:
 def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, ntracks: int,
                     vss_top: int) -> dict:
     """Around the quad row's n-tap ring (vx): its n-well, a p-tap ring (vss), an n-well ring with
-    an n+ tap ring (vdd). Ties: each ring's side rails by m3 straps out to the trunks of its net
-    (vx at the middle, vss above, vdd below). The vss tracks of the gate band span the shield."""
+    an n+ tap ring (vdd). Ties: each ring's side rails by m3 straps out to the trunks of its net,
+    at its bottom corners (below the tracks, which run inside the vx ring over the quad). The vss
+    tracks of the gate band span the shield."""
     nw_vx = ring_in.enlarged(RING_W + NW_ENC, RING_W + NW_ENC)
     cv.box("nwell", nw_vx.left, nw_vx.bottom, nw_vx.right, nw_vx.top)
     pt_in = nw_vx.enlarged(PT_GAP, PT_GAP)
@@ -1022,13 +1025,14 @@ def draw_quad_rings(cv, ly, top, ring_in: db.DBox, y_band: float, slots: dict, n
     nw_in, nw_out = pt_out.enlarged(NWR_GAP, NWR_GAP), pt_out.enlarged(NWR_GAP + NWR_W, NWR_GAP + NWR_W)
     ring = db.Region(nw_out.to_itype(ly.dbu)) - db.Region(nw_in.to_itype(ly.dbu))
     top.shapes(cv.layer("nwell")).insert(ring)
-    yc = g5(ring_in.center().y)
     ties = {}
-    for net, inner, dy in (("vx", ring_in, 0.0), ("vss", pt_in, 0.8), ("vdd", nt_in, -0.8)):
-        ring_ties_outward(cv, inner, slots.get(net, []), g5(yc + dy))
-        ties[net] = g5(yc + dy)
+    for net, inner in (("vx", ring_in), ("vss", pt_in), ("vdd", nt_in)):
+        yt = g5(inner.bottom - RING_W / 2)      # at the bottom corners, below every track
+        ring_ties_outward(cv, inner, slots.get(net, []), yt)
+        ties[net] = yt
     y_end = y_band + ntracks * TRACK_P
-    shield = db.DBox(nw_out.left - SHIELD_M, nw_out.bottom - 0.3, nw_out.right + SHIELD_M, y_end + 0.3)
+    shield = db.DBox(nw_out.left - SHIELD_M, nw_out.bottom - 0.3, nw_out.right + SHIELD_M,
+                     max(y_end, nw_out.top) + 0.3)
     # vss tracks: the even indices 0 .. vss_top (quad_tracks), between and beside the gate tracks
     vss_ys = [g5(y_band + TRACK_W / 2 + i * TRACK_P) for i in range(0, vss_top + 1, 2)]
     return dict(ptap=pt_out, nwell=nw_out, shield=shield, band=(y_band, y_end), vss_ys=vss_ys,
