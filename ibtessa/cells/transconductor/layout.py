@@ -4,41 +4,45 @@ from there, so a revised device list gives a revised layout without touching thi
 
 Devices are Magic sky130 gencells with the guard ring off (ibtessa.layout.gencells); the rings
 are drawn per row. A device is FOLDED into units of its own finger width and length with at most
-MAX_UF[group] fingers each (MTAIL nf=60 -> 12 units of 5 fingers); a device of multiplier m gives
-m such sets. Magic extracts one device per finger and the kit's netgen setup
+MAX_UF[group] fingers each (MTAIL nf=60 -> 15 units of 4 fingers in five rows); a device of
+multiplier m gives m such sets. Magic extracts one device per finger and the kit's netgen setup
 ($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl) merges parallel fets with `w add`, `l
 critical` and deletes nf/mult, so the units compare as the schematic's total W and L: the
 schematic is unchanged, LVS matches by construction.
 
-Groups (by name; `pwide` by finger width):
-  quad   M1..M4          cross-coupled input quad: ABBA (M1 M4 M3 M2) with end dummies, in an
+Groups (by name; the wide pfets by finger width):
+  quad    M1..M4         cross-coupled input quad: ABBA (M1 M4 M3 M2) with end dummies, in an
                          n-well (vx) with its n-tap ring, inside a p+ tap ring (vss), inside an
-                         n-well ring with an n+ tap (vdd); a grounded met4 shield over it and its
-                         gate tracks, which have vss met3 tracks on both sides. Top of the cell.
-  nmir   MD*, MO*, MS*, NSR   output NMOS mirror array and the I0 sinks with their diode,
+                         n-well ring with an n+ tap (vdd); a grounded met4 shield over it; its
+                         gate tracks each between two vss tracks. Top of the cell.
+  nmir    MD*, MO*, MS*, NSR   output NMOS mirror array and the I0 sinks with their diode,
                          interdigitated (binary units spread), ROTATED (fingers horizontal)
-  nmisc  other nfets     bias MB/MNP, followers FA/SA, trim ST*, CMFB C*
-  res    ROF*            offset resistors: a stack of rotated res_high_po, ABBA (1D 2D 2U 1U)
+  nmisc   other nfets    bias MB/MNP, followers FA/SA, trim ST*, CMFB C*
+  res     ROF*           offset resistors: a stack of rotated res_high_po, ABBA (1D 2D 2U 1U)
                          between two dummy resistors, side 2 the mirror image of side 1
-  nsw    nfets of the mirror-bit switches, inverters, pull-downs and the enable (IV TN TP PD EN)
-  psw    pfets of the same, pmisc: PT*, PC
-  pload  ML*             output PMOS load array, interdigitated
-  tail   MTAIL           folded into rows of units
-  pwide  pfets with fingers wider than ROT_WF (PSR, MPB, PM*): ROTATED, fingers horizontal
+  nsw/psw mirror-bit switches, inverters, pull-downs/ups and the enable (IV TN TP PD PU EN),
+          nfets / pfets, placed bit by bit (not matched: the nets of one bit stay local)
+  pmisc   PT*, PC        trim mirror, CMFB diode
+  pload   ML*            output PMOS load array, interdigitated
+  tail    MTAIL          folded into rows of units
+  pwpair / pwdiode / pwide   pfets with fingers wider than ROT_WF, ROTATED: PM1/PM2 (pair),
+          MPB (diode), PSR
 Rows (FLOOR, bottom to top) hold groups nested symmetrically (outer group halves left and right
 of the inner one); a group wider than MAX_ROW_W is split over several rows. Every group except
-pwide and res has a dummy at each end (one-finger copy of the end unit, all terminals on the
-row's ring; LVS drops such tied dummies, ibtessa.signoff.lvs). Differential partners (names
-with digit 1 <-> 2) sit mirror-symmetric about the cell's vertical axis; matched groups are
-interdigitated (spread).
+the rotated wide pfets and the resistor stack has a dummy at each end (one-finger copy of the end
+unit, all terminals on the row's ring; LVS drops such tied dummies, ibtessa.signoff.lvs).
+Differential partners (names with digit 1 <-> 2) sit mirror-symmetric about the cell's vertical
+axis; matched groups are interdigitated (spread).
 
-Wiring (as the op-amp, ibtessa.cells.opamp.layout): a p-tap (nfet rows) or n-tap ring in an
-n-well (pfet rows) around each row with an m1 rail on its bottom and sides; sources on the body
-net land on the rail, other sources go down to a band of met3 tracks below the row, drains and
-gates up to a band above it. Tracks are packed (nets whose spans do not overlap share a track).
-Nets in more than one band and pins get a vertical met4 trunk; differential nets on mirror
-positions. Pins are met4 pin shapes with texts (71/16) at the BOTTOM edge of the cell (trunk
-ends); internal nets carry met3 texts (70/5).
+Wiring: a p-tap ring (nfet rows) or an n-tap ring in an n-well (pfet rows) around each row,
+with an m1 rail on its bottom and sides; stacked rows of one well share a ring side. Sources on
+the body net land on the rail. The met3 tracks run INSIDE the ring, over the devices: source
+tracks low, drain and gate tracks above them (m2 risers from the stripes, m1 straps from the
+gate bars); units with short gates (L < OVER_MIN_L, whose gate straps may only go up) are raised
+between the two. Tracks are packed (nets whose spans do not overlap share a track). Nets in more
+than one row and pins get a vertical met4 trunk, differential nets on mirror positions; vss and
+vdd trunks run over the side rails of the widest rings. Pins are met4 pin shapes with texts
+(71/16) at the BOTTOM edge of the cell (trunk ends); internal nets carry met3 texts (70/5).
 
 Run: python3 -m ibtessa.cells.transconductor.layout [bits] [--png]
      -> build/layout/<cell>.gds (+ .json), with --png reports/img/transconductor_layout.png
@@ -76,7 +80,6 @@ RING_CLR = 0.2       # unit bounding box (implant) to the inner edge of its row'
 ROT_GAP = 0.3        # extra room beside a rotated unit (its gate pads and strap)
 RES_GAP = 1.0        # resistor stack to the next unit
 NW_ENC = 0.25        # n-well beyond an n-tap ring
-BAND_GAP = 0.25      # ring edge to the first track of a band
 ROW_GAP = 0.6        # top band of a row to the next row
 NW_SP = 0.35         # n-well edge to the p-tap ring of an nfet row (nwell to p+ tap 0.13)
 NW_NW = 1.27         # n-well to n-well of another net
@@ -589,21 +592,6 @@ def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox,
     return wires
 
 
-def ring_ties(cv, inner: db.DBox, trunk_xs, ys):
-    """The ring's side rails to m3 straps at heights ys, out to (and across) the trunks."""
-    xl, xr = inner.left - RING_W / 2, inner.right + RING_W / 2
-    for yt in ys:
-        for xx in (xl, xr):
-            cv.cbox("via1", xx, yt, VIA1, VIA1)
-            cv.cbox("m2", xx, yt, 0.32, 0.37)
-            cv.cbox("via2", xx, yt, VIA2, VIA2)
-        lo = min([xl] + list(trunk_xs)) - 0.2
-        hi = max([xr] + list(trunk_xs)) + 0.2
-        cv.box("m3", lo, yt - 0.2, hi, yt + 0.2)
-        for xt in trunk_xs:
-            cv.cbox("via3", xt, yt, VIA3, VIA3)
-
-
 # ------------------------------------------------------------------------------ trunks
 def assign_trunks(nets, bands, kmax, kmin_of, fixed) -> dict:
     """x of the met4 trunks: fixed ones (vss/vdd over the ring sides), a differential net and
@@ -767,12 +755,10 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     tnets = [n for n in pins] + sorted(n for n, s in nb_of.items() if len(s) > 1 and n not in pins)
     if quad_nets:
         tnets += [n for n in ("vx",) if n not in tnets]
-    over = [True] * len(rows)     # every row carries its tracks inside its ring
     kinds = [("pfet" if ri == nq else next(u.kind for u, *_ in seq if u.kind != "res"),
               next(u.nets["body"] for u, *_ in seq if u.kind != "res"))
              for ri, seq in enumerate(xs_rows)]
-    shared = [ri > 0 and over[ri] and over[ri - 1] and kinds[ri] == kinds[ri - 1]
-              for ri in range(len(rows))]
+    shared = [ri > 0 and kinds[ri] == kinds[ri - 1] for ri in range(len(rows))]
 
     def extent(ri):
         seq = xs_rows[ri]
@@ -816,9 +802,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     kq = math.ceil((q_half + 0.4 + TRUNK_W / 2) / TRUNK_P - 1e-6)   # met4.5b: 0.4 to the shield
     slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0, sup)
 
-    # ---- every row but the quad carries its tracks inside its ring, over the devices: source
-    # tracks low, drain and gate tracks above them; units with short gates (their gate straps
-    # may only go up) sit between the two; consecutive rows of one well share a ring side
+    # ---- track index of each net in each row (packed; the quad's gate tracks between vss)
     idx = []
     for ri, seq in enumerate(xs_rows):
         if ri == nq:
@@ -826,7 +810,9 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                                                                     quad_gates)))
             continue
         idx.append((pack(dry_bands[2 * ri], slots), pack(dry_bands[2 * ri + 1], slots)))
-    # ---- pass 2: rows bottom to top
+    # ---- pass 2: rows bottom to top. Inside each ring: source tracks low, drain and gate
+    # tracks above them; units with short gates (their gate straps may only go up) are raised
+    # between the two
     bands, placed, rings, meta_rows, nwells = [], [], [], [], []
     y, prev_kind, quad, ring_in = 0.0, None, None, None
     for ri, (row, seq) in enumerate(zip(rows, xs_rows)):
@@ -840,51 +826,33 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             y = ring_in.top + RING_W + QUAD_TAP_SP - NW_ENC - NWR_ENC
         elif kind == "pfet" and prev_kind == "nfet":
             y += NW_SP
-        if not over[ri]:
-            for n, i in idx_b.items():
-                bot.y[n] = g5(y + TRACK_W / 2 + i * TRACK_P)
-                bot.contacts[n] = []
-        margin = 0.0
-        if is_quad:   # vx n-well ring, p-tap ring, n-well ring outside the row's n-tap ring
-            margin = NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W
+        # the quad: vx n-well, p-tap ring, n-well ring outside the row's n-tap ring
+        margin = NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W if is_quad else 0.0
         if shared[ri]:
             y_ring_bot = ring_in.top
         else:
-            y_ring_bot = y + (nbt * TRACK_P + BAND_GAP if nbt and not over[ri] else 0) + margin + (
-                NW_ENC if kind == "pfet" else 0)
+            y_ring_bot = y + margin + (NW_ENC if kind == "pfet" else 0)
         below = max(geo[u.key].diff.bottom - geo[u.key].bbox.bottom for u, *_ in seq)
         y_diff = g5(y_ring_bot + RING_W + RING_CLR + below)
-        lift = {}       # unit -> raise of its diffusion (short-gate units in a row with tracks)
-        if over[ri]:
-            y_src = y_diff + OVER_M
-            small = [u for u, *_ in seq if u.kind != "res" and u.L < OVER_MIN_L]
-            y_top0 = y_src + nbt * TRACK_P
-            if small:
-                rise = g5(nbt * TRACK_P + (OVER_M if nbt else 0))
-                lift = {id(u): rise for u in small}
-                y_top0 = max(y_top0, y_diff + rise + max(geo[u.key].bbox.top - geo[u.key].diff.bottom
-                                                         for u in small) + 0.3)
-            for n, i in idx_b.items():
-                bot.y[n] = g5(y_src + TRACK_W / 2 + i * TRACK_P)
-                bot.contacts[n] = []
-            for n, i in idx_t.items():
-                topb.y[n] = g5(y_top0 + TRACK_W / 2 + i * TRACK_P)
-                topb.contacts[n] = []
-            need = y_top0 + ntt * TRACK_P + OVER_M - y_diff
-            y_tracks = y_top0
-        above = max(geo[u.key].bbox.top - geo[u.key].diff.bottom + lift.get(id(u), 0.0)
-                    for u, *_ in seq)
-        if over[ri]:
-            above = max(above, need)
-        y_ring_top = y_diff + above + RING_CLR
+        y_src = y_diff + OVER_M
+        y_tracks = y_src + nbt * TRACK_P
+        small = [u for u, *_ in seq if u.kind != "res" and u.L < OVER_MIN_L]
+        lift = {}       # unit -> raise of its diffusion
+        if small:
+            rise = g5(nbt * TRACK_P + (OVER_M if nbt else 0))
+            lift = {id(u): rise for u in small}
+            y_tracks = max(y_tracks, y_diff + rise + 0.3 + max(
+                geo[u.key].bbox.top - geo[u.key].diff.bottom for u in small))
+        for n, i in idx_b.items():
+            bot.y[n] = g5(y_src + TRACK_W / 2 + i * TRACK_P)
+            bot.contacts[n] = []
+        for n, i in idx_t.items():
+            topb.y[n] = g5(y_tracks + TRACK_W / 2 + i * TRACK_P)
+            topb.contacts[n] = []
+        above = max([geo[u.key].bbox.top - geo[u.key].diff.bottom + lift.get(id(u), 0.0)
+                     for u, *_ in seq] + [y_tracks + ntt * TRACK_P + OVER_M - y_diff])
         ring_in = snap(db.DBox(ext[ri][0] - RING_CLR, y_ring_bot + RING_W, ext[ri][1] + RING_CLR,
-                               y_ring_top))
-        y_band_top = ring_in.top + RING_W + margin + BAND_GAP
-        if not over[ri]:
-            y_tracks = y_band_top
-            for n, i in idx_t.items():
-                topb.y[n] = g5(y_band_top + TRACK_W / 2 + i * TRACK_P)
-                topb.contacts[n] = []
+                               y_diff + above + RING_CLR))
         draw_ring(cv, ly, top, kind, ring_in)
         rings.append((kind, ring_in, body, ri))
         if kind == "pfet":
@@ -925,21 +893,16 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         bands += [bot, topb]
         meta_rows.append(dict(row=ri, kind=kind, groups=[g for g, _ in row],
                               units=[u.name for u, *_ in seq], origins=origins,
-                              ring=box_list(ring_in), tracks_below=nbt, tracks_above=ntt,
-                              tracks_over_devices=over[ri], shares_ring_below=shared[ri]))
+                              ring=box_list(ring_in), source_tracks=nbt, drain_gate_tracks=ntt,
+                              shares_ring_below=shared[ri]))
         if is_quad:
             quad = draw_quad_rings(cv, ly, top, ring_in, y_tracks, slots, ntt, idx_t["vss"])
             if nwells:        # one vdd well with the row below
                 nw = quad["nwell"]
                 cv.box("nwell", nw.left, nwells[-1].top - 0.1, nw.right, nw.bottom + 0.1)
-        elif over[ri]:
+        else:
             ring_ties_outward(cv, ring_in, slots.get(body, []), g5(ring_in.bottom - RING_W / 2))
-        else:
-            ring_ties(cv, ring_in, slots.get(body, []), [g5(ring_in.center().y)])
-        if over[ri]:
-            y = ring_in.top + RING_W + ROW_GAP
-        else:
-            y = y_band_top + ntt * TRACK_P + ROW_GAP
+        y = ring_in.top + RING_W + ROW_GAP
         if kind == "pfet" and ri + 1 < len(rows) and kinds[ri + 1][0] == "nfet":
             y = max(y, ring_in.top + RING_W + NW_ENC + NW_SP)
         prev_kind = kind
@@ -955,7 +918,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                 for x in xl:
                     cv.cbox("via3", x, b.y[n], VIA3, VIA3)
                     b.contacts[n].append(x)
-        ys += [g5(r[1].bottom - RING_W / 2 if over[r[3]] else r[1].center().y) for r in rings
+        ys += [g5(r[1].bottom - RING_W / 2) for r in rings
                if r[2] == n and not (quad and r[3] == nq)]
         if not ys and n not in pins:
             continue
