@@ -87,6 +87,38 @@ def test_layout_follows_sizes(tmp_path):
     assert r.figures["gate_area_A"] == pytest.approx(2 * 8.0 * dv.l_quad_um, rel=1e-3)
 
 
+def resized(devs):
+    """A revised device list: tail 480/4 in 48 fingers, PSR in 4 fingers of 30 um, loads W 6."""
+    for d in devs:
+        if d.name == "MTAIL":
+            d.W, d.nf = 480.0, 48
+        if d.name == "PSR":
+            d.nf = 4
+        if d.name.startswith("ML"):
+            d.W = 6.0
+    return devs
+
+
+@pytest.mark.parametrize("case", ["resized", "m2"])
+def test_other_device_lists_sign_off(tmp_path, case):
+    """The generator follows the list it is given: a resized rev-4 list and the 2-bit variant
+    come out DRC-clean in both decks, LVS CLEAN against the netlist rendered from the same list
+    (the compiler's transconductor template), with the quad check passing."""
+    from ibtessa.render import render
+    bits = 2 if case == "m2" else dv.MIRROR_BITS
+    devs = dv.devices(bits) if case == "m2" else resized(dv.devices())
+    cell = dv.cell_name(bits)
+    g = tl.build(bits, out=tmp_path / f"{case}.gds", name=cell, devs=devs)
+    sch = tmp_path / f"{cell}.spice"
+    sch.write_text(render("transconductor.spice.j2", name=cell, bits=bits, pins=dv.pins(bits),
+                          devices=devs))
+    assert magic_drc(g, cell)[0] == 0
+    assert klayout_drc(g, cell)[0] == 0
+    r = lvs(g, cell, sch_netlist=sch, outdir=tmp_path / "lvs")
+    assert r.verdict == "CLEAN", r.details
+    assert quad_check(g).ok
+
+
 def test_bounding_box_within_area(tc_gds):
     x1, y1, x2, y2 = json.loads(tc_gds.with_suffix(".json").read_text())["bbox"]
     w, h = x2 - x1, y2 - y1

@@ -777,13 +777,6 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                 ext[k] = (lo, hi)
 
     # quad extent (for the shield keep-out): its unit span plus its rings
-    half = 0.0
-    for seq in xs_rows:
-        for u, g, xd in seq:
-            f = geo[u.key]
-            half = max(half, abs(xd - (f.diff.left - f.bbox.left)), abs(xd + f.diff.width()
-                                                                         + f.bbox.right - f.diff.right))
-    half += RING_CLR + RING_W + 1.0
     q_half = 0.0
     if quad_nets:
         for u, g, xd in xs_rows[nq]:
@@ -797,9 +790,14 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         if ri != nq:
             x = g5(max(abs(ext[ri][0]), abs(ext[ri][1])) + RING_CLR + RING_W / 2)
             sup[kinds[ri][1]] = max(sup.get(kinds[ri][1], 0.0), x)
-    sup = {n: [-x, x] for n, x in sup.items() if n in ("vss", "vdd")}
-    kmax = int(max(x for xs in sup.values() for x in xs) / TRUNK_P)
     kq = math.ceil((q_half + 0.4 + TRUNK_W / 2) / TRUNK_P - 1e-6)   # met4.5b: 0.4 to the shield
+    if quad_nets:     # outside the quad's shield, apart from each other
+        for n in sup:
+            sup[n] = max(sup[n], q_half + 0.4 + SUP_W / 2)
+        if "vss" in sup and "vdd" in sup and abs(sup["vss"] - sup["vdd"]) < SUP_CLR:
+            sup["vss"] = sup["vdd"] + SUP_CLR
+    sup = {n: [-g5(x), g5(x)] for n, x in sup.items() if n in ("vss", "vdd")}
+    kmax = int(max(x for xs in sup.values() for x in xs) / TRUNK_P)
     slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0, sup)
 
     # ---- track index of each net in each row (packed; the quad's gate tracks between vss)
@@ -1013,9 +1011,8 @@ def ring_ties_outward(cv, inner: db.DBox, trunk_xs, yt):
         cv.cbox("m2", xx, yt, 0.32, 0.37)
         cv.cbox("via2", xx, yt, VIA2, VIA2)
         end = max(xs, key=abs)
-        if abs(end - xx) < 0.5:        # a trunk on the rail: the strap inward (met3 area)
-            end = xx - side * 0.5
-        cv.box("m3", min(xx, end) - 0.2, yt - 0.2, max(xx, end) + 0.2, yt + 0.2)
+        ends = [xx, end] + ([xx - side * 0.5] if abs(end - xx) < 0.5 else [])  # met3 area
+        cv.box("m3", min(ends) - 0.2, yt - 0.2, max(ends) + 0.2, yt + 0.2)
         for xt in xs:
             cv.cbox("via3", xt, yt, VIA3, VIA3)
 
@@ -1054,4 +1051,4 @@ if __name__ == "__main__":
     print(p, f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um = {(bb[2] - bb[0]) * (bb[3] - bb[1]):.0f} um2")
     if "--png" in sys.argv:
         from ibtessa import ROOT
-        print(snapshot(p, ROOT / "reports" / "img" / "transconductor_layout.png"))
+        print(snapshot(p, ROOT / "reports" / "img" / "transconductor_layout.png", w=560, h=1200))
