@@ -15,7 +15,7 @@ from ibtessa.signoff.lvs import lvs, subckt_ports
 from ibtessa.signoff.quad_check import quad_check
 
 TC = "transconductor"
-MAX_AREA_UM2 = 9300.0       # measured 65.3 x 141.5 um = 9,248 um2 (rev 4 device list)
+MAX_AREA_UM2 = 9250.0       # measured 65.3 x 140.8 um = 9,204 um2 (rev 4 device list)
 MAX_SIDE_UM = 190.0
 
 

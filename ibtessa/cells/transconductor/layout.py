@@ -72,7 +72,7 @@ ROTATED = {"nmir"}   # and every device with fingers wider than ROT_WF
 MATCHED = {"nmir", "pload", "quad"}
 NO_DUMMY = {"pwide", "pwpair", "pwdiode", "res"}
 SWITCHES = {"nsw", "psw"}   # placed bit by bit, not mirror-symmetric
-FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pwdiode"], ["pwpair", "pmisc"], ["pload"],
+FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pwdiode"], ["pwpair"], ["pmisc", "pload"],
          ["tail"], ["pwide"]]
 
 DIFF_GAP = 0.42      # diffusion to diffusion between units
@@ -796,8 +796,18 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             sup[n] = max(sup[n], q_half + 0.4 + SUP_W / 2)
         if "vss" in sup and "vdd" in sup and abs(sup["vss"] - sup["vdd"]) < SUP_CLR:
             sup["vss"] = sup["vdd"] + SUP_CLR
+    # room for the quad's own trunks between the shield and the supplies (one side holds one
+    # net of each differential pair and every other net); else the supplies move out
+    qn = [n for n in tnets if n in quad_nets and n not in sup]
+    need = len({min(n, MIRROR.get(n, n)) for n in qn})
+    while True:
+        kmax = int(max(sup.values()) / TRUNK_P)
+        free = [k for k in range(kq, kmax + 1)
+                if all(abs(k * TRUNK_P - x) >= SUP_CLR for x in sup.values())]
+        if len(free) >= need:
+            break
+        sup = {n: x + TRUNK_P for n, x in sup.items()}
     sup = {n: [-g5(x), g5(x)] for n, x in sup.items() if n in ("vss", "vdd")}
-    kmax = int(max(x for xs in sup.values() for x in xs) / TRUNK_P)
     slots = assign_trunks(tnets, dry_bands, kmax, lambda n: kq if n in quad_nets else 0, sup)
 
     # ---- track index of each net in each row (packed; the quad's gate tracks between vss)
