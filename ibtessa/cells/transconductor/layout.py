@@ -916,7 +916,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         prev_kind = kind
 
     # ---- trunks, tracks
-    y_bot = -0.4
+    y_bot = 0.0      # the bottom edge: pin trunk ends
     for n, xl in slots.items():
         ys = [b.y[n] for b in bands if n in b.y]
         if quad and n in quad["ties"]:
