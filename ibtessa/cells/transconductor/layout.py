@@ -4,7 +4,7 @@ from there, so a revised device list gives a revised layout without touching thi
 
 Devices are Magic sky130 gencells with the guard ring off (ibtessa.layout.gencells); the rings
 are drawn per row. A device is FOLDED into units of its own finger width and length with at most
-MAX_UF[group] fingers each (MTAIL nf=60 -> 15 units of 4 fingers in five rows); a device of
+MAX_UF[group] fingers each (MTAIL nf=60 -> 12 units of 5 fingers in four rows); a device of
 multiplier m gives m such sets. Magic extracts one device per finger and the kit's netgen setup
 ($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl) merges parallel fets with `w add`, `l
 critical` and deletes nf/mult, so the units compare as the schematic's total W and L: the
@@ -65,12 +65,14 @@ from ibtessa.guarded_rows import LBL, GridCanvas, PlacedRes, Unit, dummy_of  # n
 from ibtessa.layout import LAYOUT_BUILD, MCON, VIA1, VIA2, VIA3, L, gencells, import_cell, write_gds
 
 ROT_WF = 10.0        # fingers wider than this (um) are drawn rotated
-MAX_ROW_W = 56.0     # diffusion width of a row's units (um, dummies apart); wider groups are split
-MAX_UF = {"tail": 4, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
+MAX_ROW_W = 67.0     # diffusion width of a row's units (um, dummies apart); wider groups are split
+MAX_UF = {"tail": 5, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "psw": 1,
           "quad": 2, "pwide": 64, "pwpair": 64, "pwdiode": 64}
 ROTATED = {"nmir"}   # and every device with fingers wider than ROT_WF
 MATCHED = {"nmir", "pload", "quad"}
-NO_DUMMY = {"pwide", "pwpair", "pwdiode", "res"}
+NO_DUMMY = {"pwide", "pwpair", "pwdiode", "res", "tail"}   # not matched rows (one device
+# each, or rotated wide fingers; the resistor stack has its own); the tail's 60 fingers lose 8
+# edge fingers' worth of uniformity, the rows of matched pairs keep their dummies
 SWITCHES = {"nsw", "psw"}   # placed bit by bit, not mirror-symmetric
 FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pwdiode"], ["pwpair"], ["pmisc", "pload"],
          ["tail"], ["pwide"]]
