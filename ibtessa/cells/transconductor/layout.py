@@ -70,9 +70,9 @@ MAX_UF = {"tail": 5, "nmir": 4, "nmisc": 2, "pload": 1, "pmisc": 1, "nsw": 1, "p
           "quad": 2, "pwide": 64, "pwpair": 64, "pwdiode": 64}
 ROTATED = {"nmir"}   # and every device with fingers wider than ROT_WF
 MATCHED = {"nmir", "pload", "quad"}
-NO_DUMMY = {"pwide", "pwpair", "pwdiode", "res", "tail"}   # not matched rows (one device
-# each, or rotated wide fingers; the resistor stack has its own); the tail's 60 fingers lose 8
-# edge fingers' worth of uniformity, the rows of matched pairs keep their dummies
+# groups without end dummies: not matched rows (one device each: the tail, the rotated wide
+# pfets) or with dummies of their own (the resistor stack); every other group keeps them
+NO_DUMMY = {"pwide", "pwpair", "pwdiode", "res", "tail"}
 SWITCHES = {"nsw", "psw"}   # placed bit by bit, not mirror-symmetric
 FLOOR = [["nsw", "res"], ["nmisc"], ["nmir"], ["psw", "pwdiode"], ["pwpair"], ["pmisc", "pload"],
          ["tail"], ["pwide"]]
@@ -82,7 +82,7 @@ RING_CLR = 0.2       # unit bounding box (implant) to the inner edge of its row'
 ROT_GAP = 0.3        # extra room beside a rotated unit (its gate pads and strap)
 RES_GAP = 1.0        # resistor stack to the next unit
 NW_ENC = 0.25        # n-well beyond an n-tap ring
-ROW_GAP = 0.6        # top band of a row to the next row
+ROW_GAP = 0.6        # ring of a row to the next ring (rows not sharing a ring side)
 NW_SP = 0.35         # n-well edge to the p-tap ring of an nfet row (nwell to p+ tap 0.13)
 NW_NW = 1.27         # n-well to n-well of another net
 TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
@@ -93,8 +93,8 @@ TRUNK_W, TRUNK_P = 0.40, 0.85       # met4 trunks
 RISER_W = 0.28       # m2 risers: as wide as the via pads on them (no notches)
 RISER_STEP = 5.0     # um between the risers along a rotated unit's stripes
 RES_SP = 0.84        # rpm to rpm in the resistor stack
-OVER_M = 0.35        # diffusion edge to the first track of a row with its tracks over the devices
-OVER_MIN_L = 0.5     # gate straps run down between the stripes: not in rows of shorter gates
+OVER_M = 0.35        # diffusion edge to the first (last) track inside a ring
+OVER_MIN_L = 0.5     # shorter gates: the strap cannot run down between the stripes (unit raised)
 # quad rings (um): vx n-well -> p-tap ring -> n-well ring (vdd n-tap inside)
 PT_GAP = 0.3         # vx n-well to the p-tap ring
 NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
