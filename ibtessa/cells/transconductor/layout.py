@@ -412,6 +412,22 @@ class DryCanvas:
     cbox = mcon = box
 
 
+class Tracks(Band):
+    """A row's tracks of one region (sources low, drains and gates high). `gates`: nets with a
+    gate contact here (their straps only go up); `other`: the row's other region, which takes
+    a drain whose net has its one track there (a net with a source and a drain contact in the
+    row gets one track, in the source region: the drain's m2 riser runs down to it)."""
+
+    def __init__(self, dry=False):
+        super().__init__()
+        self.gates, self.other, self.dry = set(), None, dry
+        if dry:
+            self.y, self.contacts = defaultdict(float), defaultdict(list)
+
+    def home(self, net) -> "Tracks":
+        return self if self.dry or net in self.y else self.other
+
+
 def via1_pad(cv, x, y):
     cv.cbox("via1", x, y, VIA1, VIA1)
     cv.cbox("m1", x, y, 0.32, 0.26)
@@ -453,7 +469,7 @@ def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
         cv.box("m1", cx - 0.13, min(ys) - 0.16, cx + 0.13, max(ys) + 0.16)
         cv.box("m2", cx - 0.13, min(ys) - 0.16, cx + 0.13, max(ys) + 0.16)
         net = u.nets["up" if up else "down"]
-        band = topb if up else bot
+        band = (topb if up else bot).home(net)
         riser(cv, cx, max(ys) if up else min(ys), band.y[net], RISER_W)
         band.drop(net, cx)
         wires.setdefault("up" if up else "down", []).append([cx, max(ys) if up else min(ys),
@@ -471,6 +487,7 @@ def wire_fet(cv, u: Piece, f: Fet, x0, y0, bot: Band, topb: Band, ring_in: db.DB
             cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
         return wires
     net = u.nets["gate"]
+    topb.gates.add(net)
     yt = topb.y[net]
     cv.box("m1", gx - 0.13, min(Y(p0.bottom), yt - 0.16), gx + 0.13, max(Y(p0.top), yt + 0.16))
     cv.cbox("via1", gx, yt, VIA1, VIA1)
@@ -509,10 +526,11 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
         for y in ys:
             via1_pad(cv, xd, y)
         net = u.nets["up"]
-        cv.box("m2", xd - RISER_W / 2, min(ys + [topb.y[net]]), xd + RISER_W / 2,
-               max(ys + [topb.y[net]]))
-        topb.drop(net, xd)
-        wires.setdefault("up", []).append([xd, min(ys), topb.y[net]])
+        band = topb.home(net)
+        cv.box("m2", xd - RISER_W / 2, min(ys + [band.y[net]]), xd + RISER_W / 2,
+               max(ys + [band.y[net]]))
+        band.drop(net, xd)
+        wires.setdefault("up", []).append([xd, min(ys), band.y[net]])
         ys = [Y(s.center().y) for s in s_st]
         for y in ys:
             via1_pad(cv, xs, y)
@@ -534,6 +552,7 @@ def wire_rot(cv, u: Piece, f: RotFet, x0, y0, bot: Band, topb: Band, ring_in: db
             cv.cbox("mcon", gx, ytop_ring, MCON, MCON)
         return wires
     net = u.nets["gate"]
+    topb.gates.add(net)
     yt = topb.y[net]
     cv.box("m1", gx - 0.13, min(Y(p0.bottom), yt - 0.16), gx + 0.13, max(Y(p1.top), yt + 0.16))
     cv.cbox("via1", gx, yt, VIA1, VIA1)
@@ -558,6 +577,7 @@ def wire_res(cv, st: ResStack, x0, y0, bot: Band, topb: Band, ring_in: db.DBox,
     wires = {}
 
     def riser(x, y_pad, band, net):
+        band = band.home(net)
         via1_pad(cv, x, y_pad)
         cv.box("m2", x - RISER_W / 2, min(y_pad, band.y[net]), x + RISER_W / 2,
                max(y_pad, band.y[net]))
@@ -739,14 +759,14 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     nq = len(rows) - 1 if rows and rows[-1][0][0] == "quad" else len(rows)
     dry_bands = []
     for ri, seq in enumerate(xs_rows):
-        bot, topb = Band(), Band()
-        bot.y, topb.y = defaultdict(float), defaultdict(float)
-        bot.contacts, topb.contacts = defaultdict(list), defaultdict(list)
+        bot, topb = Tracks(dry=True), Tracks(dry=True)
         fake = db.DBox(-1, 0, 1, 1)
         for u, g, xd in seq:
             wire(DryCanvas(), u, g5(xd - geo[u.key].diff.left), 0.0, bot, topb, fake)
         if ri == nq:     # the quad: vss tracks, its ring ties
             topb.contacts.setdefault("vss", []).append(0.0)
+        for n in set(bot.contacts) & set(topb.contacts) - topb.gates:   # one track, low
+            bot.contacts[n] += topb.contacts.pop(n)
         dry_bands += [bot, topb]
     quad_nets = set(dry_bands[-1].contacts) | {"vx", "vss", "vdd"} if nq < len(rows) else set()
     quad_gates = {u.nets["gate"] for u, *_ in xs_rows[nq] if not u.dummy} if quad_nets else set()
@@ -828,7 +848,8 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
     for ri, (row, seq) in enumerate(zip(rows, xs_rows)):
         is_quad = ri == nq
         kind, body = kinds[ri]
-        bot, topb = Band(), Band()
+        bot, topb = Tracks(), Tracks()
+        bot.other, topb.other = topb, bot
         idx_b, idx_t = idx[ri]
         nbt = max(idx_b.values()) + 1 if idx_b else 0
         ntt = max(idx_t.values()) + 1 if idx_t else 0
