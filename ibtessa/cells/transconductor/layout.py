@@ -293,11 +293,12 @@ def plan(devs, widths=None) -> list[list[tuple[str, list[Piece]]]]:
         gs = [g for g in spec if g in seqs]
         if not gs:
             continue
-        if len(gs) == 1:
-            for part in split(seqs[gs[0]], width, MAX_ROW_W):
-                rows.append(nest([(gs[0], part)]))
-        else:
+        if len(gs) > 1 and sum(width(u) for g in gs for u in seqs[g]) <= MAX_ROW_W:
             rows.append(nest([(g, seqs[g]) for g in gs]))
+            continue
+        for g in gs:        # one group, or groups too wide to share a row: a row each
+            for part in split(seqs[g], width, MAX_ROW_W):
+                rows.append(nest([(g, part)]))
     if "quad" in seqs:
         rows.append(nest([("quad", seqs["quad"])]))
     return rows
