@@ -37,7 +37,7 @@ Planted faults are written to `build/faults/`.
 | cap_array_3b | 139.1 x 87.6 | 0 | 0 | CLEAN (17 shorted dummies dropped) | 6532 R, 3640 C, 93 devices |
 | cap_array (4 b) | 186.1 x 118.7 | 0 | 0 | CLEAN (21 shorted dummies dropped) | 8727 R, 4878 C, 128 devices |
 | cap_array_5b | 233.1 x 121.2 | 0 | 0 | CLEAN (29 shorted dummies dropped) | 10965 R, 6143 C, 175 devices |
-| transconductor (issue 14) | 68.2 x 128.9 | 0 | 0 | CLEAN (91 devices, 41 nets, 13 pins; 22 tied dummies dropped) | 35541 R, 19097 C, 249 devices |
+| transconductor (issue 14) | 68.2 x 128.3 | 0 | 0 | CLEAN (91 devices, 41 nets, 13 pins; 22 tied dummies dropped) | 35514 R, 19099 C, 249 devices |
 
 Flow run times: transmission_gate 104 s, including 14 ngspice runs.
 The cap arrays take 20 s, 24 s and 34 s.
@@ -328,9 +328,9 @@ Removing the zp parasitics lowers the PM (67.4 deg at tt), so they do no harm he
 The layout is `ibtessa/cells/transconductor/layout.py`, generated from `devices.devices(bits)`; the image is `reports/img/transconductor_layout.png` (`python3 -m ibtessa.cells.transconductor.layout --png`).
 
 **Size.** Before: **818.5 x 257.6 um = 210,850 um2** (rev-4 device list, one ringed gencell per device, the 60-finger tail as one row, the other rows wrapped to it, met4 trunk column on the right).
-After: **68.2 x 128.9 um = 8,794 um2** (aspect 1 : 1.9, pins at the bottom edge), 24 times smaller.
-The aim was about 8,000 um2; this is 10 % above it (see "Open" below).
-`tests/test_transconductor_layout.py::test_bounding_box_within_area` holds it at 8,800 um2 and 190 um a side.
+After: **68.2 x 128.3 um = 8,750 um2** (aspect 1 : 1.9, pins at the bottom edge), 24 times smaller.
+The aim was about 8,000 um2; this is 9 % above it (see "Open" below).
+`tests/test_transconductor_layout.py::test_bounding_box_within_area` holds it at 8,760 um2 and 190 um a side.
 
 | check (16 Dec 2026, `taskset -c 2,3`) | result |
 |---|---|
@@ -338,8 +338,8 @@ The aim was about 8,000 um2; this is 10 % above it (see "Open" below).
 | KLayout sky130A_mr FEOL+BEOL | 0 |
 | LVS (netgen) | CLEAN: circuits match uniquely, no property errors, pin lists equivalent (vdd vss inp inn outp outn vctrl ibn vcm en b0 b1 b2); 91 devices / 41 nets on both sides; 22 tied dummies dropped (20 fets, 2 resistors) |
 | quad check | PASS: A/B centroid offset 0.000 um, p-tap ring on vss, n-tap ring on vdd, unshielded gate wiring 0 um2, 8 vss side tracks |
-| PEX RC (flat, extresist) | 35541 R, 19097 C, 249 devices |
-| `make signoff CELL=transconductor` | PASS in 37 s (2 cores; device cells cached) |
+| PEX RC (flat, extresist) | 35514 R, 19099 C, 249 devices |
+| `make signoff CELL=transconductor` | PASS in 34 s (2 cores; device cells cached) |
 | `pytest -q tests/test_transconductor_layout.py tests/test_structure.py tests/test_signoff.py` | 45 passed in 98.6 s (2 cores); the layout file alone: 14 passed in 51-67 s |
 
 **Folding and LVS by construction.** Every device is a Magic gencell with the guard ring off, drawn as units that keep the device's own finger width and length (MTAIL 10/4 um: 12 units of 5 fingers in four rows; MO*: units of 4 fingers of 1/2 um; a device with m > 1 gives m such sets).
@@ -353,7 +353,7 @@ The offset resistors merge in series the same way (4 -> 2 on each side: each sid
 
 | row | content | ring (um) |
 |---|---|---|
-| 0 | switch nfets and enables bit by bit, around the offset-resistor stack (rotated res_high_po: DUM 1D 2D 2U 1U DUM, side 2 the mirror image of side 1) | 60.4 x 13.6 |
+| 0 | switch nfets and enables bit by bit, around the offset-resistor stack (rotated res_high_po: DUM 1D 2D 2U 1U DUM, side 2 the mirror image of side 1) | 60.4 x 13.0 |
 | 1 | nmisc: FA SA CT CP CR MB MNP ST STA STB, pairs mirror-symmetric | 60.4 x 9.0 |
 | 2 | output NMOS mirror array with MS1/MS2 and NSR, rotated, interdigitated, binary units spread | 60.4 x 10.1 |
 | 3 | switch pfets and enables around MPB (rotated) | 66.8 x 10.3 |
@@ -364,14 +364,14 @@ The offset resistors merge in series the same way (4 -> 2 on each side: each sid
 | 11 | the quad ABBA M1 M4 M3 M2 with end dummies, in its vx n-well and n-tap ring, inside a p+ tap ring (vss), inside an n-well ring with an n+ tap (vdd), under a grounded met4 shield; its gate tracks inside the vx ring | 47.5 x 5.3 |
 
 - **Matching.** Matched groups (quad, mirror array, load array) and the nmisc/trim pairs are interdigitated or mirror-symmetric about the cell axis, with a one-finger dummy at each end; differential nets (inp/inn, outp/outn, s1/s2, gb1/gb2, d1/d2, m1/m2, c1/c2) get their met4 trunks on mirror positions.
-- **No end dummies on the tail rows** (a deliberate trade): MTAIL is one device with no partner in its rows, so they are not matched rows; their 8 edge fingers of 60 see a different neighbourhood, which shifts the tail current systematically by a fraction of a percent (trimmed by vctrl). With dummies the tail takes five rows and the cell was 65.3 x 140.6 um = 9,186 um2 (`NO_DUMMY` in the layout module). The rotated wide pfets (one device each) and the switch/enable rows' neighbours are as drawn in the table.
+- **No end dummies on the tail rows** (a deliberate trade): MTAIL is one device with no partner in its rows, so they are not matched rows; their 8 edge fingers of 60 see a different neighbourhood, which shifts the tail current systematically by a fraction of a percent (trimmed by vctrl). With dummies the tail takes five rows of 3 x 4 fingers and the cell about 9,150 um2 (measured 65.3 x 140.6 um = 9,186 um2 one step earlier; `NO_DUMMY` in the layout module). The rotated wide pfets (one device each) and the switch/enable rows' neighbours are as drawn in the table.
 - **Rotated devices.** Fingers wider than 10 um (PSR 60, PM 19.5, MPB 15) and the 1 um fingers of the mirror array are drawn rotated by 90 deg, so that no row is taller than the 10 um tail fingers.
-- **Routing.** The met3 tracks run inside each ring over the devices (source tracks low, drain and gate tracks above), packed by left-edge; the short-gate switches are raised between the two so that their gate straps only go up. The quad's gate tracks run inside its vx ring, each between two vss tracks, under the shield (s1 and s2 share one track, their spans being apart). Supply trunks sit over the side rails of the widest rings (outside the shield); every ring ties to them at its bottom corners.
-- **Other lists.** The generator follows the list it gets: a resized rev-4 list (tail 480/4 in 48 fingers, PSR in 4 fingers, loads W 6) and the 2-bit variant sign off with DRC 0/0, LVS CLEAN against the netlist rendered from the same list and the quad check passing (`test_other_device_lists_sign_off`); the 4-bit variant measured 91.7 x 141.4 um, DRC 0/0, LVS CLEAN (its switch row is not split and sets the width).
+- **Routing.** The met3 tracks run inside each ring over the devices (source tracks low, drain and gate tracks above; a net with a source and a drain contact in the row gets one low track), packed by left-edge; the short-gate switches are raised between the two so that their gate straps only go up. The quad's gate tracks run inside its vx ring, each between two vss tracks, under the shield (s1 and s2 share one track, their spans being apart). Supply trunks sit over the side rails of the widest rings (outside the shield); every ring ties to them at its bottom corners.
+- **Other lists.** The generator follows the list it gets: a resized rev-4 list (tail 480/4 in 48 fingers, PSR in 4 fingers, loads W 6) and the 2-bit variant sign off with DRC 0/0, LVS CLEAN against the netlist rendered from the same list and the quad check passing (`test_other_device_lists_sign_off`); the 4-bit variant measured 70.9 x 144.6 um, DRC 0/0, LVS CLEAN (groups too wide to share a floor row get a row each).
 - **Faults.** A 1 um gap in the p-tap ring or in the n-well ring fails the quad check ("not closed"); M1 moved by 0.1 um fails it ("not common-centroid"); offset resistors drawn 20 um long fail LVS with a property error.
 
 **Open.**
-- The area is 8,794 um2 against the aim of about 8,000. What sets it: the tail rows take 46.7 of the 128.9 um of height (2,577 um2 of tail diffusion alone), the quad block with its three rings 11.7 um, and the two switch rows are as tall as their packed tracks (13.6 and 10.3 um for 1 um devices; at the densest point ten nets overlap).
+- The area is 8,750 um2 against the aim of about 8,000. What sets it: the tail rows take 46.7 of the 128.3 um of height (2,577 um2 of tail diffusion alone), the quad block with its three rings 11.7 um, and the switch row under the resistor stack is as tall as its packed tracks (13.0 um for 1 um devices; 14 tracks where nine or ten nets overlap); the PM1/PM2 row (3.3 um) exists because no other p row has 42 um free.
   The next step would be one shared track channel for the n and p switches of each bit (they share b, b_b, gn1, gn2, gp).
-- `reports/cab_floorplan.md` still budgets 7,426 um2 per transconductor (device list x 4); the measured cell is 8,794 um2.
+- `reports/cab_floorplan.md` still budgets 7,426 um2 per transconductor (device list x 4); the measured cell is 8,750 um2.
 - No post-layout re-run of the transconductor's benches: the flow stops at the extracted netlist for this cell, as before.
