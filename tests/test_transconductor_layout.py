@@ -15,7 +15,7 @@ from ibtessa.signoff.lvs import lvs, subckt_ports
 from ibtessa.signoff.quad_check import quad_check
 
 TC = "transconductor"
-MAX_AREA_UM2 = 8760.0       # measured 68.2 x 128.3 um = 8,750 um2 (rev 4 device list)
+MAX_AREA_UM2 = 8650.0       # measured 68.2 x 126.8 um = 8,647 um2 (rev 4 device list)
 MAX_SIDE_UM = 190.0
 
 

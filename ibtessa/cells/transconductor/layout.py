@@ -82,7 +82,6 @@ RING_CLR = 0.2       # unit bounding box (implant) to the inner edge of its row'
 ROT_GAP = 0.3        # extra room beside a rotated unit (its gate pads and strap)
 RES_GAP = 1.0        # resistor stack to the next unit
 NW_ENC = 0.25        # n-well beyond an n-tap ring
-ROW_GAP = 0.6        # ring of a row to the next ring (rows not sharing a ring side)
 NW_SP = 0.35         # n-well edge to the p-tap ring of an nfet row (nwell to p+ tap 0.13)
 NW_NW = 1.27         # n-well to n-well of another net
 TRACK_W, TRACK_P = 0.34, 0.64       # met3 tracks
@@ -98,10 +97,10 @@ OVER_MIN_L = 0.5     # shorter gates: the strap cannot run down between the stri
 # quad rings (um): vx n-well -> p-tap ring -> n-well ring (vdd n-tap inside)
 PT_GAP = 0.3         # vx n-well to the p-tap ring
 NWR_GAP = 0.55       # p-tap ring to the n-well ring (vx well to vdd well >= 1.27)
-NWR_ENC = 0.195      # n-well ring beyond its n-tap ring (ring 0.84 wide: nwell.1)
+NWR_ENC = NW_ENC     # n-well ring beyond its n-tap ring (its inner edge meets the well below)
 NWR_W = RING_W + 2 * NWR_ENC        # n-well ring width
 SHIELD_M = 0.0       # shield beyond the n-well ring (it covers the ring's whole x span)
-QUAD_TAP_SP = 0.63   # the row below's n-tap ring to the quad's n-tap ring (implants 0.38 apart)
+LICON_P = 0.5        # licon pitch along a ring side (draw_ring)
 
 MIRROR = {"inp": "inn", "outp": "outn", "s1": "s2", "gb1": "gb2", "d1": "d2", "m1": "m2",
           "c1": "c2"}
@@ -799,14 +798,16 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
             for k in blk:
                 ext[k] = (lo, hi)
 
-    # quad extent (for the shield keep-out): its unit span plus its rings
+    # the quad's outer n-tap ring sits on the top side of the ring below (one tap strip): its
+    # extent is widened so that the licons of both rings fall on one 0.5 um grid
+    to_nt = RING_CLR + RING_W + NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_ENC + RING_W
     q_half = 0.0
     if quad_nets:
-        for u, g, xd in xs_rows[nq]:
-            f = geo[u.key]
-            q_half = max(q_half, abs(xd - (f.diff.left - f.bbox.left)),
-                         abs(xd + f.diff.width() + f.bbox.right - f.diff.right))
-        q_half += RING_CLR + RING_W + NW_ENC + PT_GAP + RING_W + NWR_GAP + NWR_W + SHIELD_M
+        if nq > 0:
+            below_left = g5(ext[nq - 1][0] - RING_CLR) - RING_W
+            d = (g5(ext[nq][0]) - to_nt - below_left) % LICON_P
+            ext[nq] = (ext[nq][0] - d, ext[nq][1] + d)
+        q_half = max(abs(ext[nq][0]), abs(ext[nq][1])) + to_nt + NWR_ENC + SHIELD_M
     # vss / vdd trunks over the side rails of the widest ring of their net
     sup = {}
     for ri in range(len(rows)):
@@ -854,8 +855,8 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
         idx_b, idx_t = idx[ri]
         nbt = max(idx_b.values()) + 1 if idx_b else 0
         ntt = max(idx_t.values()) + 1 if idx_t else 0
-        if is_quad and nwells:   # n-tap rings QUAD_TAP_SP apart, the n-wells joined (below)
-            y = ring_in.top + RING_W + QUAD_TAP_SP - NW_ENC - NWR_ENC
+        if is_quad and nwells:   # its outer n-tap ring on the top side of the ring below
+            y = ring_in.top - NW_ENC - NWR_ENC
         elif kind == "pfet" and prev_kind == "nfet":
             y += NW_SP
         # the quad: vx n-well, p-tap ring, n-well ring outside the row's n-tap ring
@@ -934,7 +935,7 @@ def build(bits: int | None = None, out: Path | None = None, name: str | None = N
                 cv.box("nwell", nw.left, nwells[-1].top - 0.1, nw.right, nw.bottom + 0.1)
         else:
             ring_ties_outward(cv, ring_in, slots.get(body, []), g5(ring_in.bottom - RING_W / 2))
-        y = ring_in.top + RING_W + ROW_GAP
+        y = ring_in.top + RING_W      # the next row: NW_SP above, or the quad's rule
         if kind == "pfet" and ri + 1 < len(rows) and kinds[ri + 1][0] == "nfet":
             y = max(y, ring_in.top + RING_W + NW_ENC + NW_SP)
         prev_kind = kind
