@@ -244,7 +244,8 @@ def split(seq, width, max_w) -> list[list[Piece]]:
 
 
 def nest(groups) -> list[tuple[str, list[Piece]]]:
-    """Outer group halves around the inner ones; each group with a dummy at each end."""
+    """Outer group halves around the inner ones; each group (NO_DUMMY apart) with a dummy at
+    each end; a switch group splits between two bits."""
     def dum(g, tag, us):
         if g in NO_DUMMY:
             return us
