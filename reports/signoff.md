@@ -368,6 +368,7 @@ The offset resistors merge in series the same way (4 -> 2 on each side: each sid
 - **Rotated devices.** Fingers wider than 10 um (PSR 60, PM 19.5, MPB 15) and the 1 um fingers of the mirror array are drawn rotated by 90 deg, so that no row is taller than the 10 um tail fingers.
 - **Routing.** The met3 tracks run inside each ring over the devices (source tracks low, drain and gate tracks above; a net with a source and a drain contact in the row gets one low track), packed by left-edge; the short-gate switches are raised between the two so that their gate straps only go up. The quad's gate tracks run inside its vx ring, each between two vss tracks, under the shield (s1 and s2 share one track, their spans being apart). Supply trunks sit over the side rails of the widest rings (outside the shield); every ring ties to them at its bottom corners.
 - **Other lists.** The generator follows the list it gets: a resized rev-4 list (tail 480/4 in 48 fingers, PSR in 4 fingers, loads W 6) and the 2-bit variant sign off with DRC 0/0, LVS CLEAN against the netlist rendered from the same list and the quad check passing (`test_other_device_lists_sign_off`); the 4-bit variant measured 70.9 x 143.0 um, DRC 0/0, LVS CLEAN (groups too wide to share a floor row get a row each).
+- **Post-layout Gm (one check, by hand, not in the flow).** The transconductor's own DC bench (`benches.gm_job`, tt/27 C, 1.8 V, ibn from the constant-gm bias, outputs held at 0.9 V, Vid -0.3..0.3 V) on the schematic netlist with junction geometry and on the flat RC extraction (measured at 68.2 x 128.3 um, before the last two compaction steps, which moved no device): vctrl 0.9 V, KM 1: Gm 7.207 -> 7.175 uA/V (-0.44 %); KM 8: 57.66 -> 57.38 uA/V (-0.48 %); large-signal deviation over +-0.3 V 0.334 -> 0.37 %. Each sweep of the RC netlist took about 6 min on one core (the trim-end sweeps hit the 900 s limit and are not reported).
 - **Faults.** A 1 um gap in the p-tap ring or in the n-well ring fails the quad check ("not closed"); M1 moved by 0.1 um fails it ("not common-centroid"); offset resistors drawn 20 um long fail LVS with a property error.
 
 **Open.**
