@@ -37,7 +37,7 @@ Planted faults are written to `build/faults/`.
 | cap_array_3b | 139.1 x 87.6 | 0 | 0 | CLEAN (17 shorted dummies dropped) | 6532 R, 3640 C, 93 devices |
 | cap_array (4 b) | 186.1 x 118.7 | 0 | 0 | CLEAN (21 shorted dummies dropped) | 8727 R, 4878 C, 128 devices |
 | cap_array_5b | 233.1 x 121.2 | 0 | 0 | CLEAN (29 shorted dummies dropped) | 10965 R, 6143 C, 175 devices |
-| transconductor (issue 14) | 68.2 x 128.3 | 0 | 0 | CLEAN (91 devices, 41 nets, 13 pins; 22 tied dummies dropped) | 35514 R, 19099 C, 249 devices |
+| transconductor (issue 14) | 68.2 x 126.8 | 0 | 0 | CLEAN (91 devices, 41 nets, 13 pins; 22 tied dummies dropped) | 35071 R, 18818 C, 249 devices |
 
 Flow run times: transmission_gate 104 s, including 14 ngspice runs.
 The cap arrays take 20 s, 24 s and 34 s.
@@ -338,8 +338,8 @@ The aim was about 8,000 um2; this is 8 % above it (see "Open" below).
 | KLayout sky130A_mr FEOL+BEOL | 0 |
 | LVS (netgen) | CLEAN: circuits match uniquely, no property errors, pin lists equivalent (vdd vss inp inn outp outn vctrl ibn vcm en b0 b1 b2); 91 devices / 41 nets on both sides; 22 tied dummies dropped (20 fets, 2 resistors) |
 | quad check | PASS: A/B centroid offset 0.000 um, p-tap ring on vss, n-tap ring on vdd, unshielded gate wiring 0 um2, 8 vss side tracks |
-| PEX RC (flat, extresist) | 35514 R, 19099 C, 249 devices |
-| `make signoff CELL=transconductor` | PASS in 34 s (2 cores; device cells cached) |
+| PEX RC (flat, extresist) | 35071 R, 18818 C, 249 devices |
+| `make signoff CELL=transconductor` | PASS in 28 s (2 cores; device cells cached) |
 | `pytest -q tests/test_transconductor_layout.py tests/test_structure.py tests/test_signoff.py` | 45 passed in 98.6 s (2 cores); the layout file alone: 14 passed in 51-67 s |
 
 **Folding and LVS by construction.** Every device is a Magic gencell with the guard ring off, drawn as units that keep the device's own finger width and length (MTAIL 10/4 um: 12 units of 5 fingers in four rows; MO*: units of 4 fingers of 1/2 um; a device with m > 1 gives m such sets).
@@ -368,7 +368,7 @@ The offset resistors merge in series the same way (4 -> 2 on each side: each sid
 - **Rotated devices.** Fingers wider than 10 um (PSR 60, PM 19.5, MPB 15) and the 1 um fingers of the mirror array are drawn rotated by 90 deg, so that no row is taller than the 10 um tail fingers.
 - **Routing.** The met3 tracks run inside each ring over the devices (source tracks low, drain and gate tracks above; a net with a source and a drain contact in the row gets one low track), packed by left-edge; the short-gate switches are raised between the two so that their gate straps only go up. The quad's gate tracks run inside its vx ring, each between two vss tracks, under the shield (s1 and s2 share one track, their spans being apart). Supply trunks sit over the side rails of the widest rings (outside the shield); every ring ties to them at its bottom corners.
 - **Other lists.** The generator follows the list it gets: a resized rev-4 list (tail 480/4 in 48 fingers, PSR in 4 fingers, loads W 6) and the 2-bit variant sign off with DRC 0/0, LVS CLEAN against the netlist rendered from the same list and the quad check passing (`test_other_device_lists_sign_off`); the 4-bit variant measured 70.9 x 143.0 um, DRC 0/0, LVS CLEAN (groups too wide to share a floor row get a row each).
-- **Post-layout Gm (one check, by hand, not in the flow).** The transconductor's own DC bench (`benches.gm_job`, tt/27 C, 1.8 V, ibn from the constant-gm bias, outputs held at 0.9 V, Vid -0.3..0.3 V) on the schematic netlist with junction geometry and on the flat RC extraction (measured at 68.2 x 128.3 um, before the last two compaction steps, which moved no device): vctrl 0.9 V, KM 1: Gm 7.207 -> 7.175 uA/V (-0.44 %); KM 8: 57.66 -> 57.38 uA/V (-0.48 %); large-signal deviation over +-0.3 V 0.334 -> 0.37 %. Each sweep of the RC netlist took about 6 min on one core (the trim-end sweeps hit the 900 s limit and are not reported).
+- **Post-layout Gm (one check, by hand, not in the flow).** The transconductor's own DC bench (`benches.gm_job`, tt/27 C, 1.8 V, ibn from the constant-gm bias, outputs held at 0.9 V, Vid -0.3..0.3 V) on the schematic netlist with junction geometry and on the flat RC extraction of this layout: vctrl 0.9 V, KM 1: Gm 7.207 -> 7.175 uA/V (-0.44 %); KM 8: 57.66 -> 57.38 uA/V (-0.48 %); large-signal deviation over +-0.3 V 0.334 -> 0.37 %. Each sweep of the RC netlist takes about 6 min on one core; the bench's Iss probe (MTAIL by instance name) does not exist in the extracted netlist, so Gm was read from the sweep files.
 - **Faults.** A 1 um gap in the p-tap ring or in the n-well ring fails the quad check ("not closed"); M1 moved by 0.1 um fails it ("not common-centroid"); offset resistors drawn 20 um long fail LVS with a property error.
 
 **Open.**
