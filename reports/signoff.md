@@ -340,7 +340,7 @@ The aim was about 8,000 um2; this is 8 % above it (see "Open" below).
 | quad check | PASS: A/B centroid offset 0.000 um, p-tap ring on vss, n-tap ring on vdd, unshielded gate wiring 0 um2, 8 vss side tracks |
 | PEX RC (flat, extresist) | 35071 R, 18818 C, 249 devices |
 | `make signoff CELL=transconductor` | PASS in 28 s (2 cores; device cells cached) |
-| `pytest -q tests/test_transconductor_layout.py tests/test_structure.py tests/test_signoff.py` | 45 passed in 98.6 s (2 cores); the layout file alone: 14 passed in 51-67 s |
+| `pytest -q tests/test_transconductor_layout.py tests/test_structure.py tests/test_signoff.py` | 45 passed in 103.4 s (2 cores); the layout file alone: 14 passed in 51-67 s; `tests/test_bias_layout.py` (whose layout imports the moved row helpers) 11 passed in 65 s |
 
 **Folding and LVS by construction.** Every device is a Magic gencell with the guard ring off, drawn as units that keep the device's own finger width and length (MTAIL 10/4 um: 12 units of 5 fingers in four rows; MO*: units of 4 fingers of 1/2 um; a device with m > 1 gives m such sets).
 Magic extracts one device per finger.
