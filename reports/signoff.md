@@ -364,7 +364,7 @@ The offset resistors merge in series the same way (4 -> 2 on each side: each sid
 | 11 | the quad ABBA M1 M4 M3 M2 with end dummies, in its vx n-well and n-tap ring, inside a p+ tap ring (vss), inside an n-well ring with an n+ tap (vdd; its bottom side is the top side of PSR's ring), under a grounded met4 shield; its gate tracks inside the vx ring | 48.4 x 5.3 |
 
 - **Matching.** Matched groups (quad, mirror array, load array) and the nmisc/trim pairs are interdigitated or mirror-symmetric about the cell axis, with a one-finger dummy at each end; differential nets (inp/inn, outp/outn, s1/s2, gb1/gb2, d1/d2, m1/m2, c1/c2) get their met4 trunks on mirror positions.
-- **No end dummies on the tail rows** (a deliberate trade): MTAIL is one device with no partner in its rows, so they are not matched rows; their 8 edge fingers of 60 see a different neighbourhood, which shifts the tail current systematically by a fraction of a percent (trimmed by vctrl). With dummies the tail takes five rows of 3 x 4 fingers and the cell about 9,050 um2 (measured 65.3 x 140.6 um = 9,186 um2 a few steps earlier; `NO_DUMMY` in the layout module). The rotated wide pfets (one device each) and the switch/enable rows' neighbours are as drawn in the table.
+- **No end dummies on the tail rows** (a deliberate trade): MTAIL is one device with no partner in its rows, so they are not matched rows; their 8 edge fingers of 60 see a different neighbourhood, which shifts the tail current systematically by a fraction of a percent (trimmed by vctrl). With dummies the tail takes five rows of 3 x 4 fingers and the cell about 9,050 um2 (measured 65.3 x 140.6 um = 9,186 um2 a few steps earlier; `NO_DUMMY` in the layout module). The rotated wide pfets (one device each) have no end dummies either; the switch and enable rows keep theirs.
 - **Rotated devices.** Fingers wider than 10 um (PSR 60, PM 19.5, MPB 15) and the 1 um fingers of the mirror array are drawn rotated by 90 deg, so that no row is taller than the 10 um tail fingers.
 - **Routing.** The met3 tracks run inside each ring over the devices (source tracks low, drain and gate tracks above; a net with a source and a drain contact in the row gets one low track), packed by left-edge; the short-gate switches are raised between the two so that their gate straps only go up. The quad's gate tracks run inside its vx ring, each between two vss tracks, under the shield (s1 and s2 share one track, their spans being apart). Supply trunks sit over the side rails of the widest rings (outside the shield); every ring ties to them at its bottom corners.
 - **Other lists.** The generator follows the list it gets: a resized rev-4 list (tail 480/4 in 48 fingers, PSR in 4 fingers, loads W 6) and the 2-bit variant sign off with DRC 0/0, LVS CLEAN against the netlist rendered from the same list and the quad check passing (`test_other_device_lists_sign_off`); the 4-bit variant measured 70.9 x 143.0 um, DRC 0/0, LVS CLEAN (groups too wide to share a floor row get a row each).
@@ -372,7 +372,7 @@ The offset resistors merge in series the same way (4 -> 2 on each side: each sid
 - **Faults.** A 1 um gap in the p-tap ring or in the n-well ring fails the quad check ("not closed"); M1 moved by 0.1 um fails it ("not common-centroid"); offset resistors drawn 20 um long fail LVS with a property error.
 
 **Open.**
-- The area is 8,647 um2 against the aim of about 8,000. What sets it: the tail rows take 46.7 of the 126.8 um of height (2,577 um2 of tail diffusion alone), the quad block with its three rings 11.0 um, and the switch row under the resistor stack is as tall as its packed tracks (13.0 um for 1 um devices; 14 tracks where nine or ten nets overlap); the PM1/PM2 row (3.3 um) exists because no other p row has 42 um free.
+- The area is 8,647 um2 against the aim of about 8,000. What sets it: the tail rows take 46.7 of the 126.8 um of height (2,577 um2 of tail diffusion alone), the quad block with its three rings 11.0 um, and the switch row around the resistor stack is as tall as its packed tracks (13.0 um for 1 um devices; 14 tracks where nine or ten nets overlap); the PM1/PM2 row (3.3 um) exists because no other p row has 42 um free.
   The next step would be one shared track channel for the n and p switches of each bit (they share b, b_b, gn1, gn2, gp).
 - `reports/cab_floorplan.md` still budgets 7,426 um2 per transconductor (device list x 4); the measured cell is 8,647 um2.
-- No post-layout re-run of the transconductor's benches: the flow stops at the extracted netlist for this cell, as before.
+- `make signoff` does not re-run the transconductor's benches on the extracted netlist (the one Gm check above was by hand); with the RC netlist a single DC sweep takes about 6 min, so the full post-layout table (every KM code, both trim ends, three corners, THD) would take hours on 2 cores.
