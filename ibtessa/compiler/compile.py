@@ -79,7 +79,7 @@ def _umask() -> int:
 
 
 def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False,
-                  extra: dict[str, str | bytes] | None = None) -> dict[str, Path]:
+                  extra: dict[str, str | bytes] | None = None, layout: bool = False) -> dict[str, Path]:
     """Compile array `a` into `outdir`. Output safety: the views are written into a temporary
     directory first; `outdir` must be new, empty, or marked (file .ibtessa-output, listing the
     files) by an earlier compile; only files that compile wrote are replaced or removed, anything
@@ -107,7 +107,17 @@ def compile_array(a: ArraySpec, outdir, results=None, junctions: bool = False,
         (tmp / f"{a.top}_bitmap.json").write_text(json.dumps(
             {"order": a.bits(), "nets": [cfg_net(b) for b in a.bits()],
              "matrix": a.matrix_switches()}, indent=1))
-        (tmp / f"{a.top}_datasheet.md").write_text(datasheet.datasheet(a, results or datasheet.DEFAULT_RESULTS))
+        area = None
+        if layout:      # GDS (the whole hierarchy, built in build/layout/<top>/) and its LEF
+            from ibtessa.compiler.views import layout as gds_view
+            from ibtessa.compiler.views import lef
+            gds, top = gds_view.array_gds(a)
+            shutil.copy(gds, tmp / f"{a.top}.gds")
+            lef.write(gds, top, tmp / f"{a.top}.lef")
+            meta = json.loads(gds.with_suffix(".json").read_text())
+            area = (meta["width_um"], meta["height_um"])
+        (tmp / f"{a.top}_datasheet.md").write_text(datasheet.datasheet(a, results or datasheet.DEFAULT_RESULTS,
+                                                                       array_area=area))
         for n, data in (extra or {}).items():      # further views of the caller (configure)
             (tmp / n).write_bytes(data if isinstance(data, bytes) else data.encode())
         names = sorted(p.name for p in tmp.iterdir())
@@ -144,6 +154,8 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--results", help="JSON measurements for the datasheet (default: the last "
                     "`make spec` / `make spec-full`, reports/spec_results.json)")
     ap.add_argument("--junctions", action="store_true", help="fet junction geometry (simulation copy)")
+    ap.add_argument("--layout", action="store_true", help="also the GDS (whole hierarchy) and LEF of the "
+                    "array (minutes: every block's layout is generated)")
     args = ap.parse_args(argv)
     try:
         a = ArraySpec(args.rows, args.cols, args.cap_bits, args.mirror_bits)
@@ -152,7 +164,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         check_pdk()
-        files = compile_array(a, args.out, args.results, args.junctions)
+        files = compile_array(a, args.out, args.results, args.junctions, layout=args.layout)
     except (CompileError, SimError) as e:
         print(f"ibtessa compile: error: {e}; nothing written", file=sys.stderr)
         return 2

@@ -142,11 +142,13 @@ def _fmt(v: float) -> str:
     return f"{v:.4g}"
 
 
-def datasheet(a: ArraySpec, results_path=DEFAULT_RESULTS, cal_path=None, unmet_path=None) -> str:
+def datasheet(a: ArraySpec, results_path=DEFAULT_RESULTS, cal_path=None, unmet_path=None,
+              array_area: tuple[float, float] | None = None) -> str:
     """Markdown datasheet (templates/datasheet.md.j2), filled from the spec results of the last
     `make spec` / `make spec-full` (results_path; None: none), the calibration of this size
     (cal_path; default reports/calibration_m<mb>_c<cb>_tt_27.json when it exists) and the unmet
-    list (unmet_path; default spec/unmet.toml)."""
+    list (unmet_path; default spec/unmet.toml); array_area: (width, height) in um of the array's
+    layout when it was generated (compile --layout)."""
     from ibtessa.spec import PASS, load_table, load_unmet
     res, head = _results(results_path if results_path and Path(results_path).is_file() else None)
     bits = a.bits()
@@ -190,4 +192,5 @@ def datasheet(a: ArraySpec, results_path=DEFAULT_RESULTS, cal_path=None, unmet_p
                   icab_array=_fmt(len(a.cabs) * max(v for _, v, _, _ in icab)) if icab else "",
                   ibias=[(c, _fmt(v)) for c, v, _, _ in ibias],
                   scan=[(c, _fmt(v)) for c, v, _, _ in scan], area=[(c, _fmt(v)) for c, v, _, _ in area],
+                  array_area=tuple(_fmt(v) for v in array_area) if array_area else None,
                   cal_src=cal_src, gm_rows=gm_rows, fu_rows=fu_rows, pass_word=PASS)
