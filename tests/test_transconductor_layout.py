@@ -192,3 +192,12 @@ def test_lvs_compares_resistor_length(tmp_path):
     g = tl.build(out=tmp_path / "tc_rof20.gds", devs=devs)
     r = lvs(g, TC, outdir=tmp_path / "lvs")
     assert r.verdict == "PROPERTY_ERROR", (r.verdict, r.details)
+
+
+def test_fault_mirror_switch_shorted_fails_lvs(tc_gds):
+    """The brief's planted fault 'a mirror-bit switch shorted on' drawn in the layout (an m1 bar
+    across TN1N0's source and drain) fails LVS; its Gm-step failure is
+    tests/test_transconductor.py::test_fault_mirror_switch_shorted."""
+    bad = F.tc_mirror_switch_short(tc_gds)
+    r = lvs(bad, TC, outdir=bad.parent / "lvs")
+    assert r.verdict == "NETLIST_MISMATCH", (r.verdict, r.details)

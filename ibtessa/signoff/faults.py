@@ -303,3 +303,35 @@ def cab_open_track(gds, net: str = "xp") -> Path:
     top.shapes(li).insert(m3 - cut)
     ly.write(str(dst))
     return dst
+
+
+def tc_mirror_switch_short(gds, unit: str = "TN1N0") -> Path:
+    """A mirror-bit switch shorted on in a copy of the transconductor layout: an m1 bar across the
+    S/D stripes of switch `unit` (default TN1N0, bit 0's n-switch from d1 to the mirror gates
+    gn1_0) at the middle of its diffusion, so the bit's mirror units follow d1 whatever the bit
+    -> LVS fails (and the Gm-step row: tests/test_transconductor.py plants the same short in the
+    netlist)."""
+    meta = _tc_meta(gds)
+    u = meta["units"][unit]
+    dst = _copy(gds, f"tc_short_{unit}")
+    _copy_meta(gds, dst)
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    hit = [i for i in top.each_inst()
+           if abs(i.dcplx_trans.disp.x - u["x0"]) < 1e-3 and abs(i.dcplx_trans.disp.y - u["y0"]) < 1e-3]
+    if len(hit) != 1:
+        raise RuntimeError(f"expected one instance of {unit} at ({u['x0']}, {u['y0']}), found {len(hit)}")
+    inst = hit[0]
+    cell = ly.cell(inst.cell_index)
+    diff = cell.dbbox_per_layer(ly.layer(*L["diff"]))
+    stripes = sorted((s.dbbox() for s in cell.shapes(ly.layer(*L["m1"])).each()
+                      if s.dbbox().bottom < diff.center().y < s.dbbox().top), key=lambda b: b.left)
+    if len(stripes) < 2:
+        raise RuntimeError(f"{unit}: fewer than two m1 S/D stripes in {cell.name}")
+    s1, s2 = stripes[0], stripes[1]
+    y = (s1.center().y + s2.center().y) / 2
+    bar = db.DBox(s1.left, y - 0.1, s2.right, y + 0.1).transformed(inst.dcplx_trans)
+    top.shapes(ly.layer(*L["m1"])).insert(bar)
+    ly.write(str(dst))
+    return dst
