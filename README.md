@@ -17,7 +17,8 @@ make test     # the CI suite (pytest): equations, harness, spec table, short-for
 ```
 python3 -m ibtessa hand [--write]                       # hand analysis: each row, brief's figure, prediction, verdict
 python3 -m ibtessa spec [--block NAME] [--corners tt,ss,ff,sf,fs] [--temps -40,27,125] [--mc N] [--short]
-python3 -m ibtessa compile --rows R --cols C [--cap-bits 3..5] [--mirror-bits 2..4] -o build/RxC
+python3 -m ibtessa compile --rows R --cols C [--cap-bits 3..5] [--mirror-bits 2..4] -o build/RxC [--layout]
+                                                        # --layout: also the array's GDS and LEF (every block laid out: minutes)
 python3 -m ibtessa configure CASE.toml -o DIR [--corner tt] [--temp 27] [--vdd 1.8] [--simulate]
 make spec                                               # short-form spec check of every block (tt/27, ss/125, ff/-40)
 make spec-full                                          # every block at 5 corners x 3 temperatures, 40-run MC
