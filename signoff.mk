@@ -11,7 +11,12 @@ CELL ?= transmission_gate
 SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor opamp constant_gm_bias bias_branch cab_m3_c4
 PYTHON ?= python3
 
-.PHONY: signoff signoff-all signoff-test
+.PHONY: signoff signoff-all signoff-test signoff-arrays
+
+# the arrays as layout (issue 15): generate, DRC (both decks), LVS against the compiled netlist
+ARRAY_SIZES ?= 1x1 1x2 2x2
+signoff-arrays:
+	@rc=0; for s in $(ARRAY_SIZES); do $(PYTHON) -m ibtessa.compiler.views.layout $$s || rc=1; done; exit $$rc
 
 signoff:
 	@mkdir -p build

@@ -74,7 +74,54 @@ def array_gds(a: ArraySpec, outdir: Path | None = None) -> tuple[Path, str]:
     return compose(sch, a.top, _top_plan(a), leaf_gds_for(a, sch, outdir), outdir / f"{a.top}.gds")
 
 
+def signoff(a: ArraySpec) -> tuple[bool, str]:
+    """Generate the array's layout, then DRC (KLayout deck; Magic drc(full) on the flattened
+    cell) and LVS against the compiled netlist; (ok, table text)."""
+    import json
+    import time
+    from ibtessa.signoff.drc import klayout_drc, magic_drc
+    from ibtessa.signoff.lvs import lvs
+    rows, t0 = [], time.time()
+    gds, top = array_gds(a)
+    meta = json.loads(gds.with_suffix(".json").read_text())
+    rows.append(("generate", f"{meta['width_um']:.1f} x {meta['height_um']:.1f} um", f"{time.time() - t0:.0f} s"))
+    n_kl, per = klayout_drc(gds, top)
+    rows.append(("DRC KLayout sky130A_mr feol+beol", f"{n_kl} errors", ", ".join(f"{k}:{v}" for k, v in per.items()) or "-"))
+    n_mg, msgs = magic_drc(gds, top, flat=True)
+    rows.append(("DRC Magic drc(full) (flattened)", f"{n_mg} errors", "; ".join(msgs[:3]) or "-"))
+    r = lvs(gds, top, schematic(a))
+    rows.append(("LVS netgen", r.verdict, "; ".join(r.details[:3]) or "-"))
+    ok = n_kl == 0 and n_mg == 0 and r.clean
+    w = max(len(x[0]) for x in rows)
+    text = "\n".join(f"{x:<{w}}  {y:<24}  {z}" for x, y, z in rows)
+    return ok, text + f"\nSIGNOFF {top}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
+
+
+def main(argv=None) -> int:
+    """python3 -m ibtessa.compiler.views.layout RxC [--cap-bits N] [--mirror-bits N]: sign-off of
+    one array size (exit 1 on a DRC error or an LVS difference)."""
+    import argparse
+    import sys
+    from ibtessa.compiler.array import ArrayError
+    ap = argparse.ArgumentParser(description=main.__doc__)
+    ap.add_argument("size", help="RxC, e.g. 2x2")
+    ap.add_argument("--cap-bits", type=int, default=4)
+    ap.add_argument("--mirror-bits", type=int, default=3)
+    args = ap.parse_args(argv)
+    try:
+        r, c = (int(x) for x in args.size.lower().split("x"))
+        a = ArraySpec(r, c, args.cap_bits, args.mirror_bits)
+    except (ValueError, ArrayError) as e:
+        print(f"ibtessa layout: error: size {args.size!r}: {e}", file=sys.stderr)
+        return 2
+    ok, text = signoff(a)
+    print(text)
+    out = BUILD / "signoff" / f"{a.top}_c{a.cap_bits}_m{a.mirror_bits}_signoff.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text + "\n")
+    return 0 if ok else 1
+
+
 if __name__ == "__main__":
     import sys
-    r, c = (int(x) for x in (sys.argv[1:3] if len(sys.argv) > 2 else (1, 1)))
-    print(array_gds(ArraySpec(r, c)))
+    sys.exit(main())
