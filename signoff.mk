@@ -8,7 +8,8 @@
 CELL ?= transmission_gate
 #   make signoff CELL=constant_gm_bias      (+ bias current and start-up post-layout; also CELL=bias_branch)
 #   make signoff CELL=cab_m3_c4             the CAB top (cab_m<M>_c<C>): DRC, LVS against the compiled CAB, size
-SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor opamp constant_gm_bias bias_branch cab_m3_c4
+#   make signoff CELL=scan_chain_25         the scan chain (scan_chain_<N>, kit standard cells): DRC, LVS, size
+SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor opamp constant_gm_bias bias_branch cab_m3_c4 scan_chain_25
 PYTHON ?= python3
 
 .PHONY: signoff signoff-all signoff-test

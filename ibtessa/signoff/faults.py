@@ -17,6 +17,8 @@ cab_short_tracks(gds)   an m3 bridge between two neighbouring channel tracks of 
                      shorted in the CAB layout) -> LVS fails
 cab_open_track(gds)  a 1 um cut in one net's channel track between two of its columns (a net
                      opened in the CAB layout) -> LVS fails
+scan_open_q(gds, i)  a 0.3 um cut in the met2 wire from q<i> to the D of flop i+1 of a scan chain
+                     (flop i+1's D left open) -> LVS fails
 
 Netlist faults (a copy of the cell's schematic netlist, written through ibtessa.spiceio):
 bias_no_startup()    constant_gm_bias without its start-up branch (MS1..MS4) -> the bias stays in
@@ -301,5 +303,27 @@ def cab_open_track(gds, net: str = "xp") -> Path:
     m3 = db.Region(top.shapes(li))
     top.shapes(li).clear()
     top.shapes(li).insert(m3 - cut)
+    ly.write(str(dst))
+    return dst
+
+
+def scan_open_q(gds, bit: int) -> Path:
+    """Cut (0.3 um gap) the met2 wire from q<bit> to the D of flop bit+1, half-way along it;
+    the two flops must sit in one row (the wire is listed in the layout's `links`)."""
+    meta = _cab_meta(gds)
+    if str(bit) not in meta["links"]:
+        raise ValueError(f"q{bit} -> D of flop {bit + 1} is not a wire in one row of {meta['cell']}")
+    xq, xd, y = meta["links"][str(bit)]
+    x, w = (xq + xd) / 2, meta["m2_w_um"]
+    dst = _copy(gds, f"scan_open_q{bit}")
+    _copy_meta(gds, dst)
+    ly = db.Layout()
+    ly.read(str(dst))
+    top = ly.cell(meta["cell"])
+    li = ly.layer(*L["m2"])
+    cut = db.Region(db.DBox(x - 0.15, y - w, x + 0.15, y + w).to_itype(ly.dbu))
+    m2 = db.Region(top.shapes(li))
+    top.shapes(li).clear()
+    top.shapes(li).insert(m2 - cut)
     ly.write(str(dst))
     return dst

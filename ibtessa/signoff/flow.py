@@ -22,6 +22,13 @@ def cab_bits(cell: str) -> tuple[int, int] | None:
     return (int(m.group(1)), int(m.group(2))) if m else None
 
 
+def scan_bits(cell: str) -> int | None:
+    """Number of flops of a scan-chain cell name `scan_chain_<N>`, else None."""
+    import re
+    m = re.fullmatch(r"scan_chain_(\d+)", cell)
+    return int(m.group(1)) if m else None
+
+
 def generate(cell: str) -> tuple[Path, str]:
     """Build the layout of `cell`; returns (gds, top cell name)."""
     if cell == "transmission_gate":
@@ -42,6 +49,9 @@ def generate(cell: str) -> tuple[Path, str]:
     if cab_bits(cell):
         from ibtessa.cells.cab import layout as m
         return m.build(*cab_bits(cell))
+    if scan_bits(cell):
+        from ibtessa.cells.scan_chain import layout as m
+        return m.build_cell(cell)
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
 
@@ -113,6 +123,9 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         from ibtessa.compiler.array import ArraySpec
         m_, c_ = cab_bits(cell)
         sch = schematic(ArraySpec(1, 1, cap_bits=c_, mirror_bits=m_))
+    elif scan_bits(cell):   # the chain as `compile` writes it, after the kit's cell subckts
+        from ibtessa.cells.scan_chain.layout import lvs_schematic
+        sch = lvs_schematic(scan_bits(cell))
     else:
         sch = netlist(cell)
     r = lvs(gds, cell, sch, top=top)
@@ -121,6 +134,16 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
     if r.dummies_dropped:
         note += f" ({r.dummies_dropped} tied dummies dropped)"
     rows.append(("LVS netgen", r.verdict, note))
+    if scan_bits(cell):   # no PEX or benches: the chain's timing is simulated on the kit cells
+        import json
+        meta = json.loads(gds.with_suffix(".json").read_text())
+        rows.append(("bounding box", f"{meta['width_um']:.1f} x {meta['height_um']:.1f} um",
+                     f"{meta['rows']} rows of {meta['per_row']} positions"))
+        rows.append(("pins", f"{len(meta['pins'])} met4 stubs", "top edge"))
+        w = max(len(r[0]) for r in rows)
+        text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
+        text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
+        return ok, text
     if cell.startswith("transconductor"):
         from ibtessa.signoff.quad_check import quad_check
         qc = quad_check(gds)
