@@ -371,3 +371,93 @@ outputs load the virtual ground and the op-amp, and the lead at the low end (-74
 feed-forward coupling into the virtual ground. These numbers are for a layout that is 12x too
 wide; they are in spec/unmet.toml (`postlayout_table`) and are re-measured when the compact
 leaves land.
+
+## Scan chain (issue 15 groundwork)
+
+Command: `make signoff CELL=scan_chain_<N>` (generate, Magic drc(full), KLayout `sky130A_mr.drc`
+FEOL + BEOL, LVS against the chain as `compile` writes it, size; no PEX or benches).
+Tests: `tests/test_scan_chain_layout.py` (N = 8, 25, 100: DRC both decks, LVS at transistor level,
+planted open, size, pins on the top edge, rows and taps), 16 tests, 27 s on 2 cores
+(`taskset -c 0,1`).
+
+**How it is built** (`ibtessa/cells/scan_chain/layout.py`, klayout.db only):
+- The kit's `sky130_fd_sc_hd__dfxtp_1`, `__buf_2` and `__tapvpwrvgnd_1` are copied at build
+  time from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds` into the
+  generated GDS (build/layout/). Nothing of the kit is in the repository.
+- R rows of 2.72 um on the 0.46 um site grid. Odd rows are turned by 180 deg, so rails are
+  shared (even boundaries vss, odd boundaries vdd) and the chain runs as a serpentine. The last
+  flop of a row sits under the first flop of the next row.
+- A row holds C flop positions (7.36 um each, C even). A tap sits at both ends and after every
+  two positions, so no diffusion is more than about 7.4 um from a tap (the kit's rule is 15 um).
+  The row's widths form a palindrome, so turned rows put their cells on the same x positions.
+  `buf_2` takes the position after the last flop. No fill or decap cells: both decks are clean
+  without them.
+- R is about square by default (2 rows for N = 8, 3 for 25, 6 for 100, 9 for 200). It is at
+  most 9 (the met4 stub slots in one position), and `build(n, rows=R)` chooses another.
+- Wiring is one mcon + via1 stack per cell pin (li1), with met1 pads clear of the flop's
+  internal met1 straps. q_i -> D of the next flop in the row uses met2. clk runs on met2 down
+  to one met3 track per row, and the tracks join on a met4 trunk at the left end. Each q_i goes
+  up (via2, a met3 jog, via3) to a met4 stub in its column's slot r (r = row), straight to the
+  top edge. The first flop of a row takes D from the previous bit's stub with a met3 jog and
+  via3 (flop 0 takes it from the din stub). The vdd/vss met4 trunks at the left end have a
+  via stack on every rail.
+- **klayout.db rather than OpenROAD.** The chain is a fixed, regular structure. Its placement
+  is arithmetic and its wiring is the same in every position, so a plain generator gives a
+  deterministic GDS, pins where a parent needs them, and LVS that matches by construction.
+  It needs no flow setup and takes under 0.1 s. OpenROAD would bring its own power grid and
+  pin placer, and its `make lvs` fails as installed.
+
+**Pins, for the parent (array) cell.** Every pin is a met4 stub ending at the TOP edge of the
+cell (y = bbox top), with a 0.6 um pin shape and text on 71/16 at its end.
+- q0..q<N-1>, din, dout: 0.30 um wide. In each 7.36 um position the stubs sit at
+  x = position + 0.40 + r * 0.70 um, where r is the row of the flop. din uses slot R of the
+  first position. dout uses slot R-1 of the buffer's position.
+- clk: 0.30 um, at x = -1.0 um. vdd at x = -2.2 um and vss at x = -3.4 um, both 0.80 um wide.
+- The exact x of every pin is in `build/layout/scan_chain_<N>.json` (`pins`). Nothing else of
+  the cell reaches the top edge (a test checks this). met4 carries only the stubs and trunks,
+  so a parent's met4 column (0.3 um wide, at least 0.3 um apart) lands on each stub from above
+  without meeting other metal.
+
+**LVS: transistor level.** Magic extracts the kit cells from their GDS geometry, not from an
+abstract. Each flop comes out as a `sky130_fd_sc_hd__dfxtp_1` subckt with 24 transistors
+(8 nfet_01v8, 4 special_nfet_01v8, 12 pfet_01v8_hvt), and the buffer as `__buf_2`. Port names
+come from the cells' li1/met1 label texts (67/5, 68/5) and well labels (VPB 64/5, VNB 64/59).
+The tap cell has no devices; netgen's kit setup ignores it. The schematic side
+(`lvs_schematic(n)`, build/signoff/scan_chain_<N>/scan_chain_<N>_lvs_sch.spice) puts the kit's
+own `.subckt`s of the two cells, read from
+`$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice` at build time, before
+the compiled `scan_chain_<N>.spice`. netgen therefore compares each standard cell transistor by
+transistor, including w and l, and then the chain's connectivity. We chose this over comparing
+named black boxes because it also checks the kit geometry that was read, and the well ties: VPB
+and VNB reach vdd/vss only through the tap cells, so a missing tap would fail LVS.
+
+**Results** (16 Dec 2026; Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8; 2 cores):
+
+| N | rows x positions | size (um) | area (um2) | Magic drc(full) | KLayout FEOL+BEOL | LVS | `make signoff` wall |
+|---|---|---|---|---|---|---|---|
+| 8 | 2 x 6 | 50.19 x 6.69 | 336 | 0 (1.0 s) | 0 (3.2 s) | CLEAN (0.9 s) | 5.9 s |
+| 25 | 3 x 10 | 80.55 x 9.41 | 758 | 0 (1.2 s) | 0 (3.3 s) | CLEAN (2.0 s) | 7.9 s |
+| 100 | 6 x 18 | 141.27 x 17.57 | 2482 | 0 (3.1 s) | 0 (4.0 s) | CLEAN (8.8 s) | 17.3 s |
+| 200 | 9 x 24 | 186.81 x 25.73 | 4807 | 0 (6.5 s) | 0 (4.0 s) | CLEAN (21.9 s) | - |
+
+Generation takes under 0.1 s. The size includes the 4 um trunk strip on the left and the 1 um
+stub run-out above the last row. At N = 100 the cell uses 24.8 um2 per flop, against
+20.0 um2 for the flop alone.
+
+Sweep (not in CI, build/sweep.py): every N from 8 to 200 at the default rows gave DRC 0/0 in
+both decks. LVS was CLEAN for N = 8..16, 25, 31, 50, 63, 64, 99, 100, 127, 128, 150, 199 and 200,
+and for N = 50 at rows 1..9 and N = 9 at rows 1, 3, 4, 5.
+
+**Planted fault** (`faults.scan_open_q(gds, 3)`): a 0.3 um cut in the met2 wire from q3 to D of
+flop 4 in a copy gives LVS NETLIST_MISMATCH.
+
+**Clock.** From Magic's C extraction, the clk wiring in the top cell is 30.6 fF at N = 25 and
+120.0 fF at N = 100 (about 1.2 fF per flop). Each flop's CLK pin adds its gate load on top of
+that, so the parent's clock driver sees about 3 fF per flop. The clock runs in one direction
+per row, not against the data, but the skew cannot matter. At N = 200 the longest path is a
+187 um met3 track (0.3 um, about 29 Ohm) behind about 4 Ohm of met4 trunk. Its Elmore delay is
+a few ps, against the 160 ps lowest clock-to-q (reports/scan_chain.md), so neighbouring flops
+differ by well under 1 ps.
+
+**Not done:** no PEX benches on the chain (no post-layout shift simulation); no density or fill
+check, which is for the finished tile.
