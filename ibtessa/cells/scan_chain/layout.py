@@ -44,8 +44,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ibtessa.cells.scan_chain.devices import DOUT_BUF_CELL, FLOP_CELL, cell_name
 from ibtessa import BUILD
+from ibtessa.cells.scan_chain.devices import DOUT_BUF_CELL, FLOP_CELL, cell_name
 from ibtessa.layout import LAYOUT_BUILD, MCON, VIA1, VIA2, VIA3, Canvas, write_gds
 from ibtessa.tools import PDK, STDCELL_SPICE
 
@@ -60,17 +60,17 @@ POSITIONS_PER_TAP = 2
 RAIL_H_UM = 0.48
 NWELL_OVERHANG_UM = 0.19   # the cells' n-well beyond their footprint (the cell's right edge)
 
-# pin access points (um, cell coordinates): inside the pin's li1 shape, met1 pad clear of the
-# cell's own met1
-ACCESS = {FLOP_CELL: {"CLK": (0.265, 1.19), "D": (1.51, 0.90), "Q": (7.05, 2.00)},
-          DOUT_BUF_CELL: {"A": (0.265, 1.17), "X": (1.19, 2.00)}}
-# met3 levels in row coordinates (um): clock track, first-flop D jog, q jog (= Q access y)
+# met3 levels in row coordinates (um): clock track, first-flop D jog, q jog
 Y_CLK_UM, Y_D_UM, Y_Q_UM = 0.60, 1.30, 2.00
+# pin access points (um, cell coordinates): inside the pin's li1 shape, met1 pad clear of the
+# cell's own met1; the outputs at the q jog's level
+ACCESS = {FLOP_CELL: {"CLK": (0.265, 1.19), "D": (1.51, 0.90), "Q": (7.05, Y_Q_UM)},
+          DOUT_BUF_CELL: {"A": (0.265, 1.17), "X": (1.19, Y_Q_UM)}}
 
 SLOT0_UM, SLOT_PITCH_UM = 0.40, 0.70      # met4 stub slots inside a 7.36 um position
-MAX_ROWS = int((POSITION_W_UM - 0.5 - SLOT0_UM) / SLOT_PITCH_UM)   # slots 0..R (din uses R)
+MAX_ROWS = 9          # slots 0..9 (0.40..6.70 um) fit a position; row r uses slot r, din slot R
 STUB_W_UM, POWER_W_UM = 0.30, 0.80
-M2_W_UM, M3_W_UM = 0.20, 0.30
+M2_W_UM, CLK_TRACK_W_UM = 0.20, 0.30
 JOG_W_UM = 0.38       # met3 jogs as wide as the via3 pad (no notch between two pads)
 PAD1_UM = 0.32        # met1/met2 pad of an mcon/via1 stack
 PAD2_M2_UM, PAD2_M3_UM = 0.37, 0.33      # via2 pads
@@ -114,7 +114,7 @@ class Plan:
 
 
 def default_rows(n: int) -> int:
-    """About square, within the stub slots: 2 rows for N = 8, 3 for 25, 6 for 100, 8 for 200."""
+    """About square, within the stub slots: 2 rows for N = 8, 3 for 25, 6 for 100, 9 for 200."""
     r = round(math.sqrt((n + 1) * ROW_H_UM / POSITION_W_UM))
     return max(1, min(MAX_ROWS, r))
 
@@ -262,7 +262,7 @@ def draw(n: int, rows: int | None = None):
     # clock: a met3 track per row, joined by the met4 trunk
     for r in range(pl.rows):
         y = row_y(r, Y_CLK_UM)
-        w.hwire("m3", X_CLK_UM, pl.width_um - 0.2, y, M3_W_UM)
+        w.hwire("m3", X_CLK_UM, pl.width_um - CELL_W_UM[TAP_CELL], y, CLK_TRACK_W_UM)
         w.via3(X_CLK_UM, y)
     w.vwire("m4", X_CLK_UM, row_y(0, Y_CLK_UM), y_top - STUB_W_UM / 2, STUB_W_UM)
 
@@ -293,8 +293,8 @@ def draw(n: int, rows: int | None = None):
         else:   # q_{k-1} -> D on met2 (the previous element is in this row)
             qx, qy = access(k - 1, "Q")
             w.hwire("m2", qx, dx, qy, M2_W_UM)
-            links[k - 1] = (round(qx, 3), round(dx, 3), round(qy, 3))
             w.vwire("m2", dx, qy, dy, M2_W_UM)
+            links[k - 1] = (round(qx, 3), round(dx, 3), round(qy, 3))
         if k < n:
             cx, cy = access(k, "CLK")
             w.pin_stack(cx, cy)
