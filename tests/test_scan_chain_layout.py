@@ -2,7 +2,7 @@
 rows with tap cells, zero DRC errors in both decks, LVS clean against the compiled
 scan_chain_<N>.spice with the flop and buffer compared transistor by transistor, every pin a
 met4 stub on the top edge reachable from outside, and a planted open (one q -> D wire cut)
-caught by LVS."""
+caught by LVS; the shift bench on the C-extracted 8-bit chain at tt 27 C without error."""
 import json
 import shutil
 import subprocess
@@ -13,6 +13,7 @@ import pytest
 
 from ibtessa import ROOT
 from ibtessa.cells.scan_chain import layout as sl
+from ibtessa.cells.scan_chain import postlayout as spl
 from ibtessa.cells.scan_chain.devices import DOUT_BUF_CELL, FLOP_CELL, pins
 from ibtessa.signoff import faults as F
 from ibtessa.signoff.drc import klayout_drc, magic_drc
@@ -75,6 +76,19 @@ def test_planted_open_fails_lvs(gds):
     bad = F.scan_open_q(gds[25], 3)
     r = lvs(bad, "scan_chain_25", sl.lvs_schematic(25), outdir=bad.parent)
     assert r.verdict == "NETLIST_MISMATCH", r.details
+
+
+def test_postlayout_shift_8(gds):
+    """The shift bench (109 checks) on Magic's C extraction of scan_chain_8 at tt 27 C 1.8 V:
+    no error, and clock-to-q slower than with the kit's SPICE (which holds no junction areas
+    or cell wiring) but far inside the 5 ns clock."""
+    cond = spl.CONDITIONS[:1]
+    m = spl.compare(8, gds[8], cond)
+    ok, rows = spl.table(m, cond)
+    assert ok, rows
+    sch, post = m[("sch", *cond[0])], m[("pex_c", *cond[0])]
+    assert post["nchecks"] == 109 and post["scan_errors"] == 0
+    assert sch["tcq_rise_max_ps"] < post["tcq_rise_max_ps"] < 1000
 
 
 SIZE_UM = {8: (50.19, 6.69), 25: (80.55, 9.41), 100: (141.27, 17.57)}   # measured, width x height

@@ -134,12 +134,21 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
     if r.dummies_dropped:
         note += f" ({r.dummies_dropped} tied dummies dropped)"
     rows.append(("LVS netgen", r.verdict, note))
-    if scan_bits(cell):   # no PEX or benches: the chain's timing is simulated on the kit cells
+    if scan_bits(cell):   # size, pins, and the shift bench on the C-extracted chain
         import json
+        from ibtessa.cells.scan_chain import postlayout as spl
         meta = json.loads(gds.with_suffix(".json").read_text())
         rows.append(("bounding box", f"{meta['width_um']:.1f} x {meta['height_um']:.1f} um",
                      f"{meta['rows']} rows of {meta['per_row']} positions"))
         rows.append(("pins", f"{len(meta['pins'])} met4 stubs", "top edge"))
+        if sim and scan_bits(cell) > spl.MAX_BITS:
+            rows.append(("post-layout shift", "not run",
+                         f"N > {spl.MAX_BITS} (every position is wired alike; run N <= {spl.MAX_BITS})"))
+        elif sim:
+            conds = spl.CONDITIONS[:1] if short else spl.CONDITIONS
+            good, r_ = spl.table(spl.compare(scan_bits(cell), gds, conds), conds)
+            ok &= good
+            rows += r_
         w = max(len(r[0]) for r in rows)
         text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
         text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
@@ -240,7 +249,7 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("cell")
     ap.add_argument("--no-sim", action="store_true")
-    ap.add_argument("--short", action="store_true", help="post-layout Ron at tt 27C only")
+    ap.add_argument("--short", action="store_true", help="post-layout benches at tt 27C only")
     ap.add_argument("--mc", type=int, default=0, help="cap arrays: MC runs for the DNL (e.g. 40)")
     a = ap.parse_args(argv)
     ok, text = signoff(a.cell, sim=not a.no_sim, short=a.short, mc=a.mc)
