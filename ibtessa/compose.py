@@ -630,8 +630,12 @@ def compose(sch: Path, cell: str, plan: Callable, leaf_gds: Callable[[str], Path
 
     def track_via(net, x, y):
         """via3 onto the net's track, once: a column of the same net from the other row that
-        meets the track within a pad's width lands on the via already there."""
-        if any(abs(x - v) < 0.35 for v in track_vias.get(net, [])):
+        meets the track within a pad's width lands on the via already there; one closer than
+        the met4 spacing is bridged to it in met4 where both reach the track."""
+        near = [v for v in track_vias.get(net, []) if abs(x - v) < COL_W + COL_S]
+        for v in near:
+            cv.box("m4", min(x, v) - COL_W / 2, y - 0.2, max(x, v) + COL_W / 2, y + 0.2)
+        if any(abs(x - v) < 0.35 for v in near):
             return
         track_vias.setdefault(net, []).append(x)
         cv.via3(x, y)

@@ -27,8 +27,13 @@ def schematic(a: ArraySpec, outdir: Path | None = None) -> Path:
     """The compiled array merged into one deck: the LVS reference of every composed cell."""
     from ibtessa.compiler.views import spice
     outdir = Path(outdir or BUILD / "signoff" / a.top / "sch")
+    from ibtessa.cells.scan_chain.layout import DOUT_BUF_CELL, FLOP_CELL, kit_subckt
     files = spice.write(a, outdir)
-    return spice.merge(files, outdir / f"{a.top}_merged.spice")
+    merged = spice.merge(files, outdir / f"{a.top}_merged.spice")
+    # the kit's own subckts of the standard cells first, so that LVS compares their transistors
+    # (as the scan chain's own sign-off does, ibtessa.cells.scan_chain.layout.lvs_schematic)
+    merged.write_text(kit_subckt(FLOP_CELL) + kit_subckt(DOUT_BUF_CELL) + merged.read_text())
+    return merged
 
 
 def _row_a_only(insts, sizes=None):
