@@ -111,7 +111,8 @@ The worst clk→q is 394 ps (ss, -40 °C, 1.62 V). The 5 ns test clock therefore
   * In layout, route clk against the data direction (from the dout end towards din), or keep the skew between neighbouring flops well under ~100 ps.
 * Not measured: the maximum clock frequency (no period sweep), reset behaviour (dfxtp has no reset), and power-up state.
   The initial state is undefined, so configuration must be shifted in fully before use.
-* Layout: `ibtessa/cells/scan_chain/layout.py` (`make signoff CELL=scan_chain_<N>`). It is DRC clean in both decks and LVS CLEAN at transistor level; see reports/signoff.md, "Scan chain". Clock skew there is a few ps at most. No post-layout shift simulation yet.
+* Layout: `ibtessa/cells/scan_chain/layout.py` (`make signoff CELL=scan_chain_<N>`). It is DRC clean in both decks and LVS CLEAN at transistor level; see reports/signoff.md, "Scan chain". Clock skew there is a few ps at most.
+  * Post-layout shift (C extraction, N = 8 and 25, tt/ff/ss): 0 errors. Clock-to-q is 375/356 ps at tt (kit SPICE: 231/194 ps); most of the increase is the kit cells' own internal parasitics.
 * Run times:
   * `tests/test_scan_chain.py`: 145 s with 3 ngspice, maybe about 3 min on 2 cores
   * `tests/test_bitmap.py`: 0.04 s

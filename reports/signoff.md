@@ -374,11 +374,13 @@ leaves land.
 
 ## Scan chain (issue 15 groundwork)
 
-Command: `make signoff CELL=scan_chain_<N>` (generate, Magic drc(full), KLayout `sky130A_mr.drc`
-FEOL + BEOL, LVS against the chain as `compile` writes it, size; no PEX or benches).
-Tests: `tests/test_scan_chain_layout.py` (N = 8, 25, 100: DRC both decks, LVS at transistor level,
-planted open, size, pins on the top edge, rows and taps), 16 tests, 27 s on 2 cores
-(`taskset -c 0,1`).
+Command: `make signoff CELL=scan_chain_<N>`. It runs generate, Magic drc(full), KLayout
+`sky130A_mr.drc` FEOL + BEOL, LVS against the chain as `compile` writes it, and the size check.
+For N <= 32 it then runs the shift bench on Magic's C extraction at tt/27/1.8, ff/-40/1.8 and
+ss/125/1.62 (`--short`: tt only, `--no-sim`: none).
+Tests: `tests/test_scan_chain_layout.py`, 17 tests, 73 s on 2 cores (`taskset -c 0,1`). They
+cover N = 8, 25 and 100: DRC in both decks, LVS at transistor level, the planted open, size,
+pins on the top edge, rows and taps. They also run the post-layout shift of N = 8 at tt.
 
 **How it is built** (`ibtessa/cells/scan_chain/layout.py`, klayout.db only):
 - The kit's `sky130_fd_sc_hd__dfxtp_1`, `__buf_2` and `__tapvpwrvgnd_1` are copied at build
@@ -433,11 +435,11 @@ and VNB reach vdd/vss only through the tap cells, so a missing tap would fail LV
 
 **Results** (16 Dec 2026; Magic 8.3.629, netgen 1.5.321, KLayout 0.30.8; 2 cores):
 
-| N | rows x positions | size (um) | area (um2) | Magic drc(full) | KLayout FEOL+BEOL | LVS | `make signoff` wall |
+| N | rows x positions | size (um) | area (um2) | Magic drc(full) | KLayout FEOL+BEOL | LVS | `make signoff`, `--no-sim` / full |
 |---|---|---|---|---|---|---|---|
-| 8 | 2 x 6 | 50.19 x 6.69 | 336 | 0 (1.0 s) | 0 (3.2 s) | CLEAN (0.9 s) | 5.9 s |
-| 25 | 3 x 10 | 80.55 x 9.41 | 758 | 0 (1.2 s) | 0 (3.3 s) | CLEAN (2.0 s) | 7.9 s |
-| 100 | 6 x 18 | 141.27 x 17.57 | 2482 | 0 (3.1 s) | 0 (4.0 s) | CLEAN (8.8 s) | 17.3 s |
+| 8 | 2 x 6 | 50.19 x 6.69 | 336 | 0 (1.0 s) | 0 (3.2 s) | CLEAN (0.9 s) | 5.9 s / 99 s |
+| 25 | 3 x 10 | 80.55 x 9.41 | 758 | 0 (1.2 s) | 0 (3.3 s) | CLEAN (2.0 s) | 7.9 s / 798 s |
+| 100 | 6 x 18 | 141.27 x 17.57 | 2482 | 0 (3.1 s) | 0 (4.0 s) | CLEAN (8.8 s) | 17.3 s / 17.1 s (no shift run) |
 | 200 | 9 x 24 | 186.81 x 25.73 | 4807 | 0 (6.5 s) | 0 (4.0 s) | CLEAN (21.9 s) | - |
 
 Generation takes under 0.1 s. The size includes the 4 um trunk strip on the left and the 1 um
@@ -459,5 +461,43 @@ per row, not against the data, but the skew cannot matter. At N = 200 the longes
 a few ps, against the 160 ps lowest clock-to-q (reports/scan_chain.md), so neighbouring flops
 differ by well under 1 ps.
 
-**Not done:** no PEX benches on the chain (no post-layout shift simulation); no density or fill
+**Post-layout shift** (`ibtessa/cells/scan_chain/postlayout.py`). The chain's own bench
+(`benches/scan_chain_shift.sp.j2`) runs on the compiled chain and on Magic's hierarchical C
+extraction of the layout. The extracted flop and buffer subckts are renamed `<cell>_ext` so they
+do not collide with the kit's subckts, which the bench also includes. The bench uses an ideal
+clock at the clk pin, 5 ns period, and 5 fF on every q and on dout. The limit is the
+scan_shift row (0 errors).
+
+| N | condition | scan_errors sch / post-layout | checks | clk->q rise/fall, sch (ps) | clk->q rise/fall, post-layout (ps) |
+|---|---|---|---|---|---|
+| 8 | tt 27 C 1.8 V | 0 / 0 | 109 | 231 / 194 | 375 / 356 |
+| 8 | ff -40 C 1.8 V | 0 / 0 | 109 | 194 / 160 | 317 / 286 |
+| 8 | ss 125 C 1.62 V | 0 / 0 | 109 | 348 / 298 | 569 / 565 |
+| 25 | tt 27 C 1.8 V | 0 / 0 | 976 | 231 / 195 | 382 / 358 |
+| 25 | ff -40 C 1.8 V | 0 / 0 | 976 | 194 / 160 | 325 / 287 |
+| 25 | ss 125 C 1.62 V | 0 / 0 | 976 | 348 / 298 | 577 / 568 |
+
+Clock-to-q rises by about 60 % after extraction. The chain's wiring is a small part of that:
+
+| netlist (N = 8, tt) | clk->q rise/fall (ps) |
+|---|---|
+| kit SPICE (no junction areas) | 231 / 194 |
+| Magic devices only (junction areas, no wiring C) | 253 / 214 |
+| Magic C extraction | 375 / 356 |
+
+The extracted C is mostly the kit cells' own internal wiring, which the kit's SPICE does not
+hold. The chain's wiring adds only 2 to 5 fF on each q, beside the bench's 5 fF. A slower
+clock-to-q widens the hold margin. The worst post-layout value, 577 ps at ss/125/1.62, leaves
+more than 8x margin to the 5 ns clock.
+
+The bench takes 290 s per condition at N = 25 on one core, so the flow runs it only for
+N <= 32. Every position is wired the same way, so the 8- and 25-bit results carry over to
+longer chains.
+
+Flat RC extraction of the chain is not usable as it stands. In `extresist`'s flat netlist the
+nfet bulks sit on a node named after the first flop's VNB label, and that node is cut off from
+vss (the `.ext` lists it as `equiv` to vss). The shift bench then fails on every bit. The C
+extraction is used instead; the clock RC estimate above covers R.
+
+**Not done:** no flat RC post-layout (the extresist substrate naming above); no density or fill
 check, which is for the finished tile.
