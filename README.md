@@ -27,7 +27,7 @@ make signoff CELL=transconductor                        # ... and the guard-ring
 make signoff CELL=constant_gm_bias                      # ... post-layout bias current and start-up at tt/27, ss/125, ff/-40 (also CELL=bias_branch)
 make signoff CELL=opamp                                 # ... and the op-amp's benches on the extracted netlist (tt/27, ss/125, ff/-40)
 make signoff CELL=cab_m3_c4                             # the CAB top from the compiled CAB netlist: DRC (both decks), LVS, quad check, size
-make signoff CELL=scan_chain_25                         # the scan chain (any scan_chain_<N>): kit cells in rows, DRC (both decks), LVS at transistor level, size
+make signoff CELL=scan_chain_25                         # the scan chain (any scan_chain_<N>): kit cells in rows, DRC (both decks), LVS at transistor level, size, post-layout shift (N <= 32)
 make -f config.mk config-benches                        # the four configuration benches at tt/ss/ff (not in CI)
 make configure-example                                  # the configure example below with --simulate and its Bode plot (not in CI)
 make unmet                                              # the one list of figures not yet met (CI prints it last)
