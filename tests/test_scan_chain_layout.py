@@ -25,7 +25,7 @@ LU_TAP_DISTANCE_UM = 15.0     # the kit's latch-up rule: diffusion within 15 um 
 
 @pytest.fixture(scope="module", autouse=True)
 def signoff_tools():
-    missing = [t for t in ("magic", "netgen", "klayout") if not shutil.which(t)]
+    missing = [t for t in ("magic", "netgen", "klayout", "ngspice") if not shutil.which(t)]
     assert not missing, f"sign-off tools not on PATH: {', '.join(missing)}"
 
 
