@@ -378,7 +378,7 @@ Command: `make signoff CELL=scan_chain_<N>`. It runs generate, Magic drc(full), 
 `sky130A_mr.drc` FEOL + BEOL, LVS against the chain as `compile` writes it, and the size check.
 For N <= 32 it then runs the shift bench on Magic's C extraction at tt/27/1.8, ff/-40/1.8 and
 ss/125/1.62 (`--short`: tt only, `--no-sim`: none).
-Tests: `tests/test_scan_chain_layout.py`, 17 tests, 73 s on 2 cores (`taskset -c 0,1`). They
+Tests: `tests/test_scan_chain_layout.py`, 17 tests, 73 to 91 s on 2 cores (`taskset -c 0,1`). They
 cover N = 8, 25 and 100: DRC in both decks, LVS at transistor level, the planted open, size,
 pins on the top edge, rows and taps. They also run the post-layout shift of N = 8 at tt.
 
