@@ -84,3 +84,11 @@ def test_lef_reads_in_openroad(parts, tmp_path):
     bb = ly.cell(cell).dbbox()
     assert abs(int(m.group(1)) / 1000 - bb.width()) < 0.01 and abs(int(m.group(2)) / 1000 - bb.height()) < 0.01
     assert int(m.group(3)) == len(subckt_ports(sch, cell))
+
+
+def test_array_1x1_signs_off():
+    """The whole 1x1 array as layout (bias core, bias tree, scan chain, switch matrix, CAB):
+    zero DRC errors in both decks, LVS clean against the compiled netlist with the kit's
+    standard cells compared at transistor level. (1x2 and 2x2: make signoff-arrays.)"""
+    ok, text = L.signoff(A)
+    assert ok, text
