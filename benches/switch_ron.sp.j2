@@ -6,8 +6,9 @@
 * off-leakage: en = 0, (a, b) = ({{vin_max}}, {{vin_min}}) and ({{vin_min}}, {{vin_max}}); ileak_off_na = larger |I(a)|.
 * charge injection: a driven at 0.9 V, b on an ideal 1 pF hold cap, en falls vdd -> 0 in 100 ps at 10 ns;
 *      qinj_fc = 1 pF * (v(b) at 30 ns - v(b) at 9.9 ns) (signed, fC).
+{% set gate = cell|default("transmission_gate") -%}
 {{lib}}
-.include {{netlist.transmission_gate}}
+.include {{netlist[gate]}}
 .temp {{temp}}
 .options temp={{temp}}
 Vdd vdd 0 {{vdd}}
@@ -17,18 +18,18 @@ Ven en vdd 0
 Vsig s 0 0.9
 Vp a s 2.5m
 Vm b s -2.5m
-X1 a b en vdd vss transmission_gate
+X1 a b en vdd vss {{gate}}
 * off leakage (two polarities)
 Va2 a2 0 {{vin_max}}
 Vb2 b2 0 {{vin_min}}
-X2 a2 b2 vss vdd vss transmission_gate
+X2 a2 b2 vss vdd vss {{gate}}
 Va3 a3 0 {{vin_min}}
 Vb3 b3 0 {{vin_max}}
-X3 a3 b3 vss vdd vss transmission_gate
+X3 a3 b3 vss vdd vss {{gate}}
 * charge injection
 Va4 a4 0 0.9
 Ven4 en4 0 PWL(0 {{vdd}} 10n {{vdd}} 10.1n 0)
-X4 a4 b4 en4 vdd vss transmission_gate
+X4 a4 b4 en4 vdd vss {{gate}}
 Ch b4 0 1p
 .control
 op

@@ -230,24 +230,25 @@ class PlacedMos:
             cv.cbox("via1", x, via1_at, VIA1, VIA1)
         cv.box("m2", x - self.W2 / 2, y_from, x + self.W2 / 2, y_to)
 
-    def route_sd(self, up_track: float, down_track: float):
+    def route_sd(self, up_track: float, down_track: float, via: str = "via2"):
         """Run S/D m2 risers to y = up_track (up stripes) / down_track (down stripes),
-        ending with a via2 there."""
+        ending with a via2 there (m3 tracks) or a via1 (via="via1": m1 tracks)."""
+        vs = VIA2 if via == "via2" else VIA1
         for kind, x, ylo, yhi in self.sd:
             if kind == "up":
                 self.cv.box("m2", x - self.W2 / 2, ylo, x + self.W2 / 2, up_track + 0.185)
-                self.cv.cbox("via2", x, up_track, VIA2, VIA2)
+                self.cv.cbox(via, x, up_track, vs, vs)
             else:
                 self.cv.box("m2", x - self.W2 / 2, down_track - 0.185, x + self.W2 / 2, yhi)
-                self.cv.cbox("via2", x, down_track, VIA2, VIA2)
+                self.cv.cbox(via, x, down_track, vs, vs)
 
-    def route_gate(self, track: float):
-        self._route_col(self.gx, self.gate_y, track)
+    def route_gate(self, track: float, via: str = "via2"):
+        self._route_col(self.gx, self.gate_y, track, via)
 
-    def route_body(self, track: float):
-        self._route_col(self.bx, self.body_y, track)
+    def route_body(self, track: float, via: str = "via2"):
+        self._route_col(self.bx, self.body_y, track, via)
 
-    def _route_col(self, x, yr, track):
+    def _route_col(self, x, yr, track, via="via2"):
         cv = self.cv
         ymid = (yr[0] + yr[1]) / 2
         cv.cbox("via1", x, ymid, VIA1, VIA1)
@@ -256,7 +257,8 @@ class PlacedMos:
             cv.box("m2", x - self.W2 / 2, ymid - 0.16, x + self.W2 / 2, track + 0.185)
         else:
             cv.box("m2", x - self.W2 / 2, track - 0.185, x + self.W2 / 2, ymid + 0.16)
-        cv.cbox("via2", x, track, VIA2, VIA2)
+        vs = VIA2 if via == "via2" else VIA1
+        cv.cbox(via, x, track, vs, vs)
 
     def xspan(self):
         b = self.m.bbox

@@ -9,27 +9,30 @@ import numpy as np
 from ibtessa.bench import Bench, Block
 from ibtessa.conditions import VDDS_V
 from ibtessa.spec import Measurement
+from ibtessa.cells.transmission_gate.devices import CELL
 
 VIN_MIN_V, VIN_MAX_V = 0.6, 1.2
 
 
-def schematic_netlist() -> Path:
+def schematic_netlist(cell: str = CELL) -> Path:
     from ibtessa.netlist import add_junctions, netlist
-    return add_junctions(netlist("transmission_gate"))
+    return add_junctions(netlist(cell))
 
 
-def ron_jobs(cond, netlist=None, tag: str = "switch", vdds=VDDS_V):
+def ron_jobs(cond, netlist=None, tag: str = "switch", vdds=VDDS_V, cell: str = CELL):
     """One job per (corner, temp, vdd) of cond.grid(); netlist: the cell's SPICE (default: the
-    schematic's, with junction geometry)."""
+    schematic's, with junction geometry); cell: transmission_gate or a sized variant."""
     from ibtessa.sim import Job
-    nl = Path(netlist).resolve() if netlist else schematic_netlist()
+    nl = Path(netlist).resolve() if netlist else schematic_netlist(cell)
+    params = dict(vin_min=VIN_MIN_V, vin_max=VIN_MAX_V)
+    if cell != CELL:
+        params["cell"] = cell
     out = []
     for corner, temp in cond.grid():
         for vdd in vdds:
             out.append(Job(bench="switch_ron.sp.j2", name=f"{tag}_{corner}_{temp:g}_{vdd:g}",
-                           corner=corner, temp=temp, vdd=vdd,
-                           params=dict(vin_min=VIN_MIN_V, vin_max=VIN_MAX_V),
-                           netlist={"transmission_gate": nl}))
+                           corner=corner, temp=temp, vdd=vdd, params=params,
+                           netlist={cell: nl}))
     return out
 
 
