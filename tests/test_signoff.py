@@ -92,17 +92,22 @@ def test_cap_array_3b_signoff(cap3_gds):
     assert n == 0, per
     r = lvs(cap3_gds, "cap_array_3b")
     assert r.verdict == "CLEAN", r.details
-    assert r.dummies_dropped == 4 * 6 - 7  # ring + inner dummy, all shorted
+    assert r.dummies_dropped == 0  # no dummy units: every MiM in the layout is a schematic unit
 
 
-def test_common_centroid_patterns():
-    from ibtessa.cells.cap_array.layout import centroid_check, pattern
+def test_array_patterns():
+    """2^n units per bit, no dummies; inside each column group every bit with an even unit
+    count has its centroid at the group centre (point-symmetric pairs)."""
+    from ibtessa.cells.cap_array.layout import group_centroids, pattern
     for nb in (3, 4, 5):
         g = pattern(nb)
-        cc = centroid_check(g)
-        for n in range(1, nb):
-            assert cc[n][2] == 2 ** n and abs(cc[n][0]) < 1e-9 and abs(cc[n][1]) < 1e-9
-        assert all(v == "D" for v in g[0] + g[-1] + [r[0] for r in g] + [r[-1] for r in g])
+        cells = [v for row in g for v in row]
+        for n in range(nb):
+            assert cells.count(n) == 2 ** n
+        assert set(cells) <= set(range(nb)) | {None} and cells.count(None) == 1
+        for (k, n), (dr, dc, cnt) in group_centroids(nb).items():
+            if cnt % 2 == 0:
+                assert abs(dr) < 1e-9 and abs(dc) < 1e-9, (nb, k, n)
 
 
 def test_fault_mim_spacing_fails_drc_both_decks(cap3_gds):
@@ -155,7 +160,8 @@ def test_blackboxed_own_cell_fails(cap3_gds, tmp_path):
     bb.write_text(s)
     verdict, det = netgen(bb, "cap_array_3b", netlist("cap_array_3b"), "cap_array_3b", tmp_path / "bb.out")
     assert verdict == "BLACKBOX", (verdict, det)
-    bad = F.blackbox_subcell(cap3_gds, "cap_array_3b")
+    from ibtessa.cells.transmission_gate.devices import bit_switch
+    bad = F.blackbox_subcell(cap3_gds, "cap_array_3b", sub=bit_switch(0))
     r2 = lvs(bad, "cap_array_3b", outdir=bad.parent / "lvs")
     assert r2.verdict != "CLEAN"
 

@@ -49,25 +49,25 @@ C {lab_pin.sym} 1500 290 0 0 {name=l28 sig_type=std_logic lab=x3}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 260 0 0 {name=C3_7 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 230 0 0 {name=l29 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1800 290 0 0 {name=l30 sig_type=std_logic lab=x3}
-C {transmission_gate.sym} 2100 260 0 0 {name=XS0}
+C {transmission_gate_n4p12.sym} 2100 260 0 0 {name=XS0}
 C {lab_pin.sym} 2000 180 0 0 {name=l31 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2000 200 0 0 {name=l32 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2000 220 0 0 {name=l33 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2000 240 0 0 {name=l34 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 260 0 0 {name=l35 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 0 520 0 0 {name=XS1}
+C {transmission_gate_n8p24.sym} 0 520 0 0 {name=XS1}
 C {lab_pin.sym} -100 440 0 0 {name=l36 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -100 460 0 0 {name=l37 sig_type=std_logic lab=b}
 C {lab_pin.sym} -100 480 0 0 {name=l38 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -100 500 0 0 {name=l39 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 520 0 0 {name=l40 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 300 520 0 0 {name=XS2}
+C {transmission_gate_n16p48.sym} 300 520 0 0 {name=XS2}
 C {lab_pin.sym} 200 440 0 0 {name=l41 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 200 460 0 0 {name=l42 sig_type=std_logic lab=b}
 C {lab_pin.sym} 200 480 0 0 {name=l43 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 200 500 0 0 {name=l44 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 520 0 0 {name=l45 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 600 520 0 0 {name=XS3}
+C {transmission_gate_n32p96.sym} 600 520 0 0 {name=XS3}
 C {lab_pin.sym} 500 440 0 0 {name=l46 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 500 460 0 0 {name=l47 sig_type=std_logic lab=b}
 C {lab_pin.sym} 500 480 0 0 {name=l48 sig_type=std_logic lab=b3}

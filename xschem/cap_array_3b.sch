@@ -25,19 +25,19 @@ C {lab_pin.sym} 1500 30 0 0 {name=l12 sig_type=std_logic lab=x2}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C2_3 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l13 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1800 30 0 0 {name=l14 sig_type=std_logic lab=x2}
-C {transmission_gate.sym} 2100 0 0 0 {name=XS0}
+C {transmission_gate_n4p12.sym} 2100 0 0 0 {name=XS0}
 C {lab_pin.sym} 2000 -80 0 0 {name=l15 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2000 -60 0 0 {name=l16 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2000 -40 0 0 {name=l17 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2000 -20 0 0 {name=l18 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 0 0 0 {name=l19 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 0 260 0 0 {name=XS1}
+C {transmission_gate_n8p24.sym} 0 260 0 0 {name=XS1}
 C {lab_pin.sym} -100 180 0 0 {name=l20 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -100 200 0 0 {name=l21 sig_type=std_logic lab=b}
 C {lab_pin.sym} -100 220 0 0 {name=l22 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -100 240 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 260 0 0 {name=l24 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 300 260 0 0 {name=XS2}
+C {transmission_gate_n16p48.sym} 300 260 0 0 {name=XS2}
 C {lab_pin.sym} 200 180 0 0 {name=l25 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 200 200 0 0 {name=l26 sig_type=std_logic lab=b}
 C {lab_pin.sym} 200 220 0 0 {name=l27 sig_type=std_logic lab=b2}

@@ -97,31 +97,31 @@ C {lab_pin.sym} 1500 810 0 0 {name=l60 sig_type=std_logic lab=x4}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 780 0 0 {name=C4_15 model=cap_mim_m3_1 W=12.3 L=12.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 750 0 0 {name=l61 sig_type=std_logic lab=a}
 C {lab_pin.sym} 1800 810 0 0 {name=l62 sig_type=std_logic lab=x4}
-C {transmission_gate.sym} 2100 780 0 0 {name=XS0}
+C {transmission_gate_n4p12.sym} 2100 780 0 0 {name=XS0}
 C {lab_pin.sym} 2000 700 0 0 {name=l63 sig_type=std_logic lab=x0}
 C {lab_pin.sym} 2000 720 0 0 {name=l64 sig_type=std_logic lab=b}
 C {lab_pin.sym} 2000 740 0 0 {name=l65 sig_type=std_logic lab=b0}
 C {lab_pin.sym} 2000 760 0 0 {name=l66 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2000 780 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 0 1040 0 0 {name=XS1}
+C {transmission_gate_n8p24.sym} 0 1040 0 0 {name=XS1}
 C {lab_pin.sym} -100 960 0 0 {name=l68 sig_type=std_logic lab=x1}
 C {lab_pin.sym} -100 980 0 0 {name=l69 sig_type=std_logic lab=b}
 C {lab_pin.sym} -100 1000 0 0 {name=l70 sig_type=std_logic lab=b1}
 C {lab_pin.sym} -100 1020 0 0 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -100 1040 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 300 1040 0 0 {name=XS2}
+C {transmission_gate_n16p48.sym} 300 1040 0 0 {name=XS2}
 C {lab_pin.sym} 200 960 0 0 {name=l73 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 200 980 0 0 {name=l74 sig_type=std_logic lab=b}
 C {lab_pin.sym} 200 1000 0 0 {name=l75 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 200 1020 0 0 {name=l76 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 200 1040 0 0 {name=l77 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 600 1040 0 0 {name=XS3}
+C {transmission_gate_n32p96.sym} 600 1040 0 0 {name=XS3}
 C {lab_pin.sym} 500 960 0 0 {name=l78 sig_type=std_logic lab=x3}
 C {lab_pin.sym} 500 980 0 0 {name=l79 sig_type=std_logic lab=b}
 C {lab_pin.sym} 500 1000 0 0 {name=l80 sig_type=std_logic lab=b3}
 C {lab_pin.sym} 500 1020 0 0 {name=l81 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 500 1040 0 0 {name=l82 sig_type=std_logic lab=vss}
-C {transmission_gate.sym} 900 1040 0 0 {name=XS4}
+C {transmission_gate_n64p192.sym} 900 1040 0 0 {name=XS4}
 C {lab_pin.sym} 800 960 0 0 {name=l83 sig_type=std_logic lab=x4}
 C {lab_pin.sym} 800 980 0 0 {name=l84 sig_type=std_logic lab=b}
 C {lab_pin.sym} 800 1000 0 0 {name=l85 sig_type=std_logic lab=b4}

@@ -28,13 +28,16 @@ def pins(nbits: int = NBITS_DEFAULT):
 
 
 def devices(nbits: int = NBITS_DEFAULT) -> list:
-    """Unit caps (kit devices), then one transmission_gate instance per bit."""
-    from ibtessa.cells.transmission_gate.devices import PINS as TG_PINS
+    """Unit caps (kit devices), then one bit switch per bit: transmission_gate sized 2^n times
+    the bit-0 gate (transmission_gate.devices.bit_switch), so Ron x C_bit is the same for every
+    bit and the zero 1/(2 pi Ron C) of a switch in series with its capacitor does not depend
+    on the code."""
+    from ibtessa.cells.transmission_gate.devices import PINS as TG_PINS, bit_switch
     caps, tgs = [], []
     for n in range(nbits):
         for k in range(2 ** n):
             caps.append(Device(f"C{n}_{k}", "cap", dict(c0="a", c1=f"x{n}"), unit_w_um, unit_l_um))
-        tgs.append(Instance(f"XS{n}", "transmission_gate",
+        tgs.append(Instance(f"XS{n}", bit_switch(n),
                             dict(a=f"x{n}", b="b", en=f"b{n}", vdd="vdd", vss="vss"), TG_PINS))
     return caps + tgs
 
