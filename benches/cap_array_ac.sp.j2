@@ -4,6 +4,8 @@
 * C(a,b) = |Im I(Vb)| / omega (what reaches the virtual ground), C_a = |Im I(Va)| / omega (total
 * load on a, incl. off groups and switch junctions). Bits driven by ideal sources 0 / vdd.
 * Output lines: CAP <run=0> <code> <C_ab F> <C_a F>
+*               LEAD <code> <deg>: phase lead of the a-b admittance over a pure capacitor,
+*               atan(|Re Y| / |Im Y|) = atan(omega Ron C) for a switch Ron in series with C
 {{lib}}
 .include {{netlist.cap_array}}
 .temp {{temp}}
@@ -23,6 +25,8 @@ let w = 2*pi*{{freq}}
 let cab = abs(imag(i(vb)))/w
 let ca = abs(imag(i(va)))/w
 echo "CAP 0 {{k}} $&cab $&ca"
+let lead = 180/pi*atan(abs(real(i(vb)))/abs(imag(i(vb))))
+echo "LEAD {{k}} $&lead"
 {% endfor %}
 .endc
 .end

@@ -28,7 +28,7 @@ def _spec(case: str) -> ArraySpec:
 
 def _files(a: ArraySpec) -> dict[str, Path]:
     """{cell: path} as views.spice.write returns it, without running xschem (names only)."""
-    cells = list(spice.XSCHEM_CELLS) + [a.cap_cell, a.gm_cell, a.cab, a.bias_tree, a.matrix, a.chain]
+    cells = list(spice.xschem_cells(a)) + [a.cap_cell, a.gm_cell, a.cab, a.bias_tree, a.matrix, a.chain]
     return {c: Path(f"{c}.spice") for c in cells}
 
 

@@ -14,12 +14,13 @@ from pathlib import Path
 
 from ibtessa import BUILD
 from ibtessa.conditions import SHORT_GRID, SIGNOFF_GRID, TYPICAL, Conditions
+from ibtessa.cells.transmission_gate.devices import ROUTING_SWITCH
 
 def generate(cell: str) -> tuple[Path, str]:
     """Build the layout of `cell`; returns (gds, top cell name)."""
-    if cell == "transmission_gate":
+    if cell == "transmission_gate" or cell.startswith("transmission_gate_n"):
         from ibtessa.cells.transmission_gate import layout as m
-        return m.build(), cell
+        return m.build_cell(cell)
     if cell.startswith("cap_array"):
         from ibtessa.cells.cap_array import layout as m
         return m.build_cell(cell)
@@ -35,14 +36,15 @@ def generate(cell: str) -> tuple[Path, str]:
     raise SystemExit(f"no layout generator for cell '{cell}'")
 
 
-def switch_ron(netlists: dict[str, Path], corners=SIGNOFF_GRID, vdd=1.8) -> dict:
-    """Ron (max over Vin 0.6..1.2 V) of the transmission gate with each netlist, through the
-    cell's own switch_ron bench."""
+def switch_ron(netlists: dict[str, Path], corners=SIGNOFF_GRID, vdd=1.8,
+               cell: str = "transmission_gate") -> dict:
+    """Ron (max over Vin 0.6..1.2 V) of the transmission gate `cell` (or a sized variant) with
+    each netlist, through the cell's own switch_ron bench."""
     from ibtessa.cells.transmission_gate.benches import ron_jobs
     from ibtessa.sim import run
     cond = Conditions(points=tuple(corners))
     jobs = [j for tag, path in netlists.items()
-            for j in ron_jobs(cond, path, tag=f"signoff_ron_{tag}", vdds=(vdd,))]
+            for j in ron_jobs(cond, path, tag=f"signoff_ron_{cell}_{tag}_{vdd:g}", vdds=(vdd,), cell=cell)]
     res = run(jobs, workers=3)
     tags = [tag for tag in netlists for _ in corners]
     return {(tag, r.job.corner, r.job.temp): r.meas for tag, r in zip(tags, res)}
@@ -62,6 +64,24 @@ def cap_codes(cell: str, netlists: dict[str, Path], corner="tt", temp=27.0) -> d
         dnl, inl, lsb = dnl_inl(c["cab_fF"])
         out[tag] = (c["cab_fF"], dnl[0], inl[0])
     return out
+
+
+def cap_leads(cell: str, netlists: dict[str, Path], points=(("tt", 27.0), ("ss", -40.0)),
+              vdds=(1.8, 1.62)) -> dict:
+    """Phase lead at 5 MHz of every code's a-b admittance (the bit switches' zero, atan(omega Ron C))
+    with each netlist -> {(tag, corner, temp, vdd): {code: deg}}."""
+    from ibtessa.cells.cap_array.benches import lead_jobs, leads_deg
+    from ibtessa.cells.cap_array.devices import bits_of
+    from ibtessa.sim import run
+    nb = bits_of(cell)
+    cond = Conditions(points=tuple(points))
+    keys, jobs = [], []
+    for tag, p in netlists.items():
+        for vdd in vdds:
+            js = lead_jobs(cond, vdd, p, nb, tag=f"signoff_lead_{cell}_{tag}_")
+            jobs += js
+            keys += [(tag, j.corner, j.temp, vdd) for j in js]
+    return {k: leads_deg(r.log) for k, r in zip(keys, run(jobs, workers=3))}
 
 
 def cap_mc(cell: str, netlists: dict[str, Path], nmc: int = 40, seed: int = 1000) -> dict:
@@ -117,7 +137,7 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
         rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
-    if cell in ("constant_gm_bias", "bias_branch", "opamp"):   # issue 14 layouts
+    if cell in ("constant_gm_bias", "bias_branch", "opamp") or cell.startswith(("cap_array", "transmission_gate_n")):
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
         rows.append(("bounding box", f"{bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um", ""))
@@ -125,25 +145,42 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
     st = stats(px["pex_rc"])
     rows.append(("PEX RC (flat, extresist)", f"{st['R']} R, {st['C']} C, {st['X']} devices",
                  str(px["pex_rc"].relative_to(BUILD.parent))))
-    if sim and cell == "transmission_gate":
+    if sim and cell.startswith("transmission_gate"):
         from ibtessa.netlist import add_junctions
         nls = {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]}
         corners = TYPICAL if short else SIGNOFF_GRID
-        m = switch_ron(nls, corners=corners)
-        for corner, temp in corners:
-            a, b = m[("sch", corner, temp)], m[("pex_rc", corner, temp)]
-            ra, rb = a["ron_max_kohm"], b["ron_max_kohm"]
-            ok &= rb <= 2.0
-            rows.append((f"Ron max {corner} {temp:g}C 1.8V (kOhm)", f"sch {ra:.3f} / post-layout {rb:.3f}",
-                         f"{100 * (rb / ra - 1):+.1f} %, limit 2.0"))
-            rows.append((f"qinj {corner} {temp:g}C (fC)",
-                         f"sch {a['qinj_fc']:.2f} / post-layout {b['qinj_fc']:.2f}", ""))
+        # the full-size gate at 1.8 V as before; a sized gate (routing switch) also at 1.62 V,
+        # where its worst case lies (ss -40 C)
+        vdds = (1.8,) if cell == "transmission_gate" else (1.62, 1.8)
+        held = cell == "transmission_gate" or cell == ROUTING_SWITCH
+        for vdd in vdds:
+            m = switch_ron(nls, corners=corners, vdd=vdd, cell=cell)
+            for corner, temp in corners:
+                a, b = m[("sch", corner, temp)], m[("pex_rc", corner, temp)]
+                ra, rb = a["ron_max_kohm"], b["ron_max_kohm"]
+                if held:
+                    ok &= rb <= 2.0
+                rows.append((f"Ron max {corner} {temp:g}C {vdd:g}V (kOhm)",
+                             f"sch {ra:.3f} / post-layout {rb:.3f}",
+                             f"{100 * (rb / ra - 1):+.1f} %" + (", limit 2.0" if held else "")))
+                if vdd == 1.8:
+                    rows.append((f"qinj {corner} {temp:g}C (fC)",
+                                 f"sch {a['qinj_fc']:.2f} / post-layout {b['qinj_fc']:.2f}", ""))
     if sim and cell.startswith("cap_array"):
         from ibtessa.netlist import add_junctions
         m = cap_codes(cell, {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]})
         for tag, (cab, dnl, inl) in m.items():
             rows.append((f"C(a,b) {tag} tt 27C", f"code1 {cab[1]:.1f} fF, full {cab[-1]:.1f} fF",
                          f"max|DNL| {abs(dnl).max():.4f} LSB, max|INL| {abs(inl).max():.4f} LSB"))
+    if sim and cell.startswith("cap_array"):
+        from ibtessa.netlist import add_junctions
+        ld = cap_leads(cell, {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]},
+                       points=TYPICAL if short else (("tt", 27.0), ("ss", -40.0)))
+        for (tag, corner, temp, vdd), d in ld.items():
+            top_code = max(d)
+            rows.append((f"phase lead 5 MHz {tag} {corner} {temp:g}C {vdd:g}V",
+                         f"code 1 {d[1]:.2f} / code {top_code} {d[top_code]:.2f} deg",
+                         f"max over codes {max(d[k] for k in d if k):.2f} deg (bit switches' Ron x C)"))
     if sim and mc and cell.startswith("cap_array"):
         from ibtessa.netlist import add_junctions
         m = cap_mc(cell, {"sch": add_junctions(sch), "pex_rc": px["pex_rc"]}, nmc=mc)

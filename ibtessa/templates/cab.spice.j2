@@ -12,26 +12,26 @@ XG{{ g|upper }} vdd vss g{{ g }}_p g{{ g }}_n xp xn vctrl ibn_{{ g }} vcm {{ en 
 XOA vdd vss xp xn vcm ibn_o out_p out_n opamp
 XCP out_p xn {{ capp|join(" ") }} vdd vss {{ a.cap_cell }}
 XCN out_n xp {{ capn|join(" ") }} vdd vss {{ a.cap_cell }}
-{# routing: transmission gates (a b en vdd vss) #}
-XSINP ina_p ga_p sw_in vdd vss transmission_gate
-XSINN ina_n ga_n sw_in vdd vss transmission_gate
-XTAP ga_p vcm sw_in_b vdd vss transmission_gate
-XTAN ga_n vcm sw_in_b vdd vss transmission_gate
-XSBP inb_p gb_p sw_b vdd vss transmission_gate
-XSBN inb_n gb_n sw_b vdd vss transmission_gate
-XSBXP inb_p gb_n sw_bx vdd vss transmission_gate
-XSBXN inb_n gb_p sw_bx vdd vss transmission_gate
-XTBP gb_p vcm b_off vdd vss transmission_gate
-XTBN gb_n vcm b_off vdd vss transmission_gate
-XSFBP out_n gc_p sw_fb vdd vss transmission_gate
-XSFBN out_p gc_n sw_fb vdd vss transmission_gate
-XTCP gc_p vcm sw_fb_b vdd vss transmission_gate
-XTCN gc_n vcm sw_fb_b vdd vss transmission_gate
-XSOP out_p oext_p sw_out vdd vss transmission_gate
-XSON out_n oext_n sw_out vdd vss transmission_gate
+{# routing: transmission gates sized for the switch_ron row (a b en vdd vss) #}
+XSINP ina_p ga_p sw_in vdd vss {{ routing_switch }}
+XSINN ina_n ga_n sw_in vdd vss {{ routing_switch }}
+XTAP ga_p vcm sw_in_b vdd vss {{ routing_switch }}
+XTAN ga_n vcm sw_in_b vdd vss {{ routing_switch }}
+XSBP inb_p gb_p sw_b vdd vss {{ routing_switch }}
+XSBN inb_n gb_n sw_b vdd vss {{ routing_switch }}
+XSBXP inb_p gb_n sw_bx vdd vss {{ routing_switch }}
+XSBXN inb_n gb_p sw_bx vdd vss {{ routing_switch }}
+XTBP gb_p vcm b_off vdd vss {{ routing_switch }}
+XTBN gb_n vcm b_off vdd vss {{ routing_switch }}
+XSFBP out_n gc_p sw_fb vdd vss {{ routing_switch }}
+XSFBN out_p gc_n sw_fb vdd vss {{ routing_switch }}
+XTCP gc_p vcm sw_fb_b vdd vss {{ routing_switch }}
+XTCN gc_n vcm sw_fb_b vdd vss {{ routing_switch }}
+XSOP out_p oext_p sw_out vdd vss {{ routing_switch }}
+XSON out_n oext_n sw_out vdd vss {{ routing_switch }}
 {# integrator reset: op-amp in unity feedback (each output to its virtual-ground input) #}
-XRSTP out_p xn rst vdd vss transmission_gate
-XRSTN out_n xp rst vdd vss transmission_gate
+XRSTP out_p xn rst vdd vss {{ routing_switch }}
+XRSTN out_n xp rst vdd vss {{ routing_switch }}
 {# inverters: sw_in_b, sw_fb_b; b_on = NOT b_off #}
 {% for s in ("sw_in", "sw_fb") %}
 {{ fet("I" ~ s ~ "N", "nfet", s ~ "_b", s, "vss", "vss", w_inv_n, l_inv) }}

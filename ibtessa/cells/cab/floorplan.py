@@ -18,6 +18,7 @@ LAYOUT_FACTOR = 4.0       # analog block: layout area / drawn device area (assum
 ROUTING_FRACTION = 0.15   # routing channels and supply rails, of the placed area
 FLOP_UM = (7.36, 2.72)    # sky130_fd_sc_hd__dfxtp_1 (kit LEF SIZE)
 TAP_UM = (0.46, 2.72)     # sky130_fd_sc_hd__tapvpwrvgnd_1
+ROUTING_SWITCHES = 18     # transmission gates of the CAB cell (ibtessa/templates/cab.spice.j2)
 
 
 def device_area_um2(devices) -> float:
@@ -59,12 +60,13 @@ def blocks(mirror_bits: int = 3, cap_bits: int = 4, with_layouts: bool = True) -
     if with_layouts:
         from ibtessa.cells.cap_array import layout as cal
         from ibtessa.cells.transmission_gate import layout as tgl
-        w, h = gds_bbox_um(tgl.build())
-        out.append(dict(name="transmission gate (routing, enables, reset)", count=21, area_um2=w * h,
-                        source=f"layout {w:.1f} x {h:.1f} um"))
+        from ibtessa.cells.transmission_gate.devices import ROUTING_SWITCH
+        w, h = gds_bbox_um(tgl.build_sized(ROUTING_SWITCH))
+        out.append(dict(name=f"routing switch {ROUTING_SWITCH} (inputs, tie-offs, outputs, reset)",
+                        count=ROUTING_SWITCHES, area_um2=w * h, source=f"layout {w:.1f} x {h:.1f} um"))
         w, h = gds_bbox_um(cal.build(cap_bits))
-        out.append(dict(name=f"capacitor array ({cap_bits} bits)", count=2, area_um2=w * h,
-                        source=f"layout {w:.1f} x {h:.1f} um"))
+        out.append(dict(name=f"capacitor array ({cap_bits} bits, over its bit switches)", count=2,
+                        area_um2=w * h, source=f"layout {w:.1f} x {h:.1f} um"))
     nbits = len(bitmap.cab_bits(mirror_bits, cap_bits))
     fl = nbits * FLOP_UM[0] * FLOP_UM[1] + math.ceil(nbits / 4) * TAP_UM[0] * TAP_UM[1]
     out.append(dict(name=f"scan flops ({nbits} x dfxtp_1 + taps)", count=1, area_um2=fl, source="kit LEF"))
@@ -124,12 +126,13 @@ def report(bl: list[dict]) -> str:
           f"and rails: **{s['total_um2']:.0f} um2** (a square of {s['side_um']:.0f} um) against "
           f"{s['budget_um2']:.0f} um2.", "",
           "What this says for the layout (issue 14):",
-          "- the two capacitor arrays as laid out today (a ring of dummies and a row of full-size "
-          "transmission gates each) take more than the whole budget; MiM is on metal 3/capm, so the "
-          "arrays can sit over the transconductors and the op-amp with a grounded metal-2 shield under "
-          "them, and only their switches need silicon;",
-          "- the transmission gates are sized for 0.17 kOhm; the switch row holds 2 kOhm, so a gate "
-          "several times smaller meets it (to be re-measured with the switch_ron bench);",
+          "- each capacitor array is its MiM units packed at the kit's minimum spacings over its own "
+          "binary-weighted bit switches (cells/cap_array/layout.py): the footprint is the MiM area "
+          "plus a pin margin; they could further sit over the transconductors and the op-amp, but "
+          "the switches under them already use that silicon;",
+          "- the 18 routing switches are the compact sized gate of the switch_ron row; its device "
+          "widths are set by the worst case ss/-40 C/1.62 V (reports/switch.md), so the saving "
+          "against the first gate (42.0 x 21.0 um) is in the layout, not in the devices;",
           f"- the device-list estimates carry an assumed layout factor of {LAYOUT_FACTOR:g}; they are "
           "replaced by bounding boxes as each block's layout.py lands.", ""]
     return "\n".join(L)

@@ -64,6 +64,28 @@ def ac_jobs(cond, netlist=None, nbits: int = NBITS_DEFAULT, extra_corners=(), ta
                 vdd=1.8, params=_params(nbits), netlist={"cap_array": nl}) for c, t in pts]
 
 
+def lead_jobs(cond, vdd: float = 1.8, netlist=None, nbits: int = NBITS_DEFAULT, freq_hz: float = 5e6,
+              tag: str = "caplead"):
+    """cap_array_ac at freq_hz (default the integrator's 5 MHz top end) and supply vdd: the LEAD
+    lines give the phase lead of each code's a-b admittance, atan(omega Ron C) of the bit
+    switches in series with their capacitors."""
+    from ibtessa.sim import Job
+    nl = Path(netlist).resolve() if netlist else schematic_netlist(nbits)
+    return [Job(bench="cap_array_ac.sp.j2", name=f"{tag}{nbits}_{c}_{t:g}_{vdd:g}", corner=c, temp=t,
+                vdd=vdd, params=dict(_params(nbits), freq=freq_hz), netlist={"cap_array": nl})
+            for c, t in cond.grid()]
+
+
+def leads_deg(log: str) -> dict[int, float]:
+    """{code: phase lead (deg)} from the LEAD lines of a cap_array_ac log."""
+    out = {}
+    for line in log.splitlines():
+        t = line.split()
+        if len(t) == 3 and t[0] == "LEAD":
+            out[int(t[1])] = float(t[2])
+    return out
+
+
 def ac_caps(results, nbits: int) -> list[dict]:
     out = []
     for r in results:

@@ -31,7 +31,8 @@ left in m3 below the MiM. Pins: a (met4, top right), b (met3, right edge for two
 left edge otherwise), vdd, vss and the left gates' b<n> (met3, left edge), the right gates' b<n>
 (met3, right edge); texts on the pin layers (70/16, 71/16).
 
-Run: python3 -m ibtessa.cells.cap_array.layout [nbits]  -> build/layout/<cell>.gds
+Run: python3 -m ibtessa.cells.cap_array.layout [nbits] [--png]  -> build/layout/<cell>.gds
+     (--png: reports/img/<cell>_layout.png)
 """
 from __future__ import annotations
 
@@ -318,10 +319,15 @@ def build_cell(cell: str) -> tuple[Path, str]:
 
 
 if __name__ == "__main__":
-    nb = int(sys.argv[1]) if len(sys.argv) > 1 else 4
+    args = [a for a in sys.argv[1:] if not a.startswith("--")]
+    nb = int(args[0]) if args else 4
     for row in reversed(pattern(nb)):
         print(" ".join("-" if v is None else str(v) for v in row))
     print(group_centroids(nb))
     p = build(nb)
     bb = json.loads(p.with_suffix(".json").read_text())["bbox"]
     print(p, f"{bb[2] - bb[0]:.2f} x {bb[3] - bb[1]:.2f} um")
+    if "--png" in sys.argv:   # python3 -m ibtessa.cells.cap_array.layout 4 --png
+        from ibtessa import ROOT
+        from ibtessa.cells.opamp.layout import snapshot
+        print(snapshot(p, ROOT / "reports" / "img" / f"{cell_name(nb)}_layout.png", 900, 800))

@@ -1,5 +1,7 @@
-"""Benches of `transmission_gate`: switch_ron (benches/switch_ron.sp.j2) for any netlist of the
-cell, schematic or extracted. Rows: switch_ron (ron_kohm)."""
+"""Benches of `transmission_gate` and its sized variants: switch_ron (benches/switch_ron.sp.j2)
+for any netlist of a gate, schematic or extracted. Row switch_ron (ron_kohm) holds the full-size
+gate (switch matrix) and the CAB routing switch (devices.ROUTING_SWITCH) alike; the capacitor
+arrays' bit switches are sized for Ron x C instead (reports/switch.md)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -9,7 +11,7 @@ import numpy as np
 from ibtessa.bench import Bench, Block
 from ibtessa.conditions import VDDS_V
 from ibtessa.spec import Measurement
-from ibtessa.cells.transmission_gate.devices import CELL
+from ibtessa.cells.transmission_gate.devices import CELL, ROUTING_SWITCH
 
 VIN_MIN_V, VIN_MAX_V = 0.6, 1.2
 
@@ -37,21 +39,35 @@ def ron_jobs(cond, netlist=None, tag: str = "switch", vdds=VDDS_V, cell: str = C
 
 
 def ron_measurements(results) -> list[Measurement]:
-    return [Measurement("ron_kohm", f"{r.job.corner} {r.job.temp:g}C {r.job.vdd:g}V Vin {VIN_MIN_V}..{VIN_MAX_V}",
-                        r["ron_max_kohm"]) for r in results]
+    out = []
+    for r in results:
+        cell = r.job.params.get("cell", CELL)
+        who = "" if cell == CELL else f"{cell} (routing) "
+        out.append(Measurement("ron_kohm", f"{who}{r.job.corner} {r.job.temp:g}C {r.job.vdd:g}V "
+                               f"Vin {VIN_MIN_V}..{VIN_MAX_V}", r["ron_max_kohm"]))
+    return out
+
+
+def switch_jobs(cond, netlist=None):
+    """The switch_ron row's decks: the full-size gate and the CAB routing switch (schematics),
+    or, given a netlist, the full-size gate with that netlist."""
+    if netlist is not None:
+        return ron_jobs(cond, netlist)
+    return ron_jobs(cond) + ron_jobs(cond, tag="switchr", cell=ROUTING_SWITCH)
 
 
 def measure(cond, res: dict) -> list[Measurement]:
     return ron_measurements(res["switch_ron"])
 
 
-BLOCK = Block("transmission_gate", (Bench("switch_ron", "switch_ron.sp.j2", ron_jobs),), measure)
+BLOCK = Block("transmission_gate", (Bench("switch_ron", "switch_ron.sp.j2", switch_jobs),), measure)
 
 
-def details(cond) -> list[dict]:
-    """All bench numbers per condition (Ron worst and where, leakage, charge injection)."""
+def details(cond, cell: str = CELL) -> list[dict]:
+    """All bench numbers per condition (Ron worst and where, leakage, charge injection) of the
+    gate `cell` (schematic)."""
     from ibtessa.sim import run
-    js = ron_jobs(cond, tag="switchd")
+    js = ron_jobs(cond, tag=f"switchd_{cell}", cell=cell)
     res = run(js, workers=3)
     out = []
     for j, r in zip(js, res):

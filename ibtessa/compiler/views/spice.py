@@ -17,6 +17,13 @@ from ibtessa.render import render
 XSCHEM_CELLS = ("opamp", "transmission_gate", "constant_gm_bias", "bias_branch")
 
 
+def xschem_cells(a: ArraySpec) -> tuple[str, ...]:
+    """The cells netlisted from xschem/, each into its own file: XSCHEM_CELLS, the CAB routing
+    switch and the capacitor array's bit switches (then the array itself, written by write())."""
+    from ibtessa.cells.transmission_gate.devices import ROUTING_SWITCH, bit_switch
+    return XSCHEM_CELLS + (ROUTING_SWITCH,) + tuple(bit_switch(n) for n in range(a.cap_bits))
+
+
 def transconductor_variant(bits: int) -> str:
     """SPICE text of the transconductor with `bits` mirror bits, from transconductor.devices(bits)."""
     name = "transconductor" if bits == transconductor.MIRROR_BITS else f"transconductor_m{bits}"
@@ -25,7 +32,8 @@ def transconductor_variant(bits: int) -> str:
 
 
 def cab_spice(a: ArraySpec) -> str:
-    return render("cab.spice.j2", a=a, pins=array.cab_pins(a),
+    from ibtessa.cells.transmission_gate.devices import ROUTING_SWITCH
+    return render("cab.spice.j2", a=a, pins=array.cab_pins(a), routing_switch=ROUTING_SWITCH,
                   gms=[("a", "sw_in", "sw_in_b"), ("b", "b_on", "b_off"), ("c", "sw_fb", "sw_fb_b")],
                   km={g: [f"km{g}{i}" for i in range(a.mirror_bits)] for g in "abc"},
                   capp=[f"capp{i}" for i in range(a.cap_bits)], capn=[f"capn{i}" for i in range(a.cap_bits)],
@@ -117,7 +125,7 @@ def write(a: ArraySpec, outdir: Path, junctions: bool = False) -> dict[str, Path
     outdir = Path(outdir)
     outdir.mkdir(parents=True, exist_ok=True)
     files: dict[str, Path] = {}
-    for cell in XSCHEM_CELLS + (a.cap_cell,):
+    for cell in xschem_cells(a) + (a.cap_cell,):
         files[cell] = netlist(cell, outdir=outdir)
     if a.mirror_bits == transconductor.MIRROR_BITS:
         files[a.gm_cell] = netlist("transconductor", outdir=outdir)

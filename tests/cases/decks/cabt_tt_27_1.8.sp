@@ -12,6 +12,11 @@
 .include <ROOT>/build/cab_tiled/m3_c4/transmission_gate.spice
 .include <ROOT>/build/cab_tiled/m3_c4/constant_gm_bias.spice
 .include <ROOT>/build/cab_tiled/m3_c4/bias_branch.spice
+.include <ROOT>/build/cab_tiled/m3_c4/transmission_gate_n28p60.spice
+.include <ROOT>/build/cab_tiled/m3_c4/transmission_gate_n4p12.spice
+.include <ROOT>/build/cab_tiled/m3_c4/transmission_gate_n8p24.spice
+.include <ROOT>/build/cab_tiled/m3_c4/transmission_gate_n16p48.spice
+.include <ROOT>/build/cab_tiled/m3_c4/transmission_gate_n32p96.spice
 .include <ROOT>/build/cab_tiled/m3_c4/cap_array.spice
 .include <ROOT>/build/cab_tiled/m3_c4/transconductor.spice
 .include <ROOT>/build/cab_tiled/m3_c4/cab_m3_c4.spice

@@ -6,24 +6,24 @@ XGC vdd vss gc_p gc_n xp xn vctrl ibn_c vcm sw_fb kmc0 kmc1 kmc2 transconductor
 XOA vdd vss xp xn vcm ibn_o out_p out_n opamp
 XCP out_p xn capp0 capp1 capp2 capp3 vdd vss cap_array
 XCN out_n xp capn0 capn1 capn2 capn3 vdd vss cap_array
-XSINP ina_p ga_p sw_in vdd vss transmission_gate
-XSINN ina_n ga_n sw_in vdd vss transmission_gate
-XTAP ga_p vcm sw_in_b vdd vss transmission_gate
-XTAN ga_n vcm sw_in_b vdd vss transmission_gate
-XSBP inb_p gb_p sw_b vdd vss transmission_gate
-XSBN inb_n gb_n sw_b vdd vss transmission_gate
-XSBXP inb_p gb_n sw_bx vdd vss transmission_gate
-XSBXN inb_n gb_p sw_bx vdd vss transmission_gate
-XTBP gb_p vcm b_off vdd vss transmission_gate
-XTBN gb_n vcm b_off vdd vss transmission_gate
-XSFBP out_n gc_p sw_fb vdd vss transmission_gate
-XSFBN out_p gc_n sw_fb vdd vss transmission_gate
-XTCP gc_p vcm sw_fb_b vdd vss transmission_gate
-XTCN gc_n vcm sw_fb_b vdd vss transmission_gate
-XSOP out_p oext_p sw_out vdd vss transmission_gate
-XSON out_n oext_n sw_out vdd vss transmission_gate
-XRSTP out_p xn rst vdd vss transmission_gate
-XRSTN out_n xp rst vdd vss transmission_gate
+XSINP ina_p ga_p sw_in vdd vss transmission_gate_n28p60
+XSINN ina_n ga_n sw_in vdd vss transmission_gate_n28p60
+XTAP ga_p vcm sw_in_b vdd vss transmission_gate_n28p60
+XTAN ga_n vcm sw_in_b vdd vss transmission_gate_n28p60
+XSBP inb_p gb_p sw_b vdd vss transmission_gate_n28p60
+XSBN inb_n gb_n sw_b vdd vss transmission_gate_n28p60
+XSBXP inb_p gb_n sw_bx vdd vss transmission_gate_n28p60
+XSBXN inb_n gb_p sw_bx vdd vss transmission_gate_n28p60
+XTBP gb_p vcm b_off vdd vss transmission_gate_n28p60
+XTBN gb_n vcm b_off vdd vss transmission_gate_n28p60
+XSFBP out_n gc_p sw_fb vdd vss transmission_gate_n28p60
+XSFBN out_p gc_n sw_fb vdd vss transmission_gate_n28p60
+XTCP gc_p vcm sw_fb_b vdd vss transmission_gate_n28p60
+XTCN gc_n vcm sw_fb_b vdd vss transmission_gate_n28p60
+XSOP out_p oext_p sw_out vdd vss transmission_gate_n28p60
+XSON out_n oext_n sw_out vdd vss transmission_gate_n28p60
+XRSTP out_p xn rst vdd vss transmission_gate_n28p60
+XRSTN out_n xp rst vdd vss transmission_gate_n28p60
 XIsw_inN sw_in_b sw_in vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
 XIsw_inP sw_in_b sw_in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 m=1
 XIsw_fbN sw_fb_b sw_fb vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 m=1
