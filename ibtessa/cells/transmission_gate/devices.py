@@ -7,10 +7,10 @@ topology, MN in fingers of FINGER_N_UM and MP in fingers of FINGER_P_UM:
   - the capacitor-array bit switches: bit k is 2^k times BIT0 (n4p12), so Ron x C_bit is the
     same for every bit (binary-weighted switches; cells/cap_array);
   - the CAB routing switch ROUTING_SWITCH (n28p60), sized for the switch_ron row (<= 2 kOhm
-    worst over corners, temperature and 1.62..1.98 V). Its worst case is ss/-40 C/1.62 V near
-    Vin = 1.2 V, where the nfet is off and only MP conducts (measured on the schematic:
-    n12p18 4.89 kOhm, n24p48 2.04, n24p60 1.78, n28p60 below that; at 1.8 V the same gate is
-    about 5 times lower), so MP carries most of the width.
+    worst over corners, temperature and 1.62..1.98 V). Its worst case is ss/-40 C/1.62 V in the
+    dead band near Vin = 0.93 V (schematic: n12p18 4.89 kOhm, n16p24 3.65, n12p48 2.71, n24p48
+    2.04, n24p60 1.78, n28p60 1.67; at 1.8 V the same gates are about 5 times lower), so the
+    device widths stay close to the full-size gate's; the layout is what gets smaller.
 """
 from __future__ import annotations
 

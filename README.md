@@ -23,6 +23,8 @@ make spec                                               # short-form spec check 
 make spec-full                                          # every block at 5 corners x 3 temperatures, 40-run MC
 make calibration                                        # CAB calibration at tt 27 C into reports/ (Gm and fu per code of the datasheet)
 make signoff CELL=transmission_gate                     # layout -> Magic + KLayout DRC -> LVS -> PEX -> post-layout Ron (signoff.mk)
+make signoff CELL=transmission_gate_n28p60              # ... the CAB routing switch (sized variant), Ron post-layout at 1.62 and 1.8 V
+make signoff CELL=cap_array                             # ... the 4-bit array over its bit switches (also _3b, _5b; --mc 40 via python3 -m ibtessa.signoff.flow)
 make signoff CELL=transconductor                        # ... and the guard-ring / shield / common-centroid check of the input quad
 make signoff CELL=constant_gm_bias                      # ... post-layout bias current and start-up at tt/27, ss/125, ff/-40 (also CELL=bias_branch)
 make signoff CELL=opamp                                 # ... and the op-amp's benches on the extracted netlist (tt/27, ss/125, ff/-40)

@@ -6,12 +6,83 @@ Result: **cap_dnl PASS.** Worst |DNL| is 0.0036 LSB over 40 fixed-seed MC runs (
 
 ## Topology
 * Bit n has 2^n **identical** unit caps `sky130_fd_pr__cap_mim_m3_1`, W = L = 12.3 µm. Each unit is its own instance, so each draws its own mismatch; there is no m= and there are no scaled plates.
-* The units of bit n connect pin a to an internal node xn. One `transmission_gate` (block switch) connects xn to pin b when bit bn = 1.
+* The units of bit n connect pin a to an internal node xn. One bit switch connects xn to pin b when bit bn = 1: a `transmission_gate` sized 2^n times the bit-0 gate (`transmission_gate_n4p12`, `_n8p24`, `_n16p48`, `_n32p96`, `_n64p192`; section "Bit switches" below). Until issue 14 every bit used the full-size `transmission_gate`.
 * Pins: `a, b, b0..b3, vdd, vss`. Cell `cap_array` is 4 bits; `cap_array_3b` and `cap_array_5b` have `b0..b2` and `b0..b4`.
 * Bit count: one generator makes all three cells (`NBITS_SUPPORTED = (3, 4, 5)`), and `cell_name(nbits)` gives the cell name. `measure()` uses `Conditions.extra["cap_bits"]` (default 4).
 * C(a,b) = Cu · code, code 0…2^N − 1, with no fixed part.
 * **Switch on the b side.** b must go to the op-amp's virtual-ground input, which has a fixed DC near Vcm. The switch then sees a constant voltage, and its junction capacitance (on b, or on xn while on) sits at a virtual ground, outside C(a,b).
 * An off group floats: Cgroup in series with the off switch's junction capacitance to ground. So it loads pin a with only about 130 fF for all 4 groups (C_a(0) below), not with its full capacitance. Tying xn to vss when off would define its DC, but would hang up to 4.3 pF on the op-amp output, so I did not do it. While off, xn's DC is set by the switch's off-leakage to b.
+
+## Bit switches: binary-weighted, Ron·C the same for every bit (issue 13 item 6)
+In the integrator the array is the feedback capacitor from the op-amp output (a) to its
+virtual-ground input (b). Bit k's switch Ron_k is in series with C_k = 2^k·Cu, so its branch
+impedance is 1/(jωC_k) + Ron_k: a zero at f_z = 1/(2π·Ron_k·C_k), which adds a phase **lead**
+atan(f/f_z) to the integrator at frequency f. With bit k's gate 2^k times the bit-0 gate,
+Ron_k = Ron_0/2^k and Ron_k·C_k = Ron_0·Cu for every bit; the branches of any code then have one
+time constant, so the zero does not move with the code. (With one full-size gate for every bit,
+as before, Ron·C grew 8 times from bit 0 to bit 3 and the zero moved with the code: at ss/−40/1.62 V,
+by hand with the measured worst 1.66 kΩ, 0.9° lead at code 1 and 13.6° at code 15.)
+
+**By hand** (`hand.tg_ron_ohm`: square-law triode, bodies at the signal, the kit's K' and Vt at
+L = 0.15 µm; Vin = 0.9 V, where the switches sit; Cu = 310 fF):
+
+| corner, temp, supply | Ron_0 (kΩ) | Ron_0·Cu (ns) | f_z (MHz) | lead at 5 MHz |
+|---|---|---|---|---|
+| tt 27 °C 1.8 V | 0.429 | 0.133 | 1195 | 0.24° |
+| ss 125 °C 1.8 V | 0.470 | 0.146 | 1092 | 0.26° |
+| ff −40 °C 1.8 V | 0.367 | 0.114 | 1401 | 0.20° |
+| ss −40 °C 1.8 V | 0.787 | 0.244 | 653 | 0.44° |
+| tt 27 °C 1.62 V | 0.736 | 0.228 | 697 | 0.41° |
+| ss −40 °C 1.62 V | 4.83 | 1.50 | 106 | 2.69° |
+
+The square law underestimates Ron near threshold (ss/−40/1.62 V: 4.8 kΩ by hand at 0.9 V, the
+bench measures up to 9.9 kΩ over 0.6…1.2 V), so the simulation below is the figure.
+
+**By simulation** (`benches/cap_array_ac.sp.j2` at 5 MHz, LEAD lines: atan(|Re Y|/|Im Y|) of the a–b
+admittance of every code, schematic with junction geometry; `cap_array.benches.lead_jobs`), 4 bits,
+worst over codes 1…15, all 5 corners × 3 temperatures:
+| corner | -40 C / 1.62 V | -40 C / 1.8 V | -40 C / 1.98 V | 27 C / 1.62 V | 27 C / 1.8 V | 27 C / 1.98 V | 125 C / 1.62 V | 125 C / 1.8 V | 125 C / 1.98 V |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.97 | 0.45 | 0.21 | 0.84 | 0.34 | 0.20 | 0.42 | 0.26 | 0.19 |
+| ss | 5.39 | 0.58 | 0.24 | 1.23 | 0.43 | 0.24 | 0.53 | 0.32 | 0.22 |
+| ff | 1.65 | 0.33 | 0.16 | 0.59 | 0.27 | 0.17 | 0.35 | 0.23 | 0.17 |
+| sf | 2.36 | 0.38 | 0.19 | 0.95 | 0.33 | 0.20 | 0.44 | 0.26 | 0.19 |
+| fs | 1.91 | 0.51 | 0.22 | 0.68 | 0.34 | 0.20 | 0.40 | 0.26 | 0.19 |
+
+Worst 5.39° (ss/-40 °C/1.62 V); at 1.8 V at most 0.58°; the spread over the 15 codes at any one condition at most 0.23° (the zero does not move with the code). 45 decks, 138 s on one core.
+
+Post-layout (flat RC extraction, `make signoff CELL=cap_array`): 0.47° at tt/27/1.8 V, 0.78° at
+ss/−40/1.8 V, 1.05° at tt/27/1.62 V, **6.37°** at ss/−40/1.62 V (code 1 5.64°, code 15 6.37°).
+So at the nominal supply the zero sits above 300 MHz (≥ 60 × 5 MHz, < 1° lead everywhere); only at
+1.62 V and −40 °C in ss does the bit-0 gate's dead band (9.9 kΩ worst over 0.6…1.2 V) bring it to
+≈ 45 MHz (9 × 5 MHz, ≈ 6° lead). A lead adds to, never subtracts from, the integrator's phase margin
+(the integrator's excess phase is a lag, spec/unmet.toml); halving it again means doubling every
+bit switch (n8p24 …), which no longer fits under the 4-bit array in two switch rows.
+
+## Layout (issue 14): the MiM array over its own switches
+`ibtessa/cells/cap_array/layout.py`, image `reports/img/cap_array_layout.png`
+(`python3 -m ibtessa.cells.cap_array.layout 4 --png`).
+
+* 4 rows of units packed at the kit's minimum spacings (m3 plates 1.2 µm apart: capm.2b; capm.11
+  1.34 µm capm to other m3), columns in **mirrored pairs** so that both bottom-plate strips of a
+  pair face one lane gap (0.4 µm from the plates: the strip side's m3 is 1.66 µm from capm).
+* A pair of columns holds 8 units: bit 3 (8 units; bit 4 of the 5-bit array takes two pairs), or
+  the low bits `2 1 0 2 / 2 - 1 2` (left / right column, bottom to top): point-symmetric about the
+  pair's centre, bits 2 and 1 have their centroid there. **No dummy units**: the MiM mismatch is
+  0.08 % per pair (recipes s2), and the post-layout DNL below (0.029 LSB) comes from wiring.
+* The bit switches lie **under** the MiM: two rows (three for 3 and 5 bits) of sized gates whose
+  wiring is metal 1/metal 2 only; each bit lane drops by a via2 (in the lane gap, never under capm:
+  capm.8) onto an m2 bar along its gate's outermost `a` track. The lowest row's `a` track runs
+  1.45 µm under the MiM, where a lane may jog in metal 3. No metal-2 shield: the only harmful
+  coupling (x_n plates over another net's wiring) is below what the DNL shows (0.029 LSB post-layout
+  against 0.080 before, with the switches beside the array).
+* Pins on the cell edge: a (met4, top right), b0..b3, vdd, vss, b (met3, left and right edges).
+
+| cell | size (µm) | before (µm) | DRC Magic / KLayout | LVS | post-layout max abs DNL, 40 MC runs |
+|---|---|---|---|---|---|
+| cap_array_3b | 35.7 × 57.6 | 139.1 × 87.6 | 0 / 0 | CLEAN | 0.0347 LSB |
+| cap_array (4 b) | **66.5 × 57.6** | 186.1 × 118.7 | 0 / 0 | CLEAN | 0.0292 LSB |
+| cap_array_5b | 129.2 × 57.6 | 233.1 × 121.2 | 0 / 0 | CLEAN | 0.0384 LSB |
 
 ## Unit-cap sizing
 Model: C = ca·(W + dw)(L + dw). The system needs C(15) ≥ 4.0 pF (lowest fu: 5 µA/V / (2π · 0.2 MHz) = 4.0 pF) and C(1) ≤ 0.5 pF.
@@ -89,6 +160,6 @@ Short form: 10 runs, 4 bits, |DNL| max 0.0027 LSB, about 7 s.
   Together with test_switch it runs in about 105 s.
 
 ## Notes for the lead
-* The cap_array netlist also holds `.subckt transmission_gate`, because xschem expands it. A deck that includes both netlists gets a "redefinition … ignored" warning; include only one.
+* The cap_array netlist also holds the bit switches' subckts (`transmission_gate_n4p12` …), because xschem expands them. A deck that includes both netlists gets a "redefinition … ignored" warning; include only one. The compiler writes each in its own file (`views/spice.xschem_cells`).
 * The integrator must connect **b** to the op-amp input (virtual ground) and **a** to the op-amp output.
-* The DNW requirement of the transmission gate (reports/switch.md) applies here too. All four switches share b, so their nfets can share one isolated p-well.
+* The DNW requirement of the transmission gate (reports/switch.md) applies here too; each bit switch has its own deep n-well (its p-well is switched per bit).

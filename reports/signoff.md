@@ -1,14 +1,15 @@
 # Physical sign-off of the leaf cells (issue 6)
 
 The flow is generate, then DRC (Magic and KLayout), then LVS (Magic extraction and netgen), then PEX (Magic C and flat RC), then post-layout re-measurement.
-It is built on two leaf cells: `transmission_gate` and the MiM `cap_array` in its 3-, 4- and 5-bit variants.
+It is built on two leaf cells: `transmission_gate` (and, since issue 14, its sized variants `transmission_gate_n<Wn>p<Wp>`: the CAB routing switch n28p60 and the capacitor arrays' binary-weighted bit switches) and the MiM `cap_array` in its 3-, 4- and 5-bit variants.
 Every number below was measured on this machine (16 Dec 2026) with Magic 8.3.629, netgen 1.5.321, KLayout 0.30 (deck `sky130A_mr.drc`) and ngspice 45.
 
 ## Commands
 
 ```
 make signoff CELL=transmission_gate      # signoff.mk; the lead adds `include signoff.mk` to the Makefile
-make signoff CELL=cap_array              # also cap_array_3b, cap_array_5b; `make signoff-all` runs all four
+make signoff CELL=transmission_gate_n28p60   # the CAB routing switch: Ron post-layout at 1.62 and 1.8 V
+make signoff CELL=cap_array              # also cap_array_3b, cap_array_5b; `make signoff-all` runs them all
 python3 -m ibtessa.signoff.flow <cell> [--no-sim] [--short] [--mc 40]
 python3 -m pytest -q tests/test_signoff.py   # 13 tests, 58 s on this machine
 ```
@@ -34,12 +35,15 @@ Planted faults are written to `build/faults/`.
 | cell | size (um) | Magic drc(full) | KLayout sky130A_mr FEOL+BEOL | LVS | PEX RC (flat) |
 |---|---|---|---|---|---|
 | transmission_gate | 42.0 x 21.0 | 0 | 0 | CLEAN (8 devices, 8 nets, pins a b en vdd vss) | 2136 R, 1202 C, 23 devices |
-| cap_array_3b | 139.1 x 87.6 | 0 | 0 | CLEAN (17 shorted dummies dropped) | 6532 R, 3640 C, 93 devices |
-| cap_array (4 b) | 186.1 x 118.7 | 0 | 0 | CLEAN (21 shorted dummies dropped) | 8727 R, 4878 C, 128 devices |
-| cap_array_5b | 233.1 x 121.2 | 0 | 0 | CLEAN (29 shorted dummies dropped) | 10965 R, 6143 C, 175 devices |
+| transmission_gate_n28p60 (routing switch, issue 14) | 31.7 x 16.9 | 0 | 0 | CLEAN (8 devices, pins a b en vdd vss) | 2126 R, 1193 C, 23 devices |
+| cap_array_3b (issue 14: over its switches, no dummies) | 35.7 x 57.6 (was 139.1 x 87.6) | 0 | 0 | CLEAN (no dummies) | 4466 R, 2363 C, 46 devices |
+| cap_array (4 b) | **66.5 x 57.6** (was 186.1 x 118.7) | 0 | 0 | CLEAN (no dummies) | 7178 R, 3928 C, 84 devices |
+| cap_array_5b | 129.2 x 57.6 (was 233.1 x 121.2) | 0 | 0 | CLEAN (no dummies) | 11574 R, 6600 C, 154 devices |
 
 Flow run times: transmission_gate 104 s, including 14 ngspice runs.
-The cap arrays take 20 s, 24 s and 34 s.
+Issue 14, on one core (`taskset -c 4`), with the phase-lead rows and `--mc 40`:
+transmission_gate_n28p60 463 s (28 ngspice runs), cap_array_3b 99 s, cap_array 160 s,
+cap_array_5b 636 s (the 40-run MC on the 11.6 k-element RC netlist is most of it).
 
 ### Post-layout switch Ron (transmission_gate)
 
@@ -80,9 +84,12 @@ The schematic netlist is compared with the flat RC extraction.
 
 | cell | C(code 1) sch / post (fF) | C(full) sch / post (fF) | max abs DNL post (LSB) | max abs INL post (LSB) |
 |---|---|---|---|---|
-| cap_array_3b | 310.0 / 351.6 | 2170.0 / 2273.3 | 0.045 | 0.029 |
-| cap_array | 310.0 / 365.5 | 4650.1 / 4871.2 | 0.078 | 0.064 |
-| cap_array_5b | 310.0 / 380.9 | 9610.2 / 10067.8 | 0.113 | 0.128 |
+| cap_array_3b | 310.0 / 360.8 | 2170.0 / 2274.2 | 0.034 | 0.034 |
+| cap_array | 310.0 / 388.3 | 4650.1 / 4872.2 | 0.029 | 0.069 |
+| cap_array_5b | 310.0 / 454.5 | 9610.2 / 10067.7 | 0.038 | 0.048 |
+
+(Issue 14 layouts; before them, with the switches in a row beside a dummy-ringed array:
+0.045 / 0.078 / 0.113 LSB DNL.)
 
 These are the deterministic (layout-only) errors.
 
@@ -93,13 +100,23 @@ These are the deterministic (layout-only) errors.
 
 | cell | max abs DNL, schematic | max abs DNL, extracted RC | max abs INL, extracted RC | verdict |
 |---|---|---|---|---|
-| cap_array_3b | 0.0035 | 0.0468 | 0.0294 | PASS |
-| cap_array (4 b) | 0.0036 | 0.0797 | 0.0650 | PASS |
-| cap_array_5b | 0.0053 | 0.1167 | 0.1299 | PASS |
+| cap_array_3b | 0.0024 | 0.0347 | 0.0350 | PASS |
+| cap_array (4 b) | 0.0046 | 0.0292 | 0.0700 | PASS |
+| cap_array_5b | 0.0050 | 0.0384 | 0.0509 | PASS |
+
+(Issue 14 layouts with binary-weighted switches; the first layouts measured 0.0468 / 0.0797 /
+0.1167 LSB extracted. The schematic column changed with the switches: 0.0035 / 0.0036 / 0.0053 before.)
 
 The extracted DNL is dominated by the systematic layout part, not by MiM mismatch.
 
-Per-unit step of the 4-bit array after extraction is 316.7, 321.2, 324.1 and 324.1 fF for bits 0..3 (schematic 310).
+Issue 14 layout (4 b, tt 27 C): C(code 0) 58.2 fF; per-unit step 330.1, 327.1, 325.2, 321.6 fF for
+bits 0..3 (schematic 310). With binary-weighted switches the off coupling x_n-b of each switch scales
+with its bit, so it acts mostly as a gain error; the remaining spread (2.6 % from bit 0 to bit 3) is
+the wiring (bit 0 has the longest lane per unit). The bit switches' zero, post-layout, 4 b: phase
+lead at 5 MHz 0.47 deg (tt 27 C 1.8 V), 0.78 (ss -40 C 1.8 V), 1.05 (tt 27 C 1.62 V), 6.37 deg
+(ss -40 C 1.62 V), the same within 1 deg for every code (reports/cap_array.md).
+
+First layout (before issue 14): per-unit step of the 4-bit array after extraction 316.7, 321.2, 324.1 and 324.1 fF for bits 0..3 (schematic 310).
 I measured two parts of this:
 1. **A uniform part.** Each unit has about 14 fF of fringe between the m3 bottom plate and the capm/m4 top plate beyond the device model. This is a gain error only.
 2. **An offset.** C(code 0) is 48.9 fF, about 12 fF per off switch. It is coupling x_n to b through the interdigitated source/drain stripes of the off transmission gate. Each bit's step is reduced by this roughly constant amount, which hurts bit 0 most. That accounts for most of the DNL.
@@ -165,13 +182,13 @@ circuit2: 40`).
 
 | fault (on a copy in build/faults/) | Magic | KLayout | LVS |
 |---|---|---|---|
-| MiM unit nearest the centre moved up until the capm-capm gap is 0.5 um (< 0.84), cap_array_3b | 6 errors, incl. capm.2a "MiM cap spacing < 0.84um" (also capm.11, met3.2, met3.3d, met4.2, met4.5a) | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
-| same on cap_array (4 b) | 4 errors, incl. capm.2a | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
+| MiM unit nearest the centre moved up until the capm-capm gap is 0.5 um (< 0.84), cap_array_3b (issue 14 layout) | 4 errors (27 tiles in 5 rules), incl. 1 x capm.2a "MiM cap spacing < 0.84um" (also capm.11, met3.2, met3.3d, met4.2) | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
+| same on cap_array (4 b) | 4 errors (27 tiles), incl. capm.2a | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
 | transmission gate with MN regenerated at w = 4 um per finger (W 28 instead of 35) | - | - | **PROPERTY_ERROR**: `w 28.0` vs `W 35.0`. netgen's last line still says "Circuits match uniquely". |
 | m2 riser bringing en_b to MP's gate deleted | - | - | **NETLIST_MISMATCH** (1 bad net, nets 9 vs 8) |
 | `en` pin text deleted | - | - | **PIN_MISMATCH** ("Top level cell failed pin matching") |
-| transmission_gate body emptied in the extracted cap_array_3b netlist | - | - | **BLACKBOX**: netgen alone says "Circuits match uniquely" |
-| transmission_gate cell emptied in a cap_array_3b GDS copy | - | - | NETLIST_MISMATCH |
+| bit-switch body (transmission_gate_n*) emptied in the extracted cap_array_3b netlist | - | - | **BLACKBOX**: netgen alone says "Circuits match uniquely" |
+| bit-0 switch cell (transmission_gate_n4p12) emptied in a cap_array_3b GDS copy | - | - | NETLIST_MISMATCH |
 | extra check: met1 box 0.10 um from a stripe inside the nfet cell, two levels down in cap_array_3b | 36 (met1.2, met1.6) | 4 (m1.2 3, m1.6 1) | - |
 
 ## Layouts
@@ -195,19 +212,20 @@ circuit2: 40`).
 - The extracted subckt has exactly the pins `a b en vss vdd` (a test checks this).
 - Size: 42 x 21 um. The 4.6 um gap after the deep n-well is needed for nwell.7 (deep n-well to n-well 4.5 um).
 
-**cap_array / _3b / _5b** implements `xschem/cap_array*.sch`.
-- Units: cap_mim_m3_1, 12.3 x 12.3 um.
+**cap_array / _3b / _5b** implements `xschem/cap_array*.sch` (issue 14 layout; the first one had a
+ring of dummy units and a row of full-size gates beside the array).
+- Units: cap_mim_m3_1, 12.3 x 12.3 um (capm), 14.16 x 12.7 um with the bottom-plate strip.
   - Top plate = c0 = a. netgen does not permute MiM terminals, so the orientation matters.
   - Bottom plate = x_n.
-- Inner common-centroid grid, with every bit on point-symmetric pairs (measured centroid offset 0 for bits 1..N-1):
-  - 3 b: 2 x 4
-  - 4 b: 4 x 4 (`2 3 2 3 / 3 D 1 3 / 3 1 0 3 / 3 2 3 2`)
-  - 5 b: 4 x 8, with bit 4 on the checkerboard and the 4-bit pattern on the other cells
-- Bit 0 and one inner dummy share the central pair.
-- A full ring of shorted dummies (tied to vss) surrounds the grid.
-- capm-capm spacing 2.0 um.
-- One transmission_gate per bit, in a row below the array.
-- The wiring is described in the module docstring.
+- 4 rows; columns in mirrored pairs so both bottom-plate strips of a pair face one m3 lane gap;
+  m3 plates 1.2 um apart between pairs and rows (1.6 um where an m4 `a` line runs).
+- A pair holds bit 3 (8 units), half of bit 4 (5 b), or the low bits `2 1 0 2 / 2 - 1 2`
+  (point-symmetric: bits 2 and 1 centred on the pair); 3 b: one low pair; 4 b: bit 3 + low;
+  5 b: bit 4, bit 4, bit 3, low. No dummy units.
+- One binary-weighted bit switch per bit (transmission_gate_n4p12 x 2^k), UNDER the MiM, in two
+  switch rows (three for 3 and 5 b); the gates use metal 1/2 only; lanes drop by via2 in the lane
+  gaps (never under capm) onto an m2 bar along the gate's outermost a track.
+- Image: `reports/img/cap_array_layout.png`; details in reports/cap_array.md and the module docstring.
 
 ## Things found on the way (for the other blocks)
 
@@ -231,9 +249,11 @@ circuit2: 40`).
 
 ## Not done / open
 
-- Compaction to save area:
-  - The gate (42 x 21 um) could shrink if MP and the small devices shared wells and rings.
-  - The 4-bit array is 186 x 119 um, set by the row of four gates below a 126 um wide array. The brief's CAB is 200 x 200 um in total, so the CAB floorplan will need the gates beside the array, or a smaller gate.
+- Compaction to save area (issue 14, done): the 4-bit array is 66.5 x 57.6 um over its own
+  switches (was 186 x 119 um); the CAB routing switch n28p60 is 31.7 x 16.9 um (the full-size gate
+  42 x 21 um stays for the switch matrix). The issue's target for the 4-bit array was about
+  60 x 80 um: the area is 3,830 um2 against 4,800, but the width is 66.5 um, set by four 14.16 um
+  MiM columns, the two lane gaps and 2 x 1.6 um of pin via stacks outside the MiM.
 - No cell-level density or fill checks. The brief asks for those on the finished tile only.
 - `signoff.mk` is not included in the Makefile yet. The lead adds `include signoff.mk`.
 
