@@ -84,6 +84,10 @@ bit switch (n8p24 …), which no longer fits under the 4-bit array in two switch
 | cap_array (4 b) | **66.5 × 57.6** | 186.1 × 118.7 | 0 / 0 | CLEAN | 0.0292 LSB |
 | cap_array_5b | 129.2 × 57.6 | 233.1 × 121.2 | 0 / 0 | CLEAN | 0.0384 LSB |
 
+The issue's target for the 4-bit array, about 60 × 80 µm: 3,830 µm² against 4,800; the cell fits a
+60 × 80 µm box turned by 90° (57.6 × 66.5 µm), not as drawn (66.5 µm wide: four 14.16 µm MiM
+columns, two lane gaps, pin via stacks 1.6 µm outside the MiM on both sides).
+
 ## Unit-cap sizing
 Model: C = ca·(W + dw)(L + dw). The system needs C(15) ≥ 4.0 pF (lowest fu: 5 µA/V / (2π · 0.2 MHz) = 4.0 pF) and C(1) ≤ 0.5 pF.
 

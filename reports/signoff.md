@@ -252,8 +252,29 @@ ring of dummy units and a row of full-size gates beside the array).
 - Compaction to save area (issue 14, done): the 4-bit array is 66.5 x 57.6 um over its own
   switches (was 186 x 119 um); the CAB routing switch n28p60 is 31.7 x 16.9 um (the full-size gate
   42 x 21 um stays for the switch matrix). The issue's target for the 4-bit array was about
-  60 x 80 um: the area is 3,830 um2 against 4,800, but the width is 66.5 um, set by four 14.16 um
-  MiM columns, the two lane gaps and 2 x 1.6 um of pin via stacks outside the MiM.
+  60 x 80 um: the area is 3,830 um2 against 4,800 and the cell fits a 60 x 80 um box turned by
+  90 degrees (57.6 wide, 66.5 tall; pins on the edges either way); as drawn its width is 66.5 um,
+  set by four 14.16 um MiM columns, the two lane gaps and 2 x 1.6 um of pin via stacks outside
+  the MiM.
+- `reports/spec_results.json` and the README status were not regenerated (`make spec`, `make
+  status`): the switch_ron row now also measures the routing switch (short grid worst 0.516 kOhm,
+  ff/-40/1.62 V; full grid 1.667 kOhm) and the cap arrays carry the new bit switches (schematic
+  DNL 0.0046 LSB over 10 runs in tests/test_cap_array.py).
+
+## Issue 14 tests and run times (one core, `taskset -c 4`)
+
+| command | result | time |
+|---|---|---|
+| `pytest -q tests/test_signoff.py tests/test_switch.py tests/test_cap_array.py tests/test_structure.py tests/test_cap_array_layout.py` | 54 passed | 5 min 10 s |
+| `pytest -q tests/test_cab.py tests/test_compile.py tests/test_views_unchanged.py tests/test_decks.py` | 55 passed | 4 min 0 s |
+| `pytest -q tests/test_config_benches.py` (integrator, low-pass, PI, band-pass at tt through the transistor-level scan chain, with the routing switch in the CAB) | 4 passed | 20 min 54 s |
+| `make signoff CELL=transmission_gate_n28p60` | PASS | 463 s |
+| `python3 -m ibtessa.signoff.flow cap_array --mc 40` (3b / 4b / 5b) | PASS | 99 / 160 / 636 s |
+
+`tests/test_cap_array_layout.py` (10 tests) holds the size bounds as real bounds on the GDS
+(3 b <= 36 x 58, 4 b <= 67 x 58, 5 b <= 130 x 58 um), the switches under the MiM (no metal 3 in
+them, the cell at most 5.5 um wider and 2.5 um taller than the MiM), the pins on the edge, DRC and
+LVS of the 4-bit array and of the routing switch, and the binary weighting of the bit switches.
 - No cell-level density or fill checks. The brief asks for those on the finished tile only.
 - `signoff.mk` is not included in the Makefile yet. The lead adds `include signoff.mk`.
 
