@@ -15,8 +15,9 @@ from ibtessa.layout import L
 from ibtessa.signoff.drc import klayout_drc, magic_drc
 from ibtessa.signoff.lvs import lvs
 
-# (width, height) bounds in um; measured 35.7 x 57.6, 66.5 x 57.6, 129.2 x 57.6
-SIZE_BOUND_UM = {3: (36.0, 58.0), 4: (67.0, 58.0), 5: (130.0, 58.0)}
+# (width, height) bounds in um; measured 35.7 x 57.6, 53.4 x 71.9, 129.2 x 57.6 (the issue's
+# target for the 4-bit array: about 60 x 80 um)
+SIZE_BOUND_UM = {3: (36.0, 58.0), 4: (54.0, 72.5), 5: (130.0, 58.0)}
 
 
 @pytest.fixture(scope="module")

@@ -104,7 +104,8 @@ def test_array_patterns():
         cells = [v for row in g for v in row]
         for n in range(nb):
             assert cells.count(n) == 2 ** n
-        assert set(cells) <= set(range(nb)) | {None} and cells.count(None) == 1
+        assert set(cells) <= set(range(nb)) | {None}
+        assert cells.count(None) == len(cells) - (2 ** nb - 1) <= 1
         for (k, n), (dr, dc, cnt) in group_centroids(nb).items():
             if cnt % 2 == 0:
                 assert abs(dr) < 1e-9 and abs(dc) < 1e-9, (nb, k, n)

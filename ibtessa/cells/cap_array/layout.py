@@ -5,29 +5,32 @@ binary-weighted bit switch (transmission_gate_n<Wn>p<Wp>, 2^n times the bit-0 ga
 x_n to pin b, gate = pin b_n. The MiM array sits OVER its own switches: the footprint is the MiM
 area plus a pin margin.
 
-MiM units (4 rows, packed at the kit's minimum spacings): the columns come in GROUPS of two, the
-left column as generated (bottom-plate contact strip on its right), the right column mirrored
-(strip on its left), so that both strips face one lane gap between them. A group holds 8 cells:
-  - one bit with 8 units (bit 3; bit 4 of the 5-bit array takes two groups), or
-  - the low bits 2, 1, 0 (4 + 2 + 1 units, one cell left empty): left column 2 1 0 2, right
-    column 2 - 1 2 (rows bottom to top), point-symmetric about the group centre, so bits 2 and 1
-    have their centroid at the group centre (bit 0 and the empty cell share the central pair).
+MiM units, packed at the kit's minimum spacings, in column GROUPS (GROUPS below): a pair of
+columns, the left one as generated (bottom-plate contact strip on its right) and the right one
+mirrored (strip on its left), so that both strips face one lane gap between them; or a single
+column with its lanes on its right.
+  - 3 bits: one pair of 4 rows, bits 2 1 0 2 / 2 - 1 2 (left / right column, bottom to top),
+    point-symmetric about the pair's centre (bit 0 and the empty cell share the central pair);
+  - 4 bits: 5 rows x 3 columns, 15 units and no empty cell: a pair 3 3 1 3 3 / 3 3 1 3 3 (bits 3
+    and 1 centred on the pair) and a single column 2 2 0 2 2 (bits 2 and 0 centred on it);
+  - 5 bits: 4 rows, pairs of bit 4, bit 4, bit 3 and the 3-bit pair.
 No dummy units: the MiM mismatch is 0.08 % per unit pair (recipes s2) and the post-layout
 systematic error comes from wiring, not from the array edge (signoff flow, DNL rows).
 Spacings: m3 plates 1.2 um apart between groups (capm.2b; capm.11 1.34 um capm to other m3),
 1.6 um between the rows that carry an `a` line, 1.2 um otherwise.
 
 Wiring: each unit's m4 bottom-plate strip goes by a short m4 stub to an m3 lane of its bit in its
-group's gap (0.4 um from both plates: the strips' m3 is 1.66 um from capm). Each active unit's
-m4 top plate jogs to an m4 `a` line in the row gap below rows 1/3 or above rows 0/2 (every
-active unit borders exactly one line); the lines join an m4 spine on the right (pin a, met4).
+group's gap (0.4 um from the plates: the strips' m3 is 1.66 um from capm). Each unit's m4 top
+plate jogs to an m4 `a` line in the row gap above it, or else below it (A_GAPS: every unit
+borders one line); the lines join an m4 spine on the right (pin a, met4).
 
 Switches: rows of bit switches under the MiM array (sized gates: metal 1 tracks, metal 2 risers,
 no metal 3, so the MiM bottom plates lie over them; via2 only in the lane gaps and outside the
 MiM). Row 0 is mirrored (its `a` track at the bottom, 1.45 um below the MiM), row 1 upright on
-top of it sharing the b track, row 2 (3 and 5 bits) mirrored above row 1. A bit lane drops
-(via2 + via1) onto its gate's outermost `a` track at the lane's x; in row 0 a lane may also jog
-left in m3 below the MiM. Pins: a (met4, top right), b (met3, right edge for two switch rows,
+top of it (b tracks overlapping), row 2 mirrored above row 1, row 3 upright on row 2 (SWITCH_ROWS:
+three rows for 3 and 5 bits, four for 4 bits with one gate each). A bit lane drops by a
+via2 onto an m2 bar along its gate's outermost `a` track (the bar meets the track through the
+gate's own a risers and via1s); in row 0 a lane may also jog left in m3 below the MiM. Pins: a (met4, top right), b (met3, right edge for two switch rows,
 left edge otherwise), vdd, vss and the left gates' b<n> (met3, left edge), the right gates' b<n>
 (met3, right edge); texts on the pin layers (70/16, 71/16).
 
@@ -51,15 +54,23 @@ A_LINE_W = 0.6
 PIN_OUT = 1.6          # pin via stacks this far outside the MiM (m3 pads >= 1.2 from the plates)
 STRAP_P = 0.5          # pitch of the m2 supply straps on the left edge
 ROW_B_OFFSET = 0.8     # switch row 1 over row 0: b tracks overlap, deep n-wells >= 6.3 um apart
-LOW = "low"            # the group of bits 2, 1, 0
-LOW_GROUP = ((2, 1, 0, 2), (2, None, 1, 2))   # (left column, right column), rows bottom to top
-ROWS = 4
+# Column groups left to right: (columns, lane order). A column lists its bits from the bottom row
+# up (None: empty cell). Two columns: the left one as generated, the right one mirrored, both
+# bottom-plate strips facing the lane gap between them; one column: its lanes on its right.
+LOW3 = (((2, 1, 0, 2), (2, None, 1, 2)), (2, 1, 0))   # bits 2, 1, 0 in 4 rows, point-symmetric
+GROUPS = {
+    3: [LOW3],
+    # 5 rows x 3 columns, 15 units: bits 3 and 1 point-symmetric in the pair, bits 2 and 0
+    # symmetric about the single column's centre row
+    4: [(((3, 3, 1, 3, 3), (3, 3, 1, 3, 3)), (3, 1)), (((2, 2, 0, 2, 2),), (2, 0))],
+    5: [(((4,) * 4, (4,) * 4), (4,)), (((4,) * 4, (4,) * 4), (4,)), (((3,) * 4, (3,) * 4), (3,)), LOW3],
+}
+A_GAPS = {4: (0, 2), 5: (0, 2, 3)}   # row gaps (above row r) that carry an `a` line, by row count
 
-# groups left to right, and the switch rows (bottom first): (bit, side) with side L / R / C
-# (left edge, right edge, centred on the bit's lane)
-GROUPS = {3: [LOW], 4: [3, LOW], 5: [4, 4, 3, LOW]}
+# the switch rows (bottom first): (bit, side) with side L / R / C (left edge, right edge, centred
+# on the bit's lane)
 SWITCH_ROWS = {3: [[(2, "L")], [(1, "L")], [(0, "L")]],
-               4: [[(2, "L"), (1, "R")], [(3, "L"), (0, "R")]],
+               4: [[(1, "L")], [(3, "L")], [(0, "R")], [(2, "R")]],
                5: [[(4, "L"), (2, "R")], [(3, "C"), (1, "R")], [(0, "R")]]}
 
 
@@ -68,34 +79,28 @@ def cell_name(nbits: int) -> str:
     return cn(nbits)
 
 
+def columns(nbits: int) -> list[tuple]:
+    return [col for cols, _ in GROUPS[nbits] for col in cols]
+
+
 def pattern(nbits: int) -> list[list]:
     """Grid [row][col] (row 0 at the bottom) of bit numbers; None for an empty cell."""
-    cols = []
-    for g in GROUPS[nbits]:
-        if g == LOW:
-            cols += [list(LOW_GROUP[0]), list(LOW_GROUP[1])]
-        else:
-            cols += [[g] * ROWS, [g] * ROWS]
-    return [[cols[c][r] for c in range(len(cols))] for r in range(ROWS)]
+    cols = columns(nbits)
+    return [[cols[c][r] for c in range(len(cols))] for r in range(len(cols[0]))]
 
 
 def group_centroids(nbits: int) -> dict:
-    """Per group: centroid of each bit relative to the group centre (in cells); 0 for every bit
-    with an even unit count in the group."""
-    grid = pattern(nbits)
-    out = {}
-    for k, g in enumerate(GROUPS[nbits]):
-        cells = [(r, c, grid[r][c]) for r in range(ROWS) for c in (2 * k, 2 * k + 1)]
+    """Per group: centroid (rows, columns) of each bit relative to the group centre; 0 for every
+    bit placed symmetrically in its group."""
+    out, c0 = {}, 0
+    for k, (cols, _) in enumerate(GROUPS[nbits]):
+        rows = len(cols[0])
+        cells = [(r, c, cols[c][r]) for r in range(rows) for c in range(len(cols))]
         for n in {v for _, _, v in cells if v is not None}:
             pts = [(r, c) for r, c, v in cells if v == n]
-            out[(k, n)] = (sum(p[0] for p in pts) / len(pts) - (ROWS - 1) / 2,
-                           sum(p[1] for p in pts) / len(pts) - (2 * k + 0.5), len(pts))
+            out[(k, n)] = (sum(p[0] for p in pts) / len(pts) - (rows - 1) / 2,
+                           sum(p[1] for p in pts) / len(pts) - (len(cols) - 1) / 2, len(pts))
     return out
-
-
-def lane_bits(group) -> list:
-    """Lane order in a group's gap, left to right (a lane that jogs left below the MiM is first)."""
-    return [2, 1, 0] if group == LOW else [group]
 
 
 def import_tree(ly: db.Layout, src: db.Layout, cell: db.Cell) -> db.Cell:
@@ -137,28 +142,36 @@ def build(nbits: int = 4, out: Path | None = None, name: str | None = None,
     # ---- MiM columns and lanes
     groups = GROUPS[nbits]
     grid = pattern(nbits)
-    col_x0, lanes, x = [], {}, 0.0      # col_x0: left m3 edge of each column; lanes[bit]: [x]
-    for k, g in enumerate(groups):
-        nl = len(lane_bits(g))
+    nrows = len(grid)
+    col_x0, col_group, col_mirror, lanes, x = [], [], [], {}, 0.0   # lanes[(group, bit)] = x
+    for k, (cols, order) in enumerate(groups):
+        nl = len(order)
         gap = 2 * LANE_EDGE + nl * LANE_W + (nl - 1) * LANE_S
-        col_x0 += [x, x + m3.width() + gap]
-        for i, n in enumerate(lane_bits(g)):
-            lanes.setdefault(n, []).append(x + m3.width() + LANE_EDGE + LANE_W / 2 + i * (LANE_W + LANE_S))
-        x += 2 * m3.width() + gap + GAP_GROUP
+        col_x0.append(x)
+        if len(cols) == 2:
+            col_x0.append(x + m3.width() + gap)
+        col_mirror += [False, True][:len(cols)]
+        col_group += [k] * len(cols)
+        for i, n in enumerate(order):
+            lanes[(k, n)] = x + m3.width() + LANE_EDGE + LANE_W / 2 + i * (LANE_W + LANE_S)
+        x += len(cols) * m3.width() + gap + GAP_GROUP
     mim_w = x - GAP_GROUP
-    gaps = [GY_A, GY, GY_A]
-    row_y0 = [sum(m3.height() + g for g in gaps[:r]) for r in range(ROWS)]
+    a_gaps = A_GAPS[nrows]
+    gaps = [GY_A if r in a_gaps else GY for r in range(nrows - 1)]
+    row_y0 = [sum(m3.height() + g for g in gaps[:r]) for r in range(nrows)]
     mim_h = row_y0[-1] + m3.height()
+
+    def lanes_of(n):
+        return [v for (k, b), v in lanes.items() if b == n]
 
     def unit_trans(r, c):
         """(transform, mirrored) placing the unit's m3 box at (col_x0[c], row_y0[r])."""
-        mirrored = c % 2 == 1
-        if mirrored:   # x -> -x: m3 box becomes (-m3.right .. -m3.left)
+        if col_mirror[c]:   # x -> -x: m3 box becomes (-m3.right .. -m3.left)
             return db.DCplxTrans(1, 180, True, col_x0[c] + m3.right, row_y0[r] - m3.bottom), True
         return db.DCplxTrans(1, 0, False, col_x0[c] - m3.left, row_y0[r] - m3.bottom), False
 
     lane_span = {}                      # (bit, lane x) -> [y...] that the lane must reach
-    for r in range(ROWS):
+    for r in range(nrows):
         for c in range(len(col_x0)):
             n = grid[r][c]
             if n is None:
@@ -171,25 +184,25 @@ def build(nbits: int = 4, out: Path | None = None, name: str | None = None,
             tb = t * tplate
             # stub strip -> lane: left units at +1.5 um from the strip centre, right units at -1.5
             yc = (sb.bottom + sb.top) / 2 + (-1.5 if mir else 1.5)
-            k = c // 2
-            lx = next(v for v in lanes[n] if col_x0[2 * k] < v < col_x0[2 * k + 1])
+            lx = lanes[(col_group[c], n)]
             if mir:
                 cv.box("m4", lx - 0.25, yc - 0.25, sb.right, yc + 0.25)
             else:
                 cv.box("m4", sb.left, yc - 0.25, lx + 0.25, yc + 0.25)
             cv.cbox("via3", lx, yc, 0.2, 0.2)
             lane_span.setdefault((n, lx), []).append(yc)
-            # top plate -> a line (gap above rows 0, 2; below rows 1, 3)
+            # top plate -> the a line in the gap above the row, else in the gap below
             xc = (tb.left + tb.right) / 2
-            if r % 2 == 0:
+            if r in a_gaps:
                 ya = row_y0[r] + m3.height() + GY_A / 2
                 cv.box("m4", xc - 1.0, tb.top - 0.5, xc + 1.0, ya + A_LINE_W / 2)
             else:
+                assert r - 1 in a_gaps, f"row {r} borders no a line"
                 ya = row_y0[r] - GY_A / 2
                 cv.box("m4", xc - 1.0, ya - A_LINE_W / 2, xc + 1.0, tb.bottom + 0.5)
     # a lines and spine (right edge), pin at the top of the spine
     x_spine = mim_w + 0.6
-    a_ys = [row_y0[r] + m3.height() + GY_A / 2 for r in (0, 2)]
+    a_ys = [row_y0[r] + m3.height() + GY_A / 2 for r in a_gaps]
     for ya in a_ys:
         cv.box("m4", 0.0, ya - A_LINE_W / 2, x_spine + 0.3, ya + A_LINE_W / 2)
     cv.box("m4", x_spine - 0.3, a_ys[0] - A_LINE_W / 2, x_spine + 0.3, mim_h + 0.5)
@@ -228,7 +241,7 @@ def build(nbits: int = 4, out: Path | None = None, name: str | None = None,
             elif side == "R":
                 gx = mim_w - wd
             else:
-                gx = min(max(lanes[n][0] - wd / 2, 0.0), mim_w - wd)
+                gx = min(max(lanes_of(n)[0] - wd / 2, 0.0), mim_w - wd)
             if mirrored:
                 tt = db.DCplxTrans(1, 0, True, gx - gl, oy)     # mirror about x axis: y -> -y
             else:
@@ -251,7 +264,7 @@ def build(nbits: int = 4, out: Path | None = None, name: str | None = None,
         p = next(q for q in placed if q["bit"] == n)
         ya, wa = track(p, "a")
         cv.box("m2", p["x1"] + 0.3, ya - 0.185, p["x2"] - 0.3, ya + 0.185)
-        for lx in lanes[n]:
+        for lx in lanes_of(n):
             ys = lane_span[(n, lx)] + [ya]
             cv.box("m3", lx - LANE_W / 2, min(ys) - 0.3, lx + LANE_W / 2, max(ys) + 0.3)
             xd = lx
@@ -305,7 +318,7 @@ def build(nbits: int = 4, out: Path | None = None, name: str | None = None,
     path = write_gds(ly, out)
     bb = top.dbbox()
     meta = dict(cell=name, bbox=[bb.left, bb.bottom, bb.right, bb.top], mim=[0, 0, mim_w, mim_h],
-                lanes={str(k): v for k, v in lanes.items()})
+                lanes={f"{k}:{n}": v for (k, n), v in lanes.items()})
     path.with_suffix(".json").write_text(json.dumps(meta, indent=1))
     return path
 

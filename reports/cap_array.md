@@ -51,8 +51,8 @@ worst over codes 1…15, all 5 corners × 3 temperatures:
 
 Worst 5.39° (ss/-40 °C/1.62 V); at 1.8 V at most 0.58°; the spread over the 15 codes at any one condition at most 0.23° (the zero does not move with the code). 45 decks, 138 s on one core.
 
-Post-layout (flat RC extraction, `make signoff CELL=cap_array`): 0.47° at tt/27/1.8 V, 0.78° at
-ss/−40/1.8 V, 1.05° at tt/27/1.62 V, **6.37°** at ss/−40/1.62 V (code 1 5.64°, code 15 6.37°).
+Post-layout (flat RC extraction, `make signoff CELL=cap_array`): 0.48° at tt/27/1.8 V, 0.78° at
+ss/−40/1.8 V, 1.06° at tt/27/1.62 V, **6.42°** at ss/−40/1.62 V (code 1 5.68°, code 15 6.42°).
 So at the nominal supply the zero sits above 300 MHz (≥ 60 × 5 MHz, < 1° lead everywhere); only at
 1.62 V and −40 °C in ss does the bit-0 gate's dead band (9.9 kΩ worst over 0.6…1.2 V) bring it to
 ≈ 45 MHz (9 × 5 MHz, ≈ 6° lead). A lead adds to, never subtracts from, the integrator's phase margin
@@ -63,30 +63,33 @@ bit switch (n8p24 …), which no longer fits under the 4-bit array in two switch
 `ibtessa/cells/cap_array/layout.py`, image `reports/img/cap_array_layout.png`
 (`python3 -m ibtessa.cells.cap_array.layout 4 --png`).
 
-* 4 rows of units packed at the kit's minimum spacings (m3 plates 1.2 µm apart: capm.2b; capm.11
-  1.34 µm capm to other m3), columns in **mirrored pairs** so that both bottom-plate strips of a
-  pair face one lane gap (0.4 µm from the plates: the strip side's m3 is 1.66 µm from capm).
-* A pair of columns holds 8 units: bit 3 (8 units; bit 4 of the 5-bit array takes two pairs), or
-  the low bits `2 1 0 2 / 2 - 1 2` (left / right column, bottom to top): point-symmetric about the
-  pair's centre, bits 2 and 1 have their centroid there. **No dummy units**: the MiM mismatch is
-  0.08 % per pair (recipes s2), and the post-layout DNL below (0.029 LSB) comes from wiring.
-* The bit switches lie **under** the MiM: two rows (three for 3 and 5 bits) of sized gates whose
+* Units packed at the kit's minimum spacings (m3 plates 1.2 µm apart: capm.2b; capm.11 1.34 µm
+  capm to other m3), columns in **mirrored pairs** so that both bottom-plate strips of a pair face
+  one lane gap (0.4 µm from the plates: the strip side's m3 is 1.66 µm from capm), or single
+  columns with their lanes on the right.
+* 4 bits: **5 rows × 3 columns**, 15 units, no empty cell: a pair `3 3 1 3 3 / 3 3 1 3 3`
+  (left / right column, bottom to top; bits 3 and 1 point-symmetric about the pair's centre) and a
+  single column `2 2 0 2 2` (bits 2 and 0 centred on it). 3 bits: one pair of 4 rows
+  `2 1 0 2 / 2 - 1 2`; 5 bits: 4 rows, pairs of bit 4, bit 4, bit 3 and the 3-bit pair.
+  **No dummy units**: the MiM mismatch is 0.08 % per pair (recipes s2), and the post-layout DNL
+  below comes from wiring. (A first compact arrangement, 4 × 4 units in two pairs, measured
+  66.5 × 57.6 µm and 0.029 LSB; 5 × 3 fits the issue's 60 × 80 µm as drawn, at 0.058 LSB.)
+* The bit switches lie **under** the MiM: four rows for 4 bits (one gate each), three for 3 and 5 bits, of sized gates whose
   wiring is metal 1/metal 2 only; each bit lane drops by a via2 (in the lane gap, never under capm:
   capm.8) onto an m2 bar along its gate's outermost `a` track. The lowest row's `a` track runs
   1.45 µm under the MiM, where a lane may jog in metal 3. No metal-2 shield: the only harmful
-  coupling (x_n plates over another net's wiring) is below what the DNL shows (0.029 LSB post-layout
+  coupling (x_n plates over another net's wiring) is below what the DNL shows (0.058 LSB post-layout
   against 0.080 before, with the switches beside the array).
 * Pins on the cell edge: a (met4, top right), b0..b3, vdd, vss, b (met3, left and right edges).
 
 | cell | size (µm) | before (µm) | DRC Magic / KLayout | LVS | post-layout max abs DNL, 40 MC runs |
 |---|---|---|---|---|---|
 | cap_array_3b | 35.7 × 57.6 | 139.1 × 87.6 | 0 / 0 | CLEAN | 0.0347 LSB |
-| cap_array (4 b) | **66.5 × 57.6** | 186.1 × 118.7 | 0 / 0 | CLEAN | 0.0292 LSB |
+| cap_array (4 b) | **53.4 × 71.8** | 186.1 × 118.7 | 0 / 0 | CLEAN | 0.0579 LSB |
 | cap_array_5b | 129.2 × 57.6 | 233.1 × 121.2 | 0 / 0 | CLEAN | 0.0384 LSB |
 
-The issue's target for the 4-bit array, about 60 × 80 µm: 3,830 µm² against 4,800; the cell fits a
-60 × 80 µm box turned by 90° (57.6 × 66.5 µm), not as drawn (66.5 µm wide: four 14.16 µm MiM
-columns, two lane gaps, pin via stacks 1.6 µm outside the MiM on both sides).
+The issue's target for the 4-bit array, about 60 × 80 µm, is met as drawn: 53.4 × 71.8 µm,
+3,835 µm² (MiM 48.1 × 69.5 µm; pin via stacks 1.6 µm and three m2 supply straps outside it).
 
 ## Unit-cap sizing
 Model: C = ca·(W + dw)(L + dw). The system needs C(15) ≥ 4.0 pF (lowest fu: 5 µA/V / (2π · 0.2 MHz) = 4.0 pF) and C(1) ≤ 0.5 pF.

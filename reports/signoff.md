@@ -37,12 +37,12 @@ Planted faults are written to `build/faults/`.
 | transmission_gate | 42.0 x 21.0 | 0 | 0 | CLEAN (8 devices, 8 nets, pins a b en vdd vss) | 2136 R, 1202 C, 23 devices |
 | transmission_gate_n28p60 (routing switch, issue 14) | 31.7 x 16.9 | 0 | 0 | CLEAN (8 devices, pins a b en vdd vss) | 2126 R, 1193 C, 23 devices |
 | cap_array_3b (issue 14: over its switches, no dummies) | 35.7 x 57.6 (was 139.1 x 87.6) | 0 | 0 | CLEAN (no dummies) | 4466 R, 2363 C, 46 devices |
-| cap_array (4 b) | **66.5 x 57.6** (was 186.1 x 118.7) | 0 | 0 | CLEAN (no dummies) | 7178 R, 3928 C, 84 devices |
+| cap_array (4 b) | **53.4 x 71.8** (was 186.1 x 118.7) | 0 | 0 | CLEAN (no dummies) | 7184 R, 3934 C, 84 devices |
 | cap_array_5b | 129.2 x 57.6 (was 233.1 x 121.2) | 0 | 0 | CLEAN (no dummies) | 11574 R, 6600 C, 154 devices |
 
 Flow run times: transmission_gate 104 s, including 14 ngspice runs.
 Issue 14, on one core (`taskset -c 4`), with the phase-lead rows and `--mc 40`:
-transmission_gate_n28p60 463 s (28 ngspice runs), cap_array_3b 99 s, cap_array 160 s,
+transmission_gate_n28p60 463 s (28 ngspice runs), cap_array_3b 99 s, cap_array 245 s,
 cap_array_5b 636 s (the 40-run MC on the 11.6 k-element RC netlist is most of it).
 
 ### Post-layout switch Ron (transmission_gate)
@@ -85,7 +85,7 @@ The schematic netlist is compared with the flat RC extraction.
 | cell | C(code 1) sch / post (fF) | C(full) sch / post (fF) | max abs DNL post (LSB) | max abs INL post (LSB) |
 |---|---|---|---|---|
 | cap_array_3b | 310.0 / 360.8 | 2170.0 / 2274.2 | 0.034 | 0.034 |
-| cap_array | 310.0 / 388.3 | 4650.1 / 4872.2 | 0.029 | 0.069 |
+| cap_array | 310.0 / 390.6 | 4650.1 / 4874.8 | 0.056 | 0.088 |
 | cap_array_5b | 310.0 / 454.5 | 9610.2 / 10067.7 | 0.038 | 0.048 |
 
 (Issue 14 layouts; before them, with the switches in a row beside a dummy-ringed array:
@@ -101,7 +101,7 @@ These are the deterministic (layout-only) errors.
 | cell | max abs DNL, schematic | max abs DNL, extracted RC | max abs INL, extracted RC | verdict |
 |---|---|---|---|---|
 | cap_array_3b | 0.0024 | 0.0347 | 0.0350 | PASS |
-| cap_array (4 b) | 0.0046 | 0.0292 | 0.0700 | PASS |
+| cap_array (4 b) | 0.0046 | 0.0579 | 0.0895 | PASS |
 | cap_array_5b | 0.0050 | 0.0384 | 0.0509 | PASS |
 
 (Issue 14 layouts with binary-weighted switches; the first layouts measured 0.0468 / 0.0797 /
@@ -109,12 +109,15 @@ These are the deterministic (layout-only) errors.
 
 The extracted DNL is dominated by the systematic layout part, not by MiM mismatch.
 
-Issue 14 layout (4 b, tt 27 C): C(code 0) 58.2 fF; per-unit step 330.1, 327.1, 325.2, 321.6 fF for
-bits 0..3 (schematic 310). With binary-weighted switches the off coupling x_n-b of each switch scales
-with its bit, so it acts mostly as a gain error; the remaining spread (2.6 % from bit 0 to bit 3) is
-the wiring (bit 0 has the longest lane per unit). The bit switches' zero, post-layout, 4 b: phase
-lead at 5 MHz 0.47 deg (tt 27 C 1.8 V), 0.78 (ss -40 C 1.8 V), 1.05 (tt 27 C 1.62 V), 6.37 deg
-(ss -40 C 1.62 V), the same within 1 deg for every code (reports/cap_array.md).
+Issue 14 layout (4 b, 5 rows x 3 columns, tt 27 C): C(code 0) 61.2 fF; per-unit step 329.4, 331.0,
+323.0, 323.3 fF for bits 0..3 (schematic 310). With binary-weighted switches the off coupling x_n-b
+of each switch scales with its bit, so it acts mostly as a gain error; the remaining spread (2.5 %)
+is wiring: bits 0 and 1 (one and two units) carry ~6-8 fF per unit more than bits 2 and 3. Other
+arrangements of the pair (bit 1 at the corners, rows 1/3, lanes swapped) measured 0.052-0.059 LSB
+nominal DNL, the same; the first compact arrangement (4 x 4, 66.5 x 57.6 um) measured 0.029 LSB over
+40 MC runs. The bit switches' zero, post-layout, 4 b: phase lead at 5 MHz 0.48 deg (tt 27 C 1.8 V),
+0.78 (ss -40 C 1.8 V), 1.06 (tt 27 C 1.62 V), 6.42 deg (ss -40 C 1.62 V; code 1 5.68), within 1 deg
+for every code (reports/cap_array.md).
 
 First layout (before issue 14): per-unit step of the 4-bit array after extraction 316.7, 321.2, 324.1 and 324.1 fF for bits 0..3 (schematic 310).
 I measured two parts of this:
@@ -183,7 +186,7 @@ circuit2: 40`).
 | fault (on a copy in build/faults/) | Magic | KLayout | LVS |
 |---|---|---|---|
 | MiM unit nearest the centre moved up until the capm-capm gap is 0.5 um (< 0.84), cap_array_3b (issue 14 layout) | 4 errors (27 tiles in 5 rules), incl. 1 x capm.2a "MiM cap spacing < 0.84um" (also capm.11, met3.2, met3.3d, met4.2) | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
-| same on cap_array (4 b) | 4 errors (27 tiles), incl. capm.2a | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
+| same on cap_array (4 b, 5 x 3 units) | 4 errors (27 tiles), incl. capm.2a | 4: capm.2a 1, capm.2b 1, m3.3cd 1, m4.2 1 | - |
 | transmission gate with MN regenerated at w = 4 um per finger (W 28 instead of 35) | - | - | **PROPERTY_ERROR**: `w 28.0` vs `W 35.0`. netgen's last line still says "Circuits match uniquely". |
 | m2 riser bringing en_b to MP's gate deleted | - | - | **NETLIST_MISMATCH** (1 bad net, nets 9 vs 8) |
 | `en` pin text deleted | - | - | **PIN_MISMATCH** ("Top level cell failed pin matching") |
@@ -217,14 +220,16 @@ ring of dummy units and a row of full-size gates beside the array).
 - Units: cap_mim_m3_1, 12.3 x 12.3 um (capm), 14.16 x 12.7 um with the bottom-plate strip.
   - Top plate = c0 = a. netgen does not permute MiM terminals, so the orientation matters.
   - Bottom plate = x_n.
-- 4 rows; columns in mirrored pairs so both bottom-plate strips of a pair face one m3 lane gap;
-  m3 plates 1.2 um apart between pairs and rows (1.6 um where an m4 `a` line runs).
-- A pair holds bit 3 (8 units), half of bit 4 (5 b), or the low bits `2 1 0 2 / 2 - 1 2`
-  (point-symmetric: bits 2 and 1 centred on the pair); 3 b: one low pair; 4 b: bit 3 + low;
-  5 b: bit 4, bit 4, bit 3, low. No dummy units.
-- One binary-weighted bit switch per bit (transmission_gate_n4p12 x 2^k), UNDER the MiM, in two
-  switch rows (three for 3 and 5 b); the gates use metal 1/2 only; lanes drop by via2 in the lane
-  gaps (never under capm) onto an m2 bar along the gate's outermost a track.
+- Columns in mirrored pairs (both bottom-plate strips of a pair face one m3 lane gap) or single
+  columns with their lanes on the right; m3 plates 1.2 um apart between groups and rows (1.6 um
+  where an m4 `a` line runs).
+- 3 b: one pair of 4 rows, `2 1 0 2 / 2 - 1 2` (point-symmetric: bits 2 and 1 centred on the
+  pair); 4 b: 5 rows x 3 columns, a pair `3 3 1 3 3 / 3 3 1 3 3` and a single column
+  `2 2 0 2 2` (15 units, no empty cell); 5 b: 4 rows, pairs of bit 4, bit 4, bit 3 and the 3-bit
+  pair. No dummy units.
+- One binary-weighted bit switch per bit (transmission_gate_n4p12 x 2^k), UNDER the MiM, in three
+  switch rows (3 and 5 b) or four (4 b, one gate each); the gates use metal 1/2 only; lanes drop by
+  via2 in the lane gaps (never under capm) onto an m2 bar along the gate's outermost a track.
 - Image: `reports/img/cap_array_layout.png`; details in reports/cap_array.md and the module docstring.
 
 ## Things found on the way (for the other blocks)
@@ -249,13 +254,9 @@ ring of dummy units and a row of full-size gates beside the array).
 
 ## Not done / open
 
-- Compaction to save area (issue 14, done): the 4-bit array is 66.5 x 57.6 um over its own
-  switches (was 186 x 119 um); the CAB routing switch n28p60 is 31.7 x 16.9 um (the full-size gate
-  42 x 21 um stays for the switch matrix). The issue's target for the 4-bit array was about
-  60 x 80 um: the area is 3,830 um2 against 4,800 and the cell fits a 60 x 80 um box turned by
-  90 degrees (57.6 wide, 66.5 tall; pins on the edges either way); as drawn its width is 66.5 um,
-  set by four 14.16 um MiM columns, the two lane gaps and 2 x 1.6 um of pin via stacks outside
-  the MiM.
+- Compaction to save area (issue 14, done): the 4-bit array is 53.4 x 71.8 um over its own
+  switches (was 186 x 119 um), inside the issue's target of about 60 x 80 um; the CAB routing switch
+  n28p60 is 31.7 x 16.9 um (the full-size gate 42 x 21 um stays for the switch matrix).
 - `reports/spec_results.json` and the README status were not regenerated (`make spec`, `make
   status`): the switch_ron row now also measures the routing switch (short grid worst 0.516 kOhm,
   ff/-40/1.62 V; full grid 1.667 kOhm) and the cap arrays carry the new bit switches (schematic
@@ -272,7 +273,7 @@ ring of dummy units and a row of full-size gates beside the array).
 | `python3 -m ibtessa.signoff.flow cap_array --mc 40` (3b / 4b / 5b) | PASS | 99 / 160 / 636 s |
 
 `tests/test_cap_array_layout.py` (10 tests) holds the size bounds as real bounds on the GDS
-(3 b <= 36 x 58, 4 b <= 67 x 58, 5 b <= 130 x 58 um), the switches under the MiM (no metal 3 in
+(3 b <= 36 x 58, 4 b <= 54 x 72.5, 5 b <= 130 x 58 um), the switches under the MiM (no metal 3 in
 them, the cell at most 5.5 um wider and 2.5 um taller than the MiM), the pins on the edge, DRC and
 LVS of the 4-bit array and of the routing switch, and the binary weighting of the bit switches.
 - No cell-level density or fill checks. The brief asks for those on the finished tile only.
