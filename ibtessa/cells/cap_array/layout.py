@@ -219,12 +219,11 @@ def build(nbits: int = 4, out: Path | None = None, name: str | None = None,
     assert len({json.dumps(g[1]["tracks"]) for g in gates.values()}) == 1, "gate tracks differ"
     rows = SWITCH_ROWS[nbits]
     a_track_y0 = -1.45      # row 0's a track: an m3 jog 0.5 um wide on it stays 1.2 um below the MiM
-    placed = []          # (bit, row, x0, y_of(local y), x1, x2)
-    y_prev_top = None
+    placed = []          # per gate: bit, row, side, x1, x2, y (gate y -> cell y), meta
+    y_prev_b = y_prev_top = 0.0
     for ri, row in enumerate(rows):
         mirrored = ri % 2 == 0
-        meta0 = gates[row[0][0]][1]
-        tr = meta0["tracks"]
+        tr = gates[row[0][0]][1]["tracks"]      # the same tracks for every sized gate
         if ri == 0:
             oy = a_track_y0 + tr["a"][0]          # mirrored: y -> oy - y
         elif ri % 2 == 1:

@@ -10,7 +10,11 @@ Floorplan: one row of devices; m3 tracks above (nb pb en_b en a, a outermost) an
 every S/D stripe, gate and body goes to its track by an m2 riser + via2. Pins: met3 pin shapes
 with texts on 70/16 on the a, b, en, vdd, vss tracks.
 
-Run: python3 -m ibtessa.cells.transmission_gate.layout  -> build/layout/transmission_gate.gds
+Sized variants transmission_gate_n<Wn>p<Wp> (build_sized, below): a compact layout with metal-1
+tracks and no metal 3, to sit under a MiM array (capacitor-array bit switches) or in the CAB
+(routing switch).
+
+Run: python3 -m ibtessa.cells.transmission_gate.layout [cell]  -> build/layout/<cell>.gds
 """
 from __future__ import annotations
 
@@ -30,17 +34,7 @@ PINS = ["a", "b", "en", "vdd", "vss"]
 def device_table():
     """(name, kind, up-net, down-net, gate, body, W_total, L, nf) in schematic terms."""
     from ibtessa.cells.transmission_gate.devices import DEVICES
-    out = []
-    # 'up' stripes (odd) and 'down' stripes (even) carry the two S/D nets
-    updown = {"MN": ("a", "b"), "MP": ("a", "b"), "MNt1": ("pb", "b"), "MNt2": ("pb", "vss"),
-              "MIn": ("en_b", "vss"), "MPt1": ("nb", "b"), "MPt2": ("nb", "vdd"), "MIp": ("en_b", "vdd")}
-    for d in DEVICES:
-        p = d.pins
-        up, down = updown[d.name]
-        assert {up, down} == {p["D"], p["S"]}, (d.name, p)
-        out.append(dict(name=d.name, kind=d.kind, up=up, down=down, gate=p["G"], body=p["B"],
-                        W=float(d.W), L=float(d.L), nf=int(d.nf)))
-    return out
+    return device_table_of(DEVICES)
 
 
 # innermost first; a and b outermost so that a parent can drop onto them from outside
@@ -252,7 +246,8 @@ def build_sized(cell: str, out: Path | None = None) -> Path:
 
 
 def device_table_of(devices) -> list[dict]:
-    """device_table() for any device list of the gate topology."""
+    """Per device: name, kind, up-net / down-net (odd / even S/D stripes), gate, body, W, L, nf,
+    for any device list of the gate topology (devices.gate_devices)."""
     updown = {"MN": ("a", "b"), "MP": ("a", "b"), "MNt1": ("pb", "b"), "MNt2": ("pb", "vss"),
               "MIn": ("en_b", "vss"), "MPt1": ("nb", "b"), "MPt2": ("nb", "vdd"), "MIp": ("en_b", "vdd")}
     out = []
