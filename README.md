@@ -107,7 +107,7 @@ Spec check of blocks transconductor, opamp, cap_array, transmission_gate, consta
 | opamp_pm | opamp | phase margin at least 60 deg with 2 pF load, measured by loop-gain probe | >= 60 | 72.61 (ss 125C 1.8V 2pF/out fu=21.8MHz) | PASS (3 lines) |
 | opamp_cmrr | opamp | CMRR at least 60 dB | >= 60 | 69.25 (ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst) | PASS (3 lines) |
 | cmfb_pm | opamp | CMFB phase margin at least 60 deg | >= 60 | 97.09 (ss 125C 1.8V 2pF/out fu=5.6MHz) | PASS (3 lines) |
-| switch_ron | transmission_gate | Switch on-resistance at most 2 kOhm | <= 2 | 0.5003 (ff -40C 1.62V Vin 0.6..1.2) | PASS (9 lines) |
+| switch_ron | transmission_gate | Switch on-resistance at most 2 kOhm | <= 2 | 0.5165 (transmission_gate_n28p60 (routing) ff -40C 1.62V Vin 0.6..1.2) | PASS (18 lines) |
 | bias_current | constant_gm_bias | Bias current within +-20 % over corners, temperature and +-10 % supply | -50..90 | -30.21 (hh -40C 1.62V I=7.09uA) | PASS (15 lines) |
 | bias_startup | constant_gm_bias | start-up within 10 us | <= 10 | 0.144 (ss 125C step 1ns) | PASS (20 lines) |
 | cap_dnl | cap_array | Capacitor-array DNL under 0.25 LSB over 40 Monte Carlo runs | <= 0.25 | 0.002393 (tt_mm 27C 1.8V 10 MC runs 4b seed 1000) | PASS (1 lines) |
@@ -119,16 +119,16 @@ Spec check of blocks transconductor, opamp, cap_array, transmission_gate, consta
 | cab_supply_rise | cab | CAB current at most 300 uA (issue 13: at 1.98 V within +15 % of the 1.8 V value) | <= 15 | 3.706 (ss 125C 1.98V vs 1.8V, worst configuration) | PASS (3 lines) |
 | bias_current_brief | (unmet list) | Bias current within +-20 % over corners, temperature and +-10 % supply | -20..20 | 52.51 (ll 125C 1.98V I=15.49uA) | PASS / UNMET (listed) (15 lines) |
 | gm_dev_incremental | (unmet list) | Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) | <= 1 | 7.194 (ff -40C 1.8V worst KM=6 vctrl=1.8) | UNMET (listed) (3 lines) |
-| integrator_excess_phase | (unmet list) | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | -10..10 | 44.19 (ff -40C KM=max vctrl=max C=10u fu=4.05MHz) | UNMET (listed) (3 lines) |
+| integrator_excess_phase | (unmet list) | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | -10..10 | 43.94 (ff -40C KM=max vctrl=max C=10u fu=4.05MHz) | UNMET (listed) (3 lines) |
 | bias_tree_headroom | (unmet list) | Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | -22.99 (ss 125C 1.8V max trim bias-tree branch) | UNMET (listed) (6 lines) |
 
 Unmet figures (13, `spec/unmet.toml`; `make release` refuses while it holds a row):
 
 - **bias_current_brief**: Bias current within +-20 % over corners, temperature and +-10 % supply - measured -30.2 % (hh/-40 C/1.62 V) .. +52.5 % (ll/125 C/1.98 V) [short grid tt/27, ss/125, ff/-40 plus hh/-40 and ll/125, 1.62/1.8/1.98 V, deviation from tt/27 C/1.8 V]
 - **cab_current**: CAB current at most 300 uA - measured tiled CAB with transconductor rev 4, worst legal configuration: 307.0 uA (tt/27, 1.8 V), 316.5 (tt/27, 1.98 V), 376.4 / 390.3 uA (ss/125, 1.8 / 1.98 V); ff/-40 passes (257.9 / 265.6 uA) [cab_tiled_dc bench (three transconductors with enables, op-amp, arrays, switches, four bias-tree branches; the constant-gm core apart), short grid]
-- **cab_area**: area at most 200 x 200 um - measured no measurement: no CAB layout yet; floorplan estimate 105,111 um2 (a 324 um square), of which the two capacitor arrays as laid out 44,152 um2 and 21 transmission gates 18,484 um2 (reports/cab_floorplan.md) [bounding box of the CAB GDS]
+- **cab_area**: area at most 200 x 200 um - measured no measurement: no CAB layout yet; floorplan estimate 93,244 um2 (a 305 um square), of which the two capacitor arrays as laid out over their bit switches 7,671 um2 (53.4 x 71.8 um each), 18 routing switches 9,619 um2 (31.7 x 16.9 um each) and the three transconductors 57,634 um2 (device-list estimate x 4) (reports/cab_floorplan.md) [bounding box of the CAB GDS]
 - **gm_dev_incremental**: Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) - measured transconductor rev 4: 7.19 % (ff/-40, KM 6, max trim), 2.62 % (ss/125), 2.00 % (tt/27); full grid up to 12.5 % (fs/-40) [transconductor gm bench, every KM code, both trim ends, short grid]
-- **integrator_excess_phase**: Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) - measured op-amp rev 4 (second stage cut to its PM margin, loop fu 21.8-36.4 MHz): 44.2 deg lag (ff/-40, fu 4.05 MHz), 42.7 (tt/27, 3.77 MHz), 41.3 (ss/125, 3.50 MHz); rev 3 was 12.3-18.0 deg [cab bench, KM=8, max trim, capacitor code 10, short grid]
+- **integrator_excess_phase**: Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) - measured op-amp rev 4 (second stage cut to its PM margin, loop fu 21.8-36.4 MHz): 44.2 deg lag (ff/-40, fu 4.05 MHz), 42.7 (tt/27, 3.77 MHz), 41.3 (ss/125, 3.50 MHz); with the binary-weighted bit switches of issue 14 (their zero adds a small lead): 43.9, 42.5, 41.1 deg; rev 3 was 12.3-18.0 deg [cab bench, KM=8, max trim, capacitor code 10, short grid]
 - **postlayout_table**: One CAB laid out whole ... It must pass DRC and LVS and meet the table after RC extraction. The 1x1 size passes the full table after extraction at tt, ss and ff. - measured no measurement: no CAB layout yet (transmission gate and capacitor arrays are signed off as leaf cells) [Magic RC extraction of the CAB]
 - **array_signoff**: Sizes 1x1, 1x2 and 2x2 are generated, DRC-clean and LVS-matched. - measured no measurement: the compiler writes SPICE, Verilog and datasheets but no GDS or LEF [1x1, 1x2, 2x2]
 - **pid_case**: Configuration benches ... integrator, first-order low-pass, PI controller, and a two-CAB biquad band-pass (issue 13: and a PID controller as in the thesis, tests/cases/pid.toml) - measured no measurement: no PID case yet (the CAB architecture for it is in reports/cab.md) [configuration bench through the transistor-level scan chain]

@@ -257,10 +257,12 @@ ring of dummy units and a row of full-size gates beside the array).
 - Compaction to save area (issue 14, done): the 4-bit array is 53.4 x 71.8 um over its own
   switches (was 186 x 119 um), inside the issue's target of about 60 x 80 um; the CAB routing switch
   n28p60 is 31.7 x 16.9 um (the full-size gate 42 x 21 um stays for the switch matrix).
-- `reports/spec_results.json` and the README status were not regenerated (`make spec`, `make
-  status`): the switch_ron row now also measures the routing switch (short grid worst 0.516 kOhm,
-  ff/-40/1.62 V; full grid 1.667 kOhm) and the cap arrays carry the new bit switches (schematic
-  DNL 0.0046 LSB over 10 runs in tests/test_cap_array.py).
+- `reports/spec_results.json` and the README status regenerated from one short-form run of every
+  block (`python3 -m ibtessa spec --short --json ...`, 18 min 24 s on one core: 109 passed,
+  27 unmet (listed), 0 failed): the switch_ron row now also measures the routing switch (short
+  grid worst 0.5165 kOhm, ff/-40/1.62 V); with the binary-weighted bit switches the integrator's
+  fu_max at C = min went 13.32 -> 13.65 MHz (tt) and its excess phase at the 5 MHz end
+  42.7 -> 42.5 deg (still unmet, spec/unmet.toml).
 
 ## Issue 14 tests and run times (one core, `taskset -c 4`)
 
