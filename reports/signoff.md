@@ -268,7 +268,7 @@ ring of dummy units and a row of full-size gates beside the array).
 
 | command | result | time |
 |---|---|---|
-| `pytest -q tests/test_signoff.py tests/test_switch.py tests/test_cap_array.py tests/test_structure.py tests/test_cap_array_layout.py` | 54 passed | 5 min 10 s |
+| `pytest -q tests/test_signoff.py tests/test_switch.py tests/test_cap_array.py tests/test_structure.py tests/test_cap_array_layout.py` | 54 passed | 4 min 27 s (at the last commit; 5 min 10 s earlier) |
 | `pytest -q tests/test_cab.py tests/test_compile.py tests/test_views_unchanged.py tests/test_decks.py` | 55 passed | 4 min 0 s |
 | `pytest -q tests/test_config_benches.py` (integrator, low-pass, PI, band-pass at tt through the transistor-level scan chain, with the routing switch in the CAB) | 4 passed | 20 min 54 s |
 | `make signoff CELL=transmission_gate_n28p60` | PASS | 463 s |
