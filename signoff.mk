@@ -1,5 +1,6 @@
 # Physical sign-off (issue 6). Included by the Makefile:  include signoff.mk
 #   make signoff CELL=transmission_gate     generate -> DRC (Magic + KLayout) -> LVS -> PEX -> post-layout Ron
+#   make signoff CELL=transmission_gate_n28p60  the CAB routing switch (Ron post-layout at 1.62 and 1.8 V)
 #   make signoff CELL=cap_array             (also cap_array_3b, cap_array_5b)
 #   make signoff CELL=transconductor        (+ the quad check: guard rings, shield, common centroid)
 #   make signoff CELL=opamp                 (+ its benches on the extracted netlist, tt/27 ss/125 ff/-40)
@@ -9,7 +10,7 @@ CELL ?= transmission_gate
 #   make signoff CELL=constant_gm_bias      (+ bias current and start-up post-layout; also CELL=bias_branch)
 #   make signoff CELL=cab_m3_c4             the CAB top (cab_m<M>_c<C>): DRC, LVS against the compiled CAB, size
 #   make signoff CELL=scan_chain_25         the scan chain (scan_chain_<N>, kit standard cells): DRC, LVS, size
-SIGNOFF_CELLS ?= transmission_gate cap_array_3b cap_array cap_array_5b transconductor opamp constant_gm_bias bias_branch cab_m3_c4 scan_chain_25
+SIGNOFF_CELLS ?= transmission_gate transmission_gate_n28p60 cap_array_3b cap_array cap_array_5b transconductor opamp constant_gm_bias bias_branch cab_m3_c4 scan_chain_25
 PYTHON ?= python3
 
 .PHONY: signoff signoff-all signoff-test signoff-arrays
