@@ -202,17 +202,16 @@ def accesses(ly: db.Layout, cell: db.Cell, facing: str, t: db.DCplxTrans = db.DC
             if poly.is_empty():
                 raise ValueError(f"{cell.name}: pin {name} has no {layer} under its text")
             tb = poly.bbox().to_dtype(ly.dbu)
-            left_gap, right_gap = b.left - bb.left, bb.right - b.right
             if layer == "m3" and near_gap < 1.0 and (tb.width() < 1.5 or tb.height() > 4 * tb.width()):
                 # the end of a track that runs to the facing edge (a composed cell's pin):
                 # out past the edge in m3, via3, then the met4 column
                 edge = bb.bottom if down else bb.top
                 acc = Access(name, "edge3", b.left, b.right, b.center().y, poly, layer,
                              y_via=edge - EDGE3_VIA if down else edge + EDGE3_VIA)
-            elif layer == "m3" and min(left_gap, right_gap) < 1.0 and tb.width() < 1.5 + b.width():
-                # a met3 pin on a side edge: out past that edge in m3, via3, and a met4 column
-                # beside the leaf down (up) to the channel
-                side = "left" if left_gap < right_gap else "right"
+            elif layer == "m3" and tb.width() < 1.5 + b.width() and _side_clear(metal[layer], poly, b, bb, ly.dbu):
+                # a met3 pin with a clear met3 path to a side edge: out past that edge in m3,
+                # via3, and a met4 column beside the leaf down (up) to the channel
+                side = _side_clear(metal[layer], poly, b, bb, ly.dbu)
                 acc = Access(name, "side", b.left, b.right, b.center().y, poly, layer,
                              y_via=bb.left if side == "left" else bb.right, side=side)
             else:
@@ -224,6 +223,19 @@ def accesses(ly: db.Layout, cell: db.Cell, facing: str, t: db.DCplxTrans = db.DC
         if any(a.kind != "far" for a in accs):
             out[name] = [a for a in accs if a.kind != "far"]
     return out
+
+
+def _side_clear(m3: db.Region, poly: db.Region, b: db.DBox, bb: db.DBox, dbu: float) -> str:
+    """'left' or 'right' when nothing of the leaf's met3 but the pin's own shape lies between the
+    pin and that edge of the leaf (within the met3 spacing of the stub); the nearer side first;
+    '' when neither is clear."""
+    others = m3 - poly
+    y1, y2 = b.center().y - 0.2 - 0.3, b.center().y + 0.2 + 0.3
+    for side in sorted(("left", "right"), key=lambda sd: (b.left - bb.left) if sd == "left" else (bb.right - b.right)):
+        x1, x2 = (bb.left - 0.1, b.left) if side == "left" else (b.right, bb.right + 0.1)
+        if others.interacting(db.Region(db.DBox(x1, y1, x2, y2).to_itype(dbu))).is_empty():
+            return side
+    return ""
 
 
 # a met4 column drops onto a pin track through a via stack; the landing pads of each via
