@@ -42,7 +42,7 @@ def test_connectivity_is_the_compiled_cab(cab_sch):
     assert ports == subckt_ports(cab_sch, CAB)
     cells = sorted(i.cell for i in insts)
     assert cells.count("transconductor") == 3 and cells.count("opamp") == 1
-    assert cells.count("cap_array") == 2 and cells.count("transmission_gate") == 18
+    assert cells.count("cap_array") == 2 and sum(c.startswith("transmission_gate") for c in cells) == 18
     assert len(fets) == 10 and {f.kind for f in fets} == {"nfet", "pfet"}
 
 

@@ -82,7 +82,7 @@ def test_unmet_list_loads_and_names_every_field():
     # the brief figure behind the milestone-1 revision stays listed with its own check
     bias = next(u for u in unmet if u.row == "bias_current")
     assert bias.checks and bias.checks[0].min == -20.0 and bias.checks[0].max == 20.0
-    assert {"cab_area", "postlayout_table", "array_signoff"} <= ids
+    assert {"cab_area", "postlayout_table", "array_density"} <= ids
 
 
 def test_listed_row_failure_is_unmet_not_fail():

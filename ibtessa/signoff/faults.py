@@ -263,24 +263,24 @@ def _cab_meta(gds) -> dict:
 
 
 def cab_short_tracks(gds, net1: str = "xp") -> Path:
-    """An m3 bridge from `net1`'s channel track to the nearest track above it whose span
-    overlaps (a net shorted in the CAB layout)."""
+    """An m3 bridge from `net1`'s channel track to the nearest other track whose span overlaps
+    (a net shorted in the CAB layout)."""
     meta = _cab_meta(gds)
     ty, sp = meta["tracks"], meta["spans"]
     lo1, hi1 = sp[net1]
-    for y2, net2 in sorted((y, n) for n, y in ty.items() if y > ty[net1]):
+    for _, y2, net2 in sorted((abs(y - ty[net1]), y, n) for n, y in ty.items() if n != net1 and y != ty[net1]):
         lo, hi = max(lo1, sp[net2][0]), min(hi1, sp[net2][1])
         if hi - lo > 2.0:
             break
     else:
-        raise ValueError(f"no track above {net1} overlaps its span")
+        raise ValueError(f"no other track overlaps the span of {net1}")
     dst = _copy(gds, f"cab_short_{net1}_{net2}")
     _copy_meta(gds, dst)
     ly = db.Layout()
     ly.read(str(dst))
     top = ly.cell(meta["cell"])
     x = (lo + hi) / 2
-    top.shapes(ly.layer(*L["m3"])).insert(db.DBox(x, ty[net1], x + 0.5, y2))
+    top.shapes(ly.layer(*L["m3"])).insert(db.DBox(x, min(ty[net1], y2), x + 0.5, max(ty[net1], y2)))
     ly.write(str(dst))
     return dst
 

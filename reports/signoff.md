@@ -377,48 +377,53 @@ extraction, the CAB's benches on schematic and extracted netlists at tt/27, ss/1
 Tests: `tests/test_cab_layout.py` (DRC both decks, LVS with pins, planted short and open in the
 CAB's channel, post-layout short form at tt/27).
 
-How it is built (`ibtessa/cells/cab/layout.py`): the compiler's CAB netlist (`cab.spice.j2`,
-written by `ibtessa.compiler.views.spice`) is read with `klayout.db.Netlist`; each subcircuit
-instance becomes an instance of its block's signed-off layout, and the CAB's own ten routing-logic
-devices become one generated cell. Connectivity comes from the netlist only, so LVS matches by
-construction. Floorplan: row A (transconductors, pins up), one routing channel (met3 tracks,
-constrained left-edge assignment; met4 columns from every pin, via stacks onto met1/2/3 pin
-tracks, met5 for a pin on a leaf's far edge), row B (op-amp, capacitor arrays, transmission gates
-stacked three high, logic; pins down, slots in barycentric order).
+How it is built (`ibtessa/compose.py`, `ibtessa/cells/cab/layout.py`): the compiler's CAB netlist
+(`cab.spice.j2`, written by `ibtessa.compiler.views.spice`) is read with `klayout.db.Netlist`;
+each subcircuit instance becomes an instance of its block's signed-off layout, and the CAB's own
+ten routing-logic devices become one generated cell. Connectivity comes from the netlist only,
+so LVS matches by construction. Floorplan: row A (the three transconductors, turned so that
+their pins face the channel), one routing channel (met3 tracks, constrained left-edge
+assignment; met4 columns from every pin, via stacks onto met1/2/3 pin tracks, met3 stubs from
+pins on a leaf's side, met5 for a pin on a leaf's far edge), row B (op-amp, capacitor arrays,
+logic); the 18 routing switches in stacks of three dealt to the narrower row. Every CAB pin is a
+met3 track end on its left edge, where the array reaches it.
 
-Measured (16 Dec 2026, with the leaf layouts at commit 78d70bf..14bafcc):
+Measured (16 Dec 2026):
 
-| item | value |
-|---|---|
-| size | 2469.6 x 402.5 um (brief: at most 200 x 200 um; set by three 818.5 um wide transconductors) |
-| channel | 24 tracks, 24.4 um (one track per net would be 52 tracks, 46.8 um) |
-| DRC | Magic drc(full) 0 (flattened), KLayout sky130A_mr FEOL+BEOL 0 |
-| LVS | CLEAN against `cab_m3_c4` (57 tied dummies dropped; floating well ports dropped level by level) |
-| planted faults | m3 bridge between two channel tracks: NETLIST_MISMATCH; 1 um cut in the `xp` track: NETLIST_MISMATCH |
-| PEX C | 3418 C, 420 devices/instances, 36 s |
-| flow run time | 98 s without simulation on one core |
+| item | first CAB (old leaves) | CAB with the compact leaves |
+|---|---|---|
+| size | 2469.6 x 402.5 um | **338.5 x 240.3 um** (brief: at most 200 x 200 um; listed) |
+| leaves | transconductor 818.5 x 257.6, arrays 186.1 x 118.7, gates 42.0 x 21.0 | transconductor 68.2 x 126.8, arrays 53.4 x 71.8, routing switch 31.7 x 16.9 |
+| DRC | Magic 0 (flattened), KLayout 0 | Magic 0 (flattened), KLayout 0 |
+| LVS | CLEAN (57 tied dummies dropped) | CLEAN (42 tied dummies dropped) |
+| PEX C | 3418 C, 420 devices/instances | 3776 C, 433 devices/instances |
+| flow, no simulation / with the short-grid post-layout benches | 98 s / - | - / 196 s on 2 cores |
+
+The planted faults in the CAB (an m3 bridge between two channel tracks; a 1 um cut in the `xp`
+track) both give NETLIST_MISMATCH.
 
 Magic's hierarchical drc(full) reports "Can't overlap those layers" along the implant bands of
-the transconductor's quad guard rings whenever the transconductor is a subcell (also inside a
-bare wrapper cell), not when it is the top cell and not on the same shapes flattened; KLayout's
-flat deck reports nothing there. The CAB is therefore checked flattened in Magic (every rule of
-drc(full) on the geometry that is made).
+the old transconductor's quad guard rings whenever it is a subcell (also inside a bare wrapper
+cell), not when it is the top cell and not on the same shapes flattened; KLayout's flat deck
+reports nothing there. The CAB is therefore checked flattened in Magic (every rule of drc(full)
+on the geometry that is made).
 
-Post-layout (C extraction), schematic / extracted, `make signoff CELL=cab_m3_c4`:
+Post-layout (C extraction), schematic / extracted, the compact CAB:
 
 | quantity | tt 27 C | ss 125 C | ff -40 C | limit (brief) |
 |---|---|---|---|---|
-| fu, KM 1, min trim, C max (MHz) | 0.137 / 0.145 | 0.125 / 0.129 | 0.151 / 0.165 | <= 0.2 (0.2 to 5 MHz) |
-| fu, top KM, max trim, C min (MHz) | 12.88 / 4.24 | 12.13 / 3.96 | 13.59 / 4.46 | >= 5 (0.2 to 5 MHz) |
-| phase at fu, lo (deg) | -89.2 / -74.0 | -89.2 / -73.5 | -89.3 / -74.0 | (ideal -90) |
-| excess phase at C code 10 (deg) | 43.3 / 85.0 | 41.8 / 84.1 | 44.8 / 82.7 | +-10 (unmet list) |
-| CAB current, worst configuration (uA) | 316.5 / 316.5 | 390.3 / 385.5 | 265.6 / 270.3 | <= 300 (300 uA) |
+| fu, KM 1, min trim, C max (MHz) | 0.137 / 0.131 | 0.125 / 0.117 | 0.151 / 0.147 | <= 0.2 (0.2 to 5 MHz) |
+| fu, top KM, max trim, C min (MHz) | 13.19 / 9.58 | 12.41 / 8.97 | 13.91 / 10.17 | >= 5 (0.2 to 5 MHz) |
+| phase at fu, hi (deg) | -184.3 / -194.4 | -183.6 / -193.2 | -184.9 / -195.6 | (ideal -90) |
+| fu at C code 10 (MHz) | 3.77 / 3.31 | 3.50 / 3.04 | 4.06 / 3.61 | |
+| excess phase there (deg) | 43.0 / 50.9 | 41.6 / 48.9 | 44.5 / 53.4 | +-10 (unmet list) |
+| CAB current, worst configuration (uA) | 316.5 / 316.5 | 390.3 / 385.6 | 265.6 / 270.3 | <= 300 (300 uA) |
 
-The extracted CAB loses the top of its range: the 2.5 mm channel tracks of `xp`/`xn` and the
-outputs load the virtual ground and the op-amp, and the lead at the low end (-74 deg) is
-feed-forward coupling into the virtual ground. These numbers are for a layout that is 12x too
-wide; they are in spec/unmet.toml (`postlayout_table`) and are re-measured when the compact
-leaves land.
+With the first (2.5 mm wide) CAB the extracted fu_max was 4.24 / 3.96 / 4.46 MHz and the excess
+phase 85.0 / 84.1 / 82.7 deg: the channel wires of the virtual ground and the outputs were the
+load. The compact CAB keeps the integrator range after extraction; the excess phase (a circuit
+matter: op-amp bandwidth and the 1:4 output mirrors) and the current stay in the unmet list.
+
 ## Transconductor (issue 14, first bullet)
 
 `make signoff CELL=transconductor` (`python3 -m ibtessa.signoff.flow transconductor`) runs generate, Magic `drc(full)`, KLayout `sky130A_mr.drc` (FEOL + BEOL), netgen LVS against the xschem netlist, the quad check (`ibtessa/signoff/quad_check.py`) and Magic C and flat RC extraction.
