@@ -29,7 +29,8 @@ make signoff CELL=cap_array                             # ... the 4-bit array ov
 make signoff CELL=transconductor                        # ... and the guard-ring / shield / common-centroid check of the input quad
 make signoff CELL=constant_gm_bias                      # ... post-layout bias current and start-up at tt/27, ss/125, ff/-40 (also CELL=bias_branch)
 make signoff CELL=opamp                                 # ... and the op-amp's benches on the extracted netlist (tt/27, ss/125, ff/-40)
-make signoff CELL=cab_m3_c4                             # the CAB top from the compiled CAB netlist: DRC (both decks), LVS, quad check, size
+make signoff CELL=cab_m3_c4                             # the CAB top from the compiled CAB netlist: DRC (both decks), LVS, quad check, size, post-layout CAB benches
+make signoff-arrays                                     # arrays 1x1, 1x2, 2x2 as layout: DRC (both decks) and LVS each (reports/array_layout.md)
 make signoff CELL=scan_chain_25                         # the scan chain (any scan_chain_<N>): kit cells in rows, DRC (both decks), LVS at transistor level, size, post-layout shift (N <= 32)
 make -f config.mk config-benches                        # the four configuration benches at tt/ss/ff (not in CI)
 make configure-example                                  # the configure example below with --simulate and its Bode plot (not in CI)
