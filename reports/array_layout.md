@@ -27,7 +27,7 @@ ahead of the compiled netlist).
 | 1x1 | 3, 3 | 360.7 x 543.2 | 0 / 0 | CLEAN | 66 s |
 | 1x1 | 5, 3 | 375.9 x 635.2 | 0 / 0 | CLEAN | 69 s |
 | 1x1 | 4, 2 | 360.7 x 554.1 | 0 / 0 | CLEAN | 70 s |
-| 1x1 | 4, 4 | (see `make signoff-arrays` output) | 0 / 0 | CLEAN | 74 s |
+| 1x1 | 4, 4 | 375.9 x 559.7 | 0 / 0 | CLEAN | 74 s |
 
 With the old leaves (818.5 um wide transconductors) the same flow gave 1x1 375.9 x 706.4, 1x2
 582.8 x 909.4 and 2x2 1166.6 x 1338.0 um, also DRC 0/0 and LVS CLEAN.
