@@ -1,5 +1,5 @@
 * opamp_tran: large-signal characterisation (no spec limit): slew rate and output swing.
-* vcm = {{vcm}} V, 5.8 uA into ibn (the CAB bias-tree branch), {{cload}} F per output.
+* vcm = {{vcm}} V, 2.9 uA into ibn (the CAB bias-tree branch), {{cload}} F per output.
 * (1) slew: capacitive inverting amplifier, gain -1 (Cs = Cf = 2.5 pF, 10 MOhm across each Cf
 *     for DC), differential input step of {{vstep}} V (each side +-{{vstep}}/2 around vcm), 1 ns
 *     edges. Slew = differential output slope between 30 % and 70 % of each output step (V/s,
@@ -13,7 +13,7 @@
 .temp {{temp}}
 VDD vdd 0 {{vdd}}
 VCM vcm 0 {{vcm}}
-IB vdd ibn dc 5.8u
+IB vdd ibn dc 2.9u
 * --- slew circuit
 XA vdd 0 ap an vcm ibn aop aon opamp
 VSTP sp 0 pulse({{vcm - vstep/4}} {{vcm + vstep/4}} 200n 1n 1n 1.5u 4u)

@@ -204,6 +204,13 @@ def tree_branch_uA(i_ref_uA: float) -> float:
     return i_ref_uA * (array.w_tree_um / array.l_tree_um) / (b.w_p_um / b.l_p_um)
 
 
+def tree_wl_ratio() -> float:
+    """W/L of a bias-tree branch against the bias cell's 1:1 output M15."""
+    from ibtessa.cells.constant_gm_bias import devices as b
+    from ibtessa.compiler import array
+    return (array.w_tree_um / array.l_tree_um) / (b.w_p_um / b.l_p_um)
+
+
 def transconductor_current_uA(i_ibn_uA: float, km: int | None = None) -> dict[str, float]:
     """Supply current of one enabled transconductor (cells/transconductor/devices.py) at top KM
     (every mirror bit on) and maximum trim, by the mirror ratios of its devices from the ibn diode
@@ -485,7 +492,7 @@ def analyse(params: list[CornerParams] | None = None, plan: Plan = PLAN, op_grid
     g = c["gm"]
     out["cab_current"] = dict(
         prediction=f"from the cells' devices.py: constant-gm I = 2(1-1/sqrt m)^2/(K' W/L R_B^2) = {i_ref:.2f} uA "
-        f"(tt 27 C, R_B {rb[tw]/1e3:.2f} kOhm); bias-tree branch {c['branch']:.2f} uA (W/L 1/2 of the 1:1 output); "
+        f"(tt 27 C, R_B {rb[tw]/1e3:.2f} kOhm); bias-tree branch {c['branch']:.2f} uA (W/L {tree_wl_ratio():g} of the 1:1 output); "
         f"each transconductor at KM={g['_km']}, max trim {c['gm_each']:.1f} uA (tail {g['tail']:.1f}, "
         f"outputs {g['out']:.1f} = 2 x {g['_km']} x {g['_unit']:g} x residual {g['_residual']:.2f}, followers "
         f"{g['fol']:.1f}, pb/I0/trim/CMFB {g['pb'] + g['i0'] + g['trim'] + g['cmfb']:.1f}); op-amp "

@@ -46,8 +46,8 @@ def test_cab_area(short_meas):
 
 def test_integrator_excess_phase_near_5MHz(short_meas):
     """The integrator set near the top of the range (fu ~ 5 MHz): its excess phase is measured at
-    every grid point and held (+-10 deg) through the unmet list until the CAB meets it."""
-    lines = _lines(short_meas, "integrator_fu")
+    every grid point and held (+-10 deg) by its derived row (issue 13; met since rev 5)."""
+    lines = _lines(short_meas, "integrator_excess_phase")
     ex = [l for l in lines if l.check.quantity == "excess_phase_deg"]
     assert len(ex) == 3 and not problems(lines)
     for l in ex:

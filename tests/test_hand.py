@@ -130,7 +130,8 @@ def test_cab_current_is_the_sum_of_the_drawn_branches():
     from ibtessa.cells.transconductor import devices as t
     c = hand.cab_current_uA(10.0)
     ib = c["branch"]
-    assert ib == pytest.approx(5.0)   # W/L 4/2 against the bias cell's 8/2 output
+    assert ib == pytest.approx(2.5)   # W/L 2/2 against the bias cell's 8/2 output
+    assert ib == pytest.approx(10.0 * hand.tree_wl_ratio())
     g = c["gm"]
     assert g["_km"] == 2 ** t.MIRROR_BITS
     assert g["out"] == pytest.approx(2 * g["_km"] * g["_unit"] * g["_residual"])

@@ -50,10 +50,10 @@ def test_plan_follows_device_list():
                 assert a.dev == b.dev or tl.partner(a.dev, {b.dev}) == b.dev, (r, a.name, b.name)
     quad = [u.dev for r, us in rows if r == "quad" for u in us[1:-1]]
     assert quad in (["M1", "M4", "M3", "M2"], ["M2", "M3", "M4", "M1"])
-    # binary units spread: MO1_2's 4 units are not adjacent in the half row
+    # binary units spread: MO1_2's units (4 x mir_ratio single-finger devices) are not adjacent
     nmir = [u.dev for r, us in rows if r == "nmir" for u in us]
     pos = [i for i, d in enumerate(nmir) if d == "MO1_2"]
-    assert len(pos) == 4 and min(b - a for a, b in zip(pos, pos[1:])) > 1
+    assert len(pos) == 4 * dv.mir_ratio and min(b - a for a, b in zip(pos, pos[1:])) > 1
 
 
 def test_layout_follows_sizes(tmp_path):

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=9.2 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=2 W=4.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -124,18 +124,18 @@ C {lab_pin.sym} 1700 370 0 0 {name=l93 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1660 400 0 0 {name=l94 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1700 430 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1700 400 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=RZ1 L=14.5 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 0 600 0 0 {name=RZ1 L=16 model=res_high_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l97 sig_type=std_logic lab=o1n}
 C {lab_pin.sym} 0 630 0 0 {name=l98 sig_type=std_logic lab=zp}
 C {lab_pin.sym} -20 600 0 0 {name=l99 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 240 600 0 0 {name=RZ2 L=14.5 model=res_high_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 240 600 0 0 {name=RZ2 L=16 model=res_high_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 240 570 0 0 {name=l100 sig_type=std_logic lab=o1p}
 C {lab_pin.sym} 240 630 0 0 {name=l101 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 220 600 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 600 0 0 {name=CC1 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 600 0 0 {name=CC1 model=cap_mim_m3_1 W=13 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 570 0 0 {name=l103 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 480 630 0 0 {name=l104 sig_type=std_logic lab=zp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=CC2 model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=CC2 model=cap_mim_m3_1 W=13 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l105 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 720 630 0 0 {name=l106 sig_type=std_logic lab=zn}
 C {iopin.sym} 0 1000 0 0 {name=p1 lab=vdd}

@@ -39,7 +39,7 @@ C {lab_pin.sym} 1220 30 0 0 {name=l25 sig_type=std_logic lab=vcmfb}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 -30 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB L=2 W=11.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=MB L=2 W=5.8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 0 {name=l29 sig_type=std_logic lab=ibi}
 C {lab_pin.sym} 1380 0 0 0 {name=l30 sig_type=std_logic lab=ibi}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 sig_type=std_logic lab=vss}
@@ -79,22 +79,22 @@ C {lab_pin.sym} 420 230 0 0 {name=l57 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 380 200 0 0 {name=l58 sig_type=std_logic lab=gb2}
 C {lab_pin.sym} 420 170 0 0 {name=l59 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 420 200 0 0 {name=l60 sig_type=std_logic lab=vx}
-C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=FA1 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 200 0 0 {name=FA1 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 170 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 200 0 0 {name=l62 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 620 230 0 0 {name=l63 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 620 200 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=FA2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 200 0 0 {name=FA2 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 170 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 200 0 0 {name=l66 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 820 230 0 0 {name=l67 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 820 200 0 0 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=SA1 L=2 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=SA1 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 170 0 0 {name=l69 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 980 200 0 0 {name=l70 sig_type=std_logic lab=ibi}
 C {lab_pin.sym} 1020 230 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 200 0 0 {name=l72 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=SA2 L=2 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 200 0 0 {name=SA2 L=2 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 0 {name=l73 sig_type=std_logic lab=s2}
 C {lab_pin.sym} 1180 200 0 0 {name=l74 sig_type=std_logic lab=ibi}
 C {lab_pin.sym} 1220 230 0 0 {name=l75 sig_type=std_logic lab=vss}
@@ -200,32 +200,32 @@ C {lab_pin.sym} 620 570 0 0 {name=l153 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 580 600 0 0 {name=l154 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 620 630 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 600 0 0 {name=l156 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS1 L=4 W=8.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MS1 L=4 W=8.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 570 0 0 {name=l157 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 780 600 0 0 {name=l158 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 820 630 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 600 0 0 {name=l160 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS2 L=4 W=8.4 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 600 0 0 {name=MS2 L=4 W=8.6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 570 0 0 {name=l161 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 980 600 0 0 {name=l162 sig_type=std_logic lab=nsr}
 C {lab_pin.sym} 1020 630 0 0 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=l164 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MD1 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 600 0 0 {name=MD1 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 570 0 0 {name=l165 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1180 600 0 0 {name=l166 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1220 630 0 0 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l168 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MD2 L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 600 0 0 {name=MD2 L=0.35 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l169 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1380 600 0 0 {name=l170 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1420 630 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 600 0 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MO1 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 600 0 0 {name=MO1 L=0.35 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 570 0 0 {name=l173 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 600 0 0 {name=l174 sig_type=std_logic lab=d1}
 C {lab_pin.sym} 1620 630 0 0 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 600 0 0 {name=l176 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MO2 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 600 0 0 {name=MO2 L=0.35 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l177 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1780 600 0 0 {name=l178 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 1820 630 0 0 {name=l179 sig_type=std_logic lab=vss}
@@ -280,12 +280,12 @@ C {lab_pin.sym} 1420 770 0 0 {name=l217 sig_type=std_logic lab=gn2_0}
 C {lab_pin.sym} 1380 800 0 0 {name=l218 sig_type=std_logic lab=b0_b}
 C {lab_pin.sym} 1420 830 0 0 {name=l219 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1420 800 0 0 {name=l220 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MO1_0 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=MO1_0 L=0.35 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l221 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1580 800 0 0 {name=l222 sig_type=std_logic lab=gn1_0}
 C {lab_pin.sym} 1620 830 0 0 {name=l223 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 800 0 0 {name=l224 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MO2_0 L=2 W=4 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 800 0 0 {name=MO2_0 L=0.35 W=0.5 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 770 0 0 {name=l225 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1780 800 0 0 {name=l226 sig_type=std_logic lab=gn2_0}
 C {lab_pin.sym} 1820 830 0 0 {name=l227 sig_type=std_logic lab=vss}
@@ -355,12 +355,12 @@ C {lab_pin.sym} 2020 970 0 0 {name=l277 sig_type=std_logic lab=gn2_1}
 C {lab_pin.sym} 1980 1000 0 0 {name=l278 sig_type=std_logic lab=b1_b}
 C {lab_pin.sym} 2020 1030 0 0 {name=l279 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 1000 0 0 {name=l280 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=MO1_1 L=2 W=4 nf=4 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2200 1000 0 0 {name=MO1_1 L=0.35 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 970 0 0 {name=l281 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2180 1000 0 0 {name=l282 sig_type=std_logic lab=gn1_1}
 C {lab_pin.sym} 2220 1030 0 0 {name=l283 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2220 1000 0 0 {name=l284 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MO2_1 L=2 W=4 nf=4 mult=2 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MO2_1 L=0.35 W=0.5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l285 sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 1200 0 0 {name=l286 sig_type=std_logic lab=gn2_1}
 C {lab_pin.sym} 20 1230 0 0 {name=l287 sig_type=std_logic lab=vss}
@@ -430,12 +430,12 @@ C {lab_pin.sym} 220 1370 0 0 {name=l337 sig_type=std_logic lab=gn2_2}
 C {lab_pin.sym} 180 1400 0 0 {name=l338 sig_type=std_logic lab=b2_b}
 C {lab_pin.sym} 220 1430 0 0 {name=l339 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l340 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MO1_2 L=2 W=4 nf=4 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MO1_2 L=0.35 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 0 {name=l341 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 380 1400 0 0 {name=l342 sig_type=std_logic lab=gn1_2}
 C {lab_pin.sym} 420 1430 0 0 {name=l343 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1400 0 0 {name=l344 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MO2_2 L=2 W=4 nf=4 mult=4 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MO2_2 L=0.35 W=0.5 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 0 {name=l345 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 580 1400 0 0 {name=l346 sig_type=std_logic lab=gn2_2}
 C {lab_pin.sym} 620 1430 0 0 {name=l347 sig_type=std_logic lab=vss}

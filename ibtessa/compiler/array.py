@@ -30,7 +30,7 @@ pair of transmission gates (one scan bit `sm<i>`) from each source: the array in
 
 Bias tree (`bias_tree_<N>`): one `bias_branch` cell (ibtessa/cells/bias_branch: a PMOS cascode
 current source) per ibn pin (4 per CAB: GmA, GmB, GmC, op-amp), gates on vbp1/vbp2 of the ONE
-constant_gm_bias, the same sizes as the bias cell's own iout mirrors at half width (W=4 L=2 nf=2): ~5.8 uA each. The bias cell's iout0/iout1 are parked at vdd.
+constant_gm_bias, the same sizes as the bias cell's own iout mirrors at a quarter width (W=2 L=2 nf=2): ~2.9 uA each. The bias cell's iout0/iout1 are parked at vdd.
 
 Scan chain (`scan_chain_<N>`, ibtessa/cells/scan_chain): flop i (pin q<i>) drives the net named
 by ibtessa.compiler.bitmap.array_bits(...)[i] (dots replaced by underscores, prefixed `cfg_`).
@@ -52,7 +52,7 @@ CAP_BITS_RANGE = (3, 5)
 MIRROR_BITS_RANGE = (2, 4)
 
 # bias-tree branch: its own cell (ibtessa/cells/bias_branch), the bias cell's iout mirror devices
-# (M15/M17) at half width; ~5.8 uA per ibn pin (rev 4, issue 13)
+# (M15/M17) at a quarter width; ~2.9 uA per ibn pin (rev 5; rev 4: half width, ~5.8 uA)
 w_tree_um, l_tree_um, nf_tree = bias_branch.w_um, bias_branch.l_um, bias_branch.nf
 # routing-logic inverters / NOR inside the CAB
 w_inv_n_um, w_inv_p_um, l_inv_um = 0.84, 1.68, 0.15

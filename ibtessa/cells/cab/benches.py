@@ -12,6 +12,7 @@ from __future__ import annotations
 
 from ibtessa import BUILD
 from ibtessa.bench import Bench, Block
+from ibtessa.cells.bias_branch import devices as bias_branch
 from ibtessa.cells.cap_array.devices import NBITS_DEFAULT as CAP_BITS_DEFAULT
 from ibtessa.cells.cap_array.devices import cell_name as cap_cell_name
 from ibtessa.cells.transconductor.benches import VCTRL_MAX_V, VCTRL_MIN_V
@@ -134,7 +135,7 @@ def tiled_dc_jobs(cond, netlist=None, tag: str = "cabt"):
 
 
 # ---- operating point: headroom of every device meant to be saturated (bench cab_op.sp.j2) --------
-W_TREE_UM = 4.0
+W_TREE_UM, NF_TREE = bias_branch.w_um, bias_branch.nf   # the tiled bias-tree branch (cells/bias_branch)
 HR_EXEMPT = ("a_sta", "a_stb")   # trim steering pair: one side is off at either trim end
 SWITCH_PREFIX = ("IV", "TN1", "TN2", "TPN", "TPP", "PD", "PU", "EN")
 
@@ -169,7 +170,7 @@ def op_jobs(cond, netlist=None, vdds=None, trims=("max", "min"), en=(1, 1), tag:
                 vc = VCTRL_MAX_V if tr == "max" else VCTRL_MIN_V
                 km = top if tr == "max" else zero
                 out.append(Job("cab_op.sp.j2", f"{tag}_{corner}_{temp:g}_{v:g}_{tr}", corner=corner, temp=temp,
-                               vdd=v, params=dict(wtree=W_TREE_UM, vctrl_a=vc, vctrl_b=vc, km_a=km, km_b=km,
+                               vdd=v, params=dict(wtree=W_TREE_UM, nftree=NF_TREE, vctrl_a=vc, vctrl_b=vc, km_a=km, km_b=km,
                                                   en_a=en[0], en_b=en[1], probes=op_probes(), trim=tr),
                                netlist=nl, timeout_s=300))
     return out

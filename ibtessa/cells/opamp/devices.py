@@ -8,7 +8,7 @@ from ibtessa.schematic import Device
 CELL = "opamp"
 
 # ---- sizes (um) -------------------------------------------------------------------------------
-w_bias_um, l_bias_um, nf_bias = 9.2, 2.0, 4  # MB0 diode, ~5.8 uA (bias-tree branch, W=4 cascode)
+w_bias_um, l_bias_um, nf_bias = 4.6, 2.0, 2  # MB0 diode, ~2.9 uA (bias-tree branch, W=2 cascode; rev 4: 9.2 nf 4 at 5.8 uA)
 w_tail_um, l_tail_um, nf_tail = 32.0, 2.0, 16  # MT, 2x MB0 -> 20 uA
 w_in_um, l_in_um, nf_in = 20.0, 0.5, 4   # M1/M2
 w_ld_um, w_lc_um, l_l_um = 6.0, 4.5, 0.5 # M3d/M4d diode (4 fingers), M3c/M4c cross-coupled (3)
@@ -19,9 +19,9 @@ w_cmd_um, l_cmd_um = 2.0, 1.0            # M18 CMFB NMOS diode (vcmfb), 5 uA
 w_ctail_um = 4.0                          # MTA/MTB CMFB tails (l_tail_um), ~2.5 uA each
 w_cin_um, l_cin_um = 4.0, 0.5            # M9..M12 CMFB pairs
 w_cp_um, l_cp_um = 2.0, 0.5              # M15/M16/M17 CMFB PMOS diodes/mirror
-cc_w_um = cc_l_um = 19.0                 # Miller MiM cap per side (0.73 pF measured)
+cc_w_um, cc_l_um = 13.0, 19.0           # Miller MiM cap per side 13 x 19 um (rev 5; 19 x 19 = 0.73 pF measured)
 w_su_um, l_su_um = 1.0, 2.0            # MS1/MS2 start-up sinks on o1n/o1p (~1 uA each)
-rz_l_um = 14.5                           # nulling resistor res_high_po_0p35 length (~15.5 kOhm)
+rz_l_um = 16.0                           # nulling resistor res_high_po_0p35 length (rev 5; rev 4: 14.5, ~15.5 kOhm; 18 and 22 break the layout's DRC)
 
 PINS = [("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"), ("vcm", "in"),
         ("ibn", "in"), ("outp", "out"), ("outn", "out")]

@@ -4,7 +4,7 @@ Rev 4 (tiled CAB, issue 13; numbers in the commit messages of branch cab-tiled):
 saturated at 1.8 V), quad 2.52/4 in 1.26 um fingers, follower 4/2 with 2.5 uA sinks, I0 sized as a
 fraction (i0_frac) of a same-L copy of the tail, 1:4 output mirrors (diode one finger, unit four),
 Vb trim ~1/2 of rev 3; CMFB and trim reference = the array's vcm pin (internal vdd/2 divider removed);
-pin en powers the cell down. ibn ~5.8 uA from a W=4 bias-tree branch. The rev 3 text below is history.
+pin en powers the cell down. ibn ~2.9 uA from a W=2 bias-tree branch (rev 5; rev 4: ~5.8 uA, W=4). The rev 3 text below is history.
 
 Topology (reports/transconductor.md has the hand analysis):
   * PMOS input quad M1..M4 (W/L = 5.6/4.3), common source vx, bulk tied to vx (no body effect, as

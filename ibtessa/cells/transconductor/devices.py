@@ -14,13 +14,13 @@ def cell_name(bits: int) -> str:
 # ---- sizes (um); L in um, W is total width --------------------------------------------------
 l_bias_um = 2.0
 w_bias_unit_um = 2.0         # nfet W=2/L=2 carries ~1 uA when mirrored from the 10 uA ibn diode (W=20)
-w_ibn_diode_um = 11.6       # ibn diode: ~5.8 uA (tt/27) from the bias-tree branch
+w_ibn_diode_um = 5.8        # ibn diode: ~2.9 uA (tt/27) from the bias-tree branch, one 5.8 um finger (rev 5; rev 4: 11.6 nf 2 at 5.8 uA)
 i_pb_units = 2               # ~2 uA into the PMOS bias diode
 w_pb_um, l_pb_um = 60.0, 2.0
 w_tail_um, l_tail_um = 600.0, 4.0  # tail = 5x PMOS diode -> Iss ~ 9 uA (wide: low Vdsat; L=4: high ro)
 w_quad_um, l_quad_um, nf_quad = 2.52, 4.0, 2   # 1.26 um fingers: |Vt| ~0.1 V lower than wide fingers (kit bins)
-w_fol_um, l_fol_um = 4.0, 2.0
-i_fol_sink_units = 2.5       # SA sinks ~2.5 uA: follower current 2.5 uA - I_R (I_R <= ~1.6 uA)
+w_fol_um, l_fol_um = 6.0, 2.0   # followers FA (rev 5: W 4 -> 6 with the sinks at 3 units: s level kept, faster s node)
+i_fol_sink_units = 3.0       # SA sinks ~3 uA (rev 5; rev 4: 2.5): follower current 3 uA - I_R (I_R <= ~1.6 uA)
 w_roff_um, l_roff_um = 0.35, 25.0   # each half of the offset resistor (res_high_po), ~29 kOhm
 w_imin_p_um = 19.5           # fixed part of I_R, ~0.65 uA: PMOS mirror of the pb diode (into gb)
 i_trim_tail_units = 1        # steering pair tail ~1 uA
@@ -32,14 +32,20 @@ w_cmfb_pair_um, l_cmfb_pair_um = 8.0, 1.0
 cmfb_tail_units = 1
 w_cmfb_diode_um, l_load_um = 2.0, 1.0
 w_load_unit_um = 8.0
-w_mir_um, l_mir_um, nf_mir = 4.0, 2.0, 4    # output unit: 4 fingers of 1/2 (diode MD: one finger)
-mir_ratio = 4                # output unit (4 fingers) / diode (1 finger): each unit carries 4x the diode residual
+# output mirror (rev 5): diode MD and every output device are the same single-finger device,
+# W/L = 0.5/0.35 (W = 0.42 breaks met1 spacing in the gencell); a unit is mir_ratio of them (m),
+# so the ratio holds at every corner (a 4-finger unit against a 1-finger diode mirrored 3.2..6.3 x
+# at L = 0.5 and 3.8..4.5 x at L = 2: the kit's models differ with nf). Gate area on d1/d2 with
+# every KM unit on: 66 -> 5.8 um2; the mirror pole (~5.5 MHz at KM 8 in rev 4, 41 deg of Gm phase
+# at 5 MHz) moves to ~90 MHz.
+w_mir_um, l_mir_um, nf_mir = 0.5, 0.35, 1
+mir_ratio = 4                # output unit (4 devices) / diode (1 device): each unit carries 4x the diode residual
 w_sw_um, l_sw_um = 1.0, 0.15
 w_en_sw_um = 2.0             # ENS: series enable switch in the ibn input
 MIRROR_BITS = 3
 i_sub_ref_units = 2          # PSR: 2 uA (pb copy) into the L=4 reference diode NSR of the I0 sinks
 w_subref_um, l_sub_um = 4.0, 4.0
-i0_frac = 0.42               # I0 / Iss: residual r = Iss/2 - I0 ~ 0.16 Iss/2 per side; only r is mirrored
+i0_frac = 0.43               # I0 / Iss: residual r = Iss/2 - I0 ~ 0.16 Iss/2 per side; only r is mirrored
 # I0 sinks: I0 = sub_ratio x PSR current, PSR a copy of the tail (same L) -> I0 tracks Iss
 sub_ratio = i0_frac * (w_tail_um / l_tail_um) / (w_pb_um * i_sub_ref_units / i_pb_units / l_pb_um)
 
@@ -69,7 +75,7 @@ def devices(bits: int = MIRROR_BITS) -> list[Device]:
         ("ENPB", "pfet", "pb", "en", "vdd", "vdd", 0.5, l_sw_um, 1, 1),
         ("ENPT", "pfet", "pt", "en", "vdd", "vdd", 0.5, l_sw_um, 1, 1),
         ("ENPC", "pfet", "vcmfb", "en", "vdd", "vdd", 0.5, l_sw_um, 1, 1),
-        ("MB", "nfet", "ibi", "ibi", "vss", "vss", w_ibn_diode_um, l_bias_um, 2, 1),
+        ("MB", "nfet", "ibi", "ibi", "vss", "vss", w_ibn_diode_um, l_bias_um, 1, 1),
         ("MNP", "nfet", "pb", "ibi", "vss", "vss", u * i_pb_units, l_bias_um, 1, 1),
         ("MPB", "pfet", "pb", "pb", "vdd", "vdd", w_pb_um, l_pb_um, 4, 1),
         ("MTAIL", "pfet", "vx", "pb", "vdd", "vdd", w_tail_um, l_tail_um, 60, 1),
@@ -112,10 +118,10 @@ def devices(bits: int = MIRROR_BITS) -> list[Device]:
         ("NSR", "nfet", "nsr", "nsr", "vss", "vss", w_subref_um, l_sub_um, 1, 1),
         ("MS1", "nfet", "d1", "nsr", "vss", "vss", w_subref_um * sub_ratio, l_sub_um, 2, 1),
         ("MS2", "nfet", "d2", "nsr", "vss", "vss", w_subref_um * sub_ratio, l_sub_um, 2, 1),
-        ("MD1", "nfet", "d1", "d1", "vss", "vss", w_mir_um / mir_ratio, l_mir_um, nf_mir // mir_ratio, 1),
-        ("MD2", "nfet", "d2", "d2", "vss", "vss", w_mir_um / mir_ratio, l_mir_um, nf_mir // mir_ratio, 1),
-        ("MO1", "nfet", "outp", "d1", "vss", "vss", w_mir_um, l_mir_um, nf_mir, 1),
-        ("MO2", "nfet", "outn", "d2", "vss", "vss", w_mir_um, l_mir_um, nf_mir, 1),
+        ("MD1", "nfet", "d1", "d1", "vss", "vss", w_mir_um, l_mir_um, nf_mir, 1),
+        ("MD2", "nfet", "d2", "d2", "vss", "vss", w_mir_um, l_mir_um, nf_mir, 1),
+        ("MO1", "nfet", "outp", "d1", "vss", "vss", w_mir_um, l_mir_um, nf_mir, mir_ratio),
+        ("MO2", "nfet", "outn", "d2", "vss", "vss", w_mir_um, l_mir_um, nf_mir, mir_ratio),
         ("ML1", "pfet", "outp", "vcmfb", "vdd", "vdd", w_load_unit_um, l_load_um, 1, 1),
         ("ML2", "pfet", "outn", "vcmfb", "vdd", "vdd", w_load_unit_um, l_load_um, 1, 1),
     ]
@@ -133,8 +139,8 @@ def devices(bits: int = MIRROR_BITS) -> list[Device]:
             (f"TN2N{n}", "nfet", "d2", b, g2, "vss", w_sw_um, l_sw_um, 1, 1),
             (f"TN2P{n}", "pfet", "d2", bb, g2, "vdd", w_sw_um, l_sw_um, 1, 1),
             (f"PD2{n}", "nfet", g2, bb, "vss", "vss", 0.5, l_sw_um, 1, 1),
-            (f"MO1_{n}", "nfet", "outp", g1, "vss", "vss", w_mir_um, l_mir_um, nf_mir, m),
-            (f"MO2_{n}", "nfet", "outn", g2, "vss", "vss", w_mir_um, l_mir_um, nf_mir, m),
+            (f"MO1_{n}", "nfet", "outp", g1, "vss", "vss", w_mir_um, l_mir_um, nf_mir, mir_ratio * m),
+            (f"MO2_{n}", "nfet", "outn", g2, "vss", "vss", w_mir_um, l_mir_um, nf_mir, mir_ratio * m),
             # P load gates: TG from vcmfb, pull-up when off
             (f"TPN{n}", "nfet", "vcmfb", b, gp, "vss", w_sw_um, l_sw_um, 1, 1),
             (f"TPP{n}", "pfet", "vcmfb", bb, gp, "vdd", w_sw_um, l_sw_um, 1, 1),

@@ -26,11 +26,11 @@ VCB2 cb2 0 0
 VCB3 cb3 0 1.8
 
 XBIAS vdd 0 vbp1 vbp2 vbn1 vbn2 vdd vdd constant_gm_bias
-* bias-tree branches as tiled (PMOS cascode W=4 L=2 nf=2 on vbp1/vbp2, ~5 uA): transconductor, op-amp
-XBRS1 brx1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XBRC1 ibgm vbp2 brx1 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XBRS2 brx2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XBRC2 ibop vbp2 brx2 vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+* bias-tree branches as tiled (PMOS cascode W=2 L=2 nf=2 on vbp1/vbp2, ~2.9 uA): transconductor, op-amp
+XBRS1 brx1 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
+XBRC1 ibgm vbp2 brx1 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
+XBRS2 brx2 vbp1 vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
+XBRC2 ibop vbp2 brx2 vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
 XGM vdd 0 inp inn gp gn vctrl ibgm vcm vdd km0 km1 km2 transconductor
 XOA vdd 0 gp gn vcm ibop outp outn opamp
 XCP outp gn cb0 cb1 cb2 cb3 vdd 0 cap_array

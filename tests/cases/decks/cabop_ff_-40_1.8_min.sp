@@ -1,7 +1,7 @@
 * cab_op: operating point of the CAB as tiled (current budget and headroom bench).
 * Two transconductors (GmA, GmB, own KM bits, own trim, own enable), the op-amp in its reset
 * configuration (each output tied to its virtual-ground input, as the CAB's rst switches do) and the
-* CAB's three bias-tree branches (PMOS cascode sources on vbp1/vbp2, W=4.0 L=2 nf=2), all on the CAB
+* CAB's three bias-tree branches (PMOS cascode sources on vbp1/vbp2, W=2.0 L=2 nf=1), all on the CAB
 * supply vdd. The constant-gm bias core (once per array) runs from its own supply vddb.
 * Inputs of both transconductors at vcm = 0.9 V. Conditions: ff, -40.0 C, 1.8 V.
 * Reports: idd_ua (CAB supply: GmA + GmB + op-amp + branches), ia_ua/ib_ua/io_ua/ibr_ua (split), and
@@ -12,7 +12,7 @@
 .include <ROOT>/build/netlist/opamp.spice
 .temp -40.0
 .options gmin=1e-12 abstol=1e-13 reltol=1e-4 itl1=500
-.nodeset v(xp)=0.9 v(xn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xga.vx)=1.6 v(xgb.vx)=1.6 v(xga.s1)=0.27 v(xga.s2)=0.27 v(xgb.s1)=0.27 v(xgb.s2)=0.27
+.nodeset v(xp)=0.9 v(xn)=0.9 v(outp)=0.9 v(outn)=0.9 v(xga.vx)=1.6 v(xgb.vx)=1.6 v(xga.s1)=0.27 v(xga.s2)=0.27 v(xgb.s1)=0.27 v(xgb.s2)=0.27 v(xoa.tail)=0.25 v(xoa.o1n)=1.1 v(xoa.o1p)=1.1
 Vddb vddb 0 1.8
 VDD vdd 0 1.8
 VSA vdd vdda 0
@@ -22,12 +22,12 @@ VST vdd vddt 0
 Vcm vcm 0 0.9
 XBIAS vddb 0 vbp1 vbp2 vbn1 vbn2 vddb vddb constant_gm_bias
 
-XMSa xa vbp1 vddt vddt sky130_fd_pr__pfet_01v8 L=2 W=4.0 nf=2 m=1
-XMCa ibn_a vbp2 xa vddt sky130_fd_pr__pfet_01v8 L=2 W=4.0 nf=2 m=1
-XMSb xb vbp1 vddt vddt sky130_fd_pr__pfet_01v8 L=2 W=4.0 nf=2 m=1
-XMCb ibn_b vbp2 xb vddt sky130_fd_pr__pfet_01v8 L=2 W=4.0 nf=2 m=1
-XMSo xo vbp1 vddt vddt sky130_fd_pr__pfet_01v8 L=2 W=4.0 nf=2 m=1
-XMCo ibn_o vbp2 xo vddt sky130_fd_pr__pfet_01v8 L=2 W=4.0 nf=2 m=1
+XMSa xa vbp1 vddt vddt sky130_fd_pr__pfet_01v8 L=2 W=2.0 nf=1 m=1
+XMCa ibn_a vbp2 xa vddt sky130_fd_pr__pfet_01v8 L=2 W=2.0 nf=1 m=1
+XMSb xb vbp1 vddt vddt sky130_fd_pr__pfet_01v8 L=2 W=2.0 nf=1 m=1
+XMCb ibn_b vbp2 xb vddt sky130_fd_pr__pfet_01v8 L=2 W=2.0 nf=1 m=1
+XMSo xo vbp1 vddt vddt sky130_fd_pr__pfet_01v8 L=2 W=2.0 nf=1 m=1
+XMCo ibn_o vbp2 xo vddt sky130_fd_pr__pfet_01v8 L=2 W=2.0 nf=1 m=1
 VCTA vctrl_a 0 0.0
 VCTB vctrl_b 0 0.0
 VENA en_a 0 1.8

@@ -1,6 +1,6 @@
 * opamp_cmfb_loopgain: loop gain of the op-amp's common-mode feedback loop.
 * The op-amp runs as in opamp_loopgain (unity-gain differential feedback outp->inn, outn->inp,
-* 2e-12 F per output, vcm = 0.9 V, 5.8 uA into ibn (the CAB bias-tree branch)). The CMFB loop is broken at vcmfb:
+* 2e-12 F per output, vcm = 0.9 V, 2.9 uA into ibn (the CAB bias-tree branch)). The CMFB loop is broken at vcmfb:
 * the netlist variant opamp_cmprobe (made by ibtessa/cells/opamp.py from the cell netlist by
 * renaming the gate net of the output-stage loads M7/M8 to vcmfbx and bringing vcmfb/vcmfbx out)
 * lets a Middlebrook double-injection probe sit between the CMFB output (y = vcmfb, M17/M18)
@@ -14,7 +14,7 @@
 .temp 125.0
 VDD vdd 0 1.8
 VCM vcm 0 0.9
-IB vdd ibn dc 5.8u
+IB vdd ibn dc 2.9u
 XOA vdd 0 outn outp vcm ibn outp outn vcmfb vcmfbx opamp_cmprobe
 Vz vcmfbx vcmfb dc 0 ac 1
 Iz 0 vcmfbx dc 0 ac 0

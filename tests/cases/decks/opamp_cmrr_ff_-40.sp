@@ -5,7 +5,7 @@
 * (outputs near vcm = 0.9 V whatever the offset), inputs are driven through 1 GF from the
 * stimulus; at 10 Hz the 1 GF caps are shorts, so the 1 GOhm feedback carries no AC
 * (feedback pole at 1.6e-10 Hz). (Huge-L feedback made the MC op points fail to converge.)
-* 2e-12 F per output, 5.8 uA into ibn (the CAB bias-tree branch).
+* 2e-12 F per output, 2.9 uA into ibn (the CAB bias-tree branch).
 *   run A (DM): vip = +0.5, vin = -0.5:  Adm = (voutp - voutn)/1
 *   run B (CM): vip = vin = 1:          Acm = (voutp - voutn)/1 (CM-to-differential), Acc = voc/vic
 *   CMRR = |Adm|/|Acm|, reported per run (cmrr_run<k>_db); ibtessa/cells/opamp.py takes the worst.
@@ -14,7 +14,7 @@
 .temp -40.0
 VDD vdd 0 1.8
 VCM vcm 0 0.9
-IB vdd ibn dc 5.8u
+IB vdd ibn dc 2.9u
 XOA vdd 0 inp inn vcm ibn outp outn opamp
 RFP outp inn 1G
 RFN outn inp 1G

@@ -1,5 +1,5 @@
 * opamp_loopgain: differential loop gain of the op-amp in unity-gain differential feedback
-* (outp -> inn, outn -> inp), 2e-12 F load per output, vcm = 0.9 V, 5.8 uA into ibn (the CAB bias-tree branch).
+* (outp -> inn, outn -> inp), 2e-12 F load per output, vcm = 0.9 V, 2.9 uA into ibn (the CAB bias-tree branch).
 * Probe: Middlebrook double injection at both feedback wires, differential-mode injection
 *   run 1 (voltage): Vzp = +1, Vzn = -1 in series;  Tv = -(vy_p - vy_n)/(vx_p - vx_n)
 *   run 2 (current): Izp = +1, Izn = -1 into the x nodes; Ti = (iy_p - iy_n)/(ix_p - ix_n)
@@ -13,7 +13,7 @@
 .temp 27.0
 VDD vdd 0 1.8
 VCM vcm 0 0.9
-IB vdd ibn dc 5.8u
+IB vdd ibn dc 2.9u
 XOA vdd 0 xn xp vcm ibn outp outn opamp
 * x side of each break feeds the op-amp input; y side is the op-amp output (node outp/outn)
 Vzp xp outp dc 0 ac 1

@@ -17,10 +17,10 @@ Vdd vdd 0 1.8
 .include <ROOT>/build/netlist/constant_gm_bias.spice
 Vddb vddb 0 1.8
 XBIAS vddb 0 bias_bp1 bias_bp2 bias_bn1 bias_bn2 vddb vddb constant_gm_bias
-XBRS1 bias_x1 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XBRC1 ibn bias_bp2 bias_x1 vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XBRS2 bias_x2 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
-XBRC2 ibn2 bias_bp2 bias_x2 vddb sky130_fd_pr__pfet_01v8 L=2 W=4 nf=2 m=1
+XBRS1 bias_x1 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
+XBRC1 ibn bias_bp2 bias_x1 vddb sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
+XBRS2 bias_x2 bias_bp1 vddb vddb sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
+XBRC2 ibn2 bias_bp2 bias_x2 vddb sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 m=1
 Vcm cm 0 0.9
 Vid vid 0 0
 Einp inp cm vid 0 0.5

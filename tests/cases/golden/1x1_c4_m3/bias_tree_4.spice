@@ -1,4 +1,4 @@
-* bias_tree_4: 4 bias_branch cells (PMOS cascode, W=4 L=2 nf=2) on vbp1/vbp2 of the constant_gm_bias, one per ibn pin
+* bias_tree_4: 4 bias_branch cells (PMOS cascode, W=2 L=2 nf=1) on vbp1/vbp2 of the constant_gm_bias, one per ibn pin
 .subckt bias_tree_4 vdd vss vbp1 vbp2 i0 i1 i2 i3
 XB0 vdd vss vbp1 vbp2 i0 bias_branch
 XB1 vdd vss vbp1 vbp2 i1 bias_branch

@@ -97,44 +97,43 @@ Spec check of blocks transconductor, opamp, cap_array, transmission_gate, consta
 
 | row | block | brief | limit | worst measured (condition) | verdict |
 |---|---|---|---|---|---|
-| gm_range | transconductor | Gm from 5 to 80 uA/V over Vb and KM 1 to 8 | <= 5 | 4.432 (ff -40C 1.8V KM=1 vctrl=0) | PASS (6 lines) |
-| gm_deviation | transconductor | Gm deviation under 1 % over +-0.3 V differential input | <= 1 | 0.6152 (ff -40C 1.8V worst KM=5 vctrl=1.8) | PASS (3 lines) |
-| thd | transconductor | THD under -40 dB at 0.4 Vpp differential and 100 kHz, by coherent FFT | <= -40 | -57.44 (ff -40C 1.8V worst KM=8 vctrl=0) | PASS (3 lines) |
-| integrator_fu | cab | Integrator unity frequency tunable from 0.2 to 5 MHz | <= 0.2 | 0.1506 (ff -40C KM=1 vctrl=min C=max ph=-89) | PASS (6 lines) |
+| gm_range | transconductor | Gm from 5 to 80 uA/V over Vb and KM 1 to 8 | <= 5 | 4.877 (ff -40C 1.8V KM=1 vctrl=0) | PASS (6 lines) |
+| gm_deviation | transconductor | Gm deviation under 1 % over +-0.3 V differential input | <= 1 | 0.6017 (ff -40C 1.8V worst KM=4 vctrl=0) | PASS (3 lines) |
+| thd | transconductor | THD under -40 dB at 0.4 Vpp differential and 100 kHz, by coherent FFT | <= -40 | -56.38 (ff -40C 1.8V worst KM=8 vctrl=0) | PASS (3 lines) |
+| integrator_fu | cab | Integrator unity frequency tunable from 0.2 to 5 MHz | <= 0.2 | 0.162 (ff -40C KM=1 vctrl=min C=max ph=-89) | PASS (6 lines) |
 | opamp_gain | opamp | Op-amp DC gain at least 50 dB | >= 50 | 55.63 (ss 125C 1.8V 2pF/out) | PASS (3 lines) |
-| opamp_pm | opamp | phase margin at least 60 deg with 2 pF load, measured by loop-gain probe | >= 60 | 72.61 (ss 125C 1.8V 2pF/out fu=21.8MHz) | PASS (3 lines) |
-| opamp_cmrr | opamp | CMRR at least 60 dB | >= 60 | 69.25 (ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst) | PASS (3 lines) |
-| cmfb_pm | opamp | CMFB phase margin at least 60 deg | >= 60 | 97.09 (ss 125C 1.8V 2pF/out fu=5.6MHz) | PASS (3 lines) |
+| opamp_pm | opamp | phase margin at least 60 deg with 2 pF load, measured by loop-gain probe | >= 60 | 65.41 (ss 125C 1.8V 2pF/out fu=25.9MHz) | PASS (3 lines) |
+| opamp_cmrr | opamp | CMRR at least 60 dB | >= 60 | 69.26 (ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst) | PASS (3 lines) |
+| cmfb_pm | opamp | CMFB phase margin at least 60 deg | >= 60 | 91.57 (ss 125C 1.8V 2pF/out fu=6.5MHz) | PASS (3 lines) |
 | switch_ron | transmission_gate | Switch on-resistance at most 2 kOhm | <= 2 | 0.5003 (ff -40C 1.62V Vin 0.6..1.2) | PASS (9 lines) |
 | bias_current | constant_gm_bias | Bias current within +-20 % over corners, temperature and +-10 % supply | -50..90 | -30.21 (hh -40C 1.62V I=7.09uA) | PASS (15 lines) |
 | bias_startup | constant_gm_bias | start-up within 10 us | <= 10 | 0.144 (ss 125C step 1ns) | PASS (20 lines) |
 | cap_dnl | cap_array | Capacitor-array DNL under 0.25 LSB over 40 Monte Carlo runs | <= 0.25 | 0.002393 (tt_mm 27C 1.8V 10 MC runs 4b seed 1000) | PASS (1 lines) |
-| cab_current | cab | CAB current at most 300 uA | <= 300 | 390.3 (ss 125C 1.98V tiled CAB, all Gm on, top KM, max trim) | PASS / UNMET (listed) (6 lines) |
+| cab_current | cab | CAB current at most 300 uA | <= 300 | 357.7 (ss 125C 1.98V tiled CAB, all Gm on, top KM, max trim) | PASS / UNMET (listed) (6 lines) |
 | cab_area | cab | area at most 200 x 200 um | <= 200 | no measurement | UNMET (listed) (2 lines) |
 | scan_shift | scan_chain | Scan flip-flop chain for the configuration bits, from sky130_fd_sc_hd | <= 0 | 0 (tt 27C 1.8V N=8 5ns clk) | PASS (5 lines) |
-| opamp_vocm | opamp | double-pair CMFB (planted fault: CMFB sense device opened -> CMFB phase margin or output common-mode) | -50..50 | 24.96 (ff -40C 1.8V 2pF/out) | PASS (3 lines) |
-| cab_headroom | cab | CAB current at most 300 uA; ... at 1.8 V and -40 to 125 C (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | 94.89 (ss 125C 1.8V max trim worst o_mt) | PASS (6 lines) |
-| cab_supply_rise | cab | CAB current at most 300 uA (issue 13: at 1.98 V within +15 % of the 1.8 V value) | <= 15 | 3.706 (ss 125C 1.98V vs 1.8V, worst configuration) | PASS (3 lines) |
+| opamp_vocm | opamp | double-pair CMFB (planted fault: CMFB sense device opened -> CMFB phase margin or output common-mode) | -50..50 | 24.92 (ff -40C 1.8V 2pF/out) | PASS (3 lines) |
+| cab_headroom | cab | CAB current at most 300 uA; ... at 1.8 V and -40 to 125 C (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | 102.7 (ff -40C 1.8V max trim worst o_mt) | PASS (6 lines) |
+| cab_supply_rise | cab | CAB current at most 300 uA (issue 13: at 1.98 V within +15 % of the 1.8 V value) | <= 15 | 3.705 (ss 125C 1.98V vs 1.8V, worst configuration) | PASS (3 lines) |
+| integrator_excess_phase | cab | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | -10..10 | 9.406 (ff -40C KM=max vctrl=max C=10u fu=5.80MHz) | PASS (3 lines) |
 | bias_current_brief | (unmet list) | Bias current within +-20 % over corners, temperature and +-10 % supply | -20..20 | 52.51 (ll 125C 1.98V I=15.49uA) | PASS / UNMET (listed) (15 lines) |
-| gm_dev_incremental | (unmet list) | Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) | <= 1 | 7.194 (ff -40C 1.8V worst KM=6 vctrl=1.8) | UNMET (listed) (3 lines) |
-| integrator_excess_phase | (unmet list) | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | -10..10 | 44.19 (ff -40C KM=max vctrl=max C=10u fu=4.05MHz) | UNMET (listed) (3 lines) |
-| bias_tree_headroom | (unmet list) | Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | -22.99 (ss 125C 1.8V max trim bias-tree branch) | UNMET (listed) (6 lines) |
+| gm_dev_incremental | (unmet list) | Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) | <= 1 | 6.713 (ff -40C 1.8V worst KM=1 vctrl=1.8) | PASS / UNMET (listed) (3 lines) |
+| bias_tree_headroom | (unmet list) | Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | -22.58 (ss 125C 1.8V max trim bias-tree branch) | UNMET (listed) (6 lines) |
 
-Unmet figures (13, `spec/unmet.toml`; `make release` refuses while it holds a row):
+Unmet figures (12, `spec/unmet.toml`; `make release` refuses while it holds a row):
 
 - **bias_current_brief**: Bias current within +-20 % over corners, temperature and +-10 % supply - measured -30.2 % (hh/-40 C/1.62 V) .. +52.5 % (ll/125 C/1.98 V) [short grid tt/27, ss/125, ff/-40 plus hh/-40 and ll/125, 1.62/1.8/1.98 V, deviation from tt/27 C/1.8 V]
-- **cab_current**: CAB current at most 300 uA - measured tiled CAB with transconductor rev 4, worst legal configuration: 307.0 uA (tt/27, 1.8 V), 316.5 (tt/27, 1.98 V), 376.4 / 390.3 uA (ss/125, 1.8 / 1.98 V); ff/-40 passes (257.9 / 265.6 uA) [cab_tiled_dc bench (three transconductors with enables, op-amp, arrays, switches, four bias-tree branches; the constant-gm core apart), short grid]
+- **cab_current**: CAB current at most 300 uA - measured tiled CAB with transconductor and op-amp rev 5 (bias-tree branches halved), worst legal configuration: 344.9 / 357.7 uA (ss/125, 1.8 / 1.98 V); tt/27 passes (289.6 / 298.5 uA), ff/-40 passes (252.6 / 259.8 uA); rev 4 was 307.0 / 316.5 (tt/27), 376.4 / 390.3 (ss/125) [cab_tiled_dc bench (three transconductors with enables, op-amp, arrays, switches, four bias-tree branches; the constant-gm core apart), short grid]
 - **cab_area**: area at most 200 x 200 um - measured no measurement: no CAB layout yet; floorplan estimate 105,111 um2 (a 324 um square), of which the two capacitor arrays as laid out 44,152 um2 and 21 transmission gates 18,484 um2 (reports/cab_floorplan.md) [bounding box of the CAB GDS]
-- **gm_dev_incremental**: Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) - measured transconductor rev 4: 7.19 % (ff/-40, KM 6, max trim), 2.62 % (ss/125), 2.00 % (tt/27); full grid up to 12.5 % (fs/-40) [transconductor gm bench, every KM code, both trim ends, short grid]
-- **integrator_excess_phase**: Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) - measured op-amp rev 4 (second stage cut to its PM margin, loop fu 21.8-36.4 MHz): 44.2 deg lag (ff/-40, fu 4.05 MHz), 42.7 (tt/27, 3.77 MHz), 41.3 (ss/125, 3.50 MHz); rev 3 was 12.3-18.0 deg [cab bench, KM=8, max trim, capacitor code 10, short grid]
+- **gm_dev_incremental**: Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) - measured transconductor rev 5: 6.71 % (ff/-40, KM 1, max trim), 1.04 % (ss/125), 0.89 % (tt/27, met); rev 4: 7.19 / 2.62 / 2.00 % [transconductor gm bench, every KM code, both trim ends, short grid]
 - **postlayout_table**: One CAB laid out whole ... It must pass DRC and LVS and meet the table after RC extraction. The 1x1 size passes the full table after extraction at tt, ss and ff. - measured no measurement: no CAB layout yet (transmission gate and capacitor arrays are signed off as leaf cells) [Magic RC extraction of the CAB]
 - **array_signoff**: Sizes 1x1, 1x2 and 2x2 are generated, DRC-clean and LVS-matched. - measured no measurement: the compiler writes SPICE, Verilog and datasheets but no GDS or LEF [1x1, 1x2, 2x2]
 - **pid_case**: Configuration benches ... integrator, first-order low-pass, PI controller, and a two-CAB biquad band-pass (issue 13: and a PID controller as in the thesis, tests/cases/pid.toml) - measured no measurement: no PID case yet (the CAB architecture for it is in reports/cab.md) [configuration bench through the transistor-level scan chain]
 - **rows_in_place**: Specification per CAB (issue 13: the transconductor rows and integrator_fu measured with the transconductors inside the CAB subcircuit, outputs at the op-amp's actual virtual ground, biased by the bias tree) - measured no measurement in place: the transconductor rows use the transconductor's own benches (outputs held at 0.9 V, ibn from the constant-gm bias cell) and integrator_fu the one-transconductor integrator bench; only cab_current is measured on the tiled CAB [the compiler's CAB cell with its bias-tree branches]
-- **bandpass_q**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass Q 2) - measured Q 2.94 (+47.0 %) at tt/27 with transconductor rev 4 and the trimmed op-amp (rev 3: 1.51, -24.5 %); centre +1.0 %, within the brief's 10 % [tests/cases/bandpass.toml through the transistor-level scan chain, tt/27, no excess-phase pre-distortion]
-- **bandpass_peak_gain**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass peak gain 1) - measured 1.52 (+51.9 %) at tt/27 (rev 3: 0.81, -18.6 %) [tests/cases/bandpass.toml, tt/27]
-- **bias_tree_headroom**: Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) - measured -23.0 mV (ss/125), 16.1 mV (tt/27), 28.6 mV (ff/-40) [cab_op bench, short grid, 1.8 V]
-- **gm_deviation**: Gm deviation under 1 % over +-0.3 V differential input - measured transconductor rev 4: 1.98 % (fs/-40, min trim), 1.47 % (fs/-40, max trim), 1.05 % (fs/27, min trim); tt, ss, ff, sf pass (0.16..0.82 %) [full grid (5 corners x 3 temperatures), 1.8 V; the CI short grid (tt/27, ss/125, ff/-40) passes]
+- **bandpass_q**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass Q 2) - measured Q 1.72 (-14.2 %) at tt/27 with transconductor and op-amp rev 5 (integrator excess phase 6.5-9.4 deg at 5 MHz); rev 4: 2.94 (+47.0 %), rev 3: 1.51 (-24.5 %); the centre frequency is held within the brief's 10 % [tests/cases/bandpass.toml through the transistor-level scan chain, tt/27, no excess-phase pre-distortion]
+- **bandpass_peak_gain**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass peak gain 1) - measured 0.897 (-10.3 %) at tt/27 with rev 5 (-10.32 %) (rev 4: 1.52, +51.9 %; rev 3: 0.81, -18.6 %) [tests/cases/bandpass.toml, tt/27]
+- **bias_tree_headroom**: Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) - measured -22.6 mV (ss/125), 16.1 mV (tt/27), 28.1 mV (ff/-40) (rev 5: branch W 2 nf 1 at ~2.9 uA, same current density as rev 4) [cab_op bench, short grid, 1.8 V]
+- **gm_deviation**: Gm deviation under 1 % over +-0.3 V differential input - measured transconductor rev 5 (followers 3 units W 6; exploratory bench run with the mirror at 0.42/0.35): 1.34 % (fs/-40); fs/27 0.56 %, sf/125 0.71 %, ss/125 0.26 % pass; rev 4: 1.98 % (fs/-40, min trim), 1.47 % (fs/-40, max trim), 1.05 % (fs/27, min trim) [full grid (5 corners x 3 temperatures), 1.8 V; the CI short grid (tt/27, ss/125, ff/-40) passes]
 
 <!-- status:end -->
 

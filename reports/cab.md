@@ -44,6 +44,61 @@ pfet loads, both without gate drive) are high-impedance. `rst` (integrator reset
 **All of a CAB's 23 bits (3 mirror bits, 4 cap bits) are contiguous** in the scan chain
 (`ibtessa/compiler/bitmap.py`), so a CAB tile carries its own flip-flops.
 
+## Excess phase at the 5 MHz end: what sets it (issue 13 item 5, measured)
+
+Bench: the `integrator_ac` deck (one transconductor at KM 8, max trim, capacitor code 10, bias from
+the constant-gm core through bias-tree branches), split into its parts with exploratory copies of
+the same deck: (a) the transconductor alone with its outputs held at 0.9 V, Gm(f) = (i_outp -
+i_outn)/v_id; (b) the transconductor replaced by an ideal VCCS of the same DC Gm, with ideal 3.1 pF
+feedback capacitors (the op-amp in the integrator's own feedback factor C/(C + C_vg), C_vg = its
+input and the array's parasitics); (c) as (b) with the real capacitor arrays; (d) as (c) plus the
+real transconductor hung on the virtual ground with its inputs quiet (its output parasitics); (e) the
+real integrator. Excess phase = |phase at fu| - 90 deg; tt/27, ss/125, ff/-40, 1.8 V.
+
+| part | rev 4 (HEAD before) tt / ss / ff | rev 5 tt / ss / ff |
+|---|---|---|
+| (a) transconductor Gm phase at 5 MHz (KM 8, max trim) | **-41.3 / -42.2 / -40.0 deg** (Gm -3 dB at 5.7 / 5.5 / 6.1 MHz); KM 1: -6.2 | +2.0 / +1.9 / +1.7 deg (+0.54 / +0.61 / +0.48 dB) |
+| (b) op-amp, ideal Gm, ideal C (fu ~4.3-5.5 MHz) | 9.4 / 9.5 / 9.6 deg; open-loop |A| at 5 MHz 15.4 dB | 7.7 / 6.9 / 9.1 deg; 17.5 dB |
+| (c) + real capacitor arrays (switch and plate parasitics at the virtual ground) | 9.8 / - / 11.1 deg | 8.0 / - / 9.7 deg |
+| (d) + the transconductor's output parasitics at the virtual ground | 10.8 / 10.2 / 12.0 deg | 8.9 / 8.0 / 10.5 deg |
+| (e) the integrator (row `integrator_excess_phase`) | **42.7 / 41.3 / 44.2 deg** at fu 3.77 / 3.50 / 4.05 MHz | **7.4 / 6.5 / 9.4 deg** at fu 5.14 / 4.56 / 5.80 MHz |
+
+(ss/125 (c) did not find its operating point with the ideal source and 1 GOhm DC paths; (d) does.)
+
+What set it, in order: (1) **the transconductor's output mirror pole**, ~31-34 deg of the 41-44 at
+fu: the 1:4 mirror's diode (one 1/2 um finger at the residual r ~ 0.85 uA, moderate inversion) drove
+the gates of all 32 output fingers at KM 8, a pole at f_T/(1 + 4 KM) ~ 5.5-6 MHz; (2) the op-amp's
+finite gain-bandwidth in the integrator's feedback factor, ~9.5 deg: the loop crossover with 2 pF
+was 21.8-36.4 MHz, and the open-loop gain at 5 MHz only 15.4 dB (5.9x); (3) parasitics at the
+virtual ground, ~1.5-2.5 deg: the arrays' bottom-plate switches (4 transmission gates of 35 + 50 um
+per array) ~0.5-1.5 deg and the transconductor's output devices ~1 deg (with three transconductors
+on the node, as tiled, about twice that). Inside the transconductor two more terms nearly cancelled
+in rev 4 and still do: the follower output s is a ~27 MHz pole on both pairs (~10 deg at 5 MHz at
+max trim, where the follower carried only 0.63 uA), and the offset-resistor RC at gb delays only the
+weak pair, which makes a lead on the difference Gm = gm_s - gm_w (shorting it with 10 pF across the
+resistor: -20 deg instead of -3 deg at 5 MHz, KM 8 max trim, tt).
+
+What rev 5 changed (details and sizes in reports/transconductor.md and reports/opamp.md):
+- transconductor output mirror: every mirror device one finger of 0.5/0.35 um (diode m 1, unit
+  m 4; 0.42 um breaks met1 spacing in the gencell): Gm -3 dB at KM 8 5.7 MHz -> ~86 MHz (gate
+  area on d1 66 -> 5.8 um2), free in current;
+- transconductor followers: sinks 2.5 -> 3 units, W 4 -> 6 (+1.2 uA per transconductor): the
+  follower pole moves up and the gb lead now nets +1.7..+2.0 deg at 5 MHz at max trim;
+- op-amp: Miller cap 19 x 19 -> 13 x 19 um, Rz L 14.5 -> 16 um (free in current): (b) 9.5 -> 6.9-9.1 deg,
+  PM at 2 pF 65.4-69.5 deg (short grid, >= 60).
+
+Trade measured on the way (short grid, same decks): op-amp tail +30 % (+10.8 uA per CAB) buys a
+further 1.1-1.5 deg; second stage 18 -> 30 um with Cc 14 x 19 (+25 uA) 2.2 deg; Cc below 12 x 19
+costs phase margin (<= 65 deg at ff/-40) for < 0.5 deg. A 50 fF capacitor at gb (more of the gb
+lead) gives 6.8-10.8 deg but +1 dB of Gm peaking at 5 MHz at max trim and +6.6 dB at min trim: not
+used. Followers at 3.5 units (+2.3 uA per transconductor) give 4.3-6.7 deg but the CAB at tt/27,
+1.98 V then draws ~301 uA: not used.
+
+Note (not a row): at **min** trim the gb doublet is large: the Gm leads by +28..+36 deg and is
++3.1..+4.0 dB high at 5 MHz (KM 8 or KM 1, min trim, short grid); it was the same in rev 4 (+30 deg,
++3.4 dB at KM 1). An integrator set near 5 MHz with min trim and a small capacitor therefore leads
+and runs fast; the row holds the max-trim setting (`fu5`).
+
 ## Current, supply and headroom of the CAB as tiled (measured, short grid)
 
 `cab_tiled_dc` (bench on the compiler's CAB cell, `ibtessa/cells/cab/benches.py`): the CAB cell
@@ -53,10 +108,21 @@ configuration = every transconductor on (sw_in, sw_b, sw_fb), top KM on all thre
 | configuration | tt/27 1.8 V | tt/27 1.98 V | ss/125 1.8 V | ss/125 1.98 V | ff/-40 1.8 V | ff/-40 1.98 V |
 |---|---|---|---|---|---|---|
 | transconductor rev 3, enables outside the cell | 485.4 | 696.6 | 544.1 | 853.0 | 445.2 | 562.9 |
-| **transconductor rev 4 (en pin, 1:4 mirrors, saturated tail)** | **307.0** | **316.5** | **376.4** | **390.3** | **257.9** | **265.6** |
+| transconductor rev 4 (en pin, 1:4 mirrors, saturated tail) | 307.0 | 316.5 | 376.4 | 390.3 | 257.9 | 265.6 |
+| intermediate: mirror of single 0.42/0.35 fingers (m), I0 0.43 Iss, op-amp Cc/Rz | 296.3 | 305.5 | 352.1 | 365.4 | 259.5 | 266.9 |
+| **rev 5 + bias-tree branches halved (W 2 nf 1, ~2.9 uA; ibn diodes halved), followers 3 units W 6** | **289.6** | **298.5** | **344.9** | **357.7** | **252.6** | **259.8** |
 
-The brief's figure is 300 uA: met at ff/-40, not at tt/27 (+7 uA) nor ss/125; listed in
-spec/unmet.toml. The rise from 1.8 V to 1.98 V is now +3.0..+3.7 % (derived row `cab_supply_rise`,
+The brief's figure is 300 uA. Rev 5 meets it at tt/27 (289.6 / 298.5 uA at 1.8 / 1.98 V) and
+ff/-40, not at ss/125 (344.9 / 357.7 uA, +15 / +19 %); listed in spec/unmet.toml. The 15-point grid
+was not re-run for rev 5 (session time); rev 3's grid had its worst at 125 C, where every current
+follows the bias.
+Where rev 5's -17.5 uA at tt/27 (1.8 V) came from: the bias-tree branches -11.6 (four branches of
+5.8 -> 2.9 uA; the transconductor's and the op-amp's ibn diodes halved with them, same finger
+width, so every mirrored current is unchanged), I0 0.42 -> 0.43 Iss -10.7 (-12 % class-A output
+residual), the L = 0.35 mirror's DIBL +2.9 (outputs at the virtual ground ~0.2 V above the diode:
+unit/diode 4.2-4.4 instead of 4.0-4.2), followers +1.2 per transconductor +3.6. The hot corner
+follows the constant-gm bias (+19 % from tt/27 to ss/125) while the signal each residual must
+carry does not (Gm is flat over temperature): that is what the to_meet of the entry names. The rise from 1.8 V to 1.98 V is now +3.0..+3.7 % (derived row `cab_supply_rise`,
 <= 15 %; rev 3: +26..+57 %). With rev 3, every transconductor off left 106.7 uA (op-amp, its
 branch); GmA alone 231 uA.
 
@@ -65,9 +131,12 @@ every cell device meant to be saturated keeps >= 94.9 mV (ss/125, op-amp tail MT
 (derived row `cab_headroom`, >= 50 mV). The bias-tree branch's bottom device does not
 (-23.0 mV at ss/125, 16.1 mV at tt/27): listed.
 
-The op-amp's second stage cut to its phase-margin need (18/0.5) lowered its loop unity frequency to
-21.8-36.4 MHz, and the integrator set near 5 MHz now shows 41-44 deg excess phase (rev 3: 12-18);
-listed, with the unity-frequency range itself still passing (fu_max 12.6-14.1 MHz).
+Rev 4's 41-44 deg excess phase at the 5 MHz end (rev 3: 12-18) came mostly from the
+transconductor's output mirror, not from the op-amp's second stage cut (see "Excess phase at the
+5 MHz end" above); rev 5: 6.5-9.4 deg on the short grid (fu_max now 36.5-44.8 MHz, was 12.6-14.1),
+held to +-10 deg by the derived row `integrator_excess_phase` (spec/cab.toml), which replaces the
+unmet entry. The cold fast corner is the closest (the highest Gm
+puts code 10 highest: 9.4 deg at fu 5.80 MHz); the other 12 grid points were not simulated for rev 5.
 
 ## The Gm-C-opamp integrator bench (one transconductor)
 

@@ -9,6 +9,27 @@ Pins: `vdd vss inp inn vcm ibn outp outn`. The bias is 10 uA into `ibn`, which f
 `vcm` is the output CM reference (0.9 V) and is a gate-only input. Kit devices only: nfet_01v8, pfet_01v8,
 cap_mim_m3_1 and res_high_po_0p35. 30 devices in all.
 
+## Revision 5 (2026-12-16, session 4): bandwidth for the integrator, half the bias (issue 13)
+
+| device | rev 4 | rev 5 | why |
+|---|---|---|---|
+| CC1/CC2 (Miller MiM) | 19 x 19 um (0.73 pF) | 13 x 19 um (~0.50 pF) | more gain-bandwidth in the integrator: open-loop gain at 5 MHz 15.4 -> 17.6 dB (tt) |
+| RZ1/RZ2 (res_high_po_0p35) | L 14.5 um (~15.5 kOhm) | L 16 um (~17 kOhm) | the LHP zero follows the smaller Cc; L 18-22 um gave 1-2 deg more phase margin but the layout generator's resistor drop then breaks met3/met4 spacing (DRC), so 16 (DRC clean) |
+| MB0 (ibn diode) | 9.2/2 nf 4 (~5.8 uA) | 4.6/2 nf 2 (~2.9 uA) | the bias-tree branch halved (same 2.3 um fingers, so every mirrored current is unchanged); the benches feed 2.9 uA into ibn |
+
+Measured (short grid tt/27, ss/125, ff/-40, 2 pF per output, loop-gain probe), rev 4 -> rev 5:
+DC gain 56.15 / 55.63 / 55.90 dB (unchanged; >= 50); PM 74.7 / 72.1 / 76.4 -> 67.7 / 65.4 / 69.5 deg
+(>= 60) with the loop crossover 28.6 / 21.8 / 36.3 -> 32.9 / 25.9 / 40.3 MHz; CMRR worst 69.3 dB
+(>= 60); CMFB PM 97.1 (worst, rev 4) -> 92.1 / 91.6 / 93.0 deg (>= 60); output CM error 20.9..24.9 mV (+-50). In the CAB's
+integrator (ideal Gm, ideal 3.1 pF, fu ~4.3-5.5 MHz) the op-amp's own excess phase falls from 9.4 /
+9.5 / 9.6 to 7.7 / 6.9 / 9.1 deg. Supply current: every mirrored current unchanged, 2.9 uA less in the ibn branch. The 15-point grid was not re-run for rev 5 (session time); in the rev 3 full form the short grid's ff/-40 was
+also the full grid's lowest phase margin.
+
+The op-amp's excess phase in the integrator is set by |A(5 MHz)| (the lag is ~1/|beta A|): doubling
+it would need twice gm1/Cc, and the 2 pF phase-margin row then needs twice the second-stage current
+(measured, tt, op-amp part: second stage 30/0.5 with Cc 14 x 19, +25 uA: 7.3 deg; tail +30 %, +10.8 uA: -1.1 deg;
+Cc 12 x 19: PM 64-66 deg at ff/-40 for -0.3 deg). Not spent: the CAB current has no room (reports/cab.md).
+
 ## Topology
 
 | stage | devices | size W/L (um), fingers | bias |

@@ -155,6 +155,9 @@ schematic netlist with junction geometry:
 schematic bias core into a W 4 L 1 diode), sch / post-layout at 1.8 V: tt 27 5.808 / 5.776 uA
 (-0.55 %), ss 125 6.994 / 6.938 (-0.80 %), ff -40 4.951 / 4.944 (-0.14 %); 1.62 and 1.98 V within
 0.85 % too.
+(Measured on the rev 4 branch, W 4 nf 2. Rev 5 (issue 13) halved it to W 2 nf 1, ~2.9 uA; the
+sign-off figures above were not re-run for it; the layout is regenerated from the device list and
+the CI layout tests (DRC, LVS, post-layout bias at tt) run on it.)
 
 Planted faults (tests/test_bias_layout.py, on copies): start-up kick device MS3's gate riser cut
 (ns opened) -> NETLIST_MISMATCH (1 bad net, nets 19 vs 18); sense device MS2's drain riser cut ->
@@ -280,6 +283,8 @@ Rows, from bottom to top (units left to right, D = tied dummy):
 | flow wall time | 420 s (4 cores, shared machine) |
 
 **Post-layout figures** (2 pF per output, 1.8 V, 5.8 uA into ibn; CMRR is the worst of 10 MC seeds from 4242). The limits come from `spec/cab.toml`.
+These are the rev 4 op-amp (Cc 19 x 19 um, Rz L 14.5 um, 5.8 uA into ibn); rev 5 (Cc 13 x 19, Rz L 22, MB0 halved
+with 2.9 uA into ibn, reports/opamp.md) was not re-signed-off here; the CI's post-layout loop-gain test at tt runs on it.
 
 | figure | tt 27 C sch / post | ss 125 C sch / post | ff -40 C sch / post | limit |
 |---|---|---|---|---|

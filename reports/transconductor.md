@@ -14,6 +14,58 @@ Pins: `vdd vss inp inn outp outn vctrl ibn b0 b1 b2`. ~10 uA into `ibn` (diode-c
 Sign: vid = v(inp) - v(inn) > 0 drives current **out of outp** and into outn; Gm = (i_out,outp - i_out,outn)/vid
 (the thesis' io = i1 - i2 definition, eq. 2.67/3.15).
 
+## Revision 5 (2026-12-16, session 4): excess phase and CAB current (issue 13 items 2 and 5)
+
+What set the integrator's 41-44 deg excess phase at the 5 MHz end was this cell, not the op-amp
+(measured, reports/cab.md "Excess phase: what sets it"): with KM 8 at max trim the rev 4 Gm had
+-41.3 / -42.2 / -40.0 deg at 5 MHz (tt/27, ss/125, ff/-40; Gm -3 dB at 5.7 / 5.5 / 6.1 MHz), KM 1
+only -6 deg. The pole is the output mirror's diode node d1/d2: one 1/2 um finger carrying the
+residual r ~ 0.85 uA drove the gates of all 32 output fingers of 1/2 um (64 um2 of gate), i.e. the
+mirror pole is f_T / (1 + 4 KM) of an L = 2 device.
+
+| device(s) | rev 4 | rev 5 | why (measured) |
+|---|---|---|---|
+| output mirror MD1/2, MO1/2, MO*_n | diode 1/2 nf 1, unit 4/2 nf 4 (x 1, 1, 2, 4) | every device 0.5/0.35 nf 1; diode m 1, unit m 4, binary groups m 4 x 2^n (W 0.42 fails met1 spacing in the gencell) | gate area on d1 at KM 8: 66 -> 5.8 um2; Gm phase at 5 MHz -41 -> +2.0 deg (with the followers below). Equal single-finger devices: the kit's models differ with nf, so a 4-finger unit against a 1-finger diode mirrored 3.2..6.3 x at L = 0.5 (3.8..4.5 x even at L = 2, which is part of rev 4's Gm spread over corners); m x the same device gives 4.08..4.17 x at L = 0.5 and 4.2..4.4 x at L = 0.35 (DIBL: the outputs sit at the virtual ground, ~0.2 V above d1) |
+| I0 fraction i0_frac | 0.42 | 0.43 | residual r 0.08 -> 0.07 Iss: -12 % class-A output current |
+| follower sinks SA1/SA2 | 2.5 units (~2.3 uA) | 3 units (~2.9 uA) | the follower carries SA - I_R, only 0.63 uA at max trim in rev 4: its source node s was a ~27 MHz pole on both pairs (~10 deg at 5 MHz) |
+| followers FA1/FA2 | 4/2 | 6/2 | keeps s where rev 4 had it with the larger current; with W = 4 at 3 units the deviation rose to 1.17 % (ss/125) and 3.1 % (fs/-40) |
+| ibn diode MB | 11.6/2 nf 2 (~5.8 uA) | 5.8/2 nf 1 (~2.9 uA) | the bias-tree branch halved (cells/bias_branch W 4 nf 2 -> 2 nf 1, same 2 um fingers; the op-amp's MB0 with it): -11.6 uA per CAB, every internal current unchanged (same finger width, same ratio) |
+
+The cell's own Gm phase has two parts besides the mirror: the follower pole (a lag on both pairs)
+and the offset-resistor RC at gb (R = 2 x 29 kOhm into the M3/M4 gate, PM1/PT1 drains): it delays
+only the weak pair, and since Gm = gm_strong - gm_weak is a small difference, that delay is a lead
+(a zero at (gm_s - gm_w)/(gm_s R C) well below the pole 1/(R C)). Measured with the rev 5 mirror and
+rev 4 followers (tt/27, 0.42 um mirror): shorting the RC with 10 pF across the resistor gives -20.2
+deg at 5 MHz (KM 8, max trim) instead of -3.3 deg; with rev 5's faster followers the net is +2.0 deg
+at 5 MHz (+0.54 dB in magnitude). The same doublet is much larger at min trim (Vb small against the strong
+pair's overdrive): +29 deg and +3.4 dB at 5 MHz at KM 8 / min trim, +34 deg / +3.5 dB at KM 1 / min
+trim (tt/27; rev 4 had the same, +32 deg / +3.5 dB at KM 1). An integrator set near 5 MHz at **min** trim (KM 8, small C) therefore leads by ~30
+deg and runs ~1.5x fast there; the excess-phase row is held at max trim only (the `fu5` setting).
+A bypass capacitor across the offset resistor removes the doublet but leaves the follower/mirror
+lag (~16 deg at max trim in the integrator); not done.
+
+Short grid (tt/27, ss/125, ff/-40, 1.8 V), `python3 -m ibtessa spec --short --block transconductor`:
+
+| row (brief's figure) | limit | rev 4 | rev 5 |
+|---|---|---|---|
+| gm_min (Gm from 5 to 80 uA/V) | <= 5 uA/V | worst 4.43 (ff/-40) | 4.23 / 3.71 / 4.88 |
+| gm_max | >= 80 uA/V | 88.8 / 81.7 / 95.8 | 93.6 / 83.4 / 106.0 |
+| gm_deviation (under 1 % over +-0.3 V) | < 1 % | worst 0.62 (ff/-40) | 0.46 / 0.27 / 0.60 |
+| incremental deviation (listed) | < 1 % | 2.00 / 2.62 / 7.19 | 0.89 / 1.04 / 6.71 |
+| thd (under -40 dB) | <= -40 dB | worst -57.4 (ff/-40) | -60.0 / -65.8 / -56.4 |
+| Gm phase at 5 MHz, KM 8, max trim (no row) | | -41.3 / -42.2 / -40.0 deg | +2.0 / +1.9 / +1.7 deg |
+
+Off the short grid (exploratory runs of the project's `transconductor_gm` bench, rev 5 sizes with the
+mirror at 0.42/0.35, before the gencell's met1 spacing moved it to 0.5/0.35): large-signal deviation
+**1.34 % at fs/-40** (rev 4: 1.98 %; still listed), 0.56 % at fs/27 (rev 4: 1.05 %, now met), 0.71 %
+at sf/125, 0.26 % at ss/125; incremental 10.1 % at fs/-40 (rev 4: 12.5 %); gm_min <= 4.45 and
+gm_max >= 82.9 uA/V there. With the followers left at W 4 and 3 sink units the deviation was 3.1 %
+(fs/-40) and 1.17 % (ss/125): the W 6 followers are what keeps s in place. The full 15-point grid of
+this block was not re-run for rev 5 (session time); the tail MTAIL (600/4) was not shrunk either:
+its sf/125 headroom (53 mV in rev 4 against the 50 mV row) leaves no room for a smaller W/L, and a
+shorter L at the same W/L costs output resistance (the rev 4 L = 2 trial).
+
+
 ## Revision 4 (2026-12-16, session 3): the cell as tiled in the CAB (issue 13)
 
 Files moved with the one-package-per-block refactor: `ibtessa/cells/transconductor/` (devices.py,
