@@ -15,7 +15,8 @@ from ibtessa.signoff.lvs import lvs, subckt_ports
 from ibtessa.signoff.quad_check import quad_check
 
 TC = "transconductor"
-MAX_AREA_UM2 = 8650.0       # measured 68.2 x 126.8 um = 8,647 um2 (rev 4 device list)
+MAX_AREA_UM2 = 9250.0       # measured 68.2 x 135.2 um = 9,227 um2 (rev 5: 16 single-finger units per
+                             # binary mirror group; rev 4 list: 68.2 x 126.8 = 8,647 um2)
 MAX_SIDE_UM = 190.0
 
 
@@ -69,7 +70,7 @@ def test_plan_follows_device_list():
     assert quad in (["M1", "M4", "M3", "M2"], ["M2", "M3", "M4", "M1"])
     nmir = [u.dev for g, us in segments(rows) if g == "nmir" for u in us]
     pos = [i for i, d in enumerate(nmir) if d == "MO1_2"]
-    assert len(pos) == 4 and min(b - a for a, b in zip(pos, pos[1:])) > 1
+    assert len(pos) == 4 * dv.mir_ratio and min(b - a for a, b in zip(pos, pos[1:])) > 1
     # the tail is folded: 60 fingers in units of at most MAX_UF['tail'] fingers over rows
     tail = [u for g, us in segments(rows) if g == "tail" for u in us if not u.dummy]
     assert len(tail) > 1 and max(u.nf for u in tail) <= tl.MAX_UF["tail"]
