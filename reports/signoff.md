@@ -397,7 +397,7 @@ Measured (16 Dec 2026):
 
 | item | first CAB (old leaves) | CAB with the compact leaves |
 |---|---|---|
-| size | 2469.6 x 402.5 um | **338.5 x 240.3 um** (brief: at most 200 x 200 um; listed) |
+| size | 2469.6 x 402.5 um | **338.5 x 248.8 um** with rev 5 (338.5 x 240.3 with rev 4; brief: at most 200 x 200 um; listed) |
 | leaves | transconductor 818.5 x 257.6, arrays 186.1 x 118.7, gates 42.0 x 21.0 | transconductor 68.2 x 126.8, arrays 53.4 x 71.8, routing switch 31.7 x 16.9 |
 | DRC | Magic 0 (flattened), KLayout 0 | Magic 0 (flattened), KLayout 0 |
 | LVS | CLEAN (57 tied dummies dropped) | CLEAN (42 tied dummies dropped) |
@@ -413,16 +413,22 @@ cell), not when it is the top cell and not on the same shapes flattened; KLayout
 reports nothing there. The CAB is therefore checked flattened in Magic (every rule of drc(full)
 on the geometry that is made).
 
-Post-layout (C extraction), schematic / extracted, the compact CAB:
+Post-layout (C extraction), schematic / extracted, the compact CAB with transconductor and
+op-amp rev 5 (338.5 x 248.8 um; 3777 C, 482 devices/instances; 162 s on 3 cores):
 
 | quantity | tt 27 C | ss 125 C | ff -40 C | limit (brief) |
 |---|---|---|---|---|
-| fu, KM 1, min trim, C max (MHz) | 0.137 / 0.131 | 0.125 / 0.117 | 0.151 / 0.147 | <= 0.2 (0.2 to 5 MHz) |
-| fu, top KM, max trim, C min (MHz) | 13.19 / 9.58 | 12.41 / 8.97 | 13.91 / 10.17 | >= 5 (0.2 to 5 MHz) |
-| phase at fu, hi (deg) | -184.3 / -194.4 | -183.6 / -193.2 | -184.9 / -195.6 | (ideal -90) |
-| fu at C code 10 (MHz) | 3.77 / 3.31 | 3.50 / 3.04 | 4.06 / 3.61 | |
-| excess phase there (deg) | 43.0 / 50.9 | 41.6 / 48.9 | 44.5 / 53.4 | +-10 (unmet list) |
-| CAB current, worst configuration (uA) | 316.5 / 316.5 | 390.3 / 385.6 | 265.6 / 270.3 | <= 300 (300 uA) |
+| fu, KM 1, min trim, C max (MHz) | 0.142 / 0.136 | 0.126 / 0.120 | 0.162 / 0.154 | <= 0.2 (0.2 to 5 MHz) |
+| fu, top KM, max trim, C min (MHz) | 40.10 / 16.07 | 35.72 / 14.73 | 43.79 / 17.15 | >= 5 (0.2 to 5 MHz) |
+| fu at C code 10 (MHz) | 5.14 / 4.45 | 4.56 / 3.98 | 5.81 / 4.97 | |
+| excess phase there (deg) | 7.7 / 30.5 | 6.8 / 28.8 | 9.7 / 33.5 | +-10 (issue 13; post-layout in the unmet list) |
+| CAB current, worst configuration (uA) | 298.5 / 298.5 | 357.7 / 358.5 | 259.8 / 259.2 | <= 300 (300 uA) |
+
+The same CAB with rev 4 (338.5 x 240.3 um): fu_max 13.19 / 9.58, 12.41 / 8.97, 13.91 / 10.17 MHz;
+excess phase at code 10 43.0 / 50.9, 41.6 / 48.9, 44.5 / 53.4 deg; current 316.5 / 316.5,
+390.3 / 385.6, 265.6 / 270.3 uA. Rev 5 moves the transconductor's mirror pole out (schematic
+excess phase within 10 deg), but the CAB's wiring adds 21-24 deg after extraction: the next
+layout work is the capacitance of the virtual ground and of the transconductors' output nodes.
 
 With the first (2.5 mm wide) CAB the extracted fu_max was 4.24 / 3.96 / 4.46 MHz and the excess
 phase 85.0 / 84.1 / 82.7 deg: the channel wires of the virtual ground and the outputs were the
