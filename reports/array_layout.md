@@ -17,13 +17,16 @@ matrix below one routing channel and the CABs above it, each turned so that its 
 the channel. LVS compares the standard cells at transistor level (the kit's own subcircuits
 ahead of the compiled netlist).
 
-## Sign-off per size (16 Dec 2026, the compact leaves of this session)
+## Sign-off per size (16 Dec 2026, the compact leaves and transconductor/op-amp rev 5 of this session)
+
+The first three rows are at HEAD (rev 5); the 1x1 bit variants were measured with rev 4 (the
+transconductor 8 um shorter).
 
 | size | bits (cap, mirror) | size (um) | DRC KLayout / Magic (flat) | LVS | time (2 cores) |
 |---|---|---|---|---|---|
-| 1x1 | 4, 3 | 375.9 x 552.5 | 0 / 0 | CLEAN | 68 s |
-| 1x2 | 4, 3 | 489.6 x 751.6 | 0 / 0 | CLEAN | 106 s |
-| 2x2 | 4, 3 | 980.2 x 1175.3 | 0 / 0 | CLEAN | 232 s |
+| 1x1 | 4, 3 | 375.9 x 509.6 | 0 / 0 | CLEAN | 81 s (3 cores) |
+| 1x2 | 4, 3 | 506.6 x 662.6 | 0 / 0 | CLEAN | 132 s |
+| 2x2 | 4, 3 | 1014.2 x 1176.9 | 0 / 0 | CLEAN | 249 s |
 | 1x1 | 3, 3 | 360.7 x 543.2 | 0 / 0 | CLEAN | 66 s |
 | 1x1 | 5, 3 | 375.9 x 635.2 | 0 / 0 | CLEAN | 69 s |
 | 1x1 | 4, 2 | 360.7 x 554.1 | 0 / 0 | CLEAN | 70 s |
