@@ -125,8 +125,9 @@ class Unmet:
     date: str
     to_meet: str
     checks: tuple[Check, ...] = ()
-    at: tuple[str, ...] = ()   # corners where it fails, when only some do: a run without them
-                               # does not judge the entry (no "listed but met" from a short grid)
+    at: tuple[str, ...] = ()   # corners ("fs") or corner-temperature points ("ff 125C") where it
+                               # fails, when only some do: a run without them does not judge the
+                               # entry (no "listed but met" from a short grid)
 
     def as_row(self, block: str) -> Row:
         return Row(self.id, self.id, block, self.brief, self.checks, self.condition, "", "", "unmet")
@@ -215,8 +216,9 @@ def listed_but_met(lines: list[Line]) -> list[str]:
         if l.listed:
             by_entry.setdefault(l.listed, []).append(l)
     def judged(ls):   # an entry failing only at some corners is judged only by a run that has them
-        at = ls[0].listed_at
-        return not at or any(l.condition.split()[:1] and l.condition.split()[0] in at for l in ls)
+        at = ls[0].listed_at   # a corner ("fs") or a corner and temperature ("ff 125C")
+        return not at or any(w and (w[0] in at or " ".join(w[:2]) in at)
+                             for w in (l.condition.split() for l in ls))
     return [e for e, ls in by_entry.items() if judged(ls) and all(l.passed for l in ls)]
 
 

@@ -120,19 +120,20 @@ Spec check of blocks transconductor, opamp, cap_array, transmission_gate, consta
 | gm_dev_incremental | (unmet list) | Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) | <= 1 | 6.713 (ff -40C 1.8V worst KM=1 vctrl=1.8) | PASS / UNMET (listed) (3 lines) |
 | bias_tree_headroom | (unmet list) | Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | -22.58 (ss 125C 1.8V max trim bias-tree branch) | UNMET (listed) (6 lines) |
 
-Unmet figures (12, `spec/unmet.toml`; `make release` refuses while it holds a row):
+Unmet figures (13, `spec/unmet.toml`; `make release` refuses while it holds a row):
 
 - **bias_current_brief**: Bias current within +-20 % over corners, temperature and +-10 % supply - measured -30.2 % (hh/-40 C/1.62 V) .. +52.5 % (ll/125 C/1.98 V) [short grid tt/27, ss/125, ff/-40 plus hh/-40 and ll/125, 1.62/1.8/1.98 V, deviation from tt/27 C/1.8 V]
-- **cab_current**: CAB current at most 300 uA - measured tiled CAB with transconductor and op-amp rev 5 (bias-tree branches halved), worst legal configuration: 344.9 / 357.7 uA (ss/125, 1.8 / 1.98 V); tt/27 passes (289.6 / 298.5 uA), ff/-40 passes (252.6 / 259.8 uA); rev 4 was 307.0 / 316.5 (tt/27), 376.4 / 390.3 (ss/125) [cab_tiled_dc bench (three transconductors with enables, op-amp, arrays, switches, four bias-tree branches; the constant-gm core apart), short grid]
+- **cab_current**: CAB current at most 300 uA - measured tiled CAB with transconductor and op-amp rev 5 (bias-tree branches halved), worst legal configuration, full grid: every 125 C point fails (344.9..374.8 uA at 1.8 V, 357.7..388.8 at 1.98 V, worst ff/125), ff/27 300.7 / 309.7 and sf/27 311.3 (1.98 V) fail; tt/27 289.6 / 298.5, every -40 C point and ss/fs at 27 C pass (232.3..294.8); rev 4 was 307.0 / 316.5 (tt/27), 376.4 / 390.3 (ss/125) [cab_tiled_dc bench (three transconductors with enables, op-amp, arrays, switches, four bias-tree branches; the constant-gm core apart), 5 corners x 3 temperatures, 1.8 and 1.98 V]
 - **cab_area**: area at most 200 x 200 um - measured no measurement: no CAB layout yet; floorplan estimate 105,111 um2 (a 324 um square), of which the two capacitor arrays as laid out 44,152 um2 and 21 transmission gates 18,484 um2 (reports/cab_floorplan.md) [bounding box of the CAB GDS]
 - **gm_dev_incremental**: Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) - measured transconductor rev 5: 6.71 % (ff/-40, KM 1, max trim), 1.04 % (ss/125), 0.89 % (tt/27, met); rev 4: 7.19 / 2.62 / 2.00 % [transconductor gm bench, every KM code, both trim ends, short grid]
+- **integrator_excess_phase_ff_hot**: Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) - measured rev 5: 10.21 deg at ff/125 (fu 5.74 MHz); the other 14 grid points 4.98 (ss/-40) .. 9.68 deg (ff/27); rev 4: 41.3..44.2 deg on the short grid [cab bench, KM 8, max trim, capacitor code 10, full grid (5 corners x 3 temperatures), 1.8 V]
 - **postlayout_table**: One CAB laid out whole ... It must pass DRC and LVS and meet the table after RC extraction. The 1x1 size passes the full table after extraction at tt, ss and ff. - measured no measurement: no CAB layout yet (transmission gate and capacitor arrays are signed off as leaf cells) [Magic RC extraction of the CAB]
 - **array_signoff**: Sizes 1x1, 1x2 and 2x2 are generated, DRC-clean and LVS-matched. - measured no measurement: the compiler writes SPICE, Verilog and datasheets but no GDS or LEF [1x1, 1x2, 2x2]
 - **pid_case**: Configuration benches ... integrator, first-order low-pass, PI controller, and a two-CAB biquad band-pass (issue 13: and a PID controller as in the thesis, tests/cases/pid.toml) - measured no measurement: no PID case yet (the CAB architecture for it is in reports/cab.md) [configuration bench through the transistor-level scan chain]
 - **rows_in_place**: Specification per CAB (issue 13: the transconductor rows and integrator_fu measured with the transconductors inside the CAB subcircuit, outputs at the op-amp's actual virtual ground, biased by the bias tree) - measured no measurement in place: the transconductor rows use the transconductor's own benches (outputs held at 0.9 V, ibn from the constant-gm bias cell) and integrator_fu the one-transconductor integrator bench; only cab_current is measured on the tiled CAB [the compiler's CAB cell with its bias-tree branches]
 - **bandpass_q**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass Q 2) - measured Q 1.72 (-14.2 %) at tt/27 with transconductor and op-amp rev 5 (integrator excess phase 6.5-9.4 deg at 5 MHz); rev 4: 2.94 (+47.0 %), rev 3: 1.51 (-24.5 %); the centre frequency is held within the brief's 10 % [tests/cases/bandpass.toml through the transistor-level scan chain, tt/27, no excess-phase pre-distortion]
 - **bandpass_peak_gain**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass peak gain 1) - measured 0.897 (-10.3 %) at tt/27 with rev 5 (-10.32 %) (rev 4: 1.52, +51.9 %; rev 3: 0.81, -18.6 %) [tests/cases/bandpass.toml, tt/27]
-- **bias_tree_headroom**: Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) - measured -22.6 mV (ss/125), 16.1 mV (tt/27), 28.1 mV (ff/-40) (rev 5: branch W 2 nf 1 at ~2.9 uA, same current density as rev 4) [cab_op bench, short grid, 1.8 V]
+- **bias_tree_headroom**: Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) - measured -22.6 mV (ss/125), 16.1 mV (tt/27), 28.1 mV (ff/-40); full grid worst -25.2 mV (sf/125) (rev 5: branch W 2 nf 1 at ~2.9 uA, same current density as rev 4) [cab_op bench, short grid, 1.8 V]
 - **gm_deviation**: Gm deviation under 1 % over +-0.3 V differential input - measured transconductor rev 5 (followers 3 units W 6; exploratory bench run with the mirror at 0.42/0.35): 1.34 % (fs/-40); fs/27 0.56 %, sf/125 0.71 %, ss/125 0.26 % pass; rev 4: 1.98 % (fs/-40, min trim), 1.47 % (fs/-40, max trim), 1.05 % (fs/27, min trim) [full grid (5 corners x 3 temperatures), 1.8 V; the CI short grid (tt/27, ss/125, ff/-40) passes]
 
 <!-- status:end -->

@@ -113,9 +113,20 @@ configuration = every transconductor on (sw_in, sw_b, sw_fb), top KM on all thre
 | **rev 5 + bias-tree branches halved (W 2 nf 1, ~2.9 uA; ibn diodes halved), followers 3 units W 6** | **289.6** | **298.5** | **344.9** | **357.7** | **252.6** | **259.8** |
 
 The brief's figure is 300 uA. Rev 5 meets it at tt/27 (289.6 / 298.5 uA at 1.8 / 1.98 V) and
-ff/-40, not at ss/125 (344.9 / 357.7 uA, +15 / +19 %); listed in spec/unmet.toml. The 15-point grid
-was not re-run for rev 5 (session time); rev 3's grid had its worst at 125 C, where every current
-follows the bias.
+ff/-40, not at ss/125 (344.9 / 357.7 uA, +15 / +19 %); listed in spec/unmet.toml. Full grid
+(`python3 -m ibtessa spec --block cab`, rev 5), worst configuration, uA at 1.8 / 1.98 V:
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 243.5 / 250.7 | 289.6 / 298.5 | 358.2 / 370.8 |
+| ss | 234.6 / 241.8 | 278.9 / 287.9 | 344.9 / 357.7 |
+| ff | 252.6 / 259.8 | **300.7 / 309.7** | 374.8 / 388.8 |
+| sf | 252.0 / 263.7 | 294.8 / **311.3** | 357.2 / 382.9 |
+| fs | 232.3 / 238.0 | 279.3 / 285.9 | 349.8 / 359.0 |
+
+Met at every -40 C point and at tt, ss, fs at 27 C; not at 125 C (+15..+30 %) nor ff/27 and sf/27 at
+1.98 V. Supply rise 2.4-7.2 % (<= 15); cell headroom >= 66.2 mV (fs/-40, op-amp tail) at every point
+(>= 50); the bias-tree branch's bottom device -25.2 mV worst (sf/125, listed).
 Where rev 5's -17.5 uA at tt/27 (1.8 V) came from: the bias-tree branches -11.6 (four branches of
 5.8 -> 2.9 uA; the transconductor's and the op-amp's ibn diodes halved with them, same finger
 width, so every mirrored current is unchanged), I0 0.42 -> 0.43 Iss -10.7 (-12 % class-A output
@@ -136,7 +147,17 @@ transconductor's output mirror, not from the op-amp's second stage cut (see "Exc
 5 MHz end" above); rev 5: 6.5-9.4 deg on the short grid (fu_max now 36.5-44.8 MHz, was 12.6-14.1),
 held to +-10 deg by the derived row `integrator_excess_phase` (spec/cab.toml), which replaces the
 unmet entry. The cold fast corner is the closest (the highest Gm
-puts code 10 highest: 9.4 deg at fu 5.80 MHz); the other 12 grid points were not simulated for rev 5.
+puts code 10 highest). Full grid (rev 5): 4.98 (ss/-40) .. 9.68 deg (ff/27) at 14 of 15 points and
+**10.21 deg at ff/125** (fu 5.74 MHz), listed in spec/unmet.toml (`at = ["ff 125C"]`: the harness now
+takes a corner-temperature point there, so the short grid, which has ff only at -40 C, does not judge it).
+
+| corner | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| tt | 6.97 | 7.38 | 8.24 |
+| ss | 4.98 | 5.50 | 6.45 |
+| ff | 9.41 | 9.68 | **10.21** |
+| sf | 7.33 | 7.76 | 8.77 |
+| fs | 7.07 | 7.39 | 7.90 |
 
 ## The Gm-C-opamp integrator bench (one transconductor)
 
