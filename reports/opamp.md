@@ -22,8 +22,12 @@ DC gain 56.15 / 55.63 / 55.90 dB (unchanged; >= 50); PM 74.7 / 72.1 / 76.4 -> 67
 (>= 60) with the loop crossover 28.6 / 21.8 / 36.3 -> 32.9 / 25.9 / 40.3 MHz; CMRR worst 69.3 dB
 (>= 60); CMFB PM 97.1 (worst, rev 4) -> 92.1 / 91.6 / 93.0 deg (>= 60); output CM error 20.9..24.9 mV (+-50). In the CAB's
 integrator (ideal Gm, ideal 3.1 pF, fu ~4.3-5.5 MHz) the op-amp's own excess phase falls from 9.4 /
-9.5 / 9.6 to 7.7 / 6.9 / 9.1 deg. Supply current: every mirrored current unchanged, 2.9 uA less in the ibn branch. The 15-point grid was not re-run for rev 5 (session time); in the rev 3 full form the short grid's ff/-40 was
-also the full grid's lowest phase margin.
+9.5 / 9.6 to 7.7 / 6.9 / 9.1 deg. Supply current: every mirrored current unchanged, 2.9 uA less in the ibn branch.
+
+Full form, rev 5 (`python3 -m ibtessa spec --block opamp`, 5 corners x 3 temperatures, CMRR worst of 20
+MC runs; 75 passed, 0 failed): DC gain 54.52 (ff/125) .. 57.08 dB (>= 50); PM 65.41 (ss/125) .. 69.53 deg
+(ff/-40) (>= 60); CMRR >= 68.72 dB (fs/-40) (>= 60); CMFB PM >= 91.15 deg (fs/125) (>= 60); output CM
+error 12.9 .. 35.0 mV (sf/-40) (+-50).
 
 The op-amp's excess phase in the integrator is set by |A(5 MHz)| (the lag is ~1/|beta A|): doubling
 it would need twice gm1/Cc, and the 2 pF phase-margin row then needs twice the second-stage current
