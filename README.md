@@ -111,17 +111,17 @@ Spec check of blocks transconductor, opamp, cap_array, transmission_gate, consta
 | opamp_pm | opamp | phase margin at least 60 deg with 2 pF load, measured by loop-gain probe | >= 60 | 65.41 (ss 125C 1.8V 2pF/out fu=25.9MHz) | PASS (3 lines) |
 | opamp_cmrr | opamp | CMRR at least 60 dB | >= 60 | 69.26 (ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst) | PASS (3 lines) |
 | cmfb_pm | opamp | CMFB phase margin at least 60 deg | >= 60 | 91.57 (ss 125C 1.8V 2pF/out fu=6.5MHz) | PASS (3 lines) |
-| switch_ron | transmission_gate | Switch on-resistance at most 2 kOhm | <= 2 | 0.5003 (ff -40C 1.62V Vin 0.6..1.2) | PASS (9 lines) |
+| switch_ron | transmission_gate | Switch on-resistance at most 2 kOhm | <= 2 | 0.5165 (transmission_gate_n28p60 (routing) ff -40C 1.62V Vin 0.6..1.2) | PASS (18 lines) |
 | bias_current | constant_gm_bias | Bias current within +-20 % over corners, temperature and +-10 % supply | -50..90 | -30.21 (hh -40C 1.62V I=7.09uA) | PASS (15 lines) |
 | bias_startup | constant_gm_bias | start-up within 10 us | <= 10 | 0.144 (ss 125C step 1ns) | PASS (20 lines) |
 | cap_dnl | cap_array | Capacitor-array DNL under 0.25 LSB over 40 Monte Carlo runs | <= 0.25 | 0.002393 (tt_mm 27C 1.8V 10 MC runs 4b seed 1000) | PASS (1 lines) |
 | cab_current | cab | CAB current at most 300 uA | <= 300 | 357.7 (ss 125C 1.98V tiled CAB, all Gm on, top KM, max trim) | PASS / UNMET (listed) (6 lines) |
-| cab_area | cab | area at most 200 x 200 um | <= 200 | no measurement | UNMET (listed) (2 lines) |
+| cab_area | cab | area at most 200 x 200 um | <= 200 | 338.5 (GDS cab_m3_c4.gds) | UNMET (listed) (2 lines) |
 | scan_shift | scan_chain | Scan flip-flop chain for the configuration bits, from sky130_fd_sc_hd | <= 0 | 0 (tt 27C 1.8V N=8 5ns clk) | PASS (5 lines) |
 | opamp_vocm | opamp | double-pair CMFB (planted fault: CMFB sense device opened -> CMFB phase margin or output common-mode) | -50..50 | 24.92 (ff -40C 1.8V 2pF/out) | PASS (3 lines) |
 | cab_headroom | cab | CAB current at most 300 uA; ... at 1.8 V and -40 to 125 C (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | 102.7 (ff -40C 1.8V max trim worst o_mt) | PASS (6 lines) |
 | cab_supply_rise | cab | CAB current at most 300 uA (issue 13: at 1.98 V within +15 % of the 1.8 V value) | <= 15 | 3.705 (ss 125C 1.98V vs 1.8V, worst configuration) | PASS (3 lines) |
-| integrator_excess_phase | cab | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | -10..10 | 9.406 (ff -40C KM=max vctrl=max C=10u fu=5.80MHz) | PASS (3 lines) |
+| integrator_excess_phase | cab | Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) | -10..10 | 9.097 (ff -40C KM=max vctrl=max C=10u fu=5.80MHz) | PASS (3 lines) |
 | bias_current_brief | (unmet list) | Bias current within +-20 % over corners, temperature and +-10 % supply | -20..20 | 52.51 (ll 125C 1.98V I=15.49uA) | PASS / UNMET (listed) (15 lines) |
 | gm_dev_incremental | (unmet list) | Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) | <= 1 | 6.713 (ff -40C 1.8V worst KM=1 vctrl=1.8) | PASS / UNMET (listed) (3 lines) |
 | bias_tree_headroom | (unmet list) | Wide-swing cascode constant-gm bias ... feeds VB1/VB2 to every CAB (issue 13: every saturated device keeps Vds - Vdsat >= 50 mV) | >= 50 | -22.58 (ss 125C 1.8V max trim bias-tree branch) | UNMET (listed) (6 lines) |
@@ -130,11 +130,11 @@ Unmet figures (13, `spec/unmet.toml`; `make release` refuses while it holds a ro
 
 - **bias_current_brief**: Bias current within +-20 % over corners, temperature and +-10 % supply - measured -30.2 % (hh/-40 C/1.62 V) .. +52.5 % (ll/125 C/1.98 V) [short grid tt/27, ss/125, ff/-40 plus hh/-40 and ll/125, 1.62/1.8/1.98 V, deviation from tt/27 C/1.8 V]
 - **cab_current**: CAB current at most 300 uA - measured tiled CAB with transconductor and op-amp rev 5 (bias-tree branches halved), worst legal configuration, full grid: every 125 C point fails (344.9..374.8 uA at 1.8 V, 357.7..388.8 at 1.98 V, worst ff/125), ff/27 300.7 / 309.7 and sf/27 311.3 (1.98 V) fail; tt/27 289.6 / 298.5, every -40 C point and ss/fs at 27 C pass (232.3..294.8); rev 4 was 307.0 / 316.5 (tt/27), 376.4 / 390.3 (ss/125) [cab_tiled_dc bench (three transconductors with enables, op-amp, arrays, switches, four bias-tree branches; the constant-gm core apart), 5 corners x 3 temperatures, 1.8 and 1.98 V]
-- **cab_area**: area at most 200 x 200 um - measured no measurement: no CAB layout yet; floorplan estimate 105,111 um2 (a 324 um square), of which the two capacitor arrays as laid out 44,152 um2 and 21 transmission gates 18,484 um2 (reports/cab_floorplan.md) [bounding box of the CAB GDS]
+- **cab_area**: area at most 200 x 200 um - measured 338.5 x 248.8 um (transconductor rev 5, 68.2 x 135.2 um; with rev 4 338.5 x 240.3): the CAB layout with the compact leaves (ibtessa/cells/cab/layout.py, DRC 0/0, LVS clean): three transconductors, two capacitor arrays 53.4 x 71.8 um, 18 routing switches 31.7 x 16.9 um, op-amp 56.9 x 66.5 um, a 43-track channel; the placed blocks alone sum to 47,600 um2 against 40,000 (the first CAB, with the old leaves, was 2469.6 x 402.5 um) [bounding box of the CAB GDS]
 - **gm_dev_incremental**: Gm deviation under 1 % over +-0.3 V differential input (incremental: max |dIout/dVid / Gm0 - 1|) - measured transconductor rev 5: 6.71 % (ff/-40, KM 1, max trim), 1.04 % (ss/125), 0.89 % (tt/27, met); rev 4: 7.19 / 2.62 / 2.00 % [transconductor gm bench, every KM code, both trim ends, short grid]
 - **integrator_excess_phase_ff_hot**: Integrator unity frequency tunable from 0.2 to 5 MHz (an integrator: excess phase at most 10 deg at the 5 MHz end, issue 13) - measured rev 5: 10.21 deg at ff/125 (fu 5.74 MHz); the other 14 grid points 4.98 (ss/-40) .. 9.68 deg (ff/27); rev 4: 41.3..44.2 deg on the short grid [cab bench, KM 8, max trim, capacitor code 10, full grid (5 corners x 3 temperatures), 1.8 V]
-- **postlayout_table**: One CAB laid out whole ... It must pass DRC and LVS and meet the table after RC extraction. The 1x1 size passes the full table after extraction at tt, ss and ff. - measured no measurement: no CAB layout yet (transmission gate and capacitor arrays are signed off as leaf cells) [Magic RC extraction of the CAB]
-- **array_signoff**: Sizes 1x1, 1x2 and 2x2 are generated, DRC-clean and LVS-matched. - measured no measurement: the compiler writes SPICE, Verilog and datasheets but no GDS or LEF [1x1, 1x2, 2x2]
+- **postlayout_table**: One CAB laid out whole ... It must pass DRC and LVS and meet the table after RC extraction. The 1x1 size passes the full table after extraction at tt, ss and ff. - measured the CAB (338.5 x 248.8 um, transconductor and op-amp rev 5) extracted (Magic, C), schematic / post-layout at tt/27, ss/125, ff/-40: excess phase of the integrator nearest 5 MHz 7.7 / 30.5, 6.8 / 28.8, 9.7 / 33.5 deg (limit +-10: fails after extraction), fu_max 40.1 / 16.1, 35.7 / 14.7, 43.8 / 17.2 MHz (pass), fu_min 0.142 / 0.136, 0.126 / 0.120, 0.162 / 0.154 MHz (pass), CAB current 298.5 / 298.5, 357.7 / 358.5, 259.8 / 259.2 uA; the op-amp, transconductor, switch, capacitor-array and bias rows are re-measured post-layout on their own cells only; no RC extraction of the whole CAB [Magic C extraction of the CAB, in-place integrator and tiled-current benches (make signoff CELL=cab_m3_c4), short grid]
+- **array_density**: each layout has zero errors on the kit's full DRC deck (density and fill only on a finished tile) - measured no measurement: sizes 1x1 (375.9 x 509.6 um), 1x2 (506.6 x 662.6), 2x2 (1014.2 x 1176.9) and 1x1 with 3/5 capacitor bits and 2/4 mirror bits are generated, DRC 0 in Magic drc(full) (flattened) and KLayout sky130A_mr FEOL+BEOL, LVS CLEAN against the compiled netlist (make signoff-arrays); no fill is drawn and the density deck is not run [the array GDS of every size]
 - **pid_case**: Configuration benches ... integrator, first-order low-pass, PI controller, and a two-CAB biquad band-pass (issue 13: and a PID controller as in the thesis, tests/cases/pid.toml) - measured no measurement: no PID case yet (the CAB architecture for it is in reports/cab.md) [configuration bench through the transistor-level scan chain]
 - **rows_in_place**: Specification per CAB (issue 13: the transconductor rows and integrator_fu measured with the transconductors inside the CAB subcircuit, outputs at the op-amp's actual virtual ground, biased by the bias tree) - measured no measurement in place: the transconductor rows use the transconductor's own benches (outputs held at 0.9 V, ibn from the constant-gm bias cell) and integrator_fu the one-transconductor integrator bench; only cab_current is measured on the tiled CAB [the compiler's CAB cell with its bias-tree branches]
 - **bandpass_q**: its AC response is compared against the ideal Gm/C transfer function (issue 18: every parameter within 10 %; band-pass Q 2) - measured Q 1.72 (-14.2 %) at tt/27 with transconductor and op-amp rev 5 (integrator excess phase 6.5-9.4 deg at 5 MHz); rev 4: 2.94 (+47.0 %), rev 3: 1.51 (-24.5 %); the centre frequency is held within the brief's 10 % [tests/cases/bandpass.toml through the transistor-level scan chain, tt/27, no excess-phase pre-distortion]
