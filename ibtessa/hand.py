@@ -585,6 +585,11 @@ EXPLAIN = {
                     "I_ref 7.1 uA) measures about half of it, and the measured worst is the supply step at ss/ll 125 C",
     "cap_dnl": "the prediction is 4 sigma of the MiM mismatch; the measured value is the worst of 10 fixed-seed "
                "Monte Carlo runs, about 2 sigma",
+    "cab_area": "the prediction is the MiM units plus a fixed allowance for the analog devices; the drawn CAB "
+                "(338.5 x 248.8 um) is set by its active blocks: three transconductors 68.2 x 135.2 um "
+                "(the 600/4 tail folded in four rows), 18 routing switches 31.7 x 16.9 um in deep-n-well "
+                "rings, the op-amp and a 43-track routing channel; the MiM arrays sit over their own switches "
+                "and are not what sets the size",
     "cab_current": "the branch sum takes every mirror at its W/L ratio; the bias-tree branches (2 um pfet "
                    "fingers) carry about 14 % more than half of the 4 um-finger 1:1 output (narrow-width effect "
                    "of the kit's pfet, not in the square law: 5.81 against 5.08 uA at tt 27 C), and every CAB "

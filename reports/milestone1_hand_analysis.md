@@ -16,15 +16,15 @@ for the written reason. After this milestone the table (spec/cab.toml) is fixed.
 | gm_deviation | Gm deviation under 1 % over +-0.3 V differential input | gm_dev_pct <= 1 | square law: Gm exactly 2KVb while all four quad devices conduct, |vid| <= Iss/(2KVb) = 0.67 V worst (Iss=12 uA, Vb=0.3 V) > 0.3 V; residual deviation from mobility degradation and body effect only (not in the square law) | confirmed |
 | thd | THD under -40 dB at 0.4 Vpp differential and 100 kHz, by coherent FFT | thd_dB <= -40 | cubic model bounded by the deviation row (1 % at 0.3 V -> a3 = 0.111 /V^2): HD3 = a3 A^2/4 = -59.1 dB at 0.2 V peak; square-law even terms cancel in the fully differential quad | confirmed |
 | integrator_fu | Integrator unity frequency tunable from 0.2 to 5 MHz | fu_min_MHz <= 0.2; fu_max_MHz >= 5 | f_u = Gm/(2 pi C): drawn array C = 0.312..4.68 pF (4-bit, unit MiM 12.3 x 12.3 um = 312 fF); f_u 0.170..40.8 MHz at Gm 5..80 uA/V (upper end op-amp limited; 5 MHz needs C <= 2.55 pF at 80 uA/V) | confirmed |
-| opamp_gain | Op-amp DC gain at least 50 dB | dc_gain_dB >= 50 | A1 = gm1/(gm3d - gm3c + gds1 + gds3d + gds3c + gdsS1) x A2 = gm5/(gds5 + gds7) with gm/gds of the op-amp's devices at the operating point (ngspice .op, 7 corners): worst 54.5 dB at ff 125 C (A1 = 9.7: gm1 275, gm3d 96, gm3c 72 uS; A2 = 54.7) | confirmed |
+| opamp_gain | Op-amp DC gain at least 50 dB | dc_gain_dB >= 50 | A1 = gm1/(gm3d - gm3c + gds1 + gds3d + gds3c + gdsS1) x A2 = gm5/(gds5 + gds7) with gm/gds of the op-amp's devices at the operating point (ngspice .op, 7 corners): worst 53.8 dB at ff 125 C (A1 = 10.7: gm1 482, gm3d 148, gm3c 111 uS; A2 = 46.0) | confirmed |
 | opamp_pm | phase margin at least 60 deg with 2 pF load, measured by loop-gain probe | pm_deg >= 60 | GBW = gm1/(2 pi Cc) = 15.9 MHz, p2 = gm6/(2 pi (CL+Cpar)) = 30.6 MHz, zero nulled: PM = 62.5 deg worst | confirmed |
-| opamp_cmrr | CMRR at least 60 dB | cmrr_dB >= 60 | 2 gm1/gdsT/sqrt(dpair^2 + dload^2) with gm1, gdsT at the operating point and 1 % pair and 1 % load mismatch: worst 71.5 dB at fs -40 C (gm1 365 uS, gdsT 13.67 uS) | confirmed |
+| opamp_cmrr | CMRR at least 60 dB | cmrr_dB >= 60 | 2 gm1/gdsT/sqrt(dpair^2 + dload^2) with gm1, gdsT at the operating point and 1 % pair and 1 % load mismatch: worst 60.4 dB at fs -40 C (gm1 635 uS, gdsT 85.68 uS) | confirmed |
 | cmfb_pm | CMFB phase margin at least 60 deg | cmfb_pm_deg >= 60 | CM loop: CMFB pair gm ~ half the differential gm1 and the same second-stage pole -> PM >= the differential loop's (62 deg) with the same Miller capacitors | confirmed |
 | switch_ron | Switch on-resistance at most 2 kOhm | ron_kohm <= 2 | triode Ron of the TG as drawn (nfet W/L=233, pfet W/L=333, bulks switched to the signal: no body effect; K', Vt extracted at L = 0.15 um) over 0.6..1.2 V and 1.62..1.98 V: worst 1.158 kOhm at ss -40 C 1.62 V vin=0.90 V | confirmed |
 | bias_current | Bias current within +-20 % over corners, temperature and +-10 % supply | ibias_dev_pct -50..90 | I = 2(1-1/sqrt m)^2/(K' W/L R^2) ~ 1/(mu R^2): K' falls with temperature while res_high_po R rises; fet corners x temps: -31 % (ff -40 C) .. +38 % (ss 125 C); with resistor corners hh/ll: -44 % (hh -40 C) .. +78 % (ll 125 C); supply enters only through lambda (~1-2 %) | revised: Revised at milestone 1 from hand analysis (reports/milestone1_hand_analysis.md): a constant-gm reference holds gm = 1/R_B, so its current I = 2(1-1/sqrt m)^2/(K' W/L R^2) follows 1/(mu R^2). With K' and res_high_po R extracted from the kit, temperature and fet corners alone move I by -31 %..+38 %, and the resistor corners hh/ll (R +-14 %) take it to -44 %..+78 %; no poly resistor of the kit rises fast enough with temperature (R would need ~T^0.75) to cancel mu(T). +-20 % is not reachable by the brief's topology; the limit is the hand-analysis extreme plus a margin for the second-order terms the square law omits (Vt, lambda, supply). What the CAB needs from the bias, gm tracking 1/R_B, is kept by construction. |
 | bias_startup | start-up within 10 us | startup_us <= 10 | supply step, from the drawn devices: the kick turns the pfets on and they charge vbn1 (C 880 fF of gates) to Vgs1 0.72 V at I_ref: t1 = C Vgs1/I = 63 ns; then the slowest gate line settles to 5 %: ln(20) C/gm, node time constants vbn1 6.5, vbn2 6.2, vbp1 6.0, vbp2 26.7 ns (vbp2: the weak diode M12, W/L 8/10, on 5 pfet gates): t2 = 80 ns; tt 27 C 142 ns, worst 211 ns at hh -40 C; a ramp slower than this is tracked (settled before VDD reaches 90 %): well inside 10 us | confirmed |
 | cap_dnl | Capacitor-array DNL under 0.25 LSB over 40 Monte Carlo runs | dnl_lsb <= 0.25 | MiM unit sigma 0.046 % (model sw_mm_cmim/sqrt(area)); worst transition sigma(DNL) = sigma_u sqrt(2^N-1) = 0.0018 LSB; 4 sigma = 0.007 LSB << 0.25 LSB; switch junction parasitics to the substrate do not load a-b | confirmed |
-| cab_current | CAB current at most 300 uA | icab_uA <= 300 | from the cells' devices.py: constant-gm I = 2(1-1/sqrt m)^2/(K' W/L R_B^2) = 10.19 uA (tt 27 C, R_B 9.49 kOhm); bias-tree branch 5.09 uA (W/L 1/2 of the 1:1 output); each transconductor at KM=8, max trim 64.3 uA (tail 8.8, outputs 45.0 = 2 x 8 x 4 x residual 0.70, followers 4.4, pb/I0/trim/CMFB 6.1); op-amp 52.0 uA (tail 17.7, second stage 26.6, CMFB 6.6, start-up 1.1); 4 tree branches 20.4: 265.3 uA at 1.8 V, 266.7 at 1.98 V (1 + lambda_p 0.18); worst 363.8 uA at ss 125 C, 1.98 V (I_ref 13.89 uA) | at risk (limit kept) |
+| cab_current | CAB current at most 300 uA | icab_uA <= 300 | from the cells' devices.py: constant-gm I = 2(1-1/sqrt m)^2/(K' W/L R_B^2) = 10.19 uA (tt 27 C, R_B 9.49 kOhm); bias-tree branch 2.55 uA (W/L 0.25 of the 1:1 output); each transconductor at KM=8, max trim 59.5 uA (tail 8.8, outputs 39.3 = 2 x 8 x 4 x residual 0.61, followers 5.3, pb/I0/trim/CMFB 6.1); op-amp 52.0 uA (tail 17.7, second stage 26.6, CMFB 6.6, start-up 1.1); 4 tree branches 10.2: 240.9 uA at 1.8 V, 242.2 at 1.98 V (1 + lambda_p 0.18); worst 330.3 uA at ss 125 C, 1.98 V (I_ref 13.89 uA) | at risk (limit kept) |
 | cab_area | area at most 200 x 200 um | cab_width_um <= 200; cab_height_um <= 200 | 50 MiM units of 11.4 um (pitch 12.7 um) = 8125 um^2, + ~6000 um^2 transistors and guard rings + 16 flops: 14525 um^2 -> a 121 um square | confirmed |
 
 ## Prediction against measurement
@@ -35,23 +35,23 @@ Each prediction against the worst value of the last `make spec` / `make spec-ful
 
 | row | quantity | prediction (worst) | last measured (worst) | condition | prediction/measured | flag |
 |---|---|---|---|---|---|---|
-| gm_range | gm_min_uA_per_V | 5 | 4.432 | ff -40C 1.8V KM=1 vctrl=0 | 1.13 | ok |
-| gm_range | gm_max_uA_per_V | 80 | 81.71 | ss 125C 1.8V KM=8 vctrl=1.8 | 0.98 | ok |
-| gm_deviation | gm_dev_pct | 0 | 0.6152 | ff -40C 1.8V worst KM=5 vctrl=1.8 | 0.00 | FLAGGED: the square law has no Gm deviation while the quad conducts; the measured one comes from mobility degradation, body effect and the source-follower control stage, not modelled |
-| thd | thd_dB | -59.08 | -57.44 | ff -40C 1.8V worst KM=8 vctrl=0 | -1.6 dB | ok |
-| integrator_fu | fu_min_MHz | 0.1702 | 0.1506 | ff -40C KM=1 vctrl=min C=max ph=-89 | 1.13 | ok |
-| integrator_fu | fu_max_MHz | 40.84 | 12.56 | ss 125C KM=max vctrl=max C=min ph=-182 | 3.25 | FLAGGED: fu_max: Gm/(2 pi C) at the smallest code (one unit, 0.31 pF) is above the op-amp's own loop unity frequency (21.8 MHz at ss 125 C, opamp_pm row); there the integrator's gain falls with the op-amp's poles (phase -182 deg at the measured crossing), so the measured crossing is set by the op-amp, not by Gm/C (the row asks only that the range reach 5 MHz, which it does); fu_min: the measured Gm at KM=1 and minimum trim is below the 5 uA/V the prediction takes (4.43 uA/V at ff -40 C, gm_range row), and the op-amp input and switch parasitics add to the array's largest C |
-| opamp_gain | dc_gain_dB | 54.48 | 55.63 | ss 125C 1.8V 2pF/out | -1.2 dB | ok |
-| opamp_pm | pm_deg | 62.49 | 72.61 | ss 125C 1.8V 2pF/out fu=21.8MHz | 0.86 | ok |
-| opamp_cmrr | cmrr_dB | 71.55 | 69.25 | ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst | +2.3 dB | ok |
-| cmfb_pm | cmfb_pm_deg | 62.49 | 97.09 | ss 125C 1.8V 2pF/out fu=5.6MHz | 0.64 | FLAGGED: the prediction is only a lower bound (the differential loop's margin); the CM loop's unity frequency is about a third of the differential one, far below its second pole |
-| switch_ron | ron_kohm | 1.158 | 0.5003 | ff -40C 1.62V Vin 0.6..1.2 | 2.32 | FLAGGED: square-law triode conduction near threshold at the 1.62 V supply: the prediction's worst point (mid-rail, -40 C) is where both devices are barely on and the square law overstates Ron; the bench's worst corner is ff -40 C |
+| gm_range | gm_min_uA_per_V | 5 | 4.877 | ff -40C 1.8V KM=1 vctrl=0 | 1.03 | ok |
+| gm_range | gm_max_uA_per_V | 80 | 83.38 | ss 125C 1.8V KM=8 vctrl=1.8 | 0.96 | ok |
+| gm_deviation | gm_dev_pct | 0 | 0.6017 | ff -40C 1.8V worst KM=4 vctrl=0 | 0.00 | FLAGGED: the square law has no Gm deviation while the quad conducts; the measured one comes from mobility degradation, body effect and the source-follower control stage, not modelled |
+| thd | thd_dB | -59.08 | -56.38 | ff -40C 1.8V worst KM=8 vctrl=0 | -2.7 dB | ok |
+| integrator_fu | fu_min_MHz | 0.1702 | 0.162 | ff -40C KM=1 vctrl=min C=max ph=-89 | 1.05 | ok |
+| integrator_fu | fu_max_MHz | 40.84 | 38.17 | ss 125C KM=max vctrl=max C=min ph=-174 | 1.07 | ok |
+| opamp_gain | dc_gain_dB | 53.85 | 55.63 | ss 125C 1.8V 2pF/out | -1.8 dB | ok |
+| opamp_pm | pm_deg | 62.49 | 65.41 | ss 125C 1.8V 2pF/out fu=25.9MHz | 0.96 | ok |
+| opamp_cmrr | cmrr_dB | 60.4 | 69.26 | ss 125C 1.8V 2pF/out MC 10 seeds 4242+ worst | -8.9 dB | FLAGGED: the equation assumes 1 % pair and 1 % load mismatch; the bench takes the worst of 10 Monte Carlo seeds of the kit's mismatch models, an effective mismatch about twice that |
+| cmfb_pm | cmfb_pm_deg | 62.49 | 91.57 | ss 125C 1.8V 2pF/out fu=6.5MHz | 0.68 | FLAGGED: the prediction is only a lower bound (the differential loop's margin); the CM loop's unity frequency is about a third of the differential one, far below its second pole |
+| switch_ron | ron_kohm | 1.158 | 0.5165 | transmission_gate_n28p60 (routing) ff -40C 1.62V Vin 0.6..1.2 | 2.24 | FLAGGED: square-law triode conduction near threshold at the 1.62 V supply: the prediction's worst point (mid-rail, -40 C) is where both devices are barely on and the square law overstates Ron; the bench's worst corner is ff -40 C |
 | bias_current | ibias_dev_pct | -43.54..78.45 | -30.21..52.51 | hh -40C 1.62V I=7.09uA | 0.81 / 1.17 | ok |
 | bias_startup | startup_us | 0.2107 | 0.144 | ss 125C step 1ns | 1.46 | FLAGGED: the first phase (the pfets charging vbn1) is taken at the reference current I_ref, an upper bound: during the step the kick overdrives the pfets (iout peaks near 2.7 x I_ref), most of all at cold, where I_ref is lowest; the prediction's worst corner (hh -40 C, I_ref 7.1 uA) measures about half of it, and the measured worst is the supply step at ss/ll 125 C |
 | cap_dnl | dnl_lsb | 0.007172 | 0.002393 | tt_mm 27C 1.8V 10 MC runs 4b seed 1000 | 3.00 | FLAGGED: the prediction is 4 sigma of the MiM mismatch; the measured value is the worst of 10 fixed-seed Monte Carlo runs, about 2 sigma |
-| cab_current | icab_uA | 363.8 | 390.3 | ss 125C 1.98V tiled CAB, all Gm on, top KM, max trim | 0.93 | ok |
-| cab_area | cab_width_um | 120.5 | no measurement |  | - | not compared |
-| cab_area | cab_height_um | 120.5 | no measurement |  | - | not compared |
+| cab_current | icab_uA | 330.3 | 357.7 | ss 125C 1.98V tiled CAB, all Gm on, top KM, max trim | 0.92 | ok |
+| cab_area | cab_width_um | 120.5 | 338.5 | GDS cab_m3_c4.gds | 0.36 | FLAGGED: the prediction is the MiM units plus a fixed allowance for the analog devices; the drawn CAB (338.5 x 248.8 um) is set by its active blocks: three transconductors 68.2 x 135.2 um (the 600/4 tail folded in four rows), 18 routing switches 31.7 x 16.9 um in deep-n-well rings, the op-amp and a 43-track routing channel; the MiM arrays sit over their own switches and are not what sets the size |
+| cab_area | cab_height_um | 120.5 | 248.8 | GDS cab_m3_c4.gds | 0.48 | FLAGGED: the prediction is the MiM units plus a fixed allowance for the analog devices; the drawn CAB (338.5 x 248.8 um) is set by its active blocks: three transconductors 68.2 x 135.2 um (the 600/4 tail folded in four rows), 18 routing switches 31.7 x 16.9 um in deep-n-well rings, the op-amp and a 43-track routing channel; the MiM arrays sit over their own switches and are not what sets the size |
 
 ## Input common-mode window of the transconductor (headroom at 1.8 V)
 
