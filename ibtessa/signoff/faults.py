@@ -293,16 +293,20 @@ def cab_open_track(gds, net: str = "xp") -> Path:
         raise ValueError(f"net {net} has fewer than two columns in the CAB channel")
     x = (cols[0] + cols[1]) / 2
     y, w = meta["tracks"][net], meta["track_w"][net]
-    dst = _copy(gds, f"cab_open_{net}")
+    return _cut(gds, f"cab_open_{net}", meta["cell"], "m3", db.DBox(x - 0.5, y - w, x + 0.5, y + w))
+
+
+def _cut(gds, tag: str, cell: str, metal: str, box: db.DBox) -> Path:
+    """A copy of the layout with `box` cut out of the top cell's own `metal` shapes."""
+    dst = _copy(gds, tag)
     _copy_meta(gds, dst)
     ly = db.Layout()
     ly.read(str(dst))
-    top = ly.cell(meta["cell"])
-    li = ly.layer(*L["m3"])
-    cut = db.Region(db.DBox(x - 0.5, y - w, x + 0.5, y + w).to_itype(ly.dbu))
-    m3 = db.Region(top.shapes(li))
+    top = ly.cell(cell)
+    li = ly.layer(*L[metal])
+    shapes = db.Region(top.shapes(li))
     top.shapes(li).clear()
-    top.shapes(li).insert(m3 - cut)
+    top.shapes(li).insert(shapes - db.Region(box.to_itype(ly.dbu)))
     ly.write(str(dst))
     return dst
 
@@ -347,15 +351,4 @@ def scan_open_q(gds, bit: int) -> Path:
         raise ValueError(f"q{bit} -> D of flop {bit + 1} is not a wire in one row of {meta['cell']}")
     xq, xd, y = meta["links"][str(bit)]
     x, w = (xq + xd) / 2, meta["m2_w_um"]
-    dst = _copy(gds, f"scan_open_q{bit}")
-    _copy_meta(gds, dst)
-    ly = db.Layout()
-    ly.read(str(dst))
-    top = ly.cell(meta["cell"])
-    li = ly.layer(*L["m2"])
-    cut = db.Region(db.DBox(x - 0.15, y - w, x + 0.15, y + w).to_itype(ly.dbu))
-    m2 = db.Region(top.shapes(li))
-    top.shapes(li).clear()
-    top.shapes(li).insert(m2 - cut)
-    ly.write(str(dst))
-    return dst
+    return _cut(gds, f"scan_open_q{bit}", meta["cell"], "m2", db.DBox(x - 0.15, y - w, x + 0.15, y + w))

@@ -120,6 +120,13 @@ def cap_mc(cell: str, netlists: dict[str, Path], nmc: int = 40, seed: int = 1000
     return out
 
 
+def table(rows: list[tuple[str, str, str]], cell: str, ok: bool, t0: float) -> str:
+    """The sign-off table: one line per check, then the verdict and the run time."""
+    w = max(len(r[0]) for r in rows)
+    text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
+    return text + f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
+
+
 def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tuple[bool, str]:
     from ibtessa.signoff.drc import klayout_drc, magic_drc
     from ibtessa.signoff.lvs import lvs
@@ -169,10 +176,7 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
             good, r_ = spl.table(spl.compare(scan_bits(cell), gds, conds), conds)
             ok &= good
             rows += r_
-        w = max(len(r[0]) for r in rows)
-        text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
-        text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
-        return ok, text
+        return ok, table(rows, cell, ok, t0)
     if cell.startswith("transconductor"):
         from ibtessa.signoff.quad_check import quad_check
         qc = quad_check(gds)
@@ -209,10 +213,7 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
             good, r_ = cpl.table(cpl.compare({"sch": None, "pex_c": px["pex_c"]}, corners), corners)
             ok &= good
             rows += r_
-        w = max(len(r[0]) for r in rows)
-        text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
-        text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
-        return ok, text
+        return ok, table(rows, cell, ok, t0)
     if cell in ("constant_gm_bias", "bias_branch", "opamp") or cell.startswith(("cap_array", "transmission_gate_n")):
         import json
         bb = json.loads(gds.with_suffix(".json").read_text())["bbox"]
@@ -276,10 +277,7 @@ def signoff(cell: str, sim: bool = True, short: bool = False, mc: int = 0) -> tu
         good, r_ = opl.table(opl.compare({"sch": sch, "pex_rc": px["pex_rc"]}, corners), corners)
         ok &= good
         rows += r_
-    w = max(len(r[0]) for r in rows)
-    text = "\n".join(f"{a:<{w}}  {b:<36}  {c}" for a, b, c in rows)
-    text += f"\nSIGNOFF {cell}: {'PASS' if ok else 'FAIL'}  ({time.time() - t0:.0f} s)"
-    return ok, text
+    return ok, table(rows, cell, ok, t0)
 
 
 def main(argv=None):
