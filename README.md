@@ -44,12 +44,11 @@ python3 -m ibtessa.plots                                # regenerate the report 
 ```
 
 CI (`.ci/run`) installs the Python packages, runs `make test` and prints the unmet list last.
-Measured wall time of `taskset -c 0,1 bash .ci/run` (2 cores): 17 min 16 s at commit d4fd419
-(before the four configuration cases ran in CI); 48 min 25 s at commit 3c53547 (250 tests; other
-simulations ran on the remaining cores for part of it), after which the configure example's
-transient moved to `make configure-example`; **40 min 19 s at commit f52e5ca** (250 passed, the
-machine otherwise idle). The target is under 40 minutes: the next trims are the transconductor's
-short-form sweep and MC and the two slow configuration transients (pi, band-pass).
+Measured wall time of `taskset -c 0,1 bash .ci/run` (2 cores), from a clean clone: **30 min 1 s at
+commit a04c803** (318 passed; the CAB, array, scan-chain and compact-leaf layout tests included)
+and **35 min 16 s at commit d7f1e6e** (318 passed, after the transconductor/op-amp rev 5 merge,
+while a second CI run used two other cores of the machine). Earlier: 26 min 5 s at ab74715 (273
+passed), 40 min 19 s at f52e5ca. The target is under 40 minutes (the brief allows 60).
 
 ## Datasheet
 
